@@ -1,0 +1,44 @@
+# sevrx build: leaf netlists from xschem, then everything that depends on them
+
+XSCHEM ?= xschem
+PYTHON ?= python3
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all deps netlists test check lane signoff clean
+all: netlists
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt line of a leaf, so it is restored here
+# for decks that include the netlist directly.
+$(BUILD)/cells/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym) | $(BUILD)/cells $(BUILD)/xhome/.xschem
+	cd xschem && HOME=$(abspath $(BUILD)/xhome) $(XSCHEM) -n -s -q -x --rcfile xschemrc \
+	  --tcl 'set undo_type memory' -o $(abspath $(BUILD)/cells) -N $*.raw.spice $*.sch
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/cells/$*.raw.spice > $@
+	rm -f $(BUILD)/cells/$*.raw.spice
+
+$(BUILD)/cells $(BUILD)/xhome/.xschem:
+	mkdir -p $@
+
+test: deps netlists
+	$(PYTHON) -m pytest -q tests
+
+# the tests, then every configuration in signoff/ whole
+check: test
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+lane: deps netlists
+	signoff sim signoff/sevrx.toml lane --corner tt
+
+signoff: netlists
+	signoff run signoff/sevrx.toml
+
+clean:
+	rm -rf $(BUILD)

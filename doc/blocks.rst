@@ -1,0 +1,78 @@
+Lane blocks and ports
+=====================
+
+The lane is built from xschem leaf cells in ``xschem/`` and hand-written SPICE
+above them in ``spice/``. This page fixes the port order and the signal levels
+that the levels above rely on. Port order is the order of the pin instances in
+the schematic, and it is what the SPICE levels instantiate.
+
+Conventions
+-----------
+
+* Supplies are ``vdd`` and ``vss`` on every cell. ``vdd`` is 0.70 V at tt,
+  0.665 V at the slow corners and 0.735 V at ff_cold.
+* Devices are ``nmos_lvt`` and ``pmos_lvt`` through ``xschem/sym/nfet.sym`` and
+  ``pfet.sym`` (``nfin`` and ``l``). Resistors and capacitors are ideal, written
+  as ``{R*rfac}`` and ``{C*cfac}``.
+* Every internal net of a leaf carries ``{0.15f*cfac}`` to ``vss``. Ports get
+  theirs from the level that connects them.
+* Codes are static logic levels (0 or vdd), LSB first (``c0`` is the LSB).
+* CML outputs sit 0.26 vdd below vdd (0.52 V at tt, 0.49 V at ss), because
+  every tail is a mirror of the replica current of ``bias``.
+
+Bias lines
+----------
+
+Each ``vb_*`` line is the gate of a diode-connected ``nmos_lvt`` with
+``nfin=4``, ``l=20n`` that carries the unit current
+``I_u = 0.26 vdd / (4.55 kohm * rfac)``, 40 uA at tt. A tail of ``4 N`` fins
+on such a line carries about ``N I_u``; each block checks its own currents
+and common modes at every corner. Block testbenches stand in for ``bias`` with
+exactly that diode fed by an ideal current source of ``I_u``.
+
+Cells
+-----
+
+============ ============================================================================ ====================================================
+Cell         Ports, in order                                                              Function
+============ ============================================================================ ====================================================
+rx_pad       pad_p pad_n vss                                                              150 fF per leg to vss
+rx_term      pad_p pad_n in_p in_n cal vdd vss                                            2 x 50 ohm to a decoupled common mode from a divider
+                                                                                          of vdd; series switches to in_p/in_n open and in_p,
+                                                                                          in_n shorted to the common mode while cal is high
+ctle         in_p in_n out_p out_n vb vdd vss                                             one CML stage, split tails, source R and C
+bias         iref vb_ctle vb_sum vb_tap vcm_ref vdd vss                                   replica loop for I_u, one diode per line; vcm_ref is
+                                                                                          a replica of the CML output common mode (0.74 vdd)
+summer       in_p in_n out_p out_n vb vdd vss                                             main pair, loads and tail; tap currents are summed
+                                                                                          into out_p/out_n at the path level
+tap_dac      d_p d_n c0 c1 c2 c3 c4 c5 sgn out_p out_n vb vdd vss                         6-bit tap; with sgn low and d_p high the code
+                                                                                          current is drawn from out_p; bits that are off split
+                                                                                          their current equally between out_p and out_n
+slicer       in_p in_n th_p th_n t0 t1 t2 t3 t4 ck s_b r_b vdd vss                        StrongARM, evaluates while ck is high; s_b falls
+                                                                                          when (in_p - in_n) > (th_p - th_n), r_b falls
+                                                                                          otherwise; both high while ck is low; trim code 16
+                                                                                          is the centre
+sr_latch     s_b r_b q_h1 q_h1b q qb vdd vss                                              q rises on s_b low, falls on r_b low, holds while
+                                                                                          both are high; q_h1/q_h1b drive the other path's h1
+                                                                                          pair, q/qb the own h2 pair and the demux
+thr_dac      c0 c1 c2 c3 c4 c5 c6 pol vcm_ref th_p th_n vdd vss                         th_p - th_n = +code LSB with pol low, -code LSB with
+                                                                                          pol high, centred on vcm_ref
+clkbuf       cki_p cki_n ck_e ck_o vdd vss                                                inverter chains from the bench clock legs, weakly
+                                                                                          cross-coupled at the end
+div2         ck rst q qb vdd vss                                                          TSPC divide by 2, reset on rst
+dff          d ck rst q qb vdd vss                                                        TSPC flip-flop, rising edge, reset on rst
+============ ============================================================================ ====================================================
+
+Sampling and data order
+-----------------------
+
+The even path samples on the rising edge of ``ck_e`` and the odd path on the
+rising edge of ``ck_o``, which the bench delays by 5% of a UI behind the
+complement of ``ck_e``. A slicer's latch holds its decision for 2 UI, so the
+even latch drives the h1 pair of the odd summer and the h2 pair of the even
+summer, and the other way round.
+
+The demux delivers ``d0`` to ``d7`` and ``e0`` to ``e7`` with ``clk_word`` at
+1.5 GHz. Bit 0 is the oldest, even bits come from the even path, and every
+output is launched on the falling edge of ``clk_word`` so that the logic can
+capture on the rising edge.
