@@ -1,0 +1,58 @@
+"""Eye height at the slicer input and waveform sampling."""
+
+import numpy as np
+
+
+def _finite_vector(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def inner_eye_height(values, bits):
+    """Lowest one less highest zero, in the unit of values (negative when closed)."""
+    values = _finite_vector("values", values)
+    bits = np.asarray(bits)
+    if bits.shape != values.shape:
+        raise ValueError(f"{values.size} values but {bits.size} bits")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits holds values other than 0 and 1")
+    ones = values[bits == 1]
+    zeros = values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError("the eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def worse_path(heights):
+    """Name and height of the path with the smallest eye."""
+    if not heights:
+        raise ValueError("no path heights given")
+    for name, height in heights.items():
+        if not np.isfinite(height):
+            raise ValueError(f"eye height of {name} is not finite")
+    name = min(heights, key=heights.get)
+    return name, float(heights[name])
+
+
+def sample(t, v, instants):
+    """Linear interpolation of the waveform (t, v) at the given instants."""
+    t = _finite_vector("t", t)
+    v = _finite_vector("v", v)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if t.size != v.size:
+        raise ValueError(f"{t.size} time points but {v.size} values")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("t must hold at least two strictly increasing points")
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("instants must be a non-empty set of finite times")
+    outside = (instants < t[0]) | (instants > t[-1])
+    if np.any(outside):
+        raise ValueError(
+            f"instant {instants[outside][0]:.6g} s lies outside the waveform "
+            f"[{t[0]:.6g}, {t[-1]:.6g}] s"
+        )
+    return np.interp(instants, t, v)
