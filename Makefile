@@ -12,7 +12,7 @@ all: netlists
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/channel3.sp
 
 # xschem comments out the top .subckt line of a leaf, so it is restored here
 # for decks that include the netlist directly.
@@ -22,6 +22,9 @@ $(BUILD)/cells/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/sym/*.sym
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/cells/$*.raw.spice > $@
 	rm -f $(BUILD)/cells/$*.raw.spice
+
+$(BUILD)/channel3.sp: sevrx/channel.py
+	$(PYTHON) -m sevrx.channel $@
 
 $(BUILD)/cells $(BUILD)/xhome/.xschem:
 	mkdir -p $@
