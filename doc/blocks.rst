@@ -55,12 +55,15 @@ slicer       in_p in_n th_p th_n t0 t1 t2 t3 t4 ck s_b r_b vdd vss              
 sr_latch     s_b r_b q_h1 q_h1b q qb vdd vss                                              q rises on s_b low, falls on r_b low, holds while
                                                                                           both are high; q_h1/q_h1b drive the other path's h1
                                                                                           pair, q/qb the own h2 pair and the demux
-thr_dac      c0 c1 c2 c3 c4 c5 c6 pol vcm_ref th_p th_n vdd vss                         th_p - th_n = +code LSB with pol low, -code LSB with
+thr_dac      c0 c1 c2 c3 c4 c5 c6 pol vcm_ref th_p th_n vdd vss                           th_p - th_n = +code LSB with pol low, -code LSB with
                                                                                           pol high, centred on vcm_ref
 clkbuf       cki_p cki_n ck_e ck_o vdd vss                                                inverter chains from the bench clock legs, weakly
                                                                                           cross-coupled at the end
 div2         ck rst q qb vdd vss                                                          TSPC divide by 2, reset on rst
 dff          d ck rst q qb vdd vss                                                        TSPC flip-flop, rising edge, reset on rst
+demux2       d ck rst q0 q1 vdd vss                                                       TSPC 1:2 stage, reset on rst. q0 is the bit taken
+                                                                                          at ck rising and q1 the next one, taken at ck
+                                                                                          falling, and both change after ck falls
 ============ ============================================================================ ====================================================
 
 Sampling and data order

@@ -2,8 +2,9 @@
 
 * The source of each output is raised by the common current of its tap DACs
 * (31.5 LSB per side each), so the outputs sit at 0.74 vdd once the tap DACs
-* are attached. Set taps to the number of tap_dac instances on the outputs.
-.subckt summer in_p in_n out_p out_n vb vdd vss params: taps=3
+* are attached.
+.subckt summer in_p in_n out_p out_n vb vdd vss
+.param taps=3
 .param gain=1.4
 .param lsb={0.26*vdd/(4550*rfac)/4}
 .param vsrc={0.74*vdd + taps*31.5*lsb*120*rfac}

@@ -1,0 +1,461 @@
+"""Transistor lane bench: PRBS7 through the coupled channel into rx_lane, recovered bits against those sent."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from sevrx import compare, energy, eye, prbs, tx, waves, wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 1.0 / 12e9
+SKEW = 0.05 * UI
+CLOCK_EDGE = 15e-12
+TX_EDGE = 20e-12
+TX_SWING = 0.5
+START_BITS = 16
+DEMUX_BITS = 32
+TAP_BITS = 6
+LEVEL_BITS = 7
+TRIM_CENTRE = 16
+ERROR_MARGIN = 0.015
+
+# threshold pair gain of the slicer against its input pair
+THRESHOLD_RATIO = 1.0
+
+SEEDS = {"victim": 1, "a1": 37, "a2": 101}
+
+LANE_SOURCES = [
+    "spice/rx_path.sp",
+    "spice/demux.sp",
+    "spice/rx_lane.sp",
+    "build/channel3.sp",
+    "bench/tx_model.sp",
+]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise LaneError(f"the lane runs under signoff and needs {', '.join(missing)}")
+        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                     Path(os.environ["SIGNOFF_DIR"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise LaneError(f"missing {path}")
+        return corner
+
+
+@dataclass
+class PathCodes:
+    h1: int = 0
+    h2: int = 0
+    offset: int = 0
+    level: int = 0
+    polarity: int = 0
+    trim_data: int = TRIM_CENTRE
+    trim_error: int = TRIM_CENTRE
+
+    def levels(self):
+        """Pin values in rx_lane's port order for one path, as logic levels."""
+        def tap(code):
+            return [(abs(code) >> bit) & 1 for bit in range(TAP_BITS)] + [int(code < 0)]
+
+        def binary(code, width):
+            return [(code >> bit) & 1 for bit in range(width)]
+
+        for name, code, limit in (("h1", self.h1, 63), ("h2", self.h2, 63), ("offset", self.offset, 63)):
+            if abs(code) > limit:
+                raise LaneError(f"{name} code {code} is out of range")
+        if not 0 <= self.level < 2 ** LEVEL_BITS:
+            raise LaneError(f"level code {self.level} is out of range")
+        return (tap(self.h1) + tap(self.h2) + tap(self.offset) + binary(self.level, LEVEL_BITS) + [self.polarity]
+                + binary(self.trim_data, 5) + binary(self.trim_error, 5))
+
+
+CODE_PINS = (["h1c%d" % bit for bit in range(6)] + ["h1s"] + ["h2c%d" % bit for bit in range(6)] + ["h2s"]
+             + ["oc%d" % bit for bit in range(6)] + ["os"] + ["lc%d" % bit for bit in range(7)] + ["pol"]
+             + ["td%d" % bit for bit in range(5)] + ["te%d" % bit for bit in range(5)])
+
+
+@dataclass
+class Stimulus:
+    """What the bench drives into one lane run."""
+    victim: np.ndarray
+    aggressors: list
+    t_data: float
+    t_clock: float
+    t_stop: float
+    clock_stop: float = None
+    codes: dict = field(default_factory=lambda: {"e": PathCodes(), "o": PathCodes()})
+    wires: float = 1.0
+    pulse: bool = False
+
+    def drives(self):
+        """Differential open-circuit drive of each transmitter as PWL corners."""
+        if self.pulse:
+            start = self.t_data
+            one = [(0.0, 0.0), (start, 0.0), (start + TX_EDGE, TX_SWING), (start + UI, TX_SWING),
+                   (start + UI + TX_EDGE, 0.0)]
+            quiet = [(0.0, 0.0), (self.t_stop, 0.0)]
+            return {"v": one, "a1": quiet, "a2": quiet}
+        return {"v": tx.pwl_points(self.victim, UI, self.t_data),
+                "a1": tx.pwl_points(self.aggressors[0], UI, self.t_data),
+                "a2": tx.pwl_points(self.aggressors[1], UI, self.t_data)}
+
+
+def clock_points(t_first_rise, t_stop, vdd, stop=None, delay=0.0, invert=False):
+    """PWL of one bench clock leg: leg p rises at t_first_rise + 2 n UI, leg n is its complement.
+
+    The leg is shifted by delay and held low from stop on.
+    """
+    period = 2 * UI
+
+    def high(time):
+        return (((time - delay - t_first_rise) % period) < UI) != invert
+
+    end = t_stop if stop is None else min(stop, t_stop)
+    points = [(0.0, vdd if high(0.0) else 0.0)]
+    index = int(np.floor((0.0 - delay - t_first_rise) / UI)) + 1
+    while True:
+        time = t_first_rise + delay + index * UI
+        index += 1
+        if time + CLOCK_EDGE >= end:
+            break
+        target = vdd if high(time + 1e-15) else 0.0
+        if target != points[-1][1]:
+            points += [(time, points[-1][1]), (time + CLOCK_EDGE, target)]
+    if stop is not None and points[-1][1] != 0.0:
+        time = max(stop, points[-1][0] + 1e-12)
+        points += [(time, points[-1][1]), (time + CLOCK_EDGE, 0.0)]
+    return points
+
+
+def pwl_text(name, node, points):
+    pairs = " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+    return f"{name} {node} 0 PWL({pairs})"
+
+
+def deck_text(corner, stimulus, save, data_file):
+    """The whole ngspice deck of one lane run."""
+    vdd = corner.vdd
+    lines = [f"* sevrx lane at {corner.name}", f".include {corner.header}", f".param wires={stimulus.wires}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in LANE_SOURCES]
+
+    # supplies, bias current and control
+    # The supply node is not called vdd, because ngspice renamed an instance's node vdd
+    # after the parameter vdd on the behavioural lane and cut the lane off its supply.
+    lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u", "Vcal cal 0 0",
+              f"Vrst rst 0 PWL(0 {vdd} 0.2n {vdd} 0.22n 0)"]
+
+    # transmitters and the coupled channel
+    for name, points in stimulus.drives().items():
+        lines.append(f"Vtx{name}_p src{name}_p 0 PWL(\n{tx.pwl_text(points, 0.5)} )")
+        lines.append(f"Vtx{name}_n src{name}_n 0 PWL(\n{tx.pwl_text(points, -0.5)} )")
+        lines.append(f"Xtx{name} src{name}_p src{name}_n tx{name}_p tx{name}_n 0 tx_model")
+    lines.append("Xch txv_p txv_n txa1_p txa1_n txa2_p txa2_n rxv_p rxv_n rxa1_p rxa1_n rxa2_p rxa2_n 0 channel3")
+
+    # aggressor receivers: matched termination and pad
+    for name in ("a1", "a2"):
+        for leg in ("p", "n"):
+            lines.append(f"Rt{name}{leg} rx{name}_{leg} vterm 50")
+            lines.append(f"Ct{name}{leg} rx{name}_{leg} 0 150f")
+    lines.append("Vterm vterm 0 0.5")
+
+    # bench clock, leg n complements leg p and lags it by the even/odd skew
+    lines.append(pwl_text("Vckp", "ckp_src", clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop)))
+    lines.append(pwl_text("Vckn", "ckn_src", clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop,
+                                                          delay=SKEW, invert=True)))
+    lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
+
+    # static codes
+    ports = []
+    for path in ("e", "o"):
+        for pin, level in zip(CODE_PINS, stimulus.codes[path].levels()):
+            node = f"{pin}_{path}"
+            ports.append(node)
+            lines.append(f"V{node} {node} 0 {vdd * level:.4f}")
+
+    outputs = [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)] + ["clk_word"]
+    lines.append("Xlane rxv_p rxv_n cki_p cki_n iref rst cal " + " ".join(ports + outputs) + " supply 0 rx_lane")
+    for node in outputs:
+        lines.append(f"Cload_{node} {node} 0 1f")
+
+    lines += [".control", "set num_threads=1", f"tran 1p {stimulus.t_stop:.4e} 0 1p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"wrdata {data_file} " + " ".join(save), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(corner, text, stem):
+    """Run one deck in the corner's folder; an ngspice failure or a short run raises."""
+    folder = corner.folder
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(text)
+    init = folder / ".spiceinit"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    init.write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=environment)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise LaneError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
+    return log
+
+
+def read_run(path, names, t_stop):
+    data = wrdata.read_wrdata(path, names)
+    time = data["time"]
+    if time[-1] < 0.999 * t_stop:
+        raise LaneError(f"{path.name} ends at {time[-1] * 1e9:.3f} ns, short of {t_stop * 1e9:.3f} ns")
+    return data
+
+
+def path_node(path, name):
+    return f"v(xlane.xp{path}.{name})"
+
+
+def characterise(corner):
+    """Pulse response, DAC steps and clock insertion from one run with the clocks stopped before the pulse."""
+    t_clock, clock_stop, t_pulse, t_stop = 100e-12, 1.2e-9, 1.6e-9, 7.5e-9
+    probe = 32
+    codes = {"e": PathCodes(level=64, polarity=0), "o": PathCodes(offset=probe, level=64, polarity=1)}
+    stimulus = Stimulus(victim=None, aggressors=None, t_data=t_pulse, t_clock=t_clock, t_stop=t_stop,
+                        clock_stop=clock_stop, codes=codes, pulse=True)
+    save = ["v(xlane.ck_e)", "v(xlane.ck_o)"]
+    for path in "eo":
+        save += [path_node(path, name) for name in ("sum_p", "sum_n", "th_p", "th_n")]
+    names = save
+    text = deck_text(corner, stimulus, save, "pulse.dat")
+    run_deck(corner, text, "pulse")
+    data = read_run(corner.folder / "pulse.dat", names, t_stop)
+    time = data["time"]
+
+    def differential(path, plus, minus):
+        return data[path_node(path, plus)] - data[path_node(path, minus)]
+
+    summer = {path: differential(path, "sum_p", "sum_n") for path in "eo"}
+    threshold = {path: differential(path, "th_p", "th_n") for path in "eo"}
+    quiet = (time > t_pulse - 100e-12) & (time < t_pulse)
+    level = {path: float(np.mean(summer[path][quiet])) for path in "eo"}
+    tap_lsb = (level["e"] - level["o"]) / probe
+    if tap_lsb <= 0:
+        raise LaneError(f"the offset DAC moved the summer by {tap_lsb * probe * 1e3:.2f} mV, not down")
+    step = {path: float(np.mean(threshold[path][quiet])) for path in "eo"}
+    if not (step["e"] > 0 > step["o"]):
+        raise LaneError(f"threshold polarity is wrong: {step['e'] * 1e3:.1f} mV and {step['o'] * 1e3:.1f} mV")
+    level_lsb = (step["e"] - step["o"]) / 128 * THRESHOLD_RATIO
+
+    # clock insertion: 50% at the slicers against the source's 50% point
+    vdd = corner.vdd
+    insertion = {}
+    for path, delay in (("e", 0.0), ("o", SKEW)):
+        rises = waves.crossings(time, data[f"v(xlane.ck_{path})"], vdd / 2)
+        rises = rises[(rises > 0.4e-9) & (rises < clock_stop)]
+        if rises.size < 3:
+            raise LaneError(f"ck_{path} shows {rises.size} rising edges before the clocks stop")
+        first = t_clock + delay + CLOCK_EDGE / 2 + (0 if path == "e" else UI)
+        source = first + 2 * UI * np.round((rises - first) / (2 * UI))
+        insertion[path] = float(np.mean(rises - source))
+
+    response = summer["e"] - level["e"]
+    return Characterisation(time - t_pulse, response, tap_lsb, level_lsb, insertion)
+
+
+@dataclass
+class Characterisation:
+    time: np.ndarray
+    response: np.ndarray
+    tap_lsb: float
+    level_lsb: float
+    insertion: dict
+
+    def cursors(self, instant, count=8, before=1):
+        at = instant + UI * np.arange(-before, count)
+        return dict(zip(range(-before, count), np.interp(at, self.time, self.response)))
+
+    def best_instant(self):
+        """Instant after the pulse start that leaves the most main cursor beyond the residual ISI."""
+        peak = float(self.time[np.argmax(self.response)])
+        best = None
+        for instant in np.linspace(peak - 0.5 * UI, peak + 0.5 * UI, 41):
+            cursor = self.cursors(instant)
+            residual = sum(abs(value) for index, value in cursor.items() if index not in (0, 1, 2))
+            score = cursor[0] - residual
+            if best is None or score > best[0]:
+                best = (score, instant)
+        return best[1]
+
+    def codes(self, instant):
+        """DFE, level and offset codes of both paths from the pulse response at each path's instant."""
+        codes = {}
+        for path, shift, polarity in (("e", 0.0, 0), ("o", SKEW, 1)):
+            cursor = self.cursors(instant + shift)
+            h1 = int(np.clip(np.round(cursor[1] / self.tap_lsb), -63, 63))
+            h2 = int(np.clip(np.round(cursor[2] / self.tap_lsb), -63, 63))
+            level = int(np.clip(np.round(cursor[0] / self.level_lsb), 0, 127))
+            codes[path] = PathCodes(h1=h1, h2=h2, level=level, polarity=polarity)
+        return codes
+
+
+def words(time, data, vdd, t_from):
+    """Serial stream from d0..d7 (or e0..e7) sampled on the rising edges of clk_word after t_from."""
+    edges = waves.crossings(time, data["v(clk_word)"], vdd / 2)
+    edges = edges[edges > t_from]
+    streams = {}
+    for kind in "de":
+        bits = np.stack([waves.logic_levels(time, data[f"v({kind}{index})"], edges, vdd) for index in range(8)], 1)
+        streams[kind] = bits.reshape(-1)
+    return edges, streams
+
+
+def run_lane(corner, wires=1.0):
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = characterise(corner)
+    instant = found.best_instant()
+    codes = found.codes(instant)
+
+    flight_bits = int(np.ceil(instant / UI))
+    latency_guess = flight_bits + DEMUX_BITS
+    count = START_BITS + latency_guess + 127 + 24
+    victim = prbs.prbs(7, count, SEEDS["victim"])
+    aggressors = [prbs.prbs(7, count, SEEDS["a1"]), prbs.prbs(9, count, SEEDS["a2"])]
+
+    # first even sample lands on the first bit's chosen instant
+    t_data = 0.4e-9
+    t_clock = t_data + instant - found.insertion["e"]
+    while t_clock < 50e-12:
+        t_clock += 2 * UI
+    t_stop = t_data + (count + DEMUX_BITS) * UI + instant
+    stimulus = Stimulus(victim, aggressors, t_data, t_clock, t_stop, codes=codes, wires=wires)
+    save = ["v(xlane.ck_e)", "v(xlane.ck_o)", "v(clk_word)", "i(vdd)"]
+    save += [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
+    for path in "eo":
+        save += [path_node(path, "sum_p"), path_node(path, "sum_n")]
+    run_deck(corner, deck_text(corner, stimulus, save, "lane.dat"), "lane")
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = read_run(corner.folder / "lane.dat", save, t_stop)
+    time = data["time"]
+    vdd = corner.vdd
+
+    # recovered words against the sent bits
+    first_arrival = t_data + instant
+    edges, streams = words(time, data, vdd, first_arrival)
+    # start-up bits are dropped from the sent side, so the offset found is START_BITS too large
+    found_alignment = compare.align(victim[START_BITS:], streams["d"], max_latency=latency_guess + START_BITS + 24,
+                                    skip=0)
+    offset = found_alignment.latency_bits - START_BITS
+    checked = found_alignment.bits
+
+    # slicer-input eye at each path's own clock edge, and the error slicers against it
+    heights = {}
+    mismatches = 0
+    compared_error = 0
+    for path, clock, threshold_sign in (("e", "v(xlane.ck_e)", 1), ("o", "v(xlane.ck_o)", -1)):
+        instants = waves.crossings(time, data[clock], vdd / 2)
+        index = np.round((instants - t_data - instant - (SKEW if path == "o" else 0.0)) / UI).astype(int)
+        keep = (index >= START_BITS) & (index < count - 8)
+        instants, index = instants[keep], index[keep]
+        if np.any(index % 2 != (0 if path == "e" else 1)):
+            raise LaneError(f"path {path} samples bits of the wrong parity")
+        values = eye.sample(time, data[path_node(path, "sum_p")] - data[path_node(path, "sum_n")], instants)
+        heights[path] = eye.inner_eye_height(values, victim[index])
+
+        threshold = threshold_sign * codes[path].level * found.level_lsb
+        stream_index = index + offset
+        inside = (stream_index >= 0) & (stream_index < streams["e"].size)
+        expected = (values > threshold).astype(np.uint8)
+        clear = inside & (np.abs(values - threshold) > ERROR_MARGIN)
+        observed = streams["e"][stream_index[clear]]
+        mismatches += int(np.sum(observed != expected[clear]))
+        compared_error += int(np.sum(clear))
+    worst_path, worst = eye.worse_path(heights)
+
+    # supply energy over the compared bits
+    t_first = t_data + instant + START_BITS * UI
+    per_bit = energy.energy_per_bit(time, data["i(vdd)"], vdd, t_first, t_first + checked * UI, checked)
+
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    figures = {
+        "errors": found_alignment.errors + mismatches,
+        "bits": checked,
+        "latency_bits": latency_in_bits(offset, edges, t_data),
+        "eye_height_mv": worst * 1e3,
+        "energy_pj_per_bit": per_bit,
+        "data_errors": found_alignment.errors,
+        "error_slicer_mismatches": mismatches,
+        "error_slicer_checked": compared_error,
+        "eye_even_mv": heights["e"] * 1e3,
+        "eye_odd_mv": heights["o"] * 1e3,
+        "main_cursor_mv": found.cursors(instant)[0] * 1e3,
+        "tap_lsb_mv": found.tap_lsb * 1e3,
+        "level_lsb_mv": found.level_lsb * 1e3,
+        "clock_insertion_ps": found.insertion["e"] * 1e12,
+        "sampling_instant_ps": instant * 1e12,
+        "cpu_s": cpu,
+    }
+    for path in "eo":
+        figures[f"h1_code_{path}"] = codes[path].h1
+        figures[f"h2_code_{path}"] = codes[path].h2
+        figures[f"level_code_{path}"] = codes[path].level
+    return figures
+
+
+def latency_in_bits(offset, edges, t_data):
+    """Bits from a bit's launch at the transmitter to the clk_word edge that delivers it."""
+    first_word = edges[0]
+    # received index i = sent index + offset; bit i sits in word i // 8
+    launches = []
+    for received in range(8, 8 * min(len(edges), 20)):
+        sent = received - offset
+        if sent >= 0:
+            launches.append((edges[received // 8] - (t_data + sent * UI)) / UI)
+    if not launches or first_word <= t_data:
+        raise LaneError("no word was delivered after the pattern started")
+    return float(np.max(launches))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wires", type=float, default=1.0, help="scale of the summers' wire loads")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        figures = run_lane(corner, args.wires)
+    except (LaneError, compare.AlignmentError, ValueError, OSError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+# sevrx
+
+sevrx is a 12 Gb/s NRZ receiver slice for board links between accelerator dies, designed pre-layout on ASAP7 low-threshold FinFETs at 0.7 V. It takes the differential signal from the pad, equalises it with one CTLE stage and a two-tap half-rate DFE, and delivers 8-bit words at 1.5 GHz to the logic, which widens them to 32 bits at 375 MHz.
+
+We treat the even and odd paths of the half-rate slicer as a two-way time-interleaved sampler. Each path has its own h1 and h2 taps, its own error level and its own offset DAC after the equaliser, so the even/odd mismatch in offset, gain and sampling instant is corrected per path. The taps, levels and offsets are adapted by sign-sign LMS from each path's own error slicer. The correction follows the per-channel gain, offset and timing calibration of interleaved ADC receivers (Tsai, Hurst and Lewis, "Time-interleaved analog-to-digital converters for digital communications", section 2).
+
+## Block diagram
+
+```
+   bench                         | sevrx lane (transistors)
+   PRBS7 -> tx_model -+          |
+   PRBS  -> tx_model -+ channel3 | rx_pad -> rx_term -> ctle -+-> summer_e -> slicer (data)  -> sr_latch -+-> demux -> d[7:0]
+   PRBS  -> tx_model -+ (3 lanes)|  150 fF   2 x 50 ohm       |    ^  ^  ^ \-> slicer (error) -> sr_latch -+-> demux -> e[7:0]
+                                 |           cal isolation    |   h1 h2 off       thr_dac (+L/-L), trim
+   6 GHz clock, odd leg 5% UI late ---------> clkbuf -> ck_e, ck_o                     |
+   100 uA ------------------------------------> bias (replica of the CML loads)       +-> summer_o, slicers (odd path, mirror)
+                                 | h1 of each summer comes from the other path's latch, h2 from its own
+```
+
+## Results
+
+Every figure below names the run that made it and what was simulated.
+
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| (filled from the first full run) | | | | |
+
+## Tools and set-up
+
+The project needs `signoff`, the sign-off command installed on the design machine. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in `signoff/pending`. It also needs ngspice, xschem and the ASAP7 kit under `$PDK_ROOT`, which the machine provides, and the Python packages in `requirements.txt`, which both commands below install.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make lane` | builds the netlists and runs the transistor lane at tt, printing its errors, compared bits, latency, eye height, energy per bit and CPU time |
+| `make check` | runs the tests, then `signoff run` on every configuration in `signoff/` |
+
+CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each, with a reason beside every device size |
+| `spice/` | hand-written levels above the leaves: one path, the demux tree and the lane top |
+| `bench/` | ngspice benches, the transmitter and channel models, and behavioural stand-ins for closing the lane |
+| `sevrx/` | the lane bench, channel generator, PRBS, and the measurements with their tests |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | blocks and ports, design review, adaptation rules, failures and plots |
