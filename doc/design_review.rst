@@ -10,49 +10,100 @@ also listed in ``signoff/pending``.
 First review
 ------------
 
-== ============================================================ ======== ============================================================ =====================================================
-#  Failing case                                                 Severity Fix                                                          Covered by
-== ============================================================ ======== ============================================================ =====================================================
-1  CML loads too large for their tail currents: a summer at     high     Loads of about 120 to 150 ohm, and every tail a mirror of a  ``ctle`` and ``h1loop`` benches print each stage's
-   2.4 mA through 450 ohm sat at 0.16 V and no slicer resolved.          replica current set so that I R stays near 0.26 vdd at any   output common mode at every corner; ``prbs_tt``
-                                                                         rfac (``bias``).
-2  Coupling capacitors charged at the operating point, so the   high     Every transmitter holds zero differential through the        ``tests/test_tx.py``; ``prbs_tt``
-   pattern started 225 mV off and nearly every bit read 0.               operating point and starts its pattern afterwards.
-3  170 simulated bits could not yield 127 compared bits after   high     The run length is 127 plus the measured latency plus 16      ``prbs_bits``
-   flight, demux latency and start-up.                                   start-up bits, and the lane prints its latency.
-4  The receive pad was counted twice (channel and rx_pad), and  high     The channel stops at the trace; ``rx_pad`` is the one        ``return_loss``; ``tests/test_front_end.py`` checks
-   return loss at ss fell to 9.5 dB.                                     receive pad.                                                  that the input deck and the lane use the same cells
-5  The h1 loop did not close in its short direction (79.2 ps    high     Both SR latch outputs move one gate after the StrongARM, the ``h1_loop`` and ``h1_loop_slack`` from the skewed
-   from an odd decision to the next even sample).                        h1 pair has its own buffer, and the summer is loaded lightly. ``h1loop`` bench
-6  Slicer noise cannot come from ``.noise``.                    high     Integration-phase estimate of the StrongARM noise.           *to be built* with the model
-7  Model and lane sampled at different instants.                medium   Clock insertion and aperture measured per path and corner.   *to be built* with the model; the lane already
-                                                                                                                                       measures its clock insertion
-8  Taps drew their current from the loads, so the summer common high     Tap DAC bits that are off split their current between both   ``tap_dac`` cell; offset bench *to be built*
-   mode fell 30 mV when they came on, and the offset loop                loads; each error slicer has its own trim; ``thr_dac`` is
-   centred on a stale zero.                                              symmetric about a replica of the summer common mode.
-9  Stage gain followed rfac at corners that pair R and C in one high     Replica bias; a make target for the skewed-passive corners.  *to be built*
-   direction.
-10 Codes held at a rail were never reported, and cal at the     medium   Saturating codes with a rail-vote failure; cal shorts the    logic bench *to be built*; cal isolation is in
-   summer input missed the CTLE offset.                                  CTLE input.                                                  ``rx_term``
-== ============================================================ ======== ============================================================ =====================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CML loads too large for their tail currents: a summer at 2.4 mA through 450 ohm sat at 0.16 V and no slicer resolved.
+     - high
+     - Loads of about 120 to 150 ohm, and every tail a mirror of a replica current set so that I R stays near 0.26 vdd at any rfac (``bias``).
+     - ``ctle`` and ``h1loop`` benches print each stage's output common mode at every corner; ``prbs_tt``
+   * - 2
+     - Coupling capacitors charged at the operating point, so the pattern started 225 mV off and nearly every bit read 0.
+     - high
+     - Every transmitter holds zero differential through the operating point and starts its pattern afterwards.
+     - ``tests/test_tx.py``; ``prbs_tt``
+   * - 3
+     - 170 simulated bits could not yield 127 compared bits after flight, demux latency and start-up.
+     - high
+     - The run length is 127 plus the measured latency plus 16 start-up bits, and the lane prints its latency.
+     - ``prbs_bits``
+   * - 4
+     - The receive pad was counted twice (channel and rx_pad), and return loss at ss fell to 9.5 dB.
+     - high
+     - The channel stops at the trace; ``rx_pad`` is the one receive pad.
+     - ``return_loss``; ``tests/test_front_end.py`` checks that the input deck and the lane use the same cells
+   * - 5
+     - The h1 loop did not close in its short direction (79.2 ps from an odd decision to the next even sample).
+     - high
+     - Both SR latch outputs move one gate after the StrongARM, the h1 pair has its own buffer, and the summer is loaded lightly.
+     - ``h1_loop`` and ``h1_loop_slack`` from the skewed ``h1loop`` bench
+   * - 6
+     - Slicer noise cannot come from ``.noise``.
+     - high
+     - Integration-phase estimate of the StrongARM noise.
+     - *to be built* with the model
+   * - 7
+     - Model and lane sampled at different instants.
+     - medium
+     - Clock insertion and aperture measured per path and corner.
+     - *to be built* with the model; the lane already measures its clock insertion
+   * - 8
+     - Taps drew their current from the loads, so the summer common mode fell 30 mV when they came on, and the offset loop centred on a stale zero.
+     - high
+     - Tap DAC bits that are off split their current between both loads; each error slicer has its own trim; ``thr_dac`` is symmetric about a replica of the summer common mode.
+     - ``tap_dac`` cell; offset bench *to be built*
+   * - 9
+     - Stage gain followed rfac at corners that pair R and C in one direction.
+     - high
+     - Replica bias; a make target for the skewed-passive corners.
+     - *to be built*
+   * - 10
+     - Codes held at a rail were never reported, and cal at the summer input missed the CTLE offset.
+     - medium
+     - Saturating codes with a rail-vote failure; cal shorts the CTLE input.
+     - logic bench *to be built*; cal isolation is in ``rx_term``
 
 Second review
 -------------
 
-== ============================================================ ======== ============================================================ =====================================================
-#  Failing case                                                 Severity Fix                                                          Covered by
-== ============================================================ ======== ============================================================ =====================================================
-11 The cal switch shorts the CTLE input through about 10 ohm    high     ``rx_term`` opens series switches between the termination   ``cal_feedthrough`` row of the input bench; offset
-   while the far end keeps sending, so 42 mV of live data                and the CTLE gates while cal shorts the gates to the common  bench with the transmitter sending *to be built*
-   reaches the CTLE during the zero-input trim.                          mode.
-12 L and O absorb each other's error within a 256-cycle epoch,  high     Alternate the polarity every vote window, drop words taken   logic and model *to be built*; the rule is part of
-   so an L code at its rail never collects 64 one-sided votes            before the threshold settled, and step L and O (and count    their description in ``doc/adaptation.rst``
-   and training reports done 20 mV off centre.                           rail votes) only on the sum of two opposite windows.
-13 No row checks the transistor error path: a slipped error     high     The lane compares every error bit with the sign of the       ``prbs_tt``, ``prbs_corners`` (mismatches count as
-   demux or swapped threshold pair passes every row.                     sampled summer output against +L (even path) and -L (odd     errors)
-                                                                         path).
-14 Taps cannot go negative, and an h2 near zero can need a      medium   ``tap_dac`` has a sign input that moves each on-bit's        ``tap_dac`` cell and the lane codes; signed codes in
-   slightly negative value.                                              current to a cross-wired steering pair.                      the logic and model *to be built*
-15 The demux and the gearbox used the same clk_word edge, so a  high     The demux launches on the falling edge of ``clk_word``; the  demux bench; flow input delays *to be built*
-   gearbox clock tree late by 80 ps captures mixed words.                flow's input delays come from the lane at fast and slow.
-== ============================================================ ======== ============================================================ =====================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The cal switch shorts the CTLE input through about 10 ohm while the far end keeps sending, so 42 mV of live data reaches the CTLE during the zero-input trim.
+     - high
+     - ``rx_term`` opens series switches between the termination   ` and the CTLE gates while cal shorts the gates to the common mode.
+     - `cal_feedthrough`` row of the input bench; offset bench with the transmitter sending *to be built*
+   * - 12
+     - L and O absorb each other's error within a 256-cycle epoch, so an L code at its rail never collects 64 one-sided votes and training reports done 20 mV off centre.
+     - high
+     - Alternate the polarity every vote window, drop words taken before the threshold settled, and step L and O (and count rail votes) only on the sum of two opposite windows.
+     - logic and model *to be built*; the rule is part of their description in ``doc/adaptation.rst``
+   * - 13
+     - No row checks the transistor error path: a slipped error demux or swapped threshold pair passes every row.
+     - high
+     - The lane compares every error bit with the sign of the sampled summer output against +L (even path) and -L (odd path).
+     - ``prbs_tt``, ``prbs_corners`` (mismatches count as errors)
+   * - 14
+     - Taps cannot go negative, and an h2 near zero can need a slightly negative value.
+     - medium
+     - ``tap_dac`` has a sign input that moves each on-bit's current to a cross-wired steering pair.
+     - ``tap_dac`` cell and the lane codes; signed codes in the logic and model *to be built*
+   * - 15
+     - The demux and the gearbox used the same clk_word edge, so a gearbox clock tree late by 80 ps captures mixed words.
+     - high
+     - The demux launches on the falling edge of ``clk_word``; the flow's input delays come from the lane at fast and slow.
+     - demux bench; flow input delays *to be built*

@@ -18,8 +18,12 @@ SKEW = 0.05 * UI
 CLOCK_EDGE = 15e-12
 TX_EDGE = 20e-12
 TX_SWING = 0.5
+
+# largest time step; 1 ps moved no pulse-response cursor by more than 0.4 mV against 2 ps
+STEP = 2e-12
 START_BITS = 16
-DEMUX_BITS = 32
+DEMUX_BITS = 16
+SPARE_BITS = 8
 TAP_BITS = 6
 LEVEL_BITS = 7
 TRIM_CENTRE = 16
@@ -202,7 +206,7 @@ def deck_text(corner, stimulus, save, data_file):
     for node in outputs:
         lines.append(f"Cload_{node} {node} 0 1f")
 
-    lines += [".control", "set num_threads=1", f"tran 1p {stimulus.t_stop:.4e} 0 1p",
+    lines += [".control", "set num_threads=1", f"tran {STEP:.0e} {stimulus.t_stop:.4e} 0 {STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(save), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -244,7 +248,7 @@ def path_node(path, name):
 
 def characterise(corner):
     """Pulse response, DAC steps and clock insertion from one run with the clocks stopped before the pulse."""
-    t_clock, clock_stop, t_pulse, t_stop = 100e-12, 1.2e-9, 1.6e-9, 7.5e-9
+    t_clock, clock_stop, t_pulse, t_stop = 100e-12, 1.0e-9, 1.3e-9, 4.8e-9
     probe = 32
     codes = {"e": PathCodes(level=64, polarity=0), "o": PathCodes(offset=probe, level=64, polarity=1)}
     stimulus = Stimulus(victim=None, aggressors=None, t_data=t_pulse, t_clock=t_clock, t_stop=t_stop,
@@ -278,7 +282,7 @@ def characterise(corner):
     insertion = {}
     for path, delay in (("e", 0.0), ("o", SKEW)):
         rises = waves.crossings(time, data[f"v(xlane.ck_{path})"], vdd / 2)
-        rises = rises[(rises > 0.4e-9) & (rises < clock_stop)]
+        rises = rises[(rises > 0.3e-9) & (rises < clock_stop)]
         if rises.size < 3:
             raise LaneError(f"ck_{path} shows {rises.size} rising edges before the clocks stop")
         first = t_clock + delay + CLOCK_EDGE / 2 + (0 if path == "e" else UI)
@@ -344,7 +348,7 @@ def run_lane(corner, wires=1.0):
 
     flight_bits = int(np.ceil(instant / UI))
     latency_guess = flight_bits + DEMUX_BITS
-    count = START_BITS + latency_guess + 127 + 24
+    count = START_BITS + 127 + SPARE_BITS
     victim = prbs.prbs(7, count, SEEDS["victim"])
     aggressors = [prbs.prbs(7, count, SEEDS["a1"]), prbs.prbs(9, count, SEEDS["a2"])]
 
@@ -353,7 +357,7 @@ def run_lane(corner, wires=1.0):
     t_clock = t_data + instant - found.insertion["e"]
     while t_clock < 50e-12:
         t_clock += 2 * UI
-    t_stop = t_data + (count + DEMUX_BITS) * UI + instant
+    t_stop = t_data + (count + DEMUX_BITS + 8) * UI + instant
     stimulus = Stimulus(victim, aggressors, t_data, t_clock, t_stop, codes=codes, wires=wires)
     save = ["v(xlane.ck_e)", "v(xlane.ck_o)", "v(clk_word)", "i(vdd)"]
     save += [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
