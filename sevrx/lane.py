@@ -1,6 +1,7 @@
 """Transistor lane bench: PRBS7 through the coupled channel into rx_lane, recovered bits against those sent."""
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -329,6 +330,23 @@ class Characterisation:
         return codes
 
 
+def error_mismatches(values, threshold, observed, margin=ERROR_MARGIN):
+    """Error bits that disagree with the sign of the slicer input against its threshold.
+
+    Samples within margin of the threshold are left out, because the slicer's
+    own offset and aperture decide those. Returns (mismatches, bits checked).
+    """
+    values = np.asarray(values, dtype=float)
+    observed = np.asarray(observed)
+    if values.ndim != 1 or values.shape != observed.shape or values.size == 0:
+        raise ValueError("error check needs equal, non-empty sample and bit arrays")
+    if not np.all(np.isfinite(values)) or not np.all((observed == 0) | (observed == 1)):
+        raise ValueError("error check needs finite samples and bits of 0 and 1")
+    clear = np.abs(values - threshold) > margin
+    expected = (values > threshold).astype(np.uint8)
+    return int(np.sum(observed[clear] != expected[clear])), int(np.sum(clear))
+
+
 def words(time, data, vdd, t_from):
     """Serial stream from d0..d7 (or e0..e7) sampled on the rising edges of clk_word after t_from."""
     edges = waves.crossings(time, data["v(clk_word)"], vdd / 2)
@@ -382,7 +400,7 @@ def run_lane(corner, wires=1.0):
     heights = {}
     mismatches = 0
     compared_error = 0
-    for path, clock, threshold_sign in (("e", "v(xlane.ck_e)", 1), ("o", "v(xlane.ck_o)", -1)):
+    for path, clock in (("e", "v(xlane.ck_e)"), ("o", "v(xlane.ck_o)")):
         instants = waves.crossings(time, data[clock], vdd / 2)
         index = np.round((instants - t_data - instant - (SKEW if path == "o" else 0.0)) / UI).astype(int)
         keep = (index >= START_BITS) & (index < count - 8)
@@ -392,14 +410,13 @@ def run_lane(corner, wires=1.0):
         values = eye.sample(time, data[path_node(path, "sum_p")] - data[path_node(path, "sum_n")], instants)
         heights[path] = eye.inner_eye_height(values, victim[index])
 
-        threshold = threshold_sign * codes[path].level * found.level_lsb
+        threshold = (1 - 2 * codes[path].polarity) * codes[path].level * found.level_lsb
         stream_index = index + offset
         inside = (stream_index >= 0) & (stream_index < streams["e"].size)
-        expected = (values > threshold).astype(np.uint8)
-        clear = inside & (np.abs(values - threshold) > ERROR_MARGIN)
-        observed = streams["e"][stream_index[clear]]
-        mismatches += int(np.sum(observed != expected[clear]))
-        compared_error += int(np.sum(clear))
+        found_mismatches, found_checked = error_mismatches(values[inside], threshold,
+                                                           streams["e"][stream_index[inside]])
+        mismatches += found_mismatches
+        compared_error += found_checked
     worst_path, worst = eye.worse_path(heights)
 
     # supply energy over the compared bits
@@ -425,6 +442,9 @@ def run_lane(corner, wires=1.0):
         "sampling_instant_ps": instant * 1e12,
         "cpu_s": cpu,
     }
+    run = {"corner": corner.name, "t_data": t_data, "instant": instant, "ui": UI, "skew": SKEW, "count": count,
+           "start_bits": START_BITS, "wires": wires, "victim": victim.tolist()}
+    (corner.folder / "lane.json").write_text(json.dumps(run))
     for path in "eo":
         figures[f"h1_code_{path}"] = codes[path].h1
         figures[f"h2_code_{path}"] = codes[path].h2

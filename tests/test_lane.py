@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from sevrx import lane
+
+
+def test_codes_to_pins_with_sign():
+    pins = dict(zip(lane.CODE_PINS, lane.PathCodes(h1=13, h2=-5, offset=0, level=100, polarity=1).levels()))
+    assert [pins[f"h1c{bit}"] for bit in range(6)] == [1, 0, 1, 1, 0, 0]
+    assert pins["h1s"] == 0
+    assert [pins[f"h2c{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert pins["h2s"] == 1
+    assert sum(pins[f"lc{bit}"] << bit for bit in range(7)) == 100
+    assert pins["pol"] == 1
+    assert sum(pins[f"td{bit}"] << bit for bit in range(5)) == 16
+
+
+@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1)])
+def test_codes_out_of_range_raise(codes):
+    with pytest.raises(lane.LaneError):
+        lane.PathCodes(**codes).levels()
+
+
+def synthetic(cursors, tap_lsb=1e-3, level_lsb=2e-3):
+    """A pulse response with the given cursors at 1 UI spacing, peak at 500 ps."""
+    time = np.linspace(0, 2e-9, 4001)
+    response = np.zeros_like(time)
+    for index, value in cursors.items():
+        response += value * np.maximum(0, 1 - np.abs(time - 500e-12 - index * lane.UI) / lane.UI)
+    return lane.Characterisation(time, response, tap_lsb, level_lsb, {"e": 20e-12, "o": 20e-12})
+
+
+def test_codes_follow_the_cursors():
+    found = synthetic({-1: 0.005, 0: 0.100, 1: 0.030, 2: -0.006})
+    instant = found.best_instant()
+    assert instant == pytest.approx(500e-12, abs=2e-12)
+    codes = found.codes(instant)
+    assert codes["e"].h1 == 30 and codes["e"].h2 == -6 and codes["e"].level == 50
+    assert codes["e"].polarity == 0 and codes["o"].polarity == 1
+
+
+def test_codes_scale_with_the_lsb():
+    found = synthetic({0: 0.100, 1: 0.030, 2: 0.010}, tap_lsb=2e-3, level_lsb=1e-3)
+    codes = found.codes(500e-12)["e"]
+    assert (codes.h1, codes.h2, codes.level) == (15, 5, 100)
+
+
+def test_error_bits_against_both_thresholds():
+    values = np.array([0.13, 0.07, -0.07, -0.13, 0.105])
+    above = np.array([1, 0, 0, 0, 1])
+    assert lane.error_mismatches(values, 0.10, above) == (0, 4)
+    below = np.array([1, 1, 1, 0, 1])
+    assert lane.error_mismatches(values, -0.10, below) == (0, 5)
+    # a swapped threshold pair shows as mismatches
+    assert lane.error_mismatches(values, -0.10, above) == (2, 5)
+    assert lane.error_mismatches(values, 0.10, below) == (2, 4)
+
+
+def test_error_check_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        lane.error_mismatches([0.1, 0.2], 0.0, [1])
+    with pytest.raises(ValueError):
+        lane.error_mismatches([0.1, np.nan], 0.0, [1, 1])
+    with pytest.raises(ValueError):
+        lane.error_mismatches([0.1, 0.2], 0.0, [1, 2])
+
+
+def word_waves(bits, vdd=0.7):
+    """clk_word rising every 8 UI, each output holding its bit of the word around that edge."""
+    count = len(bits) // 8
+    time = np.linspace(0, count * 8 * lane.UI, 20001)
+    phase = (time % (8 * lane.UI)) / (8 * lane.UI)
+    data = {"v(clk_word)": np.where((phase > 0.5), vdd, 0.0)}
+    word = np.clip(np.floor(time / (8 * lane.UI) - 0.25).astype(int), 0, count - 1)
+    for kind in "de":
+        for index in range(8):
+            data[f"v({kind}{index})"] = vdd * np.asarray(bits)[word * 8 + index]
+    return time, data
+
+
+def test_words_keep_bit_order():
+    bits = np.random.default_rng(3).integers(0, 2, 8 * 6)
+    time, data = word_waves(bits)
+    edges, streams = lane.words(time, data, 0.7, 0.0)
+    assert len(edges) == 6
+    assert list(streams["d"]) == list(bits)
+    swapped = dict(data, **{"v(d0)": data["v(d1)"], "v(d1)": data["v(d0)"]})
+    assert list(lane.words(time, swapped, 0.7, 0.0)[1]["d"]) != list(bits)
+
+
+def test_clock_legs_are_complementary_with_the_skew():
+    p = lane.clock_points(100e-12, 2e-9, 0.7)
+    n = lane.clock_points(100e-12, 2e-9, 0.7, delay=lane.SKEW, invert=True)
+    for points in (p, n):
+        assert np.all(np.diff([time for time, _ in points]) > 0)
+    rise_p = [time for (time, value), (_, before) in zip(p[1:], p) if value == 0.7 and before == 0.0]
+    fall_n = [time for (time, value), (_, before) in zip(n[1:], n) if value == 0.0 and before == 0.7]
+    assert rise_p[0] - lane.CLOCK_EDGE == pytest.approx(100e-12, abs=1e-15)
+    offsets = np.array(fall_n[:5]) - np.array(rise_p[:5])
+    assert offsets == pytest.approx(lane.SKEW, abs=1e-15)
+
+
+def test_clocks_stop_low():
+    points = lane.clock_points(100e-12, 3e-9, 0.7, stop=1.0e-9)
+    assert points[-1][1] == 0.0
+    assert all(value == 0.0 for time, value in points if time > 1.0e-9 + lane.CLOCK_EDGE)
