@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -104,3 +107,26 @@ def test_clocks_stop_low():
     points = lane.clock_points(100e-12, 3e-9, 0.7, stop=1.0e-9)
     assert points[-1][1] == 0.0
     assert all(value == 0.0 for time, value in points if time > 1.0e-9 + lane.CLOCK_EDGE)
+
+
+def deck(pulse=False):
+    corner = lane.Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
+    bits = np.array([1, 1, 0, 1, 0, 0, 1])
+    stimulus = lane.Stimulus(bits, [bits, 1 - bits], 0.4e-9, 0.1e-9, 1.5e-9, pulse=pulse)
+    return lane.deck_text(corner, stimulus, ["v(clk_word)"], "out.dat")
+
+
+@pytest.mark.parametrize("pulse", [False, True])
+def test_transmitters_start_at_zero_differential(pulse):
+    """Coupling capacitors must start uncharged, so every transmitter leg is 0 V through the operating point."""
+    text = deck(pulse)
+    sources = re.findall(r"(?m)^(Vtx\w+) \S+ 0 PWL\(\n\+ (\S+) (\S+)", text)
+    assert len(sources) == 6
+    for name, time, value in sources:
+        assert float(time.rstrip("p")) == 0.0 and float(value) == 0.0, name
+
+
+def test_lane_deck_supply_is_not_named_vdd():
+    text = deck()
+    assert re.search(r"(?m)^Vdd supply 0 ", text)
+    assert re.search(r"(?m)^Xlane .* supply 0 rx_lane$", text)
