@@ -3,6 +3,7 @@
 .param wires=1
 .param ui=83.33p skew=4.17p
 .param lv0=0 lv1=0 lv2=0 lv3=0
+.param bias_sum=0 bias_tap=0
 
 * Both paths of the lane from the clock legs to the h1 taps. hc0..hc5 is the
 * h1 code of both summers, h2 and offset stay at zero.
@@ -17,17 +18,15 @@ ndt vb_tap vb_tap vss vss nmos_lvt l=20n nfin=4
 * clocks
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
 
-* The slicers run at trim code 17 (t0 and t4 high). Code 16 sits about 10 mV
-* off centre at tt, which is more than the 8 mV under test.
-
+* slicers at trim code 16, the centre
 * even path
 xsume eq_p eq_n sum_e_p sum_e_n vb_sum vdd vss summer
 xh1e qo_h1 qo_h1b hc0 hc1 hc2 hc3 hc4 hc5 vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
 xh2e qe qeb vss vss vss vss vss vss vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
 xofe vdd vss vss vss vss vss vss vss vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
-xsde sum_e_p sum_e_n vcm_ref vcm_ref vdd vss vss vss vdd ck_e dse_b dre_b vdd vss slicer
+xsde sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vdd ck_e dse_b dre_b vdd vss slicer
 xlde dse_b dre_b qe_h1 qe_h1b qe qeb vdd vss sr_latch
-xsee sum_e_p sum_e_n vcm_ref vcm_ref vdd vss vss vss vdd ck_e ese_b ere_b vdd vss slicer
+xsee sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vdd ck_e ese_b ere_b vdd vss slicer
 xlee ese_b ere_b eeh1 eeh1b ee eeb vdd vss sr_latch
 
 * odd path
@@ -35,9 +34,9 @@ xsumo eq_p eq_n sum_o_p sum_o_n vb_sum vdd vss summer
 xh1o qe_h1 qe_h1b hc0 hc1 hc2 hc3 hc4 hc5 vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
 xh2o qo qob vss vss vss vss vss vss vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
 xofo vdd vss vss vss vss vss vss vss vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
-xsdo sum_o_p sum_o_n vcm_ref vcm_ref vdd vss vss vss vdd ck_o dso_b dro_b vdd vss slicer
+xsdo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vdd ck_o dso_b dro_b vdd vss slicer
 xldo dso_b dro_b qo_h1 qo_h1b qo qob vdd vss sr_latch
-xseo sum_o_p sum_o_n vcm_ref vcm_ref vdd vss vss vss vdd ck_o eso_b ero_b vdd vss slicer
+xseo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vdd ck_o eso_b ero_b vdd vss slicer
 xleo eso_b ero_b eoh1 eoh1b eo eob vdd vss sr_latch
 
 * h1 wires across to the other path
@@ -75,7 +74,10 @@ ceo eo vss {0.15f*cfac}
 ceob eob vss {0.15f*cfac}
 .ends loops
 
+* The loops have their own supply, which is held at zero while the replica
+* is swept, so that the sweep solves the replica alone.
 vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 vcm vcm_ref 0 {0.74*vdd}
 
 * bench clock, leg n is the complement of leg p and 5% of a UI late
@@ -99,71 +101,80 @@ rcka ckp_s cka_p {50*rfac}
 rckan ckn_s cka_n {50*rfac}
 rxa xp eqa_p {120*rfac}
 rxan xn eqa_n {120*rfac}
-xa cka_p cka_n eqa_p eqa_n vdd vdd vdd vdd vdd vdd vcm_ref vdd 0 loops
+xa cka_p cka_n eqa_p eqa_n vdd vdd vdd vdd vdd vdd vcm_ref vddl 0 loops
 
 rckb ckp_s ckb_p {50*rfac}
 rckbn ckn_s ckb_n {50*rfac}
 rxb xp eqb_p {120*rfac}
 rxbn xn eqb_n {120*rfac}
-xb ckb_p ckb_n eqb_p eqb_n 0 0 0 0 0 0 vcm_ref vdd 0 loops
+xb ckb_p ckb_n eqb_p eqb_n 0 0 0 0 0 0 vcm_ref vddl 0 loops
 
-* replica summer for the input levels
+* replica summer for the input levels, swept as cal_p - cal_n = 2 v(vcal)
 iucs vdd cal_sum {0.26*vdd/(4550*rfac)}
 ncds cal_sum cal_sum 0 0 nmos_lvt l=20n nfin=4
 iuct vdd cal_tap {0.26*vdd/(4550*rfac)}
 ncdt cal_tap cal_tap 0 0 nmos_lvt l=20n nfin=4
-vcalp cal_p 0 {0.74*vdd}
-vcaln cal_n 0 {0.74*vdd}
+vcal cal_p vcm_ref 0
+ecaln cal_n vcm_ref cal_p vcm_ref -1
 xcal cal_p cal_n cal_op cal_on cal_sum vdd 0 summer
 xcalh1 vdd 0 vdd vdd vdd vdd vdd vdd 0 cal_op cal_on cal_tap vdd 0 tap_dac
 xcalh2 vdd 0 0 0 0 0 0 0 0 cal_op cal_on cal_tap vdd 0 tap_dac
 xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on cal_tap vdd 0 tap_dac
 
+* The transient starts with uic, because the operating point of the loops
+* stalls in gmin and source stepping at 0 C. Each latch starts with its last
+* decision of the pattern (in xb, the decision without h1), the odd slicers
+* start latched because ck_o is high, and the bias lines start at the
+* replica's diode voltages.
+.ic v(cka_n)={vdd} v(ckb_n)={vdd}
+.ic v(xa.xclk.even1)={vdd} v(xa.xclk.even3)={vdd} v(xa.ck_e)=0
+.ic v(xa.xclk.odd2)={vdd} v(xa.ck_o)={vdd}
+.ic v(xb.xclk.even1)={vdd} v(xb.xclk.even3)={vdd} v(xb.ck_e)=0
+.ic v(xb.xclk.odd2)={vdd} v(xb.ck_o)={vdd}
+.ic v(xa.vb_sum)={bias_sum} v(xa.vb_tap)={bias_tap}
+.ic v(xb.vb_sum)={bias_sum} v(xb.vb_tap)={bias_tap}
+.ic v(xa.dso_b)={vdd} v(xa.dro_b)=0 v(xa.eso_b)={vdd} v(xa.ero_b)=0
+.ic v(xa.xldo.q_int)=0 v(xa.xldo.qb_int)={vdd} v(xa.xleo.q_int)=0 v(xa.xleo.qb_int)={vdd}
+.ic v(xa.xlde.q_int)=0 v(xa.xlde.qb_int)={vdd} v(xa.xlee.q_int)=0 v(xa.xlee.qb_int)={vdd}
+.ic v(xb.dso_b)={vdd} v(xb.dro_b)=0 v(xb.eso_b)={vdd} v(xb.ero_b)=0
+.ic v(xb.xldo.q_int)=0 v(xb.xldo.qb_int)={vdd} v(xb.xleo.q_int)=0 v(xb.xleo.qb_int)={vdd}
+.ic v(xb.xlde.q_int)={vdd} v(xb.xlde.qb_int)=0 v(xb.xlee.q_int)={vdd} v(xb.xlee.qb_int)=0
+
 .control
 set num_threads=1
 
-* Input levels for this corner. The main pair compresses at these levels,
-* so each one is found by a few operating points on the replica.
-op
-let half = v(vdd)/2
-let vcm = 0.74*v(vdd)
-let h1 = v(cal_on)-v(cal_op)
-set half = $&half
-set vcm = $&vcm
+* Input levels and bias for this corner. The main pair compresses at these
+* levels, so they are read off a sweep of the replica.
+alter vddl dc = 0
+dc vcal 0 0.1 1m
+let out = v(cal_op)-v(cal_on)
+let level = v(cal_p)-v(cal_n)
+let h1 = -out[0]
+let half = v(vdd)[0]/2
+let sum_bias = v(cal_sum)[0]
+let tap_bias = v(cal_tap)[0]
 set h1 = $&h1
+set half = $&half
 echo "h1_tap_v = $&h1"
-foreach margin -0.008 0.008
-  let target = $h1+$margin
-  set target = $&target
-  set level = $&target
-  repeat 4
-    let up = $vcm+$level/2
-    let down = -$level/2+$vcm
-    alter vcalp dc = $&up
-    alter vcaln dc = $&down
-    op
-    let level = $level*$target/(v(cal_op)-v(cal_on)+$h1)
-    set level = $&level
-  end
-  if $margin < 0
-    set below = $level
-  else
-    set above = $level
-  end
-end
-let l0 = -$below
-let l1 = $above
-let l2 = $below
-let l3 = -$above
+meas dc below find level when out=-0.008
+meas dc above find level when out=0.008
+let l0 = -below
+let l1 = above
+let l2 = below
+let l3 = -above
 alterparam lv0 = $&l0
 alterparam lv1 = $&l1
 alterparam lv2 = $&l2
 alterparam lv3 = $&l3
+alterparam bias_sum = $&sum_bias
+alterparam bias_tap = $&tap_bias
 
+* The reset also restores vddl. A maximum step of 2 ps moves the 90% crossing
+* by well under a picosecond against 1 ps.
 foreach load 1 2
   alterparam wires = $load
   reset
-  tran 1p 760p
+  tran 1p 760p 0 2p uic
 
   * even decision to the odd summer
   let step_o = v(xa.sum_o_p)-v(xa.sum_o_n)-v(xb.sum_o_p)+v(xb.sum_o_n)
