@@ -447,7 +447,8 @@ def run_lane(corner, wires=1.0):
         "cpu_s": cpu,
     }
     run = {"corner": corner.name, "t_data": t_data, "instant": instant, "ui": UI, "skew": SKEW, "count": count,
-           "start_bits": START_BITS, "wires": wires, "victim": victim.tolist()}
+           "start_bits": START_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
+           "errors": figures["errors"]}
     (corner.folder / "lane.json").write_text(json.dumps(run))
     for path in "eo":
         figures[f"h1_code_{path}"] = codes[path].h1

@@ -44,16 +44,17 @@ def main(argv=None):
     for axis, (path, title) in zip(axes, (("e", "even path"), ("o", "odd path"))):
         offsets, rows = traces[path]
         for row in rows:
-            axis.plot(offsets * 1e12, row * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
+            axis.plot(offsets * 1e12, row * 1e3, color="tab:blue", alpha=0.3, linewidth=0.5)
         axis.axvline(0, color="grey", linewidth=0.8)
         axis.set_title(f"{title}, {len(rows)} samples")
         axis.set_xlabel("time from sampling edge (ps)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summer output (mV, differential)")
-    figure.suptitle(f"Transistor lane at {run['corner']}: slicer inputs, PRBS7 through channel3, "
-                    f"wire loads x{run['wires']:g}", fontsize=9)
+    compared = f", {run['bits']} bits compared, {run['errors']} errors" if "bits" in run else ""
+    figure.suptitle(f"Transistor lane (schematic) at {run['corner']}, lane bench under signoff: slicer inputs, "
+                    f"PRBS7 through channel3, {run['count']} bits sent{compared}", fontsize=8)
     figure.tight_layout()
-    figure.savefig(argv[1], dpi=90)
+    figure.savefig(argv[1], dpi=72)
     return 0
 
 

@@ -19,11 +19,23 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 
 ## Results
 
-Every figure below names the run that made it and what was simulated.
+Every figure below comes from a pre-layout transistor simulation of the schematics; no layout exists and the bit model is not built yet. The lane figures are from `signoff sim signoff/sevrx.toml lane --corner NAME` (151 bits sent, 16 start-up bits left out, 135 compared, about 1100 s of CPU a corner), the block figures from `signoff sim` of the input, ctle and h1loop benches. The DFE and level codes come from the lane's own pulse response at each corner, because the training logic is not built. A transient of 135 bits has no device noise and proves no error rate.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| (filled from the first full run) | | | | |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | 135 | 135 | 135 | 135 | at least 127 |
+| Latency, pad to word (lane) | 26.0 bits | 26.3 bits | 26.1 bits | 25.9 bits | |
+| Eye height at the slicer input (lane) | 154 mV | 124 mV | 120 mV | 137 mV | at least 40 mVppd at ss |
+| Energy per bit, clock buffers and demux included (lane) | 0.555 pJ | 0.412 pJ | 0.393 pJ | 0.784 pJ | at most 1.2 pJ at tt |
+| Input return loss, 10 MHz to 6 GHz (input) | 15.9 dB | 13.2 dB | 13.1 dB | 16.0 dB | at least 10 dB |
+| CTLE boost at 6 GHz over DC (ctle) | 9.5 dB | 8.8 dB | 9.7 dB | 8.6 dB | at least 6 dB at ss |
+| h1 loop, clock edge to 90% of the step (h1loop) | 39.7 ps | 55.2 ps | 50.8 ps | 30.8 ps | at most 83 ps at ss |
+| h1 loop slack to the next sampling edge (h1loop) | 39.9 ps | 24.5 ps | 28.8 ps | 48.8 ps | at least 0 ps at ss |
+
+The rows of the specification that rest on the bit model, the logic, the offset bench and the flow are not built yet and stand in `signoff/pending`. `doc/datasheet.rst` has the full tables, and `doc/eye_tt.png` shows the slicer inputs of the lane at tt.
+
+![Slicer inputs of the transistor lane at tt](doc/eye_tt.png)
 
 ## Tools and set-up
 
