@@ -57,9 +57,10 @@ response at the same corner, because the logic that trains them is not built
 yet. A transient run in ngspice has no device noise, so a run proves no error
 rate beyond its bit count.
 
-Each corner was run once with ``signoff sim signoff/sevrx.toml lane --corner
-NAME``: 151 bits sent, of which the first 16 are start-up bits left out of
-every figure, and 135 compared.
+The figures are from ``signoff run signoff/sevrx.toml`` (``make check``), which
+runs the lane once at each corner: 151 bits sent, of which the first 16 are
+start-up bits left out of every figure, and 135 compared. Earlier runs of
+``signoff sim`` at each corner gave the same figures.
 
 ================================ ======== ======== ======== ======== =====================
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
@@ -75,7 +76,7 @@ h1 code, even / odd              17 / 13  25 / 21  34 / 28  11 / 9
 h2 code, even / odd              -7 / -7  -8 / -8  -14/-14  1 / 1
 level code, even / odd           57 / 58  55 / 55  63 / 63  49 / 50
 clock insertion to the slicers   19.5 ps  25.0 ps  23.4 ps  16.2 ps
-CPU time of the run              1133 s   1140 s   1095 s   1056 s
+CPU time of the run              950 s    948 s    998 s    972 s
 ================================ ======== ======== ======== ======== =====================
 
 The eye height is the inner eye of the differential summer output, sampled at
