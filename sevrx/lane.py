@@ -6,6 +6,7 @@ import os
 import resource
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +35,8 @@ ERROR_MARGIN = 0.015
 THRESHOLD_RATIO = 1.0
 
 SEEDS = {"victim": 1, "a1": 37, "a2": 101}
+
+LIMITS = ROOT / "signoff/sevrx.limits.toml"
 
 LANE_SOURCES = [
     "spice/rx_path.sp",
@@ -68,6 +71,9 @@ class Corner:
         for path in (corner.header, corner.netlist):
             if not path.is_file():
                 raise LaneError(f"missing {path}")
+        known = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
+        if corner.name not in known:
+            raise LaneError(f"unknown corner {corner.name}; the limits define {', '.join(known)}")
         return corner
 
 

@@ -130,3 +130,31 @@ def test_lane_deck_supply_is_not_named_vdd():
     text = deck()
     assert re.search(r"(?m)^Vdd supply 0 ", text)
     assert re.search(r"(?m)^Xlane .* supply 0 rx_lane$", text)
+
+
+def environment(tmp_path, **changes):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def test_corner_from_signoff(tmp_path, monkeypatch):
+    for name, value in environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    corner = lane.Corner.from_environment()
+    assert corner.name == "tt" and corner.vdd == 0.7
+
+
+@pytest.mark.parametrize("changes", [{"SIGNOFF_CORNER": "nokit_slow"}, {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"},
+                                     {"SIGNOFF_HEADER": None}])
+def test_lane_refuses_a_bad_corner_or_missing_netlist(tmp_path, monkeypatch, changes):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in environment(tmp_path, **changes).items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(lane.LaneError):
+        lane.Corner.from_environment()
+    assert lane.main([]) == 1
