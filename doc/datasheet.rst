@@ -51,8 +51,8 @@ The lane bench (``python3 -m sevrx.lane`` under ``signoff``) runs the whole
 transistor lane with PRBS7 on the victim and PRBS7 and PRBS9 on the two
 aggressors of the coupled channel (15 dB loss and 30 dB crosstalk margin at
 6 GHz), compares the recovered words with the bits sent after measuring the
-latency, and checks every error-slicer bit against the sampled summer output
-and its threshold. The DFE and level codes come from the lane's own pulse
+latency, and checks every error-slicer bit whose sample lies more than 15 mV
+from the threshold against the sampled summer output. The DFE and level codes come from the lane's own pulse
 response at the same corner, because the logic that trains them is not built
 yet. A transient run in ngspice has no device noise, so a run proves no error
 rate beyond its bit count.

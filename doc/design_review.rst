@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, before any circuit was drawn. Each
-finding below is a failing case that was worked through the plan, the fix
-that went into the design, and the test or run that now covers it. Entries
+The plan was reviewed twice by reading. Each finding below is a failing case
+that was worked through the plan, the fix that went into the design, and the
+test or run that now covers it. The second review's cases were each checked
+with the shortest run that shows them, where the part exists. Entries
 marked *to be built* name parts of the design that do not exist yet. They are
 also listed in ``signoff/pending``.
 
@@ -85,8 +86,8 @@ Second review
    * - 11
      - The cal switch shorts the CTLE input through about 10 ohm while the far end keeps sending, so 42 mV of live data reaches the CTLE during the zero-input trim.
      - high
-     - ``rx_term`` opens series switches between the termination   ` and the CTLE gates while cal shorts the gates to the common mode.
-     - `cal_feedthrough`` row of the input bench; offset bench with the transmitter sending *to be built*
+     - ``rx_term`` opens series switches between the termination and the CTLE gates while cal shorts the gates to the common mode.
+     - ``cal_feedthrough`` row of the input bench (0.013 mV at ss_hot, the worst corner); offset bench with the transmitter sending *to be built*
    * - 12
      - L and O absorb each other's error within a 256-cycle epoch, so an L code at its rail never collects 64 one-sided votes and training reports done 20 mV off centre.
      - high
@@ -96,14 +97,14 @@ Second review
      - No row checks the transistor error path: a slipped error demux or swapped threshold pair passes every row.
      - high
      - The lane compares every error bit with the sign of the sampled summer output against +L (even path) and -L (odd path).
-     - ``prbs_tt``, ``prbs_corners`` (mismatches count as errors)
+     - ``error_path`` row, and ``prbs_tt`` and ``prbs_corners``, in which mismatches count as errors
    * - 14
      - Taps cannot go negative, and an h2 near zero can need a slightly negative value.
      - medium
      - ``tap_dac`` has a sign input that moves each on-bit's current to a cross-wired steering pair.
-     - ``tap_dac`` cell and the lane codes; signed codes in the logic and model *to be built*
+     - ``tap_dac`` cell and the lane codes: the pulse response gives h2 codes of -7 to -14 at tt and the slow corners and +1 at ff_cold; signed codes in the logic and model *to be built*
    * - 15
      - The demux and the gearbox used the same clk_word edge, so a gearbox clock tree late by 80 ps captures mixed words.
      - high
      - The demux launches on the falling edge of ``clk_word``; the flow's input delays come from the lane at fast and slow.
-     - demux bench; flow input delays *to be built*
+     - the lane samples every word on the rising edge of ``clk_word`` at each corner; flow input delays *to be built*
