@@ -108,7 +108,7 @@ return loss, 10 MHz-6 GHz    15.9 dB  13.2 dB  13.1 dB  16.0 dB  at least 10 dB
 cal feedthrough (mV)         0.0001   0.013    0.00002  0.00001  at most 12 mV
 CTLE boost at 6 GHz          9.5 dB   8.8 dB   9.7 dB   8.6 dB   at least 6 dB
 CTLE DC gain                 -3.4 dB  -3.4 dB  -3.1 dB  -3.4 dB
-termination common mode     0.518 V  0.492 V  0.492 V  0.544 V
+termination common mode      0.518 V  0.492 V  0.492 V  0.544 V
 CTLE output common mode      0.519 V  0.500 V  0.508 V  0.537 V
 summer output common mode    0.521 V  0.500 V  0.500 V  0.544 V
 h1 loop delay                39.7 ps  55.2 ps  50.8 ps  30.8 ps  at most 83 ps
