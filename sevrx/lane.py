@@ -31,7 +31,7 @@ LEVEL_BITS = 7
 TRIM_CENTRE = 16
 ERROR_MARGIN = 0.015
 
-# threshold pair gain of the slicer against its input pair
+# threshold pair gain of the slicer against its input pair, 1.006 at tt and ss_hot
 THRESHOLD_RATIO = 1.0
 
 SEEDS = {"victim": 1, "a1": 37, "a2": 101}
@@ -100,6 +100,8 @@ class PathCodes:
                 raise LaneError(f"{name} code {code} is out of range")
         if not 0 <= self.level < 2 ** LEVEL_BITS:
             raise LaneError(f"level code {self.level} is out of range")
+        if not (0 <= self.trim_data < 32 and 0 <= self.trim_error < 32):
+            raise LaneError(f"trim codes {self.trim_data} and {self.trim_error} are out of range")
         return (tap(self.h1) + tap(self.h2) + tap(self.offset) + binary(self.level, LEVEL_BITS) + [self.polarity]
                 + binary(self.trim_data, 5) + binary(self.trim_error, 5))
 
@@ -162,11 +164,6 @@ def clock_points(t_first_rise, t_stop, vdd, stop=None, delay=0.0, invert=False):
     return points
 
 
-def pwl_text(name, node, points):
-    pairs = " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
-    return f"{name} {node} 0 PWL({pairs})"
-
-
 def deck_text(corner, stimulus, save, data_file):
     """The whole ngspice deck of one lane run."""
     vdd = corner.vdd
@@ -195,9 +192,9 @@ def deck_text(corner, stimulus, save, data_file):
     lines.append("Vterm vterm 0 0.5")
 
     # bench clock, leg n complements leg p and lags it by the even/odd skew
-    lines.append(pwl_text("Vckp", "ckp_src", clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop)))
-    lines.append(pwl_text("Vckn", "ckn_src", clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop,
-                                                          delay=SKEW, invert=True)))
+    for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
+        points = clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop, delay, invert)
+        lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
     lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
 
     # static codes
@@ -267,10 +264,8 @@ def characterise(corner):
     save = ["v(xlane.ck_e)", "v(xlane.ck_o)"]
     for path in "eo":
         save += [path_node(path, name) for name in ("sum_p", "sum_n", "th_p", "th_n")]
-    names = save
-    text = deck_text(corner, stimulus, save, "pulse.dat")
-    run_deck(corner, text, "pulse")
-    data = read_run(corner.folder / "pulse.dat", names, t_stop)
+    run_deck(corner, deck_text(corner, stimulus, save, "pulse.dat"), "pulse")
+    data = read_run(corner.folder / "pulse.dat", save, t_stop)
     time = data["time"]
 
     def differential(path, plus, minus):

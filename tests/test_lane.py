@@ -18,7 +18,7 @@ def test_codes_to_pins_with_sign():
     assert sum(pins[f"td{bit}"] << bit for bit in range(5)) == 16
 
 
-@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1)])
+@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1), dict(trim_data=32)])
 def test_codes_out_of_range_raise(codes):
     with pytest.raises(lane.LaneError):
         lane.PathCodes(**codes).levels()
