@@ -67,7 +67,7 @@ Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
 ================================ ======== ======== ======== ======== =====================
 bit errors, data and error path  0        0        0        0        0
 bits compared                    135      135      135      135      at least 127
-error-slicer bits checked        88       101      107      71
+error-slicer bits checked        88       101      107      70
 latency, pad to word (bits)      26.0     26.3     26.1     25.9
 eye height at the slicer input   154 mV   124 mV   120 mV   137 mV   40 mVppd at ss
 energy per bit, VDD              0.555 pJ 0.412 pJ 0.393 pJ 0.784 pJ at most 1.2 pJ at tt
@@ -76,7 +76,7 @@ h1 code, even / odd              17 / 13  25 / 21  34 / 28  11 / 9
 h2 code, even / odd              -7 / -7  -8 / -8  -14/-14  1 / 1
 level code, even / odd           57 / 58  55 / 55  63 / 63  49 / 50
 clock insertion to the slicers   19.5 ps  25.0 ps  23.4 ps  16.2 ps
-CPU time of the run              950 s    948 s    998 s    972 s
+CPU time of the run              1110 s   1110 s   1158 s   1127 s
 ================================ ======== ======== ======== ======== =====================
 
 The eye height is the inner eye of the differential summer output, sampled at

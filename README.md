@@ -19,7 +19,7 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 
 ## Results
 
-Every figure below comes from a pre-layout transistor simulation of the schematics; no layout exists and the bit model is not built yet. The lane figures are from `signoff run signoff/sevrx.toml` (151 bits sent, 16 start-up bits left out, 135 compared, 950 to 1000 s of CPU a corner), the block figures from `signoff sim` of the input, ctle and h1loop benches at each corner. The DFE and level codes come from the lane's own pulse response at each corner, because the training logic is not built. A transient of 135 bits has no device noise and proves no error rate.
+Every figure below comes from a pre-layout transistor simulation of the schematics; no layout exists and the bit model is not built yet. The lane figures are from `signoff run signoff/sevrx.toml` (151 bits sent, 16 start-up bits left out, 135 compared, 1110 to 1160 s of CPU a corner), the block figures from `signoff sim` of the input, ctle and h1loop benches at each corner. The DFE and level codes come from the lane's own pulse response at each corner, because the training logic is not built. A transient of 135 bits has no device noise and proves no error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
