@@ -68,7 +68,7 @@ Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
 bit errors, data and error path  0        0        0        0        0
 bits compared                    135      135      135      135      at least 127
 error-slicer bits checked        88       101      107      70
-latency, pad to word (bits)      26.0     26.3     26.1     25.9
+latency, pad to word (bits)      26.0     26.2     26.1     25.9
 eye height at the slicer input   154 mV   124 mV   120 mV   137 mV   40 mVppd at ss
 energy per bit, VDD              0.555 pJ 0.412 pJ 0.393 pJ 0.784 pJ at most 1.2 pJ at tt
 main cursor at the summer        96.6 mV  88.2 mV  101.2 mV 87.4 mV

@@ -25,7 +25,7 @@ Every figure below comes from a pre-layout transistor simulation of the schemati
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 135 | 135 | 135 | 135 | at least 127 |
-| Latency, pad to word (lane) | 26.0 bits | 26.3 bits | 26.1 bits | 25.9 bits | |
+| Latency, pad to word (lane) | 26.0 bits | 26.2 bits | 26.1 bits | 25.9 bits | |
 | Eye height at the slicer input (lane) | 154 mV | 124 mV | 120 mV | 137 mV | at least 40 mVppd at ss |
 | Energy per bit, clock buffers and demux included (lane) | 0.555 pJ | 0.412 pJ | 0.393 pJ | 0.784 pJ | at most 1.2 pJ at tt |
 | Input return loss, 10 MHz to 6 GHz (input) | 15.9 dB | 13.2 dB | 13.1 dB | 16.0 dB | at least 10 dB |
