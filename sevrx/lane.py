@@ -408,7 +408,7 @@ def run_lane(corner, wires=1.0):
     for path, clock in (("e", "v(xlane.ck_e)"), ("o", "v(xlane.ck_o)")):
         instants = waves.crossings(time, data[clock], vdd / 2)
         index = np.round((instants - t_data - instant - (SKEW if path == "o" else 0.0)) / UI).astype(int)
-        keep = (index >= START_BITS) & (index < count - 8)
+        keep = (index >= START_BITS) & (index < count - SPARE_BITS)
         instants, index = instants[keep], index[keep]
         if np.any(index % 2 != (0 if path == "e" else 1)):
             raise LaneError(f"path {path} samples bits of the wrong parity")
@@ -422,7 +422,7 @@ def run_lane(corner, wires=1.0):
                                                            streams["e"][stream_index[inside]])
         mismatches += found_mismatches
         compared_error += found_checked
-    worst_path, worst = eye.worse_path(heights)
+    _, worst = eye.worse_path(heights)
 
     # supply energy over the compared bits
     t_first = t_data + instant + START_BITS * UI
@@ -448,7 +448,7 @@ def run_lane(corner, wires=1.0):
         "cpu_s": cpu,
     }
     run = {"corner": corner.name, "t_data": t_data, "instant": instant, "ui": UI, "skew": SKEW, "count": count,
-           "start_bits": START_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
+           "start_bits": START_BITS, "spare_bits": SPARE_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
            "errors": figures["errors"]}
     (corner.folder / "lane.json").write_text(json.dumps(run))
     for path in "eo":

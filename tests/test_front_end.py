@@ -51,8 +51,7 @@ def test_lane_has_one_pad_termination_and_ctle():
 def test_input_deck_uses_the_same_front_end_as_the_lane():
     text = (ROOT / "bench/input.sp").read_text()
     cells = front_end(text)
-    port = [nodes for nodes in cells["rx_pad"] if any(
-        name == "iport" for name in re.findall(r"(?m)^(\w+) " + nodes[1] + " " + nodes[0], text))]
+    port = [nodes for nodes in cells["rx_pad"] if re.search(rf"(?m)^iport {nodes[1]} {nodes[0]} ", text)]
     assert port, "the impedance port drives a pad"
     lane_cells = {name: len(found) for name, found in front_end(lane_body()).items()}
     single = {name: 1 for name in ("rx_pad", "rx_term", "ctle")}
