@@ -56,3 +56,18 @@ def sample(t, v, instants):
             f"[{t[0]:.6g}, {t[-1]:.6g}] s"
         )
     return np.interp(instants, t, v)
+
+
+def agreement_pct(model_heights, lane_heights):
+    """Largest difference of the model's eye height from the transistors', in percent of the transistors'."""
+    if not model_heights or set(model_heights) != set(lane_heights):
+        raise ValueError("agreement needs the same paths from the model and the lane")
+    worst = 0.0
+    for name, lane in lane_heights.items():
+        found = model_heights[name]
+        if not (np.isfinite(lane) and np.isfinite(found)):
+            raise ValueError(f"eye height of {name} is not finite")
+        if lane <= 0:
+            raise ValueError(f"the transistor eye of {name} is closed, so agreement has no meaning")
+        worst = max(worst, abs(found - lane) / lane * 100.0)
+    return worst

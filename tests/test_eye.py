@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from sevrx import eye
 from sevrx.eye import inner_eye_height, sample, worse_path
 
 BITS = np.array([1, 0, 0, 1, 1, 0, 1, 0])
@@ -76,3 +77,22 @@ def test_sample_interpolates():
 def test_sample_garbled_raises(t, v, instants):
     with pytest.raises(ValueError):
         sample(t, v, instants)
+
+
+def test_agreement_is_the_worse_path_in_percent_of_the_transistors():
+    assert eye.agreement_pct({"e": 0.110, "o": 0.090}, {"e": 0.100, "o": 0.100}) == pytest.approx(10.0)
+    assert eye.agreement_pct({"e": 0.100, "o": 0.150}, {"e": 0.100, "o": 0.100}) == pytest.approx(50.0)
+    assert eye.agreement_pct({"e": 0.150, "o": 0.100}, {"e": 0.100, "o": 0.100}) == pytest.approx(50.0)
+    # relative to the lane, not the model: 0.05 against 0.1 is 50%, not 100%
+    assert eye.agreement_pct({"e": 0.05}, {"e": 0.1}) == pytest.approx(50.0)
+
+
+def test_agreement_refuses_missing_paths_and_closed_eyes():
+    with pytest.raises(ValueError):
+        eye.agreement_pct({"e": 0.1}, {"e": 0.1, "o": 0.1})
+    with pytest.raises(ValueError):
+        eye.agreement_pct({"e": 0.1}, {"e": -0.01})
+    with pytest.raises(ValueError):
+        eye.agreement_pct({"e": float("nan")}, {"e": 0.1})
+    with pytest.raises(ValueError):
+        eye.agreement_pct({}, {})
