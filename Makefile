@@ -45,3 +45,11 @@ signoff: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# logic: the Verilator simulator of the RTL and its cocotb harness, built once
+RTL_SOURCES := $(wildcard rtl/*.sv) bench/logic/sevrx_logic_tb.sv
+.PHONY: rtl
+rtl: $(BUILD)/rtl/sevrx_logic_tb
+
+$(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
+	$(PYTHON) -m sevrx.cosim build

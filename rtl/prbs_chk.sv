@@ -1,0 +1,61 @@
+// Self-synchronising PRBS7 or PRBS31 checker with an error counter.
+// Unlocked, it predicts each bit from the received ones and locks after one
+// word of 32 correct predictions. Locked, it runs on its own bits and counts
+// every received bit that differs, so one flipped bit counts once. More than
+// eight errors in one word drop the lock.
+
+module prbs_chk (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        prbs31,
+  input  logic        clear,
+  input  logic [31:0] word,
+  output logic        locked,
+  output logic [31:0] errors
+);
+
+  localparam int LOCK_LOSS_ERRORS = 8;
+
+  logic [30:0] history;
+  logic [30:0] received_line, own_line;
+  logic [31:0] predicted, expected;
+  logic [5:0]  wrong;
+  logic [32:0] total;
+
+  always_comb begin
+    received_line = history;
+    own_line = history;
+    for (int k = 0; k < 32; k++) begin
+      predicted[k] = prbs31 ? (received_line[27] ^ received_line[30]) : (received_line[5] ^ received_line[6]);
+      expected[k] = prbs31 ? (own_line[27] ^ own_line[30]) : (own_line[5] ^ own_line[6]);
+      received_line = {received_line[29:0], word[k]};
+      own_line = {own_line[29:0], expected[k]};
+    end
+  end
+
+  always_comb begin
+    wrong = '0;
+    for (int k = 0; k < 32; k++) wrong = wrong + {5'd0, expected[k] ^ word[k]};
+    total = {1'b0, errors} + {27'd0, wrong};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history <= '0;
+      locked <= 1'b0;
+      errors <= '0;
+    end else if (clear) begin
+      history <= received_line;
+      locked <= 1'b0;
+      errors <= '0;
+    end else if (!locked) begin
+      history <= received_line;
+      locked <= (predicted == word);
+    end else begin
+      history <= own_line;
+      errors <= total[32] ? 32'hffff_ffff : total[31:0];
+      if (wrong > 6'(LOCK_LOSS_ERRORS)) locked <= 1'b0;
+    end
+  end
+
+endmodule
