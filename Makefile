@@ -53,3 +53,10 @@ rtl: $(BUILD)/rtl/sevrx_logic_tb
 
 $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 	$(PYTHON) -m sevrx.cosim build
+
+# logic synthesis in Yosys; fails on any latch or check problem
+.PHONY: synth
+synth:
+	yosys -q -l $(BUILD)/synth.log bench/logic/synth.ys > /dev/null
+
+check: rtl synth

@@ -4,78 +4,83 @@
 // rail while its votes stay one-sided for 64 votes raises fail. Every 64
 // windows the codes are compared with the last checkpoint for settling.
 
-module path_loop (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              reset_codes,    // codes to their start values
-  input  logic              start,          // enter the adapt step
-  input  logic              accumulate,
-  input  logic              window_end,
-  input  logic              pair,           // second window of a pair
-  input  logic              settle,         // compare with the checkpoint at this window end
-  input  logic              polarity,
-  input  logic signed [5:0] e_sum,
-  input  logic signed [5:0] h1_sum,
-  input  logic signed [5:0] h2_sum,
-  input  logic              offset_step,    // from trim
-  input  logic              offset_up,
-  input  logic        [3:0] force_enable,   // h1, h2, offset, level
-  input  logic signed [6:0] force_h1,
-  input  logic signed [6:0] force_h2,
-  input  logic signed [6:0] force_offset,
-  input  logic        [6:0] force_level,
-  output logic signed [6:0] h1,
-  output logic signed [6:0] h2,
-  output logic signed [6:0] offset,
-  output logic        [6:0] level,
-  output logic              calm,
-  output logic              fail,
-  output logic        [2:0] fail_code,
-  output logic              fail_up
+module path_loop
+  import sevrx_regs_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       reset_codes,    // codes to their start values
+  input  logic       start,          // enter the adapt step
+  input  logic       accumulate,
+  input  logic       window_end,
+  input  logic       pair,           // second window of a pair
+  input  logic       settle,         // compare with the checkpoint at this window end
+  input  logic       polarity,
+  input  logic [5:0] e_sum,          // signed vote sums
+  input  logic [5:0] h1_sum,
+  input  logic [5:0] h2_sum,
+  input  logic       offset_step,    // from trim
+  input  logic       offset_up,
+  input  logic [3:0] force_enable,   // level, offset, h2, h1
+  input  logic [6:0] force_h1,
+  input  logic [6:0] force_h2,
+  input  logic [6:0] force_offset,
+  input  logic [6:0] force_level,
+  output logic [6:0] h1,             // signed
+  output logic [6:0] h2,             // signed
+  output logic [6:0] offset,         // signed
+  output logic [6:0] level,
+  output logic       calm,
+  output logic       fail,
+  output logic [2:0] fail_code,
+  output logic       fail_up
 );
 
-  import sevrx_regs_pkg::*;
-
-  localparam logic [6:0] LEVEL_START = 7'd64;
+  localparam logic [7:0] LEVEL_START = 8'd64;
   localparam int RAIL_VOTES = 64;
   localparam int SETTLE_CODES = 2;
 
-  // code order: h1, h2, offset, level; all held as 8-bit signed
-  logic signed [7:0]  codes [4], next_codes [4], checkpoint [4], lows [4], highs [4], forces [4];
-  logic        [6:0]  rail [4], next_rail [4];
-  logic signed [10:0] sum_e, sum_h1, sum_h2, pair_e, pair_level;
-  logic signed [10:0] total_e, total_h1, total_h2, total_offset, total_level;
-  logic signed [1:0]  vote [4];
-  logic        [3:0]  voting;
-  logic        [2:0]  code_names [4];
+  // code order h1, h2, offset, level (index 0 to 3), each 8-bit two's complement
+  logic [3:0][7:0]  lows, highs;
+  logic [3:0][2:0]  names;
+  logic [3:0][7:0]  codes, next_codes, checkpoint, forces;
+  logic [3:0][6:0]  rail, next_rail;
+  logic [3:0][1:0]  vote;              // 01 up, 11 down, 00 none
+  logic [3:0]       voting;
+  logic [10:0]      sum_e, sum_h1, sum_h2, pair_e, pair_level;
+  logic [10:0]      total_e, total_h1, total_h2, total_offset, total_level, signed_e;
+  logic [8:0]       difference;
+  logic [7:0]       code_now, code_then;
+  logic [1:0]       step;
 
-  assign lows = '{-8'sd63, -8'sd63, -8'sd63, 8'sd0};
-  assign highs = '{8'sd63, 8'sd63, 8'sd63, 8'sd127};
-  assign forces = '{8'(force_h1), 8'(force_h2), 8'(force_offset), {1'b0, force_level}};
-  assign code_names = '{CODE_H1, CODE_H2, CODE_OFFSET, CODE_LEVEL};
+  assign lows = {8'd0, 8'hc1, 8'hc1, 8'hc1};
+  assign highs = {8'd127, 8'd63, 8'd63, 8'd63};
+  assign names = {CODE_LEVEL, CODE_OFFSET, CODE_H2, CODE_H1};
+  assign forces = {{1'b0, force_level}, {force_offset[6], force_offset}, {force_h2[6], force_h2},
+                   {force_h1[6], force_h1}};
 
   assign h1 = codes[0][6:0];
   assign h2 = codes[1][6:0];
   assign offset = codes[2][6:0];
   assign level = codes[3][6:0];
 
-  function automatic logic signed [1:0] sign_of(input logic signed [10:0] value);
-    return value > 0 ? 2'sd1 : (value < 0 ? -2'sd1 : 2'sd0);
+  function automatic logic [1:0] sign_of(input logic [10:0] value);
+    return value == 11'd0 ? 2'b00 : (value[10] ? 2'b11 : 2'b01);
   endfunction
 
-  function automatic logic [7:0] distance(input logic signed [7:0] a, input logic signed [7:0] b);
-    logic signed [8:0] difference;
-    difference = 9'(a) - 9'(b);
-    return difference < 0 ? 8'(-difference) : 8'(difference);
+  function automatic logic [10:0] widen(input logic [5:0] value);
+    return {{5{value[5]}}, value};
   endfunction
 
   always_comb begin
-    total_e = sum_e + (accumulate ? 11'(e_sum) : 11'sd0);
-    total_h1 = sum_h1 + (accumulate ? 11'(h1_sum) : 11'sd0);
-    total_h2 = sum_h2 + (accumulate ? 11'(h2_sum) : 11'sd0);
+    total_e = sum_e + (accumulate ? widen(e_sum) : 11'd0);
+    total_h1 = sum_h1 + (accumulate ? widen(h1_sum) : 11'd0);
+    total_h2 = sum_h2 + (accumulate ? widen(h2_sum) : 11'd0);
+    signed_e = polarity ? -total_e : total_e;
     total_offset = pair_e + total_e;
-    total_level = pair_level + (polarity ? -total_e : total_e);
+    total_level = pair_level + signed_e;
 
+    step = '0;
     vote[0] = sign_of(total_h1);
     vote[1] = sign_of(total_h2);
     vote[2] = sign_of(total_offset);
@@ -89,34 +94,41 @@ module path_loop (
     fail_up = 1'b0;
     for (int code = 0; code < 4; code++) begin
       if (voting[code]) begin
-        if (force_enable[code] || vote[code] == 0) begin
+        if (force_enable[code] || vote[code] == 2'b00) begin
           next_rail[code] = '0;
-        end else if (vote[code] > 0 ? codes[code] != highs[code] : codes[code] != lows[code]) begin
-          next_codes[code] = codes[code] + 8'(vote[code]);
+        end else if (vote[code] == 2'b01 ? codes[code] != highs[code] : codes[code] != lows[code]) begin
+          step = vote[code];
+          next_codes[code] = codes[code] + {{6{step[1]}}, step};
           next_rail[code] = '0;
         end else begin
           next_rail[code] = rail[code] + 7'd1;
           if (next_rail[code] >= 7'(RAIL_VOTES) && !fail) begin
             fail = 1'b1;
-            fail_code = code_names[code];
-            fail_up = vote[code] > 0;
+            fail_code = names[code];
+            fail_up = vote[code] == 2'b01;
           end
         end
       end
     end
 
     calm = 1'b1;
+    difference = '0;
+    code_now = '0;
+    code_then = '0;
     for (int code = 0; code < 4; code++) begin
-      if (!force_enable[code] && (distance(codes[code], checkpoint[code]) > 8'(SETTLE_CODES) || rail[code] != 0))
-        calm = 1'b0;
+      code_now = codes[code];
+      code_then = checkpoint[code];
+      difference = {code_now[7], code_now} - {code_then[7], code_then};
+      if (difference[8]) difference = -difference;
+      if (!force_enable[code] && (difference > 9'(SETTLE_CODES) || rail[code] != 7'd0)) calm = 1'b0;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      codes <= '{default: '0};
-      checkpoint <= '{default: '0};
-      rail <= '{default: '0};
+      codes <= '0;
+      checkpoint <= '0;
+      rail <= '0;
       sum_e <= '0;
       sum_h1 <= '0;
       sum_h2 <= '0;
@@ -124,13 +136,13 @@ module path_loop (
       pair_level <= '0;
     end else begin
       if (reset_codes) begin
-        codes <= '{default: '0};
+        codes <= '0;
       end else if (start) begin
-        codes[3] <= 8'(LEVEL_START);
-        checkpoint <= '{codes[0], codes[1], codes[2], 8'(LEVEL_START)};
-        rail <= '{default: '0};
+        codes[3] <= LEVEL_START;
+        checkpoint <= {LEVEL_START, codes[2], codes[1], codes[0]};
+        rail <= '0;
       end else if (offset_step) begin
-        codes[2] <= codes[2] + (offset_up ? 8'sd1 : -8'sd1);
+        codes[2] <= offset_up ? codes[2] + 8'd1 : codes[2] - 8'd1;
       end else if (window_end) begin
         codes <= next_codes;
         rail <= next_rail;
@@ -147,8 +159,8 @@ module path_loop (
         sum_e <= '0;
         sum_h1 <= '0;
         sum_h2 <= '0;
-        pair_e <= pair ? 11'sd0 : total_e;
-        pair_level <= pair ? 11'sd0 : (polarity ? -total_e : total_e);
+        pair_e <= pair ? 11'd0 : total_e;
+        pair_level <= pair ? 11'd0 : signed_e;
       end else if (accumulate) begin
         sum_e <= total_e;
         sum_h1 <= total_h1;

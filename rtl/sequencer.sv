@@ -23,7 +23,7 @@ module sequencer
   input  logic [1:0]  trim_fail,
   input  logic [1:0]  trim_fail_up,
   input  logic [1:0]  loop_fail,
-  input  logic [2:0]  loop_fail_code [2],
+  input  logic [1:0][2:0] loop_fail_code,
   input  logic [1:0]  loop_fail_up,
   input  logic [1:0]  loop_calm,
   input  logic        locked,

@@ -95,7 +95,7 @@ module sevrx_logic
 
   // votes
   logic               polarity;
-  logic signed [5:0]  data_sum [2], error_sum [2], e_sum [2], h1_sum [2], h2_sum [2];
+  logic [1:0][5:0]    data_sum, error_sum, e_sum, h1_sum, h2_sum;
 
   votes counter (
     .d_word(d_core), .e_word(e_core), .history, .polarity,
@@ -106,7 +106,7 @@ module sevrx_logic
   logic        reset_codes, trim_start, trim_accumulate, trim_window_end;
   logic        adapt_start, adapt_accumulate, adapt_window_end, pair, settle;
   logic [1:0]  trim_finished, trim_fail, trim_fail_up, loop_fail, loop_fail_up, loop_calm;
-  logic [2:0]  loop_fail_code [2];
+  logic [1:0][2:0] loop_fail_code;
   logic [2:0]  state, fail_step, fail_code;
   logic [1:0]  fail_reason;
   logic        fail_path, fail_rail;
@@ -125,15 +125,14 @@ module sevrx_logic
   );
 
   // per path: trims, then the adaptive codes
-  logic signed [6:0] h1 [2], h2 [2], offset [2];
-  logic        [6:0] level [2];
-  logic        [5:0] trim_data [2], trim_error [2];
-  logic        [1:0] offset_step, offset_up;
-  logic [31:0] forces [2], force_trims [2], force_enables [2];
+  logic [1:0][6:0]  h1, h2, offset, level;
+  logic [1:0][5:0]  trim_data, trim_error;
+  logic [1:0]       offset_step, offset_up;
+  logic [1:0][31:0] forces, force_trims, force_enables;
 
-  assign forces = '{force_e, force_o};
-  assign force_trims = '{force_trims_e, force_trims_o};
-  assign force_enables = '{force_enable_e, force_enable_o};
+  assign forces = {force_o, force_e};
+  assign force_trims = {force_trims_o, force_trims_e};
+  assign force_enables = {force_enable_o, force_enable_e};
 
   for (genvar path = 0; path < 2; path++) begin : paths
     trim slicer_trim (
@@ -177,14 +176,14 @@ module sevrx_logic
     status[STATUS_CAL_LSB] = cal;
 
     codes_e = '0;
-    codes_e[CODES_E_H1_LSB +: 8] = 8'(h1[0]);
-    codes_e[CODES_E_H2_LSB +: 8] = 8'(h2[0]);
-    codes_e[CODES_E_OFFSET_LSB +: 8] = 8'(offset[0]);
+    codes_e[CODES_E_H1_LSB +: 8] = {h1[0][6], h1[0]};
+    codes_e[CODES_E_H2_LSB +: 8] = {h2[0][6], h2[0]};
+    codes_e[CODES_E_OFFSET_LSB +: 8] = {offset[0][6], offset[0]};
     codes_e[CODES_E_LEVEL_LSB +: 7] = level[0];
     codes_o = '0;
-    codes_o[CODES_O_H1_LSB +: 8] = 8'(h1[1]);
-    codes_o[CODES_O_H2_LSB +: 8] = 8'(h2[1]);
-    codes_o[CODES_O_OFFSET_LSB +: 8] = 8'(offset[1]);
+    codes_o[CODES_O_H1_LSB +: 8] = {h1[1][6], h1[1]};
+    codes_o[CODES_O_H2_LSB +: 8] = {h2[1][6], h2[1]};
+    codes_o[CODES_O_OFFSET_LSB +: 8] = {offset[1][6], offset[1]};
     codes_o[CODES_O_LEVEL_LSB +: 7] = level[1];
 
     trims_e = '0;
@@ -198,27 +197,29 @@ module sevrx_logic
   end
 
   // lane pins: magnitude and sign, sign high for a negative code
-  function automatic logic [5:0] magnitude(input logic signed [6:0] code);
-    return code < 0 ? 6'(-code) : code[5:0];
+  function automatic logic [5:0] magnitude(input logic [6:0] code);
+    logic [6:0] negated;
+    negated = -code;
+    return code[6] ? negated[5:0] : code[5:0];
   endfunction
 
   assign e_h1c = magnitude(h1[0]);
-  assign e_h1s = h1[0] < 0;
+  assign e_h1s = h1[0][6];
   assign e_h2c = magnitude(h2[0]);
-  assign e_h2s = h2[0] < 0;
+  assign e_h2s = h2[0][6];
   assign e_oc = magnitude(offset[0]);
-  assign e_os = offset[0] < 0;
+  assign e_os = offset[0][6];
   assign e_lc = level[0];
   assign e_pol = polarity;
   assign e_td = trim_data[0];
   assign e_te = trim_error[0];
 
   assign o_h1c = magnitude(h1[1]);
-  assign o_h1s = h1[1] < 0;
+  assign o_h1s = h1[1][6];
   assign o_h2c = magnitude(h2[1]);
-  assign o_h2s = h2[1] < 0;
+  assign o_h2s = h2[1][6];
   assign o_oc = magnitude(offset[1]);
-  assign o_os = offset[1] < 0;
+  assign o_os = offset[1][6];
   assign o_lc = level[1];
   assign o_pol = polarity;
   assign o_td = trim_data[1];

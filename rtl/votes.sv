@@ -5,21 +5,21 @@
 // polarity 0) enter the e, h1 and h2 sums.
 
 module votes (
-  input  logic              [31:0] d_word,
-  input  logic              [31:0] e_word,
-  input  logic              [1:0]  history,
-  input  logic                     polarity,
-  output logic signed       [5:0]  data_sum [2],
-  output logic signed       [5:0]  error_sum [2],
-  output logic signed       [5:0]  e_sum [2],
-  output logic signed       [5:0]  h1_sum [2],
-  output logic signed       [5:0]  h2_sum [2]
+  input  logic [31:0]     d_word,
+  input  logic [31:0]     e_word,
+  input  logic [1:0]      history,
+  input  logic            polarity,
+  output logic [1:0][5:0] data_sum,     // signed, one a path
+  output logic [1:0][5:0] error_sum,
+  output logic [1:0][5:0] e_sum,
+  output logic [1:0][5:0] h1_sum,
+  output logic [1:0][5:0] h2_sum
 );
 
   logic [33:0] line;
 
-  function automatic logic signed [5:0] pm(input logic level);
-    return level ? 6'sd1 : -6'sd1;
+  function automatic logic [5:0] pm(input logic level);
+    return level ? 6'd1 : 6'h3f;
   endfunction
 
   assign line = {d_word, history};
