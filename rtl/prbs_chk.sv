@@ -1,8 +1,9 @@
 // Self-synchronising PRBS7 or PRBS31 checker with an error counter.
 // Unlocked, it predicts each bit from the received ones and locks after one
-// word of 32 correct predictions. Locked, it runs on its own bits and counts
-// every received bit that differs, so one flipped bit counts once. More than
-// eight errors in one word drop the lock.
+// word of 32 correct predictions. That word must not be all zeros, because
+// zeros predict themselves and a dead lane would pass. Locked, it runs on its
+// own bits and counts every received bit that differs, so one flipped bit
+// counts once. More than eight errors in one word drop the lock.
 
 module prbs_chk (
   input  logic        clk,
@@ -50,7 +51,7 @@ module prbs_chk (
       errors <= '0;
     end else if (!locked) begin
       history <= received_line;
-      locked <= (predicted == word);
+      locked <= (predicted == word) && (word != '0);
     end else begin
       history <= own_line;
       errors <= total[32] ? 32'hffff_ffff : total[31:0];

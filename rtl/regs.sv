@@ -29,6 +29,7 @@ module regs
   output logic [31:0] timeout_adapt,
   output logic [31:0] timeout_check,
   output logic [31:0] window,
+  output logic [31:0] adapt_windows,
   output logic [31:0] force_e,
   output logic [31:0] force_trims_e,
   output logic [31:0] force_enable_e,
@@ -50,6 +51,7 @@ module regs
       timeout_adapt <= RESET_TIMEOUT_ADAPT;
       timeout_check <= RESET_TIMEOUT_CHECK;
       window <= RESET_WINDOW;
+      adapt_windows <= RESET_ADAPT_WINDOWS;
       force_e <= RESET_FORCE_E;
       force_trims_e <= RESET_FORCE_TRIMS_E;
       force_enable_e <= RESET_FORCE_ENABLE_E;
@@ -69,6 +71,7 @@ module regs
           ADDR_TIMEOUT_ADAPT: timeout_adapt <= merge(timeout_adapt, WRITABLE_TIMEOUT_ADAPT);
           ADDR_TIMEOUT_CHECK: timeout_check <= merge(timeout_check, WRITABLE_TIMEOUT_CHECK);
           ADDR_WINDOW: window <= merge(window, WRITABLE_WINDOW);
+          ADDR_ADAPT_WINDOWS: adapt_windows <= merge(adapt_windows, WRITABLE_ADAPT_WINDOWS);
           ADDR_FORCE_E: force_e <= merge(force_e, WRITABLE_FORCE_E);
           ADDR_FORCE_TRIMS_E: force_trims_e <= merge(force_trims_e, WRITABLE_FORCE_TRIMS_E);
           ADDR_FORCE_ENABLE_E: force_enable_e <= merge(force_enable_e, WRITABLE_FORCE_ENABLE_E);
@@ -96,6 +99,7 @@ module regs
         ADDR_TIMEOUT_ADAPT: rdata <= timeout_adapt;
         ADDR_TIMEOUT_CHECK: rdata <= timeout_check;
         ADDR_WINDOW: rdata <= window;
+        ADDR_ADAPT_WINDOWS: rdata <= adapt_windows;
         ADDR_CODES_E: rdata <= codes_e;
         ADDR_TRIMS_E: rdata <= trims_e;
         ADDR_CODES_O: rdata <= codes_o;

@@ -3,7 +3,9 @@
 // run in vote windows of 8 core cycles whose first cycles are dropped, because
 // words sampled before a code change has reached the slicers are still in
 // flight. Adapt alternates the error polarity every window and ends once the
-// codes of both paths have settled over 64 windows. Every step after reset
+// codes of both paths have settled over 64 windows, or after a set number
+// of windows, because a sign-sign loop can dither over a flat stretch of
+// its votes for as long as it runs. Every step after reset
 // has a cycle limit, and a failure holds the codes.
 
 module sequencer
@@ -18,6 +20,7 @@ module sequencer
   input  logic [15:0] timeout_adapt,
   input  logic [15:0] timeout_check,
   input  logic [15:0] check_words,
+  input  logic [15:0] adapt_windows,
 
   input  logic [1:0]  trim_finished,
   input  logic [1:0]  trim_fail,
@@ -57,9 +60,9 @@ module sequencer
 
   logic [15:0] step_cycles, check_count, limit;
   logic [2:0]  window;
-  logic [5:0]  windows;
+  logic [15:0] windows;
   logic        timed_out, used, window_end, restart, active;
-  logic        trim_failed, loop_failed;
+  logic        trim_failed, loop_failed, long_enough;
 
   always_comb begin
     case (state)
@@ -79,12 +82,13 @@ module sequencer
     trim_window_end = active && state == STATE_TRIM && window_end;
     adapt_accumulate = active && state == STATE_ADAPT && used;
     adapt_window_end = active && state == STATE_ADAPT && window_end;
-    settle = windows == 6'(SETTLE_WINDOWS - 1);
+    settle = windows[5:0] == 6'(SETTLE_WINDOWS - 1);
+    long_enough = {1'b0, windows} + 17'd1 >= {1'b0, adapt_windows};
 
     trim_failed = |trim_fail;
     loop_failed = |loop_fail;
     adapt_start = trim_window_end && !trim_failed && &trim_finished;
-    checker_clear = adapt_window_end && !loop_failed && settle && &loop_calm;
+    checker_clear = adapt_window_end && !loop_failed && (settle && &loop_calm || long_enough);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -176,7 +180,7 @@ module sequencer
             end else begin
               pair <= !pair;
               polarity <= !polarity;
-              windows <= windows + 6'd1;
+              windows <= windows + 16'd1;
               window <= '0;
             end
           end

@@ -65,13 +65,13 @@ module sevrx_logic
 
   // registers
   logic [31:0] status, cycles, errors, codes_e, trims_e, codes_o, trims_o;
-  logic [31:0] control, pulses, check_words, timeout_trim, timeout_adapt, timeout_check, window;
+  logic [31:0] control, pulses, check_words, timeout_trim, timeout_adapt, timeout_check, window, adapt_windows;
   logic [31:0] force_e, force_trims_e, force_enable_e, force_o, force_trims_o, force_enable_o;
 
   regs registers (
     .clk(clk_core), .rst_n, .addr, .wdata, .we, .re, .rdata,
     .status, .cycles, .errors, .codes_e, .trims_e, .codes_o, .trims_o,
-    .control, .pulses, .check_words, .timeout_trim, .timeout_adapt, .timeout_check, .window,
+    .control, .pulses, .check_words, .timeout_trim, .timeout_adapt, .timeout_check, .window, .adapt_windows,
     .force_e, .force_trims_e, .force_enable_e, .force_o, .force_trims_o, .force_enable_o
   );
 
@@ -117,6 +117,7 @@ module sevrx_logic
     .drop(window[WINDOW_DROP_LSB +: WINDOW_DROP_WIDTH]),
     .timeout_trim(timeout_trim[15:0]), .timeout_adapt(timeout_adapt[15:0]),
     .timeout_check(timeout_check[15:0]), .check_words(check_words[15:0]),
+    .adapt_windows(adapt_windows[15:0]),
     .trim_finished, .trim_fail, .trim_fail_up, .loop_fail, .loop_fail_code, .loop_fail_up, .loop_calm,
     .locked, .errors_seen(errors != 0),
     .reset_codes, .trim_start, .trim_accumulate, .trim_window_end,

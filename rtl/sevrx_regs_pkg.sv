@@ -106,6 +106,14 @@ package sevrx_regs_pkg;
   localparam int WINDOW_DROP_LSB = 0;
   localparam int WINDOW_DROP_WIDTH = 3;
 
+  // ADAPT_WINDOWS
+  localparam logic [7:0] ADDR_ADAPT_WINDOWS = 8'h0a;
+  localparam logic [31:0] RESET_ADAPT_WINDOWS = 32'h00000200;
+  localparam logic [31:0] WRITABLE_ADAPT_WINDOWS = 32'h0000ffff;
+  localparam logic [31:0] PULSE_ADAPT_WINDOWS = 32'h00000000;
+  localparam int ADAPT_WINDOWS_WINDOWS_LSB = 0;
+  localparam int ADAPT_WINDOWS_WINDOWS_WIDTH = 16;
+
   // CODES_E
   localparam logic [7:0] ADDR_CODES_E = 8'h10;
   localparam logic [31:0] RESET_CODES_E = 32'h00000000;

@@ -94,6 +94,17 @@ def build(build_dir=BUILD):
     return binary
 
 
+def make_model(params_json, seed=1, pattern=7, impairments=None, skew_ui=0.0):
+    """The bit model that a training runs against, the odd instant moved by skew_ui."""
+    from sevrx import model
+    params = model.Params.load(params_json)
+    if isinstance(impairments, dict):
+        impairments = model.Impairments(**impairments)
+    instants = model.sampling_instants(params, model.best_phase(params))
+    instants["o"] += skew_ui * params.ui
+    return model.BitModel(params, instants, seed=seed, pattern=pattern, impairments=impairments)
+
+
 def _impairments_dict(impairments):
     if impairments is None:
         return None
@@ -105,7 +116,7 @@ def _impairments_dict(impairments):
 
 
 def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None, max_cycles=MAX_CYCLES,
-          record_words=False, stop=True, reads=(), build_dir=BUILD):
+          record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
     """Train the RTL from reset around a BitModel; returns the result described in doc/logic.rst.
 
     writes maps a core cycle to a list of (address, value) bus writes that land
@@ -128,7 +139,7 @@ def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None,
            "impairments": _impairments_dict(impairments),
            "writes": {str(cycle): [[int(a), int(v)] for a, v in entries] for cycle, entries in (writes or {}).items()},
            "max_cycles": int(max_cycles), "record_words": bool(record_words), "stop": bool(stop),
-           "reads": [int(address) for address in reads], "result": str(result_path)}
+           "reads": [int(address) for address in reads], "skew_ui": float(skew_ui), "result": str(result_path)}
     (folder / "job.json").write_text(json.dumps(job))
 
     runner = _runner()

@@ -44,6 +44,9 @@ REGISTERS = {
     'WINDOW': (0x09, {
         'drop': (0, 3, 'rw', False, 3),
     }),
+    'ADAPT_WINDOWS': (0x0a, {
+        'windows': (0, 16, 'rw', False, 512),
+    }),
     'CODES_E': (0x10, {
         'h1': (0, 8, 'ro', True, 0),
         'h2': (8, 8, 'ro', True, 0),

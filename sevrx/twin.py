@@ -302,7 +302,7 @@ class Twin:
                     failure = failure or result
                 if failure:
                     self._set_fail(REASON["rail"], state, *failure)
-                elif settled and calm:
+                elif settled and calm or self.windows + 1 >= self.registers["ADAPT_WINDOWS"] & 0xFFFF:
                     self.state = STATE["check"]
                     self.check_words = 0
                     entering_check = True
@@ -361,7 +361,7 @@ class Twin:
             checker["errors"] = 0
         elif not checker["locked"]:
             predicted, checker["history"] = prbs_word(checker["history"], order, source=word)
-            checker["locked"] = int(predicted == word)
+            checker["locked"] = int(predicted == word and word != 0)
         else:
             expected, checker["history"] = prbs_word(checker["history"], order)
             wrong = bin(expected ^ word).count("1")

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from sevrx import cosim, model, twin
+from sevrx import cosim, twin
 
 CLOCK_PS = 666
 RESET_PS = 20000
@@ -16,13 +16,7 @@ RESET_PS = 20000
 
 def load_job():
     job = json.loads(open(os.environ["SEVRX_COSIM_JOB"]).read())
-    params = model.Params.load(job["params"])
-    impairments = None
-    if job["impairments"]:
-        impairments = model.Impairments(**job["impairments"])
-    instants = model.sampling_instants(params, model.best_phase(params))
-    bit_model = model.BitModel(params, instants, seed=job["seed"], pattern=job["pattern"],
-                               impairments=impairments)
+    bit_model = cosim.make_model(job["params"], job["seed"], job["pattern"], job["impairments"], job["skew_ui"])
     return job, bit_model
 
 

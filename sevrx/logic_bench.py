@@ -1,0 +1,285 @@
+"""Logic bench: the RTL trained around the bit model in Verilator, and the reset test in Icarus."""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from sevrx import cosim, twin
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "bench/logic/params_tt.json"
+RESET_BENCH = ROOT / "bench/logic/reset_tb.sv"
+CORE_HZ = 375e6
+TOLERANCE_CODES = 2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def lsb(result_params, name, path):
+    return result_params.lsb[name][path]
+
+
+def address(name):
+    return twin.address_of(name)
+
+
+def control(**fields):
+    values = {"auto_start": 1}
+    values.update(fields)
+    return twin.pack("CONTROL", values)
+
+
+def codes_near(codes, targets, names, tolerance):
+    misses = []
+    for path in twin.PATHS:
+        for name in names:
+            if abs(codes[path][name] - targets[path][name]) > tolerance:
+                misses.append(f"{path} {name} {codes[path][name]} against {targets[path][name]}")
+    return misses
+
+
+def describe(codes):
+    return "; ".join(f"{path} h1 {codes[path]['h1']} h2 {codes[path]['h2']} O {codes[path]['offset']} "
+                     f"L {codes[path]['level']} trims {codes[path]['trim_data']}/{codes[path]['trim_error']}"
+                     for path in twin.PATHS)
+
+
+class Bench:
+    def __init__(self, params_json, folder):
+        from sevrx import model
+        self.params_json = Path(params_json)
+        self.params = model.Params.load(self.params_json)
+        self.folder = Path(folder)
+        self.figures = {}
+        self.results = []
+
+    def train(self, name, **options):
+        return cosim.train(self.params_json, self.folder / name, **options)
+
+    def record(self, name, passed, detail):
+        self.results.append((name, passed, detail))
+        print(f"case {name}: {'pass' if passed else 'FAIL'}, {detail}", flush=True)
+
+    # cases
+
+    def from_reset(self):
+        result = self.train("from_reset")
+        targets = result["pulse_codes"]
+        misses = codes_near(result["codes"], targets, ("h1", "h2", "level", "offset"), TOLERANCE_CODES)
+        cycles = result["core_cycles"]
+        self.figures["training_cycles"] = cycles
+        self.figures["training_us"] = cycles / CORE_HZ * 1e6
+        self.figures["training_cpu_s"] = result["cpu_s"]
+        passed = result["status"] == "done" and not misses
+        detail = f"{result['status']} {result['fail_code']} after {cycles} core cycles; {describe(result['codes'])}"
+        if misses:
+            detail += "; off target: " + ", ".join(misses)
+        self.record("from_reset", passed, detail)
+
+    def spreads(self):
+        main = abs(self.params.samples("victim", 0.0 + self._instant("e"))[1])
+        offset = 0.05 * main
+        impairments = {"gain": {"e": 1.05, "o": 0.95}, "path_offset_v": {"e": offset, "o": -offset},
+                       "offset_after_cal_v": {"e": 0.0, "o": 0.0},
+                       "slicer_offset_v": {"e": {"data": 0.0, "error": 0.0}, "o": {"data": 0.0, "error": 0.0}},
+                       "main_cursor_v": None}
+        result = self.train("spreads", impairments=impairments, skew_ui=0.05)
+        targets = result["pulse_codes"]
+        misses = codes_near(result["codes"], targets, ("h1", "h2", "level"), TOLERANCE_CODES)
+        own = result["codes"]["e"]["level"] > result["codes"]["o"]["level"]
+        passed = result["status"] == "done" and not misses and own
+        detail = (f"{result['status']} {result['fail_code']}; {describe(result['codes'])}; targets e L "
+                  f"{targets['e']['level']} o L {targets['o']['level']}")
+        if misses:
+            detail += "; off target: " + ", ".join(misses)
+        self.record("spreads", passed, detail)
+
+    def _instant(self, path):
+        from sevrx import model
+        return model.sampling_instants(self.params, model.best_phase(self.params))[path]
+
+    def main_cursor_95mv(self):
+        impairments = dict(self._quiet(), main_cursor_v=0.095)
+        result = self.train("main_cursor_95mv", impairments=impairments, record_words=True)
+        expected = {path: round(0.095 / abs(self.params.lsb["level"][path])) for path in twin.PATHS}
+        levels = {path: result["codes"][path]["level"] for path in twin.PATHS}
+        near_56 = all(abs(levels[path] - 56) <= 1 for path in twin.PATHS)
+        near_lsb = all(abs(levels[path] - expected[path]) <= 1 for path in twin.PATHS)
+        self.figures["level_lsb_mv"] = abs(self.params.lsb["level"]["e"]) * 1e3
+
+        # the twin on the same model, and on the words that the RTL took
+        model = cosim.make_model(self.params_json, impairments=impairments)
+        closed, _ = twin.run_closed_loop(model, result["loop_cycles"])
+        twin_codes = closed.codes()
+        same = all(twin_codes[path][name] == result["codes"][path][name]
+                   for path in twin.PATHS for name in twin.CODES)
+        replay = replay_mismatch(result)
+        passed = result["status"] == "done" and near_56 and near_lsb and same and replay is None
+        detail = (f"{result['status']} {result['fail_code']}; L e {levels['e']} o {levels['o']} against 56 and "
+                  f"round(95 mV / LSB) {expected['e']}/{expected['o']}; twin closed loop "
+                  f"{'equal' if same else 'differs: ' + describe(twin_codes)}; twin replay "
+                  f"{'equal on every cycle' if replay is None else replay}")
+        self.record("main_cursor_95mv", passed, detail)
+
+    def _quiet(self):
+        return {"gain": {"e": 1.0, "o": 1.0}, "path_offset_v": {"e": 0.0, "o": 0.0},
+                "offset_after_cal_v": {"e": 0.0, "o": 0.0},
+                "slicer_offset_v": {"e": {"data": 0.0, "error": 0.0}, "o": {"data": 0.0, "error": 0.0}},
+                "main_cursor_v": None}
+
+    def offset_after_cal(self):
+        impairments = dict(self._quiet(), offset_after_cal_v={"e": 0.020, "o": 0.020})
+        result = self.train("offset_after_cal", impairments=impairments)
+        offsets = {path: result["codes"][path]["offset"] for path in twin.PATHS}
+        implied = {path: 0.020 / offsets[path] * 1e3 if offsets[path] else float("nan") for path in twin.PATHS}
+        self.figures["offset_lsb_mv"] = abs(self.params.lsb["offset"]["e"]) * 1e3
+        passed = result["status"] == "done" and all(abs(offsets[path] - 19) <= 1 for path in twin.PATHS)
+        detail = (f"{result['status']} {result['fail_code']}; O e {offsets['e']} o {offsets['o']} against 19; "
+                  f"implied O LSB {implied['e']:.3f}/{implied['o']:.3f} mV, characterised "
+                  f"{self.figures['offset_lsb_mv']:.3f} mV")
+        self.record("offset_after_cal", passed, detail)
+
+    def trim_with_offset(self):
+        impairments = dict(self._quiet(), path_offset_v={"e": 0.035, "o": 0.035},
+                           slicer_offset_v={"e": {"data": 0.050, "error": 0.0}, "o": {"data": 0.050, "error": 0.0}})
+        result = self.train("trim_with_offset", impairments=impairments)
+        passed = result["status"] == "done"
+        self.record("trim_with_offset", passed, f"{result['status']} {result['fail_code']}; {describe(result['codes'])}")
+
+    def offset_beyond_range(self):
+        reach = 63 * abs(self.params.lsb["trim_data"]["e"]) + 63 * abs(self.params.lsb["offset"]["e"])
+        offset = 1.5 * reach
+        impairments = dict(self._quiet(), path_offset_v={"e": offset, "o": offset})
+        result = self.train("offset_beyond_range", impairments=impairments)
+        passed = result["status"] == "fail" and result["fail_code"] == "rail:offset:e:+"
+        self.record("offset_beyond_range", passed,
+                    f"{offset * 1e3:.0f} mV path offset: {result['status']} {result['fail_code']}, "
+                    f"expected rail:offset:e:+")
+
+    def level_beyond_range(self):
+        cursor = 1.5 * 127 * abs(self.params.lsb["level"]["e"])
+        impairments = dict(self._quiet(), main_cursor_v=cursor)
+        result = self.train("level_beyond_range", impairments=impairments)
+        passed = result["status"] == "fail" and result["fail_code"].startswith("rail:level:") \
+            and result["fail_code"].endswith(":+")
+        self.record("level_beyond_range", passed,
+                    f"{cursor * 1e3:.0f} mV main cursor: {result['status']} {result['fail_code']}, "
+                    f"expected rail:level at the upper rail")
+
+    def prbs31_errors(self):
+        injected = [40, 47, 61, 90, 133]
+        base = control(prbs31=1, loopback=1)
+        writes = {0: [(address("CONTROL"), base)], 20: [(address("CONTROL"), base | twin.pack("CONTROL", {"clear_errors": 1}))]}
+        for cycle in injected:
+            writes[cycle] = [(address("CONTROL"), base | twin.pack("CONTROL", {"inject": 1}))]
+        result = self.train("prbs31_errors", writes=writes, max_cycles=200, stop=False)
+        counted = result["errors"]
+        passed = counted == len(injected)
+        self.record("prbs31_errors", passed, f"{len(injected)} errors injected in loopback, {counted} counted")
+
+    def register_force(self):
+        writes = {0: [(address("FORCE_E"), twin.pack("FORCE_E", {"h2": 5}))],
+                  1: [(address("FORCE_ENABLE_E"), twin.pack("FORCE_ENABLE_E", {"h2": 1}))]}
+        result = self.train("register_force", writes=writes)
+        codes = result["codes"]
+        held = codes["e"]["h2"] == 5
+        trained = not codes_near(codes, result["pulse_codes"], ("h1",), TOLERANCE_CODES)
+        passed = result["status"] == "done" and held and trained
+        self.record("register_force", passed,
+                    f"{result['status']} {result['fail_code']}; e h2 {codes['e']['h2']} forced to 5; {describe(codes)}")
+
+    def step_timeout(self):
+        writes = {0: [(address("TIMEOUT_ADAPT"), 100)]}
+        result = self.train("step_timeout", writes=writes)
+        passed = result["status"] == "fail" and result["fail_code"] == "timeout:adapt"
+        self.record("step_timeout", passed,
+                    f"adapt limited to 100 cycles: {result['status']} {result['fail_code']}, expected timeout:adapt")
+
+    def reset_test(self):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise BenchError("iverilog or vvp is not on PATH")
+        folder = self.folder / "reset"
+        folder.mkdir(parents=True, exist_ok=True)
+        sources = [ROOT / source for source in cosim.SOURCES if not source.startswith("bench/")] + [RESET_BENCH]
+        compiled = folder / "reset.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in sources],
+                               capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog failed: {build.stderr.strip()}")
+        run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+        match = re.search(r"^reset_unknown = (\d+)$", run.stdout, re.MULTILINE)
+        if run.returncode != 0 or match is None:
+            raise BenchError(f"the reset test printed no count: {run.stdout.strip()} {run.stderr.strip()}")
+        self.figures["reset_unknown"] = int(match.group(1))
+        print(f"reset test: {match.group(1)} output bits unknown 8 clk_word cycles after release", flush=True)
+
+
+def replay_mismatch(result):
+    """Feed the words that the RTL took to a fresh twin and compare codes on every cycle."""
+    words = result["words"]
+    trace = result["trace"]
+    if not words or not trace:
+        return "no words recorded"
+    machine = twin.Twin()
+    index = 0
+    for step, (data, error) in enumerate(words):
+        machine.step(data, error)
+        while index + 1 < len(trace) and trace[index + 1]["cycle"] <= step + 1:
+            index += 1
+        expected = {key: value for key, value in trace[index].items() if key != "cycle"}
+        codes = machine.codes()
+        mine = {path: {name: value for name, value in codes[path].items() if name != "polarity"}
+                for path in twin.PATHS}
+        mine["cal"] = codes["cal"]
+        if mine != expected:
+            return f"differs after cycle {step}"
+    return None
+
+
+CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "offset_beyond_range",
+         "level_beyond_range", "prbs31_errors", "register_force", "step_timeout"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench: RTL training around the bit model, reset test")
+    parser.add_argument("--params", default=str(PARAMS), help="characterisation file of the tt corner")
+    parser.add_argument("--only", nargs="*", choices=CASES, help="run some cases only")
+    args = parser.parse_args(argv)
+    start = time.process_time()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_bench"))
+    try:
+        bench = Bench(args.params, folder)
+        binary = cosim.BUILD / cosim.TOP
+        if not binary.is_file():
+            raise BenchError(f"{binary} is missing; run make rtl")
+        bench.reset_test()
+        for name in args.only or CASES:
+            getattr(bench, name)()
+    except (cosim.CosimError, BenchError, OSError, ValueError, subprocess.SubprocessError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    failures = [name for name, passed, _ in bench.results if not passed]
+    if failures:
+        print("failed cases: " + ", ".join(failures))
+    print(f"failures = {len(failures)}")
+    print(f"cases = {len(bench.results)}")
+    print(f"reset_unknown = {bench.figures['reset_unknown']}")
+    for name in ("training_cycles", "training_us", "training_cpu_s", "level_lsb_mv", "offset_lsb_mv"):
+        if name in bench.figures:
+            print(f"{name} = {bench.figures[name]:.4g}")
+    cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

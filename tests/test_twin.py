@@ -1,0 +1,161 @@
+import pytest
+
+from sevrx import prbs, twin
+
+ONES = 0xFFFFFFFF
+
+
+def test_votes_carry_the_history_across_words():
+    # history bit 0 is data bit 30 of the last word (a one), bit 1 is bit 31 (a zero)
+    count = twin.votes(ONES, ONES, 0b01, polarity=0)
+    assert count["e"] == {"data": 16, "error": 16, "e": 16, "h1": 14, "h2": 16}
+    assert count["o"] == {"data": 16, "error": 16, "e": 16, "h1": 16, "h2": 14}
+    swapped = twin.votes(ONES, ONES, 0b10, polarity=0)
+    assert (swapped["e"]["h1"], swapped["e"]["h2"]) == (16, 14)
+
+
+def test_votes_use_only_bits_whose_decision_equals_s():
+    # d = 0 everywhere, so only the -L polarity (pol high) uses them; e = 1 above -L
+    assert twin.votes(0, ONES, 0, polarity=0)["e"]["e"] == 0
+    count = twin.votes(0, ONES, 0, polarity=1)
+    assert count["e"]["e"] == 16 and count["o"]["e"] == 16
+    assert count["e"]["data"] == -16 and count["e"]["error"] == 16
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_generator_follows_the_bench_prbs(order):
+    history = (1 << order) - 1
+    first, history = twin.prbs_word(history, order)
+    second, _ = twin.prbs_word(history, order)
+    bits = prbs.prbs(order, 64, (1 << order) - 1)
+    assert first == sum(int(bit) << k for k, bit in enumerate(bits[:32]))
+    assert second == sum(int(bit) << k for k, bit in enumerate(bits[32:]))
+
+
+def test_checker_counts_each_injected_error_once():
+    machine = twin.Twin()
+    base = twin.pack("CONTROL", {"loopback": 1, "prbs31": 1})
+    machine.write(twin.address_of("CONTROL"), base)
+    for cycle in range(1, 120):
+        if cycle == 20:
+            machine.write(twin.address_of("CONTROL"), base | twin.pack("CONTROL", {"clear_errors": 1}))
+        if cycle in (30, 31, 70):
+            machine.write(twin.address_of("CONTROL"), base | twin.pack("CONTROL", {"inject": 1}))
+        machine.step(0, 0)
+    assert machine.checker["locked"] == 1
+    assert machine.field("ERRORS", "errors") == 3
+
+
+def test_checker_never_locks_on_zeros():
+    machine = twin.Twin()
+    for _ in range(20):
+        machine.step(0, 0)
+    assert machine.checker["locked"] == 0
+
+
+def trim_window(machine, path, data, error, forced=None):
+    entry = machine.paths[path]
+    entry.sums["data"], entry.sums["error"] = data, error
+    codes = dict(entry.codes)
+    failure = machine._trim_update(path, codes, forced or {name: None for name in twin.CODES})
+    entry.codes = codes
+    return failure
+
+
+@pytest.mark.parametrize("first, second, ending", [(30, -10, 33), (10, -30, 32)])
+def test_trim_ends_on_the_code_nearer_balance(first, second, ending):
+    machine = twin.Twin()
+    trim_window(machine, "e", first, 0)
+    assert machine.paths["e"].codes["trim_data"] == 33
+    trim_window(machine, "e", second, 0)
+    search = machine.paths["e"].search["trim_data"]
+    assert search.done and machine.paths["e"].codes["trim_data"] == ending
+
+
+def test_trim_at_its_rail_moves_the_offset_up_then_trims_again():
+    machine = twin.Twin()
+    entry = machine.paths["e"]
+    entry.codes["trim_data"] = 63
+    trim_window(machine, "e", 40, 0)
+    assert entry.shortfall and entry.shortfall_direction == 1
+    trim_window(machine, "e", 20, 0)
+    trim_window(machine, "e", 5, 0)
+    assert entry.codes["offset"] == 2
+    trim_window(machine, "e", -3, 0)
+    assert not entry.shortfall
+    assert not entry.search["trim_data"].done and not entry.search["trim_error"].done
+
+
+def test_trim_fails_only_after_64_votes_with_the_offset_at_its_rail():
+    machine = twin.Twin()
+    entry = machine.paths["o"]
+    entry.codes.update(trim_data=63, offset=63)
+    trim_window(machine, "o", 40, 0)
+    for _ in range(63):
+        assert trim_window(machine, "o", 40, 0) is None
+    assert trim_window(machine, "o", 40, 0) == (twin.CODE["offset"], 1, 1)
+
+
+def adapt_window(machine, path, e_sum, h1=0, h2=0, forced=None):
+    entry = machine.paths[path]
+    entry.sums.update(e=e_sum, h1=h1, h2=h2)
+    codes = dict(entry.codes)
+    failure = machine._adapt_update(path, codes, forced or {name: None for name in twin.CODES})
+    entry.codes = codes
+    machine.pair ^= 1
+    machine.polarity ^= 1
+    return failure
+
+
+@pytest.mark.parametrize("plus, minus, level, offset", [(10, 10, 0, 1), (10, -10, 1, 0), (-10, 10, -1, 0)])
+def test_level_and_offset_step_on_the_sum_of_two_windows(plus, minus, level, offset):
+    machine = twin.Twin()
+    entry = machine.paths["e"]
+    entry.codes.update(level=64, offset=0)
+    adapt_window(machine, "e", plus)
+    assert (entry.codes["level"], entry.codes["offset"]) == (64, 0)
+    adapt_window(machine, "e", minus)
+    assert (entry.codes["level"], entry.codes["offset"]) == (64 + level, offset)
+
+
+def test_taps_step_every_window_with_the_sign_of_their_votes():
+    machine = twin.Twin()
+    adapt_window(machine, "o", 0, h1=5, h2=-3)
+    assert (machine.paths["o"].codes["h1"], machine.paths["o"].codes["h2"]) == (1, -1)
+
+
+def test_rail_failure_names_the_code_path_and_rail_after_64_votes():
+    machine = twin.Twin()
+    machine.paths["o"].codes["h1"] = -63
+    for _ in range(63):
+        assert adapt_window(machine, "o", 0, h1=-4) is None
+    assert adapt_window(machine, "o", 0, h1=-4) == (twin.CODE["h1"], 1, 0)
+
+
+def test_a_vote_away_from_the_rail_restarts_the_count():
+    machine = twin.Twin()
+    machine.paths["e"].codes["h2"] = 63
+    for _ in range(40):
+        adapt_window(machine, "e", 0, h2=2)
+    adapt_window(machine, "e", 0, h2=-2)
+    assert machine.paths["e"].rail["h2"] == 0 and machine.paths["e"].codes["h2"] == 62
+
+
+def test_forced_code_holds_through_training_steps():
+    machine = twin.Twin()
+    machine.write(twin.address_of("FORCE_O"), twin.pack("FORCE_O", {"h1": -7}))
+    machine.write(twin.address_of("FORCE_ENABLE_O"), twin.pack("FORCE_ENABLE_O", {"h1": 1}))
+    for _ in range(40):
+        machine.step(0x55555555, 0xFFFFFFFF)
+    assert machine.codes()["o"]["h1"] == -7
+    assert machine.field("CODES_O", "h1") == -7
+
+
+def test_timeout_is_reported_with_its_step():
+    machine = twin.Twin()
+    machine.write(twin.address_of("TIMEOUT_TRIM"), 5)
+    # balanced zero-input votes never end, so trim runs into its limit
+    for _ in range(40):
+        machine.step(0x0000FFFF, 0x0000FFFF)
+    assert machine.status()["state"] == "fail"
+    assert (machine.status()["reason"], machine.status()["step"]) == ("timeout", "trim")
