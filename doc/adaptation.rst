@@ -1,54 +1,147 @@
 Adaptation
 ==========
 
-The logic that trains the lane is not built yet. This page holds the rules
-that it must follow, so that the logic, its C driver and the bit model start
-from the same description.
-
 Each path is trained as one channel of a two-way interleaved sampler. It has
 its own error level L, taps h1 and h2 and offset O, and all four adapt by
 sign-sign LMS from that path's error slicer. The main cursor is fixed in the
-summer, so a gain difference between the paths appears only in L.
+summer, so a gain difference between the paths appears only in L. The logic
+in ``rtl/`` runs the training, ``sevrx/twin.py`` is a cycle model of it that
+agrees with the RTL on every code at every core cycle, and the registers are
+listed in ``doc/registers.rst``.
+
+Conventions
+-----------
+
+These are the levels measured on the lane, and every rule below uses them.
+
+* d and e are 1 on their wires when the summer output is above the slicer's
+  threshold.
+* pol low selects +L.
+* A positive h1, h2 or O code lowers the summer output (after a one, for h1
+  and h2).
+
+In the rules, d, e and s are taken as +1 or -1. d = +1 above the threshold,
+and s = +1 for +L (pol low). For example, a bit with d = 1 on the wire, e = 0
+and pol low counts as d = +1, e = -1 and s = +1: the summer output lay
+between the data threshold and +L, so L is too high for that bit.
+
+Sequence
+--------
+
+Training starts by itself when the logic leaves reset, and again on a write
+of ``CONTROL.start``. Every step after reset has a cycle limit in its own
+register, and a step that reaches it ends training with reason ``timeout``
+and the step's name. A failure sets ``STATUS`` and holds every code.
+
+======= ===================================================================== ======================
+Step    What happens                                                          Ends
+======= ===================================================================== ======================
+reset   taps, O and L at zero, trims at 32, cal asserted, pol low             after 16 core cycles
+trim    the four slicers are centred against the cal zero                     when all four trims end
+adapt   cal released, L starts at 64, the sign-sign loops run                 codes settled, or
+                                                                              ``ADAPT_WINDOWS`` windows
+check   the PRBS checker locks on the data word and counts errors             after ``CHECK_WORDS``
+                                                                              locked words
+done    codes held                                                            on ``CONTROL.start``
+fail    codes held, ``STATUS`` names the reason                               on ``CONTROL.start``
+======= ===================================================================== ======================
+
+Vote windows
+------------
+
+Trim and adapt both work in vote windows of 8 core cycles. A core cycle
+carries 16 bits of each path. The words of the first ``WINDOW.drop`` cycles
+of every window (3 after reset) are dropped, because the words that the core
+takes in those cycles were sampled before the last change of codes reached
+the slicers. The cocotb harness shows the delay: the core takes on edge n the
+word that the model made from the codes after edge n - 2, and the model
+applies codes 32 bits after it receives them, so the first word sampled with
+a new polarity arrives on the third edge after the change.
+
+d[k-1] of an even bit is the odd bit before it, and for bit 0 of a word it is
+bit 31 of the previous word. The logic keeps the last two data bits of each
+word for that reason.
 
 Trim
 ----
 
-Training starts with cal asserted. ``rx_term`` then opens its series switches
-and shorts the CTLE gates to the common mode, so the far-end transmitter can
-keep sending without reaching the slicers. Each path's offset DAC centres its
-data slicer while the data slicer's trim stays at code 16, and each error
-slicer's trim centres that slicer. A code that reaches a rail while its votes
-are still one-sided ends training with a failure code.
+Trim runs with cal asserted, so ``rx_term`` shorts the CTLE gates to the
+common mode and the far-end transmitter can keep sending. The taps and O are
+at zero and L is at zero, so both slicers of a path compare the same zero
+input with zero threshold. Each slicer has its own trim and is centred by it,
+which absorbs the slicer's own offset and its path's CTLE and summer offset.
+
+In every window each trim takes the sum of its slicer's decisions over the
+path's bits. A majority of d = +1 (or e = +1) means that the switching point
+is too low, so the trim goes up by one, and the other way down. When the sum
+changes sign, the trim ends on whichever of its last two codes had the
+smaller sum. A sum of exactly zero ends it at once.
+
+A trim that would step beyond 0 or 63 with its votes still one-sided asks for
+help from O. O steps one code a window toward it (up when the slicer still
+sees +1 at trim 63, because a positive O lowers the summer output) until that
+slicer's votes balance or reverse, and then both trims of the path search
+again from where they are. If O is at its own rail while the votes stay
+one-sided for 64 windows, training fails and names O, the path and the rail.
+An offset that training reports as beyond range therefore lies beyond the
+trim's reach and O's together.
 
 Sign-sign updates
 -----------------
 
-The error threshold of path p is +L or -L. Only bits whose data decision
-equals the polarity s are used, and e is the error slicer's sign.
+The error threshold of path p is +L or -L. The polarity alternates every
+vote window, so a pair of windows holds one of each. Only bits whose data
+decision equals s are used, and e is the error slicer's sign.
 
-========== ============================== ============================================
-Code       Update                         Converges to
-========== ============================== ============================================
-L          L += sign(sum e s)             the path's main cursor
-h1         h1 += sign(sum e d[k-1])       the first post-cursor at that path's instant
-h2         h2 += sign(sum e d[k-2])       the second post-cursor
-O          O -= sign(sum e)               the offset of the path, CTLE included
-========== ============================== ============================================
+========== ================================ ====================== ============================================
+Code       Update                           Stepped                Converges to
+========== ================================ ====================== ============================================
+L          L += sign(sum e s)               on every pair          the path's main cursor
+O          O += sign(sum e)                 on every pair          the code that cancels the offset left after
+                                                                   cal, CTLE included
+h1         h1 += sign(sum e d[k-1])         on every window        the first post-cursor at that path's instant
+h2         h2 += sign(sum e d[k-2])         on every window        the second post-cursor
+========== ================================ ====================== ============================================
 
 h1, h2 and O are signed codes, because ``tap_dac`` has a sign input and an h2
-close to zero can need either sign.
+close to zero can need either sign. Code arithmetic saturates at -63 and +63
+(L at 0 and 127).
 
-Polarity windows
-----------------
+L and O are stepped only on the sum of two opposite windows, because within
+one polarity they trade their errors. With L at its rail and the path's main
+cursor 20 mV above it, O would move 20 mV one way in a +L window and back in
+a -L window, and neither code would ever collect one-sided votes. Summed over
+both polarities the O errors cancel and the L error remains, so the rail rule
+sees it.
 
-The polarity alternates every vote window of 8 core cycles, not every epoch.
-Words sampled before the threshold has settled after a change of polarity
-are dropped. L and O are stepped only on the sum of two opposite windows, and
-their rail votes are counted on that sum too. Within one polarity L and O can
-trade their errors: with L at its rail and the path's main cursor 20 mV above
-it, O moves 20 mV in a +L window and 20 mV back in a -L window, so neither
-code ever collects one-sided votes. Summed over both polarities, the O errors
-cancel and the L error remains, so the rail rule sees it.
+A code held at a rail while its votes stay one-sided for 64 votes ends
+training with a failure code that names the code, the path and the rail
+(``STATUS.fail_code``, ``fail_path`` and ``fail_rail``). A vote of zero or
+one away from the rail starts the count again.
 
-A code held at a rail with one-sided votes for 64 votes ends training with a
-failure code that names the code and the path.
+Adapt ends at a checkpoint every 64 windows when no code that is not forced
+has moved by more than 2 since the last checkpoint and none is counting
+votes at its rail. A sign-sign loop whose votes are flat over a stretch of
+codes (a large pre-cursor that no tap cancels does that to h1 and L) keeps
+dithering, so adapt also ends after ``ADAPT_WINDOWS`` windows (512 after
+reset, 4096 core cycles).
+
+Forced codes
+------------
+
+Each code of each path can be forced through ``FORCE_*`` and
+``FORCE_ENABLE_*``. A forced code takes its value one core cycle after the
+write, keeps it through every step, never counts toward a rail and does not
+hold up the settling check. A forced trim counts as ended.
+
+Check
+-----
+
+The check step clears the PRBS checker (PRBS7 by default, PRBS31 with
+``CONTROL.prbs31``). The checker predicts each bit from the bits received
+and locks after a whole word of correct predictions that is not all zeros.
+Locked, it runs on its own sequence and counts every bit that differs, so an
+isolated error counts once. After ``CHECK_WORDS`` locked words training is
+done if the count is zero and fails with reason ``errors`` otherwise. With
+``CONTROL.loopback`` the checker reads the logic's own generator, and
+``CONTROL.inject`` inverts one bit of one generated word.
