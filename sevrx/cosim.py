@@ -117,12 +117,16 @@ def _impairments_dict(impairments):
 
 def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None, max_cycles=MAX_CYCLES,
           record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
-    """Train the RTL from reset around a BitModel; returns the result described in doc/logic.rst.
+    """Train the RTL from reset around a BitModel in folder.
 
-    writes maps a core cycle to a list of (address, value) bus writes that land
-    on that cycle's edge. reads lists register addresses read over the bus at
-    the end. Raises CosimError when the simulation cannot run or ends without
-    a result.
+    Returns status ("done" or "fail"), fail_code ("" or, for example,
+    "rail:offset:e:+" or "timeout:adapt"), the codes on the lane pins when
+    training ended, core_cycles from the CYCLES register, errors, a trace of
+    every change of codes and, with record_words, the words that the core took
+    on each edge. writes maps a core cycle to a list of (address, value) bus
+    writes that land on that cycle's edge, and reads lists registers read over
+    the bus at the end. Raises CosimError when the simulation cannot run or
+    ends without a result.
     """
     binary = Path(build_dir) / TOP
     if not binary.is_file():

@@ -23,10 +23,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def lsb(result_params, name, path):
-    return result_params.lsb[name][path]
-
-
 def address(name):
     return twin.address_of(name)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from sevrx import prbs, twin
+from sevrx import cosim, logic_bench, prbs, twin
 
 ONES = 0xFFFFFFFF
 
@@ -159,3 +159,57 @@ def test_timeout_is_reported_with_its_step():
         machine.step(0x0000FFFF, 0x0000FFFF)
     assert machine.status()["state"] == "fail"
     assert (machine.status()["reason"], machine.status()["step"]) == ("timeout", "trim")
+
+
+def pins(path_codes):
+    """Pack one path's codes as the harness packs the lane pins."""
+    vector = 0
+    position = 0
+    for name, width in cosim.PIN_FIELDS:
+        if name.endswith("_sign"):
+            value = int(path_codes[name[:-5]] < 0)
+        elif name in ("h1", "h2", "offset"):
+            value = abs(path_codes[name])
+        else:
+            value = path_codes[name]
+        vector |= value << position
+        position += width
+    return vector
+
+
+def test_lane_pins_decode_to_signed_codes():
+    even = {"h1": -5, "h2": 3, "offset": -63, "level": 100, "polarity": 1, "trim_data": 7, "trim_error": 60}
+    odd = {"h1": 63, "h2": 0, "offset": 2, "level": 1, "polarity": 0, "trim_data": 33, "trim_error": 0}
+    vector = pins(even) | (pins(odd) << cosim.PATH_BITS) | (1 << (2 * cosim.PATH_BITS))
+    assert cosim.decode_codes(vector) == {"cal": 1, "e": even, "o": odd}
+
+
+def test_failure_names():
+    word = twin.pack("STATUS", {"state": twin.STATE["fail"], "reason": twin.REASON["rail"],
+                                "fail_step": twin.STATE["trim"], "fail_code": twin.CODE["offset"],
+                                "fail_path": 0, "fail_rail": 1})
+    assert cosim.fail_code(cosim.decode_status(word)) == "rail:offset:e:+"
+    word = twin.pack("STATUS", {"state": twin.STATE["fail"], "reason": twin.REASON["timeout"],
+                                "fail_step": twin.STATE["adapt"]})
+    assert cosim.fail_code(cosim.decode_status(word)) == "timeout:adapt"
+    assert cosim.fail_code(cosim.decode_status(twin.pack("STATUS", {"state": twin.STATE["done"]}))) == ""
+
+
+def test_replay_finds_a_code_that_differs():
+    machine = twin.Twin()
+    machine.step(0, 0)
+    codes = machine.codes()
+    entry = {path: {name: value for name, value in codes[path].items() if name != "polarity"} for path in twin.PATHS}
+    good = dict(entry, cal=codes["cal"], cycle=0)
+    assert logic_bench.replay_mismatch({"words": [[0, 0]], "trace": [good]}) is None
+    wrong = dict(good, e=dict(good["e"], h1=1))
+    assert logic_bench.replay_mismatch({"words": [[0, 0]], "trace": [wrong]}) == "differs after cycle 0"
+    assert logic_bench.replay_mismatch({"words": [], "trace": []}) == "no words recorded"
+
+
+def test_bench_fails_without_a_characterisation(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main(["--params", str(tmp_path / "missing.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "step": ')
+    assert logic_bench.main(["--params", str(garbled)]) == 1
