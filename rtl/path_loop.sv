@@ -3,6 +3,9 @@
 // because within one polarity L and O trade their errors. A code held at its
 // rail while its votes stay one-sided for 64 votes raises fail. Every 64
 // windows the codes are compared with the last checkpoint for settling.
+// When adapt ends, each code is set to the rounded mean of its last 64
+// windows, because a sign-sign code dithers a code or two about its target
+// and the last value alone can land on either side.
 
 module path_loop
   import sevrx_regs_pkg::*;
@@ -15,6 +18,7 @@ module path_loop
   input  logic       window_end,
   input  logic       pair,           // second window of a pair
   input  logic       settle,         // compare with the checkpoint at this window end
+  input  logic       finish,         // adapt ends at this window end
   input  logic       polarity,
   input  logic [5:0] e_sum,          // signed vote sums
   input  logic [5:0] h1_sum,
@@ -39,12 +43,16 @@ module path_loop
   localparam logic [7:0] LEVEL_START = 8'd64;
   localparam int RAIL_VOTES = 64;
   localparam int SETTLE_CODES = 2;
+  localparam int AVERAGE_SHIFT = 6;
 
   // code order h1, h2, offset, level (index 0 to 3), each 8-bit two's complement
   logic [3:0][7:0]  lows, highs;
   logic [3:0][2:0]  names;
   logic [3:0][7:0]  codes, next_codes, checkpoint, forces;
   logic [3:0][6:0]  rail, next_rail;
+  logic [3:0][13:0] average, next_average;
+  logic [3:0][7:0]  means;
+  logic [13:0]      total, rounded;
   logic [3:0][1:0]  vote;              // 01 up, 11 down, 00 none
   logic [3:0]       voting;
   logic [10:0]      sum_e, sum_h1, sum_h2, pair_e, pair_level;
@@ -111,6 +119,17 @@ module path_loop
       end
     end
 
+    // running sums for the mean, rounded half up with an arithmetic shift
+    total = '0;
+    rounded = '0;
+    for (int code = 0; code < 4; code++) begin
+      code_now = codes[code];
+      total = average[code] + {{6{code_now[7]}}, code_now};
+      rounded = total + 14'(1 << (AVERAGE_SHIFT - 1));
+      next_average[code] = total;
+      means[code] = rounded[AVERAGE_SHIFT +: 8];
+    end
+
     calm = 1'b1;
     difference = '0;
     code_now = '0;
@@ -128,6 +147,7 @@ module path_loop
     if (!rst_n) begin
       codes <= '0;
       checkpoint <= '0;
+      average <= '0;
       rail <= '0;
       sum_e <= '0;
       sum_h1 <= '0;
@@ -140,11 +160,13 @@ module path_loop
       end else if (start) begin
         codes[3] <= LEVEL_START;
         checkpoint <= {LEVEL_START, codes[2], codes[1], codes[0]};
+        average <= '0;
         rail <= '0;
       end else if (offset_step) begin
         codes[2] <= offset_up ? codes[2] + 8'd1 : codes[2] - 8'd1;
       end else if (window_end) begin
-        codes <= next_codes;
+        codes <= finish ? means : next_codes;
+        average <= settle ? '0 : next_average;
         rail <= next_rail;
         if (settle) checkpoint <= codes;
       end

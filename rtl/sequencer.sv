@@ -88,7 +88,7 @@ module sequencer
     trim_failed = |trim_fail;
     loop_failed = |loop_fail;
     adapt_start = trim_window_end && !trim_failed && &trim_finished;
-    checker_clear = adapt_window_end && !loop_failed && (settle && &loop_calm || long_enough);
+    checker_clear = adapt_window_end && !loop_failed && settle && (&loop_calm || long_enough);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

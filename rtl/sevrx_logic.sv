@@ -152,7 +152,8 @@ module sevrx_logic
 
     path_loop loop (
       .clk(clk_core), .rst_n, .reset_codes, .start(adapt_start),
-      .accumulate(adapt_accumulate), .window_end(adapt_window_end), .pair, .settle, .polarity,
+      .accumulate(adapt_accumulate), .window_end(adapt_window_end), .pair, .settle, .finish(checker_clear),
+      .polarity,
       .e_sum(e_sum[path]), .h1_sum(h1_sum[path]), .h2_sum(h2_sum[path]),
       .offset_step(offset_step[path]), .offset_up(offset_up[path]),
       .force_enable({force_enables[path][FORCE_ENABLE_E_LEVEL_LSB], force_enables[path][FORCE_ENABLE_E_OFFSET_LSB],

@@ -24,6 +24,8 @@ RAIL_VOTES = 64
 SETTLE_WINDOWS = 64
 SETTLE_CODES = 2
 LEVEL_START = 64
+AVERAGE_SHIFT = 6
+AVERAGE_ROUND = 1 << (AVERAGE_SHIFT - 1)
 TRIM_CENTRE = 32
 LOCK_LOSS_ERRORS = 8
 PRBS_TAP = {7: 6, 31: 28}
@@ -120,6 +122,7 @@ class PathState:
     codes: dict = field(default_factory=dict)
     rail: dict = field(default_factory=lambda: {name: 0 for name in CODES})
     checkpoint: dict = field(default_factory=lambda: {name: 0 for name in TAPS})
+    average: dict = field(default_factory=lambda: {name: 0 for name in TAPS})
     search: dict = field(default_factory=lambda: {name: TrimSearch() for name in SLICERS})
     shortfall: bool = False
     shortfall_slicer: str = "trim_data"
@@ -279,6 +282,7 @@ class Twin:
                         next_codes[path]["level"] = LEVEL_START
                         entry.checkpoint = {"h1": next_codes[path]["h1"], "h2": next_codes[path]["h2"],
                                             "offset": next_codes[path]["offset"], "level": LEVEL_START}
+                        entry.average = {name: 0 for name in TAPS}
                         entry.rail = {name: 0 for name in CODES}
                 else:
                     self._next_window()
@@ -300,9 +304,18 @@ class Twin:
                         entry.checkpoint = {code: entry.codes[code] for code in TAPS}
                     result = self._adapt_update(path, next_codes[path], forced[path])
                     failure = failure or result
+                finish = not failure and settled and (
+                    calm or self.windows + 1 >= self.registers["ADAPT_WINDOWS"] & 0xFFFF)
+                for path in PATHS:
+                    entry = self.paths[path]
+                    for code in TAPS:
+                        if finish:
+                            next_codes[path][code] = (entry.average[code] + entry.codes[code] + AVERAGE_ROUND) \
+                                >> AVERAGE_SHIFT
+                        entry.average[code] = 0 if settled else entry.average[code] + entry.codes[code]
                 if failure:
                     self._set_fail(REASON["rail"], state, *failure)
-                elif settled and calm or self.windows + 1 >= self.registers["ADAPT_WINDOWS"] & 0xFFFF:
+                elif finish:
                     self.state = STATE["check"]
                     self.check_words = 0
                     entering_check = True
