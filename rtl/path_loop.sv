@@ -2,10 +2,10 @@
 // level L and the offset O on the sum of two windows of opposite polarity,
 // because within one polarity L and O trade their errors. A code held at its
 // rail while its votes stay one-sided for 64 votes raises fail. Every 64
-// windows the codes are compared with the last checkpoint for settling.
-// When adapt ends, each code is set to the rounded mean of its last 64
-// windows, because a sign-sign code dithers a code or two about its target
-// and the last value alone can land on either side.
+// windows the rounded mean of each code over those windows is compared with
+// the last one, and adapt may end when none has moved by more than one code.
+// Adapt then sets each code to that mean, because a sign-sign code dithers a
+// code or two about its target and its last value can land on either side.
 
 module path_loop
   import sevrx_regs_pkg::*;
@@ -42,7 +42,7 @@ module path_loop
 
   localparam logic [7:0] LEVEL_START = 8'd64;
   localparam int RAIL_VOTES = 64;
-  localparam int SETTLE_CODES = 2;
+  localparam int SETTLE_CODES = 1;
   localparam int AVERAGE_SHIFT = 6;
 
   // code order h1, h2, offset, level (index 0 to 3), each 8-bit two's complement
@@ -135,7 +135,7 @@ module path_loop
     code_now = '0;
     code_then = '0;
     for (int code = 0; code < 4; code++) begin
-      code_now = codes[code];
+      code_now = means[code];
       code_then = checkpoint[code];
       difference = {code_now[7], code_now} - {code_then[7], code_then};
       if (difference[8]) difference = -difference;
@@ -168,7 +168,7 @@ module path_loop
         codes <= finish ? means : next_codes;
         average <= settle ? '0 : next_average;
         rail <= next_rail;
-        if (settle) checkpoint <= codes;
+        if (settle) checkpoint <= means;
       end
 
       if (start) begin

@@ -42,6 +42,10 @@ def codes_near(codes, targets, names, tolerance):
     return misses
 
 
+def outcome(result):
+    return result["status"] + (f" {result['fail_code']}" if result["fail_code"] else "")
+
+
 def describe(codes):
     return "; ".join(f"{path} h1 {codes[path]['h1']} h2 {codes[path]['h2']} O {codes[path]['offset']} "
                      f"L {codes[path]['level']} trims {codes[path]['trim_data']}/{codes[path]['trim_error']}"
@@ -75,7 +79,7 @@ class Bench:
         self.figures["training_us"] = cycles / CORE_HZ * 1e6
         self.figures["training_cpu_s"] = result["cpu_s"]
         passed = result["status"] == "done" and not misses
-        detail = f"{result['status']} {result['fail_code']} after {cycles} core cycles; {describe(result['codes'])}"
+        detail = f"{outcome(result)} after {cycles} core cycles; {describe(result['codes'])}"
         if misses:
             detail += "; off target: " + ", ".join(misses)
         self.record("from_reset", passed, detail)
@@ -92,7 +96,7 @@ class Bench:
         misses = codes_near(result["codes"], targets, ("h1", "h2", "level"), TOLERANCE_CODES)
         own = result["codes"]["e"]["level"] > result["codes"]["o"]["level"]
         passed = result["status"] == "done" and not misses and own
-        detail = (f"{result['status']} {result['fail_code']}; {describe(result['codes'])}; targets e L "
+        detail = (f"{outcome(result)}; {describe(result['codes'])}; targets e L "
                   f"{targets['e']['level']} o L {targets['o']['level']}")
         if misses:
             detail += "; off target: " + ", ".join(misses)
@@ -119,7 +123,7 @@ class Bench:
                    for path in twin.PATHS for name in twin.CODES)
         replay = replay_mismatch(result)
         passed = result["status"] == "done" and near_56 and near_lsb and same and replay is None
-        detail = (f"{result['status']} {result['fail_code']}; L e {levels['e']} o {levels['o']} against 56 and "
+        detail = (f"{outcome(result)}; L e {levels['e']} o {levels['o']} against 56 and "
                   f"round(95 mV / LSB) {expected['e']}/{expected['o']}; twin closed loop "
                   f"{'equal' if same else 'differs: ' + describe(twin_codes)}; twin replay "
                   f"{'equal on every cycle' if replay is None else replay}")
@@ -138,7 +142,7 @@ class Bench:
         implied = {path: 0.020 / offsets[path] * 1e3 if offsets[path] else float("nan") for path in twin.PATHS}
         self.figures["offset_lsb_mv"] = abs(self.params.lsb["offset"]["e"]) * 1e3
         passed = result["status"] == "done" and all(abs(offsets[path] - 19) <= 1 for path in twin.PATHS)
-        detail = (f"{result['status']} {result['fail_code']}; O e {offsets['e']} o {offsets['o']} against 19; "
+        detail = (f"{outcome(result)}; O e {offsets['e']} o {offsets['o']} against 19; "
                   f"implied O LSB {implied['e']:.3f}/{implied['o']:.3f} mV, characterised "
                   f"{self.figures['offset_lsb_mv']:.3f} mV")
         self.record("offset_after_cal", passed, detail)
@@ -148,7 +152,9 @@ class Bench:
                            slicer_offset_v={"e": {"data": 0.050, "error": 0.0}, "o": {"data": 0.050, "error": 0.0}})
         result = self.train("trim_with_offset", impairments=impairments)
         passed = result["status"] == "done"
-        self.record("trim_with_offset", passed, f"{result['status']} {result['fail_code']}; {describe(result['codes'])}")
+        helped = all(result["codes"][path]["offset"] > 0 for path in twin.PATHS)
+        self.record("trim_with_offset", passed, f"{outcome(result)}, O {'helped' if helped else 'did not move'}; "
+                                                f"{describe(result['codes'])}")
 
     def offset_beyond_range(self):
         reach = 63 * abs(self.params.lsb["trim_data"]["e"]) + 63 * abs(self.params.lsb["offset"]["e"])
@@ -157,7 +163,7 @@ class Bench:
         result = self.train("offset_beyond_range", impairments=impairments)
         passed = result["status"] == "fail" and result["fail_code"] == "rail:offset:e:+"
         self.record("offset_beyond_range", passed,
-                    f"{offset * 1e3:.0f} mV path offset: {result['status']} {result['fail_code']}, "
+                    f"{offset * 1e3:.0f} mV path offset: {outcome(result)}, "
                     f"expected rail:offset:e:+")
 
     def level_beyond_range(self):
@@ -167,7 +173,7 @@ class Bench:
         passed = result["status"] == "fail" and result["fail_code"].startswith("rail:level:") \
             and result["fail_code"].endswith(":+")
         self.record("level_beyond_range", passed,
-                    f"{cursor * 1e3:.0f} mV main cursor: {result['status']} {result['fail_code']}, "
+                    f"{cursor * 1e3:.0f} mV main cursor: {outcome(result)}, "
                     f"expected rail:level at the upper rail")
 
     def prbs31_errors(self):
@@ -190,14 +196,14 @@ class Bench:
         trained = not codes_near(codes, result["pulse_codes"], ("h1",), TOLERANCE_CODES)
         passed = result["status"] == "done" and held and trained
         self.record("register_force", passed,
-                    f"{result['status']} {result['fail_code']}; e h2 {codes['e']['h2']} forced to 5; {describe(codes)}")
+                    f"{outcome(result)}; e h2 {codes['e']['h2']} forced to 5; {describe(codes)}")
 
     def step_timeout(self):
         writes = {0: [(address("TIMEOUT_ADAPT"), 100)]}
         result = self.train("step_timeout", writes=writes)
         passed = result["status"] == "fail" and result["fail_code"] == "timeout:adapt"
         self.record("step_timeout", passed,
-                    f"adapt limited to 100 cycles: {result['status']} {result['fail_code']}, expected timeout:adapt")
+                    f"adapt limited to 100 cycles: {outcome(result)}, expected timeout:adapt")
 
     def reset_test(self):
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:

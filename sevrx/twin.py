@@ -22,7 +22,7 @@ WINDOW = 8
 RESET_CYCLES = 16
 RAIL_VOTES = 64
 SETTLE_WINDOWS = 64
-SETTLE_CODES = 2
+SETTLE_CODES = 1
 LEVEL_START = 64
 AVERAGE_SHIFT = 6
 AVERAGE_ROUND = 1 << (AVERAGE_SHIFT - 1)
@@ -297,11 +297,13 @@ class Twin:
                 for path in PATHS:
                     entry = self.paths[path]
                     if settled:
+                        means = {code: (entry.average[code] + entry.codes[code] + AVERAGE_ROUND) >> AVERAGE_SHIFT
+                                 for code in TAPS}
                         for code in TAPS:
-                            moved = abs(entry.codes[code] - entry.checkpoint[code])
+                            moved = abs(means[code] - entry.checkpoint[code])
                             if forced[path][code] is None and (moved > SETTLE_CODES or entry.rail[code]):
                                 calm = False
-                        entry.checkpoint = {code: entry.codes[code] for code in TAPS}
+                        entry.checkpoint = means
                     result = self._adapt_update(path, next_codes[path], forced[path])
                     failure = failure or result
                 finish = not failure and settled and (
