@@ -57,6 +57,7 @@ $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 # logic synthesis in Yosys; fails on any latch or check problem
 .PHONY: synth
 synth:
+	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/synth.log bench/logic/synth.ys > /dev/null
 
 check: rtl synth

@@ -119,12 +119,23 @@ training with a failure code that names the code, the path and the rail
 (``STATUS.fail_code``, ``fail_path`` and ``fail_rail``). A vote of zero or
 one away from the rail starts the count again.
 
-Adapt ends at a checkpoint every 64 windows when no code that is not forced
-has moved by more than 2 since the last checkpoint and none is counting
-votes at its rail. A sign-sign loop whose votes are flat over a stretch of
-codes (a large pre-cursor that no tap cancels does that to h1 and L) keeps
-dithering, so adapt also ends after ``ADAPT_WINDOWS`` windows (512 after
-reset, 4096 core cycles).
+Ending adapt
+------------
+
+A sign-sign code never stops. Near its target it dithers a code or two either
+way, and a loop whose votes are flat over a stretch of codes (a large
+pre-cursor that no tap cancels does that to h1 and L) wanders further. The
+logic therefore sums every code over blocks of 64 windows. At the end of each
+block it compares the rounded mean of the block with that of the block
+before. Adapt ends when no code that is not forced has moved by more than one
+code and none is counting votes at its rail, or after ``ADAPT_WINDOWS``
+windows (512 after reset, 4096 core cycles) at the end of a block. Either
+way, every code that is not forced is then set to its rounded mean over the
+last block. The first block is compared with the start codes.
+
+For example, an L that spends the last block at 55, 56 and 57 in the
+proportions 20%, 50% and 30% ends at 56, whichever value it held in the last
+window.
 
 Forced codes
 ------------

@@ -213,3 +213,29 @@ def test_bench_fails_without_a_characterisation(tmp_path, monkeypatch):
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"corner": "tt", "step": ')
     assert logic_bench.main(["--params", str(garbled)]) == 1
+
+
+def test_adapt_ends_on_the_rounded_mean_of_the_last_block():
+    machine = twin.Twin()
+    machine.state, machine.window, machine.windows, machine.pair = twin.STATE["adapt"], 7, 63, 1
+    entry = machine.paths["e"]
+    entry.codes.update(level=56, h2=-3)
+    entry.checkpoint.update(level=57, h2=-3)
+    entry.average.update(level=63 * 57 + 23, h2=-221)
+    # all data bits zero with pol low: no bit is used, so no code steps
+    machine.step(0, 0)
+    assert machine.status()["state"] == "check"
+    # level (63 * 57 + 23 + 56) / 64 = 57.48, h2 -224 / 64 = -3.5 rounds half up
+    assert (machine.codes()["e"]["level"], machine.codes()["e"]["h2"]) == (57, -3)
+
+
+def test_adapt_goes_on_while_a_block_mean_moves():
+    machine = twin.Twin()
+    machine.state, machine.window, machine.windows, machine.pair = twin.STATE["adapt"], 7, 63, 1
+    entry = machine.paths["o"]
+    entry.codes.update(level=60)
+    entry.checkpoint.update(level=58)
+    entry.average.update(level=63 * 60)
+    machine.step(0, 0)
+    assert machine.status()["state"] == "adapt" and machine.codes()["o"]["level"] == 60
+    assert entry.checkpoint["level"] == 60 and entry.average["level"] == 0
