@@ -150,8 +150,6 @@ class Twin:
         self.windows = 0
         self.history = 0
         self.paths = {path: PathState(codes=self._start_codes()) for path in PATHS}
-        for path in PATHS:
-            self.paths[path].codes["level"] = 0
         self.generator = (0, 0x7FFFFFFF)
         self.checker = {"history": 0, "locked": 0, "errors": 0}
         self.check_words = 0
