@@ -156,3 +156,39 @@ isolated error counts once. After ``CHECK_WORDS`` locked words training is
 done if the count is zero and fails with reason ``errors`` otherwise. With
 ``CONTROL.loopback`` the checker reads the logic's own generator, and
 ``CONTROL.inject`` inverts one bit of one generated word.
+
+Logic bench
+-----------
+
+``python3 -m sevrx.logic_bench`` closes the RTL's loops around the bit model
+in Verilator (``sevrx/cosim.py``, with cocotb), using the tt characterisation
+in ``bench/logic/params_tt.json``. Every core cycle the harness reads the
+codes from the lane pins, asks the model for four 8-bit words and serialises
+them onto ``d`` and ``e`` on the falling edges of ``clk_word``. The model
+seed is fixed, so every run is the same. Each case prints its name with pass
+or fail, and a failed case stays in the count.
+
+==================== ======================================================== ========================================
+Case                 Impairment                                               Pass when
+==================== ======================================================== ========================================
+from_reset           none                                                     done, h1, h2, L and O within 2 codes of
+                                                                              the pulse response
+spreads              gain 1.05 and 0.95, path offsets of +5% and -5% of the   done, each path within 2 codes of its
+                     main cursor, odd instant 5% of a UI later                own targets
+main_cursor_95mv     main cursor scaled to 95 mV                              done, L within one code of 56 and of 95
+                                                                              mV over the L LSB, twin equal on every
+                                                                              cycle
+offset_after_cal     +20 mV at the summer once cal is released                done, O within one code of 19
+trim_with_offset     +35 mV path offset and +50 mV data-slicer offset         done
+offset_beyond_range  path offset 1.5 times the trim's reach and O's together  fail ``rail:offset:e:+``
+level_beyond_range   main cursor 1.5 times the top of L's range               fail ``rail:level`` at the upper rail
+prbs31_errors        loopback PRBS31, 5 single-bit errors injected            5 errors counted
+register_force       h2 of the even path forced to 5                          done, h2 still 5, h1 trained
+step_timeout         adapt limited to 100 cycles                              fail ``timeout:adapt``
+==================== ======================================================== ========================================
+
+The same command runs the reset test in Icarus (``bench/logic/reset_tb.sv``).
+It holds ``clk_word`` low while ``rst`` is high, as the lane does, releases
+reset, starts the clock and counts output bits that are still x or z 8
+``clk_word`` cycles later. ``make synth`` synthesises the logic in Yosys and
+fails on any latch.
