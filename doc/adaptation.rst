@@ -175,9 +175,10 @@ from_reset           none                                                     do
                                                                               the pulse response
 spreads              gain 1.05 and 0.95, path offsets of +5% and -5% of the   done, each path within 2 codes of its
                      main cursor, odd instant 5% of a UI later                own targets
-main_cursor_95mv     main cursor scaled to 95 mV                              done, L within one code of 56 and of 95
-                                                                              mV over the L LSB, twin equal on every
-                                                                              cycle
+main_cursor_95mv     main cursor scaled to 95 mV                              done, L within one code of 56, twin
+                                                                              equal on every cycle
+main_cursor_95mv_lsb the same run                                             L within one code of 95 mV over the L
+                                                                              LSB
 offset_after_cal     +20 mV at the summer once cal is released                done, O within one code of 19
 trim_with_offset     +35 mV path offset and +50 mV data-slicer offset         done
 offset_beyond_range  path offset 1.5 times the trim's reach and O's together  fail ``rail:offset:e:+``

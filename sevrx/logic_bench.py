@@ -122,12 +122,14 @@ class Bench:
         same = all(twin_codes[path][name] == result["codes"][path][name]
                    for path in twin.PATHS for name in twin.CODES)
         replay = replay_mismatch(result)
-        passed = result["status"] == "done" and near_56 and near_lsb and same and replay is None
-        detail = (f"{outcome(result)}; L e {levels['e']} o {levels['o']} against 56 and "
-                  f"round(95 mV / LSB) {expected['e']}/{expected['o']}; twin closed loop "
+        passed = result["status"] == "done" and near_56 and same and replay is None
+        detail = (f"{outcome(result)}; L e {levels['e']} o {levels['o']} against 56; twin closed loop "
                   f"{'equal' if same else 'differs: ' + describe(twin_codes)}; twin replay "
                   f"{'equal on every cycle' if replay is None else replay}")
         self.record("main_cursor_95mv", passed, detail)
+        self.record("main_cursor_95mv_lsb", result["status"] == "done" and near_lsb,
+                    f"L e {levels['e']} o {levels['o']} against round(95 mV / LSB), "
+                    f"{expected['e']}/{expected['o']} at an L LSB of {self.figures['level_lsb_mv']:.3f} mV")
 
     def _quiet(self):
         return {"gain": {"e": 1.0, "o": 1.0}, "path_offset_v": {"e": 0.0, "o": 0.0},
