@@ -54,9 +54,12 @@ carries 16 bits of each path. The words of the first ``WINDOW.drop`` cycles
 of every window (3 after reset) are dropped, because the words that the core
 takes in those cycles were sampled before the last change of codes reached
 the slicers. The cocotb harness shows the delay: the core takes on edge n the
-word that the model made from the codes after edge n - 2, and the model
+word that the model made from the codes after edge n - 3, and the model
 applies codes 32 bits after it receives them, so the first word sampled with
-a new polarity arrives on the third edge after the change.
+a new polarity arrives on the fourth edge after the change. The core
+registers the gearbox word before using it, so that the crossing from
+``clk_word`` to the core clock holds no logic, and that register is one of
+those three edges.
 
 d[k-1] of an even bit is the odd bit before it, and for bit 0 of a word it is
 bit 31 of the previous word. The logic keeps the last two data bits of each

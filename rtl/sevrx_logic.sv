@@ -49,19 +49,21 @@ module sevrx_logic
 
   gearbox gear (.clk_word, .rst_n(rst_word_n), .phase, .d, .e, .d_word, .e_word);
 
-  // the core registers the gearbox word two clk_word cycles after it is complete
-  assign d_core = d_word;
-  assign e_core = e_word;
-
+  // The core takes the gearbox word into its own register, two clk_word
+  // cycles after the word is complete, so that no logic sits on the crossing.
   always_ff @(posedge clk_core or negedge rst_n) begin
     if (!rst_n) begin
+      d_core <= '0;
+      e_core <= '0;
       history <= '0;
-      data_word <= '0;
     end else begin
+      d_core <= d_word;
+      e_core <= e_word;
       history <= d_core[31:30];
-      data_word <= d_core;
     end
   end
+
+  assign data_word = d_core;
 
   // registers
   logic [31:0] status, cycles, errors, codes_e, trims_e, codes_o, trims_o;

@@ -30,6 +30,9 @@ TRIM_CENTRE = 32
 LOCK_LOSS_ERRORS = 8
 PRBS_TAP = {7: 6, 31: 28}
 
+# words in flight between the model and the core: the gearbox word and the core's own register
+PIPELINE_WORDS = 2
+
 STATE = regmap.VALUES["state"]
 REASON = regmap.VALUES["reason"]
 CODE = regmap.VALUES["code"]
@@ -510,14 +513,14 @@ class Twin:
 def run_closed_loop(model, cycles, twin=None, writes=None, stop=True):
     """Train the twin around a BitModel as the cosimulation does.
 
-    The core consumes on edge n the words that the model made from the codes
-    after edge n - 2, and zeros on the first edge. writes maps a cycle to bus
-    writes [(address, value)] that land on that edge. Returns the twin and the
-    number of edges run.
+    The core takes on edge n the words that the model made from the codes
+    after edge n - 3, and zeros on the first two edges. writes maps a cycle to
+    bus writes [(address, value)] that land on that edge. Returns the twin and
+    the number of edges run.
     """
     twin = twin or Twin()
     writes = writes or {}
-    queue = [(0, 0)]
+    queue = [(0, 0)] * PIPELINE_WORDS
     for cycle in range(cycles):
         d_words, e_words = model.words(twin.codes(), 4)
         queue.append((words_to_int(d_words), words_to_int(e_words)))

@@ -69,11 +69,11 @@ async def run(dut):
     end_states = (twin.STATE["done"], twin.STATE["fail"])
     while cycle < job["max_cycles"]:
         codes = cosim.decode_codes(int(dut.codes.value))
-        if job["record_words"] and cycle > 0:
-            words.append([int(dut.core_d.value), int(dut.core_e.value)])
         state = int(dut.state.value)
         if job["stop"] and state in end_states:
             break
+        if job["record_words"]:
+            words.append([int(dut.core_d.value), int(dut.core_e.value)])
         summary = {path: {name: value for name, value in codes[path].items() if name != "polarity"}
                    for path in twin.PATHS}
         summary["cal"] = codes["cal"]

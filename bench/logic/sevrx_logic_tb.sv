@@ -35,11 +35,9 @@ module sevrx_logic_tb (
   assign core_ready = dut.rst_n;
   assign state = dut.state;
 
-  // the word that the core took on its last edge
-  always_ff @(posedge clk_core) begin
-    core_d <= dut.d_core;
-    core_e <= dut.e_core;
-  end
+  // the word that the core takes on its next edge
+  assign core_d = dut.d_core;
+  assign core_e = dut.e_core;
 
   // the demux launches on the falling edge; byte 0 goes out while phase is 0
   always_ff @(negedge clk_word) begin
