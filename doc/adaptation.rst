@@ -59,7 +59,8 @@ applies codes 32 bits after it receives them, so the first word sampled with
 a new polarity arrives on the fourth edge after the change. The core
 registers the gearbox word before using it, so that the crossing from
 ``clk_word`` to the core clock holds no logic, and that register is one of
-those three edges.
+those three edges. In a twin run at 95 mV with only two dropped cycles, L
+ended two and three codes high, so 3 is the least that works.
 
 d[k-1] of an even bit is the odd bit before it, and for bit 0 of a word it is
 bit 31 of the previous word. The logic keeps the last two data bits of each
