@@ -1,9 +1,9 @@
 // Self-synchronising PRBS7 or PRBS31 checker with an error counter.
-// Unlocked, it predicts each bit from the received ones and locks after one
-// word of 32 correct predictions. That word must not be all zeros, because
-// zeros predict themselves and a dead lane would pass. Locked, it runs on its
-// own bits and counts every received bit that differs, so one flipped bit
-// counts once. More than eight errors in one word drop the lock.
+// Unlocked, it predicts each bit from the received ones and locks after a
+// word of 32 correct predictions that is not all zeros, since zeros predict
+// themselves and a dead lane would pass. Locked, it runs on its own bits and
+// counts every received bit that differs, so one flipped bit counts once, and
+// more than eight errors in one word drop the lock.
 
 module prbs_chk (
   input  logic        clk,

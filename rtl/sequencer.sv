@@ -1,12 +1,10 @@
-// Training sequence: reset, trim, adapt, check, then done or fail.
-// Reset holds the start codes with cal asserted for 16 cycles. Trim and adapt
-// run in vote windows of 8 core cycles whose first cycles are dropped, because
-// words sampled before a code change has reached the slicers are still in
-// flight. Adapt alternates the error polarity every window and ends once the
-// codes of both paths have settled over 64 windows, or after a set number
-// of windows, because a sign-sign loop can dither over a flat stretch of
-// its votes for as long as it runs. Every step after reset
-// has a cycle limit, and a failure holds the codes.
+// Training sequence: reset, trim, adapt and check, then done or fail. Trim
+// and adapt run in vote windows of 8 core cycles whose first cycles are
+// dropped, because their words were sampled before the last code change had
+// reached the slicers. Adapt alternates the error polarity every window and
+// ends on a block of 64 windows once the codes have settled, or after a set
+// number of windows. Every step after reset has a cycle limit, and a failure
+// holds the codes.
 
 module sequencer
   import sevrx_regs_pkg::*;

@@ -1,10 +1,10 @@
 // Logic of one sevrx lane. The gearbox widens the demux's 8-bit words to 32
 // bits on clk_word, and everything else runs on the core clock, clk_word
 // divided by 4. The sequencer trims the slicers, adapts the taps, levels and
-// offsets of both paths from their error slicers and checks the PRBS, and the
-// codes drive the lane's DACs as magnitude and sign. The logic never drives
-// the lane's rst. clk_word stops while rst is high, so reset asserts at once
-// and releases through synchronisers once the clock runs again.
+// offsets of both paths and checks the PRBS, and the codes drive the lane's
+// DACs as magnitude and sign. Because clk_word stops while the lane's rst is
+// high, reset asserts at once and releases through synchronisers after the
+// clock resumes, and the logic never drives rst itself.
 
 module sevrx_logic
   import sevrx_regs_pkg::*;

@@ -2,8 +2,9 @@
 // asserted. Each trim steps toward balance once per vote window and ends on
 // whichever of its last two codes had the votes nearer balance. A trim at its
 // rail with one-sided votes asks the offset code to step toward it until that
-// slicer balances, and then both trims of the path search again. The offset
-// code held at its rail with one-sided votes for 64 windows is a failure.
+// slicer balances, and then both trims of the path search again. Training
+// fails when the offset code is held at its own rail with one-sided votes for
+// 64 windows.
 
 module trim (
   input  logic       clk,
