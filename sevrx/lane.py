@@ -31,9 +31,6 @@ LEVEL_BITS = 7
 TRIM_CENTRE = 16
 ERROR_MARGIN = 0.015
 
-# threshold pair gain of the slicer against its input pair, 1.006 at tt and ss_hot
-THRESHOLD_RATIO = 1.0
-
 SEEDS = {"victim": 1, "a1": 37, "a2": 101}
 
 LIMITS = ROOT / "signoff/sevrx.limits.toml"
@@ -49,6 +46,10 @@ LANE_SOURCES = [
 
 class LaneError(RuntimeError):
     pass
+
+
+# codes that the logic trains; the lane sets each path's polarity itself
+TRAINED = ("h1", "h2", "offset", "level", "trim_data", "trim_error")
 
 
 @dataclass
@@ -254,92 +255,13 @@ def path_node(path, name):
     return f"v(xlane.xp{path}.{name})"
 
 
-def characterise(corner):
-    """Pulse response, DAC steps and clock insertion from one run with the clocks stopped before the pulse."""
-    t_clock, clock_stop, t_pulse, t_stop = 100e-12, 1.0e-9, 1.3e-9, 4.8e-9
-    probe = 32
-    codes = {"e": PathCodes(level=64, polarity=0), "o": PathCodes(offset=probe, level=64, polarity=1)}
-    stimulus = Stimulus(victim=None, aggressors=None, t_data=t_pulse, t_clock=t_clock, t_stop=t_stop,
-                        clock_stop=clock_stop, codes=codes, pulse=True)
-    save = ["v(xlane.ck_e)", "v(xlane.ck_o)"]
-    for path in "eo":
-        save += [path_node(path, name) for name in ("sum_p", "sum_n", "th_p", "th_n")]
-    run_deck(corner, deck_text(corner, stimulus, save, "pulse.dat"), "pulse")
-    data = read_run(corner.folder / "pulse.dat", save, t_stop)
-    time = data["time"]
-
-    def differential(path, plus, minus):
-        return data[path_node(path, plus)] - data[path_node(path, minus)]
-
-    summer = {path: differential(path, "sum_p", "sum_n") for path in "eo"}
-    threshold = {path: differential(path, "th_p", "th_n") for path in "eo"}
-    quiet = (time > t_pulse - 100e-12) & (time < t_pulse)
-    level = {path: float(np.mean(summer[path][quiet])) for path in "eo"}
-    tap_lsb = (level["e"] - level["o"]) / probe
-    if tap_lsb <= 0:
-        raise LaneError(f"the offset DAC moved the summer by {tap_lsb * probe * 1e3:.2f} mV, not down")
-    step = {path: float(np.mean(threshold[path][quiet])) for path in "eo"}
-    if not (step["e"] > 0 > step["o"]):
-        raise LaneError(f"threshold polarity is wrong: {step['e'] * 1e3:.1f} mV and {step['o'] * 1e3:.1f} mV")
-    level_lsb = (step["e"] - step["o"]) / 128 * THRESHOLD_RATIO
-
-    # clock insertion: 50% at the slicers against the source's 50% point
-    vdd = corner.vdd
-    insertion = {}
-    for path, delay in (("e", 0.0), ("o", SKEW)):
-        rises = waves.crossings(time, data[f"v(xlane.ck_{path})"], vdd / 2)
-        rises = rises[(rises > 0.3e-9) & (rises < clock_stop)]
-        if rises.size < 3:
-            raise LaneError(f"ck_{path} shows {rises.size} rising edges before the clocks stop")
-        first = t_clock + delay + CLOCK_EDGE / 2 + (0 if path == "e" else UI)
-        source = first + 2 * UI * np.round((rises - first) / (2 * UI))
-        insertion[path] = float(np.mean(rises - source))
-
-    response = summer["e"] - level["e"]
-    return Characterisation(time - t_pulse, response, tap_lsb, level_lsb, insertion)
-
-
-@dataclass
-class Characterisation:
-    time: np.ndarray
-    response: np.ndarray
-    tap_lsb: float
-    level_lsb: float
-    insertion: dict
-
-    def cursors(self, instant, count=8, before=1):
-        at = instant + UI * np.arange(-before, count)
-        return dict(zip(range(-before, count), np.interp(at, self.time, self.response)))
-
-    def best_instant(self):
-        """Instant after the pulse start that leaves the most main cursor beyond the residual ISI."""
-        peak = float(self.time[np.argmax(self.response)])
-        best = None
-        for instant in np.linspace(peak - 0.5 * UI, peak + 0.5 * UI, 41):
-            cursor = self.cursors(instant)
-            residual = sum(abs(value) for index, value in cursor.items() if index not in (0, 1, 2))
-            score = cursor[0] - residual
-            if best is None or score > best[0]:
-                best = (score, instant)
-        return best[1]
-
-    def codes(self, instant):
-        """DFE, level and offset codes of both paths from the pulse response at each path's instant."""
-        codes = {}
-        for path, shift, polarity in (("e", 0.0, 0), ("o", SKEW, 1)):
-            cursor = self.cursors(instant + shift)
-            h1 = int(np.clip(np.round(cursor[1] / self.tap_lsb), -63, 63))
-            h2 = int(np.clip(np.round(cursor[2] / self.tap_lsb), -63, 63))
-            level = int(np.clip(np.round(cursor[0] / self.level_lsb), 0, 127))
-            codes[path] = PathCodes(h1=h1, h2=h2, level=level, polarity=polarity)
-        return codes
-
-
 def error_mismatches(values, threshold, observed, margin=ERROR_MARGIN):
     """Error bits that disagree with the sign of the slicer input against its threshold.
 
     Samples within margin of the threshold are left out, because the slicer's
-    own offset and aperture decide those. Returns (mismatches, bits checked).
+    own offset and aperture decide those. Returns the mismatches, the bits
+    checked, and how many of those lie on the threshold's own side of zero,
+    the only ones that test the threshold itself.
     """
     values = np.asarray(values, dtype=float)
     observed = np.asarray(observed)
@@ -349,7 +271,8 @@ def error_mismatches(values, threshold, observed, margin=ERROR_MARGIN):
         raise ValueError("error check needs finite samples and bits of 0 and 1")
     clear = np.abs(values - threshold) > margin
     expected = (values > threshold).astype(np.uint8)
-    return int(np.sum(observed[clear] != expected[clear])), int(np.sum(clear))
+    same_side = clear & (np.sign(values) == np.sign(threshold))
+    return int(np.sum(observed[clear] != expected[clear])), int(np.sum(clear)), int(np.sum(same_side))
 
 
 def words(time, data, vdd, t_from):
@@ -364,10 +287,16 @@ def words(time, data, vdd, t_from):
 
 
 def run_lane(corner, wires=1.0):
+    from sevrx import model, model_bench
+
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = characterise(corner)
-    instant = found.best_instant()
-    codes = found.codes(instant)
+    cpu_self = resource.getrusage(resource.RUSAGE_SELF)
+    trained = model_bench.train(corner)
+    params = trained.params
+    instant = trained.phase
+    codes = {path: PathCodes(**{name: int(trained.codes[path][name]) for name in TRAINED},
+                             polarity=polarity)
+             for path, polarity in (("e", 0), ("o", 1))}
 
     flight_bits = int(np.ceil(instant / UI))
     latency_guess = flight_bits + DEMUX_BITS
@@ -377,7 +306,7 @@ def run_lane(corner, wires=1.0):
 
     # first even sample lands on the first bit's chosen instant
     t_data = 0.4e-9
-    t_clock = t_data + instant - found.insertion["e"]
+    t_clock = t_data + instant - params.insertion["e"] - params.aperture["e"]
     while t_clock < 50e-12:
         t_clock += 2 * UI
     t_stop = t_data + (count + DEMUX_BITS + 8) * UI + instant
@@ -401,12 +330,16 @@ def run_lane(corner, wires=1.0):
     offset = found_alignment.latency_bits - START_BITS
     checked = found_alignment.bits
 
-    # slicer-input eye at each path's own clock edge, and the error slicers against it
+    # slicer-input eye at each path's own sampling instant, and the error slicers against it
     heights = {}
+    model_heights = {}
+    lane_instants = {}
+    samples = {}
     mismatches = 0
     compared_error = 0
+    same_polarity = 0
     for path, clock in (("e", "v(xlane.ck_e)"), ("o", "v(xlane.ck_o)")):
-        instants = waves.crossings(time, data[clock], vdd / 2)
+        instants = waves.crossings(time, data[clock], vdd / 2) + params.aperture[path]
         index = np.round((instants - t_data - instant - (SKEW if path == "o" else 0.0)) / UI).astype(int)
         keep = (index >= START_BITS) & (index < count - SPARE_BITS)
         instants, index = instants[keep], index[keep]
@@ -414,47 +347,58 @@ def run_lane(corner, wires=1.0):
             raise LaneError(f"path {path} samples bits of the wrong parity")
         values = eye.sample(time, data[path_node(path, "sum_p")] - data[path_node(path, "sum_n")], instants)
         heights[path] = eye.inner_eye_height(values, victim[index])
+        lane_instants[path] = float(np.mean(instants - t_data - index * UI))
+        samples[path] = index
 
-        threshold = (1 - 2 * codes[path].polarity) * codes[path].level * found.level_lsb
+        threshold = (1 - 2 * codes[path].polarity) * codes[path].level * params.lsb["level"][path]
         stream_index = index + offset
         inside = (stream_index >= 0) & (stream_index < streams["e"].size)
-        found_mismatches, found_checked = error_mismatches(values[inside], threshold,
-                                                           streams["e"][stream_index[inside]])
-        mismatches += found_mismatches
-        compared_error += found_checked
+        found = error_mismatches(values[inside], threshold, streams["e"][stream_index[inside]])
+        mismatches += found[0]
+        compared_error += found[1]
+        same_polarity += found[2]
     _, worst = eye.worse_path(heights)
+
+    # the model's noiseless eye with the same bits, codes and sampling instants
+    twin = model.BitModel(params, lane_instants, noise=False)
+    modelled, _ = twin.summer_values({path: vars(codes[path]) for path in "eo"}, victim, aggressors)
+    for path in "eo":
+        model_heights[path] = eye.inner_eye_height(modelled[samples[path]], victim[samples[path]])
+    agreement = eye.agreement_pct(model_heights, heights)
 
     # supply energy over the compared bits
     t_first = t_data + instant + START_BITS * UI
     per_bit = energy.energy_per_bit(time, data["i(vdd)"], vdd, t_first, t_first + checked * UI, checked)
 
-    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    cpu_end = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_lane = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    cpu = cpu_lane + (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_self.ru_utime + cpu_self.ru_stime)
     figures = {
         "errors": found_alignment.errors + mismatches,
         "bits": checked,
         "latency_bits": latency_in_bits(offset, edges, t_data),
         "eye_height_mv": worst * 1e3,
         "energy_pj_per_bit": per_bit,
+        "agreement_pct": agreement,
+        "model_eye_mv": min(model_heights.values()) * 1e3,
         "data_errors": found_alignment.errors,
         "error_slicer_mismatches": mismatches,
         "error_slicer_checked": compared_error,
+        "error_slicer_same_polarity": same_polarity,
         "eye_even_mv": heights["e"] * 1e3,
         "eye_odd_mv": heights["o"] * 1e3,
-        "main_cursor_mv": found.cursors(instant)[0] * 1e3,
-        "tap_lsb_mv": found.tap_lsb * 1e3,
-        "level_lsb_mv": found.level_lsb * 1e3,
-        "clock_insertion_ps": found.insertion["e"] * 1e12,
-        "sampling_instant_ps": instant * 1e12,
+        "model_eye_even_mv": model_heights["e"] * 1e3,
+        "model_eye_odd_mv": model_heights["o"] * 1e3,
+        "training_us": trained.training_us,
+        "sampling_phase_ps": instant * 1e12,
+        "clock_insertion_ps": params.insertion["e"] * 1e12,
         "cpu_s": cpu,
     }
+    figures.update(model_bench.code_figures(trained))
     run = {"corner": corner.name, "t_data": t_data, "instant": instant, "ui": UI, "skew": SKEW, "count": count,
            "start_bits": START_BITS, "spare_bits": SPARE_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
            "errors": figures["errors"]}
     (corner.folder / "lane.json").write_text(json.dumps(run))
-    for path in "eo":
-        figures[f"h1_code_{path}"] = codes[path].h1
-        figures[f"h2_code_{path}"] = codes[path].h2
-        figures[f"level_code_{path}"] = codes[path].level
     return figures
 
 
@@ -479,9 +423,10 @@ def main(argv=None):
     try:
         corner = Corner.from_environment()
         figures = run_lane(corner, args.wires)
-    except (LaneError, compare.AlignmentError, ValueError, OSError) as error:
+    except (RuntimeError, compare.AlignmentError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    print(f"lane at {corner.name}: codes trained by the logic (RTL in Verilator) on the bit model of this corner")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

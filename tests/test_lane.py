@@ -24,39 +24,16 @@ def test_codes_out_of_range_raise(codes):
         lane.PathCodes(**codes).levels()
 
 
-def synthetic(cursors, tap_lsb=1e-3, level_lsb=2e-3):
-    """A pulse response with the given cursors at 1 UI spacing, peak at 500 ps."""
-    time = np.linspace(0, 2e-9, 4001)
-    response = np.zeros_like(time)
-    for index, value in cursors.items():
-        response += value * np.maximum(0, 1 - np.abs(time - 500e-12 - index * lane.UI) / lane.UI)
-    return lane.Characterisation(time, response, tap_lsb, level_lsb, {"e": 20e-12, "o": 20e-12})
-
-
-def test_codes_follow_the_cursors():
-    found = synthetic({-1: 0.005, 0: 0.100, 1: 0.030, 2: -0.006})
-    instant = found.best_instant()
-    assert instant == pytest.approx(500e-12, abs=2e-12)
-    codes = found.codes(instant)
-    assert codes["e"].h1 == 30 and codes["e"].h2 == -6 and codes["e"].level == 50
-    assert codes["e"].polarity == 0 and codes["o"].polarity == 1
-
-
-def test_codes_scale_with_the_lsb():
-    found = synthetic({0: 0.100, 1: 0.030, 2: 0.010}, tap_lsb=2e-3, level_lsb=1e-3)
-    codes = found.codes(500e-12)["e"]
-    assert (codes.h1, codes.h2, codes.level) == (15, 5, 100)
-
-
 def test_error_bits_against_both_thresholds():
     values = np.array([0.13, 0.07, -0.07, -0.13, 0.105])
     above = np.array([1, 0, 0, 0, 1])
-    assert lane.error_mismatches(values, 0.10, above) == (0, 4)
+    # the last column counts the checked samples on the threshold's own side of zero
+    assert lane.error_mismatches(values, 0.10, above) == (0, 4, 2)
     below = np.array([1, 1, 1, 0, 1])
-    assert lane.error_mismatches(values, -0.10, below) == (0, 5)
+    assert lane.error_mismatches(values, -0.10, below) == (0, 5, 2)
     # a swapped threshold pair shows as mismatches
-    assert lane.error_mismatches(values, -0.10, above) == (2, 5)
-    assert lane.error_mismatches(values, 0.10, below) == (2, 4)
+    assert lane.error_mismatches(values, -0.10, above) == (2, 5, 2)
+    assert lane.error_mismatches(values, 0.10, below) == (2, 4, 2)
 
 
 def test_error_check_rejects_garbled_input():
