@@ -366,9 +366,12 @@ def run_lane(corner, wires=1.0):
         model_heights[path] = eye.inner_eye_height(modelled[samples[path]], victim[samples[path]])
     agreement = eye.agreement_pct(model_heights, heights)
 
-    # supply energy over the compared bits
+    # supply energy and summer common mode over the compared bits
     t_first = t_data + instant + START_BITS * UI
     per_bit = energy.energy_per_bit(time, data["i(vdd)"], vdd, t_first, t_first + checked * UI, checked)
+    window = (time >= t_first) & (time <= t_first + checked * UI)
+    common = {path: float(np.mean(data[path_node(path, "sum_p")][window] + data[path_node(path, "sum_n")][window]) / 2)
+              for path in "eo"}
 
     cpu_end = resource.getrusage(resource.RUSAGE_SELF)
     cpu_lane = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
@@ -389,6 +392,8 @@ def run_lane(corner, wires=1.0):
         "eye_odd_mv": heights["o"] * 1e3,
         "model_eye_even_mv": model_heights["e"] * 1e3,
         "model_eye_odd_mv": model_heights["o"] * 1e3,
+        "summer_cm_even_v": common["e"],
+        "summer_cm_odd_v": common["o"],
         "training_us": trained.training_us,
         "sampling_phase_ps": instant * 1e12,
         "clock_insertion_ps": params.insertion["e"] * 1e12,
