@@ -370,8 +370,10 @@ def run_lane(corner, wires=1.0):
     t_first = t_data + instant + START_BITS * UI
     per_bit = energy.energy_per_bit(time, data["i(vdd)"], vdd, t_first, t_first + checked * UI, checked)
     window = (time >= t_first) & (time <= t_first + checked * UI)
-    common = {path: float(np.mean(data[path_node(path, "sum_p")][window] + data[path_node(path, "sum_n")][window]) / 2)
-              for path in "eo"}
+    common = {}
+    for path in "eo":
+        middle = (data[path_node(path, "sum_p")] + data[path_node(path, "sum_n")])[window] / 2
+        common[path] = float(np.trapezoid(middle, time[window]) / np.ptp(time[window]))
 
     cpu_end = resource.getrusage(resource.RUSAGE_SELF)
     cpu_lane = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
