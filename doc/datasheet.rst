@@ -83,7 +83,7 @@ The eye height is the inner eye of the differential summer output, sampled at
 each path's own clock edge at the slicers, worse path. The energy integrates
 the lane's VDD current over the compared bits, clock buffers and demux
 included. The bench draws the 100 uA of iref from the same supply, so iref is
-included too (10 fJ a bit at tt). The bench clock drivers are not. Note
+included too (about 6 fJ a bit at tt). The bench clock drivers are not. Note
 that h2 is negative at three corners and positive at ff_cold, which is why
 the tap DACs carry a sign. The even-path error slicer runs at +L and the odd
 one at -L, so both threshold polarities are checked in every run.
