@@ -1,0 +1,435 @@
+"""Statistical eye of one half-rate path at a target bit error ratio."""
+
+import argparse
+import itertools
+import json
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, special
+
+from sevrx import model
+from sevrx.model import PATHS, TRIM_CENTRE
+
+BER = 1e-12
+JITTER_RMS = 0.5e-12
+GRID_STEP = 20e-6
+TAP_RAIL = 63
+LEVEL_RAIL = 127
+CLOCK_SKEW = 0.05
+
+
+class StatEyeError(ValueError):
+    pass
+
+
+def _vector(name, values):
+    array = np.atleast_1d(np.asarray(values, dtype=float))
+    if array.ndim != 1 or array.size == 0:
+        raise StatEyeError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise StatEyeError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _number(name, value, low=None, high=None):
+    value = float(value)
+    if not np.isfinite(value):
+        raise StatEyeError(f"{name} is not finite")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise StatEyeError(f"{name} = {value:.6g} lies outside [{low}, {high}]")
+    return value
+
+
+@dataclass
+class PathCursors:
+    """What one path sees at its sampling instant, in volts at the slicer input.
+
+    isi holds the victim's cursors other than the main one, after the DFE. slopes
+    holds dV/dt of every channel cursor (main, ISI and crosstalk) at the instant,
+    for the jitter term; it may be None only when no jitter is asked for.
+    """
+
+    main: float
+    isi: np.ndarray
+    crosstalk: tuple
+    slopes: np.ndarray = None
+
+    def checked(self):
+        main = _number("main cursor", self.main)
+        isi = _vector("ISI cursors", self.isi)
+        crosstalk = tuple(_vector(f"crosstalk of aggressor {index + 1}", values)
+                          for index, values in enumerate(self.crosstalk))
+        slopes = None if self.slopes is None else _vector("cursor slopes", self.slopes)
+        return PathCursors(main, isi, crosstalk, slopes)
+
+
+@dataclass
+class Halves:
+    """Inner edges of the eye at the target ratio, measured from the slicer's threshold."""
+
+    upper: float
+    lower: float
+
+    @property
+    def height(self):
+        return self.upper + self.lower
+
+
+# ISI and crosstalk amplitude
+
+def amplitude_distribution(cursors, step=GRID_STEP):
+    """Voltages k * step and their probabilities for sum_j c_j b_j, b_j = +-1 independent and equally likely.
+
+    Each cursor is rounded to the grid, so the result is exact for cursors on it
+    and off by at most half a step per cursor otherwise.
+    """
+    cursors = _vector("cursors", cursors)
+    step = _number("grid step", step, low=1e-9)
+    probability = np.ones(1)
+    for shift in np.abs(np.round(cursors / step)).astype(int):
+        if shift == 0:
+            continue
+        wider = np.zeros(probability.size + 2 * shift)
+        wider[:probability.size] += 0.5 * probability
+        wider[2 * shift:] += 0.5 * probability
+        probability = wider
+    half = probability.size // 2
+    return step * np.arange(-half, half + 1), probability
+
+
+# Gaussian noise and the edge at the target ratio
+
+def inner_edge(levels, probability, sigma, ber=BER):
+    """Level v with P(level + n < v) = ber, n ~ N(0, sigma^2).
+
+    P(y < v) = sum_i p_i Phi((v - y_i) / sigma), the discrete distribution
+    convolved with the Gaussian, solved for v in the log domain. Without noise,
+    v is the lowest level whose cumulative probability exceeds ber.
+    """
+    keep = probability > 0
+    levels, probability = levels[keep], probability[keep]
+    if sigma == 0:
+        below = np.cumsum(probability)
+        return float(levels[np.searchsorted(below, ber, side="right")])
+
+    log_probability = np.log(probability)
+    log_ber = np.log(ber)
+
+    def excess(level):
+        return special.logsumexp(log_probability + special.log_ndtr((level - levels) / sigma)) - log_ber
+
+    return float(optimize.brentq(excess, levels.min() - 40 * sigma, levels.max(), xtol=1e-9))
+
+
+def effective_sigma(noise_rms, jitter_rms, slopes):
+    """Noise with the random jitter folded in: sigma^2 = sigma_n^2 + sigma_t^2 sum_j (dp_j/dt)^2.
+
+    A time error tau moves every channel cursor by its slope times tau. Over
+    random bits this adds tau * sum_j p'_j b_j, whose variance is
+    sigma_t^2 sum_j p'_j^2, and we treat it as Gaussian noise.
+    """
+    noise_rms = _number("noise rms", noise_rms, low=0)
+    jitter_rms = _number("jitter rms", jitter_rms, low=0)
+    if jitter_rms == 0:
+        return noise_rms
+    if slopes is None:
+        raise StatEyeError("jitter needs the slope of every cursor")
+    return float(np.sqrt(noise_rms ** 2 + jitter_rms ** 2 * np.sum(np.square(slopes))))
+
+
+def eye_halves(cursors, noise_rms, jitter_rms=JITTER_RMS, offset=0.0, ber=BER, step=GRID_STEP):
+    """Upper and lower halves of the eye at the target ratio for one path and instant.
+
+    y = b_0 A + sum_j c_j b_j + sum_a sum_j x_aj a_j + o + n. The upper half is
+    the edge of y given b_0 = +1 above the threshold and the lower half that of
+    y given b_0 = -1 below it, so a residual offset o moves one up and the other
+    down by the same amount.
+    """
+    cursors = cursors.checked()
+    offset = _number("offset", offset)
+    ber = _number("bit error ratio", ber, low=1e-30, high=0.25)
+    sigma = effective_sigma(noise_rms, jitter_rms, cursors.slopes)
+    levels, probability = amplitude_distribution(np.concatenate([cursors.isi, *cursors.crosstalk]), step)
+
+    # the ISI distribution is symmetric, so the lower half uses it unchanged
+    upper = inner_edge(cursors.main + offset + levels, probability, sigma, ber)
+    lower = inner_edge(cursors.main - offset + levels, probability, sigma, ber)
+    return Halves(upper, lower)
+
+
+def eye_width(cursors_at, ui, noise_rms, jitter_rms=JITTER_RMS, offset=0.0, ber=BER, step=GRID_STEP,
+              points=33):
+    """Width in UI of the phase range, around the best phase, where the eye at the target ratio is open.
+
+    cursors_at(shift) gives the path's PathCursors with its sampling instant moved
+    by shift seconds and the codes held. The scan runs over one UI either side of
+    the nominal instant and each edge is then solved to a femtosecond.
+    """
+    ui = _number("UI", ui, low=1e-15)
+
+    def height(shift):
+        return eye_halves(cursors_at(shift), noise_rms, jitter_rms, offset, ber, step).height
+
+    shifts = np.linspace(-ui, ui, 2 * points - 1)
+    heights = np.array([height(shift) for shift in shifts])
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return 0.0
+    left, right = best, best
+    while left > 0 and heights[left - 1] > 0:
+        left -= 1
+    while right < shifts.size - 1 and heights[right + 1] > 0:
+        right += 1
+    if left == 0 or right == shifts.size - 1:
+        raise StatEyeError("the eye is still open at the end of the phase scan")
+    start = optimize.brentq(height, shifts[left - 1], shifts[left], xtol=1e-15)
+    end = optimize.brentq(height, shifts[right], shifts[right + 1], xtol=1e-15)
+    return (end - start) / ui
+
+
+def worse_path(figures, name):
+    """Path and value of the smaller figure `name` among {path: {name: value}}."""
+    if not figures:
+        raise StatEyeError("no path figures given")
+    values = {path: _number(f"{name} of path {path}", entry[name]) for path, entry in figures.items()}
+    path = min(values, key=values.get)
+    return path, values[path]
+
+
+# Pulse response and cursors
+
+class PulseResponse:
+    """p(t) = s(t) - s(t - UI) of a step response s sampled every dt from the step at t = 0."""
+
+    def __init__(self, step_v, dt, ui):
+        self.step_v = _vector("step response", step_v)
+        self.dt = _number("dt", dt, low=1e-18)
+        self.ui = _number("UI", ui, low=1e-15)
+        self.time = self.dt * np.arange(self.step_v.size)
+
+    def step(self, t):
+        return np.interp(t, self.time, self.step_v, left=0.0, right=self.step_v[-1])
+
+    def __call__(self, t):
+        t = np.asarray(t, dtype=float)
+        return self.step(t) - self.step(t - self.ui)
+
+    def slope(self, t):
+        t = np.asarray(t, dtype=float)
+        return (self(t + self.dt) - self(t - self.dt)) / (2 * self.dt)
+
+    def indices(self, instant):
+        """Cursor indices j whose time instant + j UI lies inside the pulse."""
+        first = int(np.floor(-instant / self.ui)) + 1
+        last = int(np.ceil((self.time[-1] + self.ui - instant) / self.ui))
+        return np.arange(first, last + 1)
+
+    def cursors(self, instant):
+        index = self.indices(instant)
+        return index, self(instant + index * self.ui)
+
+
+@dataclass
+class Taps:
+    """DFE taps of one path as volts per +-1 bit at the summer output.
+
+    h1 comes from the other path's latch, which has reached only the fraction
+    `settled` of its new state at this path's instant. The rest is still the
+    decision two bits before it, so (1 - settled) h1 lands on cursor 3.
+    """
+
+    h1_v: float = 0.0
+    h2_v: float = 0.0
+    settled: float = 1.0
+
+
+def residual_isi(victim, taps):
+    """Victim cursors {j: volts} other than j = 0 after the DFE, as {j: volts}."""
+    residual = {index: value for index, value in victim.items() if index != 0}
+    for index, value in ((1, taps.settled * taps.h1_v), (2, taps.h2_v), (3, (1 - taps.settled) * taps.h1_v)):
+        residual[index] = residual.get(index, 0.0) + value
+    return residual
+
+
+def path_cursors(victim, aggressors, instant, taps, gain=1.0):
+    """PathCursors of a path sampling the victim and aggressor pulse responses at `instant`.
+
+    gain scales the victim's cursors, as the path's own gain does in the bit
+    model, and neither the crosstalk nor the DAC steps of the taps.
+    """
+    index, values = victim.cursors(instant)
+    if 0 not in index:
+        raise StatEyeError(f"instant {instant * 1e12:.2f} ps puts no main cursor inside the pulse")
+    channel = dict(zip(index.tolist(), gain * values))
+    isi = residual_isi(channel, taps)
+    slopes = [gain * victim.slope(instant + index * victim.ui)]
+    crosstalk = []
+    for aggressor in aggressors:
+        aggressor_index, aggressor_values = aggressor.cursors(instant)
+        crosstalk.append(aggressor_values)
+        slopes.append(aggressor.slope(instant + aggressor_index * aggressor.ui))
+    return PathCursors(channel[0], np.array(list(isi.values())), tuple(crosstalk), np.concatenate(slopes))
+
+
+# Paths of the lane from the characterisation
+
+@dataclass
+class PathSetup:
+    """One path as the eye sees it: instant after its bit's launch, victim gain, taps and offset.
+
+    offset_v is the summer output less the data slicer's switching point with
+    every bit at zero, so a positive value favours ones.
+    """
+
+    instant: float
+    taps: Taps
+    offset_v: float = 0.0
+    gain: float = 1.0
+
+
+class Responses:
+    """Victim and aggressor pulse responses of one characterisation at one UI."""
+
+    def __init__(self, params, ui=None):
+        self.ui = params.ui if ui is None else ui
+        self.victim = PulseResponse(params.steps["victim"], params.dt, self.ui)
+        self.aggressors = [PulseResponse(params.steps[name], params.dt, self.ui) for name in ("a1", "a2")]
+
+    def cursors(self, setup, shift=0.0):
+        return path_cursors(self.victim, self.aggressors, setup.instant + shift, setup.taps, setup.gain)
+
+
+def path_setup(params, path, instant, codes, gain=1.0, impairments=None, offset_v=0.0):
+    """PathSetup from one path's codes, with the bit model's conventions and impairments.
+
+    offset_v is a further offset of the summer output.
+    """
+    lsb = params.lsb
+    taps = Taps(lsb["h1"][path] * codes["h1"], lsb["h2"][path] * codes["h2"], params.h1_settled[path])
+    summer = params.y0 + offset_v + lsb["offset"][path] * codes["offset"]
+    slicer = lsb["trim_data"][path] * (codes.get("trim_data", TRIM_CENTRE) - TRIM_CENTRE)
+    if impairments is not None:
+        summer += impairments.path_offset_v[path] + impairments.offset_after_cal_v[path]
+        slicer -= impairments.slicer_offset_v[path]["data"]
+    return PathSetup(instant, taps, summer - slicer, gain)
+
+
+def own_codes(params, responses, path, instant, gain=1.0, offset_v=0.0):
+    """The path's own optimum: taps cancel cursors 1 and 2, L matches A and O cancels the summer offset."""
+    lsb = params.lsb
+    main, first, second = (gain * float(responses.victim(instant + j * responses.ui)) for j in range(3))
+
+    def code(value, rail):
+        return int(np.clip(np.round(value), -rail, rail))
+
+    return {"h1": code(-first / (params.h1_settled[path] * lsb["h1"][path]), TAP_RAIL),
+            "h2": code(-second / lsb["h2"][path], TAP_RAIL),
+            "level": int(np.clip(np.round(main / lsb["level"][path]), 0, LEVEL_RAIL)),
+            "offset": code(-(params.y0 + offset_v) / lsb["offset"][path], TAP_RAIL)}
+
+
+def path_eye(responses, setup, noise_rms, jitter_rms=JITTER_RMS, ber=BER, width=True):
+    halves = eye_halves(responses.cursors(setup), noise_rms, jitter_rms, setup.offset_v, ber)
+    found = {"upper_v": halves.upper, "lower_v": halves.lower, "height_v": halves.height}
+    if width:
+        found["width_ui"] = eye_width(lambda shift: responses.cursors(setup, shift), responses.ui, noise_rms,
+                                      jitter_rms, setup.offset_v, ber)
+    return found
+
+
+def lane_eye(responses, setups, noise_rms, jitter_rms=JITTER_RMS, ber=BER):
+    """Eye of both paths, and the worse path for height and for width."""
+    paths = {path: path_eye(responses, setups[path], noise_rms, jitter_rms, ber) for path in PATHS}
+    height_path, height = worse_path(paths, "height_v")
+    width_path, width = worse_path(paths, "width_ui")
+    return {"paths": paths, "height_v": height, "height_path": height_path,
+            "width_ui": width, "width_path": width_path}
+
+
+def model_eye(bit_model, codes, noise_rms, jitter_rms=JITTER_RMS, ber=BER):
+    """Eye of a BitModel-like object (params, instants, impairments, cursors(path)) on the given codes.
+
+    The victim is scaled by the ratio of model.cursors(path)[0] to the bare
+    pulse response at that instant, which carries the model's gain and main
+    cursor impairments into every phase of the width scan.
+    """
+    params = bit_model.params
+    responses = Responses(params)
+    impairments = getattr(bit_model, "impairments", None)
+    setups = {}
+    for path in PATHS:
+        instant = bit_model.instants[path]
+        bare = float(responses.victim(instant))
+        if not abs(bare) > 0:
+            raise StatEyeError(f"path {path} samples no main cursor at {instant * 1e12:.2f} ps")
+        gain = _number(f"main cursor of path {path}", bit_model.cursors(path)[0]) / bare
+        setups[path] = path_setup(params, path, instant, codes[path], gain, impairments)
+    return lane_eye(responses, setups, noise_rms, jitter_rms, ber)
+
+
+def rate_instants(params, ui, skew=CLOCK_SKEW):
+    """Instants at another UI: the even path on its best phase, the odd one late by skew UI and by its own delay."""
+    phase = model.best_phase(params, ui)
+    moved = (params.insertion["o"] + params.aperture["o"]) - (params.insertion["e"] + params.aperture["e"])
+    return {"e": phase, "o": phase + skew * ui + moved}
+
+
+def model_eye_at_rate(params, rate, noise_rms, jitter_rms=JITTER_RMS, ber=BER, skew=CLOCK_SKEW):
+    """Eye at another data rate from the same step responses, each path on codes chosen from that pulse response.
+
+    The h1 settling fraction is the one characterised at the lane's own rate,
+    because the characterisation gives no other.
+    """
+    responses = Responses(params, 1.0 / _number("data rate", rate, low=1.0))
+    instants = rate_instants(params, responses.ui, skew)
+    setups = {path: path_setup(params, path, instants[path], own_codes(params, responses, path, instants[path]))
+              for path in PATHS}
+    found = lane_eye(responses, setups, noise_rms, jitter_rms, ber)
+    found["instants"] = instants
+    return found
+
+
+# Per-path against shared taps
+
+SPREADS = {"gain": 0.10, "offset": 0.10, "skew": 0.05}
+
+
+def spread_paths(params, responses, instants, gain, offset, skew):
+    """Instant, gain and summer offset of each path, the spread split evenly with the even path up.
+
+    gain and offset are fractions (offset of the even path's main cursor) and
+    skew a fraction of a UI. Returns {path: (instant, gain, offset_v)}.
+    """
+    main = float(responses.victim(instants["e"]))
+    return {path: (instants[path] + sign * skew * responses.ui, 1 + sign * gain, sign * offset * main)
+            for path, sign in (("e", 0.5), ("o", -0.5))}
+
+
+def shared_codes(codes):
+    """One h1, h2 and L for both paths, the average of their own; each path keeps its own offset code."""
+    shared = {name: int(np.round(np.mean([codes[path][name] for path in PATHS]))) for name in ("h1", "h2", "level")}
+    return {path: dict(codes[path], **shared) for path in PATHS}
+
+
+def per_path_against_shared(params, noise_rms, jitter_rms=JITTER_RMS, ber=BER, spreads=SPREADS):
+    """Worst eye height over every corner of the spreads, each path on its own codes against one shared set."""
+    responses = Responses(params)
+    instants = model.sampling_instants(params, model.best_phase(params))
+    worst = {}
+    for signs in itertools.product((-1, 0, 1), repeat=3):
+        fractions = {name: sign * spreads[name] for name, sign in zip(("gain", "offset", "skew"), signs)}
+        paths = spread_paths(params, responses, instants, **fractions)
+        own = {path: own_codes(params, responses, path, instant, gain, offset_v)
+               for path, (instant, gain, offset_v) in paths.items()}
+        for name, codes in (("per_path", own), ("shared", shared_codes(own))):
+            height = min(
+                path_eye(responses, path_setup(params, path, instant, codes[path], gain, offset_v=offset_v),
+                         noise_rms, jitter_rms, ber, width=False)["height_v"]
+                for path, (instant, gain, offset_v) in paths.items())
+            if name not in worst or height < worst[name][0]:
+                worst[name] = (height, fractions)
+    return {"per_path_v": worst["per_path"][0], "shared_v": worst["shared"][0],
+            "per_path_case": worst["per_path"][1], "shared_case": worst["shared"][1]}
+
