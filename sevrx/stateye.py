@@ -223,7 +223,7 @@ class PulseResponse:
     def indices(self, instant):
         """Cursor indices j whose time instant + j UI lies inside the pulse."""
         first = int(np.floor(-instant / self.ui)) + 1
-        last = int(np.ceil((self.time[-1] + self.ui - instant) / self.ui))
+        last = int(np.floor((self.time[-1] + self.ui - instant) / self.ui))
         return np.arange(first, last + 1)
 
     def cursors(self, instant):
@@ -433,3 +433,52 @@ def per_path_against_shared(params, noise_rms, jitter_rms=JITTER_RMS, ber=BER, s
     return {"per_path_v": worst["per_path"][0], "shared_v": worst["shared"][0],
             "per_path_case": worst["per_path"][1], "shared_case": worst["shared"][1]}
 
+
+
+# Command
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sevrx.stateye",
+                                     description="Statistical eye of a characterisation file at one corner.")
+    parser.add_argument("params", help="characterisation JSON")
+    parser.add_argument("--training", help="training result JSON whose codes are used; default the pulse codes")
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS * 1e12)
+    parser.add_argument("--ber", type=float, default=BER)
+    args = parser.parse_args(argv)
+    jitter = args.jitter_ps * 1e-12
+    try:
+        params = model.Params.load(args.params)
+        instants = model.sampling_instants(params, model.best_phase(params))
+        bench = model.BitModel(params, instants, noise=False)
+        if args.training:
+            codes = json.loads(open(args.training).read())["codes"]
+        else:
+            codes = dict(bench.pulse_codes(), cal=0)
+        eye = model_eye(bench, codes, params.noise_rms, jitter, args.ber)
+        fast = model_eye_at_rate(params, 14e9, params.noise_rms, jitter, args.ber)
+        spreads = per_path_against_shared(params, params.noise_rms, jitter, args.ber)
+    except (OSError, KeyError, ValueError) as error:
+        print(f"stateye: {error}", file=sys.stderr)
+        return 1
+
+    print(f"statistical eye at {params.corner}: noise {params.noise_rms * 1e3:.3f} mV rms, "
+          f"jitter {jitter * 1e12:.2f} ps rms, error ratio {args.ber:g}")
+    figures = {}
+    for suffix, found in (("", eye), ("_14g", fast)):
+        for path in PATHS:
+            for name in ("upper", "lower", "height"):
+                figures[f"eye_{name}_{path}{suffix}_mv"] = found["paths"][path][f"{name}_v"] * 1e3
+            figures[f"eye_width_{path}{suffix}_ui"] = found["paths"][path]["width_ui"]
+        figures[f"eye_height{suffix}_mv"] = found["height_v"] * 1e3
+        figures[f"eye_width{suffix}_ui"] = found["width_ui"]
+    figures["per_path_eye_mv"] = spreads["per_path_v"] * 1e3
+    figures["shared_eye_mv"] = spreads["shared_v"] * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"worse path: {eye['height_path']} for height, {eye['width_path']} for width; at 14 Gb/s "
+          f"{fast['height_path']} and {fast['width_path']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
