@@ -109,7 +109,8 @@ def inner_edge(levels, probability, sigma, ber=BER):
     v is the lowest level whose cumulative probability exceeds ber.
     """
     keep = probability > 0
-    levels, probability = levels[keep], probability[keep]
+    order = np.argsort(levels[keep], kind="stable")
+    levels, probability = levels[keep][order], probability[keep][order]
     if sigma == 0:
         below = np.cumsum(probability)
         return float(levels[np.searchsorted(below, ber, side="right")])
@@ -432,7 +433,6 @@ def per_path_against_shared(params, noise_rms, jitter_rms=JITTER_RMS, ber=BER, s
                 worst[name] = (height, fractions)
     return {"per_path_v": worst["per_path"][0], "shared_v": worst["shared"][0],
             "per_path_case": worst["per_path"][1], "shared_case": worst["shared"][1]}
-
 
 
 # Command

@@ -241,3 +241,10 @@ def test_matched_paths_lose_nothing_to_shared_taps():
     assert result["shared_v"] == pytest.approx(result["per_path_v"], abs=1e-12)
     spread = stateye.per_path_against_shared(found, found.noise_rms)
     assert spread["shared_v"] < spread["per_path_v"] < result["per_path_v"]
+
+
+def test_edge_of_unsorted_levels():
+    levels = np.array([0.09, 0.05, 0.07])
+    probability = np.array([0.5, 0.25, 0.25])
+    assert stateye.inner_edge(levels, probability, 0.0, 0.2) == pytest.approx(0.05)
+    assert stateye.inner_edge(levels, probability, 0.0, 0.3) == pytest.approx(0.07)
