@@ -248,3 +248,13 @@ def test_edge_of_unsorted_levels():
     probability = np.array([0.5, 0.25, 0.25])
     assert stateye.inner_edge(levels, probability, 0.0, 0.2) == pytest.approx(0.05)
     assert stateye.inner_edge(levels, probability, 0.0, 0.3) == pytest.approx(0.07)
+
+
+def test_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
+    assert stateye.main([str(tmp_path / "none.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    data = json.loads(open(CASE).read())
+    data["step"]["victim_v"][500] = None
+    garbled.write_text(json.dumps(data))
+    assert stateye.main([str(garbled)]) == 1
+    assert "=" not in capsys.readouterr().out
