@@ -159,7 +159,9 @@ class Bench:
                                                 f"{describe(result['codes'])}")
 
     def offset_beyond_range(self):
-        reach = 63 * abs(self.params.lsb["trim_data"]["e"]) + 63 * abs(self.params.lsb["offset"]["e"])
+        fallback = 31 * abs(self.params.lsb["trim_data"]["e"])
+        trim_reach = self.params.source.get("trim_reach_v", {}).get("high", fallback)
+        reach = trim_reach + 63 * abs(self.params.lsb["offset"]["e"])
         offset = 1.5 * reach
         impairments = dict(self._quiet(), path_offset_v={"e": offset, "o": offset})
         result = self.train("offset_beyond_range", impairments=impairments)
