@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from sevrx import cosim, twin
+from sevrx import cosim, model, twin
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "bench/logic/params_tt.json"
@@ -54,7 +54,6 @@ def describe(codes):
 
 class Bench:
     def __init__(self, params_json, folder):
-        from sevrx import model
         self.params_json = Path(params_json)
         self.params = model.Params.load(self.params_json)
         self.folder = Path(folder)
@@ -103,7 +102,6 @@ class Bench:
         self.record("spreads", passed, detail)
 
     def _instant(self, path):
-        from sevrx import model
         return model.sampling_instants(self.params, model.best_phase(self.params))[path]
 
     def main_cursor_95mv(self):
@@ -116,8 +114,8 @@ class Bench:
         self.figures["level_lsb_mv"] = abs(self.params.lsb["level"]["e"]) * 1e3
 
         # the twin on the same model, and on the words that the RTL took
-        model = cosim.make_model(self.params_json, impairments=impairments)
-        closed, _ = twin.run_closed_loop(model, result["loop_cycles"])
+        bit_model = cosim.make_model(self.params_json, impairments=impairments)
+        closed, _ = twin.run_closed_loop(bit_model, result["loop_cycles"])
         twin_codes = closed.codes()
         same = all(twin_codes[path][name] == result["codes"][path][name]
                    for path in twin.PATHS for name in twin.CODES)
