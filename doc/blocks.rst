@@ -23,12 +23,15 @@ Conventions
 Bias lines
 ----------
 
-Each ``vb_*`` line is the gate of a diode-connected ``nmos_lvt`` with
-``nfin=4``, ``l=20n`` that carries the unit current
-``I_u = 0.26 vdd / (4.55 kohm * rfac)``, 40 uA at tt. A tail of ``4 N`` fins
-on such a line carries about ``N I_u``; each block checks its own currents
-and common modes at every corner. Block testbenches stand in for ``bias`` with
-exactly that diode fed by an ideal current source of ``I_u``.
+Each ``vb_*`` line is set by its own replica loop in ``bias``. The replica is
+a copy of its stage's load, input device and tail, scaled down to a few fins of
+tail, and an amplifier sets the line so that the replica load drops 0.26 vdd.
+The input copy holds the tail copy at the tail's own drain voltage, so a tail
+carries its share of ``0.26 vdd / (R_load * rfac)`` at every corner: 1.52 mA
+for each CTLE tail at tt, 1.07 mA for the summer main tail and 0.59 mA for
+each tap at code 0. A stage whose load, tail or input device changes size
+needs its replica changed with it. Every testbench that biases a CML stage
+uses ``bias`` itself, and the ``bias`` bench checks each tail at every corner.
 
 Cells
 -----
@@ -41,7 +44,7 @@ rx_term      pad_p pad_n in_p in_n cal vdd vss                                  
                                                                                           of vdd; series switches to in_p/in_n open and in_p,
                                                                                           in_n shorted to the common mode while cal is high
 ctle         in_p in_n out_p out_n vb vdd vss                                             one CML stage, split tails, source R and C
-bias         iref vb_ctle vb_sum vb_tap vcm_ref vdd vss                                   replica loop for I_u, one diode per line; vcm_ref is
+bias         iref vb_ctle vb_sum vb_tap vcm_ref vdd vss                                   one replica loop per line; vcm_ref is
                                                                                           a replica of the CML output common mode (0.74 vdd)
 summer       in_p in_n out_p out_n vb vdd vss                                             main pair, loads and tail; tap currents are summed
                                                                                           into out_p/out_n at the path level
