@@ -1,0 +1,113 @@
+* sevrx bias: every CML tail of one lane slice against its 0.26 vdd target
+
+.param wires=1
+
+* Loads and tail shares as drawn. The summer loads carry the main tail (114
+* fins) and three taps (63 unit fins each), so the target of each is its
+* share of the load current.
+.param rctle=120 rsum=128
+.param share_main={114/(114+3*63)} share_tap={63/(114+3*63)}
+.csparam rf={rfac}
+.csparam rctle={rctle}
+.csparam rsum={rsum}
+.csparam share_main={share_main}
+.csparam share_tap={share_tap}
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+vcal cal 0 0
+
+* bias cell with its own supply ammeter
+vmbias vdd vdd_bias 0
+xbias iref vb_ctle vb_sum vb_tap vcm_ref vdd_bias 0 bias
+
+* front end at zero differential
+xpad pad_p pad_n 0 rx_pad
+xterm pad_p pad_n in_p in_n cal vdd 0 rx_term
+vmctle ctle_gnd 0 0
+xctle in_p in_n eq_p eq_n vb_ctle vdd ctle_gnd ctle
+
+* summer and its taps, each stage with its own ground ammeter
+vmload vdd vdd_load 0
+vmsum sum_gnd 0 0
+xsum eq_p eq_n sum_p sum_n vb_sum vdd_load sum_gnd summer
+vh1 h1c 0 0
+vmh1 h1_gnd 0 0
+xh1 vdd 0 h1c h1c h1c h1c h1c h1c 0 sum_p sum_n vb_tap vdd h1_gnd tap_dac
+vmh2 h2_gnd 0 0
+xh2 vdd 0 0 0 0 0 0 0 0 sum_p sum_n vb_tap vdd h2_gnd tap_dac
+vmoff off_gnd 0 0
+xoff vdd 0 0 0 0 0 0 0 0 sum_p sum_n vb_tap vdd off_gnd tap_dac
+
+* second summer of the path as a gate load on the CTLE
+xsum_o eq_p eq_n sum_o_p sum_o_n vb_sum vdd 0 summer
+
+.control
+set num_threads=1
+
+* codes at zero, then h1 at full scale
+let worst = 0
+foreach code 0 1
+  if $code = 1
+    let full = v(vdd)
+    alter vh1 dc = $&full
+  end
+  op
+  let vd = v(vdd)
+  let load_target = 0.26*vd/(rsum*rf)
+  let ctle_target = 0.26*vd/(rctle*rf)
+  let main_target = 2*load_target*share_main
+  let tap_target = 2*load_target*share_tap
+
+  let ctle_err = 100*(i(vmctle)/2/ctle_target - 1)
+  let main_err = 100*(i(vmsum)/main_target - 1)
+  let h1_err = 100*(i(vmh1)/tap_target - 1)
+  let h2_err = 100*(i(vmh2)/tap_target - 1)
+  let off_err = 100*(i(vmoff)/tap_target - 1)
+  let load_err = 100*(i(vmload)/2/load_target - 1)
+  let cm = (v(sum_p) + v(sum_n))/2
+  let cm_ref_mv = 1e3*(cm - v(vcm_ref))
+
+  if $code = 0
+    let ctle_ma = 1e3*i(vmctle)/2
+    let ctle_target_ma = 1e3*ctle_target
+    let main_ma = 1e3*i(vmsum)
+    let main_target_ma = 1e3*main_target
+    let tap_ma = 1e3*i(vmh1)
+    let tap_target_ma = 1e3*tap_target
+    let bias_ua = 1e6*i(vmbias)
+    let ctle_cm = (v(eq_p) + v(eq_n))/2
+    let vcm_ref_v = v(vcm_ref)
+    echo "ctle_tail_ma = $&ctle_ma"
+    echo "ctle_target_ma = $&ctle_target_ma"
+    echo "ctle_tail_err_pct = $&ctle_err"
+    echo "summer_tail_ma = $&main_ma"
+    echo "summer_target_ma = $&main_target_ma"
+    echo "summer_tail_err_pct = $&main_err"
+    echo "tap_ma = $&tap_ma"
+    echo "tap_target_ma = $&tap_target_ma"
+    echo "tap_h1_err_pct = $&h1_err"
+    echo "tap_h2_err_pct = $&h2_err"
+    echo "tap_offset_err_pct = $&off_err"
+    echo "summer_load_err_pct = $&load_err"
+    echo "ctle_cm_v = $&ctle_cm"
+    echo "summer_cm_v = $&cm"
+    echo "vcm_ref_v = $&vcm_ref_v"
+    echo "summer_cm_minus_vcm_ref_mv = $&cm_ref_mv"
+    echo "bias_supply_ua = $&bias_ua"
+  else
+    echo "tap_h1_full_err_pct = $&h1_err"
+    echo "summer_load_h1_full_err_pct = $&load_err"
+    echo "summer_cm_h1_full_minus_vcm_ref_mv = $&cm_ref_mv"
+  end
+
+  foreach err ctle_err main_err h1_err h2_err off_err load_err
+    if abs($err) > worst
+      let worst = abs($err)
+    end
+  end
+end
+echo "tail_error_max_pct = $&worst"
+.endc
+
+.end
