@@ -3,17 +3,11 @@
 .param wires=1
 .param ui=83.33p skew=4.17p
 .param lv0=0 lv1=0 lv2=0 lv3=0
-.param bias_sum=0 bias_tap=0
+.param bias_sum=0 bias_tap=0 bias_ctle=0 bias_cm=0
 
 * Both paths of the lane from the clock legs to the h1 taps. hc0..hc5 is the
 * h1 code of both summers, h2 and offset stay at zero.
-.subckt loops ckp ckn eq_p eq_n hc0 hc1 hc2 hc3 hc4 hc5 vcm_ref vdd vss
-
-* bias stand-in
-ius vdd vb_sum {0.26*vdd/(4550*rfac)}
-nds vb_sum vb_sum vss vss nmos_lvt l=20n nfin=4
-iut vdd vb_tap {0.26*vdd/(4550*rfac)}
-ndt vb_tap vb_tap vss vss nmos_lvt l=20n nfin=4
+.subckt loops ckp ckn eq_p eq_n hc0 hc1 hc2 hc3 hc4 hc5 vb_sum vb_tap vcm_ref vdd vss
 
 * clocks
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
@@ -75,10 +69,15 @@ ceob eob vss {0.15f*cfac}
 .ends loops
 
 * The loops have their own supply, which is held at zero while the replica
-* is swept, so that the sweep solves the replica alone.
+* is swept, so that the sweep solves the replica and the bias cells alone.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
-vcm vcm_ref 0 {0.74*vdd}
+
+* one bias cell for each copy of the loops, as in the lane
+irefa vdd irefa 100u
+xbiasa irefa vb_ctle_a vb_sum_a vb_tap_a vcm_a vdd 0 bias
+irefb vdd irefb 100u
+xbiasb irefb vb_ctle_b vb_sum_b vb_tap_b vcm_b vdd 0 bias
 
 * bench clock, leg n is the complement of leg p and 5% of a UI late
 vckp ckp_s 0 pulse(0 {vdd} 100p 15p 15p {ui-15p} {2*ui})
@@ -101,38 +100,37 @@ rcka ckp_s cka_p {50*rfac}
 rckan ckn_s cka_n {50*rfac}
 rxa xp eqa_p {120*rfac}
 rxan xn eqa_n {120*rfac}
-xa cka_p cka_n eqa_p eqa_n vdd vdd vdd vdd vdd vdd vcm_ref vddl 0 loops
+xa cka_p cka_n eqa_p eqa_n vdd vdd vdd vdd vdd vdd vb_sum_a vb_tap_a vcm_a vddl 0 loops
 
 rckb ckp_s ckb_p {50*rfac}
 rckbn ckn_s ckb_n {50*rfac}
 rxb xp eqb_p {120*rfac}
 rxbn xn eqb_n {120*rfac}
-xb ckb_p ckb_n eqb_p eqb_n 0 0 0 0 0 0 vcm_ref vddl 0 loops
+xb ckb_p ckb_n eqb_p eqb_n 0 0 0 0 0 0 vb_sum_b vb_tap_b vcm_b vddl 0 loops
 
-* replica summer for the input levels, swept as cal_p - cal_n = 2 v(vcal)
-iucs vdd cal_sum {0.26*vdd/(4550*rfac)}
-ncds cal_sum cal_sum 0 0 nmos_lvt l=20n nfin=4
-iuct vdd cal_tap {0.26*vdd/(4550*rfac)}
-ncdt cal_tap cal_tap 0 0 nmos_lvt l=20n nfin=4
-vcal cal_p vcm_ref 0
-ecaln cal_n vcm_ref cal_p vcm_ref -1
-xcal cal_p cal_n cal_op cal_on cal_sum vdd 0 summer
-xcalh1 vdd 0 vdd vdd vdd vdd vdd vdd 0 cal_op cal_on cal_tap vdd 0 tap_dac
-xcalh2 vdd 0 0 0 0 0 0 0 0 cal_op cal_on cal_tap vdd 0 tap_dac
-xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on cal_tap vdd 0 tap_dac
+* replica summer for the input levels on the lines of xbiasa, swept as
+* cal_p - cal_n = 2 v(vcal) about the input level of the loops
+vcalcm cal_cm 0 {0.74*vdd}
+vcal cal_p cal_cm 0
+ecaln cal_n cal_cm cal_p cal_cm -1
+xcal cal_p cal_n cal_op cal_on vb_sum_a vdd 0 summer
+xcalh1 vdd 0 vdd vdd vdd vdd vdd vdd 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
+xcalh2 vdd 0 0 0 0 0 0 0 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
+xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
 
 * The transient starts with uic, because the operating point of the loops
 * stalls in gmin and source stepping at 0 C. Each latch starts with its last
 * decision of the pattern (in xb, the decision without h1), the odd slicers
-* start latched because ck_o is high, and the bias lines start at the
-* replica's diode voltages.
+* start latched because ck_o is high, and the bias lines and vcm_ref start at
+* the operating point of the sweep. The nodes inside the bias cells settle
+* within a few ps from there, because each line holds 1 pF.
 .ic v(cka_n)={vdd} v(ckb_n)={vdd}
 .ic v(xa.xclk.even1)={vdd} v(xa.xclk.even3)={vdd} v(xa.ck_e)=0
 .ic v(xa.xclk.odd2)={vdd} v(xa.ck_o)={vdd}
 .ic v(xb.xclk.even1)={vdd} v(xb.xclk.even3)={vdd} v(xb.ck_e)=0
 .ic v(xb.xclk.odd2)={vdd} v(xb.ck_o)={vdd}
-.ic v(xa.vb_sum)={bias_sum} v(xa.vb_tap)={bias_tap}
-.ic v(xb.vb_sum)={bias_sum} v(xb.vb_tap)={bias_tap}
+.ic v(vb_sum_a)={bias_sum} v(vb_tap_a)={bias_tap} v(vb_ctle_a)={bias_ctle} v(vcm_a)={bias_cm}
+.ic v(vb_sum_b)={bias_sum} v(vb_tap_b)={bias_tap} v(vb_ctle_b)={bias_ctle} v(vcm_b)={bias_cm}
 .ic v(xa.dso_b)={vdd} v(xa.dro_b)=0 v(xa.eso_b)={vdd} v(xa.ero_b)=0
 .ic v(xa.xldo.q_int)=0 v(xa.xldo.qb_int)={vdd} v(xa.xleo.q_int)=0 v(xa.xleo.qb_int)={vdd}
 .ic v(xa.xlde.q_int)=0 v(xa.xlde.qb_int)={vdd} v(xa.xlee.q_int)=0 v(xa.xlee.qb_int)={vdd}
@@ -151,8 +149,10 @@ let out = v(cal_op)-v(cal_on)
 let level = v(cal_p)-v(cal_n)
 let h1 = -out[0]
 let half = v(vdd)[0]/2
-let sum_bias = v(cal_sum)[0]
-let tap_bias = v(cal_tap)[0]
+let sum_bias = v(vb_sum_a)[0]
+let tap_bias = v(vb_tap_a)[0]
+let ctle_bias = v(vb_ctle_a)[0]
+let cm_bias = v(vcm_a)[0]
 set h1 = $&h1
 set half = $&half
 echo "h1_tap_v = $&h1"
@@ -168,6 +168,9 @@ alterparam lv2 = $&l2
 alterparam lv3 = $&l3
 alterparam bias_sum = $&sum_bias
 alterparam bias_tap = $&tap_bias
+alterparam bias_ctle = $&ctle_bias
+alterparam bias_cm = $&cm_bias
+echo "vcm_ref_v = $&cm_bias"
 
 * The reset also restores vddl. A maximum step of 2 ps moves the 90% crossing
 * by well under a picosecond against 1 ps.
