@@ -122,8 +122,8 @@ xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
 * stalls in gmin and source stepping at 0 C. Each latch starts with its last
 * decision of the pattern (in xb, the decision without h1), the odd slicers
 * start latched because ck_o is high, and the bias lines and vcm_ref start at
-* the operating point of the sweep. The nodes inside the bias cells settle
-* within a few ps from there, because each line holds 1 pF.
+* the operating point of the sweep. Each line holds 1 pF, so it moves by
+* under 2 mV (ss_cold) while the nodes inside its cell settle from zero.
 .ic v(cka_n)={vdd} v(ckb_n)={vdd}
 .ic v(xa.xclk.even1)={vdd} v(xa.xclk.even3)={vdd} v(xa.ck_e)=0
 .ic v(xa.xclk.odd2)={vdd} v(xa.ck_o)={vdd}
