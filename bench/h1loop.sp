@@ -18,15 +18,15 @@ ndt vb_tap vb_tap vss vss nmos_lvt l=20n nfin=4
 * clocks
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
 
-* slicers at trim code 16, the centre
+* slicers at trim code 32, the centre
 * even path
 xsume eq_p eq_n sum_e_p sum_e_n vb_sum vdd vss summer
 xh1e qo_h1 qo_h1b hc0 hc1 hc2 hc3 hc4 hc5 vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
 xh2e qe qeb vss vss vss vss vss vss vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
 xofe vdd vss vss vss vss vss vss vss vss sum_e_p sum_e_n vb_tap vdd vss tap_dac
-xsde sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vdd ck_e dse_b dre_b vdd vss slicer
+xsde sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vss vdd ck_e dse_b dre_b vdd vss slicer
 xlde dse_b dre_b qe_h1 qe_h1b qe qeb vdd vss sr_latch
-xsee sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vdd ck_e ese_b ere_b vdd vss slicer
+xsee sum_e_p sum_e_n vcm_ref vcm_ref vss vss vss vss vss vdd ck_e ese_b ere_b vdd vss slicer
 xlee ese_b ere_b eeh1 eeh1b ee eeb vdd vss sr_latch
 
 * odd path
@@ -34,9 +34,9 @@ xsumo eq_p eq_n sum_o_p sum_o_n vb_sum vdd vss summer
 xh1o qe_h1 qe_h1b hc0 hc1 hc2 hc3 hc4 hc5 vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
 xh2o qo qob vss vss vss vss vss vss vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
 xofo vdd vss vss vss vss vss vss vss vss sum_o_p sum_o_n vb_tap vdd vss tap_dac
-xsdo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vdd ck_o dso_b dro_b vdd vss slicer
+xsdo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vss vdd ck_o dso_b dro_b vdd vss slicer
 xldo dso_b dro_b qo_h1 qo_h1b qo qob vdd vss sr_latch
-xseo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vdd ck_o eso_b ero_b vdd vss slicer
+xseo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vss vdd ck_o eso_b ero_b vdd vss slicer
 xleo eso_b ero_b eoh1 eoh1b eo eob vdd vss sr_latch
 
 * h1 wires across to the other path

@@ -48,10 +48,11 @@ summer       in_p in_n out_p out_n vb vdd vss                                   
 tap_dac      d_p d_n c0 c1 c2 c3 c4 c5 sgn out_p out_n vb vdd vss                         6-bit tap; with sgn low and d_p high the code
                                                                                           current is drawn from out_p; bits that are off split
                                                                                           their current equally between out_p and out_n
-slicer       in_p in_n th_p th_n t0 t1 t2 t3 t4 ck s_b r_b vdd vss                        StrongARM, evaluates while ck is high; s_b falls
+slicer       in_p in_n th_p th_n t0 t1 t2 t3 t4 t5 ck s_b r_b vdd vss                     StrongARM, evaluates while ck is high; s_b falls
                                                                                           when (in_p - in_n) > (th_p - th_n), r_b falls
-                                                                                          otherwise; both high while ck is low; trim code 16
-                                                                                          is the centre
+                                                                                          otherwise; both high while ck is low; trim code 32
+                                                                                          is the centre, and a higher code raises the
+                                                                                          switching point
 sr_latch     s_b r_b q_h1 q_h1b q qb vdd vss                                              q rises on s_b low, falls on r_b low, holds while
                                                                                           both are high; q_h1/q_h1b drive the other path's h1
                                                                                           pair, q/qb the own h2 pair and the demux

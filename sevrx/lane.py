@@ -28,7 +28,7 @@ DEMUX_BITS = 16
 SPARE_BITS = 8
 TAP_BITS = 6
 LEVEL_BITS = 7
-TRIM_CENTRE = 16
+TRIM_CENTRE = 32
 ERROR_MARGIN = 0.015
 
 # threshold pair gain of the slicer against its input pair, 1.006 at tt and ss_hot
@@ -100,15 +100,15 @@ class PathCodes:
                 raise LaneError(f"{name} code {code} is out of range")
         if not 0 <= self.level < 2 ** LEVEL_BITS:
             raise LaneError(f"level code {self.level} is out of range")
-        if not (0 <= self.trim_data < 32 and 0 <= self.trim_error < 32):
+        if not (0 <= self.trim_data < 64 and 0 <= self.trim_error < 64):
             raise LaneError(f"trim codes {self.trim_data} and {self.trim_error} are out of range")
         return (tap(self.h1) + tap(self.h2) + tap(self.offset) + binary(self.level, LEVEL_BITS) + [self.polarity]
-                + binary(self.trim_data, 5) + binary(self.trim_error, 5))
+                + binary(self.trim_data, 6) + binary(self.trim_error, 6))
 
 
 CODE_PINS = (["h1c%d" % bit for bit in range(6)] + ["h1s"] + ["h2c%d" % bit for bit in range(6)] + ["h2s"]
              + ["oc%d" % bit for bit in range(6)] + ["os"] + ["lc%d" % bit for bit in range(7)] + ["pol"]
-             + ["td%d" % bit for bit in range(5)] + ["te%d" % bit for bit in range(5)])
+             + ["td%d" % bit for bit in range(6)] + ["te%d" % bit for bit in range(6)])
 
 
 @dataclass

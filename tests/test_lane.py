@@ -15,10 +15,10 @@ def test_codes_to_pins_with_sign():
     assert pins["h2s"] == 1
     assert sum(pins[f"lc{bit}"] << bit for bit in range(7)) == 100
     assert pins["pol"] == 1
-    assert sum(pins[f"td{bit}"] << bit for bit in range(5)) == 16
+    assert sum(pins[f"td{bit}"] << bit for bit in range(6)) == 32
 
 
-@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1), dict(trim_data=32)])
+@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1), dict(trim_data=64)])
 def test_codes_out_of_range_raise(codes):
     with pytest.raises(lane.LaneError):
         lane.PathCodes(**codes).levels()
