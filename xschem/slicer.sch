@@ -305,9 +305,9 @@ N 440 560 440 600 {lab=g_n}
 C {res.sym} 440 630 0 0 {name=R14 value="\{400k*rfac\}" m=1}
 C {lab_pin.sym} 440 660 0 0 {name=l84 lab=vss}
 N 520 560 520 600 {lab=g_n}
-C {capa.sym} 520 630 0 0 {name=C1 value="\{1f*cfac\}" m=1}
+C {capa.sym} 520 630 0 0 {name=C1 value="\{0.2f*cfac\}" m=1}
 C {lab_pin.sym} 520 660 0 0 {name=l85 lab=vss}
-T {holds g_n against the kickback of each decision} 560 620 0 0 0.2 0.2 {}
+T {holds g_n against the kickback of each decision and settles within a cycle after a code change} 560 620 0 0 0.2 0.2 {}
 T {trim ladder for the x_p side: the same from the inverted bits, terminated to vdd, so code 32 is the centre} -940 720 0 0 0.2 0.2 {}
 C {res.sym} -870 800 1 0 {name=R15 value="\{160k*rfac\}" m=1}
 C {lab_pin.sym} -900 800 0 0 {name=l86 lab=vdd}
@@ -358,7 +358,7 @@ N 440 800 440 840 {lab=g_p}
 C {res.sym} 440 870 0 0 {name=R28 value="\{400k*rfac\}" m=1}
 C {lab_pin.sym} 440 900 0 0 {name=l95 lab=vss}
 N 520 800 520 840 {lab=g_p}
-C {capa.sym} 520 870 0 0 {name=C2 value="\{1f*cfac\}" m=1}
+C {capa.sym} 520 870 0 0 {name=C2 value="\{0.2f*cfac\}" m=1}
 C {lab_pin.sym} 520 900 0 0 {name=l96 lab=vss}
 T {local nets} -940 980 0 0 0.2 0.2 {}
 C {capa.sym} -900 1060 0 0 {name=C3 value="\{0.15f*cfac\}" m=1}
