@@ -54,6 +54,8 @@ SETTLE = 0.3e-9
 # searches stop once a bracket is this many offset LSBs wide, or after this many probes
 BRACKET_LSB = 1.5
 PROBES = 6
+# offset codes a helping path stays away from its own switching point
+HELPER_CODES = 6
 SLICERS = ("data", "error")
 PATHS = ("e", "o")
 
@@ -507,6 +509,9 @@ class Lane:
                 found = self.session.measure(
                     f"first_{path}", f"when v(ck_{path})={self.half:.5f} rise=1 from={SETTLE:.6e}")
                 self.edge[path] = found + PERIOD
+            # each cycle samples the even path first
+            while self.edge["o"] < self.edge["e"]:
+                self.edge["o"] += PERIOD
         except OffsetError:
             self.session.close()
             raise
@@ -521,6 +526,8 @@ class Lane:
     def sample(self, path):
         """Decisions of one path at its next clock edge, and the summer output at that edge."""
         edge = self.edge[path]
+        if self.session.time > edge - LOOK_AHEAD:
+            raise OffsetError(f"path {path} would be read {(self.session.time - edge) * 1e12:.1f} ps after its edge")
         self.session.run_to(edge + READ_DELAY, self.t_stop)
         found = self.session.measure(f"edge_{path}", f"when v(ck_{path})={self.half:.5f} rise=1 "
                                      f"from={edge - 0.25 * PERIOD:.6e}")
@@ -659,7 +666,6 @@ class SearchPhase:
         self.offset = {path: references[path][1] for path in PATHS}
         self.spread = {path: {slicer: 2e-3 for slicer in SLICERS} for path in PATHS}
         self.count = {path: 0 for path in PATHS}
-        self.sides = {path: {} for path in PATHS}
         self.last = {}
         self.steered = {path: False for path in PATHS}
         self.zeros = {path: [] for path in PATHS}
@@ -679,7 +685,6 @@ class SearchPhase:
             self.count[path] += 1
             states = (sample.h1_state, sample.h2_state) if taps else (0, 0)
             self.samples[path].append((sample.value, sample.codes["offset"]) + states)
-            self.sides[path][sample.decisions["data"]] = sample.codes["offset"]
             # With the taps on, only samples whose h1 and h2 pull opposite ways land near the
             # switching point, so only those steer the next probe. Every sample still bounds it.
             steer = not taps or sample.h1_state != sample.h2_state
@@ -702,14 +707,18 @@ class SearchPhase:
             if not bracket.closed() and self.steered[path]:
                 self.spread[path][slicer] *= 2
             self.offset[path] = offset_code(reference + self.lsb * base, self.lsb, target)
-        elif len(self.sides[path]) == 2:
+        elif self.taps[path] == 0 and self.brackets[path]["data"].closed():
             # Steer this path's next data decision against the other path's next one. When
             # both last decided alike, the other path's h1 and h2 agree and force its next
             # decision the other way, so this path repeats its own; otherwise it follows.
+            # The code sits well clear of the switching point, because the other path's
+            # swing reaches this summer through the shared CTLE outputs.
             other = "o" if path == "e" else "e"
             own, theirs = self.last.get(path, 1), self.last.get(other, 1)
             want = own if own == theirs else theirs
-            self.offset[path] = self.sides[path][want]
+            centre = offset_code(self.references[path][0] + self.lsb * self.references[path][1], self.lsb,
+                                 self.brackets[path]["data"].point())
+            self.offset[path] = int(np.clip(centre - want * HELPER_CODES, -OFFSET_TOP, OFFSET_TOP))
         self.last[path] = sample.decisions["data"]
         return dict(fixed, offset=self.offset[path])
 
