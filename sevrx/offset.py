@@ -668,7 +668,8 @@ class SearchPhase:
         self.count = {path: 0 for path in PATHS}
         self.last = {}
         self.steered = {path: False for path in PATHS}
-        self.zeros = {path: [] for path in PATHS}
+        self.zeros = {path: {} for path in PATHS}
+        self.intent = {}
 
     def fixed(self, path):
         data, error = self.trims[path]
@@ -681,6 +682,7 @@ class SearchPhase:
     def __call__(self, path, sample):
         fixed = self.fixed(path)
         taps = self.taps[path]
+        self.last[path] = sample.decisions["data"]
         if all(sample.codes[name] == code for name, code in fixed.items()):
             self.count[path] += 1
             states = (sample.h1_state, sample.h2_state) if taps else (0, 0)
@@ -689,16 +691,28 @@ class SearchPhase:
             # switching point, so only those steer the next probe. Every sample still bounds it.
             steer = not taps or sample.h1_state != sample.h2_state
             self.steered[path] = steer
-            if steer:
-                self.zeros[path].append(sample.value + self.lsb * (sample.codes["offset"] - self.references[path][1]))
+            state = (sample.h1_state, sample.h2_state) if taps else (0, 0)
+            self.zeros[path][state] = sample.value + self.lsb * (sample.codes["offset"] - self.references[path][1])
             for slicer, bracket in self.brackets[path].items():
                 bracket.add(sample.value, sample.decisions[slicer])
                 if steer:
                     self.guide[path][slicer].add(sample.value, sample.decisions[slicer])
         if not self.finished_alone(path):
-            # the cal zero as the steering samples show it, taps included
+            # The summer output at the path's offset code as last seen in the state that the next
+            # sample will meet. h1 comes from the other path's next decision, h2 from this one.
             base = self.references[path][1]
-            reference = float(np.mean(self.zeros[path])) if self.zeros[path] else self.references[path][0]
+            other = "o" if path == "e" else "e"
+            state = (self.intent.get(other, 0), sample.decisions["data"]) if taps else (0, 0)
+            mixed = [value for key, value in self.zeros[path].items() if key[0] != key[1]]
+            if taps and state[0] == state[1]:
+                # h1 and h2 will agree and force the decision: nothing to aim at
+                return dict(fixed, offset=self.offset[path])
+            if state in self.zeros[path]:
+                reference = self.zeros[path][state]
+            elif mixed:
+                reference = float(np.mean(mixed))
+            else:
+                reference = self.references[path][0]
             widths = {slicer: (bracket.width() if bracket.closed() else np.inf)
                       for slicer, bracket in self.guide[path].items()}
             slicer = max(widths, key=widths.get)
@@ -719,7 +733,7 @@ class SearchPhase:
             centre = offset_code(self.references[path][0] + self.lsb * self.references[path][1], self.lsb,
                                  self.brackets[path]["data"].point())
             self.offset[path] = int(np.clip(centre - want * HELPER_CODES, -OFFSET_TOP, OFFSET_TOP))
-        self.last[path] = sample.decisions["data"]
+            self.intent[path] = want
         return dict(fixed, offset=self.offset[path])
 
     def separable(self, path):
@@ -954,8 +968,17 @@ def summarise(results, reach):
     return figures, own_name, loop_name
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def run_bench(corner, seeds=SEEDS, cycles=64):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     netlist = corner.netlist.read_text()
     rx_path = (ROOT / "spice/rx_path.sp").read_text()
     for path in (ROOT / "build/channel3.sp", ROOT / "bench/tx_model.sp"):
@@ -968,8 +991,7 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
         lane = Lane(corner, seed, netlist, rx_path, cycles)
         results[seed] = measure_seed(lane, transfer)
     figures, own_name, loop_name = summarise(results, reach)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures["cpu_s"] = cpu_seconds() - before
     return figures, own_name, loop_name
 
 
