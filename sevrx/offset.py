@@ -48,6 +48,7 @@ RAIL_STEP = 16
 PERIOD = 2 * UI
 # a decision is read this long after its clock edge, when the latch has settled
 READ_DELAY = 65e-12
+READ_LATEST = 125e-12
 LOOK_AHEAD = 8e-12
 SETTLE = 0.3e-9
 
@@ -471,6 +472,24 @@ class Session:
 
 # ---------------------------------------------------------------- one seed on the transistors
 
+def read_latches(session, edge, nodes, half, t_stop, latest):
+    """Latch levels after a clock edge, read again a little later while any is still moving.
+
+    A slicer that sees a fraction of a millivolt resolves late at the slow
+    corners, so the first read can catch its latch halfway. At latest the
+    levels are taken as they stand. Returns (levels, True when read at latest).
+    """
+    time = edge + READ_DELAY
+    while True:
+        session.run_to(time, t_stop)
+        levels = [session.value(f"{node}[length({node})-1]") for node in nodes]
+        if all(abs(level - half) > 0.6 * half for level in levels):
+            return levels, False
+        if time >= latest:
+            return levels, True
+        time = min(time + 10e-12, latest)
+
+
 @dataclass
 class Sample:
     value: float
@@ -500,6 +519,7 @@ class Lane:
         self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
         self.last = {path: 1 for path in PATHS}
+        self.late = 0
         self.cycles = 0
         self.limit = cycles
         self.edge = {}
@@ -528,7 +548,10 @@ class Lane:
         edge = self.edge[path]
         if self.session.time > edge - LOOK_AHEAD:
             raise OffsetError(f"path {path} would be read {(self.session.time - edge) * 1e12:.1f} ps after its edge")
-        self.session.run_to(edge + READ_DELAY, self.t_stop)
+        other = "o" if path == "e" else "e"
+        levels, late = read_latches(self.session, edge, [f"v({net}_{path})" for net in ("d", "e")], self.half,
+                                    self.t_stop, self.edge[other] - LOOK_AHEAD - 2e-12)
+        self.late += int(late)
         found = self.session.measure(f"edge_{path}", f"when v(ck_{path})={self.half:.5f} rise=1 "
                                      f"from={edge - 0.25 * PERIOD:.6e}")
         if abs(found - edge) > 0.2 * PERIOD:
@@ -538,12 +561,7 @@ class Lane:
         at = found - LOOK_AHEAD
         value = (self.session.measure(f"yp_{path}", f"find v({node}.sum_p) at={at:.6e}")
                  - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
-        decisions = {}
-        for slicer, net in (("data", "d"), ("error", "e")):
-            level = self.session.value(f"v({net}_{path})[length(v({net}_{path}))-1]")
-            if abs(level - self.half) < 0.3 * self.corner.vdd:
-                raise OffsetError(f"the {slicer} latch of path {path} sits at {level:.3f} V, undecided")
-            decisions[slicer] = 1 if level > self.half else -1
+        decisions = {slicer: 1 if level > self.half else -1 for slicer, level in zip(SLICERS, levels)}
         other = "o" if path == "e" else "e"
         result = Sample(value, decisions, dict(self.codes[path]), self.last[other], self.last[path])
         self.last[path] = decisions["data"]
@@ -664,7 +682,7 @@ class SearchPhase:
         self.guide = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
         self.samples = {path: [] for path in PATHS}
         self.offset = {path: references[path][1] for path in PATHS}
-        self.spread = {path: {slicer: 2e-3 for slicer in SLICERS} for path in PATHS}
+        self.spread = {path: {slicer: 1e-3 for slicer in SLICERS} for path in PATHS}
         self.count = {path: 0 for path in PATHS}
         self.last = {}
         self.steered = {path: False for path in PATHS}
@@ -784,8 +802,8 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
 
         # one path with its taps at mid code while the other, taps idle, searches and then
         # keeps its data decisions changing for the first one's h1
-        first = SearchPhase(trim.final, {"e": TAP_MID, "o": 0}, references, lsb_guess, PROBES + 4)
-        second = SearchPhase(trim.final, {"e": 0, "o": TAP_MID}, references, lsb_guess, PROBES + 4)
+        first = SearchPhase(trim.final, {"e": TAP_MID, "o": 0}, references, lsb_guess, 2 * PROBES)
+        second = SearchPhase(trim.final, {"e": 0, "o": TAP_MID}, references, lsb_guess, 2 * PROBES)
         run_phases(lane, [trim, first, second])
         idle = {"e": second, "o": first}
         mid = {"e": first, "o": second}
@@ -818,6 +836,7 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                 result["before"][key] = (result["idle"][key] - lsb * trim.offset[path]
                                          - (transfer[code] - transfer[TRIM_CENTRE]))
         result["cycles"] = lane.cycles
+        result["late"] = lane.late
         return result
     finally:
         lane.close()
@@ -894,6 +913,7 @@ class SlicerBench:
             f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
         self.session = Session(corner.folder, "trim_sweep.sp", "trim_sweep.log")
         self.code = TRIM_CENTRE
+        self.late = 0
         try:
             self.session.run_to(0.3e-9, self.t_stop)
             self.edge = self.session.measure("first", f"when v(ck)={self.half:.5f} rise=1 from=0.2e-9") + PERIOD
@@ -913,10 +933,9 @@ class SlicerBench:
         self.session.alter("Vinn", -volts / 2)
         while self.edge < self.session.time + 0.3 * PERIOD:
             self.edge += PERIOD
-        self.session.run_to(self.edge + READ_DELAY, self.t_stop)
-        level = self.session.value("v(q)[length(v(q))-1]")
-        if abs(level - self.half) < 0.3 * self.corner.vdd:
-            raise OffsetError(f"the latch sits at {level:.3f} V, undecided")
+        (level,), late = read_latches(self.session, self.edge, ["v(q)"], self.half, self.t_stop,
+                                      self.edge + READ_LATEST)
+        self.late += int(late)
         self.edge += PERIOD
         return 1 if level > self.half else -1
 
@@ -925,9 +944,10 @@ class SlicerBench:
 
 
 def trim_transfer(corner, cycles=400):
+    """Switching point of the nominal slicer at every trim code, and how many reads came late."""
     bench = SlicerBench(corner, cycles)
     try:
-        return sweep_trim(bench.decide), bench.cycles
+        return sweep_trim(bench.decide), bench.late
     finally:
         bench.close()
 
@@ -984,13 +1004,14 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
     for path in (ROOT / "build/channel3.sp", ROOT / "bench/tx_model.sp"):
         if not path.is_file():
             raise OffsetError(f"missing {path}")
-    transfer, _ = trim_transfer(corner)
+    transfer, late = trim_transfer(corner)
     reach = reach_figures(transfer)
     results = {}
     for seed in seeds:
         lane = Lane(corner, seed, netlist, rx_path, cycles)
         results[seed] = measure_seed(lane, transfer)
     figures, own_name, loop_name = summarise(results, reach)
+    figures["late_decisions"] = late + sum(result["late"] for result in results.values())
     figures["cpu_s"] = cpu_seconds() - before
     return figures, own_name, loop_name
 

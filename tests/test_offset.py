@@ -13,13 +13,16 @@ LSB = 1.1e-3
 class FakeLane:
     """A lane of known offsets with the interface of offset.Lane.
 
-    The summer output is cal_zero - lsb * O, less lsb * h1 * b1 and lsb * h2 * b2
+    The summer output is cal_zero - lsb * O, less h1_lsb * h1 * b1 and h2_lsb * h2 * b2
     when the taps are on, plus tap_shift whenever a tap code is not zero.
     A slicer decides +1 above its switching point, offset + T(code) - T(32).
     """
 
-    def __init__(self, offsets, cal_zero=None, lsb=LSB, transfer=TRANSFER, tap_shift=0.0, trim_sign=1):
+    def __init__(self, offsets, cal_zero=None, lsb=LSB, transfer=TRANSFER, tap_shift=0.0, trim_sign=1,
+                 h1_lsb=LSB, h2_lsb=LSB):
         self.offsets = offsets
+        self.h1_lsb = h1_lsb
+        self.h2_lsb = h2_lsb
         self.cal_zero = cal_zero or {"e": 0.0123, "o": -0.0071}
         self.lsb = lsb
         self.transfer = transfer
@@ -29,6 +32,7 @@ class FakeLane:
         self.last = {"e": 1, "o": -1}
         self.devices = 0
         self.cycles = 0
+        self.late = 0
 
     def switching_point(self, path, slicer):
         code = self.codes[path][f"trim_{slicer}"]
@@ -43,7 +47,7 @@ class FakeLane:
             other = "o" if path == "e" else "e"
             codes = self.codes[path]
             value = self.cal_zero[path] - self.lsb * codes["offset"]
-            value -= self.lsb * (codes["h1"] * self.last[other] + codes["h2"] * self.last[path])
+            value -= self.h1_lsb * codes["h1"] * self.last[other] + self.h2_lsb * codes["h2"] * self.last[path]
             if codes["h1"] or codes["h2"]:
                 value += self.tap_shift
             decisions = {slicer: 1 if value > self.switching_point(path, slicer) else -1 for slicer in offset.SLICERS}
@@ -81,6 +85,14 @@ def test_tap_shift_is_seen_with_the_taps_at_mid_code():
     for key, known in OFFSETS.items():
         assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
         assert result["mid"][key] == pytest.approx(expected_residual(known) - 0.004, abs=LSB / 2)
+
+
+def test_unequal_taps_leave_the_residual_alone():
+    lane = FakeLane(OFFSETS, h1_lsb=1.2e-3, h2_lsb=1.05e-3)
+    result = offset.measure_seed(lane, TRANSFER, lsb_guess=1.0e-3)
+    assert result["open"] == 0
+    for key, known in OFFSETS.items():
+        assert result["mid"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
 
 
 def test_offset_beyond_the_trim_steps_the_offset_code():
