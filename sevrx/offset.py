@@ -9,8 +9,8 @@ search runs on the transistors one decision per clock cycle.
 
 The stimulus of every residual is the path's own offset DAC. A decision at
 offset code O tells on which side of the slicer's switching point the summer
-output lay at that sampling instant, and the summer output is read at the
-slicer's clock edge. A slicer's residual is its switching point less the
+output lay at that sampling instant, and the summer output is read just
+before the slicer's clock edge. A slicer's residual is its switching point less the
 summer output at the path's offset code with the taps idle (the cal zero).
 With h1 and h2 at code 32 the taps follow the latches, so the cal zero is the
 part of the summer output that does not follow the decisions, fitted over
@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import prbs, tx
-from sevrx.lane import CLOCK_EDGE, SKEW, STEP, UI, Corner, LaneError, clock_points
+from sevrx.lane import SKEW, STEP, UI, Corner, LaneError, clock_points
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -65,7 +65,7 @@ class OffsetError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- mismatch
+# mismatch
 
 def subcircuits(text):
     """Subcircuit blocks of a netlist as {name: (ports, lines)}, continuation lines joined."""
@@ -137,7 +137,7 @@ def path_text(path, rx_path):
     return "\n".join(out), copies
 
 
-# ---------------------------------------------------------------- searches
+# searches
 
 def sar_probe(code, bit):
     return code | (1 << bit)
@@ -159,7 +159,6 @@ class TrimSearch:
     rail: int = 0
     done: bool = False
     checking_zero: bool = False
-    seen: dict = field(default_factory=dict)
 
     def probe(self):
         if self.checking_zero:
@@ -170,7 +169,6 @@ class TrimSearch:
         if decision not in (1, -1):
             raise OffsetError(f"decision {decision} is not +1 or -1")
         probe = self.probe()
-        self.seen[probe] = decision
         if self.checking_zero:
             self.rail = -1 if decision < 0 else 0
             self.done = True
@@ -284,7 +282,7 @@ def fit_reference(samples, offset, lsb=None):
     return float(solution[0]), float(lsb if lsb is not None else solution[1])
 
 
-# ---------------------------------------------------------------- deck
+# deck
 
 CODE_FIELDS = {
     "h1": ["h1c%d" % bit for bit in range(6)] + ["h1s"],
@@ -390,7 +388,7 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop):
     return "\n".join(lines) + "\n", devices
 
 
-# ---------------------------------------------------------------- ngspice session
+# ngspice session
 
 class Session:
     """One ngspice in pipe mode, stepped from stop to stop."""
@@ -470,7 +468,7 @@ class Session:
         self.log.close()
 
 
-# ---------------------------------------------------------------- one seed on the transistors
+# one seed on the transistors
 
 def read_latches(session, edge, nodes, half, t_stop, latest):
     """Latch levels after a clock edge, read again a little later while any is still moving.
@@ -587,7 +585,7 @@ class Lane:
         self.session.close()
 
 
-# ---------------------------------------------------------------- phases of one seed
+# phases of one seed
 
 class TrimPhase:
     """The logic's trim of both slicers of a path, taps idle.
@@ -842,7 +840,7 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
         lane.close()
 
 
-# ---------------------------------------------------------------- trim reach of the nominal slicer
+# trim reach of the nominal slicer
 
 def sweep_trim(decide, codes=range(2 ** TRIM_BITS), resolution=0.5e-3, probes=16, first_spread=32e-3,
                step_guess=3.5e-3):
@@ -952,7 +950,7 @@ def trim_transfer(corner, cycles=400):
         bench.close()
 
 
-# ---------------------------------------------------------------- bench
+# bench
 
 def summarise(results, reach):
     """Figures of the bench from each seed's result and the trim sweep, in mV where a voltage."""
