@@ -51,8 +51,8 @@ xpath in_p in_n ck_e vdd 0 q_h1 q_h1b d e
 + 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 pol
-+ 0 0 0 0 vdd
-+ 0 0 0 0 vdd
++ 0 0 0 0 0 vdd
++ 0 0 0 0 0 vdd
 + vb_sum vb_tap vcm_ref vdd 0 rx_path
 
 * h1 wires to the other path, demux inputs
