@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice by reading. Each finding below is a failing case
-that was worked through the plan, the fix that went into the design, and the
-test or run that now covers it. The second review's cases were each checked
-with the shortest run that shows them, where the part exists. Entries
+The plan was reviewed twice by reading, and the first lane was reviewed a third
+time as netlists and benches together with the plan for the logic and model.
+Each finding below is a failing case that was worked through the plan, the fix
+that went into the design, and the test or run that now covers it. The second
+and third reviews' cases were each checked with the shortest run that shows
+them, where the part exists. Entries
 marked *to be built* name parts of the design that do not exist yet. They are
 also listed in ``signoff/pending``.
 
@@ -108,3 +110,71 @@ Second review
      - high
      - The demux launches on the falling edge of ``clk_word``; the flow's input delays come from the lane at fast and slow.
      - the lane samples every word on the rising edge of ``clk_word`` at each corner; flow input delays *to be built*
+
+Review of the first lane
+------------------------
+
+This review read the first lane's netlists and benches, with short runs of
+single blocks at single corners, and the plan for the logic, the model and
+training. Its findings are numbered on from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The capacitor trim reached about ±42 mV at ss_hot and -36/+34 mV at ff_cold, because its capacitors follow cfac and the node capacitance does not. Eight seeds at 10 mV a device gave slicer offsets of 21.6 mV rms, so a pair of slicers was left 16 to 28 mV apart.
+     - high
+     - Each slicer has a 6-bit trim on an auxiliary pair driven by two R-2R ladders, so its weight is a gm ratio and a resistor ratio. Each slicer is centred by its own trim against the cal zero.
+     - ``offset`` bench at every corner, with each seed's offsets before trim and the trim reach and step printed; the characterisation prints the reach of the lane's own slicer (±98 mV in steps of 3.1 mV at tt)
+   * - 17
+     - The offset rule had the wrong sign for the lane. O -= sign(sum e) drove a 0.5 mV offset to the rail in about 1,090 core cycles and dragged h1 and h2 with it.
+     - high
+     - The conventions are stated once and O += sign(sum e). The model takes every code's direction and LSB from the characterisation.
+     - ``logic`` case ``offset_after_cal`` (+20 mV after cal ends at O = +19 ± 1); the C driver's beyond-range case *to be built*
+   * - 18
+     - The logic's only clock stops in reset, so a synchronous reset is never seen and a logic that drives rst freezes itself.
+     - medium
+     - The logic never drives rst. Its reset asserts asynchronously and is released by a synchroniser on clk_word.
+     - ``logic_reset`` in Icarus, with clk_word held low while reset is high (0 unknown output bits 8 cycles after release)
+   * - 19
+     - The C code would meet only the model's register twin, so a field placed differently in the RTL and the twin passes every test.
+     - medium
+     - One table, ``rtl/registers.txt``, generates the SystemVerilog package, the twin's map, the C header and ``doc/registers.rst``.
+     - ``tests/test_regtable.py`` regenerates and compares every view; the C code against the RTL *to be built*
+   * - 20
+     - The CI budget was 2.5 times the plan's once the lane had measured 1,110 to 1,160 CPU-s a corner.
+     - medium
+     - The lane no longer runs its own pulse characterisation, the offset bench was budgeted before it was built, and every command bench prints its CPU time.
+     - ``cpu_s`` of each command bench and the time of the whole CI run
+   * - 21
+     - h1loop biased its stages with an ideal current and an ideal vcm_ref. With the bias cell the summer tail was 15 to 19% short at the slow corners.
+     - medium
+     - Every bench that biases a CML stage uses the bias cell. Each line now has its own replica of its stage with the tail copy at the tail's own drain voltage.
+     - ``bias_tails`` row (worst tail within 2.8 to 3.9% of its target); ``h1loop`` on the bias cell; the datasheet's summer common mode from the lane
+   * - 22
+     - error_path skipped every sample within 15 mV of ±L, which are the samples that test the threshold, so three wrong error bits passed unseen.
+     - medium
+     - Each error slicer's switching point is measured on a slow ramp across +L and -L with the lane's own thr_dac.
+     - ``error_threshold`` row (within 5 mV of L times the LSB); ``error_path`` prints how many same-polarity bits it checked
+   * - 23
+     - The data slicer ends at the difference of the two trims' residuals, so with each trim stopping on either of its last two codes it could sit 11 to 12 mV off.
+     - medium
+     - A trim ends on the code whose votes are nearer balance. The offset bench reports the difference of the two residuals plus one O step.
+     - ``offset_residual``
+   * - 24
+     - With the offset DAC at zero during trim, each trim also carries its path's CTLE and summer offset, so ±80 mV is under 3 sigma.
+     - medium
+     - When a trim reaches its rail with one-sided votes, O steps toward it and both trims of that path run again. Trim fails only when O is at its rail too.
+     - ``logic`` case ``trim_with_offset`` (+35 mV path and +50 mV slicer offset train with O's help) and ``offset_beyond_range``
+   * - 25
+     - The update table mixed 0/1 wire levels with ±1 arithmetic, so L walked to a rail on every lane.
+     - medium
+     - d, e and s are ±1 in every rule.
+     - ``logic`` case ``main_cursor_95mv`` (L within one code of 56, and the twin on the RTL's codes)
+
