@@ -1,0 +1,300 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sevrx import characterise as ch
+from sevrx import slicer_noise
+from sevrx.lane import UI
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# step to pulse
+
+def test_pulse_of_a_ramp_step():
+    # s rises linearly over 20 ps to 0.1 V, so p is a 20 ps ramp up, a flat top and a ramp down one UI later
+    spacing = 1e-12
+    time = spacing * np.arange(400)
+    step = 0.1 * np.clip(time / 20e-12, 0, 1)
+    pulse = ch.pulse_response(step, spacing, UI)
+    assert pulse[10] == pytest.approx(0.05)
+    assert pulse[50] == pytest.approx(0.1)
+    assert pulse[int(UI / spacing) + 30] == pytest.approx(0.0, abs=1e-12)
+    middle = UI + 10e-12
+    assert np.interp(middle, time, pulse) == pytest.approx(0.05, abs=1e-3)
+
+
+def test_pulses_add_up_to_the_bit_response():
+    # sum_j p(t - j UI) b[j] must equal the response to the same bits written as
+    # steps of b[j] - b[j-1], starting and ending at zero drive
+    spacing = 1e-12
+    time = spacing * np.arange(3000)
+    step = 0.08 * (1 - np.exp(-np.clip(time - 100e-12, 0, None) / 40e-12))
+    pulse = ch.pulse_response(step, spacing, UI)
+    bits = np.array([1, 1, -1, 1, -1, -1, 1])
+    from_pulses = sum(bit * np.interp(time - index * UI, time, pulse, left=0.0) for index, bit in enumerate(bits))
+    edges = np.diff(np.concatenate(([0], bits, [0])))
+    from_steps = sum(edge * np.interp(time - index * UI, time, step, left=0.0) for index, edge in enumerate(edges))
+    assert np.max(np.abs(from_pulses - from_steps)) < 1e-3
+    # a swapped sign of the delayed step would not add up
+    wrong = step + np.interp(time - UI, time, step, left=0.0)
+    from_wrong = sum(bit * np.interp(time - index * UI, time, wrong, left=0.0) for index, bit in enumerate(bits))
+    assert np.max(np.abs(from_wrong - from_steps)) > 0.05
+
+
+def test_pulse_rejects_garbled_steps():
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulse_response([0.1])
+    with pytest.raises(ch.CharacteriseError):
+        ch.pulse_response([0.0, np.nan, 0.1])
+
+
+# step windows
+
+def test_step_response_subtracts_the_level_before():
+    time = np.linspace(0, 2e-9, 2001)
+    values = 0.02 + np.where(time > 1e-9, 0.1 * (1 - np.exp(-(time - 1e-9) / 50e-12)), 0.0)
+    response = ch.step_response(time, values, 1e-9, 0.5e-9)
+    assert response.size == 500
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[50] == pytest.approx(0.1 * (1 - np.exp(-1)), rel=1e-3)
+    assert response[-1] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_step_response_refuses_a_window_past_the_end():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_response(time, np.zeros_like(time), 0.8e-9, 0.5e-9)
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_response(time, np.zeros_like(time), 0.01e-9, 0.5e-9)
+    garbled = np.zeros_like(time)
+    garbled[300] = np.nan
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_response(time, garbled, 0.5e-9, 0.3e-9)
+
+
+def test_tail_drift_against_the_scale():
+    settled = 0.1 * (1 - np.exp(-np.arange(1000) / 30.0))
+    creeping = np.linspace(0, 0.1, 1000)
+    assert ch.tail_drift(settled, 0.1) < 1e-3
+    assert ch.tail_drift(creeping, 0.1) == pytest.approx(0.2, rel=0.01)
+    assert ch.tail_drift(creeping, 0.2) == pytest.approx(0.1, rel=0.01)
+    with pytest.raises(ch.CharacteriseError):
+        ch.tail_drift(settled, 0.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.tail_drift([0.1] * 5, 0.1)
+
+
+# probes
+
+def test_phase_means_read_each_phase_tail():
+    time = np.linspace(0, 600e-12, 601)
+    levels = np.array([0.0, 0.03, -0.02, 0.05])
+    values = levels[np.minimum((time // 150e-12).astype(int), 3)]
+    means = ch.phase_means(time, values, 4, 150e-12, 40e-12)
+    assert np.allclose(means, levels)
+
+
+def test_phase_means_refuse_a_short_run():
+    time = np.linspace(0, 300e-12, 301)
+    with pytest.raises(ch.CharacteriseError):
+        ch.phase_means(time, np.zeros_like(time), 4, 150e-12, 40e-12)
+
+
+def test_lsb_fit_keeps_the_sign():
+    codes = [-32, 32]
+    assert ch.fit_lsb(codes, [0.0331, -0.0331]) == pytest.approx(-1.034375e-3)
+    assert ch.fit_lsb([32, 96], [0.054, 0.162]) == pytest.approx(1.6875e-3)
+    assert ch.fit_lsb([0, 16, 31], [-0.04, 0.0, 0.0375]) == pytest.approx(2.5e-3, rel=0.01)
+
+
+def test_lsb_fit_refuses_one_code_or_nan():
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_lsb([32, 32], [0.03, 0.03])
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_lsb([-32, 32], [0.03, np.nan])
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_lsb([-32, 32], [0.03])
+
+
+# h1 settling
+
+def test_settled_fraction_of_alternating_decisions():
+    now = np.array([1, -1, 1, -1, 1, -1])
+    before = -now
+    full = -0.065
+    values = full * (before + 0.9 * (now - before))
+    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.9)
+    # a slower summer shows less
+    values = full * (before + 0.6 * (now - before))
+    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.6)
+
+
+def test_settled_fraction_uses_only_changed_decisions():
+    now = np.array([1, 1, -1, -1])
+    before = np.array([-1, 1, 1, -1])
+    full = 0.05
+    values = full * (before + 0.8 * (now - before))
+    values[1] = 123.0
+    values[3] = -7.0
+    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.8)
+
+
+def test_settled_fraction_sign_of_the_code():
+    # a step read with the wrong sign of the full step comes out far from the truth
+    now = np.array([1, -1])
+    before = -now
+    values = 0.065 * (before + 0.9 * (now - before))
+    assert ch.settled_fraction(values, now, before, 0.065) == pytest.approx(0.9)
+    assert ch.settled_fraction(values, now, before, -0.065) == pytest.approx(0.1)
+
+
+def test_settled_fraction_refuses_garbled_input():
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_fraction([0.1, 0.2], [1, 1], [1, 1], 0.05)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_fraction([0.1, 0.2], [1, 0], [-1, 1], 0.05)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_fraction([0.1, np.nan], [1, -1], [-1, 1], 0.05)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_fraction([0.1, 0.2], [1, -1], [-1, 1], 0.0)
+
+
+def test_decisions_refuse_a_latch_between_levels():
+    time = np.linspace(0, 1e-9, 11)
+    difference = np.array([0.7, 0.7, -0.7, -0.7, 0.1, 0.7, 0.7, 0.7, 0.7, 0.7, 0.7])
+    assert list(ch.decisions(time, difference, [0.05e-9, 0.25e-9], 0.7)) == [1, -1]
+    with pytest.raises(ch.CharacteriseError):
+        ch.decisions(time, difference, [0.4e-9], 0.7)
+
+
+# clocks
+
+def test_edge_delays_after_the_latest_source_edge():
+    source = np.array([100e-12, 266.7e-12, 433.3e-12])
+    edges = source + 25e-12
+    assert np.allclose(ch.edge_delays(source, edges), 25e-12)
+    assert np.allclose(ch.edge_delays(source[::-1], edges[::-1]), 25e-12)
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_delays(source, [90e-12])
+    with pytest.raises(ch.CharacteriseError):
+        ch.edge_delays([], edges)
+
+
+def test_integration_time_from_the_clock_edge():
+    vdd = 0.7
+    time = np.linspace(0, 400e-12, 4001)
+    clock = np.where((time % (2 * UI)) < UI, 0.0, vdd)
+    # outputs leave vdd 5 ps after each rise and fall at 7 mV/ps
+    rise_times = np.array([UI, 3 * UI])
+    since = np.min(np.where(time[:, None] >= rise_times, time[:, None] - rise_times, np.inf), axis=1)
+    mean = vdd - np.clip(since - 5e-12, 0, 40e-12) * 7e9
+    found = ch.integration_times(time, clock, mean, mean, vdd, drop=0.2)
+    assert np.allclose(found, 5e-12 + 0.2 * vdd / 7e9, atol=0.2e-12)
+
+
+def test_integration_needs_a_decision():
+    time = np.linspace(0, 400e-12, 401)
+    clock = np.where((time % (2 * UI)) < UI, 0.0, 0.7)
+    with pytest.raises(ch.CharacteriseError):
+        ch.integration_times(time, clock, np.full_like(time, 0.7), np.full_like(time, 0.7), 0.7)
+
+
+def test_shortest_integration_in_both_orders():
+    assert ch.shortest({"e": 12e-12, "o": 9e-12}) == 9e-12
+    assert ch.shortest({"e": 9e-12, "o": 12e-12}) == 9e-12
+    with pytest.raises(ch.CharacteriseError):
+        ch.shortest({"e": 9e-12, "o": -1.0})
+
+
+def test_common_reach_in_both_orders():
+    first = {"data": (-0.040, 0.039), "error": (-0.041, 0.036)}
+    second = {"error": (-0.041, 0.036), "data": (-0.040, 0.039)}
+    for reaches in (first, second):
+        assert ch.common_reach(reaches) == {"low": -0.040, "high": 0.036}
+    with pytest.raises(ch.CharacteriseError):
+        ch.common_reach({"data": (0.01, 0.04)})
+
+
+# logs and decks
+
+def test_figures_from_a_log():
+    figures = ch.read_figures(CASES / "char_noise.log", ["onoise_total", "gm_input"])
+    assert figures == {"onoise_total": pytest.approx(1.601707e-3), "gm_input": pytest.approx(2.36983e-4)}
+    ch.check_solver(CASES / "char_noise.log")
+
+
+def test_garbled_log_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_figures(CASES / "char_garbled.log", ["onoise_total"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_figures(CASES / "char_garbled.log", ["gm_input"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_figures(CASES / "char_noise.log", ["gm_threshold"])
+    with pytest.raises(OSError):
+        ch.read_figures(CASES / "char_missing.log", ["onoise_total"])
+
+
+def test_klu_in_the_noise_log_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.check_solver(CASES / "char_klu.log")
+
+
+def test_code_pins_match_the_path():
+    text = (ROOT / "spice/rx_path.sp").read_text()
+    header = re.search(r"^\.subckt rx_path (.*?)^[^+]", text, re.MULTILINE | re.DOTALL).group(1)
+    ports = header.replace("\n+", " ").split()
+    codes = ports[ports.index("h1c0"):ports.index("vb_sum")]
+    assert codes == ch.code_pins()
+
+
+def test_code_levels_sign_and_width():
+    pins = ch.code_levels(h1=13, h2=-5, offset=-63, level=100, polarity=1, trim_data=ch.TRIM_TOP)
+    assert [pins[f"h1c{bit}"] for bit in range(6)] == [1, 0, 1, 1, 0, 0] and pins["h1s"] == 0
+    assert pins["h2s"] == 1 and pins["os"] == 1
+    assert sum(pins[f"lc{bit}"] << bit for bit in range(7)) == 100 and pins["pol"] == 1
+    assert all(pins[f"td{bit}"] == 1 for bit in range(ch.TRIM_BITS))
+    assert sum(pins[f"te{bit}"] << bit for bit in range(ch.TRIM_BITS)) == ch.TRIM_CENTRE
+    for codes in (dict(h1=64), dict(level=128), dict(trim_error=ch.TRIM_TOP + 1), dict(polarity=2)):
+        with pytest.raises(ch.CharacteriseError):
+            ch.code_levels(**codes)
+
+
+def test_transmitters_rest_at_zero_through_the_operating_point():
+    for name, _ in ch.STEP_WINDOWS:
+        points = ch.step_points(1e-9)
+        assert points[0] == (0.0, 0.0) and points[1] == (1e-9, 0.0)
+        assert points[-1][1] == ch.TX_LEVEL
+
+
+def test_probe_phases_start_at_zero_codes():
+    phases = ch.probe_phases()
+    assert phases[0] == ("base", {})
+    tags = [tag for tag, _ in phases]
+    for name in ("h1", "h2", "offset"):
+        for code in ch.PROBE_CODES:
+            assert f"{name}_{code}" in tags
+    # each level is held over two phases and read at the end of the second
+    levels = [(codes.get("level"), codes.get("polarity")) for _, codes in phases[2:]]
+    assert levels == [setting for setting in ch.LEVEL_SETTINGS for _ in range(2)]
+
+
+# slicer noise
+
+def test_slicer_noise_hand_computed():
+    # 4 k T gamma / (gm T): 4 * 1.380649e-23 * 300.15 / (1e-3 * 10e-12) = 1.65759e-6 V^2
+    assert slicer_noise.input_noise_rms(1e-3, 10e-12, 27.0) == pytest.approx(1.28747e-3, rel=1e-4)
+    # an equal threshold pair doubles the variance
+    assert slicer_noise.input_noise_rms(1e-3, 10e-12, 27.0, gm_threshold=1e-3) == pytest.approx(1.82077e-3, rel=1e-4)
+    # 100 C, gm 237 uS, 15 ps: 4 * 1.380649e-23 * 373.15 / (2.37e-4 * 15e-12) = 5.79697e-6 V^2
+    assert slicer_noise.input_noise_rms(2.37e-4, 15e-12, 100.0) == pytest.approx(2.40769e-3, rel=1e-4)
+
+
+def test_slicer_noise_refuses_garbled_input():
+    for arguments in ((0.0, 10e-12, 27.0), (1e-3, -1e-12, 27.0), (1e-3, 10e-12, -300.0), (float("nan"), 1e-12, 27.0),
+                      ("1e-3", 10e-12, 27.0)):
+        with pytest.raises(ValueError):
+            slicer_noise.input_noise_rms(*arguments)
