@@ -30,20 +30,24 @@ OUTPUT_STEP = 1e-12
 
 # Step windows. The aggressors' far-end crosstalk is gone about 1 ns after the
 # edge, while the victim keeps creeping up on the channel's skin-effect tail,
-# so the victim comes last and gets the longest window.
-STEP_WINDOWS = (("a1", 1.2e-9), ("a2", 1.2e-9), ("victim", 3.0e-9))
+# so the victim comes last and gets the longest window. The model reads 24
+# cursors past the main one, about 2.8 ns after the edge, so every step is
+# written out to STEP_LENGTH and held at its last simulated value beyond its
+# window. The file says how much of each was simulated.
+STEP_WINDOWS = (("a1", 1.0e-9), ("a2", 1.0e-9), ("victim", 2.4e-9))
+STEP_LENGTH = 3.2e-9
 # quiet time after the probes, for the last code change to settle
-STEP_LEAD = 0.4e-9
+STEP_LEAD = 0.3e-9
 STEP_MAX_TIME_STEP = 2e-12
 PHASE_LENGTH = 150e-12
 PHASE_TAIL = 40e-12
 NOISE_POINTS = 10
-NOISE_START = 1e6
+NOISE_START = 10e6
 NOISE_STOP = 200e9
 SETTLED_SHARE = 0.01
 
 # codes of the LSB probes
-PROBE_CODES = (-32, 32)
+PROBE_CODES = (-63, -21, 21, 63)
 LEVEL_SETTINGS = ((32, 0), (96, 0), (96, 1))
 
 # The slicer integrates until its outputs have fallen by about a PMOS threshold
@@ -132,16 +136,20 @@ def probe_phases():
 
     The operating point sees every code at zero. The second phase holds the
     offset code at -63 while the clocks pulse once, so every slicer decides
-    a one and every latch then holds it with the clocks low. The h1 and h2 steering bits stay high through the probes.
-    The threshold DAC settles more slowly than the taps, so each level code
-    spans two phases and is read at the end of the second.
+    a one and every latch then holds it with the clocks low. The h1 and h2
+    steering bits stay high through the probes. The threshold DAC settles
+    more slowly than the taps, so each level setting is held through the
+    probes of one tap and read at the end of the last of them.
     """
-    taps = [("base", {}), ("decide", {"offset": -TAP_TOP})]
-    for name in ("h1", "h2", "offset"):
-        taps += [(f"{name}_{code}", {name: code}) for code in PROBE_CODES]
-    levels = [{}, {}] + [{"level": level, "polarity": polarity}
-                         for level, polarity in LEVEL_SETTINGS for _ in range(2)]
-    return [(tag, dict(codes, **level)) for (tag, codes), level in zip(taps, levels)]
+    phases = [("base", {}), ("decide", {"offset": -TAP_TOP})]
+    for name, (level, polarity) in zip(("h1", "h2", "offset"), LEVEL_SETTINGS):
+        phases += [(f"{name}_{code}", {name: code, "level": level, "polarity": polarity}) for code in PROBE_CODES]
+    return phases
+
+
+def level_readings():
+    """Phase at whose end each level setting is read."""
+    return {setting: f"{name}_{PROBE_CODES[-1]}" for name, setting in zip(("h1", "h2", "offset"), LEVEL_SETTINGS)}
 
 
 def phase_sources(corner, phases, length, edge=10e-12):
@@ -308,6 +316,15 @@ def pulse_response(step, spacing=OUTPUT_STEP, ui=UI):
     return step - delayed
 
 
+def held(response, length, spacing=OUTPUT_STEP):
+    """response extended to length, holding its last value."""
+    count = int(round(length / spacing))
+    response = np.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size == 0 or response.size > count:
+        raise CharacteriseError(f"a response of {response.size} samples cannot be held to {count}")
+    return np.concatenate((response, np.full(count - response.size, response[-1])))
+
+
 def tail_drift(response, scale, share=0.2):
     """Largest move over the last share of a response, against scale."""
     response = np.asarray(response, dtype=float)
@@ -374,7 +391,7 @@ def integration_times(time, clock, first, second, vdd, drop=None):
 
 LOOP_CODE = TAP_TOP
 LOOP_WARMUP = 0.35e-9
-LOOP_STOP = 1.2e-9
+LOOP_STOP = 0.9e-9
 LOOP_CLOCK = 0.1e-9
 
 
@@ -386,7 +403,7 @@ def loop_nodes():
 
 
 def loop_deck(corner, data_file):
-    """Lane less the channel, with cal asserted and h1 at +63 on the even and -63 on the odd path.
+    """Lane less the channel and the demux tree, with cal asserted and h1 at +63 even and -63 odd.
 
     With cal asserted the summers see no input, so each path decides on the
     other's h1 alone. The even path then decides the opposite of the odd
@@ -395,7 +412,7 @@ def loop_deck(corner, data_file):
     from the other path ahead of each of its own samples.
     """
     vdd = corner.vdd
-    lines = deck_header(corner, "clocked loop", PATH_SOURCES + ["spice/demux.sp"])
+    lines = deck_header(corner, "clocked loop", PATH_SOURCES)
     lines += receiver_lines(corner, cal=f"{vdd:.4f}")
     for path, code in (("e", LOOP_CODE), ("o", -LOOP_CODE)):
         for pin, level in code_levels(h1=code).items():
@@ -407,11 +424,17 @@ def loop_deck(corner, data_file):
         lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
     lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50", "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
 
-    # demux as the clock load, out of reset after the operating point
-    outputs = [f"d{index}" for index in range(8)] + [f"e{index}" for index in range(8)] + ["clk_word"]
+    # The retiming flops and the first divider are all of the demux that ck_e
+    # and ck_o drive, so the rest of the tree is left out. They leave reset
+    # after the operating point, as in the lane.
     lines.append(f"Vrst rst 0 PWL(0 {vdd:.4f} 0.2n {vdd:.4f} 0.22n 0)")
-    lines.append("xdmx ck_e ck_o rst d_e e_e d_o e_o " + " ".join(outputs) + " supply 0 demux")
-    lines += [f"Cload_{node} {node} 0 1f" for node in outputs]
+    for flop, data_in, clock in (("even_data_early", "d_e", "ck_e"), ("even_error_early", "e_e", "ck_e"),
+                                 ("even_data", "even_data_early", "ck_o"), ("odd_data", "d_o", "ck_o"),
+                                 ("even_error", "even_error_early", "ck_o"), ("odd_error", "e_o", "ck_o")):
+        lines.append(f"x{flop} {data_in} {clock} rst {flop} {flop}_b supply 0 dff")
+        lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in (flop, f"{flop}_b")]
+    lines.append("xdivide_3g ck_e rst clk_3g clk_3g_b supply 0 div2")
+    lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in ("clk_3g", "clk_3g_b", "rst")]
     lines.append(".option rshunt=1e9")
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {LOOP_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
@@ -424,8 +447,8 @@ def loop_deck(corner, data_file):
 
 SLICER_SOURCE_R = 128
 SLICER_LEVEL = 64
-SEARCH_SPANS = {"data": (-0.2, 0.2), "error": (-0.1, 0.35)}
-SEARCH_STEPS = 8
+SEARCH_SPANS = {"data": (-0.15, 0.15), "error": (-0.05, 0.3)}
+SEARCH_STEPS = 7
 APERTURE_AMPLITUDE = 0.01
 # step times searched for the aperture, from the first clock rise at the source
 APERTURE_SPAN = (0.0, 100e-12)
@@ -444,17 +467,16 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
 
     levels maps each trim slicer's name to its differential input. Each input
     comes from the bench through the summer's load resistance. The data
-    slicers' thresholds are vcm_ref; the three error slicers share one
-    threshold DAC at level 64, pol low.
+    slicers' thresholds are vcm_ref, and each error slicer has its own
+    threshold DAC at level 64, pol low. One DAC shared by the three error
+    slicers lowered their switching points by 3 mV and their trim LSB by 2%.
     """
     vdd = corner.vdd
     lines = deck_header(corner, "slicer trim and aperture", [])
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u",
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias",
               f"Vcm cm 0 {common_mode:.6f}"]
-    level_bits = [(SLICER_LEVEL >> bit) & 1 for bit in range(7)]
-    lines.append("xthr " + " ".join("supply" if bit else "0" for bit in level_bits)
-                 + " 0 vcm_ref th_p th_n supply 0 thr_dac")
+    level = " ".join("supply" if (SLICER_LEVEL >> bit) & 1 else "0" for bit in range(7))
 
     # two clock buffers from one bench clock, each ck_e driving its own slicers
     for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
@@ -472,7 +494,11 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
     slicers.append(("aperture", "data", TRIM_CENTRE, step))
     for index, (name, kind, code, drive) in enumerate(slicers):
         clock = "ck_a" if index < 4 else "ck_b"
-        threshold = "th_p th_n" if kind == "error" else "vcm_ref vcm_ref"
+        threshold = "vcm_ref vcm_ref"
+        if kind == "error":
+            threshold = f"th_{name}_p th_{name}_n"
+            lines.append(f"xthr_{name} {level} 0 vcm_ref {threshold} supply 0 thr_dac")
+            lines += [f"c_th_{name}_{leg} th_{name}_{leg} 0 {{0.15f*cfac}}" for leg in "pn"]
         lines += [f"Vin_{name}_p src_{name}_p cm {drive}", f"Vin_{name}_n cm src_{name}_n {drive}",
                   f"Rin_{name}_p src_{name}_p in_{name}_p {{{SLICER_SOURCE_R}*rfac}}",
                   f"Rin_{name}_n src_{name}_n in_{name}_n {{{SLICER_SOURCE_R}*rfac}}",
@@ -485,7 +511,7 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
             lines.append(f"c_{node} {node} 0 {{0.15f*cfac}}")
         for node in (f"qh_{name}", f"qhb_{name}", f"q_{name}"):
             lines.append(f"c_{node} {node} 0 {{2f*cfac}}")
-    lines += [f"c_{node} {node} 0 {{0.15f*cfac}}" for node in ("th_p", "th_n", "vcm_ref", "cm")]
+    lines += [f"c_{node} {node} 0 {{0.15f*cfac}}" for node in ("vcm_ref", "cm")]
     lines.append(".option rshunt=1e9")
     nodes = ["v(ck_a)", "v(ck_b)"] + [f"v(q_{name})" for name, *_ in slicers]
     lines += [".control", "set num_threads=1",
@@ -536,17 +562,38 @@ def slicer_search(corner, common_mode):
 
 
 def gm_deck(corner, common_mode):
-    """One data slicer with the clock high and both outputs held at the supply."""
-    lines = deck_header(corner, "slicer input pair at the start of evaluation", [])
+    """Two data slicers with the clock high and both outputs held at the supply.
+
+    In the first the internal nodes x_p and x_n are held at the supply too,
+    as at the clock edge; in the second they have fallen as far as the held
+    outputs let them, as at the end of integration.
+    """
+    lines = deck_header(corner, "slicer input pair during integration", [])
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u",
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias",
-              f"Vin in 0 {common_mode:.6f}", "Vck ck 0 {vdd}", "Vs s_b 0 {vdd}", "Vr r_b 0 {vdd}"]
+              f"Vin in 0 {common_mode:.6f}", "Vck ck 0 {vdd}", "Vs s_b 0 {vdd}", "Vr r_b 0 {vdd}",
+              "Vxp xstart.x_p 0 {vdd}", "Vxn xstart.x_n 0 {vdd}"]
     trim = " ".join("supply" if (TRIM_CENTRE >> bit) & 1 else "0" for bit in range(TRIM_BITS))
-    lines.append(f"xs in in vcm_ref vcm_ref {trim} ck s_b r_b supply 0 slicer")
-    lines += [".control", "set num_threads=1", "op",
-              "let gm_input = @n.xs.n2[gm]", "let gm_threshold = @n.xs.n4[gm]",
-              'echo "gm_input = $&gm_input"', 'echo "gm_threshold = $&gm_threshold"', "quit", ".endc", ".end"]
+    for name in ("xstart", "xend"):
+        lines.append(f"{name} in in vcm_ref vcm_ref {trim} ck s_b r_b supply 0 slicer")
+    lines += [".control", "set num_threads=1", "op"]
+    for name in ("start", "end"):
+        for pair, device in (("input", "n2"), ("threshold", "n4")):
+            lines += [f"let gm_{pair}_{name} = @n.x{name}.{device}[gm]",
+                      f'echo "gm_{pair}_{name} = $&gm_{pair}_{name}"']
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+GM_NAMES = [f"gm_{pair}_{name}" for name in ("start", "end") for pair in ("input", "threshold")]
+
+
+def mean_gm(found, pair):
+    """gm averaged over the integration, taken as falling linearly from its start to its end value."""
+    start, end = found[f"gm_{pair}_start"], found[f"gm_{pair}_end"]
+    if not (start > 0 and end > 0):
+        raise CharacteriseError(f"the {pair} pair shows no gm during integration")
+    return (start + end) / 2
 
 
 def cpu_seconds():
@@ -627,6 +674,7 @@ def characterise_with_checks(corner, conditions=None):
     lsb = {"h1": {}, "h2": {}, "offset": {}, "level": {}}
     common_mode = {}
     level_ratio = {}
+    h1_full = {}
     for path in "eo":
         other = "o" if path == "e" else "e"
         output = means(summer[path])
@@ -639,9 +687,10 @@ def characterise_with_checks(corner, conditions=None):
                     raise CharacteriseError(f"the {name} steering of path {path} is not high during its probe")
         for name in ("h1", "h2", "offset"):
             lsb[name][path] = fit_lsb(PROBE_CODES, [output[f"{name}_{code}"] for code in PROBE_CODES])
-        low, high = threshold["h1_32"], threshold["h2_32"]
+        reading = {setting: threshold[tag] for setting, tag in level_readings().items()}
+        low, high, negative = (reading[setting] for setting in LEVEL_SETTINGS)
         lsb["level"][path] = fit_lsb([code for code, _ in LEVEL_SETTINGS[:2]], [low, high])
-        negative = threshold["offset_32"]
+        h1_full[path] = (output[f"h1_{LOOP_CODE}"] - output[f"h1_{-LOOP_CODE}"]) / 2
         level_ratio[path] = negative / high
         if not negative * high < 0:
             raise CharacteriseError(f"path {path} threshold does not change sign with pol")
@@ -695,7 +744,8 @@ def characterise_with_checks(corner, conditions=None):
         trim_lsb[kind] = fit_lsb(codes, values)
         reach[kind] = (min(values[0], values[2]) - values[1], max(values[0], values[2]) - values[1])
     log = run_deck(corner, gm_deck(corner, cm), "gm")
-    gm = read_figures(log, ["gm_input", "gm_threshold"])
+    found = read_figures(log, GM_NAMES)
+    gm = {"gm_input": mean_gm(found, "input"), "gm_threshold": mean_gm(found, "threshold")}
 
     settled = {}
     for path in "eo":
@@ -706,8 +756,10 @@ def characterise_with_checks(corner, conditions=None):
         steer = data[f"v(q{other}_h1)"] - data[f"v(q{other}_h1b)"]
         now = decisions(time, steer, instants, vdd)
         before = decisions(time, steer, instants - 2 * UI, vdd)
-        code = LOOP_CODE if path == "e" else -LOOP_CODE
-        settled[path] = settled_fraction(sample, now, before, code * lsb["h1"][path])
+        # the full step of the loop's code as the probes measured it, so that
+        # the DAC's own non-linearity stays out of the settling
+        sign = 1 if path == "e" else -1
+        settled[path] = settled_fraction(sample, now, before, sign * h1_full[path])
 
     slicer_rms = slicer_noise.input_noise_rms(gm["gm_input"], integration, conditions.temperature_c,
                                               gm["gm_threshold"])
@@ -715,8 +767,9 @@ def characterise_with_checks(corner, conditions=None):
         "generator": f"{GENERATOR} (corner {corner.name})",
         "corner": corner.name, "vdd": vdd, "rfac": conditions.rfac, "cfac": conditions.cfac,
         "ui_s": UI, "skew_s": SKEW,
-        "step": {"dt_s": OUTPUT_STEP, "victim_v": steps["victim"].tolist(), "a1_v": steps["a1"].tolist(),
-                 "a2_v": steps["a2"].tolist()},
+        "step": {"dt_s": OUTPUT_STEP, **{f"{name}_v": held(steps[name], STEP_LENGTH).tolist()
+                                         for name, _ in STEP_WINDOWS}},
+        "step_simulated_s": dict(STEP_WINDOWS),
         "y0_v": y0,
         "insertion_s": insertion,
         "aperture_s": {"e": aperture, "o": aperture},

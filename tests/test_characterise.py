@@ -277,9 +277,19 @@ def test_probe_phases_start_at_zero_codes():
     for name in ("h1", "h2", "offset"):
         for code in ch.PROBE_CODES:
             assert f"{name}_{code}" in tags
-    # each level is held over two phases and read at the end of the second
-    levels = [(codes.get("level"), codes.get("polarity")) for _, codes in phases[2:]]
-    assert levels == [setting for setting in ch.LEVEL_SETTINGS for _ in range(2)]
+    assert ch.LOOP_CODE in ch.PROBE_CODES and -ch.LOOP_CODE in ch.PROBE_CODES
+    # every tap bit is exercised
+    assert np.bitwise_or.reduce([abs(code) for code in ch.PROBE_CODES]) == ch.TAP_TOP
+
+
+def test_levels_are_read_after_two_phases_at_least():
+    phases = ch.probe_phases()
+    index = {tag: position for position, (tag, _) in enumerate(phases)}
+    for (level, polarity), tag in ch.level_readings().items():
+        position = index[tag]
+        held = [codes.get("level") == level and codes.get("polarity") == polarity for _, codes in phases]
+        assert held[position] and held[position - 1]
+        assert not held[position + 1] if position + 1 < len(phases) else True
 
 
 # slicer noise
@@ -298,3 +308,17 @@ def test_slicer_noise_refuses_garbled_input():
                       ("1e-3", 10e-12, 27.0)):
         with pytest.raises(ValueError):
             slicer_noise.input_noise_rms(*arguments)
+
+
+def test_held_response_keeps_its_last_value():
+    held = ch.held([0.0, 0.5, 0.7], 5e-12, 1e-12)
+    assert list(held) == [0.0, 0.5, 0.7, 0.7, 0.7]
+    with pytest.raises(ch.CharacteriseError):
+        ch.held(np.zeros(6), 5e-12, 1e-12)
+
+
+def test_mean_gm_over_integration():
+    found = {"gm_input_start": 385e-6, "gm_input_end": 237e-6}
+    assert ch.mean_gm(found, "input") == pytest.approx(311e-6)
+    with pytest.raises(ch.CharacteriseError):
+        ch.mean_gm({"gm_input_start": 385e-6, "gm_input_end": 0.0}, "input")
