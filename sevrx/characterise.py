@@ -24,6 +24,8 @@ TRIM_TOP = 2 ** TRIM_BITS - 1
 TAP_TOP = 63
 LEVEL_TOP = 127
 
+# A step is the transmitter's drive going from rest to a one: 0.5 V open
+# circuit, which is +250 mV differential into a matched load.
 TX_EDGE = 20e-12
 TX_LEVEL = 0.5
 OUTPUT_STEP = 1e-12
@@ -34,7 +36,7 @@ OUTPUT_STEP = 1e-12
 # cursors past the main one, about 2.8 ns after the edge, so every step is
 # written out to STEP_LENGTH and held at its last simulated value beyond its
 # window. The file says how much of each was simulated.
-STEP_WINDOWS = (("a1", 1.0e-9), ("a2", 1.0e-9), ("victim", 2.4e-9))
+STEP_WINDOWS = (("a1", 1.2e-9), ("a2", 1.2e-9), ("victim", 2.4e-9))
 STEP_LENGTH = 3.2e-9
 # quiet time after the probes, for the last code change to settle
 STEP_LEAD = 0.3e-9
@@ -336,27 +338,43 @@ def tail_drift(response, scale, share=0.2):
     return float(np.ptp(tail)) / scale
 
 
-def settled_fraction(values, now, before, full):
-    """Fraction g of the h1 step reached, from y = full (before + g (now - before)).
+def settled_fraction(time, values, launches, instants, now, before):
+    """Share of the h1 step that the summer has reached at each sampling instant, averaged.
 
-    values are summer outputs at the sampling instants, now and before the other
-    path's latest and previous decisions (+1 or -1), full the settled change for
-    a one. Only instants at which the decision changed are used.
+    Each step starts at the latest launch (the other path's clock edge) ahead
+    of its instant, from the level y(launch), and has settled by the next
+    launch of that path 2 UI later, so the share is
+    (y(instant) - y(launch)) / (y(launch + 2 UI) - y(launch)). now and before
+    are the other path's decisions (+1 or -1) at the instant and 2 UI earlier;
+    only instants at which that decision changed are used.
     """
+    time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    launches = np.sort(np.asarray(launches, dtype=float))
     now = np.asarray(now)
     before = np.asarray(before)
-    if values.ndim != 1 or values.shape != now.shape or values.shape != before.shape:
-        raise CharacteriseError("settling needs equal one-dimensional arrays")
-    if not np.all(np.isfinite(values)) or not np.all(np.isin(now, (-1, 1))) or not np.all(np.isin(before, (-1, 1))):
-        raise CharacteriseError("settling needs finite values and decisions of +1 and -1")
-    if not np.isfinite(full) or full == 0:
-        raise CharacteriseError("settling needs a finite, non-zero full step")
+    if time.ndim != 1 or time.shape != values.shape or not np.all(np.isfinite(values)):
+        raise CharacteriseError("settling needs a finite waveform")
+    if instants.ndim != 1 or instants.shape != now.shape or instants.shape != before.shape:
+        raise CharacteriseError("settling needs one decision pair for each instant")
+    if not np.all(np.isin(now, (-1, 1))) or not np.all(np.isin(before, (-1, 1))):
+        raise CharacteriseError("settling needs decisions of +1 and -1")
     changed = now != before
     if not np.any(changed & (now == 1)) or not np.any(changed & (now == -1)):
         raise CharacteriseError("settling needs rising and falling steps of the other path's decision")
-    fractions = (values[changed] / full - before[changed]) / (now[changed] - before[changed])
-    return float(np.mean(fractions))
+    index = np.searchsorted(launches, instants[changed]) - 1
+    if np.any(index < 0):
+        raise CharacteriseError("a sampling instant comes ahead of every launch")
+    start = launches[index]
+    if np.any(instants[changed] - start > 2 * UI) or np.any(start + 2 * UI > time[-1]):
+        raise CharacteriseError("a step has no launch within 2 UI ahead of its instant or no settled end")
+    level = np.interp(start, time, values)
+    settled = np.interp(start + 2 * UI, time, values)
+    reached = np.interp(instants[changed], time, values)
+    if np.any(np.abs(settled - level) < 1e-6):
+        raise CharacteriseError("a step of the summer output is too small to time")
+    return float(np.mean((reached - level) / (settled - level)))
 
 
 def edge_delays(source_edges, edges):
@@ -674,7 +692,6 @@ def characterise_with_checks(corner, conditions=None):
     lsb = {"h1": {}, "h2": {}, "offset": {}, "level": {}}
     common_mode = {}
     level_ratio = {}
-    h1_full = {}
     for path in "eo":
         other = "o" if path == "e" else "e"
         output = means(summer[path])
@@ -690,7 +707,6 @@ def characterise_with_checks(corner, conditions=None):
         reading = {setting: threshold[tag] for setting, tag in level_readings().items()}
         low, high, negative = (reading[setting] for setting in LEVEL_SETTINGS)
         lsb["level"][path] = fit_lsb([code for code, _ in LEVEL_SETTINGS[:2]], [low, high])
-        h1_full[path] = (output[f"h1_{LOOP_CODE}"] - output[f"h1_{-LOOP_CODE}"]) / 2
         level_ratio[path] = negative / high
         if not negative * high < 0:
             raise CharacteriseError(f"path {path} threshold does not change sign with pol")
@@ -751,15 +767,13 @@ def characterise_with_checks(corner, conditions=None):
     for path in "eo":
         other = "o" if path == "e" else "e"
         instants = clock_rises[path] + aperture
-        instants = instants[instants - 2 * UI > LOOP_WARMUP - UI]
-        sample = np.interp(instants, time, data[f"v(xp{path}.sum_p)"] - data[f"v(xp{path}.sum_n)"])
+        instants = instants[(instants - 2 * UI > LOOP_WARMUP - UI) & (instants < LOOP_STOP - 2 * UI)]
         steer = data[f"v(q{other}_h1)"] - data[f"v(q{other}_h1b)"]
         now = decisions(time, steer, instants, vdd)
         before = decisions(time, steer, instants - 2 * UI, vdd)
-        # the full step of the loop's code as the probes measured it, so that
-        # the DAC's own non-linearity stays out of the settling
-        sign = 1 if path == "e" else -1
-        settled[path] = settled_fraction(sample, now, before, sign * h1_full[path])
+        launches = waves.crossings(time, data[f"v(ck_{other})"], vdd / 2)
+        summer_output = data[f"v(xp{path}.sum_p)"] - data[f"v(xp{path}.sum_n)"]
+        settled[path] = settled_fraction(time, summer_output, launches, instants, now, before)
 
     slicer_rms = slicer_noise.input_noise_rms(gm["gm_input"], integration, conditions.temperature_c,
                                               gm["gm_threshold"])

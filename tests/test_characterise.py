@@ -122,45 +122,58 @@ def test_lsb_fit_refuses_one_code_or_nan():
 
 # h1 settling
 
-def test_settled_fraction_of_alternating_decisions():
-    now = np.array([1, -1, 1, -1, 1, -1])
-    before = -now
-    full = -0.065
-    values = full * (before + 0.9 * (now - before))
-    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.9)
-    # a slower summer shows less
-    values = full * (before + 0.6 * (now - before))
-    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.6)
+def toggling_summer(share_at_instant, delay=30e-12, tau=8e-12):
+    """Summer output stepping between -65 and +65 mV after each launch, exponential after a delay.
+
+    Launches come every 2 UI; the instant sits one UI after each launch, and
+    tau is set so that the step has reached share_at_instant there.
+    """
+    time = np.linspace(0, 12 * UI, 12001)
+    launches = 2 * UI * np.arange(6)
+    signs = np.array([1, -1, 1, -1, 1, -1])
+    if share_at_instant < 1:
+        tau = (UI - delay) / -np.log(1 - share_at_instant)
+    values = np.full_like(time, -0.065)
+    for launch, sign in zip(launches, signs):
+        after = time >= launch + delay
+        shape = 1 - np.exp(-(time[after] - launch - delay) / tau)
+        values[after] = values[after] * (1 - shape) + sign * 0.065 * shape
+    instants = launches[1:5] + UI
+    now = signs[1:5]
+    return time, values, launches, instants, now, -now
 
 
-def test_settled_fraction_uses_only_changed_decisions():
-    now = np.array([1, 1, -1, -1])
-    before = np.array([-1, 1, 1, -1])
-    full = 0.05
-    values = full * (before + 0.8 * (now - before))
-    values[1] = 123.0
-    values[3] = -7.0
-    assert ch.settled_fraction(values, now, before, full) == pytest.approx(0.8)
+def test_settled_fraction_of_exponential_steps():
+    # a later start keeps the slower step settled by the next launch, as the lane's are
+    for share, delay in ((0.9, 30e-12), (0.6, 60e-12)):
+        time, values, launches, instants, now, before = toggling_summer(share, delay)
+        assert ch.settled_fraction(time, values, launches, instants, now, before) == pytest.approx(share, abs=0.02)
 
 
-def test_settled_fraction_sign_of_the_code():
-    # a step read with the wrong sign of the full step comes out far from the truth
-    now = np.array([1, -1])
-    before = -now
-    values = 0.065 * (before + 0.9 * (now - before))
-    assert ch.settled_fraction(values, now, before, 0.065) == pytest.approx(0.9)
-    assert ch.settled_fraction(values, now, before, -0.065) == pytest.approx(0.1)
+def test_settled_fraction_skips_unchanged_decisions():
+    time, values, launches, instants, now, before = toggling_summer(0.8)
+    before = before.copy()
+    before[1] = now[1]
+    assert ch.settled_fraction(time, values, launches, instants, now, before) == pytest.approx(0.8, abs=0.02)
+
+
+def test_settled_fraction_needs_the_launch_ahead():
+    time, values, launches, instants, now, before = toggling_summer(0.8)
+    # launches read one UI late land after the instants' steps and give nonsense or fail
+    with pytest.raises(ch.CharacteriseError):
+        ch.settled_fraction(time, values, launches + 1.5 * UI, instants[:1], now[:1], before[:1])
 
 
 def test_settled_fraction_refuses_garbled_input():
+    time, values, launches, instants, now, before = toggling_summer(0.8)
     with pytest.raises(ch.CharacteriseError):
-        ch.settled_fraction([0.1, 0.2], [1, 1], [1, 1], 0.05)
+        ch.settled_fraction(time, values, launches, instants, now, now)
     with pytest.raises(ch.CharacteriseError):
-        ch.settled_fraction([0.1, 0.2], [1, 0], [-1, 1], 0.05)
+        ch.settled_fraction(time, values, launches, instants, now * 0, before)
+    garbled = values.copy()
+    garbled[500] = np.nan
     with pytest.raises(ch.CharacteriseError):
-        ch.settled_fraction([0.1, np.nan], [1, -1], [-1, 1], 0.05)
-    with pytest.raises(ch.CharacteriseError):
-        ch.settled_fraction([0.1, 0.2], [1, -1], [-1, 1], 0.0)
+        ch.settled_fraction(time, garbled, launches, instants, now, before)
 
 
 def test_decisions_refuse_a_latch_between_levels():
