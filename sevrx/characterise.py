@@ -46,7 +46,11 @@ PHASE_TAIL = 40e-12
 NOISE_POINTS = 10
 NOISE_START = 10e6
 NOISE_STOP = 200e9
+# Largest move over the last 20% of a step's window, against the victim step.
+# A step followed by another leaks its move into the next one. The victim's
+# own move is what the held tail leaves out; 2% is about 0.4 mV a cursor.
 SETTLED_SHARE = 0.01
+LAST_STEP_SHARE = 0.02
 
 # codes of the LSB probes
 PROBE_CODES = (-63, -21, 21, 63)
@@ -465,7 +469,7 @@ def loop_deck(corner, data_file):
 
 SLICER_SOURCE_R = 128
 SLICER_LEVEL = 64
-SEARCH_SPANS = {"data": (-0.15, 0.15), "error": (-0.05, 0.3)}
+SEARCH_SPANS = {"data": (-0.2, 0.2), "error": (-0.1, 0.35)}
 SEARCH_STEPS = 7
 APERTURE_AMPLITUDE = 0.01
 # step times searched for the aperture, from the first clock rise at the source
@@ -579,7 +583,30 @@ def slicer_search(corner, common_mode):
     return points, aperture
 
 
-def gm_deck(corner, common_mode):
+def integrating_devices(netlist):
+    """The in_p device, and every device off the input pair that integrates onto x_p or x_n.
+
+    Those are the NMOS devices with a drain on x_p or x_n and the source on
+    tail: besides the input pair, the threshold pair and any trim pair.
+    """
+    found = re.search(r"^\.subckt slicer (.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise CharacteriseError("the netlist holds no slicer subcircuit")
+    devices = {}
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith(("N", "M")) or "nmos" not in fields[5].lower():
+            continue
+        drain, gate, source = (field.lower() for field in fields[1:4])
+        if source == "tail" and drain in ("x_p", "x_n"):
+            devices[fields[0].lower()] = gate
+    inputs = [name for name, gate in devices.items() if gate == "in_p"]
+    if len(inputs) != 1 or [gate for gate in devices.values()].count("in_n") != 1:
+        raise CharacteriseError("the slicer netlist shows no single input pair on x_p and x_n")
+    return inputs[0], sorted(name for name, gate in devices.items() if gate not in ("in_p", "in_n"))
+
+
+def gm_deck(corner, common_mode, devices):
     """Two data slicers with the clock high and both outputs held at the supply.
 
     In the first the internal nodes x_p and x_n are held at the supply too,
@@ -596,21 +623,18 @@ def gm_deck(corner, common_mode):
         lines.append(f"{name} in in vcm_ref vcm_ref {trim} ck s_b r_b supply 0 slicer")
     lines += [".control", "set num_threads=1", "op"]
     for name in ("start", "end"):
-        for pair, device in (("input", "n2"), ("threshold", "n4")):
-            lines += [f"let gm_{pair}_{name} = @n.x{name}.{device}[gm]",
-                      f'echo "gm_{pair}_{name} = $&gm_{pair}_{name}"']
+        for device in devices:
+            lines += [f"let gm_{device}_{name} = @n.x{name}.{device}[gm]",
+                      f'echo "gm_{device}_{name} = $&gm_{device}_{name}"']
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-GM_NAMES = [f"gm_{pair}_{name}" for name in ("start", "end") for pair in ("input", "threshold")]
-
-
-def mean_gm(found, pair):
+def mean_gm(found, device):
     """gm averaged over the integration, taken as falling linearly from its start to its end value."""
-    start, end = found[f"gm_{pair}_start"], found[f"gm_{pair}_end"]
+    start, end = found[f"gm_{device}_start"], found[f"gm_{device}_end"]
     if not (start > 0 and end > 0):
-        raise CharacteriseError(f"the {pair} pair shows no gm during integration")
+        raise CharacteriseError(f"slicer device {device} shows no gm during integration")
     return (start + end) / 2
 
 
@@ -723,7 +747,7 @@ def characterise_with_checks(corner, conditions=None):
         other = step_response(time, summer["o"], starts[name], window)
         if np.max(np.abs(other - steps[name])) > 0.01 * scale:
             raise CharacteriseError(f"the {name} step differs between the two summers")
-        if drift[name] > SETTLED_SHARE:
+        if drift[name] > (LAST_STEP_SHARE if name == STEP_WINDOWS[-1][0] else SETTLED_SHARE):
             raise CharacteriseError(f"the {name} step still moves by {drift[name]:.2%} of the victim step at its end")
 
     cpu_front = cpu_seconds() - cpu_start
@@ -759,9 +783,11 @@ def characterise_with_checks(corner, conditions=None):
         values = [points[f"{kind}_{code}"] for code in codes]
         trim_lsb[kind] = fit_lsb(codes, values)
         reach[kind] = (min(values[0], values[2]) - values[1], max(values[0], values[2]) - values[1])
-    log = run_deck(corner, gm_deck(corner, cm), "gm")
-    found = read_figures(log, GM_NAMES)
-    gm = {"gm_input": mean_gm(found, "input"), "gm_threshold": mean_gm(found, "threshold")}
+    input_device, others = integrating_devices(corner.netlist.read_text())
+    devices = [input_device] + others
+    log = run_deck(corner, gm_deck(corner, cm, devices), "gm")
+    found = read_figures(log, [f"gm_{device}_{name}" for device in devices for name in ("start", "end")])
+    gm = {"gm_input": mean_gm(found, input_device), "gm_others": sum(mean_gm(found, device) for device in others)}
 
     settled = {}
     for path in "eo":
@@ -776,7 +802,7 @@ def characterise_with_checks(corner, conditions=None):
         settled[path] = settled_fraction(time, summer_output, launches, instants, now, before)
 
     slicer_rms = slicer_noise.input_noise_rms(gm["gm_input"], integration, conditions.temperature_c,
-                                              gm["gm_threshold"])
+                                              gm["gm_others"])
     result = {
         "generator": f"{GENERATOR} (corner {corner.name})",
         "corner": corner.name, "vdd": vdd, "rfac": conditions.rfac, "cfac": conditions.cfac,
@@ -796,7 +822,7 @@ def characterise_with_checks(corner, conditions=None):
         "trim_reach_v": common_reach(reach),
     }
     extra = {"summer_cm_v": cm, "level_pol_ratio": min(level_ratio.values()), "gm_input_s": gm["gm_input"],
-             "gm_threshold_s": gm["gm_threshold"], "integration_s": integration,
+             "gm_others_s": gm["gm_others"], "integration_s": integration,
              "step_drift": max(drift.values()), "trim_points": points,
              "cpu_front_s": cpu_front, "cpu_loop_s": cpu_loop,
              "cpu_slicer_s": cpu_seconds() - cpu_start - cpu_front - cpu_loop,
@@ -847,7 +873,7 @@ def figures(params, checks):
     result["summer_cm_v"] = checks["summer_cm_v"]
     result["level_pol_ratio"] = checks["level_pol_ratio"]
     result["slicer_gm_input_us"] = checks["gm_input_s"] * 1e6
-    result["slicer_gm_threshold_us"] = checks["gm_threshold_s"] * 1e6
+    result["slicer_gm_others_us"] = checks["gm_others_s"] * 1e6
     result["slicer_integration_ps"] = checks["integration_s"] * 1e12
     result["step_tail_drift_pct"] = checks["step_drift"] * 100
     result["error_threshold_gain"] = checks["threshold_gain"]

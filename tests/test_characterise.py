@@ -311,14 +311,14 @@ def test_slicer_noise_hand_computed():
     # 4 k T gamma / (gm T): 4 * 1.380649e-23 * 300.15 / (1e-3 * 10e-12) = 1.65759e-6 V^2
     assert slicer_noise.input_noise_rms(1e-3, 10e-12, 27.0) == pytest.approx(1.28747e-3, rel=1e-4)
     # an equal threshold pair doubles the variance
-    assert slicer_noise.input_noise_rms(1e-3, 10e-12, 27.0, gm_threshold=1e-3) == pytest.approx(1.82077e-3, rel=1e-4)
+    assert slicer_noise.input_noise_rms(1e-3, 10e-12, 27.0, gm_others=2e-3) == pytest.approx(1.82077e-3, rel=1e-4)
     # 100 C, gm 237 uS, 15 ps: 4 * 1.380649e-23 * 373.15 / (2.37e-4 * 15e-12) = 5.79697e-6 V^2
     assert slicer_noise.input_noise_rms(2.37e-4, 15e-12, 100.0) == pytest.approx(2.40769e-3, rel=1e-4)
 
 
 def test_slicer_noise_refuses_garbled_input():
     for arguments in ((0.0, 10e-12, 27.0), (1e-3, -1e-12, 27.0), (1e-3, 10e-12, -300.0), (float("nan"), 1e-12, 27.0),
-                      ("1e-3", 10e-12, 27.0)):
+                      ("1e-3", 10e-12, 27.0), (1e-3, 10e-12, 27.0, -1e-3), (1e-3, 10e-12, float("nan"))):
         with pytest.raises(ValueError):
             slicer_noise.input_noise_rms(*arguments)
 
@@ -331,7 +331,16 @@ def test_held_response_keeps_its_last_value():
 
 
 def test_mean_gm_over_integration():
-    found = {"gm_input_start": 385e-6, "gm_input_end": 237e-6}
-    assert ch.mean_gm(found, "input") == pytest.approx(311e-6)
+    found = {"gm_n2_start": 385e-6, "gm_n2_end": 237e-6}
+    assert ch.mean_gm(found, "n2") == pytest.approx(311e-6)
     with pytest.raises(ch.CharacteriseError):
-        ch.mean_gm({"gm_input_start": 385e-6, "gm_input_end": 0.0}, "input")
+        ch.mean_gm({"gm_n2_start": 385e-6, "gm_n2_end": 0.0}, "n2")
+
+
+def test_integrating_devices_from_the_netlist():
+    found = ch.integrating_devices((CASES / "char_slicer.spice").read_text())
+    assert found == ("n2", ["n10", "n11", "n4", "n5"])
+    with pytest.raises(ch.CharacteriseError):
+        ch.integrating_devices((CASES / "char_slicer_no_pair.spice").read_text())
+    with pytest.raises(ch.CharacteriseError):
+        ch.integrating_devices("* no slicer here\n")
