@@ -565,9 +565,12 @@ def slicer_search(corner, common_mode):
         edges.append(float(rises[0]))
 
         # A one means the input, or the step for the aperture slicer, came
-        # ahead of the switching point.
+        # ahead of the switching point. Near the end of the search a slicer
+        # can still be resolving when the run ends; its input then lies
+        # within its metastable window, so either way keeps the switching
+        # point inside the bracket and the latch is read against vdd / 2.
         for name in low:
-            decided = waves.logic_levels(time, data[f"v(q_{name})"], [time[-1]], corner.vdd)[0]
+            decided = bool(data[f"v(q_{name})"][-1] > corner.vdd / 2)
             if decided == (name != "aperture"):
                 high[name] = middle[name]
             else:
