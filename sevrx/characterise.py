@@ -17,7 +17,7 @@ from sevrx.lane import ROOT, SKEW, UI, Corner, LaneError, clock_points, read_run
 GENERATOR = "python3 -m sevrx.characterise"
 
 # Slicer trim width; the centre code leaves the switching point where the cell puts it.
-TRIM_BITS = 5
+TRIM_BITS = 6
 TRIM_CENTRE = 2 ** (TRIM_BITS - 1)
 TRIM_TOP = 2 ** TRIM_BITS - 1
 
