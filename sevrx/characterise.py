@@ -60,9 +60,6 @@ LAST_STEP_SHARE = 0.02
 PROBE_CODES = (-63, -21, 21, 63)
 LEVEL_SETTINGS = ((32, 0), (96, 0), (96, 1))
 
-# The slicer integrates until its outputs have fallen by about a PMOS threshold
-# and the cross-coupled pair takes over.
-INTEGRATION_DROP = 0.2
 LOOP_MAX_TIME_STEP = 2e-12
 
 PATH_SOURCES = ["spice/rx_path.sp"]
@@ -397,9 +394,8 @@ def edge_delays(source_edges, edges):
     return edges - source_edges[index]
 
 
-def integration_times(time, clock, first, second, vdd, drop=None):
+def integration_times(time, clock, first, second, vdd, drop):
     """From each clock rise to the slicer outputs' mean falling by drop times vdd."""
-    drop = INTEGRATION_DROP if drop is None else drop
     rises = waves.crossings(time, clock, vdd / 2)
     mean = (np.asarray(first, dtype=float) + np.asarray(second, dtype=float)) / 2
     falls = waves.crossings(time, mean, (1 - drop) * vdd, rising=False)
@@ -613,7 +609,23 @@ def integrating_devices(netlist):
     return inputs[0], sorted(name for name, gate in devices.items() if gate not in ("in_p", "in_n"))
 
 
-def gm_deck(corner, common_mode, devices):
+def latch_pmos(netlist):
+    """The PMOS of the slicer's cross-coupled pair that pulls s_b up, from its netlist."""
+    found = re.search(r"^\.subckt slicer (.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise CharacteriseError("the netlist holds no slicer subcircuit")
+    names = []
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and "pmos" in fields[5].lower():
+            if [field.lower() for field in fields[1:3]] == ["s_b", "r_b"]:
+                names.append(fields[0].lower())
+    if len(names) != 1:
+        raise CharacteriseError(f"the slicer netlist shows {len(names)} cross-coupled PMOS on s_b, not one")
+    return names[0]
+
+
+def gm_deck(corner, common_mode, devices, pmos=None):
     """Two data slicers with the clock high and both outputs held at the supply.
 
     In the first the internal nodes x_p and x_n are held at the supply too,
@@ -629,6 +641,8 @@ def gm_deck(corner, common_mode, devices):
     for name in ("xstart", "xend"):
         lines.append(f"{name} in in vcm_ref vcm_ref {trim} ck s_b r_b supply 0 slicer")
     lines += [".control", "set num_threads=1", "op"]
+    if pmos:
+        lines += [f"let pmos_vth = @n.xstart.{pmos}[vth]", 'echo "pmos_vth = $&pmos_vth"']
     for name in ("start", "end"):
         for device in devices:
             lines += [f"let gm_{device}_{name} = @n.x{name}.{device}[gm]",
@@ -781,11 +795,6 @@ def characterise_with_checks(corner, conditions=None):
         if clock_rises[path].size < 3:
             raise CharacteriseError(f"ck_{path} rose {clock_rises[path].size} times after the warm-up")
         insertion[path] = float(np.mean(edge_delays(source_rises[path], clock_rises[path])))
-    integration = shortest({path: float(np.mean(integration_times(time, data[f"v(ck_{path})"],
-                                                                    data[f"v(xp{path}.ds_b)"],
-                                                                    data[f"v(xp{path}.dr_b)"], vdd)))
-                            for path in "eo"})
-
     cpu_loop = cpu_seconds() - cpu_start - cpu_front
 
     # slicers alone
@@ -798,10 +807,21 @@ def characterise_with_checks(corner, conditions=None):
         values = [points[f"{kind}_{code}"] for code in codes]
         trim_lsb[kind] = fit_lsb(codes, values)
         reach[kind] = (min(values[0], values[2]) - values[1], max(values[0], values[2]) - values[1])
-    input_device, others = integrating_devices(corner.netlist.read_text())
+    netlist = corner.netlist.read_text()
+    input_device, others = integrating_devices(netlist)
     devices = [input_device] + others
-    log = run_deck(corner, gm_deck(corner, cm, devices), "gm")
-    found = read_figures(log, [f"gm_{device}_{name}" for device in devices for name in ("start", "end")])
+    log = run_deck(corner, gm_deck(corner, cm, devices, latch_pmos(netlist)), "gm")
+    found = read_figures(log, [f"gm_{device}_{name}" for device in devices for name in ("start", "end")]
+                         + ["pmos_vth"])
+
+    # integration ends once the outputs have fallen by a PMOS threshold and the cross-coupled pair turns on
+    drop = abs(found["pmos_vth"]) / vdd
+    if not 0.05 < drop < 0.8:
+        raise CharacteriseError(f"a PMOS threshold of {found['pmos_vth']:.3f} V is not plausible")
+    integration = shortest({path: float(np.mean(integration_times(time, data[f"v(ck_{path})"],
+                                                                    data[f"v(xp{path}.ds_b)"],
+                                                                    data[f"v(xp{path}.dr_b)"], vdd, drop)))
+                            for path in "eo"})
     gm = {"gm_input": mean_gm(found, input_device), "gm_others": sum(mean_gm(found, device) for device in others)}
 
     settled = {}
@@ -837,7 +857,7 @@ def characterise_with_checks(corner, conditions=None):
         "trim_reach_v": common_reach(reach),
     }
     extra = {"summer_cm_v": cm, "level_pol_ratio": max(level_ratio.values(), key=lambda ratio: abs(ratio + 1)), "gm_input_s": gm["gm_input"],
-             "gm_others_s": gm["gm_others"], "integration_s": integration,
+             "gm_others_s": gm["gm_others"], "integration_s": integration, "pmos_vth_v": found["pmos_vth"],
              "step_drift": max(drift.values()), "trim_points": points,
              "cpu_front_s": cpu_front, "cpu_loop_s": cpu_loop,
              "cpu_slicer_s": cpu_seconds() - cpu_start - cpu_front - cpu_loop,
@@ -890,6 +910,7 @@ def figures(params, checks):
     result["slicer_gm_input_us"] = checks["gm_input_s"] * 1e6
     result["slicer_gm_others_us"] = checks["gm_others_s"] * 1e6
     result["slicer_integration_ps"] = checks["integration_s"] * 1e12
+    result["slicer_pmos_vth_v"] = checks["pmos_vth_v"]
     result["step_tail_drift_pct"] = checks["step_drift"] * 100
     result["error_threshold_gain"] = checks["threshold_gain"]
     for stage in ("front", "loop", "slicer"):

@@ -213,7 +213,7 @@ def test_integration_needs_a_decision():
     time = np.linspace(0, 400e-12, 401)
     clock = np.where((time % (2 * UI)) < UI, 0.0, 0.7)
     with pytest.raises(ch.CharacteriseError):
-        ch.integration_times(time, clock, np.full_like(time, 0.7), np.full_like(time, 0.7), 0.7)
+        ch.integration_times(time, clock, np.full_like(time, 0.7), np.full_like(time, 0.7), 0.7, 0.3)
 
 
 def test_shortest_integration_in_both_orders():
@@ -335,6 +335,12 @@ def test_mean_gm_over_integration():
     assert ch.mean_gm(found, "n2") == pytest.approx(311e-6)
     with pytest.raises(ch.CharacteriseError):
         ch.mean_gm({"gm_n2_start": 385e-6, "gm_n2_end": 0.0}, "n2")
+
+
+def test_latch_pmos_from_the_netlist():
+    assert ch.latch_pmos((CASES / "char_slicer.spice").read_text()) == "n8"
+    with pytest.raises(ch.CharacteriseError):
+        ch.latch_pmos((CASES / "char_slicer_no_pair.spice").read_text())
 
 
 def test_integrating_devices_from_the_netlist():
