@@ -470,7 +470,7 @@ def loop_deck(corner, data_file):
 SLICER_SOURCE_R = 128
 SLICER_LEVEL = 64
 SEARCH_SPANS = {"data": (-0.2, 0.2), "error": (-0.1, 0.35)}
-SEARCH_STEPS = 7
+SEARCH_STEPS = 8
 APERTURE_AMPLITUDE = 0.01
 # step times searched for the aperture, from the first clock rise at the source
 APERTURE_SPAN = (0.0, 100e-12)
