@@ -6,8 +6,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists test check lane signoff clean
-all: netlists
+.PHONY: all deps netlists rtl synth test check lane signoff clean
+all: netlists rtl
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -29,7 +29,7 @@ $(BUILD)/channel3.sp: sevrx/channel.py
 $(BUILD)/cells $(BUILD)/xhome/.xschem:
 	mkdir -p $@
 
-test: deps netlists
+test: deps netlists rtl synth
 	$(PYTHON) -m pytest -q tests
 
 # the tests, then every configuration in signoff/ whole
@@ -37,10 +37,10 @@ check: test
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-lane: deps netlists
+lane: deps netlists rtl
 	signoff sim signoff/sevrx.toml lane --corner tt
 
-signoff: netlists
+signoff: netlists rtl
 	signoff run signoff/sevrx.toml
 
 clean:
@@ -48,16 +48,13 @@ clean:
 
 # logic: the Verilator simulator of the RTL and its cocotb harness, built once
 RTL_SOURCES := $(wildcard rtl/*.sv) bench/logic/sevrx_logic_tb.sv
-.PHONY: rtl
 rtl: $(BUILD)/rtl/sevrx_logic_tb
 
 $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 	$(PYTHON) -m sevrx.cosim build
 
 # logic synthesis in Yosys; fails on any latch or check problem
-.PHONY: synth
 synth:
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/synth.log bench/logic/synth.ys > /dev/null
 
-check: rtl synth
