@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth test check lane signoff clean
+.PHONY: all deps netlists rtl synth params test check lane signoff clean
 all: netlists rtl
 
 deps:
@@ -52,6 +52,12 @@ rtl: $(BUILD)/rtl/sevrx_logic_tb
 
 $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 	$(PYTHON) -m sevrx.cosim build
+
+# The logic bench closes its loops around the bit model at tt, so it reads a
+# committed characterisation; this remakes it from the model bench.
+params: deps netlists rtl
+	signoff sim signoff/sevrx.toml model --corner tt --out $(BUILD)/signoff/params_tt
+	cp $(BUILD)/signoff/params_tt/spec/model/tt/params.json bench/logic/params_tt.json
 
 # logic synthesis in Yosys; fails on any latch or check problem
 synth:
