@@ -156,6 +156,19 @@ class Bench:
         self.record("trim_with_offset", passed, f"{outcome(result)}, O {'helped' if helped else 'did not move'}; "
                                                 f"{describe(result['codes'])}")
 
+    def trim_past_reach(self):
+        # The trim reaches further than 85 mV at tt, so the case above can train on
+        # the trims alone. Here the data slicer needs 1.2 times the trim's reach.
+        reach = self.params.source.get("trim_reach_v", {}).get("high", 31 * abs(self.params.lsb["trim_data"]["e"]))
+        slicer = 1.2 * reach - 0.035
+        impairments = dict(self._quiet(), path_offset_v={"e": 0.035, "o": 0.035},
+                           slicer_offset_v={"e": {"data": slicer, "error": 0.0}, "o": {"data": slicer, "error": 0.0}})
+        result = self.train("trim_past_reach", impairments=impairments)
+        helped = all(result["codes"][path]["offset"] > 0 for path in twin.PATHS)
+        passed = result["status"] == "done" and helped
+        self.record("trim_past_reach", passed, f"{slicer * 1e3:.0f} mV slicer offset: {outcome(result)}, "
+                                               f"O {'helped' if helped else 'did not move'}; {describe(result['codes'])}")
+
     def offset_beyond_range(self):
         fallback = 31 * abs(self.params.lsb["trim_data"]["e"])
         trim_reach = self.params.source.get("trim_reach_v", {}).get("high", fallback)
@@ -248,8 +261,8 @@ def replay_mismatch(result):
     return None
 
 
-CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "offset_beyond_range",
-         "level_beyond_range", "prbs31_errors", "register_force", "step_timeout"]
+CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "trim_past_reach",
+         "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "step_timeout"]
 
 
 def main(argv=None):
