@@ -495,6 +495,7 @@ class Sample:
     codes: dict
     h1_state: int
     h2_state: int
+    taps_moved: bool = False
 
 
 class Lane:
@@ -518,6 +519,7 @@ class Lane:
         self.codes = initial_codes()
         self.last = {path: 1 for path in PATHS}
         self.late = 0
+        self.taps_moved = set()
         self.cycles = 0
         self.limit = cycles
         self.edge = {}
@@ -537,6 +539,8 @@ class Lane:
     def set(self, path, name, code):
         if self.codes[path][name] == code:
             return
+        if name in ("h1", "h2"):
+            self.taps_moved.add(path)
         for pin, level in zip(CODE_FIELDS[name], pin_levels(name, code)):
             self.session.alter(f"V{pin}_{path}", self.corner.vdd * level)
         self.codes[path][name] = code
@@ -561,7 +565,10 @@ class Lane:
                  - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
         decisions = {slicer: 1 if level > self.half else -1 for slicer, level in zip(SLICERS, levels)}
         other = "o" if path == "e" else "e"
-        result = Sample(value, decisions, dict(self.codes[path]), self.last[other], self.last[path])
+        # the taps take longer than a cycle to turn on or off, so the first sample after is marked
+        result = Sample(value, decisions, dict(self.codes[path]), self.last[other], self.last[path],
+                        path in self.taps_moved)
+        self.taps_moved.discard(path)
         self.last[path] = decisions["data"]
         self.edge[path] = found + PERIOD
         return result
@@ -699,7 +706,7 @@ class SearchPhase:
         fixed = self.fixed(path)
         taps = self.taps[path]
         self.last[path] = sample.decisions["data"]
-        if all(sample.codes[name] == code for name, code in fixed.items()):
+        if all(sample.codes[name] == code for name, code in fixed.items()) and not sample.taps_moved:
             self.count[path] += 1
             states = (sample.h1_state, sample.h2_state) if taps else (0, 0)
             self.samples[path].append((sample.value, sample.codes["offset"]) + states)
@@ -800,8 +807,8 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
 
         # one path with its taps at mid code while the other, taps idle, searches and then
         # keeps its data decisions changing for the first one's h1
-        first = SearchPhase(trim.final, {"e": TAP_MID, "o": 0}, references, lsb_guess, 2 * PROBES)
-        second = SearchPhase(trim.final, {"e": 0, "o": TAP_MID}, references, lsb_guess, 2 * PROBES)
+        first = SearchPhase(trim.final, {"e": TAP_MID, "o": 0}, references, lsb_guess, 2 * PROBES + 2)
+        second = SearchPhase(trim.final, {"e": 0, "o": TAP_MID}, references, lsb_guess, 2 * PROBES + 2)
         run_phases(lane, [trim, first, second])
         idle = {"e": second, "o": first}
         mid = {"e": first, "o": second}
@@ -964,6 +971,7 @@ def summarise(results, reach):
         for taps in ("idle", "mid"):
             for key, value in result[taps].items():
                 own[f"seed{seed} {key} taps {taps}"] = value
+                figures[f"residual_seed{seed}_{key}_{taps}_mv"] = value * 1e3
             for path in PATHS:
                 after_loop[f"seed{seed} data_{path} after the offset loop, taps {taps}"] = data_after_loop(
                     result[taps][f"data_{path}"], result[taps][f"error_{path}"], result["lsb"][path])

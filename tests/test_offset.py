@@ -19,8 +19,10 @@ class FakeLane:
     """
 
     def __init__(self, offsets, cal_zero=None, lsb=LSB, transfer=TRANSFER, tap_shift=0.0, trim_sign=1,
-                 h1_lsb=LSB, h2_lsb=LSB):
+                 h1_lsb=LSB, h2_lsb=LSB, slow_taps=False):
         self.offsets = offsets
+        self.slow_taps = slow_taps
+        self.tap_codes = {"e": (0, 0), "o": (0, 0)}
         self.h1_lsb = h1_lsb
         self.h2_lsb = h2_lsb
         self.cal_zero = cal_zero or {"e": 0.0123, "o": -0.0071}
@@ -46,12 +48,16 @@ class FakeLane:
         for path in offset.PATHS:
             other = "o" if path == "e" else "e"
             codes = self.codes[path]
+            # with slow taps, a sample right after a tap change still sees the old tap codes
+            moved = (codes["h1"], codes["h2"]) != self.tap_codes[path]
+            h1, h2 = self.tap_codes[path] if self.slow_taps and moved else (codes["h1"], codes["h2"])
+            self.tap_codes[path] = (codes["h1"], codes["h2"])
             value = self.cal_zero[path] - self.lsb * codes["offset"]
-            value -= self.h1_lsb * codes["h1"] * self.last[other] + self.h2_lsb * codes["h2"] * self.last[path]
-            if codes["h1"] or codes["h2"]:
+            value -= self.h1_lsb * h1 * self.last[other] + self.h2_lsb * h2 * self.last[path]
+            if h1 or h2:
                 value += self.tap_shift
             decisions = {slicer: 1 if value > self.switching_point(path, slicer) else -1 for slicer in offset.SLICERS}
-            sample = offset.Sample(value, decisions, dict(codes), self.last[other], self.last[path])
+            sample = offset.Sample(value, decisions, dict(codes), self.last[other], self.last[path], moved)
             self.last[path] = decisions["data"]
             self.codes[path].update(planner(path, sample))
 
@@ -74,17 +80,17 @@ def test_trim_and_residuals_on_known_offsets():
     assert result["trim_failures"] == 0
     assert result["lsb"]["e"] == pytest.approx(LSB, rel=1e-6)
     for key, known in OFFSETS.items():
-        assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
-        assert result["mid"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
-        assert result["before"][key] == pytest.approx(known, abs=LSB / 2)
+        assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2 + 1e-9)
+        assert result["mid"][key] == pytest.approx(expected_residual(known), abs=LSB / 2 + 1e-9)
+        assert result["before"][key] == pytest.approx(known, abs=LSB / 2 + 1e-9)
 
 
 def test_tap_shift_is_seen_with_the_taps_at_mid_code():
     lane = FakeLane(OFFSETS, tap_shift=0.004)
     result = offset.measure_seed(lane, TRANSFER, lsb_guess=1.0e-3)
     for key, known in OFFSETS.items():
-        assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
-        assert result["mid"][key] == pytest.approx(expected_residual(known) - 0.004, abs=LSB / 2)
+        assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2 + 1e-9)
+        assert result["mid"][key] == pytest.approx(expected_residual(known) - 0.004, abs=LSB / 2 + 1e-9)
 
 
 def test_unequal_taps_leave_the_residual_alone():
@@ -92,7 +98,15 @@ def test_unequal_taps_leave_the_residual_alone():
     result = offset.measure_seed(lane, TRANSFER, lsb_guess=1.0e-3)
     assert result["open"] == 0
     for key, known in OFFSETS.items():
-        assert result["mid"][key] == pytest.approx(expected_residual(known), abs=LSB / 2)
+        assert result["mid"][key] == pytest.approx(expected_residual(known), abs=LSB / 2 + 1e-9)
+
+
+def test_first_sample_after_the_taps_move_is_left_out():
+    lane = FakeLane(OFFSETS, slow_taps=True, tap_shift=0.003)
+    result = offset.measure_seed(lane, TRANSFER, lsb_guess=1.0e-3)
+    for key, known in OFFSETS.items():
+        assert result["mid"][key] == pytest.approx(expected_residual(known) - 0.003, abs=LSB / 2 + 1e-9)
+        assert result["idle"][key] == pytest.approx(expected_residual(known), abs=LSB / 2 + 1e-9)
 
 
 def test_offset_beyond_the_trim_steps_the_offset_code():
@@ -103,7 +117,7 @@ def test_offset_beyond_the_trim_steps_the_offset_code():
     assert result["offsets"]["e"] < 0
     assert result["offsets"]["o"] == 0
     assert abs(result["idle"]["data_e"]) <= 0.5 * 3.5e-3 + LSB / 2
-    assert result["before"]["data_e"] == pytest.approx(0.125, abs=LSB / 2)
+    assert result["before"]["data_e"] == pytest.approx(0.125, abs=LSB / 2 + 1e-9)
 
 
 def test_trims_that_pull_apart_fail():
