@@ -19,36 +19,39 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 
 ## Results
 
-Every figure below comes from a pre-layout transistor simulation of the schematics; no layout exists and the bit model is not built yet. The lane figures are from `signoff run signoff/sevrx.toml` (151 bits sent, 16 start-up bits left out, 135 compared, 1110 to 1160 s of CPU a corner), the block figures from `signoff sim` of the input, ctle and h1loop benches at each corner. The DFE and level codes come from the lane's own pulse response at each corner, because the training logic is not built. A transient of 135 bits has no device noise and proves no error rate.
+The lane figures come from a pre-layout transistor simulation of the schematics; no layout exists. They are from `signoff run signoff/sevrx.toml` at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 135 | 135 | 135 | 135 | at least 127 |
-| Latency, pad to word (lane) | 26.0 bits | 26.2 bits | 26.1 bits | 25.9 bits | |
-| Eye height at the slicer input (lane) | 154 mV | 124 mV | 120 mV | 137 mV | at least 40 mVppd at ss |
-| Energy per bit, clock buffers and demux included (lane) | 0.555 pJ | 0.412 pJ | 0.393 pJ | 0.784 pJ | at most 1.2 pJ at tt |
+| Eye height at the slicer input (lane) | 183 mV | 163 mV | 197 mV | 146 mV | at least 40 mVppd at ss |
+| Energy per bit, clock buffers, demux and iref included (lane) | 0.575 pJ | 0.437 pJ | 0.429 pJ | 0.791 pJ | at most 1.2 pJ at tt |
+| Model against lane on eye height, same bits and codes (lane) | 11.1% | 11.1% | 6.8% | 5.8% | at most 20% |
+| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 119 mV | 90 mV | 141 mV | 97 mV | at least 30 mVppd |
+| Eye width at 1e-12 (model) | 0.72 UI | 0.66 UI | 0.77 UI | 0.69 UI | at least 0.2 UI |
+| Noise assumed, front end and slicer (model) | 4.2 mV rms | 5.0 mV rms | 3.8 mV rms | 4.0 mV rms | |
+| Training from reset, the logic's own sequence (model) | 5.6 us | 6.9 us | 5.6 us | 6.9 us | at most 200 us |
 | Input return loss, 10 MHz to 6 GHz (input) | 15.9 dB | 13.2 dB | 13.1 dB | 16.0 dB | at least 10 dB |
-| CTLE boost at 6 GHz over DC (ctle) | 9.5 dB | 8.8 dB | 9.7 dB | 8.6 dB | at least 6 dB at ss |
-| h1 loop, clock edge to 90% of the step (h1loop) | 39.7 ps | 55.2 ps | 50.8 ps | 30.8 ps | at most 83 ps at ss |
-| h1 loop slack to the next sampling edge (h1loop) | 39.9 ps | 24.5 ps | 28.8 ps | 48.8 ps | at least 0 ps at ss |
+| CTLE boost at 6 GHz over DC (ctle) | | 8.6 dB | 9.4 dB | | at least 6 dB at ss |
+| h1 loop, clock edge to 90% of the step (h1loop) | | 52.9 ps | 48.9 ps | | at most 83 ps at ss |
 
-The rows of the specification that rest on the bit model, the logic, the offset bench and the flow are not built yet and stand in `signoff/pending`. `doc/datasheet.rst` has the full tables, and `doc/eye_tt.png` shows the slicer inputs of the lane at tt.
+The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The offset bench, the flow and the rest of the specification's open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables, `doc/eye_tt.png` shows the slicer inputs of the lane at tt, and `doc/training_tt.png` shows the codes of both paths while the RTL trains the model at tt.
 
 ![Slicer inputs of the transistor lane at tt](doc/eye_tt.png)
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on the design machine. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in `signoff/pending`. It also needs ngspice, xschem and the ASAP7 kit under `$PDK_ROOT`, which the machine provides, and the Python packages in `requirements.txt`, which both commands below install.
+The project needs `signoff`, the sign-off command installed on the design machine. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in `signoff/pending`. It also needs ngspice, xschem, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, which the machine provides, and the Python packages in `requirements.txt` (cocotb among them), which both commands below install.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the netlists and runs the transistor lane at tt, printing its errors, compared bits, latency, eye height, energy per bit and CPU time |
+| `make lane` | builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes, printing its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`. `make rtl` builds the Verilator simulator of the logic into `build/rtl`, `make synth` synthesises it in Yosys and fails on any latch, and `make params` remakes the committed tt characterisation that the logic bench reads.
 
 ## Repository
 
@@ -57,6 +60,8 @@ CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`.
 | `xschem/` | leaf cells, one schematic each, with a reason beside every device size |
 | `spice/` | hand-written levels above the leaves: one path, the demux tree and the lane top |
 | `bench/` | ngspice benches, the transmitter and channel models, and behavioural stand-ins for closing the lane |
-| `sevrx/` | the lane bench, channel generator, PRBS, and the measurements with their tests |
+| `rtl/` | the training logic in SystemVerilog and its register table, `rtl/registers.txt` |
+| `c/` | the C register header generated from the register table |
+| `sevrx/` | the lane, model, logic and offset benches, the block characterisation, the bit model and its statistical eye, the logic's Python twin and cocotb harness, the channel generator, PRBS, and the measurements with their tests |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | blocks and ports, design review, adaptation rules, failures and plots |
+| `doc/` | blocks and ports, registers, design review, adaptation rules, datasheet, failures and plots |
