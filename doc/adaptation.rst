@@ -185,6 +185,8 @@ main_cursor_95mv_lsb the same run                                             L 
                                                                               LSB
 offset_after_cal     +20 mV at the summer once cal is released                done, O within one code of 19
 trim_with_offset     +35 mV path offset and +50 mV data-slicer offset         done
+trim_past_reach      +35 mV path offset and a data-slicer offset that makes   done, O above zero on both paths
+                     1.2 times the trim's reach
 offset_beyond_range  path offset 1.5 times the trim's reach and O's together  fail ``rail:offset:e:+``
 level_beyond_range   main cursor 1.5 times the top of L's range               fail ``rail:level`` at the upper rail
 prbs31_errors        loopback PRBS31, 5 single-bit errors injected            5 errors counted
