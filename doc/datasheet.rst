@@ -232,3 +232,35 @@ would take out the slicer's own part, but the bit model does not yet carry the
 slicer's nominal offset, so the codes that it trains leave the trims at their
 centre. The row stays in ``signoff/pending``.
 
+Slicer offset after trim
+------------------------
+
+Each slicer has a 6-bit trim on an auxiliary pair driven by two R-2R ladders,
+code 32 the centre. The offset bench (``python3 -m sevrx.offset``) gives every
+device of the front end, the bias cell, both summers with their tap DACs and
+the four slicers its own threshold offset (DELVTRAND, 10 mV sigma) from 8
+fixed seeds. It runs the logic's trim with cal asserted and the transmitter
+sending, as a bisection over the same codes, stepping O when a trim is pinned
+at its rail. It then finds each slicer's residual through the path's own
+offset DAC, with the taps at zero and at code 32. The residual of a data slicer
+after the offset loop is the difference of its path's two residuals plus one O
+step. The figures are from ``signoff sim signoff/sevrx.toml offset`` at each
+corner on the schematics.
+
+=============================================== ======== ======== ======== ======== ==============
+Figure (offset bench)                           tt       ss_hot   ss_cold  ff_cold  Limit
+=============================================== ======== ======== ======== ======== ==============
+worst residual after trim                       7.5 mV   4.9 mV   5.4 mV   6.0 mV   at most 12 mV
+seeds simulated                                 8        8        8        8        at least 8
+offsets before trim, rms of the 32 slicers      29.5 mV  29.6 mV  29.9 mV  27.9 mV
+trim reach, low / high                          -104/+100 -109/+97 -102/+96 -99/+95  ±80 mV
+largest trim step                               4.9 mV   5.0 mV   4.1 mV   4.4 mV   at most 6 mV
+trims that failed                               0        0        0        0
+searches left open at their probe limit         6        3        6        0
+CPU time of the bench                           1799 s   1547 s   1823 s   1775 s
+=============================================== ======== ======== ======== ======== ==============
+
+A search that has not narrowed to 1.5 offset LSBs within its probes is
+reported at the bound farther from the cal zero, so those residuals are
+upper bounds. The trim reach and steps come from a sweep of the nominal slicer
+alone in the same bench.
