@@ -151,7 +151,7 @@ training. Its findings are numbered on from the second review.
      - The CI budget was 2.5 times the plan's once the lane had measured 1,110 to 1,160 CPU-s a corner.
      - medium
      - The lane no longer runs its own pulse characterisation, the offset bench was budgeted before it was built, and every command bench prints its CPU time.
-     - ``cpu_s`` of each command bench and the time of the whole CI run
+     - ``cpu_s`` of each command bench. The whole run is still over its budget, because the offset bench takes about twice its 800 CPU-s a corner (``ci_budget`` in ``signoff/pending``)
    * - 21
      - h1loop biased its stages with an ideal current and an ideal vcm_ref. With the bias cell the summer tail was 15 to 19% short at the slow corners.
      - medium
@@ -161,7 +161,7 @@ training. Its findings are numbered on from the second review.
      - error_path skipped every sample within 15 mV of ±L, which are the samples that test the threshold, so three wrong error bits passed unseen.
      - medium
      - Each error slicer's switching point is measured on a slow ramp across +L and -L with the lane's own thr_dac.
-     - ``error_threshold`` row (within 5 mV of L times the LSB); ``error_path`` prints how many same-polarity bits it checked
+     - ``error_threshold`` row, met at three corners and 5.3 mV against 5 mV at ss_hot, where it stands in ``signoff/pending``; ``error_path`` prints how many same-polarity bits it checked
    * - 23
      - The data slicer ends at the difference of the two trims' residuals, so with each trim stopping on either of its last two codes it could sit 11 to 12 mV off.
      - medium
