@@ -4,53 +4,80 @@ K {}
 V {}
 S {}
 E {}
-T {loads: 0.26 vdd at 1.5 mA} -40 -90 0 0 0.2 0.2 {}
-C {res.sym} 0 0 0 0 {name=R1 value="\{120*rfac\}" m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=out_n}
-C {res.sym} 300 0 0 0 {name=R2 value="\{120*rfac\}" m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 300 30 0 1 {name=l4 lab=out_p}
-T {pair: 5 uA per fin, gm R near 2.5} 560 -90 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=300}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=out_n}
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=in_p}
-C {lab_pin.sym} 620 30 0 1 {name=l7 lab=src_p}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-C {nfet.sym} 900 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=300}
-C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=out_p}
-C {lab_pin.sym} 880 0 0 0 {name=l10 lab=in_n}
-C {lab_pin.sym} 920 30 0 1 {name=l11 lab=src_n}
-C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
-T {degeneration: DC gain -3 dB} 1160 -90 0 0 0.2 0.2 {}
-C {res.sym} 1200 0 0 0 {name=R3 value="\{320*rfac\}" m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=src_p}
-C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=src_n}
-T {zero at 0.83 GHz at tt} 1460 -90 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=C1 value="\{600f*cfac\}" m=1}
-C {lab_pin.sym} 1500 -30 0 1 {name=l15 lab=src_p}
-C {lab_pin.sym} 1500 30 0 1 {name=l16 lab=src_n}
-T {tail: 1.5 mA, 44 I_u at low Vds} -40 210 0 0 0.2 0.2 {}
-C {nfet.sym} 0 300 0 0 {name=N3 model=nmos_lvt l=20n nfin=176}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=src_p}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=vb}
-C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
-C {nfet.sym} 300 300 0 0 {name=N4 model=nmos_lvt l=20n nfin=176}
-C {lab_pin.sym} 320 270 0 1 {name=l21 lab=src_n}
-C {lab_pin.sym} 280 300 0 0 {name=l22 lab=vb}
-C {lab_pin.sym} 320 330 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
-C {capa.sym} 600 300 0 0 {name=CW1 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 600 270 0 1 {name=l25 lab=src_p}
-C {lab_pin.sym} 600 330 0 1 {name=l26 lab=vss}
-C {capa.sym} 900 300 0 0 {name=CW2 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 900 270 0 1 {name=l27 lab=src_n}
-C {lab_pin.sym} 900 330 0 1 {name=l28 lab=vss}
-C {ipin.sym} -400 -100 0 0 {name=p1 lab=in_p}
-C {ipin.sym} -400 -60 0 0 {name=p2 lab=in_n}
-C {opin.sym} -400 -20 0 0 {name=p3 lab=out_p}
-C {opin.sym} -400 20 0 0 {name=p4 lab=out_n}
-C {ipin.sym} -400 60 0 0 {name=p5 lab=vb}
-C {iopin.sym} -400 100 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 140 0 0 {name=p7 lab=vss}
+N -480 -260 -100 -260 {}
+N -100 -260 100 -260 {}
+N -480 380 -400 380 {}
+N -400 380 -100 380 {}
+N -100 380 -70 380 {}
+N -70 380 70 380 {}
+N 70 380 100 380 {}
+N 100 380 400 380 {}
+
+T {loads: 0.26 vdd at 1.5 mA} 180 -200 0 0 0.2 0.2 {}
+C {res.sym} -100 -190 0 0 {name=R1 value="\{120*rfac\}" m=1}
+N -100 -260 -100 -220 {}
+N -100 -160 -100 -80 {}
+N -100 -80 -240 -80 {}
+C {res.sym} 100 -190 0 0 {name=R2 value="\{120*rfac\}" m=1}
+N 100 -260 100 -220 {}
+N 100 -160 100 -80 {}
+N 100 -80 240 -80 {}
+
+T {pair: 5 uA per fin, gm R near 2.5} -340 30 0 0 0.2 0.2 {}
+C {nfet.sym} -120 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=300}
+N -100 -80 -100 -30 {}
+N -240 0 -140 0 {}
+N -100 0 -70 0 {}
+C {lab_pin.sym} -70 0 0 1 {name=l1 lab=vss}
+C {nfet.sym} 120 0 0 1 {name=N2 model=nmos_lvt l=20n nfin=300}
+N 100 -80 100 -30 {}
+N 140 0 240 0 {}
+N 100 0 70 0 {}
+C {lab_pin.sym} 70 0 0 0 {name=l2 lab=vss}
+
+T {degeneration: DC gain -3 dB} 140 70 0 0 0.2 0.2 {}
+C {res.sym} 0 90 3 0 {name=R3 value="\{320*rfac\}" m=1}
+N -100 30 -100 90 {}
+N -100 90 -30 90 {}
+N 30 90 100 90 {}
+N 100 30 100 90 {}
+
+T {zero at 0.83 GHz at tt} 140 170 0 0 0.2 0.2 {}
+C {capa.sym} 0 190 3 0 {name=C1 value="\{600f*cfac\}" m=1}
+N -100 90 -100 190 {}
+N -100 190 -30 190 {}
+N 30 190 100 190 {}
+N 100 90 100 190 {}
+
+C {capa.sym} -400 260 0 0 {name=CW1 value="\{0.15f*cfac\}" m=1}
+N -100 190 -100 230 {}
+N -100 230 -400 230 {}
+N -400 290 -400 380 {}
+C {capa.sym} 400 260 0 0 {name=CW2 value="\{0.15f*cfac\}" m=1}
+N 100 190 100 230 {}
+N 100 230 400 230 {}
+N 400 290 400 380 {}
+
+T {tail: 1.5 mA, 44 times the vb_ctle
+replica tail at the same drain voltage} 140 310 0 0 0.2 0.2 {}
+C {nfet.sym} -120 290 0 0 {name=N3 model=nmos_lvt l=20n nfin=176}
+N -100 230 -100 260 {}
+N -200 290 -140 290 {}
+N -100 290 -70 290 {}
+N -70 290 -70 380 {}
+N -100 320 -100 380 {}
+C {nfet.sym} 120 290 0 1 {name=N4 model=nmos_lvt l=20n nfin=176}
+N 100 230 100 260 {}
+N 140 290 200 290 {}
+C {lab_pin.sym} 200 290 0 1 {name=l3 lab=vb}
+N 100 290 70 290 {}
+N 70 290 70 380 {}
+N 100 320 100 380 {}
+
+C {ipin.sym} -240 0 0 0 {name=p1 lab=in_p}
+C {ipin.sym} 240 0 0 1 {name=p2 lab=in_n}
+C {opin.sym} 240 -80 0 0 {name=p3 lab=out_p}
+C {opin.sym} -240 -80 0 1 {name=p4 lab=out_n}
+C {ipin.sym} -200 290 0 0 {name=p5 lab=vb}
+C {iopin.sym} -480 -260 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -480 380 0 1 {name=p7 lab=vss}
