@@ -4,148 +4,240 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -600 0 0 {name=p1 lab=cki_p}
-C {ipin.sym} -400 -560 0 0 {name=p2 lab=cki_n}
-C {opin.sym} -400 -520 0 0 {name=p3 lab=ck_e}
-C {opin.sym} -400 -480 0 0 {name=p4 lab=ck_o}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=even1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cki_p}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {first stage, light load on the 50 ohm source} 50 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 400 0 0 0 {name=N1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=even1}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=cki_p}
-C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {first stage, light load on the 50 ohm source} 450 -70 0 0 0.2 0.2 {}
-C {pfet.sym} 800 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=even2}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=even1}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {fanout of 2} 850 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=even2}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=even1}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {fanout of 2} 1250 -70 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 0 0 0 {name=NP3 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=even3}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=even2}
-C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-T {fanout of 2} 1650 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 0 0 0 {name=N3 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=even3}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=even2}
-C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
-T {fanout of 2} 2050 -70 0 0 0.2 0.2 {}
-C {pfet.sym} 0 300 0 0 {name=NP4 model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 20 270 0 1 {name=l25 lab=ck_e}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=even3}
-C {lab_pin.sym} 20 330 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
-T {about 50 fins of slicer and demux clock pins} 50 230 0 0 0.2 0.2 {}
-C {nfet.sym} 400 300 0 0 {name=N4 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 420 270 0 1 {name=l29 lab=ck_e}
-C {lab_pin.sym} 380 300 0 0 {name=l30 lab=even3}
-C {lab_pin.sym} 420 330 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 420 300 0 1 {name=l32 lab=vss}
-T {about 50 fins of slicer and demux clock pins} 450 230 0 0 0.2 0.2 {}
-C {pfet.sym} 800 300 0 0 {name=NP5 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 270 0 1 {name=l33 lab=odd1}
-C {lab_pin.sym} 780 300 0 0 {name=l34 lab=cki_n}
-C {lab_pin.sym} 820 330 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
-T {first stage, light load on the 50 ohm source} 850 230 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 300 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=odd1}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=cki_n}
-C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=vss}
-T {first stage, light load on the 50 ohm source} 1250 230 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 300 0 0 {name=NP6 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=odd2}
-C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=odd1}
-C {lab_pin.sym} 1620 330 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=vdd}
-T {fanout of 2} 1650 230 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 300 0 0 {name=N6 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 2020 270 0 1 {name=l45 lab=odd2}
-C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=odd1}
-C {lab_pin.sym} 2020 330 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 2020 300 0 1 {name=l48 lab=vss}
-T {fanout of 2} 2050 230 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=NP7 model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 20 570 0 1 {name=l49 lab=odd3}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=odd2}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vdd}
-T {fanout of 2} 50 530 0 0 0.2 0.2 {}
-C {nfet.sym} 400 600 0 0 {name=N7 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 420 570 0 1 {name=l53 lab=odd3}
-C {lab_pin.sym} 380 600 0 0 {name=l54 lab=odd2}
-C {lab_pin.sym} 420 630 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l56 lab=vss}
-T {fanout of 2} 450 530 0 0 0.2 0.2 {}
-C {pfet.sym} 800 600 0 0 {name=NP8 model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 820 570 0 1 {name=l57 lab=ck_o}
-C {lab_pin.sym} 780 600 0 0 {name=l58 lab=odd3}
-C {lab_pin.sym} 820 630 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 820 600 0 1 {name=l60 lab=vdd}
-T {about 50 fins of slicer and demux clock pins} 850 530 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 600 0 0 {name=N8 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1220 570 0 1 {name=l61 lab=ck_o}
-C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=odd3}
-C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=vss}
-T {about 50 fins of slicer and demux clock pins} 1250 530 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 600 0 0 {name=NP9 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1620 570 0 1 {name=l65 lab=ck_o}
-C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=ck_e}
-C {lab_pin.sym} 1620 630 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1620 600 0 1 {name=l68 lab=vdd}
-T {weak cross-coupling, one eighth of the driver} 1650 530 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 600 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2020 570 0 1 {name=l69 lab=ck_o}
-C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=ck_e}
-C {lab_pin.sym} 2020 630 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2020 600 0 1 {name=l72 lab=vss}
-T {weak cross-coupling, one eighth of the driver} 2050 530 0 0 0.2 0.2 {}
-C {pfet.sym} 0 900 0 0 {name=NP10 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 870 0 1 {name=l73 lab=ck_e}
-C {lab_pin.sym} -20 900 0 0 {name=l74 lab=ck_o}
-C {lab_pin.sym} 20 930 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 20 900 0 1 {name=l76 lab=vdd}
-T {weak cross-coupling, one eighth of the driver} 50 830 0 0 0.2 0.2 {}
-C {nfet.sym} 400 900 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 870 0 1 {name=l77 lab=ck_e}
-C {lab_pin.sym} 380 900 0 0 {name=l78 lab=ck_o}
-C {lab_pin.sym} 420 930 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 420 900 0 1 {name=l80 lab=vss}
-T {weak cross-coupling, one eighth of the driver} 450 830 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=C1 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 0 1370 0 1 {name=l81 lab=even1}
-C {lab_pin.sym} 0 1430 0 1 {name=l82 lab=vss}
-C {capa.sym} 200 1400 0 0 {name=C2 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 200 1370 0 1 {name=l83 lab=even2}
-C {lab_pin.sym} 200 1430 0 1 {name=l84 lab=vss}
-C {capa.sym} 400 1400 0 0 {name=C3 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 400 1370 0 1 {name=l85 lab=even3}
-C {lab_pin.sym} 400 1430 0 1 {name=l86 lab=vss}
-C {capa.sym} 600 1400 0 0 {name=C4 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 600 1370 0 1 {name=l87 lab=odd1}
-C {lab_pin.sym} 600 1430 0 1 {name=l88 lab=vss}
-C {capa.sym} 800 1400 0 0 {name=C5 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 800 1370 0 1 {name=l89 lab=odd2}
-C {lab_pin.sym} 800 1430 0 1 {name=l90 lab=vss}
-C {capa.sym} 1000 1400 0 0 {name=C6 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1000 1370 0 1 {name=l91 lab=odd3}
-C {lab_pin.sym} 1000 1430 0 1 {name=l92 lab=vss}
-T {wire load, 0.15 fF per internal net} 0 1300 0 0 0.2 0.2 {}
+C {ipin.sym} -120 0 0 0 {name=p1 lab=cki_p}
+C {ipin.sym} -120 400 0 0 {name=p2 lab=cki_n}
+C {opin.sym} 1200 0 0 0 {name=p3 lab=ck_e}
+C {opin.sym} 1200 400 0 0 {name=p4 lab=ck_o}
+C {iopin.sym} -200 -120 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -200 120 0 1 {name=p6 lab=vss}
+
+N -200 -120 0 -120 {}
+N 0 -120 20 -120 {}
+N 20 -120 200 -120 {}
+N 200 -120 220 -120 {}
+N 220 -120 400 -120 {}
+N 400 -120 420 -120 {}
+N 420 -120 600 -120 {}
+N 600 -120 620 -120 {}
+N -200 120 0 120 {}
+N 0 120 20 120 {}
+N 20 120 50 120 {}
+N 50 120 200 120 {}
+N 200 120 220 120 {}
+N 220 120 250 120 {}
+N 250 120 400 120 {}
+N 400 120 420 120 {}
+N 420 120 450 120 {}
+N 450 120 600 120 {}
+N 600 120 620 120 {}
+
+C {lab_pin.sym} -200 280 0 0 {name=l1 lab=vdd}
+N -200 280 0 280 {}
+N 0 280 20 280 {}
+N 20 280 200 280 {}
+N 200 280 220 280 {}
+N 220 280 400 280 {}
+N 400 280 420 280 {}
+N 420 280 600 280 {}
+N 600 280 620 280 {}
+C {lab_pin.sym} -200 520 0 0 {name=l2 lab=vss}
+N -200 520 0 520 {}
+N 0 520 20 520 {}
+N 20 520 50 520 {}
+N 50 520 200 520 {}
+N 200 520 220 520 {}
+N 220 520 250 520 {}
+N 250 520 400 520 {}
+N 400 520 420 520 {}
+N 420 520 450 520 {}
+N 450 520 600 520 {}
+N 600 520 620 520 {}
+
+T {first stage, light load
+on the 50 ohm source} -60 -170 0 0 0.2 0.2 {}
+C {pfet.sym} -20 -60 2 1 {name=NP1 model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} -20 60 0 0 {name=N1 model=nmos_lvt l=20n nfin=2}
+N -120 0 -40 0 {}
+N -40 -60 -40 0 {}
+N -40 0 -40 60 {}
+N 0 -120 0 -90 {}
+N 0 -60 20 -60 {}
+N 20 -60 20 -120 {}
+N 0 90 0 120 {}
+N 0 60 20 60 {}
+N 20 60 20 120 {}
+N 0 -30 0 0 {}
+N 0 0 0 30 {}
+N 0 0 50 0 {}
+N 50 0 160 0 {}
+C {lab_pin.sym} 160 0 0 0 {name=l11 lab=even1}
+C {capa.sym} 50 30 0 0 {name=C1 value="\{0.15f*cfac\}" m=1}
+N 50 60 50 120 {}
+
+T {fanout of 2} 140 -150 0 0 0.2 0.2 {}
+C {pfet.sym} 180 -60 2 1 {name=NP2 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 180 60 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
+N 160 -60 160 0 {}
+N 160 0 160 60 {}
+N 200 -120 200 -90 {}
+N 200 -60 220 -60 {}
+N 220 -60 220 -120 {}
+N 200 90 200 120 {}
+N 200 60 220 60 {}
+N 220 60 220 120 {}
+N 200 -30 200 0 {}
+N 200 0 200 30 {}
+N 200 0 250 0 {}
+N 250 0 360 0 {}
+C {capa.sym} 250 30 0 0 {name=C2 value="\{0.15f*cfac\}" m=1}
+N 250 60 250 120 {}
+
+T {fanout of 2} 340 -150 0 0 0.2 0.2 {}
+C {pfet.sym} 380 -60 2 1 {name=NP3 model=pmos_lvt l=20n nfin=8}
+C {nfet.sym} 380 60 0 0 {name=N3 model=nmos_lvt l=20n nfin=8}
+N 360 -60 360 0 {}
+N 360 0 360 60 {}
+N 400 -120 400 -90 {}
+N 400 -60 420 -60 {}
+N 420 -60 420 -120 {}
+N 400 90 400 120 {}
+N 400 60 420 60 {}
+N 420 60 420 120 {}
+N 400 -30 400 0 {}
+N 400 0 400 30 {}
+N 400 0 450 0 {}
+N 450 0 560 0 {}
+C {lab_pin.sym} 560 0 0 0 {name=l12 lab=even3}
+C {capa.sym} 450 30 0 0 {name=C3 value="\{0.15f*cfac\}" m=1}
+N 450 60 450 120 {}
+
+T {about 50 fins of slicer
+and demux clock pins} 540 -170 0 0 0.2 0.2 {}
+C {pfet.sym} 580 -60 2 1 {name=NP4 model=pmos_lvt l=20n nfin=16}
+C {nfet.sym} 580 60 0 0 {name=N4 model=nmos_lvt l=20n nfin=16}
+N 560 -60 560 0 {}
+N 560 0 560 60 {}
+N 600 -120 600 -90 {}
+N 600 -60 620 -60 {}
+N 620 -60 620 -120 {}
+N 600 90 600 120 {}
+N 600 60 620 60 {}
+N 620 60 620 120 {}
+N 600 -30 600 0 {}
+N 600 0 600 30 {}
+N 600 0 720 0 {}
+N 720 0 1200 0 {}
+
+T {first stage, light load
+on the 50 ohm source} -60 230 0 0 0.2 0.2 {}
+C {pfet.sym} -20 340 2 1 {name=NP5 model=pmos_lvt l=20n nfin=2}
+C {nfet.sym} -20 460 0 0 {name=N5 model=nmos_lvt l=20n nfin=2}
+N -120 400 -40 400 {}
+N -40 340 -40 400 {}
+N -40 400 -40 460 {}
+N 0 280 0 310 {}
+N 0 340 20 340 {}
+N 20 340 20 280 {}
+N 0 490 0 520 {}
+N 0 460 20 460 {}
+N 20 460 20 520 {}
+N 0 370 0 400 {}
+N 0 400 0 430 {}
+N 0 400 50 400 {}
+N 50 400 160 400 {}
+C {capa.sym} 50 430 0 0 {name=C4 value="\{0.15f*cfac\}" m=1}
+N 50 460 50 520 {}
+
+T {fanout of 2} 140 250 0 0 0.2 0.2 {}
+C {pfet.sym} 180 340 2 1 {name=NP6 model=pmos_lvt l=20n nfin=4}
+C {nfet.sym} 180 460 0 0 {name=N6 model=nmos_lvt l=20n nfin=4}
+N 160 340 160 400 {}
+N 160 400 160 460 {}
+N 200 280 200 310 {}
+N 200 340 220 340 {}
+N 220 340 220 280 {}
+N 200 490 200 520 {}
+N 200 460 220 460 {}
+N 220 460 220 520 {}
+N 200 370 200 400 {}
+N 200 400 200 430 {}
+N 200 400 250 400 {}
+N 250 400 360 400 {}
+C {lab_pin.sym} 360 400 0 0 {name=l13 lab=odd2}
+C {capa.sym} 250 430 0 0 {name=C5 value="\{0.15f*cfac\}" m=1}
+N 250 460 250 520 {}
+
+T {fanout of 2} 340 250 0 0 0.2 0.2 {}
+C {pfet.sym} 380 340 2 1 {name=NP7 model=pmos_lvt l=20n nfin=8}
+C {nfet.sym} 380 460 0 0 {name=N7 model=nmos_lvt l=20n nfin=8}
+N 360 340 360 400 {}
+N 360 400 360 460 {}
+N 400 280 400 310 {}
+N 400 340 420 340 {}
+N 420 340 420 280 {}
+N 400 490 400 520 {}
+N 400 460 420 460 {}
+N 420 460 420 520 {}
+N 400 370 400 400 {}
+N 400 400 400 430 {}
+N 400 400 450 400 {}
+N 450 400 560 400 {}
+C {capa.sym} 450 430 0 0 {name=C6 value="\{0.15f*cfac\}" m=1}
+N 450 460 450 520 {}
+
+T {about 50 fins of slicer
+and demux clock pins} 540 230 0 0 0.2 0.2 {}
+C {pfet.sym} 580 340 2 1 {name=NP8 model=pmos_lvt l=20n nfin=16}
+C {nfet.sym} 580 460 0 0 {name=N8 model=nmos_lvt l=20n nfin=16}
+N 560 340 560 400 {}
+N 560 400 560 460 {}
+N 600 280 600 310 {}
+N 600 340 620 340 {}
+N 620 340 620 280 {}
+N 600 490 600 520 {}
+N 600 460 620 460 {}
+N 620 460 620 520 {}
+N 600 370 600 400 {}
+N 600 400 600 430 {}
+N 600 400 880 400 {}
+N 880 400 1200 400 {}
+
+T {weak cross-coupling, one
+eighth of the driver} 1100 120 0 0 0.2 0.2 {}
+C {pfet.sym} 780 140 2 1 {name=NP9 model=pmos_lvt l=20n nfin=2}
+N 800 140 820 140 {}
+N 820 140 820 110 {}
+N 800 110 820 110 {}
+C {lab_pin.sym} 820 110 0 1 {name=l3 lab=vdd}
+C {nfet.sym} 780 260 0 0 {name=N9 model=nmos_lvt l=20n nfin=2}
+N 800 260 820 260 {}
+N 820 260 820 290 {}
+N 800 290 820 290 {}
+C {lab_pin.sym} 820 290 0 1 {name=l5 lab=vss}
+N 760 140 760 200 {}
+N 760 200 760 260 {}
+N 800 170 800 200 {}
+N 800 200 800 230 {}
+N 800 200 880 200 {}
+N 880 200 960 200 {}
+N 880 200 880 400 {}
+C {pfet.sym} 980 140 2 1 {name=NP10 model=pmos_lvt l=20n nfin=2}
+N 1000 140 1020 140 {}
+N 1020 140 1020 110 {}
+N 1000 110 1020 110 {}
+C {lab_pin.sym} 1020 110 0 1 {name=l7 lab=vdd}
+C {nfet.sym} 980 260 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
+N 1000 260 1020 260 {}
+N 1020 260 1020 290 {}
+N 1000 290 1020 290 {}
+C {lab_pin.sym} 1020 290 0 1 {name=l9 lab=vss}
+N 960 140 960 200 {}
+N 960 200 960 260 {}
+N 1000 170 1000 200 {}
+N 1000 200 1000 230 {}
+N 1000 200 1080 200 {}
+N 1080 200 1080 60 {}
+N 1080 60 720 60 {}
+N 720 0 720 60 {}
+N 720 60 720 200 {}
+N 720 200 760 200 {}
