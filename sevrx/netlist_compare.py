@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 AUTO_NET = re.compile(r"^net\d+$")
+TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
 
 # nets that benches and the characterisation probe by name inside a leaf
 PROBED = {
@@ -46,7 +47,7 @@ def parse(text):
     devices = {}
     ended = False
     for line in lines:
-        words = line.split()
+        words = TOKEN.findall(line)
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -11,7 +11,7 @@ LEAVES = sorted(path.stem for path in BEFORE.glob("*.sch"))
 
 LEAF = """\
 .subckt cell in out vdd vss
-N1 mid in vss vss nmos_lvt l=20n nfin=4
+N1 mid in vss vss nmos_lvt l=20n nfin=4 adej={4 *27n*34n} pdej={2*(4 *27n+34n)}
 N2 mid in vdd vdd pmos_lvt l=20n nfin=4
 N3 out mid vss vss nmos_lvt l=20n nfin=2
 R1 vdd out {100*rfac} m=1
@@ -33,6 +33,12 @@ def test_swapped_terminals_are_found():
     after = LEAF.replace("N3 out mid vss", "N3 mid out vss")
     found = nc.differences(netlist(LEAF), netlist(after))
     assert any("split" in line or "joined" in line for line in found)
+
+
+def test_expression_with_spaces_is_one_parameter():
+    device = netlist(LEAF).devices["N1"]
+    assert device.nodes == ("mid", "in", "vss", "vss")
+    assert "adej={4 *27n*34n}" in device.params
 
 
 def test_changed_size_is_found():
