@@ -143,6 +143,7 @@ N 500 -170 500 -200 {}
 N 500 -110 500 -60 {}
 
 N -500 -60 500 -60 {}
+C {lab_pin.sym} 0 -60 0 1 {name=l52 lab=tail}
 N 0 -60 0 -30 {}
 T {clocked tail, sized for
 8 mV in 40 ps at ss} 80 10 0 0 0.2 0.2 {}
