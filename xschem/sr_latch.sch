@@ -99,9 +99,9 @@ N -160 -200 20 -200 {}
 N 20 -200 40 -200 {}
 C {lab_pin.sym} 40 -200 0 1 {name=l4 lab=vss}
 
+T {keepers, weak against the drivers} -150 -10 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -380 2 1 {name=N11 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 0 -260 0 0 {name=N12 model=nmos_lvt l=20n nfin=1}
-T {keeper, weak against the drivers} 60 -420 0 0 0.15 0.15 {}
 N 20 -440 20 -410 {}
 N 20 -380 40 -380 {}
 N 40 -380 40 -440 {}
@@ -139,7 +139,6 @@ N -160 380 -160 440 {}
 
 C {pfet.sym} 0 260 2 1 {name=N9 model=pmos_lvt l=20n nfin=1}
 C {nfet.sym} 0 380 0 0 {name=N10 model=nmos_lvt l=20n nfin=1}
-T {keeper, weak against the drivers} 60 220 0 0 0.15 0.15 {}
 N 20 200 20 230 {}
 N 20 260 40 260 {}
 N 40 260 40 200 {}
