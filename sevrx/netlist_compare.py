@@ -15,7 +15,7 @@ TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
 PROBED = {
     "sr_latch": ("q_int", "qb_int"),
     "clkbuf": ("even1", "even3", "odd2"),
-    "slicer": ("x_p", "x_n"),
+    "slicer": ("x_p", "x_n", "tail"),
 }
 
 
