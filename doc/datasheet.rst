@@ -264,3 +264,54 @@ A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
 alone in the same bench.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff`` applies to a copy
+of the project. The copy remakes its netlists (``make netlists``) and reruns
+the benches of the named row at that row's corners, and the row must then
+fail. A bench that stops without its figure does not count as a catch.
+
+The first is a slip of the unit prefix in the pad (``pad_capacitance``). Both
+capacitors of ``rx_pad`` are entered as 1.5 pF instead of 150 fF. Ten times the
+pad capacitance shunts the termination from about 1.4 GHz up at tt, so the
+return-loss row of the input bench catches it at every corner.
+
+The second is a multiplier left on the summer loads
+(``summer_load_multiplier``). R1 and R2 of ``summer`` carry m=3, so each load
+is three 128 ohm resistors in parallel. The bias replica still sets the tails
+for 128 ohm, so the summer output common mode rises from 0.515 V to 0.638 V at
+tt and the main cursor at the summer output falls from 98 mV to 38 mV. The
+block rows do not see it. The bias tails, the CTLE boost, the return loss and
+the cal feedthrough do not depend on the summer gain, and the h1loop bench sets
+its slicer input from a replica of the same summer, so its delay even improves
+(50.5 ps against 52.9 ps at ss_hot). The bit model is built from the step
+response through the summer, so its eye shrinks with the gain. Training still
+completes at every corner, but the eye height at 1e-12 misses its limit
+everywhere. Every model row is held at all four corners, so this fault reruns
+the model bench four times. The lane was not run with it.
+
+Note that the threshold bench stops with failed measurements under the summer
+fault, because the weaker summer cannot be ramped out to +L at codes 40 and 64.
+CI would report that as a failed check, but signoff does not count it as a
+catch.
+
+=================================================== ======== ======== ======== ======== =================
+Figure                                              tt       ss_hot   ss_cold  ff_cold  Limit
+=================================================== ======== ======== ======== ======== =================
+return loss, without a fault                        15.9 dB  13.2 dB  13.1 dB  16.0 dB  at least 10 dB
+return loss, ``pad_capacitance``                    1.7 dB   1.1 dB   1.1 dB   2.8 dB   at least 10 dB
+model eye height, without a fault                   118.6 mV 90.2 mV  140.8 mV 96.7 mV  at least 30 mVppd
+model eye height, ``summer_load_multiplier``        14.2 mV  -0.6 mV  24.5 mV  9.1 mV   at least 30 mVppd
+model eye width, without a fault                    0.72 UI  0.66 UI  0.77 UI  0.69 UI  at least 0.2 UI
+model eye width, ``summer_load_multiplier``         0.38 UI  0 UI     0.53 UI  0.32 UI  at least 0.2 UI
+training from reset, without a fault                5.6 us   6.9 us   5.6 us   6.9 us   at most 200 us
+training from reset, ``summer_load_multiplier``     8.3 us   8.3 us   8.3 us   8.3 us   at most 200 us
+model bench CPU time, ``summer_load_multiplier``    174 s    177 s    179 s    202 s
+=================================================== ======== ======== ======== ======== =================
+
+The figures are from ``signoff sim`` of the input and model benches on clones
+of the project with and without each patch, at each corner. The input bench
+takes about 2 CPU-s a corner, so the pad fault adds under 10 CPU-s to a CI run.
+The summer fault adds the four model runs, about 12 CPU minutes.
