@@ -5,7 +5,7 @@ import resource
 import sys
 from dataclasses import dataclass
 
-from sevrx import characterise, cosim, model, stateye
+from sevrx import charcache, cosim, model, stateye
 from sevrx.lane import Corner, LaneError
 
 CORE_CLOCK = 375e6
@@ -20,6 +20,7 @@ class Trained:
     phase: float
     instants: dict
     result: dict
+    cached: bool = False
 
     @property
     def codes(self):
@@ -32,7 +33,8 @@ class Trained:
 
 def train(corner):
     """Characterise the blocks at the corner, then let the RTL train the bit model from reset."""
-    data = characterise.characterise(corner)
+    found, cached = charcache.characterisation(corner)
+    data = found["params"]
     params_path = corner.folder / "params.json"
     params_path.write_text(json.dumps(data))
     params = model.Params.from_dict(data)
@@ -43,7 +45,7 @@ def train(corner):
     if result["status"] != "done":
         raise LaneError(f"training ended in failure {result.get('fail_code', '?')} "
                         f"after {result['core_cycles']} core cycles")
-    return Trained(params, phase, instants, result)
+    return Trained(params, phase, instants, result, cached)
 
 
 def code_figures(trained):
@@ -71,6 +73,7 @@ def figures(trained):
         "per_path_eye_mv": spreads["per_path_v"] * 1e3,
         "shared_eye_mv": spreads["shared_v"] * 1e3,
         "sampling_phase_ps": trained.phase * 1e12,
+        "characterisation_cached": int(trained.cached),
     }
     found.update(code_figures(trained))
     return found

@@ -1,0 +1,140 @@
+import json
+import multiprocessing
+import time
+from pathlib import Path
+
+import pytest
+
+from sevrx import charcache
+
+SOURCES = ["a.py", "b.sp"]
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    root.mkdir()
+    for name in SOURCES:
+        (root / name).write_text(f"* {name}\n")
+    models = tmp_path / "models.pm"
+    models.write_text(".model nmos_lvt nmos level=72\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.include {models}\n.temp 25\n.param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt summer a b\nR1 a b {100*rfac}\n.ends\n")
+    return {"root": root, "header": header, "netlist": netlist, "models": models}
+
+
+def key_of(project, **changes):
+    settings = {"corner": "tt", "vdd": 0.7, "temperature": 25.0, "rfac": 1.0, "cfac": 1.0, "wires": 1.0}
+    settings.update(changes)
+    return charcache.cache_key(project["header"], project["netlist"], root=project["root"], sources=SOURCES,
+                               **settings)
+
+
+# key
+
+def test_same_inputs_give_the_same_key(project):
+    assert key_of(project) == key_of(project)
+
+
+def test_a_changed_netlist_byte_changes_the_key(project):
+    first = key_of(project)
+    text = project["netlist"].read_bytes()
+    project["netlist"].write_bytes(text.replace(b"100", b"101"))
+    assert key_of(project) != first
+
+
+def test_included_models_and_sources_enter_the_key(project):
+    first = key_of(project)
+    project["models"].write_text(".model nmos_lvt nmos level=72 tox=1n\n")
+    second = key_of(project)
+    assert second != first
+    (project["root"] / "a.py").write_text("# changed\n")
+    assert key_of(project) != second
+
+
+@pytest.mark.parametrize("name, value", [("corner", "ss_hot"), ("vdd", 0.665), ("temperature", 100.0),
+                                         ("rfac", 1.2), ("cfac", 1.2), ("wires", 2.0)])
+def test_every_setting_enters_the_key(project, name, value):
+    assert key_of(project, **{name: value}) != key_of(project)
+
+
+def test_a_missing_deck_or_include_fails(project):
+    project["models"].unlink()
+    with pytest.raises(charcache.CacheError):
+        key_of(project)
+    with pytest.raises(charcache.CacheError):
+        charcache.cache_key(project["header"], project["root"] / "none.spice", "tt", 0.7, 25, 1, 1,
+                            root=project["root"], sources=SOURCES)
+
+
+# entries
+
+def counted(folder, value):
+    def compute():
+        with open(folder / "calls", "a") as handle:
+            handle.write("x")
+        return {"value": value}
+    return compute
+
+
+def calls(folder):
+    path = folder / "calls"
+    return len(path.read_text()) if path.exists() else 0
+
+
+def test_second_fetch_reads_the_cache(tmp_path):
+    assert charcache.fetch("k", counted(tmp_path, 3), tmp_path) == ({"value": 3}, False)
+    assert charcache.fetch("k", counted(tmp_path, 4), tmp_path) == ({"value": 3}, True)
+    assert calls(tmp_path) == 1
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace('"value": 3', '"value": 5'),
+    lambda text: text.replace('"key": "k"', '"key": "other"'),
+    lambda text: "[]",
+    lambda text: "",
+])
+def test_a_garbled_entry_is_computed_again(tmp_path, garble):
+    charcache.fetch("k", counted(tmp_path, 3), tmp_path)
+    entry = tmp_path / "k.json"
+    entry.write_text(garble(entry.read_text()))
+    assert charcache.fetch("k", counted(tmp_path, 7), tmp_path) == ({"value": 7}, False)
+    assert calls(tmp_path) == 2
+    assert json.loads(entry.read_text())["data"] == {"value": 7}
+
+
+def test_an_entry_that_fails_its_check_is_computed_again(tmp_path):
+    def check(data):
+        if data["value"] < 5:
+            raise ValueError("too small")
+    charcache.fetch("k", counted(tmp_path, 3), tmp_path)
+    assert charcache.fetch("k", counted(tmp_path, 6), tmp_path, check) == ({"value": 6}, False)
+    with pytest.raises(ValueError):
+        charcache.fetch("j", counted(tmp_path, 1), tmp_path, check)
+    assert not (tmp_path / "j.json").exists()
+
+
+def slow_fetch(folder, queue):
+    def compute():
+        with open(Path(folder) / "calls", "a") as handle:
+            handle.write("x")
+        time.sleep(1.0)
+        return {"value": 11}
+    queue.put(charcache.fetch("k", compute, Path(folder)))
+
+
+def test_concurrent_benches_compute_once(tmp_path):
+    context = multiprocessing.get_context("fork")
+    queue = context.Queue()
+    workers = [context.Process(target=slow_fetch, args=(str(tmp_path), queue)) for _ in range(2)]
+    for worker in workers:
+        worker.start()
+    results = [queue.get(timeout=30) for _ in workers]
+    for worker in workers:
+        worker.join(timeout=30)
+    assert calls(tmp_path) == 1
+    assert sorted(cached for _, cached in results) == [False, True]
+    assert all(data == {"value": 11} for data, _ in results)
