@@ -12,9 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import slicer_noise, tx, waves
-from sevrx.lane import ROOT, SKEW, UI, Corner, LaneError, clock_points, read_run, run_deck
+from sevrx.lane import CLOCK_EDGE, ROOT, SKEW, UI, Corner, LaneError, clock_points, read_run, run_deck
 
 GENERATOR = "python3 -m sevrx.characterise"
+
+# stretch rate of the model; the skew stays 5% of its UI
+FAST_RATE = 14e9
+FAST_UI = 1.0 / FAST_RATE
+FAST_SKEW = SKEW / UI * FAST_UI
 
 # Slicer trim width; the centre code leaves the switching point where the cell puts it.
 TRIM_BITS = 6
@@ -38,6 +43,12 @@ OUTPUT_STEP = 1e-12
 # window. The file says how much of each was simulated.
 STEP_WINDOWS = (("a1", 1.2e-9), ("a2", 1.2e-9), ("victim", 2.4e-9))
 STEP_LENGTH = 3.2e-9
+# Nothing reaches the receiver until 600 ps after a launch, the delay of the
+# channel's lossless line. Each step is therefore launched STEP_QUIET ahead of
+# the end of the window before it, reads its level just before its earliest
+# arrival and is zero ahead of it.
+STEP_QUIET = 0.5e-9
+ARRIVAL_CHECK = 50e-12
 # quiet time after the probes, for the last code change to settle
 STEP_LEAD = 0.3e-9
 # Code pins switch over 40 ps, because sharper edges stall the 4 ps time
@@ -179,13 +190,13 @@ def phase_sources(corner, phases, length, edge=CODE_EDGE):
 
 
 def step_times(first):
-    """Start of each step and end of the run."""
+    """Launch of each step, the first arriving after first, and end of the run."""
     starts = {}
-    time = first
+    time = first - STEP_QUIET
     for name, window in STEP_WINDOWS:
         starts[name] = time
-        time += window
-    return starts, time
+        time += window - STEP_QUIET
+    return starts, time + STEP_QUIET
 
 
 def step_points(start):
@@ -255,6 +266,46 @@ def read_figures(log, names):
     return figures
 
 
+def operating_point(corner, text, stem):
+    """.nodeset lines from the operating point of a deck, for other runs of the same circuit.
+
+    The latches send ngspice's operating point to gmin stepping, which costs
+    as much as a few hundred time steps. From a nodeset it converges in a few
+    iterations, at the same solution.
+    """
+    if text.count(".control") != 1:
+        raise CharacteriseError(f"the {stem} deck needs one control section")
+    head = text[:text.index(".control")]
+    control = [".control", "set num_threads=1", "op", f"print all > {stem}.txt", "quit", ".endc", ".end"]
+    run_deck(corner, head + "\n".join(control) + "\n", stem)
+    return nodeset_lines((corner.folder / f"{stem}.txt").read_text(errors="replace"), stem)
+
+
+def nodeset_lines(printed, stem="deck"):
+    """.nodeset of every node voltage in `print all` output; branch currents and device nodes are left out."""
+    lines = []
+    for line in printed.splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or "#" in fields[0]:
+            continue
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise CharacteriseError(f"{stem}: {fields[0]} = {fields[2]} is not a number") from None
+        if not np.isfinite(value):
+            raise CharacteriseError(f"{stem}: {fields[0]} is not finite")
+        lines.append(f".nodeset v({fields[0]})={fields[2]}")
+    if not lines:
+        raise CharacteriseError(f"{stem} printed no node voltage at its operating point")
+    return lines
+
+
+def with_nodeset(text, lines):
+    """The deck with the nodeset lines ahead of its control section."""
+    at = text.index(".control")
+    return text[:at] + "\n".join(lines) + "\n" + text[at:]
+
+
 def check_solver(log):
     """The solver line of every analysis must name Sparse, because KLU breaks .noise."""
     lines = [line for line in Path(log).read_text(errors="replace").splitlines() if "Direct Linear Solver" in line]
@@ -294,21 +345,28 @@ def fit_lsb(codes, values):
     return float(slope)
 
 
-def step_response(time, values, start, window, spacing=OUTPUT_STEP, before=20e-12):
-    """values on a uniform grid from start for window, less their mean over before ahead of start."""
+def step_response(time, values, start, window, spacing=OUTPUT_STEP, before=20e-12, quiet=0.0):
+    """values on a uniform grid from start for window, less their mean over before ahead of start + quiet.
+
+    The response is zero for the first quiet seconds, in which the step cannot have arrived yet.
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
         raise CharacteriseError("a step response needs equal one-dimensional time and value arrays")
     if not (np.all(np.isfinite(values)) and np.all(np.diff(time) > 0)):
         raise CharacteriseError("a step response needs finite values on an increasing time axis")
-    if start - before < time[0] or start + window > time[-1] * (1 + 1e-9):
+    if not 0 <= quiet < window:
+        raise CharacteriseError("the quiet time must lie inside the step window")
+    if start + quiet - before < time[0] or start + window > time[-1] * (1 + 1e-9):
         raise CharacteriseError("the step window lies outside the waveform")
-    quiet = (time >= start - before) & (time < start)
-    if np.count_nonzero(quiet) < 2:
+    ahead = (time >= start + quiet - before) & (time < start + quiet)
+    if np.count_nonzero(ahead) < 2:
         raise CharacteriseError("too few samples ahead of the step")
     grid = start + spacing * np.arange(int(round(window / spacing)))
-    return np.interp(grid, time, values) - float(np.mean(values[quiet]))
+    response = np.interp(grid, time, values) - float(np.mean(values[ahead]))
+    response[grid < start + quiet] = 0.0
+    return response
 
 
 def pulse_response(step, spacing=OUTPUT_STEP, ui=UI):
@@ -343,7 +401,7 @@ def tail_drift(response, scale, share=0.2):
     return float(np.ptp(tail)) / scale
 
 
-def settled_fraction(time, values, launches, instants, now, before):
+def settled_fraction(time, values, launches, instants, now, before, ui=UI):
     """Share of the h1 step that the summer has reached at each sampling instant, averaged.
 
     Each step starts at the latest launch (the other path's clock edge) ahead
@@ -372,10 +430,10 @@ def settled_fraction(time, values, launches, instants, now, before):
     if np.any(index < 0):
         raise CharacteriseError("a sampling instant comes ahead of every launch")
     start = launches[index]
-    if np.any(instants[changed] - start > 2 * UI) or np.any(start + 2 * UI > time[-1]):
+    if np.any(instants[changed] - start > 2 * ui) or np.any(start + 2 * ui > time[-1]):
         raise CharacteriseError("a step has no launch within 2 UI ahead of its instant or no settled end")
     level = np.interp(start, time, values)
-    settled = np.interp(start + 2 * UI, time, values)
+    settled = np.interp(start + 2 * ui, time, values)
     reached = np.interp(instants[changed], time, values)
     if np.any(np.abs(settled - level) < 1e-6):
         raise CharacteriseError("a step of the summer output is too small to time")
@@ -394,7 +452,7 @@ def edge_delays(source_edges, edges):
     return edges - source_edges[index]
 
 
-def integration_times(time, clock, first, second, vdd, drop):
+def integration_times(time, clock, first, second, vdd, drop, ui=UI):
     """From each clock rise to the slicer outputs' mean falling by drop times vdd."""
     rises = waves.crossings(time, clock, vdd / 2)
     mean = (np.asarray(first, dtype=float) + np.asarray(second, dtype=float)) / 2
@@ -402,7 +460,7 @@ def integration_times(time, clock, first, second, vdd, drop):
     result = []
     for rise in rises:
         later = falls[falls > rise]
-        if later.size and later[0] - rise < UI:
+        if later.size and later[0] - rise < ui:
             result.append(later[0] - rise)
     if not result:
         raise CharacteriseError("the slicer outputs never left their precharge after a clock edge")
@@ -415,6 +473,40 @@ LOOP_CODE = TAP_TOP
 LOOP_WARMUP = 0.35e-9
 LOOP_STOP = 0.9e-9
 LOOP_CLOCK = 0.1e-9
+
+# The clock goes on at the stretch rate after LOOP_STOP, so one operating
+# point serves both rates. Its first rise is where the lane rate's next rise
+# would be, and one period of warm-up passes before anything is read. The
+# stop leaves two settling instants on each path and 20 ps to spare at the
+# slowest clock insertion.
+FAST_FIRST = LOOP_CLOCK + 2 * UI * np.ceil((LOOP_STOP - LOOP_CLOCK) / (2 * UI))
+FAST_WARMUP = FAST_FIRST + 2 * FAST_UI
+FAST_STOP = 1.56e-9
+
+
+@dataclass
+class Rate:
+    ui: float
+    skew: float
+    start: float
+    warmup: float
+    stop: float
+
+
+RATES = {"lane": Rate(UI, SKEW, 0.0, LOOP_WARMUP, LOOP_STOP),
+         "fast": Rate(FAST_UI, FAST_SKEW, FAST_FIRST, FAST_WARMUP, FAST_STOP)}
+
+
+def fast_clock_points(vdd, delay, invert, first=FAST_FIRST, stop=FAST_STOP, ui=FAST_UI):
+    """PWL corners of one clock leg at the stretch rate from first to stop; leg p rises at first."""
+    points = []
+    index = 0
+    while first + delay + index * ui + CLOCK_EDGE < stop:
+        time = first + delay + index * ui
+        rising = (index % 2 == 0) != invert
+        points += [(time, 0.0 if rising else vdd), (time + CLOCK_EDGE, vdd if rising else 0.0)]
+        index += 1
+    return points
 
 
 def loop_nodes():
@@ -440,9 +532,10 @@ def loop_deck(corner, data_file):
         for pin, level in code_levels(h1=code).items():
             lines.append(f"V{pin}_{path} {pin}_{path} 0 {vdd * level:.4f}")
 
-    # bench clock through 50 ohm, odd leg late by the skew
-    for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
+    # bench clock through 50 ohm, odd leg late by the skew, at the lane rate and then the stretch rate
+    for leg, delay, fast_delay, invert in (("p", 0.0, 0.0, False), ("n", SKEW, FAST_SKEW, True)):
         points = clock_points(LOOP_CLOCK, LOOP_STOP, vdd, None, delay, invert)
+        points += fast_clock_points(vdd, fast_delay, invert)
         lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
     lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50", "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
 
@@ -459,10 +552,51 @@ def loop_deck(corner, data_file):
     lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in ("clk_3g", "clk_3g_b", "rst")]
     lines.append(".option rshunt=1e9")
     lines += [".control", "set num_threads=1",
-              f"tran {OUTPUT_STEP:.0e} {LOOP_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
+              f"tran {OUTPUT_STEP:.0e} {FAST_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(loop_nodes()), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def between(data, start, stop):
+    """Every waveform of a run cut to start <= t <= stop."""
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    return {name: values[inside] for name, values in data.items()}
+
+
+def loop_timing(loop, rate, vdd, aperture, drop):
+    """Clock insertion, h1 settling and the shorter integration time of the loop run at one rate."""
+    data = between(loop, rate.start, rate.stop)
+    time = data["time"]
+    ui = rate.ui
+    source_rises = {"e": waves.crossings(time, data["v(ckp_src)"], vdd / 2),
+                    "o": waves.crossings(time, data["v(ckn_src)"], vdd / 2)}
+    insertion = {}
+    clock_rises = {}
+    for path in "eo":
+        rises = waves.crossings(time, data[f"v(ck_{path})"], vdd / 2)
+        clock_rises[path] = rises[(rises > rate.warmup) & (rises < rate.stop - 30e-12)]
+        if clock_rises[path].size < 3:
+            raise CharacteriseError(f"ck_{path} rose {clock_rises[path].size} times after the warm-up")
+        insertion[path] = float(np.mean(edge_delays(source_rises[path], clock_rises[path])))
+
+    integration = shortest({path: float(np.mean(integration_times(time, data[f"v(ck_{path})"],
+                                                                    data[f"v(xp{path}.ds_b)"],
+                                                                    data[f"v(xp{path}.dr_b)"], vdd, drop, ui)))
+                            for path in "eo"})
+
+    settled = {}
+    for path in "eo":
+        other = "o" if path == "e" else "e"
+        instants = clock_rises[path] + aperture
+        instants = instants[(instants - 2 * ui > rate.warmup - ui) & (instants < rate.stop - 2 * ui)]
+        steer = data[f"v(q{other}_h1)"] - data[f"v(q{other}_h1b)"]
+        now = decisions(time, steer, instants, vdd)
+        before = decisions(time, steer, instants - 2 * ui, vdd)
+        launches = waves.crossings(time, data[f"v(ck_{other})"], vdd / 2)
+        summer_output = data[f"v(xp{path}.sum_p)"] - data[f"v(xp{path}.sum_n)"]
+        settled[path] = settled_fraction(time, summer_output, launches, instants, now, before, ui)
+    return {"insertion": insertion, "integration": integration, "settled": settled}
 
 
 # slicers alone: trim switching points by bisection, aperture, input-pair gm
@@ -549,10 +683,12 @@ def slicer_search(corner, common_mode):
     high = {name: SEARCH_SPANS[kind][1] for name, kind, _ in trim_slicers()}
     low["aperture"], high["aperture"] = APERTURE_SPAN
     edges = []
+    nodeset = None
     for _ in range(SEARCH_STEPS):
         middle = {name: (low[name] + high[name]) / 2 for name in low}
         text, nodes = slicer_deck(corner, common_mode, middle, SLICER_CLOCK + middle["aperture"], "slicer.dat")
-        run_deck(corner, text, "slicer")
+        nodeset = nodeset or operating_point(corner, text, "slicer_op")
+        run_deck(corner, with_nodeset(text, nodeset), "slicer")
         data = read_run(corner.folder / "slicer.dat", nodes, SLICER_STOP)
         time = data["time"]
         rises = waves.crossings(time, data["v(ck_b)"], corner.vdd / 2)
@@ -731,7 +867,7 @@ def characterise_with_checks(corner, conditions=None):
 
     # front end: probes, steps and noise
     text, phases, starts, t_stop = front_deck(corner, "front.dat")
-    log = run_deck(corner, text, "front")
+    log = run_deck(corner, with_nodeset(text, operating_point(corner, text, "front_op")), "front")
     check_solver(log)
     front_noise = read_figures(log, ["onoise_total"])["onoise_total"]
     data = read_run(corner.folder / "front.dat", FRONT_NODES, t_stop)
@@ -768,12 +904,16 @@ def characterise_with_checks(corner, conditions=None):
 
     # A step that still moves at its end would leak into the next one, so each
     # tail is held against the victim's settled step.
-    steps = {name: step_response(time, summer["e"], starts[name], window) for name, window in STEP_WINDOWS}
+    steps = {name: step_response(time, summer["e"], starts[name], window, quiet=STEP_QUIET)
+             for name, window in STEP_WINDOWS}
     scale = abs(float(steps["victim"][-1]))
     drift = {}
     for name, window in STEP_WINDOWS:
         drift[name] = tail_drift(steps[name], scale)
-        other = step_response(time, summer["o"], starts[name], window)
+        early = steps[name][int(round(STEP_QUIET / OUTPUT_STEP)):int(round((STEP_QUIET + ARRIVAL_CHECK) / OUTPUT_STEP))]
+        if np.max(np.abs(early)) > 0.01 * scale:
+            raise CharacteriseError(f"the {name} step arrives within {ARRIVAL_CHECK * 1e12:.0f} ps of its quiet time")
+        other = step_response(time, summer["o"], starts[name], window, quiet=STEP_QUIET)
         if np.max(np.abs(other - steps[name])) > 0.01 * scale:
             raise CharacteriseError(f"the {name} step differs between the two summers")
         if drift[name] > (LAST_STEP_SHARE if name == STEP_WINDOWS[-1][0] else SETTLED_SHARE):
@@ -781,20 +921,9 @@ def characterise_with_checks(corner, conditions=None):
 
     cpu_front = cpu_seconds() - cpu_start
 
-    # clocked loop
-    log = run_deck(corner, loop_deck(corner, "loop.dat"), "loop")
-    data = read_run(corner.folder / "loop.dat", loop_nodes(), LOOP_STOP)
-    time = data["time"]
-    source_rises = {"e": waves.crossings(time, data["v(ckp_src)"], vdd / 2),
-                    "o": waves.crossings(time, data["v(ckn_src)"], vdd / 2)}
-    insertion = {}
-    clock_rises = {}
-    for path in "eo":
-        rises = waves.crossings(time, data[f"v(ck_{path})"], vdd / 2)
-        clock_rises[path] = rises[(rises > LOOP_WARMUP) & (rises < LOOP_STOP - 30e-12)]
-        if clock_rises[path].size < 3:
-            raise CharacteriseError(f"ck_{path} rose {clock_rises[path].size} times after the warm-up")
-        insertion[path] = float(np.mean(edge_delays(source_rises[path], clock_rises[path])))
+    # clocked loop at both rates
+    run_deck(corner, loop_deck(corner, "loop.dat"), "loop")
+    loop = read_run(corner.folder / "loop.dat", loop_nodes(), FAST_STOP)
     cpu_loop = cpu_seconds() - cpu_start - cpu_front
 
     # slicers alone
@@ -818,26 +947,15 @@ def characterise_with_checks(corner, conditions=None):
     drop = abs(found["pmos_vth"]) / vdd
     if not 0.05 < drop < 0.8:
         raise CharacteriseError(f"a PMOS threshold of {found['pmos_vth']:.3f} V is not plausible")
-    integration = shortest({path: float(np.mean(integration_times(time, data[f"v(ck_{path})"],
-                                                                    data[f"v(xp{path}.ds_b)"],
-                                                                    data[f"v(xp{path}.dr_b)"], vdd, drop)))
-                            for path in "eo"})
     gm = {"gm_input": mean_gm(found, input_device), "gm_others": sum(mean_gm(found, device) for device in others)}
+    timing = {name: loop_timing(loop, rate, vdd, aperture, drop) for name, rate in RATES.items()}
 
-    settled = {}
-    for path in "eo":
-        other = "o" if path == "e" else "e"
-        instants = clock_rises[path] + aperture
-        instants = instants[(instants - 2 * UI > LOOP_WARMUP - UI) & (instants < LOOP_STOP - 2 * UI)]
-        steer = data[f"v(q{other}_h1)"] - data[f"v(q{other}_h1b)"]
-        now = decisions(time, steer, instants, vdd)
-        before = decisions(time, steer, instants - 2 * UI, vdd)
-        launches = waves.crossings(time, data[f"v(ck_{other})"], vdd / 2)
-        summer_output = data[f"v(xp{path}.sum_p)"] - data[f"v(xp{path}.sum_n)"]
-        settled[path] = settled_fraction(time, summer_output, launches, instants, now, before)
+    def noise(integration):
+        slicer_rms = slicer_noise.input_noise_rms(gm["gm_input"], integration, conditions.temperature_c,
+                                                  gm["gm_others"])
+        return {"front_end": front_noise, "slicer": slicer_rms, "total": float(np.hypot(front_noise, slicer_rms))}
 
-    slicer_rms = slicer_noise.input_noise_rms(gm["gm_input"], integration, conditions.temperature_c,
-                                              gm["gm_others"])
+    lane = timing["lane"]
     result = {
         "generator": f"{GENERATOR} (corner {corner.name})",
         "corner": corner.name, "vdd": vdd, "rfac": conditions.rfac, "cfac": conditions.cfac,
@@ -846,35 +964,45 @@ def characterise_with_checks(corner, conditions=None):
                                          for name, _ in STEP_WINDOWS}},
         "step_simulated_s": dict(STEP_WINDOWS),
         "y0_v": y0,
-        "insertion_s": insertion,
+        "insertion_s": lane["insertion"],
         "aperture_s": {"e": aperture, "o": aperture},
         "lsb_v": {"h1": lsb["h1"], "h2": lsb["h2"], "offset": lsb["offset"], "level": lsb["level"],
                   "trim_data": {"e": trim_lsb["data"], "o": trim_lsb["data"]},
                   "trim_error": {"e": trim_lsb["error"], "o": trim_lsb["error"]}},
-        "h1_settled": settled,
-        "noise_v_rms": {"front_end": front_noise, "slicer": slicer_rms,
-                        "total": float(np.hypot(front_noise, slicer_rms))},
+        "h1_settled": lane["settled"],
+        "noise_v_rms": noise(lane["integration"]),
         "trim_reach_v": common_reach(reach),
     }
     extra = {"summer_cm_v": cm, "level_pol_ratio": max(level_ratio.values(), key=lambda ratio: abs(ratio + 1)), "gm_input_s": gm["gm_input"],
-             "gm_others_s": gm["gm_others"], "integration_s": integration, "pmos_vth_v": found["pmos_vth"],
+             "gm_others_s": gm["gm_others"], "integration_s": lane["integration"], "pmos_vth_v": found["pmos_vth"],
              "step_drift": max(drift.values()), "trim_points": points,
              "cpu_front_s": cpu_front, "cpu_loop_s": cpu_loop,
              "cpu_slicer_s": cpu_seconds() - cpu_start - cpu_front - cpu_loop,
              "threshold_gain": (points[f"error_{TRIM_CENTRE}"] - points[f"data_{TRIM_CENTRE}"])
              / (SLICER_LEVEL * lsb["level"]["e"])}
-    result["cpu_s"] = cpu_seconds() - cpu_start
+
+    # The step responses and DAC steps do not depend on the rate, and the
+    # slicer bench's clock rises once a run, so only the loop's figures change.
+    fast = timing["fast"]
+    extra["fast"] = dict(result, generator=f"{GENERATOR} (corner {corner.name}, {FAST_RATE / 1e9:g} Gb/s)",
+                         ui_s=FAST_UI, skew_s=FAST_SKEW, insertion_s=fast["insertion"],
+                         h1_settled=fast["settled"], noise_v_rms=noise(fast["integration"]))
+    extra["fast_integration_s"] = fast["integration"]
+    result["cpu_s"] = extra["fast"]["cpu_s"] = cpu_seconds() - cpu_start
     return result, extra
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", type=Path, help="parameter file to write (JSON), relative to $SIGNOFF_DIR")
+    parser.add_argument("--fast", type=Path, help=f"parameter file at {FAST_RATE / 1e9:g} Gb/s to write as well")
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
         params, checks = characterise_with_checks(corner)
         (corner.folder / args.output).write_text(json.dumps(params, indent=1) + "\n")
+        if args.fast:
+            (corner.folder / args.fast).write_text(json.dumps(checks["fast"], indent=1) + "\n")
     except (LaneError, ValueError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -913,6 +1041,12 @@ def figures(params, checks):
     result["slicer_pmos_vth_v"] = checks["pmos_vth_v"]
     result["step_tail_drift_pct"] = checks["step_drift"] * 100
     result["error_threshold_gain"] = checks["threshold_gain"]
+    fast = checks["fast"]
+    for path in "eo":
+        result[f"insertion_{path}_14g_ps"] = fast["insertion_s"][path] * 1e12
+        result[f"h1_settled_{path}_14g"] = fast["h1_settled"][path]
+    result["slicer_integration_14g_ps"] = checks["fast_integration_s"] * 1e12
+    result["noise_slicer_14g_mv_rms"] = fast["noise_v_rms"]["slicer"] * 1e3
     for stage in ("front", "loop", "slicer"):
         result[f"cpu_{stage}_s"] = checks[f"cpu_{stage}_s"]
     result["cpu_s"] = params["cpu_s"]

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from sevrx import charcache, cosim, model, stateye
 from sevrx.lane import Corner, LaneError
 
-CORE_CLOCK = 375e6
+FAST_SUFFIX = "_14g"
 JITTER_RMS = 0.5e-12
 TARGET_BER = 1e-12
 TRAINING_SEED = 1
@@ -21,6 +21,7 @@ class Trained:
     instants: dict
     result: dict
     cached: bool = False
+    fast: dict = None
 
     @property
     def codes(self):
@@ -28,24 +29,32 @@ class Trained:
 
     @property
     def training_us(self):
-        return self.result["core_cycles"] / CORE_CLOCK * 1e6
+        # the core clock is the bit rate over 32
+        return self.result["core_cycles"] * 32 * self.params.ui * 1e6
 
 
 def train(corner):
     """Characterise the blocks at the corner, then let the RTL train the bit model from reset."""
     found, cached = charcache.characterisation(corner)
-    data = found["params"]
-    params_path = corner.folder / "params.json"
+    trained = train_on(found["params"], corner.folder, "")
+    if trained.result["status"] != "done":
+        raise LaneError(f"training ended in failure {trained.result.get('fail_code', '?')} "
+                        f"after {trained.result['core_cycles']} core cycles")
+    trained.cached = cached
+    trained.fast = found["checks"]["fast"]
+    return trained
+
+
+def train_on(data, folder, suffix):
+    """The RTL trains the bit model of one parameter file from reset; the files carry the suffix."""
+    params_path = folder / f"params{suffix}.json"
     params_path.write_text(json.dumps(data))
     params = model.Params.from_dict(data)
     phase = model.best_phase(params)
     instants = model.sampling_instants(params, phase)
-    result = cosim.train(params_path, corner.folder / "training", seed=TRAINING_SEED)
-    (corner.folder / "training.json").write_text(json.dumps(result))
-    if result["status"] != "done":
-        raise LaneError(f"training ended in failure {result.get('fail_code', '?')} "
-                        f"after {result['core_cycles']} core cycles")
-    return Trained(params, phase, instants, result, cached)
+    result = cosim.train(params_path, folder / f"training{suffix}", seed=TRAINING_SEED)
+    (folder / f"training{suffix}.json").write_text(json.dumps(result))
+    return Trained(params, phase, instants, result)
 
 
 def code_figures(trained):
@@ -56,11 +65,9 @@ def code_figures(trained):
     return figures
 
 
-def figures(trained):
+def figures(trained, folder):
     bit_model = model.BitModel(trained.params, trained.instants, noise=False)
     eye = stateye.model_eye(bit_model, trained.codes, trained.params.noise_rms, JITTER_RMS, TARGET_BER)
-    fast = stateye.model_eye_at_rate(trained.params, 14e9, trained.params.noise_rms, JITTER_RMS, TARGET_BER)
-    spreads = stateye.per_path_against_shared(trained.params, trained.params.noise_rms, JITTER_RMS, TARGET_BER)
     found = {
         "eye_height_mv": eye["height_v"] * 1e3,
         "eye_width_ui": eye["width_ui"],
@@ -68,13 +75,39 @@ def figures(trained):
         "training_core_cycles": int(trained.result["core_cycles"]),
         "noise_mv_rms": trained.params.noise_rms * 1e3,
         "jitter_ps_rms": JITTER_RMS * 1e12,
-        "eye_height_14g_mv": fast["height_v"] * 1e3,
-        "eye_width_14g_ui": fast["width_ui"],
+    }
+
+    # stretch rate, trained by the same RTL on the model at that rate
+    fast = train_on(trained.fast, folder, FAST_SUFFIX)
+    found["training_14g_done"] = int(fast.result["status"] == "done")
+    found["training_14g_us"] = fast.training_us
+    found["training_14g_core_cycles"] = int(fast.result["core_cycles"])
+    if fast.result["status"] == "done":
+        fast_model = model.BitModel(fast.params, fast.instants, noise=False)
+        fast_eye = stateye.model_eye(fast_model, fast.codes, fast.params.noise_rms, JITTER_RMS, TARGET_BER)
+        found["eye_height_14g_mv"] = fast_eye["height_v"] * 1e3
+        found["eye_width_14g_ui"] = fast_eye["width_ui"]
+        found["noise_14g_mv_rms"] = fast.params.noise_rms * 1e3
+        found["h1_settled_14g"] = min(fast.params.h1_settled.values())
+        found.update({f"{name}_14g": value for name, value in code_figures(fast).items()})
+    else:
+        print(f"model: training at 14 Gb/s ended in failure {fast.result.get('fail_code', '?')}, "
+              "so no eye is given at that rate", file=sys.stderr)
+
+    spreads = stateye.per_path_against_shared(trained.params, trained.params.noise_rms, JITTER_RMS, TARGET_BER)
+    found.update({
         "per_path_eye_mv": spreads["per_path_v"] * 1e3,
         "shared_eye_mv": spreads["shared_v"] * 1e3,
+        "per_path_training_failures": spreads["per_path_failures"],
+        "shared_training_failures": spreads["shared_failures"],
+        "spread_draws": len(spreads["rows"]),
         "sampling_phase_ps": trained.phase * 1e12,
         "characterisation_cached": int(trained.cached),
-    }
+    })
+    for name in ("per_path", "shared"):
+        for part, value in spreads[f"{name}_case"].items():
+            found[f"{name}_worst_{part}_pct"] = value * 100
+    (folder / "spreads.json").write_text(json.dumps(spreads, default=float))
     found.update(code_figures(trained))
     return found
 
@@ -90,7 +123,7 @@ def main():
     try:
         corner = Corner.from_environment()
         trained = train(corner)
-        found = figures(trained)
+        found = figures(trained, corner.folder)
     except (LaneError, model.ModelError, ValueError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

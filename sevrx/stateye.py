@@ -9,15 +9,12 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import optimize, special
 
-from sevrx import model
+from sevrx import model, twin
 from sevrx.model import PATHS, TRIM_CENTRE
 
 BER = 1e-12
 JITTER_RMS = 0.5e-12
 GRID_STEP = 20e-6
-TAP_RAIL = 63
-LEVEL_RAIL = 127
-CLOCK_SKEW = 0.05
 
 
 class StatEyeError(ValueError):
@@ -317,20 +314,6 @@ def path_setup(params, path, instant, codes, gain=1.0, impairments=None, offset_
     return PathSetup(instant, taps, summer - slicer, gain)
 
 
-def own_codes(params, responses, path, instant, gain=1.0, offset_v=0.0):
-    """The path's own optimum: taps cancel cursors 1 and 2, L matches A and O cancels the summer offset."""
-    lsb = params.lsb
-    main, first, second = (gain * float(responses.victim(instant + j * responses.ui)) for j in range(3))
-
-    def code(value, rail):
-        return int(np.clip(np.round(value), -rail, rail))
-
-    return {"h1": code(-first / (params.h1_settled[path] * lsb["h1"][path]), TAP_RAIL),
-            "h2": code(-second / lsb["h2"][path], TAP_RAIL),
-            "level": int(np.clip(np.round(main / lsb["level"][path]), 0, LEVEL_RAIL)),
-            "offset": code(-(params.y0 + offset_v) / lsb["offset"][path], TAP_RAIL)}
-
-
 def path_eye(responses, setup, noise_rms, jitter_rms=JITTER_RMS, ber=BER, width=True):
     halves = eye_halves(responses.cursors(setup), noise_rms, jitter_rms, setup.offset_v, ber)
     found = {"upper_v": halves.upper, "lower_v": halves.lower, "height_v": halves.height}
@@ -340,16 +323,17 @@ def path_eye(responses, setup, noise_rms, jitter_rms=JITTER_RMS, ber=BER, width=
     return found
 
 
-def lane_eye(responses, setups, noise_rms, jitter_rms=JITTER_RMS, ber=BER):
+def lane_eye(responses, setups, noise_rms, jitter_rms=JITTER_RMS, ber=BER, width=True):
     """Eye of both paths, and the worse path for height and for width."""
-    paths = {path: path_eye(responses, setups[path], noise_rms, jitter_rms, ber) for path in PATHS}
+    paths = {path: path_eye(responses, setups[path], noise_rms, jitter_rms, ber, width) for path in PATHS}
     height_path, height = worse_path(paths, "height_v")
-    width_path, width = worse_path(paths, "width_ui")
-    return {"paths": paths, "height_v": height, "height_path": height_path,
-            "width_ui": width, "width_path": width_path}
+    found = {"paths": paths, "height_v": height, "height_path": height_path}
+    if width:
+        found["width_path"], found["width_ui"] = worse_path(paths, "width_ui")
+    return found
 
 
-def model_eye(bit_model, codes, noise_rms, jitter_rms=JITTER_RMS, ber=BER):
+def model_eye(bit_model, codes, noise_rms, jitter_rms=JITTER_RMS, ber=BER, width=True):
     """Eye of a BitModel-like object (params, instants, impairments, cursors(path)) on the given codes.
 
     The victim is scaled by the ratio of model.cursors(path)[0] to the bare
@@ -367,72 +351,93 @@ def model_eye(bit_model, codes, noise_rms, jitter_rms=JITTER_RMS, ber=BER):
             raise StatEyeError(f"path {path} samples no main cursor at {instant * 1e12:.2f} ps")
         gain = _number(f"main cursor of path {path}", bit_model.cursors(path)[0]) / bare
         setups[path] = path_setup(params, path, instant, codes[path], gain, impairments)
-    return lane_eye(responses, setups, noise_rms, jitter_rms, ber)
+    return lane_eye(responses, setups, noise_rms, jitter_rms, ber, width)
 
 
-def rate_instants(params, ui, skew=CLOCK_SKEW):
-    """Instants at another UI: the even path on its best phase, the odd one late by skew UI and by its own delay."""
-    phase = model.best_phase(params, ui)
-    moved = (params.insertion["o"] + params.aperture["o"]) - (params.insertion["e"] + params.aperture["e"])
-    return {"e": phase, "o": phase + skew * ui + moved}
-
-
-def model_eye_at_rate(params, rate, noise_rms, jitter_rms=JITTER_RMS, ber=BER, skew=CLOCK_SKEW):
-    """Eye at another data rate from the same step responses, each path on codes chosen from that pulse response.
-
-    The h1 settling fraction is the one characterised at the lane's own rate,
-    because the characterisation gives no other.
-    """
-    responses = Responses(params, 1.0 / _number("data rate", rate, low=1.0))
-    instants = rate_instants(params, responses.ui, skew)
-    setups = {path: path_setup(params, path, instants[path], own_codes(params, responses, path, instants[path]))
-              for path in PATHS}
-    found = lane_eye(responses, setups, noise_rms, jitter_rms, ber)
-    found["instants"] = instants
-    return found
-
-
-# Per-path against shared taps
+# Per-path against shared codes over spreads between the paths
 
 SPREADS = {"gain": 0.10, "offset": 0.10, "skew": 0.05}
+SPREAD_SEEDS = tuple(range(1, 9))
+TRAINING_CYCLES = 75000
 
 
-def spread_paths(params, responses, instants, gain, offset, skew):
-    """Instant, gain and summer offset of each path, the spread split evenly with the even path up.
+def spread_draws(seeds=SPREAD_SEEDS, spreads=SPREADS):
+    """The eight corners of the spread box, then one uniform draw inside it for each seed.
 
-    gain and offset are fractions (offset of the even path's main cursor) and
-    skew a fraction of a UI. Returns {path: (instant, gain, offset_v)}.
+    Each draw gives the gain, offset and skew differences between the paths as
+    fractions (of the gain, of the even path's main cursor and of a UI).
     """
-    main = float(responses.victim(instants["e"]))
-    return {path: (instants[path] + sign * skew * responses.ui, 1 + sign * gain, sign * offset * main)
-            for path, sign in (("e", 0.5), ("o", -0.5))}
+    names = ("gain", "offset", "skew")
+    draws = [{name: sign * spreads[name] for name, sign in zip(names, signs)}
+             for signs in itertools.product((1, -1), repeat=3)]
+    for seed in seeds:
+        generator = np.random.default_rng(seed)
+        draws.append({name: float(generator.uniform(-1, 1)) * spreads[name] for name in names})
+    return draws
 
 
-def shared_codes(codes):
-    """One h1, h2 and L for both paths, the average of their own; each path keeps its own offset code."""
-    shared = {name: int(np.round(np.mean([codes[path][name] for path in PATHS]))) for name in ("h1", "h2", "level")}
-    return {path: dict(codes[path], **shared) for path in PATHS}
+def spread_lane(params, instants, draw):
+    """Instants and impairments of a lane whose paths differ by draw, split evenly with the even path up.
+
+    The offset appears only with cal released, as a tap DAC or summer
+    imbalance would, so the slicer trims cannot take it out and only O can.
+    """
+    main = float(Responses(params).victim(instants["e"]))
+    half = {"e": 0.5, "o": -0.5}
+    moved = {path: instants[path] + half[path] * draw["skew"] * params.ui for path in PATHS}
+    impairments = model.Impairments(gain={path: 1 + half[path] * draw["gain"] for path in PATHS},
+                                    offset_after_cal_v={path: half[path] * draw["offset"] * main for path in PATHS})
+    return moved, impairments
 
 
-def per_path_against_shared(params, noise_rms, jitter_rms=JITTER_RMS, ber=BER, spreads=SPREADS):
-    """Worst eye height over every corner of the spreads, each path on its own codes against one shared set."""
-    responses = Responses(params)
+def centred_height(eye):
+    """Twice the smaller half of the worse path: the eye that the data slicer's own threshold sees.
+
+    An offset left between the paths moves each eye off its threshold without
+    closing it, so upper plus lower would not show it.
+    """
+    return min(2 * min(found["upper_v"], found["lower_v"]) for found in eye["paths"].values())
+
+
+def trained_height(params, instants, impairments, logic, noise_rms, jitter_rms=JITTER_RMS, ber=BER, seed=1):
+    """Centred eye height after the logic (twin.Twin or twin.SharedTwin) trains the bit model from reset.
+
+    Returns the height, or None when training fails, and the codes.
+    """
+    bit_model = model.BitModel(params, instants, seed=seed, impairments=impairments)
+    trained, _ = twin.run_closed_loop(bit_model, TRAINING_CYCLES, logic())
+    codes = trained.codes()
+    if trained.state != twin.STATE["done"]:
+        return None, codes
+    return centred_height(model_eye(bit_model, codes, noise_rms, jitter_rms, ber, width=False)), codes
+
+
+def per_path_against_shared(params, noise_rms, jitter_rms=JITTER_RMS, ber=BER, draws=None):
+    """Worst eye height over the spread draws with per-path codes and with one shared set, each trained.
+
+    A draw whose training fails counts as a closed eye.
+    """
+    draws = spread_draws() if draws is None else draws
+    if not draws:
+        raise StatEyeError("no spread draws given")
     instants = model.sampling_instants(params, model.best_phase(params))
-    worst = {}
-    for signs in itertools.product((-1, 0, 1), repeat=3):
-        fractions = {name: sign * spreads[name] for name, sign in zip(("gain", "offset", "skew"), signs)}
-        paths = spread_paths(params, responses, instants, **fractions)
-        own = {path: own_codes(params, responses, path, instant, gain, offset_v)
-               for path, (instant, gain, offset_v) in paths.items()}
-        for name, codes in (("per_path", own), ("shared", shared_codes(own))):
-            height = min(
-                path_eye(responses, path_setup(params, path, instant, codes[path], gain, offset_v=offset_v),
-                         noise_rms, jitter_rms, ber, width=False)["height_v"]
-                for path, (instant, gain, offset_v) in paths.items())
-            if name not in worst or height < worst[name][0]:
-                worst[name] = (height, fractions)
-    return {"per_path_v": worst["per_path"][0], "shared_v": worst["shared"][0],
-            "per_path_case": worst["per_path"][1], "shared_case": worst["shared"][1]}
+    rows = []
+    for draw in draws:
+        moved, impairments = spread_lane(params, instants, draw)
+        row = {"draw": draw}
+        for name, logic in (("per_path", twin.Twin), ("shared", twin.SharedTwin)):
+            height, codes = trained_height(params, moved, impairments, logic, noise_rms, jitter_rms, ber)
+            row[name] = height
+            row[f"{name}_codes"] = codes
+        rows.append(row)
+    found = {"rows": rows}
+    for name in ("per_path", "shared"):
+        heights = [0.0 if row[name] is None else row[name] for row in rows]
+        worst = int(np.argmin(heights))
+        found[f"{name}_v"] = heights[worst]
+        found[f"{name}_case"] = rows[worst]["draw"]
+        found[f"{name}_failures"] = sum(row[name] is None for row in rows)
+    return found
 
 
 # Command
@@ -442,6 +447,8 @@ def main(argv=None):
                                      description="Statistical eye of a characterisation file at one corner.")
     parser.add_argument("params", help="characterisation JSON")
     parser.add_argument("--training", help="training result JSON whose codes are used; default the pulse codes")
+    parser.add_argument("--spreads", action="store_true",
+                        help="also train per-path and shared codes over the spreads between the paths")
     parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS * 1e12)
     parser.add_argument("--ber", type=float, default=BER)
     args = parser.parse_args(argv)
@@ -455,28 +462,26 @@ def main(argv=None):
         else:
             codes = dict(bench.pulse_codes(), cal=0)
         eye = model_eye(bench, codes, params.noise_rms, jitter, args.ber)
-        fast = model_eye_at_rate(params, 14e9, params.noise_rms, jitter, args.ber)
-        spreads = per_path_against_shared(params, params.noise_rms, jitter, args.ber)
+        spreads = per_path_against_shared(params, params.noise_rms, jitter, args.ber) if args.spreads else None
     except (OSError, KeyError, ValueError) as error:
         print(f"stateye: {error}", file=sys.stderr)
         return 1
 
-    print(f"statistical eye at {params.corner}: noise {params.noise_rms * 1e3:.3f} mV rms, "
-          f"jitter {jitter * 1e12:.2f} ps rms, error ratio {args.ber:g}")
+    print(f"statistical eye at {params.corner}, {1e-9 / params.ui:.3g} Gb/s: noise {params.noise_rms * 1e3:.3f} mV "
+          f"rms, jitter {jitter * 1e12:.2f} ps rms, error ratio {args.ber:g}")
     figures = {}
-    for suffix, found in (("", eye), ("_14g", fast)):
-        for path in PATHS:
-            for name in ("upper", "lower", "height"):
-                figures[f"eye_{name}_{path}{suffix}_mv"] = found["paths"][path][f"{name}_v"] * 1e3
-            figures[f"eye_width_{path}{suffix}_ui"] = found["paths"][path]["width_ui"]
-        figures[f"eye_height{suffix}_mv"] = found["height_v"] * 1e3
-        figures[f"eye_width{suffix}_ui"] = found["width_ui"]
-    figures["per_path_eye_mv"] = spreads["per_path_v"] * 1e3
-    figures["shared_eye_mv"] = spreads["shared_v"] * 1e3
+    for path in PATHS:
+        for name in ("upper", "lower", "height"):
+            figures[f"eye_{name}_{path}_mv"] = eye["paths"][path][f"{name}_v"] * 1e3
+        figures[f"eye_width_{path}_ui"] = eye["paths"][path]["width_ui"]
+    figures["eye_height_mv"] = eye["height_v"] * 1e3
+    figures["eye_width_ui"] = eye["width_ui"]
+    if spreads:
+        figures["per_path_eye_mv"] = spreads["per_path_v"] * 1e3
+        figures["shared_eye_mv"] = spreads["shared_v"] * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"worse path: {eye['height_path']} for height, {eye['width_path']} for width; at 14 Gb/s "
-          f"{fast['height_path']} and {fast['width_path']}")
+    print(f"worse path: {eye['height_path']} for height, {eye['width_path']} for width")
     return 0
 
 

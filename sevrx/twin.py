@@ -539,3 +539,24 @@ def words_to_int(words):
         for position, level in enumerate(row):
             value |= int(level) << (8 * index + position)
     return value
+
+
+class SharedTwin(Twin):
+    """The training logic with one h1, h2, level and offset for both paths, as a lane without per-path loops.
+
+    The tap, level and offset votes of both paths are added before either
+    path's loops step, so both paths step alike from the same start and keep
+    one set of codes adapted on the interleaved error. Each slicer keeps its
+    own trim.
+    """
+
+    def _accumulate(self, count, used):
+        if not used:
+            return
+        for name in ("e", "h1", "h2"):
+            total = count["e"][name] + count["o"][name]
+            for path in PATHS:
+                self.paths[path].sums[name] += total
+        for path in PATHS:
+            for name in ("data", "error"):
+                self.paths[path].sums[name] += count[path][name]

@@ -122,7 +122,7 @@ def test_lsb_fit_refuses_one_code_or_nan():
 
 # h1 settling
 
-def toggling_summer(share_at_instant, delay=30e-12, tau=8e-12):
+def toggling_summer(share_at_instant, delay=30e-12, tau=8e-12, UI=UI):
     """Summer output stepping between -65 and +65 mV after each launch, exponential after a delay.
 
     Launches come every 2 UI; the instant sits one UI after each launch, and
@@ -148,6 +148,17 @@ def test_settled_fraction_of_exponential_steps():
     for share, delay in ((0.9, 30e-12), (0.6, 60e-12)):
         time, values, launches, instants, now, before = toggling_summer(share, delay)
         assert ch.settled_fraction(time, values, launches, instants, now, before) == pytest.approx(share, abs=0.02)
+
+
+def test_settled_fraction_at_the_stretch_rate():
+    # the same step shape at the 71.4 ps UI reaches 0.75 by the instant; read against 2 lane UIs it would not
+    delay = 30e-12
+    tau = (UI - delay) / -np.log(1 - 0.9)
+    share = 1 - np.exp(-(ch.FAST_UI - delay) / tau)
+    time, values, launches, instants, now, before = toggling_summer(1.0, delay, tau, UI=ch.FAST_UI)
+    found = ch.settled_fraction(time, values, launches, instants, now, before, ch.FAST_UI)
+    assert found == pytest.approx(share, abs=0.02)
+    assert share < 0.85
 
 
 def test_settled_fraction_skips_unchanged_decisions():
@@ -350,3 +361,80 @@ def test_integrating_devices_from_the_netlist():
         ch.integrating_devices((CASES / "char_slicer_no_pair.spice").read_text())
     with pytest.raises(ch.CharacteriseError):
         ch.integrating_devices("* no slicer here\n")
+
+
+# stretch rate
+
+def test_stretch_rate_keeps_the_skew_at_five_percent():
+    assert ch.FAST_UI == pytest.approx(1 / 14e9)
+    assert ch.FAST_SKEW / ch.FAST_UI == pytest.approx(ch.SKEW / UI)
+    assert ch.RATES["fast"].start >= ch.RATES["lane"].stop
+    assert ch.RATES["fast"].warmup > ch.RATES["fast"].start
+
+
+def test_fast_clock_legs_continue_the_lane_clock():
+    lane = ch.clock_points(ch.LOOP_CLOCK, ch.LOOP_STOP, 0.7)
+    fast = ch.fast_clock_points(0.7, 0.0, False)
+    # leg p is low at the end of the lane part and rises first at the stretch rate
+    assert lane[-1][1] == 0.0
+    assert fast[0] == (pytest.approx(ch.FAST_FIRST), 0.0)
+    assert fast[1] == (pytest.approx(ch.FAST_FIRST + ch.CLOCK_EDGE), 0.7)
+    starts = [time for time, _ in fast[::2]]
+    assert np.diff(starts) == pytest.approx(np.full(len(starts) - 1, ch.FAST_UI))
+    assert fast[-1][0] < ch.FAST_STOP
+    complement = ch.fast_clock_points(0.7, ch.FAST_SKEW, True)
+    assert complement[0] == (pytest.approx(ch.FAST_FIRST + ch.FAST_SKEW), 0.7)
+    assert complement[1][1] == 0.0
+
+
+def test_runs_are_cut_to_each_rate():
+    data = {"time": np.array([0.0, 0.5e-9, 0.9e-9, 1.0e-9, 1.5e-9, 1.7e-9]), "v(a)": np.arange(6.0)}
+    cut = ch.between(data, ch.RATES["fast"].start, ch.RATES["fast"].stop)
+    assert cut["time"].tolist() == [1.0e-9, 1.5e-9]
+    assert cut["v(a)"].tolist() == [3.0, 4.0]
+
+
+# overlapped steps
+
+def test_steps_are_launched_ahead_by_the_quiet_time():
+    starts, stop = ch.step_times(3.1e-9)
+    assert starts["a1"] == pytest.approx(3.1e-9 - ch.STEP_QUIET)
+    assert starts["a2"] == pytest.approx(starts["a1"] + 1.2e-9 - ch.STEP_QUIET)
+    assert starts["victim"] == pytest.approx(starts["a2"] + 1.2e-9 - ch.STEP_QUIET)
+    assert stop == pytest.approx(starts["victim"] + 2.4e-9)
+    # each step can arrive no earlier than the end of the window before it
+    assert starts["a2"] + ch.STEP_QUIET == pytest.approx(starts["a1"] + 1.2e-9)
+
+
+def test_step_response_reads_its_level_after_the_quiet_time():
+    # the tail of an earlier step falls until 0.6 ns; this step arrives at 0.7 ns
+    time = np.linspace(0, 2e-9, 2001)
+    earlier = 0.004 * np.clip(1 - time / 0.6e-9, 0, None)
+    values = 0.02 + earlier + np.where(time > 0.7e-9, 0.1 * (1 - np.exp(-(time - 0.7e-9) / 50e-12)), 0.0)
+    response = ch.step_response(time, values, 0.0, 1.5e-9, quiet=0.65e-9)
+    assert np.all(response[:650] == 0.0)
+    assert response[699] == pytest.approx(0.0, abs=1e-6)
+    assert response[750] == pytest.approx(0.1 * (1 - np.exp(-1)), rel=1e-3)
+    with pytest.raises(ch.CharacteriseError):
+        ch.step_response(time, values, 0.0, 0.5e-9, quiet=0.6e-9)
+
+
+# operating point reuse
+
+def test_nodeset_from_printed_node_voltages():
+    printed = ("ck_a = 9.646635e-07\nxs_data_0.x_p = 7.000000e-01\nvdd#branch = -1.2e-04\n"
+               "n.xs_data_0.n1#dbody = 0.1\nnothing here\n")
+    assert ch.nodeset_lines(printed) == [".nodeset v(ck_a)=9.646635e-07", ".nodeset v(xs_data_0.x_p)=7.000000e-01"]
+    with pytest.raises(ch.CharacteriseError):
+        ch.nodeset_lines("ck_a = nan\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.nodeset_lines("ck_a = 1..2\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.nodeset_lines("Error: no such vector\n")
+
+
+def test_nodeset_goes_ahead_of_the_control_section():
+    deck = "* title\nR1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    text = ch.with_nodeset(deck, [".nodeset v(a)=0.5"])
+    assert text.index(".nodeset v(a)=0.5") < text.index(".control")
+    assert text.startswith("* title\n")

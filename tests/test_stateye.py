@@ -208,39 +208,70 @@ def test_model_eye_names_the_worse_path():
     assert 0.2 < eye["width_ui"] < 1.0
 
 
-def test_other_rate_uses_its_own_ui_and_skew():
-    found = params(insertion_s={"e": 20e-12, "o": 21e-12})
-    fast = stateye.model_eye_at_rate(found, 14e9, found.noise_rms)
-    ui = 1 / 14e9
-    assert fast["instants"]["o"] - fast["instants"]["e"] == pytest.approx(0.05 * ui + 1e-12, abs=1e-15)
-    assert fast["height_v"] > 0
+# Per-path against shared codes
+
+def test_spread_draws_are_the_box_corners_then_fixed_seeds():
+    draws = stateye.spread_draws(seeds=(1, 2))
+    assert len(draws) == 10
+    corners = {tuple(np.sign([draw[name] for name in ("gain", "offset", "skew")])) for draw in draws[:8]}
+    assert len(corners) == 8
+    assert all(abs(draw["gain"]) == pytest.approx(0.10) and abs(draw["skew"]) == pytest.approx(0.05)
+               for draw in draws[:8])
+    for draw in draws[8:]:
+        assert abs(draw["gain"]) <= 0.10 and abs(draw["offset"]) <= 0.10 and abs(draw["skew"]) <= 0.05
+    assert stateye.spread_draws(seeds=(1, 2)) == draws
+    assert draws[8] != draws[9]
 
 
-def test_own_codes_cancel_the_first_two_post_cursors():
+def test_spread_lane_splits_each_difference_with_the_even_path_up():
     found = params()
-    responses = stateye.Responses(found)
-    instant = model.best_phase(found)
-    codes = stateye.own_codes(found, responses, "o", instant)
-    first = float(responses.victim(instant + UI))
-    second = float(responses.victim(instant + 2 * UI))
-    assert abs(first + found.h1_settled["o"] * found.lsb["h1"]["o"] * codes["h1"]) <= 0.5e-3 * found.h1_settled["o"]
-    assert abs(second + found.lsb["h2"]["o"] * codes["h2"]) <= 0.5e-3
+    instants = {"e": 700e-12, "o": 705e-12}
+    moved, impairments = stateye.spread_lane(found, instants, {"gain": 0.10, "offset": 0.10, "skew": 0.04})
+    main = float(stateye.Responses(found).victim(700e-12))
+    assert impairments.gain == pytest.approx({"e": 1.05, "o": 0.95})
+    assert impairments.offset_after_cal_v["e"] == pytest.approx(0.05 * main)
+    assert impairments.offset_after_cal_v["o"] == pytest.approx(-0.05 * main)
+    assert impairments.path_offset_v == {"e": 0.0, "o": 0.0}
+    assert moved["e"] == pytest.approx(700e-12 + 0.02 * UI)
+    assert moved["o"] == pytest.approx(705e-12 - 0.02 * UI)
 
 
-def test_shared_codes_are_the_average():
-    codes = {"e": {"h1": 20, "h2": 3, "level": 100, "offset": 4}, "o": {"h1": 24, "h2": 6, "level": 90, "offset": -2}}
-    shared = stateye.shared_codes(codes)
-    assert shared["e"] == {"h1": 22, "h2": 4, "level": 95, "offset": 4}
-    assert shared["o"] == {"h1": 22, "h2": 4, "level": 95, "offset": -2}
+@pytest.mark.parametrize("upper, lower, expected", [((0.050, 0.060), (0.070, 0.040), 0.080),
+                                                    ((0.070, 0.040), (0.050, 0.060), 0.080)])
+def test_centred_height_takes_the_smaller_half_of_the_worse_path(upper, lower, expected):
+    eye = {"paths": {"e": {"upper_v": upper[0], "lower_v": upper[1]}, "o": {"upper_v": lower[0], "lower_v": lower[1]}}}
+    assert stateye.centred_height(eye) == pytest.approx(expected)
 
 
-def test_matched_paths_lose_nothing_to_shared_taps():
-    found = params(skew_s=0.0, insertion_s={"e": 20e-12, "o": 20e-12}, h1_settled={"e": 0.9, "o": 0.9})
-    none = {"gain": 0.0, "offset": 0.0, "skew": 0.0}
-    result = stateye.per_path_against_shared(found, found.noise_rms, spreads=none)
-    assert result["shared_v"] == pytest.approx(result["per_path_v"], abs=1e-12)
-    spread = stateye.per_path_against_shared(found, found.noise_rms)
-    assert spread["shared_v"] < spread["per_path_v"] < result["per_path_v"]
+def test_shared_set_cannot_cancel_opposite_offsets():
+    # 20% of the main cursor between the paths: +-10% each, about 8 mV at the synthetic lane's 80 mV
+    found = params()
+    draws = [{"gain": 0.0, "offset": 0.20, "skew": 0.0}]
+    result = stateye.per_path_against_shared(found, found.noise_rms, draws=draws)
+    row = result["rows"][0]
+    assert result["per_path_failures"] == result["shared_failures"] == 0
+    assert row["per_path_codes"]["e"]["offset"] > 0 > row["per_path_codes"]["o"]["offset"]
+    shared = row["shared_codes"]
+    assert {name: shared["e"][name] for name in ("h1", "h2", "level", "offset")} == \
+        {name: shared["o"][name] for name in ("h1", "h2", "level", "offset")}
+    main = float(stateye.Responses(found).victim(model.best_phase(found)))
+    assert result["per_path_v"] - result["shared_v"] > 0.1 * main
+
+
+def test_worst_draw_in_both_orders():
+    found = params()
+    mild = {"gain": 0.0, "offset": 0.0, "skew": 0.0}
+    harsh = {"gain": 0.0, "offset": 0.20, "skew": 0.0}
+    for draws in ([mild, harsh], [harsh, mild]):
+        result = stateye.per_path_against_shared(found, found.noise_rms, draws=draws)
+        assert result["shared_case"] == harsh
+        assert len(result["rows"]) == 2
+
+
+def test_no_draws_fail():
+    found = params()
+    with pytest.raises(StatEyeError):
+        stateye.per_path_against_shared(found, found.noise_rms, draws=[])
 
 
 def test_edge_of_unsorted_levels():

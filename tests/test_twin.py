@@ -239,3 +239,29 @@ def test_adapt_goes_on_while_a_block_mean_moves():
     machine.step(0, 0)
     assert machine.status()["state"] == "adapt" and machine.codes()["o"]["level"] == 60
     assert entry.checkpoint["level"] == 60 and entry.average["level"] == 0
+
+
+# one shared set
+
+def vote_counts(even, odd):
+    empty = {"data": 0, "error": 0, "e": 0, "h1": 0, "h2": 0}
+    return {"e": dict(empty, **even), "o": dict(empty, **odd)}
+
+
+@pytest.mark.parametrize("logic, even_h1, odd_h1", [(twin.Twin, 1, -1), (twin.SharedTwin, 1, 1)])
+def test_shared_logic_adds_the_votes_of_both_paths(logic, even_h1, odd_h1):
+    machine = logic()
+    # h1 votes of +5 on the even path and -3 on the odd one, the trim votes of each path its own
+    machine._accumulate(vote_counts({"h1": 5, "data": 2}, {"h1": -3, "data": -4}), True)
+    for path, h1, data in (("e", even_h1, 2), ("o", odd_h1, -4)):
+        entry = machine.paths[path]
+        assert entry.sums["data"] == data
+        codes = dict(entry.codes)
+        machine._adapt_update(path, codes, {name: None for name in twin.CODES})
+        assert codes["h1"] == h1
+
+
+def test_shared_logic_is_unused_when_the_window_is_dropped():
+    machine = twin.SharedTwin()
+    machine._accumulate(vote_counts({"h1": 5}, {"h1": 5}), False)
+    assert machine.paths["e"].sums["h1"] == machine.paths["o"].sums["h1"] == 0
