@@ -264,3 +264,113 @@ A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
 alone in the same bench.
+
+14 Gb/s and per-path taps
+-------------------------
+
+At the stretch rate the lane runs with a 71.4 ps UI and the skew stays at 5%
+of a UI (3.6 ps). Only the clocked loop depends on the rate. The
+characterisation's loop run therefore goes on at 7 GHz after its 6 GHz part,
+and the clock insertion, the h1 settling at each path's instant and the
+slicers' integration time (which sets their noise) are read again from that
+part into a second parameter file. The step responses and the DAC steps are
+shared with the lane rate. So is the aperture, because the slicer bench's clock
+rises once a run. The RTL, in
+Verilator, then trains the bit model at 14 Gb/s from reset with the same logic
+(its core clock becomes 437.5 MHz), and the statistical eye is taken on the
+codes that it found, with the same noise model and 0.5 ps rms of jitter.
+
+================================= ======== ======== ======== ======== ===============
+Figure (model, 14 Gb/s)           tt       ss_hot   ss_cold  ff_cold  Limit
+================================= ======== ======== ======== ======== ===============
+eye height at 1e-12               101 mV   73 mV    125 mV   83 mV    stretch, 30 mVppd
+eye width at 1e-12                0.68 UI  0.60 UI  0.74 UI  0.65 UI  stretch, 0.2 UI
+h1 settled at the instant, worse  0.9925   0.9968   0.9947   0.9881
+training from reset               5.9 us   5.9 us   5.9 us   5.9 us
+h1 code, even / odd               14 / 13  18 / 16  14 / 13  11 / 10
+level code, even / odd            55 / 55  53 / 53  64 / 65  46 / 47
+================================= ======== ======== ======== ======== ===============
+
+The h1 step of the other path has settled to within 1.2% by the sampling
+instant at 14 Gb/s as well, so the eye loses height mainly because the channel
+and CTLE leave more ISI a UI at the higher rate, which the larger h1 codes
+show.
+
+Per-path taps against one shared set
+------------------------------------
+
+We compare the lane's own per-path loops with the usual half-rate design, in
+which both paths share one h1, h2, error level and offset, adapted by
+sign-sign LMS on the error of both paths together, while each slicer keeps its
+own trim. The two are trained from reset by the logic's Python twin, which is
+bit-exact with the RTL on codes. For the shared set the twin adds the votes of
+both paths before either loop steps. Both train the bit model at the lane rate
+over 16 lanes whose paths differ in gain, offset and sampling instant: the
+eight corners of the box (±10% gain, ±10% of the main cursor, ±5% of a UI) and
+eight uniform draws inside it from seeds 1 to 8. Each difference is split
+evenly between the paths with the even path high, so the corner (+10%, +10%,
++5%) gives the even path 5% more gain, an offset of +5% of the main cursor and
+an instant 2.5% of a UI late, and the odd path the opposite. The offset appears
+only with cal released, as a tap DAC imbalance would, so the trims cannot see
+it and only O can take it out.
+
+The height here is twice the smaller half of the worse path at 1e-12, which is
+the eye around the data slicer's own threshold. An offset left on a path moves
+its eye off the threshold without closing it, so the upper plus lower half used
+elsewhere on this page would not show it.
+
+======== ============== ============== ======================================
+Corner   Per-path codes Shared codes   Worst draw for the shared set
+======== ============== ============== ======================================
+tt       107.0 mV       92.8 mV        gain +10%, offset -10%, skew -5%
+ss_hot   78.5 mV        65.3 mV        gain +10%, offset -10%, skew -5%
+ss_cold  128.1 mV       114.4 mV       gain +10%, offset +10%, skew -5%
+ff_cold  85.4 mV        74.1 mV        gain +10%, offset -10%, skew -5%
+======== ============== ============== ======================================
+
+Every training of both kinds ended in its done state. The per-path codes lose
+most at the corners where the gain and skew differences add up, because the
+main cursor is fixed and neither loop can restore it. The shared set also
+keeps both offsets, up to 5.6 mV at tt, which costs it another 11 to 14 mV.
+
+Characterisation run time
+-------------------------
+
+The lane and model benches of one ``signoff run`` characterise the same
+corner. The first of them writes its parameter files to
+``build/characterisation``, keyed by a hash of the header and netlist that
+signoff writes (with every file they include), the corner, vdd, temperature,
+rfac, cfac, the wire factor and the sources that write the decks. The other
+waits on a lock file while the first one computes and then reads its result.
+An entry that cannot be read, or whose content does not match its own hash, is
+computed again. A fault run works in its own copy of the project, so it never
+reads what a clean run cached.
+
+The characterisation itself was cut where its parameters do not change. The
+channel's lossless line delays everything by 600 ps, so each step is launched
+500 ps before the end of the window ahead of it and is zero until then. The
+front and slicer runs start from the operating point of a short op-only run,
+because the latches otherwise send every operating point through gmin
+stepping. The loop runs both rates in one transient.
+
+================================= ========== ========== ============
+Characterisation (CPU s)          tt before  tt after   ss_hot after
+================================= ========== ========== ============
+front end steps, probes and noise 71         52         55
+clocked loop                      40         53         50
+slicer trims and aperture         57         31         30
+whole characterisation            168        136        135
+================================= ========== ========== ============
+
+The loop before the cut ran at 6 GHz alone, and after it at both rates. At
+ss_hot the whole characterisation took 202 CPU s before the cut, without the
+14 Gb/s part. With the cache filled, the model bench at tt took 43 CPU s,
+against 176 CPU s when it characterised the corner itself.
+
+The CPU times come from one run each on the shared machine and move by about
+15% with its load. Against the parameter files from before the cut, the DAC
+steps, clock insertion, aperture, h1 settling, trims and noise are unchanged,
+and the step responses differ by at most 0.2 mV, where the earlier file carried
+the previous step's tail ahead of each arrival. The eye height on the same
+codes moved from 118.64 to 118.99 mV at tt and from 90.25 to 90.53 mV at
+ss_hot.
