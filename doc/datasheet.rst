@@ -364,8 +364,9 @@ whole characterisation            168        136        135
 
 The loop before the cut ran at 6 GHz alone, and after it at both rates. At
 ss_hot the whole characterisation took 202 CPU s before the cut, without the
-14 Gb/s part. With the cache filled, the model bench at tt took 43 CPU s,
-against 176 CPU s when it characterised the corner itself.
+14 Gb/s part. With the cache filled and numpy's BLAS held to one thread, the
+model bench at tt took 33 CPU s. It took 176 CPU s when it characterised the
+corner itself, with BLAS on every core.
 
 The CPU times come from one run each on the shared machine and move by about
 15% with its load. Against the parameter files from before the cut, the DAC
