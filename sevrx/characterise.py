@@ -859,7 +859,9 @@ def characterise_with_checks(corner, conditions=None):
     the h1 settling and the slicers' integration time; and the slicers alone
     for their trims, aperture and gm. The even and odd slicers are the same
     cell with the same loads, so the trim LSBs and the aperture measured on
-    the bench's slicers are given for both paths.
+    the bench's slicers are given for both paths. The loop runs at the lane
+    rate and then at 14 Gb/s, and the checks carry the parameter file of the
+    stretch rate under "fast".
     """
     conditions = conditions or Conditions.from_environment()
     cpu_start = cpu_seconds()
@@ -910,7 +912,8 @@ def characterise_with_checks(corner, conditions=None):
     drift = {}
     for name, window in STEP_WINDOWS:
         drift[name] = tail_drift(steps[name], scale)
-        early = steps[name][int(round(STEP_QUIET / OUTPUT_STEP)):int(round((STEP_QUIET + ARRIVAL_CHECK) / OUTPUT_STEP))]
+        first = int(round(STEP_QUIET / OUTPUT_STEP))
+        early = steps[name][first:first + int(round(ARRIVAL_CHECK / OUTPUT_STEP))]
         if np.max(np.abs(early)) > 0.01 * scale:
             raise CharacteriseError(f"the {name} step arrives within {ARRIVAL_CHECK * 1e12:.0f} ps of its quiet time")
         other = step_response(time, summer["o"], starts[name], window, quiet=STEP_QUIET)
