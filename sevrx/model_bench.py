@@ -1,17 +1,11 @@
 """Bench model: block characterisation, training by the RTL on the bit model, and the statistical eye."""
 
 import json
-import os
 import resource
 import sys
 from dataclasses import dataclass
 
-# Keep numpy's BLAS to one thread before numpy loads. With a thread per core
-# the eye and training arithmetic took twice the CPU on the shared machine.
-for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(name, "1")
-
-from sevrx import charcache, cosim, model, stateye  # noqa: E402
+from sevrx import charcache, cosim, model, stateye
 from sevrx.lane import Corner, LaneError
 
 FAST_SUFFIX = "_14g"
