@@ -4,6 +4,7 @@
 .param ui=83.33p skew=4.17p
 .param lv0=0 lv1=0 lv2=0 lv3=0
 .param bias_sum=0 bias_tap=0 bias_ctle=0 bias_cm=0
+.include ../spice/h1_wires.sp
 
 * Both paths of the lane from the clock legs to the h1 taps. hc0..hc5 is the
 * h1 code of both summers, h2 and offset stay at zero.
@@ -34,10 +35,7 @@ xseo sum_o_p sum_o_n vcm_ref vcm_ref vss vss vss vss vss vdd ck_o eso_b ero_b vd
 xleo eso_b ero_b eoh1 eoh1b eo eob vdd vss sr_latch
 
 * h1 wires across to the other path
-cwe qe_h1 vss {2f*cfac*wires}
-cweb qe_h1b vss {2f*cfac*wires}
-cwo qo_h1 vss {2f*cfac*wires}
-cwob qo_h1b vss {2f*cfac*wires}
+xwires qe_h1 qe_h1b qo_h1 qo_h1b vss h1_wires
 
 * error latch h1 outputs drive only their wire
 ceeh1 eeh1 vss {2f*cfac}

@@ -62,7 +62,7 @@ LEVEL_SETTINGS = ((32, 0), (96, 0), (96, 1))
 
 LOOP_MAX_TIME_STEP = 2e-12
 
-PATH_SOURCES = ["spice/rx_path.sp"]
+PATH_SOURCES = ["spice/rx_path.sp", "spice/h1_wires.sp"]
 CHANNEL_SOURCES = ["build/channel3.sp", "bench/tx_model.sp"]
 
 
@@ -120,8 +120,7 @@ def receiver_lines(corner, cal="0"):
              path_line("xpo", "o", "ck_o", "qe", "qo", ["d_o", "e_o"])]
 
     # wires and local nets as in rx_lane
-    for node in ("qe_h1", "qe_h1b", "qo_h1", "qo_h1b"):
-        lines.append(f"cw_{node} {node} 0 {{2f*cfac*wires}}")
+    lines.append("xwires qe_h1 qe_h1b qo_h1 qo_h1b 0 h1_wires")
     for node, value in (("in_p", "0.15f"), ("in_n", "0.15f"), ("eq_p", "0.5f"), ("eq_n", "0.5f"),
                         ("ck_e", "0.5f"), ("ck_o", "0.5f"), ("d_e", "0.15f"), ("e_e", "0.15f"), ("d_o", "0.15f"),
                         ("e_o", "0.15f"), ("vb_ctle", "0.15f"), ("vb_sum", "0.15f"), ("vb_tap", "0.15f"),
@@ -130,9 +129,9 @@ def receiver_lines(corner, cal="0"):
     return lines
 
 
-def deck_header(corner, title, sources):
-    lines = [f"* sevrx characterisation, {title}, {corner.name}", f".include {corner.header}", ".param wires=1",
-             f".include {corner.netlist}"]
+def deck_header(corner, title, sources, wires=1.0):
+    lines = [f"* sevrx characterisation, {title}, {corner.name}", f".include {corner.header}",
+             f".param wires={wires:g}", f".include {corner.netlist}"]
     return lines + [f".include {ROOT / path}" for path in sources]
 
 
@@ -196,10 +195,10 @@ FRONT_NODES = ([f"v(xp{path}.{node})" for path in "eo" for node in ("sum_p", "su
                + ["v(qe_h1)", "v(qe_h1b)", "v(qo_h1)", "v(qo_h1b)", "v(d_e)", "v(d_o)"])
 
 
-def front_deck(corner, data_file):
+def front_deck(corner, data_file, wires=1.0):
     phases = probe_phases()
     starts, t_stop = step_times(len(phases) * PHASE_LENGTH + STEP_LEAD)
-    lines = deck_header(corner, "front end steps and DAC steps", PATH_SOURCES + CHANNEL_SOURCES)
+    lines = deck_header(corner, "front end steps and DAC steps", PATH_SOURCES + CHANNEL_SOURCES, wires)
     lines += receiver_lines(corner)
     lines += phase_sources(corner, phases, PHASE_LENGTH)
 
@@ -424,7 +423,7 @@ def loop_nodes():
     return nodes
 
 
-def loop_deck(corner, data_file):
+def loop_deck(corner, data_file, wires=1.0):
     """Lane less the channel and the demux tree, with cal asserted and h1 at +63 even and -63 odd.
 
     With cal asserted the summers see no input, so each path decides on the
@@ -434,7 +433,7 @@ def loop_deck(corner, data_file):
     from the other path ahead of each of its own samples.
     """
     vdd = corner.vdd
-    lines = deck_header(corner, "clocked loop", PATH_SOURCES)
+    lines = deck_header(corner, "clocked loop", PATH_SOURCES, wires)
     lines += receiver_lines(corner, cal=f"{vdd:.4f}")
     for path, code in (("e", LOOP_CODE), ("o", -LOOP_CODE)):
         for pin, level in code_levels(h1=code).items():
@@ -710,12 +709,12 @@ def decisions(time, difference, instants, vdd):
     return np.where(values > 0, 1, -1)
 
 
-def characterise(corner, conditions=None):
+def characterise(corner, conditions=None, wires=1.0):
     """The parameter file of the bit model at one corner, as a dict in SI units."""
-    return characterise_with_checks(corner, conditions)[0]
+    return characterise_with_checks(corner, conditions, wires)[0]
 
 
-def characterise_with_checks(corner, conditions=None):
+def characterise_with_checks(corner, conditions=None, wires=1.0):
     """The parameter file and the bench's own check figures.
 
     Three benches run in turn: the front end with both paths for the DAC
@@ -730,7 +729,7 @@ def characterise_with_checks(corner, conditions=None):
     vdd = corner.vdd
 
     # front end: probes, steps and noise
-    text, phases, starts, t_stop = front_deck(corner, "front.dat")
+    text, phases, starts, t_stop = front_deck(corner, "front.dat", wires)
     log = run_deck(corner, text, "front")
     check_solver(log)
     front_noise = read_figures(log, ["onoise_total"])["onoise_total"]
@@ -782,7 +781,7 @@ def characterise_with_checks(corner, conditions=None):
     cpu_front = cpu_seconds() - cpu_start
 
     # clocked loop
-    log = run_deck(corner, loop_deck(corner, "loop.dat"), "loop")
+    log = run_deck(corner, loop_deck(corner, "loop.dat", wires), "loop")
     data = read_run(corner.folder / "loop.dat", loop_nodes(), LOOP_STOP)
     time = data["time"]
     source_rises = {"e": waves.crossings(time, data["v(ckp_src)"], vdd / 2),

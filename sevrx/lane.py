@@ -37,6 +37,7 @@ LIMITS = ROOT / "signoff/sevrx.limits.toml"
 
 LANE_SOURCES = [
     "spice/rx_path.sp",
+    "spice/h1_wires.sp",
     "spice/demux.sp",
     "spice/rx_lane.sp",
     "build/channel3.sp",
@@ -291,7 +292,7 @@ def run_lane(corner, wires=1.0):
 
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_self = resource.getrusage(resource.RUSAGE_SELF)
-    trained = model_bench.train(corner)
+    trained = model_bench.train(corner, wires)
     params = trained.params
     instant = trained.phase
     codes = {path: PathCodes(**{name: int(trained.codes[path][name]) for name in TRAINED},

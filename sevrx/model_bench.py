@@ -30,9 +30,9 @@ class Trained:
         return self.result["core_cycles"] / CORE_CLOCK * 1e6
 
 
-def train(corner):
+def train(corner, wires=1.0):
     """Characterise the blocks at the corner, then let the RTL train the bit model from reset."""
-    data = characterise.characterise(corner)
+    data = characterise.characterise(corner, wires=wires)
     params_path = corner.folder / "params.json"
     params_path.write_text(json.dumps(data))
     params = model.Params.from_dict(data)

@@ -45,11 +45,8 @@ xpo eq_p eq_n ck_o qe_h1 qe_h1b qo_h1 qo_h1b d_o e_o
 * deserialiser
 xdmx ck_e ck_o rst d_e e_e d_o e_o d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 clk_word vdd vss demux
 
-* h1 feedback wires run across to the other path
-cwe qe_h1 vss {2f*cfac*wires}
-cweb qe_h1b vss {2f*cfac*wires}
-cwo qo_h1 vss {2f*cfac*wires}
-cwob qo_h1b vss {2f*cfac*wires}
+* h1 feedback wires
+xwires qe_h1 qe_h1b qo_h1 qo_h1b vss h1_wires
 
 * local nets
 cinp in_p vss {0.15f*cfac}
