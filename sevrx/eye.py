@@ -58,6 +58,47 @@ def sample(t, v, instants):
     return np.interp(instants, t, v)
 
 
+def margin_scan(t, v, instants, bits, offsets):
+    """Inner eye height with every sampling instant moved by each offset in turn."""
+    offsets = _finite_vector("offsets", offsets)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    return np.array([inner_eye_height(sample(t, v, instants + offset), bits) for offset in offsets])
+
+
+def eye_edges(offsets, heights):
+    """First offsets either side of zero at which a margin scan closes, interpolated between scan points.
+
+    An eye that is shut at zero offset has both edges at zero. A scan that is
+    still open at its first or last point cannot give an edge and raises.
+    """
+    offsets = _finite_vector("offsets", offsets)
+    heights = _finite_vector("heights", heights)
+    if offsets.size != heights.size:
+        raise ValueError(f"{offsets.size} offsets but {heights.size} heights")
+    if offsets.size < 3 or not np.all(np.diff(offsets) > 0):
+        raise ValueError("offsets must hold at least three strictly increasing points")
+    centre = np.flatnonzero(offsets == 0.0)
+    if centre.size != 1:
+        raise ValueError("the scan must include the nominal instant (offset 0)")
+    centre = int(centre[0])
+    if centre == 0 or centre == offsets.size - 1:
+        raise ValueError("the scan must reach both sides of the nominal instant")
+    if heights[centre] <= 0:
+        return 0.0, 0.0
+
+    def edge(step):
+        index = centre
+        while heights[index + step] > 0:
+            index += step
+            if index + step < 0 or index + step >= heights.size:
+                raise ValueError("the eye is still open at the end of the scan")
+        outside = index + step
+        share = heights[index] / (heights[index] - heights[outside])
+        return float(offsets[index] + share * (offsets[outside] - offsets[index]))
+
+    return edge(-1), edge(1)
+
+
 def agreement_pct(model_heights, lane_heights):
     """Largest difference of the model's eye height from the transistors', in percent of the transistors'."""
     if not model_heights or set(model_heights) != set(lane_heights):

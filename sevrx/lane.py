@@ -18,8 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 1.0 / 12e9
 SKEW = 0.05 * UI
 CLOCK_EDGE = 15e-12
-TX_EDGE = 20e-12
-TX_SWING = 0.5
 
 # largest time step; 1 ps moved no pulse-response cursor by more than 0.4 mV against 2 ps
 STEP = 2e-12
@@ -30,6 +28,11 @@ TAP_BITS = 6
 LEVEL_BITS = 7
 TRIM_CENTRE = 32
 ERROR_MARGIN = 0.015
+
+# Margin scan: sampling instants moved in 1 ps steps up to 0.75 UI either way,
+# far enough that an eye centred off its instant still closes inside the scan.
+SCAN_STEP = 1e-12
+SCAN_POINTS = 62
 
 SEEDS = {"victim": 1, "a1": 37, "a2": 101}
 
@@ -121,19 +124,11 @@ class Stimulus:
     t_data: float
     t_clock: float
     t_stop: float
-    clock_stop: float = None
     codes: dict = field(default_factory=lambda: {"e": PathCodes(), "o": PathCodes()})
     wires: float = 1.0
-    pulse: bool = False
 
     def drives(self):
         """Differential open-circuit drive of each transmitter as PWL corners."""
-        if self.pulse:
-            start = self.t_data
-            one = [(0.0, 0.0), (start, 0.0), (start + TX_EDGE, TX_SWING), (start + UI, TX_SWING),
-                   (start + UI + TX_EDGE, 0.0)]
-            quiet = [(0.0, 0.0), (self.t_stop, 0.0)]
-            return {"v": one, "a1": quiet, "a2": quiet}
         return {"v": tx.pwl_points(self.victim, UI, self.t_data),
                 "a1": tx.pwl_points(self.aggressors[0], UI, self.t_data),
                 "a2": tx.pwl_points(self.aggressors[1], UI, self.t_data)}
@@ -195,7 +190,7 @@ def deck_text(corner, stimulus, save, data_file):
 
     # bench clock, leg n complements leg p and lags it by the even/odd skew
     for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
-        points = clock_points(stimulus.t_clock, stimulus.t_stop, vdd, stimulus.clock_stop, delay, invert)
+        points = clock_points(stimulus.t_clock, stimulus.t_stop, vdd, None, delay, invert)
         lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
     lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
 
@@ -336,6 +331,9 @@ def run_lane(corner, wires=1.0):
     model_heights = {}
     lane_instants = {}
     samples = {}
+    offsets = np.arange(-SCAN_POINTS, SCAN_POINTS + 1) * SCAN_STEP
+    scans = {}
+    widths = {}
     mismatches = 0
     compared_error = 0
     same_polarity = 0
@@ -346,8 +344,12 @@ def run_lane(corner, wires=1.0):
         instants, index = instants[keep], index[keep]
         if np.any(index % 2 != (0 if path == "e" else 1)):
             raise LaneError(f"path {path} samples bits of the wrong parity")
-        values = eye.sample(time, data[path_node(path, "sum_p")] - data[path_node(path, "sum_n")], instants)
+        summed = data[path_node(path, "sum_p")] - data[path_node(path, "sum_n")]
+        values = eye.sample(time, summed, instants)
         heights[path] = eye.inner_eye_height(values, victim[index])
+        scans[path] = eye.margin_scan(time, summed, instants, victim[index], offsets)
+        left, right = eye.eye_edges(offsets, scans[path])
+        widths[path] = (right - left) / UI
         lane_instants[path] = float(np.mean(instants - t_data - index * UI))
         samples[path] = index
 
@@ -359,6 +361,7 @@ def run_lane(corner, wires=1.0):
         compared_error += found[1]
         same_polarity += found[2]
     _, worst = eye.worse_path(heights)
+    _, narrowest = eye.worse_path(widths)
 
     # the model's noiseless eye with the same bits, codes and sampling instants
     twin = model.BitModel(params, lane_instants, noise=False)
@@ -384,6 +387,7 @@ def run_lane(corner, wires=1.0):
         "bits": checked,
         "latency_bits": latency_in_bits(offset, edges, t_data),
         "eye_height_mv": worst * 1e3,
+        "eye_width_ui": narrowest,
         "energy_pj_per_bit": per_bit,
         "agreement_pct": agreement,
         "model_eye_mv": min(model_heights.values()) * 1e3,
@@ -393,6 +397,8 @@ def run_lane(corner, wires=1.0):
         "error_slicer_same_polarity": same_polarity,
         "eye_even_mv": heights["e"] * 1e3,
         "eye_odd_mv": heights["o"] * 1e3,
+        "eye_width_even_ui": widths["e"],
+        "eye_width_odd_ui": widths["o"],
         "model_eye_even_mv": model_heights["e"] * 1e3,
         "model_eye_odd_mv": model_heights["o"] * 1e3,
         "summer_cm_even_v": common["e"],
@@ -407,6 +413,10 @@ def run_lane(corner, wires=1.0):
            "start_bits": START_BITS, "spare_bits": SPARE_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
            "errors": figures["errors"]}
     (corner.folder / "lane.json").write_text(json.dumps(run))
+    margin = {"corner": corner.name, "wires": wires, "ui_ps": UI * 1e12, "offset_ps": (offsets * 1e12).tolist(),
+              "eye_height_mv": {path: (scans[path] * 1e3).tolist() for path in "eo"},
+              "eye_width_ui": widths, "bits": checked}
+    (corner.folder / "margin.json").write_text(json.dumps(margin))
     return figures
 
 

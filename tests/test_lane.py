@@ -86,17 +86,16 @@ def test_clocks_stop_low():
     assert all(value == 0.0 for time, value in points if time > 1.0e-9 + lane.CLOCK_EDGE)
 
 
-def deck(pulse=False):
+def deck():
     corner = lane.Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
     bits = np.array([1, 1, 0, 1, 0, 0, 1])
-    stimulus = lane.Stimulus(bits, [bits, 1 - bits], 0.4e-9, 0.1e-9, 1.5e-9, pulse=pulse)
+    stimulus = lane.Stimulus(bits, [bits, 1 - bits], 0.4e-9, 0.1e-9, 1.5e-9)
     return lane.deck_text(corner, stimulus, ["v(clk_word)"], "out.dat")
 
 
-@pytest.mark.parametrize("pulse", [False, True])
-def test_transmitters_start_at_zero_differential(pulse):
+def test_transmitters_start_at_zero_differential():
     """Coupling capacitors must start uncharged, so every transmitter leg is 0 V through the operating point."""
-    text = deck(pulse)
+    text = deck()
     sources = re.findall(r"(?m)^(Vtx\w+) \S+ 0 PWL\(\n\+ (\S+) (\S+)", text)
     assert len(sources) == 6
     for name, time, value in sources:
