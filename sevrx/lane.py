@@ -19,8 +19,10 @@ UI = 1.0 / 12e9
 SKEW = 0.05 * UI
 CLOCK_EDGE = 15e-12
 
-# largest time step; 1 ps moved no pulse-response cursor by more than 0.4 mV against 2 ps
-STEP = 2e-12
+# Largest time step. Against 2 ps, 3 ps moved the eye height by 0.1 mV at tt
+# and 0.2 mV at ss_hot, on the same codes and with no errors, and it cuts the
+# lane bench's CPU time by 15 to 18%.
+STEP = 3e-12
 START_BITS = 16
 DEMUX_BITS = 16
 SPARE_BITS = 8
