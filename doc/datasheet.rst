@@ -264,3 +264,71 @@ A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
 alone in the same bench.
+
+Layout step: summer wire loads doubled
+--------------------------------------
+
+Nothing analog is drawn on ASAP7, so the estimated wire loads of the summers
+stand in for layout. Each summer output carries 5 fF (C1 and C2 in the summer
+schematic), and each of the four h1 feedback wires between the paths carries
+2 fF (``spice/h1_wires.sp``, which the lane, the h1loop bench and the
+characterisation all use). Both are scaled by cfac and by the parameter
+``wires``. The layout step sets ``wires`` to 2, which doubles these loads and
+nothing else.
+
+The lane_wires2x bench (``python3 -m sevrx.lane --wires 2``) repeats the whole
+lane bench with the doubled loads. The blocks are characterised with them, the
+RTL trains the bit model built from that characterisation, and the transistor
+lane runs on the codes that it found. Its row holds it to ss_hot and ss_cold
+only, because each run costs about 830 CPU-s. The h1loop bench times the h1
+loop at both loads in one run.
+
+Eye width is taken from the same waveforms as eye height. The sampling
+instants of each path are moved in 1 ps steps up to 0.75 UI either way, and the
+inner eye height is found at each offset. The width is the span around the
+nominal instant over which that height stays above zero, interpolated between
+steps, and the lane prints the narrower path. The whole scan is written to
+``margin.json`` in the run folder. A transient of 135 bits has no noise or
+jitter, so this width is far wider than the model's width at 1e-12.
+
+The figures below are from ``signoff sim`` runs of the lane, lane_wires2x and
+h1loop benches on the schematics, with the lane at its 3 ps maximum time step.
+At ss_hot the lane gave 163.07 mV at a 2 ps step and 162.89 mV at 3 ps, on the
+same codes.
+
+=========================================== ======== ======== ======== ======== =============
+Figure                                      ss_hot   ss_hot   ss_cold  ss_cold  Limit
+                                            1x       2x       1x       2x
+=========================================== ======== ======== ======== ======== =============
+bit errors, data and error path             0        0        0        0        0
+bits compared                               135      135      135      135
+eye height at the slicer input              162.9 mV 165.7 mV 197.1 mV 197.6 mV 40 mVppd
+eye width at the slicer input, worse path   0.913 UI 0.915 UI 0.882 UI 0.885 UI
+model against lane on eye height            11.4%    13.0%    7.1%     7.6%     at most 20%
+h1 codes, even and odd                      12, 11   13, 12   10, 7    10, 8
+h1 loop delay (h1loop)                      52.9 ps  60.0 ps  48.9 ps  55.2 ps  83 ps
+h1 loop slack (h1loop)                      26.8 ps  19.7 ps  30.7 ps  24.5 ps  at least 0 ps
+CPU time of the lane bench                  800 s    829 s    755 s    831 s
+=========================================== ======== ======== ======== ======== =============
+
+Doubling the loads adds about 7 ps to the h1 loop at both corners and leaves
+19.7 ps of slack at ss_hot. The eye does not close. Training raises h1 by one
+code on a path to cancel the larger first post-cursor of the slower summer, and
+the eye height at ss_hot comes out 2.8 mV higher. The scan below shows the
+doubled loads moving the early edge of the even eye about 2 ps later, while
+the worse path's width changes by less than 0.01 UI.
+
+.. image:: margin_ss_hot.png
+
+The margin plot is made by ``python3 -m sevrx.plot_margin`` from the
+``margin.json`` files of the two ss_hot runs.
+
+The wire_load bench checks the step itself. It reads the capacitance of two
+summer outputs and the four h1 wires from the imaginary part of each node's AC
+admittance at ``wires`` 0, 1 and 2. The wire_step row requires that what
+``wires`` 2 adds over ``wires`` 1 equals the 1x load within 2% on every net,
+and a net with no 1x load counts as a 100% miss. At every corner the worst
+difference is 0.0003%, with 6.0 fF on each summer output and 2.4 fF on each
+h1 wire at the slow corners. The layout fault
+(``tests/faults/layout_h1_wire_net.patch``) hangs one h1 wire load on the
+wrong leg of its pair, and the row then reads 100% at every corner.
