@@ -61,7 +61,9 @@ def main(argv=None):
     figure.suptitle("Transistor lane (schematic), lane benches under signoff: eye height at the slicer input "
                     "against sampling offset", fontsize=8)
     figure.tight_layout()
-    figure.savefig(argv[-1], dpi=72)
+    sources = ", ".join(f"{corner} at wires {wires:g}" for (corner, wires), _, _ in runs)
+    figure.savefig(argv[-1], dpi=72,
+                   metadata={"Software": "python3 -m sevrx.plot_margin", "Description": f"generated from the lane margin scans of {sources}"})
     return 0
 
 
