@@ -62,8 +62,9 @@ def main(argv=None):
                     "against sampling offset", fontsize=8)
     figure.tight_layout()
     sources = ", ".join(f"{corner} at wires {wires:g}" for (corner, wires), _, _ in runs)
-    figure.savefig(argv[-1], dpi=72,
-                   metadata={"Software": "python3 -m sevrx.plot_margin", "Description": f"generated from the lane margin scans of {sources}"})
+    stamp = {"Software": "python3 -m sevrx.plot_margin",
+             "Description": f"generated from the lane margin scans of {sources}"}
+    figure.savefig(argv[-1], dpi=72, metadata=stamp)
     return 0
 
 
