@@ -15,7 +15,8 @@ FOLDER = ROOT / "build/characterisation"
 
 # everything besides the corner's header and netlist that reaches the decks or the measurements
 SOURCES = ["sevrx/characterise.py", "sevrx/charcache.py", "sevrx/lane.py", "sevrx/slicer_noise.py", "sevrx/tx.py",
-           "sevrx/waves.py", "sevrx/wrdata.py", "spice/rx_path.sp", "build/channel3.sp", "bench/tx_model.sp"]
+           "sevrx/waves.py", "sevrx/wrdata.py", "spice/rx_path.sp", "spice/h1_wires.sp", "build/channel3.sp",
+           "bench/tx_model.sp"]
 
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
 
@@ -135,7 +136,7 @@ def characterisation(corner, conditions=None, wires=1.0, folder=FOLDER):
                     conditions.rfac, conditions.cfac, wires)
 
     def compute():
-        params, checks = characterise.characterise_with_checks(corner, conditions)
+        params, checks = characterise.characterise_with_checks(corner, conditions, wires)
         return {"params": params, "checks": checks}
 
     def check(data):

@@ -33,9 +33,9 @@ class Trained:
         return self.result["core_cycles"] * 32 * self.params.ui * 1e6
 
 
-def train(corner):
+def train(corner, wires=1.0):
     """Characterise the blocks at the corner, then let the RTL train the bit model from reset."""
-    found, cached = charcache.characterisation(corner)
+    found, cached = charcache.characterisation(corner, wires=wires)
     trained = train_on(found["params"], corner.folder, "")
     if trained.result["status"] != "done":
         raise LaneError(f"training ended in failure {trained.result.get('fail_code', '?')} "

@@ -34,7 +34,7 @@ class Corner:
 def test_second_bench_reads_the_characterisation_of_the_first(tmp_path, monkeypatch):
     calls = []
 
-    def fake(corner, conditions=None):
+    def fake(corner, conditions=None, wires=1.0):
         calls.append(corner.name)
         return json.loads(CASE.read_text()), {"fast": {}}
 
