@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth params test check lane signoff clean
+.PHONY: all deps netlists rtl synth params test check lane signoff clean margin
 all: netlists rtl
 
 deps:
@@ -64,3 +64,9 @@ synth:
 	mkdir -p $(BUILD)
 	yosys -q -l $(BUILD)/synth.log bench/logic/synth.ys > /dev/null
 
+
+# margin scan at ss_hot, 1x and 2x summer wire loads, from the last signoff run
+RUN := build/signoff/sevrx/spec
+margin:
+	$(PYTHON) -m sevrx.plot_margin $(RUN)/lane/ss_hot/margin.json $(RUN)/lane_wires2x/ss_hot/margin.json \
+	  doc/margin_ss_hot.png
