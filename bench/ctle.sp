@@ -48,6 +48,18 @@ end
 let peak_hz = frequency[best]
 let peak_ghz = real(peak_hz) / 1e9
 echo "peak_ghz = $&peak_ghz"
+
+* The same process and supply with every resistor and capacitor at 0.8, the
+* crossing where the degeneration is weakest against the pair's 1/gm
+alterparam rfac = 0.8
+alterparam cfac = 0.8
+reset
+ac dec 100 10meg 40g
+let gain_low = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+meas ac dc_gain_low_passives_db find gain_low at=10meg
+meas ac gain_6g_low_passives_db find gain_low at=6g
+let boost_low = gain_6g_low_passives_db - dc_gain_low_passives_db
+echo "boost_low_passives_db = $&boost_low"
 .endc
 
 .end

@@ -470,17 +470,17 @@ def integration_times(time, clock, first, second, vdd, drop, ui=UI):
 
 LOOP_CODE = TAP_TOP
 LOOP_WARMUP = 0.35e-9
-LOOP_STOP = 0.9e-9
+LOOP_STOP = 1.1e-9
 LOOP_CLOCK = 0.1e-9
 
 # The clock goes on at the stretch rate after LOOP_STOP, so one operating
 # point serves both rates. Its first rise is where the lane rate's next rise
-# would be, and one period of warm-up passes before anything is read. The
-# stop leaves two settling instants on each path and 20 ps to spare at the
-# slowest clock insertion.
+# would be, and one period of warm-up passes before anything is read. Each
+# rate keeps at least three settling instants on each path even with the
+# junction capacitance's later clock edges at ss_hot.
 FAST_FIRST = LOOP_CLOCK + 2 * UI * np.ceil((LOOP_STOP - LOOP_CLOCK) / (2 * UI))
 FAST_WARMUP = FAST_FIRST + 2 * FAST_UI
-FAST_STOP = 1.56e-9
+FAST_STOP = 1.8e-9
 
 
 @dataclass
