@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth params test check lane signoff clean
+.PHONY: all deps netlists rtl synth params test check lane signoff clean skewed
 all: netlists rtl
 
 deps:
@@ -42,6 +42,14 @@ lane: deps netlists rtl
 
 signoff: netlists rtl
 	signoff run signoff/sevrx.toml
+
+# Lane with the passives skewed against the process: ss_hot at 0.8 and
+# ff_cold at 1.2, each trained on the model of its own corner. About 40 CPU
+# minutes. Both corners run even when the first fails.
+skewed: deps netlists rtl
+	status=0; for corner in ss_hot_rc08 ff_cold_rc12; do \
+	  signoff sim bench/corners/crossed.toml crossed_lane --corner $$corner \
+	    --out $(BUILD)/skewed/$$corner || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
