@@ -1,4 +1,4 @@
-"""The lane or model command at a corner of bench/corners/crossed.toml."""
+"""The lane, model or offset command at a corner of bench/corners/crossed.toml."""
 
 import sys
 from pathlib import Path
@@ -6,15 +6,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sevrx import lane, model_bench  # noqa: E402
+from sevrx import lane, model_bench, offset  # noqa: E402
 
-# The lane and model commands accept only the locked corners, to catch a
+# The lane commands accept only the locked corners, to catch a
 # misspelt name, so the crossings are read from this configuration instead.
 lane.LIMITS = ROOT / "bench" / "corners" / "crossed.toml"
 
-COMMANDS = {"lane": lambda: lane.main([]), "model": model_bench.main}
+COMMANDS = {
+    "lane": lambda: lane.main([]),
+    "model": model_bench.main,
+    "offset": lambda: offset.main([]),
+}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
-        sys.exit(f"usage: {sys.argv[0]} lane|model")
+        sys.exit(f"usage: {sys.argv[0]} lane|model|offset")
     sys.exit(COMMANDS[sys.argv[1]]())
