@@ -264,3 +264,39 @@ A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
 alone in the same bench.
+
+Skewed passives
+---------------
+
+The locked corners pair slow process with resistors and capacitors at 1.2
+and fast process with 0.8. ``make skewed`` runs the lane with the passives
+skewed the other way, at ss_hot with rfac and cfac at 0.8 (ss_hot_rc08) and
+at ff_cold with 1.2 (ff_cold_rc12), each on codes that the RTL trained on the
+bit model of its own corner. Both corners are defined in
+``bench/corners/crossed.toml``, which CI does not run. Unlike the tables
+above, these runs carry the source and drain junction areas of every device.
+The figures are from the same ``signoff sim`` commands that the target runs,
+with their output under ``/tmp``.
+
+================================ ============ ============ =====================
+Figure                           ss_hot_rc08  ff_cold_rc12 Limit
+================================ ============ ============ =====================
+bit errors, data and error path  0            0            0
+bits compared                    135          135          at least 127
+eye height at the slicer input   60.2 mV      202 mV       40 mVppd at ss
+model eye, same bits and codes   69.1 mV      194 mV
+model against transistors        15.3%        6.6%         at most 20%
+energy per bit, VDD              0.651 pJ     0.556 pJ
+h1 code, even / odd              17 / 16      4 / 2
+h2 code, even / odd              5 / 5        -2 / -2
+level code, even / odd           33 / 33      66 / 66
+clock insertion to the slicers   28.9 ps      19.6 ps
+CPU time of the bench            985 s        1135 s
+================================ ============ ============ =====================
+
+Both lanes recover every bit. At ss_hot_rc08 the eye is less than half of
+the locked ss_hot figure, with the CTLE giving only 4.6 dB of boost there
+against 6 dB, and the bit model's estimate at 1e-12 falls to 25.5 mV, below
+the specification's 30 mVppd. That miss stands in ``signoff/pending``, and
+``doc/corners.rst`` has the block figures at each crossing and a CTLE source
+network that brings the estimate back to 37 mV.
