@@ -10,8 +10,10 @@ with b, a and d taken as +-1, h_p and x_a,p the pulse responses sampled at the
 path's own instant, f_p the share of the h1 step settled by that instant, and
 every LSB signed as the characterisation measured it (a positive code lowers
 the output, so LSB_O, LSB_h1 and LSB_h2 come out negative). The data slicer
-decides d = +1 when y + s_d > LSB_td (td - 32), and the error slicer decides
-e = +1 when y + s_e > s L LSB_L + LSB_te (te - 32), s = +1 for pol low.
+decides d = +1 when y + s_d > P_d + LSB_td (td - 32), and the error slicer
+decides e = +1 when y + s_e > P_e + s L LSB_L + LSB_te (te - 32), s = +1 for
+pol low. P_d and P_e are the nominal slicers' switching points at the centre
+trim code and level 0, which training trims out as it would on the lane.
 """
 
 import json
@@ -49,6 +51,21 @@ def _per_path(table, name):
     return {path: _number(table[path], f"{name}.{path}") for path in PATHS}
 
 
+def _slicer_points(table):
+    """Nominal switching points per path and slicer; a file from before they were measured gives zeros."""
+    if table is None:
+        return {path: {"data": 0.0, "error": 0.0} for path in PATHS}
+    if not isinstance(table, dict) or set(table) != set(PATHS):
+        raise ModelError("slicer_point_v must give one entry for each of the paths e and o")
+    points = {}
+    for path in PATHS:
+        entry = table[path]
+        if not isinstance(entry, dict) or set(entry) != {"data", "error"}:
+            raise ModelError(f"slicer_point_v.{path} must give the data and error slicer")
+        points[path] = {kind: _number(entry[kind], f"slicer_point_v.{path}.{kind}") for kind in ("data", "error")}
+    return points
+
+
 @dataclass
 class Params:
     """Block figures of one corner, as `python3 -m sevrx.characterise` writes them."""
@@ -65,6 +82,7 @@ class Params:
     noise_front_end: float
     noise_slicer: float
     source: dict = field(default_factory=dict)
+    slicer_point: dict = field(default_factory=lambda: {path: {"data": 0.0, "error": 0.0} for path in PATHS})
 
     @classmethod
     def load(cls, path):
@@ -94,7 +112,8 @@ class Params:
                          aperture=_per_path(data.get("aperture_s", {"e": 0.0, "o": 0.0}), "aperture_s"),
                          lsb=lsb, h1_settled=_per_path(data["h1_settled"], "h1_settled"),
                          noise_front_end=_number(noise["front_end"], "noise_v_rms.front_end"),
-                         noise_slicer=_number(noise["slicer"], "noise_v_rms.slicer"), source=data)
+                         noise_slicer=_number(noise["slicer"], "noise_v_rms.slicer"), source=data,
+                         slicer_point=_slicer_points(data.get("slicer_point_v")))
         except KeyError as error:
             raise ModelError(f"the characterisation lacks {error}") from error
         if not params.dt > 0 or not params.ui > 0:
@@ -302,9 +321,10 @@ class BitModel:
         """Switching points of the data and error slicers, input-referred offsets included."""
         lsb = self.params.lsb
         offsets = self.impairments.slicer_offset_v[path]
+        nominal = self.params.slicer_point[path]
         sign = 1.0 - 2.0 * codes["polarity"]
-        data = lsb["trim_data"][path] * (codes["trim_data"] - TRIM_CENTRE) - offsets["data"]
-        error = (sign * codes["level"] * lsb["level"][path]
+        data = nominal["data"] + lsb["trim_data"][path] * (codes["trim_data"] - TRIM_CENTRE) - offsets["data"]
+        error = (nominal["error"] + sign * codes["level"] * lsb["level"][path]
                  + lsb["trim_error"][path] * (codes["trim_error"] - TRIM_CENTRE) - offsets["error"])
         return data, error
 

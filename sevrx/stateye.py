@@ -307,7 +307,8 @@ def path_setup(params, path, instant, codes, gain=1.0, impairments=None, offset_
     lsb = params.lsb
     taps = Taps(lsb["h1"][path] * codes["h1"], lsb["h2"][path] * codes["h2"], params.h1_settled[path])
     summer = params.y0 + offset_v + lsb["offset"][path] * codes["offset"]
-    slicer = lsb["trim_data"][path] * (codes.get("trim_data", TRIM_CENTRE) - TRIM_CENTRE)
+    slicer = params.slicer_point[path]["data"] + lsb["trim_data"][path] * (codes.get("trim_data", TRIM_CENTRE)
+                                                                            - TRIM_CENTRE)
     if impairments is not None:
         summer += impairments.path_offset_v[path] + impairments.offset_after_cal_v[path]
         slicer -= impairments.slicer_offset_v[path]["data"]

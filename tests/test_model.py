@@ -118,6 +118,56 @@ def test_trim_raises_the_switching_point():
         assert np.all(d == expected)
 
 
+def with_points(tmp_path, data_point, error_point):
+    data = json.loads(open(CASE).read())
+    data["slicer_point_v"] = {path: {"data": data_point, "error": error_point} for path in "eo"}
+    written = tmp_path / "points.json"
+    written.write_text(json.dumps(data))
+    return model.Params.load(written)
+
+
+def cal_words(found, level_v, **changes):
+    impaired = model.Impairments(path_offset_v={"e": level_v, "o": level_v})
+    bench = model.BitModel(found, {"e": 480e-12, "o": 480e-12}, noise=False, impairments=impaired)
+    setting = codes(**changes)
+    setting["cal"] = 1
+    return bench.words(setting, 2)
+
+
+def test_nominal_switching_points_move_both_slicers(tmp_path):
+    found = with_points(tmp_path, -0.004, 0.006)
+    # data slicer at -4 mV, error slicer at +6 mV, trims at the centre
+    for level_v, data_bit, error_bit in ((-0.003, 1, 0), (-0.005, 0, 0), (0.005, 1, 0), (0.007, 1, 1)):
+        d, e = cal_words(found, level_v)
+        assert np.all(d == data_bit) and np.all(e == error_bit)
+    # without the points both slicers switch at zero
+    d, e = cal_words(params(), -0.003)
+    assert not d.any() and not e.any()
+    d, e = cal_words(params(), 0.005)
+    assert d.all() and e.all()
+
+
+def test_trim_cancels_a_nominal_switching_point(tmp_path):
+    found = with_points(tmp_path, -0.004, -0.004)
+    # two codes of 2.5 mV put the data slicer at +1 mV, one leaves the error slicer at -1.5 mV
+    d, e = cal_words(found, 0.0, trim_data=34, trim_error=33)
+    assert not d.any() and e.all()
+
+
+def test_garbled_or_missing_switching_points(tmp_path):
+    assert params().slicer_point == {"e": {"data": 0.0, "error": 0.0}, "o": {"data": 0.0, "error": 0.0}}
+    data = json.loads(open(CASE).read())
+    broken = tmp_path / "broken.json"
+    for garbled in ({"e": {"data": 0.001}, "o": {"data": 0.001}},
+                    {"e": {"data": "low", "error": 0.0}, "o": {"data": 0.0, "error": 0.0}},
+                    {"e": {"data": 0.0, "error": 0.0}},
+                    [0.0, 0.0]):
+        data["slicer_point_v"] = garbled
+        broken.write_text(json.dumps(data))
+        with pytest.raises(model.ModelError):
+            model.Params.load(broken)
+
+
 def test_the_pattern_continues_across_calls():
     stream = model.Stream(7, 1)
     joined = np.concatenate([stream.take(5), stream.take(200), stream.take(3)])

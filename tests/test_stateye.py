@@ -289,3 +289,15 @@ def test_command_fails_on_a_missing_or_garbled_file(tmp_path, capsys):
     garbled.write_text(json.dumps(data))
     assert stateye.main([str(garbled)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_nominal_data_switching_point_enters_the_offset(tmp_path):
+    data = json.loads(open("tests/cases/params_synthetic.json").read())
+    plain = model.Params.from_dict(data)
+    data["slicer_point_v"] = {path: {"data": -0.004, "error": 0.002} for path in "eo"}
+    moved = model.Params.from_dict(data)
+    codes = {"h1": 0, "h2": 0, "offset": 0, "trim_data": 33}
+    before = stateye.path_setup(plain, "e", 480e-12, codes)
+    after = stateye.path_setup(moved, "e", 480e-12, codes)
+    # a slicer that switches 4 mV low sees the summer 4 mV higher
+    assert after.offset_v - before.offset_v == pytest.approx(0.004, abs=1e-12)
