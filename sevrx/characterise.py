@@ -611,11 +611,26 @@ APERTURE_SPAN = (0.0, 100e-12)
 APERTURE_EDGE = 5e-12
 SLICER_CLOCK = 50e-12
 SLICER_STOP = 0.2e-9
+# The nominal slicers sit at the centre code and level 0, where the trim
+# starts. A narrow span puts 8 steps within 0.25 mV.
+NOMINAL_SPAN = (-0.03, 0.03)
 
 
 def trim_slicers():
     """(name, kind, trim code) of the slicers on the bisection bench."""
     return [(f"{kind}_{code}", kind, code) for kind in ("data", "error") for code in (0, TRIM_CENTRE, TRIM_TOP)]
+
+
+def nominal_slicers():
+    """(name, kind, trim code) of the data and error slicer as the trim finds them, level 0."""
+    return [(f"{kind}_nominal", kind, TRIM_CENTRE) for kind in ("data", "error")]
+
+
+def search_spans():
+    spans = {name: SEARCH_SPANS[kind] for name, kind, _ in trim_slicers()}
+    spans.update({name: NOMINAL_SPAN for name, _, _ in nominal_slicers()})
+    spans["aperture"] = APERTURE_SPAN
+    return spans
 
 
 def slicer_deck(corner, common_mode, levels, step_time, data_file):
@@ -626,6 +641,8 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
     slicers' thresholds are vcm_ref, and each error slicer has its own
     threshold DAC at level 64, pol low. One DAC shared by the three error
     slicers lowered their switching points by 3 mV and their trim LSB by 2%.
+    A third clock buffer drives the two nominal slicers alone, as a path's
+    ck_e does in the lane, and their error slicer's DAC is at level 0.
     """
     vdd = corner.vdd
     lines = deck_header(corner, "slicer trim and aperture", [])
@@ -633,12 +650,13 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias",
               f"Vcm cm 0 {common_mode:.6f}"]
     level = " ".join("supply" if (SLICER_LEVEL >> bit) & 1 else "0" for bit in range(7))
+    level_zero = " ".join(["0"] * 7)
 
     # two clock buffers from one bench clock, each ck_e driving its own slicers
     for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
         points = clock_points(SLICER_CLOCK, SLICER_STOP, vdd, None, delay, invert)
         lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
-    for buffer in ("a", "b"):
+    for buffer in ("a", "b", "c"):
         lines += [f"Rck{buffer}p ckp_src cki{buffer}_p 50", f"Rck{buffer}n ckn_src cki{buffer}_n 50",
                   f"xclk{buffer} cki{buffer}_p cki{buffer}_n ck_{buffer} cko_{buffer} supply 0 clkbuf",
                   f"cck_{buffer} ck_{buffer} 0 {{0.5f*cfac}}"]
@@ -648,12 +666,17 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
     step = (f"PWL(0 {-APERTURE_AMPLITUDE / 2:.6f} {start * 1e12:.4f}p {-APERTURE_AMPLITUDE / 2:.6f} "
             f"{(start + APERTURE_EDGE) * 1e12:.4f}p {APERTURE_AMPLITUDE / 2:.6f})")
     slicers.append(("aperture", "data", TRIM_CENTRE, step))
-    for index, (name, kind, code, drive) in enumerate(slicers):
-        clock = "ck_a" if index < 4 else "ck_b"
+    clocks = {name: "ck_a" if index < 4 else "ck_b" for index, (name, *_) in enumerate(slicers)}
+    for name, kind, code in nominal_slicers():
+        slicers.append((name, kind, code, f"{levels[name] / 2:.6f}"))
+        clocks[name] = "ck_c"
+    for name, kind, code, drive in slicers:
+        clock = clocks[name]
         threshold = "vcm_ref vcm_ref"
         if kind == "error":
             threshold = f"th_{name}_p th_{name}_n"
-            lines.append(f"xthr_{name} {level} 0 vcm_ref {threshold} supply 0 thr_dac")
+            dac = level_zero if clock == "ck_c" else level
+            lines.append(f"xthr_{name} {dac} 0 vcm_ref {threshold} supply 0 thr_dac")
             lines += [f"c_th_{name}_{leg} th_{name}_{leg} 0 {{0.15f*cfac}}" for leg in "pn"]
         lines += [f"Vin_{name}_p src_{name}_p cm {drive}", f"Vin_{name}_n cm src_{name}_n {drive}",
                   f"Rin_{name}_p src_{name}_p in_{name}_p {{{SLICER_SOURCE_R}*rfac}}",
@@ -678,10 +701,10 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
 
 
 def slicer_search(corner, common_mode):
-    """Switching point of each trim slicer and the aperture, each by bisection over SEARCH_STEPS runs."""
-    low = {name: SEARCH_SPANS[kind][0] for name, kind, _ in trim_slicers()}
-    high = {name: SEARCH_SPANS[kind][1] for name, kind, _ in trim_slicers()}
-    low["aperture"], high["aperture"] = APERTURE_SPAN
+    """Switching point of each trim and nominal slicer and the aperture, each by bisection over SEARCH_STEPS runs."""
+    spans = search_spans()
+    low = {name: span[0] for name, span in spans.items()}
+    high = {name: span[1] for name, span in spans.items()}
     edges = []
     nodeset = None
     for _ in range(SEARCH_STEPS):
@@ -708,11 +731,9 @@ def slicer_search(corner, common_mode):
             else:
                 low[name] = middle[name]
 
-    spans = dict(SEARCH_SPANS, aperture=APERTURE_SPAN)
-    kinds = {name: kind for name, kind, _ in trim_slicers()}
     points = {}
     for name in low:
-        span = spans[kinds.get(name, "aperture")]
+        span = spans[name]
         if low[name] == span[0] or high[name] == span[1]:
             raise CharacteriseError(f"slicer {name} switches outside its search span {span}")
         points[name] = (low[name] + high[name]) / 2
@@ -857,9 +878,10 @@ def characterise_with_checks(corner, conditions=None):
     Three benches run in turn: the front end with both paths for the DAC
     probes, the steps and the noise; the clocked loop for the clock insertion,
     the h1 settling and the slicers' integration time; and the slicers alone
-    for their trims, aperture and gm. The even and odd slicers are the same
-    cell with the same loads, so the trim LSBs and the aperture measured on
-    the bench's slicers are given for both paths. The loop runs at the lane
+    for their trims, nominal switching points, aperture and gm. The even and
+    odd slicers are the same cell with the same loads, so the trim LSBs, the
+    nominal switching points and the aperture measured on the bench's slicers
+    are given for both paths. The loop runs at the lane
     rate and then at 14 Gb/s, and the checks carry the parameter file of the
     stretch rate under "fast".
     """
@@ -975,6 +997,8 @@ def characterise_with_checks(corner, conditions=None):
         "h1_settled": lane["settled"],
         "noise_v_rms": noise(lane["integration"]),
         "trim_reach_v": common_reach(reach),
+        "slicer_point_v": {path: {"data": points["data_nominal"], "error": points["error_nominal"]}
+                           for path in "eo"},
     }
     extra = {"summer_cm_v": cm, "level_pol_ratio": max(level_ratio.values(), key=lambda ratio: abs(ratio + 1)), "gm_input_s": gm["gm_input"],
              "gm_others_s": gm["gm_others"], "integration_s": lane["integration"], "pmos_vth_v": found["pmos_vth"],
@@ -1044,6 +1068,8 @@ def figures(params, checks):
     result["slicer_pmos_vth_v"] = checks["pmos_vth_v"]
     result["step_tail_drift_pct"] = checks["step_drift"] * 100
     result["error_threshold_gain"] = checks["threshold_gain"]
+    for kind in ("data", "error"):
+        result[f"slicer_point_{kind}_mv"] = params["slicer_point_v"]["e"][kind] * 1e3
     fast = checks["fast"]
     for path in "eo":
         result[f"insertion_{path}_14g_ps"] = fast["insertion_s"][path] * 1e12
