@@ -1,13 +1,14 @@
-* sevrx threshold: error-slicer switching point against +L and -L on one path
+* sevrx threshold: trimmed error-slicer switching point against +L and -L on one path
 
 .param wires=1
 .param ui=83.33p
 .option rshunt=1e9
 
-* level code bits, polarity and the ramp of the summer input for one run
+* level code bits, polarity, error trim bits and the ramp of the summer input
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 polarity=0
+.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=1
 .param ramp_start=0 ramp_stop=0
-.param ramp_begin=150p decisions=7
+.param ramp_begin=150p decisions=10
 .csparam ui={ui}
 .csparam decisions={decisions}
 .csparam ramp_begin={ramp_begin}
@@ -26,7 +27,7 @@ xclk ckp ckn ck_e ck_o vdd 0 clkbuf
 ccko ck_o 0 {0.5f*cfac}
 
 * Summer input: a slow differential ramp about the CTLE output level, behind
-* the CTLE's own output resistance.
+* the CTLE's own output resistance. A ramp held at zero is the cal zero.
 vcmin cm_in 0 {0.74*vdd}
 vramp ramp 0 dc 0 pwl(0 {ramp_start} {ramp_begin} {ramp_start}
 + {ramp_begin+decisions*2*ui} {ramp_stop} {ramp_begin+(decisions+1)*2*ui} {ramp_stop})
@@ -44,15 +45,21 @@ vb4 lc4 0 {b4*vdd}
 vb5 lc5 0 {b5*vdd}
 vb6 lc6 0 {b6*vdd}
 vpol pol 0 {polarity*vdd}
+vt0 te0 0 {t0*vdd}
+vt1 te1 0 {t1*vdd}
+vt2 te2 0 {t2*vdd}
+vt3 te3 0 {t3*vdd}
+vt4 te4 0 {t4*vdd}
+vt5 te5 0 {t5*vdd}
 
-* even path, taps at zero with the h1 steering held, trims at their centre
+* even path, taps at zero with the h1 steering held, data trim at its centre
 xpath in_p in_n ck_e vdd 0 q_h1 q_h1b d e
 + 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 pol
 + 0 0 0 0 0 vdd
-+ 0 0 0 0 0 vdd
++ te0 te1 te2 te3 te4 te5
 + vb_sum vb_tap vcm_ref vdd 0 rx_path
 
 * h1 wires to the other path, demux inputs
@@ -62,6 +69,12 @@ cd d 0 {1f*cfac}
 ce e 0 {1f*cfac}
 cinp in_p 0 {0.5f*cfac}
 cinn in_n 0 {0.5f*cfac}
+cte0 te0 0 {0.15f*cfac}
+cte1 te1 0 {0.15f*cfac}
+cte2 te2 0 {0.15f*cfac}
+cte3 te3 0 {0.15f*cfac}
+cte4 te4 0 {0.15f*cfac}
+cte5 te5 0 {0.15f*cfac}
 
 .control
 set num_threads=1
@@ -87,86 +100,247 @@ let half = v(vdd)[0]/2
 set half = $&half
 set transfer = $curplot
 
-* Each run ramps the summer output upwards across s L lsb, from window mV
-* below to window mV above, over the given number of decisions.
-set window = 6m
+* Error trim with cal asserted: level 0 and the summer input at zero. As in
+* the logic, a majority of ones raises the trim code by one and a majority
+* of zeros lowers it, until the vote turns over, and a tied vote ends the
+* trim at once. Each code gets the votes of clocks 1 to 4, so that the latch
+* has left its operating point. Near its switching point the slicer remembers
+* its last decision by about half a millivolt and may alternate, which ties
+* the vote as noise does on the lane. The summer output at clock 1 is the cal
+* zero, which the trim centres the slicer on and every switching point below
+* is taken from.
+alterparam b6 = 0
+reset
+set trim = 32
+set direction = 0
+set walking = 1
+set walked = 0
+set balanced = 0
+repeat 8
+  if $walking = 1
+    setplot $transfer
+    let bit = 0
+    while bit < 6
+      let value = floor($trim/2^bit) % 2
+      alterparam t$&bit = $&value
+      let bit = bit + 1
+    end
+    reset
+    let tstop = ramp_begin + 6*2*ui
+    tran 0.5p $&tstop 0 2p
+    meas tran first_edge when v(ck_e)=$half rise=1
+    let t_edge = first_edge + 2*ui
+    let diff = v(xpath.sum_p) - v(xpath.sum_n)
+    meas tran zero find diff at=$&t_edge
+    set cal_zero = $&zero
+    let sum = 0
+    let n = 1
+    while n < 5
+      let t_held = first_edge + (n + 1)*2*ui - 2p
+      meas tran decision find v(e) at=$&t_held
+      let sum = sum - 1
+      if decision > $half
+        let sum = sum + 2
+      end
+      let n = n + 1
+    end
+    let vote = 0
+    if sum > 0
+      let vote = 1
+    end
+    if sum < 0
+      let vote = -1
+    end
+    if $direction = 0
+      set direction = $&vote
+    end
+    let turned = vote*($direction)
+    if turned < 0
+      set walking = 0
+    end
+    if vote = 0
+      set walking = 0
+      set balanced = 1
+    end
+    if $walking = 1
+      let next = $trim + vote
+      set trim = $&next
+      let count = $walked + 1
+      set walked = $&count
+      if next < 0
+        set walking = 0
+        set failed = 1
+      end
+      if next > 63
+        set walking = 0
+        set failed = 1
+      end
+    end
+  end
+end
+if $walking = 1
+  set failed = 1
+end
+echo "error_trim_walk = $walked"
+let zero_mv = 1e3*$cal_zero
+echo "cal_zero_mv = $&zero_mv"
+if $failed = 1
+  echo "threshold: the error trim search did not turn over"
+end
+let lower = $trim
+if $balanced = 0
+  if $direction > 0
+    let lower = $trim - 1
+  end
+end
+set lower = $&lower
+let upper = lower + 1
+set upper = $&upper
+
+* Each run ramps the summer output upwards across the cal zero plus s L lsb,
+* first over window mV either side of it and then over the band that the
+* first ramp found, widened by margin mV below and reach mV above. In the
+* band the decisions may alternate, so the switching point is the middle of
+* the first and the last turn from 0 to 1. Runs 1 and 2 find the switching
+* points of the last two trim codes at level 0, and the trim ends on the one
+* nearer the cal zero, as the logic's vote does.
+set window = 8m
+set margin = 0.3m
+set reach = 1.5m
 set worst = 0
-foreach run 1 2 3 4
+foreach run 1 2 3 4 5 6
   if $run = 1
+    set tag = trim_lower
+    set code = 0
+    set sign = 1
+    set trim = $lower
+  end
+  if $run = 2
+    set tag = trim_upper
+    set code = 0
+    set sign = 1
+    set trim = $upper
+  end
+  if $run = 3
     set tag = pos64
     set code = 64
     set sign = 1
+    set trim = $chosen
   end
-  if $run = 2
+  if $run = 4
     set tag = pos40
     set code = 40
     set sign = 1
   end
-  if $run = 3
+  if $run = 5
     set tag = neg40
     set code = 40
     set sign = -1
   end
-  if $run = 4
+  if $run = 6
     set tag = neg64
     set code = 64
     set sign = -1
   end
   setplot $transfer
-  let expected = $sign*$code*$lsb
-  let low = expected - $window
-  let high = expected + $window
-  meas dc start find level when out=$&low
-  meas dc stop find level when out=$&high
-  alterparam ramp_start = $&start
-  alterparam ramp_stop = $&stop
   let bit = 0
   while bit < 7
     let value = floor($code/2^bit) % 2
     alterparam b$&bit = $&value
     let bit = bit + 1
   end
+  let bit = 0
+  while bit < 6
+    let value = floor($trim/2^bit) % 2
+    alterparam t$&bit = $&value
+    let bit = bit + 1
+  end
   let pol = (1 - $sign)/2
   alterparam polarity = $&pol
+  let expected = $sign*$code*$lsb
   set expected = $&expected
-  reset
+  let low = $cal_zero + expected - $window
+  let high = $cal_zero + expected + $window
+  set low = $&low
+  set high = $&high
+  set found = 1
+  let step_mv = 0
+  let band_mv = 0
+  let point_mv = 999
 
-  let tstop = ramp_begin + (decisions + 1)*2*ui
-  tran 0.5p $&tstop 0 2p
-  let diff = v(xpath.sum_p) - v(xpath.sum_n)
-  let th = v(xpath.th_p) - v(xpath.th_n)
-  meas tran first_edge when v(ck_e)=$half rise=1
+  foreach pass 1 2
+    if $found = 1
+      setplot $transfer
+      meas dc start find level when out=$low
+      meas dc stop find level when out=$high
+      alterparam ramp_start = $&start
+      alterparam ramp_stop = $&stop
+      reset
+      let tstop = ramp_begin + (decisions + 1)*2*ui
+      tran 0.5p $&tstop 0 2p
+      let diff = v(xpath.sum_p) - v(xpath.sum_n)
+      let th = v(xpath.th_p) - v(xpath.th_n)
+      meas tran first_edge when v(ck_e)=$half rise=1
 
-  * Decision n is taken at edge n and held by the latch until edge n+1.
-  let n = 0
-  let change = -1
-  let below = 0
-  let above = 0
-  let total = decisions + 1
-  while n < total
-    let t_edge = first_edge + n*2*ui
-    let t_held = t_edge + 2*ui - 2p
-    meas tran sample find diff at=$&t_edge
-    meas tran decision find v(e) at=$&t_held
-    if change < 0
-      if decision > $half
-        let change = n
-        let above = sample
-      else
-        let below = sample
+      * Decision n is taken at edge n and held by the latch until edge n+1.
+      let n = 0
+      let turns = 0
+      let opening = 0
+      let prior = 0
+      let previous = 0
+      let total = decisions + 1
+      while n < total
+        let t_edge = first_edge + n*2*ui
+        let t_held = t_edge + 2*ui - 2p
+        meas tran sample find diff at=$&t_edge
+        meas tran decision find v(e) at=$&t_held
+        let taken = 0
+        if decision > $half
+          let taken = 1
+        end
+        if n = 0
+          let opening = taken
+        else
+          if taken > prior
+            if turns = 0
+              let first_below = previous
+              let first_above = sample
+            end
+            let last_below = previous
+            let last_above = sample
+            let turns = turns + 1
+          end
+        end
+        let previous = sample
+        let prior = taken
+        let n = n + 1
+      end
+
+      * A ramp that opens on a one or ends on a zero has not crossed the
+      * switching point, and the run fails.
+      if opening = 1
+        set found = 0
+      end
+      if prior = 0
+        set found = 0
+      end
+      if $found = 1
+        let low = first_below - $margin
+        let high = last_above + $reach
+        set low = $&low
+        set high = $&high
+        let step_mv = 1e3*(first_above - first_below)
+        let band_mv = 1e3*(last_below + last_above - first_below - first_above)/2
+        let point_mv = 1e3*((first_below + first_above + last_below + last_above)/4 - $cal_zero)
       end
     end
-    let n = n + 1
   end
 
-  * A change at the first edge or none at all means that the switching point
-  * lies outside the window, and the run fails.
-  if change < 1
+  if $found = 0
     set failed = 1
     let point_mv = 999
     let err_mv = 999
   else
-    let point_mv = 1e3*(below + above)/2
     let err_mv = point_mv - 1e3*$expected
   end
   let expected_mv = 1e3*$expected
@@ -174,28 +348,53 @@ foreach run 1 2 3 4
   meas tran th_run avg th from=$&first_edge to=$&t_last
   let th_mv = 1e3*th_run
   echo "threshold_{$tag}_mv = $&point_mv"
+  echo "band_{$tag}_mv = $&band_mv"
   set point_$tag = $&point_mv
-  echo "expected_{$tag}_mv = $&expected_mv"
-  echo "thr_dac_{$tag}_mv = $&th_mv"
-  echo "error_{$tag}_mv = $&err_mv"
-  if abs(err_mv) > $worst
-    let worst = abs(err_mv)
-    set worst = $&worst
+  set step_$tag = $&step_mv
+
+  if $run = 2
+    * the nearer of the two trim codes, and what it leaves at the cal zero
+    set chosen = $upper
+    let residual = $point_trim_upper
+    if abs($point_trim_lower) < abs($point_trim_upper)
+      set chosen = $lower
+      let residual = $point_trim_lower
+    end
+    if $balanced = 1
+      set chosen = $lower
+      let residual = $point_trim_lower
+    end
+    echo "error_trim_lower = $lower"
+    echo "error_trim = $chosen"
+    echo "error_trim_residual_mv = $&residual"
+  end
+  if $run > 2
+    echo "expected_{$tag}_mv = $&expected_mv"
+    echo "thr_dac_{$tag}_mv = $&th_mv"
+    echo "error_{$tag}_mv = $&err_mv"
+    if abs(err_mv) > $worst
+      let worst = abs(err_mv)
+      set worst = $&worst
+    end
   end
 end
 
-* The mean of a code's two switching points is the slicer's own offset.
-* Training trims it out, but error_threshold_err_mv keeps it.
+* The mean of a code's two switching points is what the trim left of the
+* slicer's own offset, and half their difference over L lsb is the gain of
+* the threshold pair against the input pair. Switching points are printed
+* from the cal zero.
 let offset_64 = ($point_pos64 + $point_neg64)/2
 let offset_40 = ($point_pos40 + $point_neg40)/2
+let gain_64 = 100*(($point_pos64 - $point_neg64)/(2e3*64*$lsb) - 1)
 echo "slicer_offset_64_mv = $&offset_64"
 echo "slicer_offset_40_mv = $&offset_40"
-let step_mv = 1e3*2*$window/decisions
-echo "threshold_step_mv = $&step_mv"
-echo "error_threshold_err_mv = $worst"
+echo "threshold_gain_64_pct = $&gain_64"
+echo "threshold_step_mv = $step_pos64"
 if $failed = 1
-  echo "threshold: a switching point lies outside its window"
+  echo "threshold: a switching point lies outside its ramp"
+  set worst = 999
 end
+echo "error_threshold_err_mv = $worst"
 .endc
 
 .end
