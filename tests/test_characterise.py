@@ -438,3 +438,24 @@ def test_nodeset_goes_ahead_of_the_control_section():
     text = ch.with_nodeset(deck, [".nodeset v(a)=0.5"])
     assert text.index(".nodeset v(a)=0.5") < text.index(".control")
     assert text.startswith("* title\n")
+
+
+# nominal slicers
+
+def test_nominal_slicers_sit_at_level_zero_on_their_own_clock(tmp_path):
+    corner = ch.Corner("tt", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    spans = ch.search_spans()
+    levels = {name: 0.001 for name in spans}
+    text, nodes = ch.slicer_deck(corner, 0.49, levels, ch.SLICER_CLOCK, "slicer.dat")
+    lines = text.splitlines()
+    for name, kind, code in ch.nominal_slicers():
+        assert code == ch.TRIM_CENTRE and spans[name] == ch.NOMINAL_SPAN
+        slicer = next(line for line in lines if line.startswith(f"xs_{name} "))
+        assert slicer.split()[-6] == "ck_c"
+        assert f"v(q_{name})" in nodes
+    dac = next(line for line in lines if line.startswith("xthr_error_nominal "))
+    assert dac.split()[1:8] == ["0"] * 7
+    # the trim slicers keep their level 64 DAC and their two buffers
+    dac = next(line for line in lines if line.startswith("xthr_error_32 "))
+    assert dac.split()[7] == "supply"
+    assert sum(line.split()[-6] == "ck_c" for line in lines if line.startswith("xs_")) == 2
