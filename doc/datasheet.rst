@@ -210,8 +210,19 @@ Bias and error threshold
 Each bias line has its own replica of its stage, with the tail copy at the
 tail's own drain voltage, so each tail holds its share of 0.26 vdd across its
 load. The bias bench loads the cell with a CTLE and a summer with its three
-tap DACs, and the threshold bench ramps the summer output of one path slowly
-across +L and -L with the clock running and the lane's own ``thr_dac``.
+tap DACs.
+
+The threshold bench drives one path's summer input from the bench with the
+clock running and the lane's own ``thr_dac``. It first trims the error slicer
+as the logic does, with cal asserted (level 0 and the summer input at zero).
+Each code gets the vote of four clocks and the code steps toward the majority
+until the vote turns over or ties, and the trim then ends on whichever of its
+last two codes switches nearer the cal zero. It then ramps the summer output
+slowly upwards across +L and -L at codes 40 and 64, once coarsely and once in
+steps of 0.3 to 0.4 mV a clock. Near its switching point the slicer
+remembers its last decision and alternates on a fixed input, so the switching
+point is taken as the middle of the first and the last turn from 0 to 1,
+measured from the cal zero.
 
 =============================================== ======== ======== ======== ======== ==============
 Figure                                          tt       ss_hot   ss_cold  ff_cold  Limit
@@ -219,18 +230,26 @@ Figure                                          tt       ss_hot   ss_cold  ff_co
 worst tail against its target                   2.8%     3.7%     3.9%     3.6%     at most 5%
 summer common mode less vcm_ref                 -2.7 mV  -4.2 mV  -3.2 mV  -2.3 mV
 bias cell supply current (iref excluded)        337 uA   277 uA   273 uA   430 uA
-error-slicer switching point against L x LSB    3.97 mV  5.31 mV  2.32 mV  4.98 mV  at most 5 mV
-slicer offset at trim centre (no mismatch)      -1.8 mV  -2.5 mV  -1.1 mV  -1.7 mV
+error-slicer switching point against L x LSB    2.41 mV  3.97 mV  2.21 mV  1.64 mV  at most 5 mV
+error trim found at the cal zero                32       32       32       32
+trimmed switching point at level 0              -0.33 mV -0.27 mV -0.29 mV -0.37 mV
+mean of the +L and -L points, code 64           -0.79 mV -0.90 mV -0.84 mV -0.89 mV
+threshold pair against L x LSB, code 64         +1.5%    +3.0%    +1.3%    +0.7%
+width of the decision band, code 64             0.70 mV  1.40 mV  0.36 mV  0.66 mV
 level LSB of ``thr_dac``                        1.685 mV 1.598 mV 1.601 mV 1.769 mV
+CPU time of the bench                           402 s    397 s    467 s    425 s
 =============================================== ======== ======== ======== ======== ==============
 
-The error threshold misses its 5 mV at ss_hot. The switching points at +L lie
-within 0.4 mV of L times the LSB, and those at -L lie 2.0 to 5.3 mV beyond it,
-because the untrimmed nominal slicer switches 1 to 2.5 mV below zero and the
-threshold pair gives about 2.5% more than the DAC's step. In operation the trim
-would take out the slicer's own part, but the bit model does not yet carry the
-slicer's nominal offset, so the codes that it trains leave the trims at their
-centre. The row stays in ``signoff/pending``.
+The row is met at every corner. The untrimmed slicer already switches within
+0.4 mV of the cal zero, so the trim stays at 32. What is left at ±L is the
+threshold pair, which acts 0.7 to 3% stronger than the ``thr_dac`` step, and
+an offset of about 0.5 mV at ±L that a trim at level 0 cannot see. About 40%
+of the gain at ss_hot comes from the common mode, because the threshold pair's
+gates sit at ``vcm_ref`` and the input pair's at the summer output, 5.7 mV
+lower on this bench.
+The first version of the bench read the lower edge of the decision band in
+steps of 1.7 mV with the trims at 32, and gave 3.97, 5.31, 2.32 and 4.98 mV
+at tt, ss_hot, ss_cold and ff_cold (``doc/failures/error_threshold.rst``).
 
 Slicer offset after trim
 ------------------------
