@@ -102,13 +102,12 @@ set transfer = $curplot
 
 * Error trim with cal asserted: level 0 and the summer input at zero. As in
 * the logic, a majority of ones raises the trim code by one and a majority
-* of zeros lowers it, until the vote turns over, and a tied vote ends the
-* trim at once. Each code gets the votes of clocks 1 to 4, so that the latch
-* has left its operating point. Near its switching point the slicer remembers
-* its last decision by about half a millivolt and may alternate, which ties
-* the vote as noise does on the lane. The summer output at clock 1 is the cal
-* zero, which the trim centres the slicer on and every switching point below
-* is taken from.
+* of zeros lowers it until the vote turns over, and a tied vote ends the trim
+* at once. Each code gets the votes of clocks 1 to 4, after the latch has left
+* its operating point. Near its switching point the slicer remembers its last
+* decision by up to 0.7 mV and alternates, which ties the vote as noise does
+* on the lane. The summer output at clock 1 is the cal zero, and every
+* switching point below is taken from it.
 alterparam b6 = 0
 reset
 set trim = 32
