@@ -21,11 +21,12 @@ at level 0:
 * At level 0 the middle of the band lies 0.27 mV below the cal zero at code
   32, and the logic's vote at the cal zero ties there, so the trim has nothing
   to take out. The trim ladders put the gate of the x_p trim device 1.7 mV
-  above that of x_n at code 32 (their bit drivers differ), which is about
-  0.7 mV at the input and is part of that figure.
-* The switching points at ±L lie 2 to 3% further out than L times the
-  ``thr_dac`` step at the slow corners, so the -L point lands about 3 mV
-  beyond it at code 64. The threshold pair's gates sit at ``vcm_ref`` while
+  above that of x_n at code 32, because the two ladders load their bit
+  drivers differently. Scaled by the trim step, that is about 0.7 mV at the
+  input, and it is part of that figure.
+* The switching points at ±L lie 1.3 to 3% further out than L times the
+  ``thr_dac`` step at the slow corners (0.7% at ff_cold), so at ss_hot the -L
+  point lands 4 mV beyond it at code 64. The threshold pair's gates sit at ``vcm_ref`` while
   the input pair's sit at the summer output, 5.7 mV lower on this bench, and
   a run with the ``thr_dac`` reference lowered by that much (a diagnostic
   deck, not a project bench) took 1.3 mV of the 3 mV away. The rest is the
@@ -55,3 +56,14 @@ copy of the tt file with the points moved to -4.5 mV (data) and +5.2 mV
 (error), the RTL trained the data trims to 33 and the error trims to 30 on
 both paths, the codes nearest to cancelling them with steps of 3.2 and
 3.35 mV.
+
+The row is now met at every corner, from ``signoff sim`` on the schematics:
+
+======== ============= ==============
+Corner   first bench   trimmed bench
+======== ============= ==============
+tt       3.97 mV       2.41 mV
+ss_hot   5.31 mV       3.97 mV
+ss_cold  2.32 mV       2.21 mV
+ff_cold  4.98 mV       1.64 mV
+======== ============= ==============
