@@ -388,10 +388,13 @@ def test_fast_clock_legs_continue_the_lane_clock():
 
 
 def test_runs_are_cut_to_each_rate():
-    data = {"time": np.array([0.0, 0.5e-9, 0.9e-9, 1.0e-9, 1.5e-9, 1.7e-9]), "v(a)": np.arange(6.0)}
-    cut = ch.between(data, ch.RATES["fast"].start, ch.RATES["fast"].stop)
-    assert cut["time"].tolist() == [1.0e-9, 1.5e-9]
+    start, stop = ch.RATES["fast"].start, ch.RATES["fast"].stop
+    times = [0.0, 0.5e-9, start - 0.1e-9, start, start + 0.4e-9, stop + 0.1e-9]
+    data = {"time": np.array(times), "v(a)": np.arange(6.0)}
+    cut = ch.between(data, start, stop)
+    assert cut["time"].tolist() == [start, start + 0.4e-9]
     assert cut["v(a)"].tolist() == [3.0, 4.0]
+    assert ch.RATES["lane"].stop <= start < stop
 
 
 # overlapped steps
