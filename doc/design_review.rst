@@ -161,7 +161,7 @@ training. Its findings are numbered on from the second review.
      - error_path skipped every sample within 15 mV of ±L, which are the samples that test the threshold, so three wrong error bits passed unseen.
      - medium
      - Each error slicer's switching point is measured on a slow ramp across +L and -L with the lane's own thr_dac.
-     - ``error_threshold`` row, met at three corners and 5.3 mV against 5 mV at ss_hot, where it stands in ``signoff/pending``; ``error_path`` prints how many same-polarity bits it checked
+     - ``error_threshold`` row, met at every corner with the error slicer trimmed at the cal zero (finding 32); ``error_path`` prints how many same-polarity bits it checked
    * - 23
      - The data slicer ends at the difference of the two trims' residuals, so with each trim stopping on either of its last two codes it could sit 11 to 12 mV off.
      - medium
@@ -178,3 +178,61 @@ training. Its findings are numbered on from the second review.
      - d, e and s are ±1 in every rule.
      - ``logic`` case ``main_cursor_95mv`` (L within one code of 56, and the twin on the RTL's codes)
 
+
+Corners, junctions and the layout step
+--------------------------------------
+
+This round ran the short benches at the crossings of the specification's
+ranges, gave every device its junction areas, and reran the summers with
+their wire loads doubled. Its findings are numbered on from the review of the
+first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The devices had no junction capacitance. The kit's cards leave the junction section empty, and the symbols gave no areas, so a 10-fin drain carried 115 aF instead of 394 aF.
+     - high
+     - The symbols give every source and drain one rectangle of merged diffusion, nfin x 27 nm by 34 nm, with its whole perimeter. The h1 loop at ss_hot went from 52.9 to 70.2 ps and keeps 9.5 ps of slack.
+     - ``tests/test_junction.py`` checks every device against the rule; every bench runs on these netlists
+   * - 27
+     - With the junction areas the clock edges arrive later, and the clocked-loop deck of the characterisation left the odd path one settling instant at ss_hot, so the model and the lane stopped there.
+     - high
+     - The loop deck runs to 1.1 ns at the lane rate and to 1.8 ns at 14 Gb/s, which leaves three instants a path.
+     - ``model`` and ``lane`` at ss_hot
+   * - 28
+     - At slow process with every resistor and capacitor at 0.8 the CTLE reached 4.6 dB of boost against 6 dB, and the model eye at ss_hot with those passives fell to 25.5 mV.
+     - high
+     - The CTLE's source network went from 320 ohm and 600 fF to 520 ohm and 800 fF (6.4 dB and 37.2 mV there).
+     - Our row ``ctle_boost_low_passives``, which the ``ctle`` deck prints by rerunning its slow corner with the passives at 0.8
+   * - 29
+     - The h1 feedback wires were written out in four places (the lane top, the h1loop deck, the characterisation and the offset bench), so a wire-load step could reach one copy and miss another.
+     - medium
+     - One subcircuit, ``spice/h1_wires.sp``, that the lane, h1loop and the characterisation include, and a ``wire_load`` deck that measures each wired net at 0, 1 and 2 times its load.
+     - Our row ``wire_step`` and the fault ``layout_h1_wire_net``
+   * - 30
+     - The lane and the model bench each characterised the same corner in one run, and numpy ran a BLAS thread on every core, which took as much CPU as the arithmetic.
+     - medium
+     - The characterisation is cached under ``build/characterisation``, keyed by every file and setting that it reads, with a lock so that two benches compute it once. Every sevrx process keeps BLAS to one thread.
+     - ``tests/test_charcache.py``; ``characterisation_cached`` printed by both benches
+   * - 31
+     - The 14 Gb/s eye reused the 12 Gb/s h1 settling and chose its codes from the pulse response, and the shared-tap comparison averaged the per-path codes instead of training them.
+     - low
+     - The clocked loop runs on at 7 GHz, so the 14 Gb/s parameters have their own insertion, settling and slicer noise, and the RTL trains them. The shared set (h1, h2, L and O) is trained by the twin on the interleaved error.
+     - ``eye_14g_height``, ``eye_14g_width``, ``per_path_taps_eye`` and ``shared_taps_eye``, printed at every corner
+   * - 32
+     - The error-threshold bench read each switching point as the lower edge of the slicer's decision band on a 1.7 mV ramp, and it measured the slicer untrimmed, which the lane never uses.
+     - medium
+     - The bench trims the error slicer by the logic's vote at the cal zero and takes the middle of the band on a fine ramp. The characterisation gives the model each slicer's nominal switching point, so training trims what the transistors show.
+     - ``error_threshold`` row (met at every corner); ``doc/failures/error_threshold.rst``
+   * - 33
+     - The leaf schematics were grids of devices joined by labels, so no designer could read a StrongARM or a flip-flop from them.
+     - low
+     - Every leaf that a designer reads is drawn with wires, supply at the top and tails at the bottom, with mirrored halves.
+     - ``tests/test_leaf_drawings.py`` compares each netlist with the one of its grid drawing, device for device and net for net
