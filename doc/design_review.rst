@@ -207,10 +207,10 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
      - The loop deck runs to 1.1 ns at the lane rate and to 1.8 ns at 14 Gb/s, which leaves three instants a path.
      - ``model`` and ``lane`` at ss_hot
    * - 28
-     - At slow process with every resistor and capacitor at 0.8 the CTLE reached 4.6 dB of boost against 6 dB, and the model eye at ss_hot with those passives fell to 25.5 mV.
+     - At slow process with every resistor and capacitor at 0.8 the CTLE reaches 4.6 dB of boost against 6 dB, and the model eye at ss_hot with those passives falls to 25.5 mV.
      - high
-     - The CTLE's source network went from 320 ohm and 600 fF to 520 ohm and 800 fF (6.4 dB and 37.2 mV there).
-     - Our row ``ctle_boost_low_passives``, which the ``ctle`` deck prints by rerunning its slow corner with the passives at 0.8
+     - Not fixed. A source network of 520 ohm and 800 fF met the boost there but over-equalised at the locked slow corners, where the model's sampling instant then missed the lane's best by 8 to 14 ps and agreement at ss_cold fell to 27% (``doc/failures/ctle_low_passives.rst``).
+     - Our row ``ctle_boost_low_passives``, printed by the ``ctle`` deck at the slow corners with the passives at 0.8, pending in ``signoff/pending``
    * - 29
      - The h1 feedback wires were written out in four places (the lane top, the h1loop deck, the characterisation and the offset bench), so a wire-load step could reach one copy and miss another.
      - medium

@@ -35,15 +35,15 @@ N 140 0 240 0 {}
 N 100 0 70 0 {}
 C {lab_pin.sym} 70 0 0 0 {name=l2 lab=vss}
 
-T {degeneration: boost of 6 dB at ss with passives at 0.8} 140 70 0 0 0.2 0.2 {}
-C {res.sym} 0 90 3 0 {name=R3 value="\{520*rfac\}" m=1}
+T {degeneration: DC gain -3 dB} 140 70 0 0 0.2 0.2 {}
+C {res.sym} 0 90 3 0 {name=R3 value="\{320*rfac\}" m=1}
 N -100 30 -100 90 {}
 N -100 90 -30 90 {}
 N 30 90 100 90 {}
 N 100 30 100 90 {}
 
-T {zero at 0.38 GHz at tt} 140 170 0 0 0.2 0.2 {}
-C {capa.sym} 0 190 3 0 {name=C1 value="\{800f*cfac\}" m=1}
+T {zero at 0.83 GHz at tt} 140 170 0 0 0.2 0.2 {}
+C {capa.sym} 0 190 3 0 {name=C1 value="\{600f*cfac\}" m=1}
 N -100 90 -100 190 {}
 N -100 190 -30 190 {}
 N 30 190 100 190 {}

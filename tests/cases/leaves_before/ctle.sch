@@ -23,11 +23,11 @@ C {lab_pin.sym} 880 0 0 0 {name=l10 lab=in_n}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=src_n}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
 T {degeneration: DC gain -3 dB} 1160 -90 0 0 0.2 0.2 {}
-C {res.sym} 1200 0 0 0 {name=R3 value="\{520*rfac\}" m=1}
+C {res.sym} 1200 0 0 0 {name=R3 value="\{320*rfac\}" m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=src_p}
 C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=src_n}
 T {zero at 0.83 GHz at tt} 1460 -90 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=C1 value="\{800f*cfac\}" m=1}
+C {capa.sym} 1500 0 0 0 {name=C1 value="\{600f*cfac\}" m=1}
 C {lab_pin.sym} 1500 -30 0 1 {name=l15 lab=src_p}
 C {lab_pin.sym} 1500 30 0 1 {name=l16 lab=src_n}
 T {tail: 1.5 mA, 44 I_u at low Vds} -40 210 0 0 0.2 0.2 {}
