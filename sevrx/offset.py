@@ -50,7 +50,7 @@ PERIOD = 2 * UI
 READ_DELAY = 65e-12
 READ_LATEST = 125e-12
 LOOK_AHEAD = 8e-12
-SETTLE = 0.3e-9
+SETTLE = 0.05e-9
 
 # searches stop once a bracket is this many offset LSBs wide, or after this many probes
 BRACKET_LSB = 1.5
@@ -383,7 +383,7 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop):
         lines.append(f"Cn{node} {node} 0 {{{size}f*cfac}}")
     for node in ("d_e", "e_e", "d_o", "e_o"):
         lines.append(f"Cload{node} {node} 0 {{1.15f*cfac}}")
-    lines.append(".option rshunt=1e9")
+    lines.append(".option rshunt=1e9 klu")
     lines.append(".end")
     return "\n".join(lines) + "\n", devices
 
@@ -615,6 +615,7 @@ class TrimPhase:
         self.failed = set()
         self.stepped = {}
         self.samples = {path: [] for path in PATHS}
+        self.decisions = {path: [] for path in PATHS}
 
     def half_step(self, code):
         code = min(code, TRIM_TOP - 1)
@@ -636,6 +637,7 @@ class TrimPhase:
             return self.codes(path)
         searches = self.searches[path]
         self.samples[path].append((sample.value, sample.codes["offset"], 0, 0))
+        self.decisions[path].append((sample.value, sample.codes, sample.decisions))
         if path in self.shift:
             chosen = []
             for slicer, search in searches.items():
@@ -666,18 +668,29 @@ class TrimPhase:
     def finished(self, path):
         return path in self.final
 
+    def seeds(self, path):
+        """Each slicer's (summer output, decision) pairs taken at its final trim code."""
+        found = {slicer: [] for slicer in SLICERS}
+        for value, codes, decisions in self.decisions[path]:
+            for index, slicer in enumerate(SLICERS):
+                if codes[f"trim_{slicer}"] == self.final[path][index]:
+                    found[slicer].append((value, decisions[slicer]))
+        return found
+
 
 class SearchPhase:
     """Switching points of both slicers of each path, stepped through the offset code.
 
-    taps gives each path's h1 and h2 code. A path with its taps at mid code
-    takes its h1 state from the other path's data latch, so that path keeps
-    its own taps idle. Once its own search is done it walks its offset code
-    across its data slicer's switching point every cycle, so that the h1
-    state keeps changing.
+    taps gives each path's h1 and h2 code. With the taps at mid code, h1
+    follows the other path's data latch and h2 this path's own, so only a
+    sample in which they disagree lands near the switching point. The next
+    sample disagrees, if at all, in the state (-d, +d) with d the decision
+    just taken, so each probe is aimed at the summer output last seen in that
+    state. A sample in which they agree is forced, and it still bounds the
+    switching point and feeds the fit of the cal zero.
     """
 
-    def __init__(self, trims, taps, references, lsb, probes):
+    def __init__(self, trims, taps, references, lsb, probes, seeds=None, guesses=None):
         self.trims = trims
         self.taps = taps
         self.references = references
@@ -685,78 +698,87 @@ class SearchPhase:
         self.limit = probes
         self.brackets = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
         self.guide = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
+        for path, rows in (seeds or {}).items():
+            for slicer, pairs in rows.items():
+                for value, decision in pairs:
+                    self.brackets[path][slicer].add(value, decision)
+                    self.guide[path][slicer].add(value, decision)
+        self.guesses = guesses or (lambda path, slicer: 0.0)
         self.samples = {path: [] for path in PATHS}
         self.offset = {path: references[path][1] for path in PATHS}
         self.spread = {path: {slicer: 1e-3 for slicer in SLICERS} for path in PATHS}
         self.count = {path: 0 for path in PATHS}
-        self.last = {}
         self.steered = {path: False for path in PATHS}
         self.zeros = {path: {} for path in PATHS}
-        self.intent = {}
 
     def fixed(self, path):
         data, error = self.trims[path]
         return {"trim_data": data, "trim_error": error, "h1": self.taps[path], "h2": self.taps[path]}
 
+    def narrow(self, bracket):
+        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb
+
     def resolved(self, path):
-        return all(bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb
-                   for bracket in self.brackets[path].values())
+        return all(self.narrow(bracket) for bracket in self.brackets[path].values())
+
+    def zero(self, path, state):
+        """Summer output at the path's offset code in a tap state, from the states seen so far."""
+        seen = self.zeros[path]
+        if state in seen:
+            return seen[state]
+        first, second = state
+        # the four states sit at z + a h1 + b h2, so three of them give the fourth
+        corners = [(first, -second), (-first, second), (-first, -second)]
+        if state != (0, 0) and all(corner in seen for corner in corners):
+            return seen[corners[0]] + seen[corners[1]] - seen[corners[2]]
+        mixed = [value for key, value in seen.items() if key[0] != key[1]]
+        if mixed:
+            return float(np.mean(mixed))
+        return self.references[path][0]
 
     def __call__(self, path, sample):
         fixed = self.fixed(path)
         taps = self.taps[path]
-        self.last[path] = sample.decisions["data"]
+        base = self.references[path][1]
         if all(sample.codes[name] == code for name, code in fixed.items()) and not sample.taps_moved:
             self.count[path] += 1
-            states = (sample.h1_state, sample.h2_state) if taps else (0, 0)
-            self.samples[path].append((sample.value, sample.codes["offset"]) + states)
-            # With the taps on, only samples whose h1 and h2 pull opposite ways land near the
-            # switching point, so only those steer the next probe. Every sample still bounds it.
-            steer = not taps or sample.h1_state != sample.h2_state
-            self.steered[path] = steer
             state = (sample.h1_state, sample.h2_state) if taps else (0, 0)
-            self.zeros[path][state] = sample.value + self.lsb * (sample.codes["offset"] - self.references[path][1])
+            self.samples[path].append((sample.value, sample.codes["offset"]) + state)
+            steer = not taps or state[0] != state[1]
+            self.steered[path] = steer
+            self.zeros[path][state] = sample.value + self.lsb * (sample.codes["offset"] - base)
             for slicer, bracket in self.brackets[path].items():
                 bracket.add(sample.value, sample.decisions[slicer])
                 if steer:
                     self.guide[path][slicer].add(sample.value, sample.decisions[slicer])
-        if not self.finished_alone(path):
-            # The summer output at the path's offset code as last seen in the state that the next
-            # sample will meet. h1 comes from the other path's next decision, h2 from this one.
-            base = self.references[path][1]
-            other = "o" if path == "e" else "e"
-            state = (self.intent.get(other, 0), sample.decisions["data"]) if taps else (0, 0)
-            mixed = [value for key, value in self.zeros[path].items() if key[0] != key[1]]
-            if taps and state[0] == state[1]:
-                # h1 and h2 will agree and force the decision: nothing to aim at
-                return dict(fixed, offset=self.offset[path])
-            if state in self.zeros[path]:
-                reference = self.zeros[path][state]
-            elif mixed:
-                reference = float(np.mean(mixed))
-            else:
-                reference = self.references[path][0]
-            widths = {slicer: (bracket.width() if bracket.closed() else np.inf)
-                      for slicer, bracket in self.guide[path].items()}
+        data = sample.decisions["data"]
+        state = (-data, data) if taps else (0, 0)
+        reference = self.zero(path, state)
+        if not self.finished(path):
+            open_slicers = [slicer for slicer in SLICERS if not self.narrow(self.brackets[path][slicer])]
+            widths = {slicer: (self.guide[path][slicer].width() if self.guide[path][slicer].closed() else np.inf)
+                      for slicer in open_slicers or SLICERS}
             slicer = max(widths, key=widths.get)
             bracket = self.guide[path][slicer]
-            target = bracket.target(reference, self.spread[path][slicer])
+            target = bracket.target(reference + self.guesses(path, slicer), self.spread[path][slicer])
             if not bracket.closed() and self.steered[path]:
                 self.spread[path][slicer] *= 2
+            code = offset_code(reference + self.lsb * base, self.lsb, target)
+            if bracket.closed():
+                # a code whose output repeats a bound learns nothing, so step inside the bracket
+                output = reference - self.lsb * (code - base)
+                if output >= bracket.above - 0.2 * self.lsb:
+                    code += 1
+                elif output <= bracket.below + 0.2 * self.lsb:
+                    code -= 1
+            self.offset[path] = int(np.clip(code, -OFFSET_TOP, OFFSET_TOP))
+        elif taps and self.brackets[path]["data"].closed():
+            # Done, so help the other path. Its next sample has h1 and h2 apart exactly when this
+            # path's next decision repeats its last one or is forced, so aim clear of the data
+            # slicer on the side of the last decision.
+            bracket = self.brackets[path]["data"]
+            target = bracket.above + HELPER_CODES * self.lsb if data > 0 else bracket.below - HELPER_CODES * self.lsb
             self.offset[path] = offset_code(reference + self.lsb * base, self.lsb, target)
-        elif self.taps[path] == 0 and self.brackets[path]["data"].closed():
-            # Steer this path's next data decision against the other path's next one. When
-            # both last decided alike, the other path's h1 and h2 agree and force its next
-            # decision the other way, so this path repeats its own; otherwise it follows.
-            # The code sits well clear of the switching point, because the other path's
-            # swing reaches this summer through the shared CTLE outputs.
-            other = "o" if path == "e" else "e"
-            own, theirs = self.last.get(path, 1), self.last.get(other, 1)
-            want = own if own == theirs else theirs
-            centre = offset_code(self.references[path][0] + self.lsb * self.references[path][1], self.lsb,
-                                 self.brackets[path]["data"].point())
-            self.offset[path] = int(np.clip(centre - want * HELPER_CODES, -OFFSET_TOP, OFFSET_TOP))
-            self.intent[path] = want
         return dict(fixed, offset=self.offset[path])
 
     def separable(self, path):
@@ -766,11 +788,8 @@ class SearchPhase:
         states = np.array([row[2:] for row in self.samples[path]])
         return len(states) >= 3 and all(len(set(states[:, index])) == 2 for index in (0, 1))
 
-    def finished_alone(self, path):
-        return (self.resolved(path) and self.separable(path)) or self.count[path] >= self.limit
-
     def finished(self, path):
-        return all(self.finished_alone(each) for each in PATHS)
+        return (self.resolved(path) and self.separable(path)) or self.count[path] >= self.limit
 
 
 def run_phases(lane, phases):
@@ -780,7 +799,12 @@ def run_phases(lane, phases):
     def planner(path, sample):
         while stage[path] < len(phases) - 1 and phases[stage[path]].finished(path):
             stage[path] += 1
-        return phases[stage[path]](path, sample)
+        codes = phases[stage[path]](path, sample)
+        # a phase that has just finished hands over at once, so its next codes are already the next phase's
+        while stage[path] < len(phases) - 1 and phases[stage[path]].finished(path):
+            stage[path] += 1
+            codes = phases[stage[path]](path, sample)
+        return codes
 
     while not all(phases[-1].finished(path) and stage[path] == len(phases) - 1 for path in PATHS):
         lane.cycle(planner)
@@ -799,38 +823,48 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
         result["offsets"] = dict(trim.offset)
         result["trim_failures"] = len(trim.failed)
 
-        # residuals with the taps idle, from the cal zero at the path's offset code
-        references = {}
+        # the cal zero and offset LSB as the trim saw them steer the searches
+        references, seeds, lsbs = {}, {}, []
         for path in PATHS:
             value = float(np.mean([row[0] for row in trim.samples[path] if row[1] == trim.offset[path]]))
             references[path] = (value, trim.offset[path])
+            seeds[path] = trim.seeds(path)
+            try:
+                lsbs.append(fit_reference(trim.samples[path], trim.offset[path])[1])
+            except OffsetError:
+                pass
+        lsb = float(np.mean(lsbs)) if lsbs and min(lsbs) > 0 else lsb_guess
 
-        # one path with its taps at mid code while the other, taps idle, searches and then
-        # keeps its data decisions changing for the first one's h1
-        first = SearchPhase(trim.final, {"e": TAP_MID, "o": 0}, references, lsb_guess, 2 * PROBES + 2)
-        second = SearchPhase(trim.final, {"e": 0, "o": TAP_MID}, references, lsb_guess, 2 * PROBES + 2)
-        run_phases(lane, [trim, first, second])
-        idle = {"e": second, "o": first}
-        mid = {"e": first, "o": second}
+        # Both paths search with the taps idle, starting from the trim's own decisions at the
+        # final codes, then each turns its taps to mid code and searches again from there.
+        idle = SearchPhase(trim.final, {"e": 0, "o": 0}, references, lsb, 2 * PROBES + 2, seeds)
+
+        def guesses(path, slicer):
+            bracket = idle.brackets[path][slicer]
+            return bracket.point() - references[path][0] if bracket.closed() else 0.0
+
+        mid = SearchPhase(trim.final, {"e": TAP_MID, "o": TAP_MID}, references, lsb, 2 * PROBES + 2,
+                          guesses=guesses)
+        run_phases(lane, [trim, idle, mid])
 
         result["idle"], result["mid"], result["before"], result["lsb"], result["open"] = {}, {}, {}, {}, 0
         for path in PATHS:
-            rows = trim.samples[path] + idle[path].samples[path]
-            zero, lsb = fit_reference(rows, trim.offset[path])
-            if not lsb > 0:
-                raise OffsetError(f"a positive offset code moved path {path} up by {-lsb * 1e3:.3f} mV a code")
+            rows = trim.samples[path] + idle.samples[path]
+            zero, path_lsb = fit_reference(rows, trim.offset[path])
+            if not path_lsb > 0:
+                raise OffsetError(f"a positive offset code moved path {path} up by {-path_lsb * 1e3:.3f} mV a code")
             try:
-                zero_mid, _ = fit_reference(mid[path].samples[path], trim.offset[path], lsb)
+                zero_mid, _ = fit_reference(mid.samples[path], trim.offset[path], path_lsb)
             except OffsetError:
                 if path not in trim.failed:
                     raise
                 zero_mid = zero
-            result["lsb"][path] = lsb
+            result["lsb"][path] = path_lsb
             for index, slicer in enumerate(SLICERS):
                 key = f"{slicer}_{path}"
-                for name, phase, reference in (("idle", idle[path], zero), ("mid", mid[path], zero_mid)):
+                for name, phase, reference in (("idle", idle, zero), ("mid", mid, zero_mid)):
                     bracket = phase.brackets[path][slicer]
-                    if bracket.closed() and bracket.width() <= BRACKET_LSB * lsb:
+                    if bracket.closed() and bracket.width() <= BRACKET_LSB * path_lsb:
                         result[name][key] = bracket.point() - reference
                     else:
                         # not narrowed in time: the bound farther from the cal zero, counted as open
@@ -838,7 +872,7 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                         result[name][key] = max(bounds, key=abs)
                         result["open"] += 1
                 code = trim.final[path][index]
-                result["before"][key] = (result["idle"][key] - lsb * trim.offset[path]
+                result["before"][key] = (result["idle"][key] - path_lsb * trim.offset[path]
                                          - (transfer[code] - transfer[TRIM_CENTRE]))
         result["cycles"] = lane.cycles
         result["late"] = lane.late
