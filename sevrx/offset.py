@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import prbs, tx
-from sevrx.lane import SKEW, STEP, UI, Corner, LaneError, clock_points
+from sevrx.lane import CLOCK_EDGE, SKEW, STEP, UI, Corner, LaneError, clock_points
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,7 +50,9 @@ PERIOD = 2 * UI
 READ_DELAY = 65e-12
 READ_LATEST = 125e-12
 LOOK_AHEAD = 8e-12
-SETTLE = 0.05e-9
+FIRST_STOP = 0.05e-9
+# clock insertion from the bench clock to the slicers, a first guess that each sample measures
+INSERTION = 20e-12
 
 # searches stop once a bracket is this many offset LSBs wide, or after this many probes
 BRACKET_LSB = 1.5
@@ -508,7 +510,7 @@ class Lane:
         self.corner = corner
         self.half = corner.vdd / 2
         self.t_clock = 0.1e-9
-        self.t_stop = SETTLE + (cycles + 4) * PERIOD
+        self.t_stop = FIRST_STOP + (cycles + 4) * PERIOD
         text, self.devices = deck_text(corner, seed, netlist, rx_path, self.t_clock, self.t_stop)
         text = text.replace("\n.end\n", "\n.save " + " ".join(self.PROBES) + "\n.end\n")
         deck = f"offset_seed{seed}.sp"
@@ -522,16 +524,13 @@ class Lane:
         self.taps_moved = set()
         self.cycles = 0
         self.limit = cycles
-        self.edge = {}
+        # The first decision is taken on the first rising edge. The bench clock is low for a UI before
+        # it, so the slicers start from precharge, and with cal asserted the summer output starts at
+        # its operating point.
+        self.edge = {"e": self.t_clock + 0.5 * CLOCK_EDGE + INSERTION,
+                     "o": self.t_clock + UI + SKEW + 0.5 * CLOCK_EDGE + INSERTION}
         try:
-            self.session.run_to(SETTLE + PERIOD, self.t_stop)
-            for path in PATHS:
-                found = self.session.measure(
-                    f"first_{path}", f"when v(ck_{path})={self.half:.5f} rise=1 from={SETTLE:.6e}")
-                self.edge[path] = found + PERIOD
-            # each cycle samples the even path first
-            while self.edge["o"] < self.edge["e"]:
-                self.edge["o"] += PERIOD
+            self.session.run_to(FIRST_STOP, self.t_stop)
         except OffsetError:
             self.session.close()
             raise
@@ -736,6 +735,14 @@ class SearchPhase:
             return float(np.mean(mixed))
         return self.references[path][0]
 
+    def centre(self, path):
+        """The cal zero as the states seen so far place it: the mean of two opposite states."""
+        seen = self.zeros[path]
+        for pair in (((1, 1), (-1, -1)), ((1, -1), (-1, 1)), ((0, 0), (0, 0))):
+            if all(state in seen for state in pair):
+                return float(np.mean([seen[state] for state in pair]))
+        return self.references[path][0]
+
     def __call__(self, path, sample):
         fixed = self.fixed(path)
         taps = self.taps[path]
@@ -760,7 +767,7 @@ class SearchPhase:
                       for slicer in open_slicers or SLICERS}
             slicer = max(widths, key=widths.get)
             bracket = self.guide[path][slicer]
-            target = bracket.target(reference + self.guesses(path, slicer), self.spread[path][slicer])
+            target = bracket.target(self.centre(path) + self.guesses(path, slicer), self.spread[path][slicer])
             if not bracket.closed() and self.steered[path]:
                 self.spread[path][slicer] *= 2
             code = offset_code(reference + self.lsb * base, self.lsb, target)
