@@ -617,7 +617,6 @@ class TrimPhase:
         self.stepped = {}
         self.samples = {path: [] for path in PATHS}
         self.decisions = {path: [] for path in PATHS}
-        self.last = {}
 
     def half_step(self, code):
         code = min(code, TRIM_TOP - 1)
@@ -640,7 +639,6 @@ class TrimPhase:
         searches = self.searches[path]
         self.samples[path].append((sample.value, sample.codes["offset"], 0, 0))
         self.decisions[path].append((sample.value, sample.codes, sample.decisions))
-        self.last[path] = sample
         if path in self.shift:
             chosen = []
             for slicer, search in searches.items():
@@ -684,151 +682,113 @@ class TrimPhase:
 class SearchPhase:
     """Switching points of both slicers of each path, stepped through the offset code.
 
-    taps gives each path's h1 and h2 code. A path with its taps at mid code
-    takes its h1 state from the other path's data latch, so that path keeps
-    its own taps idle. Once its own search is done it walks its offset code
-    across its data slicer's switching point every cycle, so that the h1
-    state keeps changing. A path with its taps idle starts from the trim's
-    own decisions at its final codes, which often leave one probe to take.
+    taps gives each path's h1 and h2 code. With the taps at mid code, h1
+    follows the other path's data latch and h2 this path's own, so only a
+    sample in which they disagree lands near the switching point. The next
+    sample disagrees, if at all, in the state (-d, +d) with d the decision
+    just taken, so each probe is aimed at the summer output last seen in that
+    state. A sample in which they agree is forced, and it still bounds the
+    switching point and feeds the fit of the cal zero.
     """
 
-    def __init__(self, trim, taps, lsb, probes):
-        self.trim = trim
+    def __init__(self, trims, taps, references, lsb, probes, seeds=None, guesses=None):
+        self.trims = trims
         self.taps = taps
-        self.lsb = {path: lsb for path in PATHS}
+        self.references = references
+        self.lsb = lsb
         self.limit = probes
-        self.references = {}
         self.brackets = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
         self.guide = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
-        self.samples = {path: [] for path in PATHS}
-        self.offset = {}
-        self.spread = {path: {slicer: 1e-3 for slicer in SLICERS} for path in PATHS}
-        self.count = {path: 0 for path in PATHS}
-        self.last = {}
-        self.steered = {path: False for path in PATHS}
-        self.zeros = {path: {} for path in PATHS}
-        self.intent = {}
-        self.expect = {}
-
-    def start(self, path):
-        """The cal zero and offset LSB as the trim saw them, and the trim's decisions as first bounds."""
-        rows = self.trim.samples[path]
-        offset = self.trim.offset[path]
-        self.references[path] = (float(np.mean([row[0] for row in rows if row[1] == offset])), offset)
-        self.offset[path] = offset
-        try:
-            _, lsb = fit_reference(rows, offset)
-            if lsb > 0:
-                self.lsb[path] = lsb
-        except OffsetError:
-            pass
-        if not self.taps[path]:
-            for slicer, pairs in self.trim.seeds(path).items():
+        for path, rows in (seeds or {}).items():
+            for slicer, pairs in rows.items():
                 for value, decision in pairs:
                     self.brackets[path][slicer].add(value, decision)
                     self.guide[path][slicer].add(value, decision)
+        self.guesses = guesses or (lambda path, slicer: 0.0)
+        self.samples = {path: [] for path in PATHS}
+        self.offset = {path: references[path][1] for path in PATHS}
+        self.spread = {path: {slicer: 1e-3 for slicer in SLICERS} for path in PATHS}
+        self.count = {path: 0 for path in PATHS}
+        self.steered = {path: False for path in PATHS}
+        self.zeros = {path: {} for path in PATHS}
 
     def fixed(self, path):
-        data, error = self.trim.final[path]
+        data, error = self.trims[path]
         return {"trim_data": data, "trim_error": error, "h1": self.taps[path], "h2": self.taps[path]}
 
-    def narrow(self, path, bracket):
-        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb[path]
+    def narrow(self, bracket):
+        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb
 
     def resolved(self, path):
-        return all(self.narrow(path, bracket) for bracket in self.brackets[path].values())
+        return all(self.narrow(bracket) for bracket in self.brackets[path].values())
+
+    def zero(self, path, state):
+        """Summer output at the path's offset code in a tap state, from the states seen so far."""
+        seen = self.zeros[path]
+        if state in seen:
+            return seen[state]
+        first, second = state
+        # the four states sit at z + a h1 + b h2, so three of them give the fourth
+        corners = [(first, -second), (-first, second), (-first, -second)]
+        if state != (0, 0) and all(corner in seen for corner in corners):
+            return seen[corners[0]] + seen[corners[1]] - seen[corners[2]]
+        mixed = [value for key, value in seen.items() if key[0] != key[1]]
+        if mixed:
+            return float(np.mean(mixed))
+        return self.references[path][0]
 
     def centre(self, path):
-        """The cal zero as the tap states seen so far place it: the mean of two opposite states."""
+        """The cal zero as the states seen so far place it: the mean of two opposite states."""
         seen = self.zeros[path]
-        for pair in (((1, 1), (-1, -1)), ((1, -1), (-1, 1))):
+        for pair in (((1, 1), (-1, -1)), ((1, -1), (-1, 1)), ((0, 0), (0, 0))):
             if all(state in seen for state in pair):
                 return float(np.mean([seen[state] for state in pair]))
         return self.references[path][0]
 
     def __call__(self, path, sample):
-        if path not in self.references:
-            self.start(path)
         fixed = self.fixed(path)
         taps = self.taps[path]
         base = self.references[path][1]
-        lsb = self.lsb[path]
-        self.last[path] = sample.decisions["data"]
-        counted = sample is not self.trim.last.get(path)
-        if counted and all(sample.codes[name] == code for name, code in fixed.items()) and not sample.taps_moved:
+        if all(sample.codes[name] == code for name, code in fixed.items()) and not sample.taps_moved:
             self.count[path] += 1
-            states = (sample.h1_state, sample.h2_state) if taps else (0, 0)
-            self.samples[path].append((sample.value, sample.codes["offset"]) + states)
-            # With the taps on, only samples whose h1 and h2 pull opposite ways land near the
-            # switching point, so only those steer the next probe. Every sample still bounds it.
-            steer = not taps or sample.h1_state != sample.h2_state
+            state = (sample.h1_state, sample.h2_state) if taps else (0, 0)
+            self.samples[path].append((sample.value, sample.codes["offset"]) + state)
+            steer = not taps or state[0] != state[1]
             self.steered[path] = steer
-            self.zeros[path][states] = sample.value + lsb * (sample.codes["offset"] - base)
+            self.zeros[path][state] = sample.value + self.lsb * (sample.codes["offset"] - base)
             for slicer, bracket in self.brackets[path].items():
                 bracket.add(sample.value, sample.decisions[slicer])
                 if steer:
                     self.guide[path][slicer].add(sample.value, sample.decisions[slicer])
-        if not self.finished_alone(path):
-            # The summer output at the path's offset code as last seen in the state that the next
-            # sample will meet. h1 comes from the other path's next decision, h2 from this one.
-            other = "o" if path == "e" else "e"
-            state = (self.intent.get(other, 0), sample.decisions["data"]) if taps else (0, 0)
-            mixed = [value for key, value in self.zeros[path].items() if key[0] != key[1]]
-            if taps and state[0] == state[1]:
-                # h1 and h2 will agree and force the decision: nothing to aim at
-                self.expect[path] = -state[1]
-                return dict(fixed, offset=self.offset[path])
-            if state in self.zeros[path]:
-                reference = self.zeros[path][state]
-            elif mixed:
-                reference = float(np.mean(mixed))
-            else:
-                reference = self.references[path][0]
-            open_slicers = [slicer for slicer in SLICERS if not self.narrow(path, self.brackets[path][slicer])]
+        data = sample.decisions["data"]
+        state = (-data, data) if taps else (0, 0)
+        reference = self.zero(path, state)
+        if not self.finished(path):
+            open_slicers = [slicer for slicer in SLICERS if not self.narrow(self.brackets[path][slicer])]
             widths = {slicer: (self.guide[path][slicer].width() if self.guide[path][slicer].closed() else np.inf)
                       for slicer in open_slicers or SLICERS}
             slicer = max(widths, key=widths.get)
             bracket = self.guide[path][slicer]
-            # the trim left the switching point near the cal zero, whatever the zero of this tap state
-            target = bracket.target(self.centre(path), self.spread[path][slicer])
+            target = bracket.target(self.centre(path) + self.guesses(path, slicer), self.spread[path][slicer])
             if not bracket.closed() and self.steered[path]:
                 self.spread[path][slicer] = min(2 * self.spread[path][slicer], SPREAD_TOP)
-            code = offset_code(reference + lsb * base, lsb, target)
+            code = offset_code(reference + self.lsb * base, self.lsb, target)
             if bracket.closed():
                 # a code whose output repeats a bound learns nothing, so step inside the bracket
-                output = reference - lsb * (code - base)
-                if output >= bracket.above - 0.2 * lsb:
+                output = reference - self.lsb * (code - base)
+                if output >= bracket.above - 0.2 * self.lsb:
                     code += 1
-                elif output <= bracket.below + 0.2 * lsb:
+                elif output <= bracket.below + 0.2 * self.lsb:
                     code -= 1
             self.offset[path] = int(np.clip(code, -OFFSET_TOP, OFFSET_TOP))
-            self.expect[path] = self.expected(path, reference - lsb * (self.offset[path] - base))
-        elif taps == 0 and self.brackets[path]["data"].closed():
-            # Steer this path's next data decision against the other path's next one. When
-            # both last decided alike, the other path's h1 and h2 agree and force its next
-            # decision the other way, so this path repeats its own; otherwise it follows.
-            # The code sits well clear of the switching point, because the other path's
-            # swing reaches this summer through the shared CTLE outputs.
-            other = "o" if path == "e" else "e"
-            own, theirs = self.last.get(path, 1), self.last.get(other, 1)
-            want = own if own == theirs else theirs
-            if self.expect.get(other):
-                # the other path's next data decision is already known from where it aims
-                want = -self.expect[other]
-            centre = offset_code(self.references[path][0] + lsb * base, lsb, self.brackets[path]["data"].point())
-            self.offset[path] = int(np.clip(centre - want * HELPER_CODES, -OFFSET_TOP, OFFSET_TOP))
-            self.intent[path] = want
+        elif taps and self.brackets[path]["data"].closed():
+            # Done, so help the other path. Its next sample has h1 and h2 apart exactly when this
+            # path's next decision repeats its last one or is forced, so aim clear of the data
+            # slicer on the side of the last decision.
+            bracket = self.brackets[path]["data"]
+            target = bracket.above + HELPER_CODES * self.lsb if data > 0 else bracket.below - HELPER_CODES * self.lsb
+            self.offset[path] = offset_code(reference + self.lsb * base, self.lsb, target)
         return dict(fixed, offset=self.offset[path])
-
-    def expected(self, path, output):
-        """The data decision that an output must give, or 0 when it lies too near the switching point."""
-        bracket = self.brackets[path]["data"]
-        margin = 2 * self.lsb[path]
-        if output > bracket.above + margin:
-            return 1
-        if output < bracket.below - margin:
-            return -1
-        return 0
 
     def separable(self, path):
         """With the taps on, each tap state has been seen both ways, so the cal zero can be fitted."""
@@ -837,12 +797,8 @@ class SearchPhase:
         states = np.array([row[2:] for row in self.samples[path]])
         return len(states) >= 3 and all(len(set(states[:, index])) == 2 for index in (0, 1))
 
-    def finished_alone(self, path):
-        return path in self.references and (
-            (self.resolved(path) and self.separable(path)) or self.count[path] >= self.limit)
-
     def finished(self, path):
-        return all(self.finished_alone(each) for each in PATHS)
+        return (self.resolved(path) and self.separable(path)) or self.count[path] >= self.limit
 
 
 def run_phases(lane, phases):
@@ -871,36 +827,53 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
     try:
         result = {"devices": lane.devices}
         trim = TrimPhase(transfer, lsb_guess)
-
-        # one path with its taps at mid code while the other, taps idle, searches and then
-        # keeps its data decisions changing for the first one's h1
-        first = SearchPhase(trim, {"e": TAP_MID, "o": 0}, lsb_guess, 2 * PROBES + 2)
-        second = SearchPhase(trim, {"e": 0, "o": TAP_MID}, lsb_guess, 2 * PROBES + 2)
-        run_phases(lane, [trim, first, second])
+        run_phases(lane, [trim])
         result["trims"] = dict(trim.final)
         result["offsets"] = dict(trim.offset)
         result["trim_failures"] = len(trim.failed)
-        idle = {"e": second, "o": first}
-        mid = {"e": first, "o": second}
+
+        # the cal zero and offset LSB as the trim saw them steer the searches
+        references, seeds, lsbs = {}, {}, []
+        for path in PATHS:
+            value = float(np.mean([row[0] for row in trim.samples[path] if row[1] == trim.offset[path]]))
+            references[path] = (value, trim.offset[path])
+            seeds[path] = trim.seeds(path)
+            try:
+                lsbs.append(fit_reference(trim.samples[path], trim.offset[path])[1])
+            except OffsetError:
+                pass
+        lsb = float(np.mean(lsbs)) if lsbs and min(lsbs) > 0 else lsb_guess
+
+        # Both paths search with the taps idle, starting from the trim's own decisions at the
+        # final codes, then each turns its taps to mid code and searches again from there.
+        idle = SearchPhase(trim.final, {"e": 0, "o": 0}, references, lsb, 2 * PROBES + 2, seeds)
+
+        def guesses(path, slicer):
+            bracket = idle.brackets[path][slicer]
+            return bracket.point() - references[path][0] if bracket.closed() else 0.0
+
+        mid = SearchPhase(trim.final, {"e": TAP_MID, "o": TAP_MID}, references, lsb, 2 * PROBES + 2,
+                          guesses=guesses)
+        run_phases(lane, [trim, idle, mid])
 
         result["idle"], result["mid"], result["before"], result["lsb"], result["open"] = {}, {}, {}, {}, 0
         for path in PATHS:
-            rows = trim.samples[path] + idle[path].samples[path]
-            zero, lsb = fit_reference(rows, trim.offset[path])
-            if not lsb > 0:
-                raise OffsetError(f"a positive offset code moved path {path} up by {-lsb * 1e3:.3f} mV a code")
+            rows = trim.samples[path] + idle.samples[path]
+            zero, path_lsb = fit_reference(rows, trim.offset[path])
+            if not path_lsb > 0:
+                raise OffsetError(f"a positive offset code moved path {path} up by {-path_lsb * 1e3:.3f} mV a code")
             try:
-                zero_mid, _ = fit_reference(mid[path].samples[path], trim.offset[path], lsb)
+                zero_mid, _ = fit_reference(mid.samples[path], trim.offset[path], path_lsb)
             except OffsetError:
                 if path not in trim.failed:
                     raise
                 zero_mid = zero
-            result["lsb"][path] = lsb
+            result["lsb"][path] = path_lsb
             for index, slicer in enumerate(SLICERS):
                 key = f"{slicer}_{path}"
-                for name, phase, reference in (("idle", idle[path], zero), ("mid", mid[path], zero_mid)):
+                for name, phase, reference in (("idle", idle, zero), ("mid", mid, zero_mid)):
                     bracket = phase.brackets[path][slicer]
-                    if bracket.closed() and bracket.width() <= BRACKET_LSB * lsb:
+                    if bracket.closed() and bracket.width() <= BRACKET_LSB * path_lsb:
                         result[name][key] = bracket.point() - reference
                     else:
                         # not narrowed in time: the bound farther from the cal zero, counted as open
@@ -908,7 +881,7 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                         result[name][key] = max(bounds, key=abs)
                         result["open"] += 1
                 code = trim.final[path][index]
-                result["before"][key] = (result["idle"][key] - lsb * trim.offset[path]
+                result["before"][key] = (result["idle"][key] - path_lsb * trim.offset[path]
                                          - (transfer[code] - transfer[TRIM_CENTRE]))
         result["cycles"] = lane.cycles
         result["late"] = lane.late

@@ -141,7 +141,7 @@ def test_seed_fits_its_cycle_budget():
                  FakeLane(OFFSETS, h1_lsb=1.2e-3, h2_lsb=1.05e-3)):
         result = offset.measure_seed(lane, TRANSFER, lsb_guess=1.0e-3)
         assert result["open"] == 0
-        assert result["cycles"] <= 29
+        assert result["cycles"] <= 24
 
 
 def test_trim_decisions_at_the_final_codes_seed_the_search():
@@ -153,6 +153,26 @@ def test_trim_decisions_at_the_final_codes_seed_the_search():
         (0.008, {"trim_data": 23, "trim_error": 31}, {"data": -1, "error": -1}),
     ]
     assert trim.seeds("e") == {"data": [(0.010, 1), (0.008, -1)], "error": [(0.011, -1), (0.008, -1)]}
+
+
+@pytest.mark.parametrize("last", [1, -1])
+def test_finished_path_repeats_its_last_decision(last):
+    references = {"e": (0.004, 0), "o": (-0.002, 0)}
+    search = offset.SearchPhase({"e": (32, 32), "o": (32, 32)}, {"e": 32, "o": 32}, references, LSB, 14)
+    for slicer, point in (("data", 0.0030), ("error", 0.0050)):
+        search.brackets["e"][slicer].add(point + 0.0004, 1)
+        search.brackets["e"][slicer].add(point - 0.0004, -1)
+    search.samples["e"] = [(0.07, 0, 1, 1), (-0.06, 0, -1, -1), (0.004, 0, 1, -1)]
+    assert search.finished("e")
+    codes = dict(search.fixed("e"), offset=0)
+    # a forced sample: h1 and h2 agreed, so the taps pushed the output far past both slicers
+    sample = offset.Sample(0.004 + 0.07 * last, {"data": last, "error": last}, codes, -last, -last)
+    code = search("e", sample)["offset"]
+    output = 0.004 - LSB * code
+    if last > 0:
+        assert output > 0.0034 + 5 * LSB
+    else:
+        assert output < 0.0026 - 5 * LSB
 
 
 def test_trim_search_finds_the_boundary():
