@@ -263,4 +263,7 @@ CPU time of the bench                           1799 s   1547 s   1823 s   1775 
 A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
-alone in the same bench.
+alone in the same bench. The bench now runs ngspice with KLU, takes its first
+decision on the first clock edge and lets both paths search at once, and at tt
+it took 1234 CPU-s and 172 clock cycles where the earlier bench took 1909 CPU-s
+and 231 cycles on the same loaded machine.

@@ -51,7 +51,7 @@ READ_DELAY = 65e-12
 READ_LATEST = 125e-12
 LOOK_AHEAD = 8e-12
 FIRST_STOP = 0.05e-9
-# clock insertion from the bench clock to the slicers, a first guess that each sample measures
+# first guess of the clock insertion to the slicers, which each sample then measures
 INSERTION = 20e-12
 
 # searches stop once a bracket is this many offset LSBs wide, or after this many probes
@@ -688,7 +688,8 @@ class SearchPhase:
     sample disagrees, if at all, in the state (-d, +d) with d the decision
     just taken, so each probe is aimed at the summer output last seen in that
     state. A sample in which they agree is forced, and it still bounds the
-    switching point and feeds the fit of the cal zero.
+    switching point and feeds the fit of the cal zero. A path whose search is
+    done keeps helping the other one until both are done.
     """
 
     def __init__(self, trims, taps, references, lsb, probes, seeds=None, guesses=None):

@@ -15,3 +15,9 @@ code each cycle so that its next data decision differs from the measured
 path's, which gives the measured path samples with h1 and h2 pulling
 opposite ways. Then the two paths swap. Only those samples steer the search,
 and every sample still bounds the switching point.
+
+The bench has since gone back to both paths at once, to save cycles. Each
+path aims its probe at the summer output last seen in the tap state that its
+next sample will meet, and a path whose search is done keeps its taps on and
+repeats its last decision. The other path then sees h1 and h2 apart on every
+sample, so the pattern cannot hold once either search has closed.
