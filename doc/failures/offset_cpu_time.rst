@@ -7,7 +7,7 @@ one seed at tt in ngspice alone. Loading the matrix, which is the evaluation of
 the 1,109 BSIM-CMG devices of the deck, took 26 of the 30 CPU-s that one
 simulated ns cost, at about 3.4 Newton iterations a time point and 700 time
 points a ns. Python and the pipe took a few CPU-s for the whole bench, and the
-stops and alters between clock cycles added about 5% to the iterations. The cost
+stops and alters between clock cycles added 5 to 12% to the iterations. The cost
 therefore follows the simulated time. A seed took 29 clock cycles on average at
 tt and 0.6 ns before its first decision, and its operating point took 13 CPU-s
 with the Sparse solver.
