@@ -516,7 +516,7 @@ difference is 0.0003%, with 6.0 fF on each summer output and 2.4 fF on each
 h1 wire at the slow corners. The layout fault
 (``tests/faults/layout_h1_wire_net.patch``) hangs one h1 wire load on the
 wrong leg of its pair, and the row then reads 100% at every corner.
-=======
+
 Skewed passives
 ---------------
 
