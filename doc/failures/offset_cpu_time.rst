@@ -33,20 +33,20 @@ Four changes brought it down:
 A search that is open on one side now widens its step to 8 mV at most. Without
 that limit one search at ss_hot doubled its step until O reached its rail.
 
-The bench was run before and after at tt, side by side on the same loaded
-machine, and after at ss_hot. CPU time depends on the machine's load, so the
+The bench was run before and after at tt and at ss_hot, each pair side by side
+on the same loaded machine. CPU time depends on the machine's load, so the
 cycle counts are the firmer comparison.
 
 ======= =============== =============== ============= ===================
 Corner  CPU-s           clock cycles    open searches worst residual
 ======= =============== =============== ============= ===================
 tt      1909 to 1234    231 to 172      6 to 2        7.51 to 6.90 mV
-ss_hot  1279 to 1089    190 to 156      3 to 0        4.89 to 6.05 mV
+ss_hot  1560 to 1032    190 to 156      3 to 0        4.89 to 6.05 mV
 ======= =============== =============== ============= ===================
 
-The ss_hot run after the change had a heavier load than the one before it.
-Scaled by the tt ratio to the first tt run of the old bench (1463 CPU-s), the
-bench takes about 950 CPU-s a corner, still above the 800 CPU-s of the plan.
+The bench now takes about two thirds of its former CPU time. Scaled to the
+first runs of the old bench on a lighter load (1463 CPU-s at tt, 1279 CPU-s at
+ss_hot), that is about 950 and 850 CPU-s, still above the 800 CPU-s of the plan.
 
 Several things did not pay. A maximum step of 4 ps aborted with "timestep too
 small" at 0.38 ns. Replayed with the same codes as a 2 ps run of seed 1 at tt,
