@@ -51,7 +51,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lane` | builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes, printing its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/` |
 
-CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`. `make rtl` builds the Verilator simulator of the logic into `build/rtl`, `make synth` synthesises it in Yosys and fails on any latch, and `make params` remakes the committed tt characterisation that the logic bench reads.
+CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`. `make rtl` builds the Verilator simulator of the logic into `build/rtl`, `make synth` synthesises it in Yosys and fails on any latch, and `make params` remakes the committed tt characterisation that the logic bench reads. `make skewed` runs the lane with the passives skewed against the process (ss_hot with rfac and cfac at 0.8, ff_cold at 1.2), and `make margin` redraws `doc/margin_ss_hot.png` from the last signoff run. The lane and model benches of one run share each corner's characterisation through `build/characterisation`, which `make clean` empties.
 
 ## Repository
 
