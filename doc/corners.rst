@@ -45,7 +45,7 @@ Does the model use them?
 and drain at vdd/2 and reads the drain capacitance from the imaginary part of
 the drain current at 1 GHz. Each variant has its own drain source.
 
-.. code-block:: none
+::
 
    signoff sim bench/corners/crossed.toml junction --corner tt
 
@@ -93,10 +93,9 @@ error threshold against L x LSB ss_hot  5.31 mV (1)  5.24 mV      at most 5 mV
 (1) from the datasheet tables of commit 46cf929, which were made from
 ``signoff run`` on the same schematics.
 
-The h1 loop loses 15 to 17 ps. It still closes
-with 9.5 ps to spare at ss_hot, and the doubled wire loads leave 1.2 ps. The
-error threshold miss at ss_hot was there before and stays in
-``signoff/pending``.
+The h1 loop loses 15 to 17 ps. It still closes with 9.5 ps to spare at
+ss_hot, and the doubled wire loads leave 1.2 ps. The error threshold miss at
+ss_hot was there before and stays in ``signoff/pending``.
 
 The lane at ss_hot
 ~~~~~~~~~~~~~~~~~~
@@ -121,8 +120,8 @@ level code, even / odd              57 / 57      55 / 56
 CPU time of the bench               1147 s       930 s
 =================================== ============ ============ ==============
 
-The trained h1 codes rise by three to four,
-and the eye and the agreement with the model hardly move.
+The trained h1 codes rise by three to four, and the eye and the agreement
+with the model hardly move.
 
 The model bench at the other locked corners runs on this commit as it
 stands, and gives slightly larger eyes than before:
@@ -146,6 +145,28 @@ The offset bench
 The offset bench stopped at ss_hot before its first trim step, because the
 later even clock edge now falls inside the 8 ps that the bench needs ahead of
 its first sampling edge (``doc/failures/junction_offset_edge.rst``).
+A copy of this commit with that fix ran all 8 seeds at ss_hot, but the row
+fails:
+
+=============================================== ========== ========== ==============
+Figure (offset bench, ss_hot)                   Before (1) After      Limit
+=============================================== ========== ========== ==============
+worst residual after trim                       4.9 mV     51.4 mV*   at most 12 mV
+worst residual with the taps idle (32 slicers)             3.6 mV
+residuals with the taps at code 32 above 12 mV             14 of 32
+trim reach, low / high                          -109/+97   -108/+103  ±80 mV
+largest trim step                               5.0 mV     4.3 mV     at most 6 mV
+decisions read late                                        33
+CPU time of the bench                           1547 s     2130 s
+=============================================== ========== ========== ==============
+
+The trims themselves still work, since every slicer ends within 3.6 mV with
+the taps idle. The misses are all in the second step, where each path finds
+its residual through its own offset DAC with the taps at code 32, and the
+worst is the odd error slicer of seed 7. The h1 loop is 17 ps slower at this
+corner, and 33 latch reads reached the bench's latest read time, but we have
+not traced the misses further. Both the stop and the miss are listed in
+``signoff/pending`` under ``offset_first_edge``.
 
 Crossed corners
 ---------------
@@ -153,11 +174,13 @@ Crossed corners
 The locked corners pair slow process with passives at 1.2 and fast process
 with passives at 0.8. The specification's ranges also allow the crossings
 below, which ``bench/corners/crossed.toml`` adds to the locked corners. It
-includes ``signoff/sevrx.toml``, so every row is judged there too, but it lies
-outside ``signoff/`` and CI does not run it. The lane and model commands accept
-only the locked corners, so that configuration runs them through
-``bench/corners/crossed_command.py`` as the benches ``crossed_lane`` and
-``crossed_model``, which read the crossings from the same file.
+includes ``signoff/sevrx.toml``, so the deck benches are judged against their
+rows there too, but it lies outside ``signoff/`` and CI does not run it. The
+lane, model and offset commands accept only the locked corners, so that
+configuration runs them through ``bench/corners/crossed_command.py`` as the
+benches ``crossed_lane``, ``crossed_model`` and ``crossed_offset``, which read
+the crossings from the same file. Their figures carry the new bench names, so
+no row judges them, and the tables below hold them to the limits instead.
 
 ================= ======= ======= ===== ==== ====
 Corner            Process vdd (V) T (C) rfac cfac
@@ -174,7 +197,7 @@ ff_cold_rc12      ff      0.735   0     1.2  1.2
 The last one is the fast corner of the skewed-passives run below. Every
 figure was made by
 
-.. code-block:: none
+::
 
    signoff sim bench/corners/crossed.toml BENCH --corner CORNER --out /tmp/cross_CORNER_BENCH
 
@@ -288,18 +311,23 @@ crossing with the RTL and then runs the transistor lane on those codes.
 Figure (lane)                   ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
                                 rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
 =============================== ========= ========= ========= ========= ========= ========= ========= ==============
-bit errors, data and error path 0         0         0         not run   not run   not run   0         0
-bits compared                   135       135       135       not run   not run   not run   135       at least 127
-eye height at the slicer input  93.7 mV   60.2 mV   100.7 mV  not run   not run   not run   202.5 mV  40 mVppd at ss
-model eye, same bits and codes  98.0 mV   69.1 mV   96.9 mV   not run   not run   not run   193.7 mV
-model against transistors       4.5%      15.3%     3.8%      not run   not run   not run   6.6%      at most 20%
-energy per bit, VDD             0.644 pJ  0.651 pJ  0.664 pJ  not run   not run   not run   0.556 pJ
-h1 code, even / odd             19 / 18   17 / 16   11 / 10   not run   not run   not run   4 / 2
-level code, even / odd          43 / 43   33 / 33   40 / 40   not run   not run   not run   66 / 66
-clock insertion                 27.0 ps   28.9 ps   22.1 ps   not run   not run   not run   19.6 ps
-CPU time of the bench           1150 s    985 s     1233 s    not run   not run   not run   1135 s
+bit errors, data and error path 0         0         0         0         0         0         0         0
+bits compared                   135       135       135       135       135       135       135       at least 127
+eye height at the slicer input  93.7 mV   60.2 mV   100.7 mV  166.0 mV  112.9 mV  190.3 mV  202.5 mV  40 mVppd at ss
+model eye, same bits and codes  98.0 mV   69.1 mV   96.9 mV   152.6 mV  109.3 mV  180.6 mV  193.7 mV
+model against transistors       4.5%      15.3%     3.8%      8.0%      3.2%      7.2%      6.6%      at most 20%
+energy per bit, VDD             0.644 pJ  0.651 pJ  0.664 pJ  0.471 pJ  0.714 pJ  0.494 pJ  0.556 pJ
+h1 code, even / odd             19 / 18   17 / 16   11 / 10   9 / 7     12 / 11   8 / 7     4 / 2
+level code, even / odd          43 / 43   33 / 33   40 / 40   59 / 59   43 / 43   65 / 65   66 / 66
+clock insertion                 27.0 ps   28.9 ps   22.1 ps   22.8 ps   22.7 ps   23.7 ps   19.6 ps
+CPU time of the bench           1150 s    985 s     1233 s    1286 s    1280 s    1210 s    1135 s
 =============================== ========= ========= ========= ========= ========= ========= ========= ==============
 
+Every crossing recovers all 135 bits, and none of the 68 to 80 error-slicer
+bits checked at each disagrees with the sampled summer output. The eye and the
+model's agreement hold at every crossing, including ss_hot_rc08 where the
+model's own estimate at 1e-12 misses. The lanes ran without the ``LOOP_STOP``
+change, because the clocked-loop window held at every crossing.
 
 Skewed passives
 ---------------
