@@ -142,30 +142,37 @@ fix is needed there too.
 The offset bench
 ~~~~~~~~~~~~~~~~
 
-The offset bench stopped at ss_hot before its first trim step, because the
-later even clock edge now falls inside the 8 ps that the bench needs ahead of
-its first sampling edge (``doc/failures/junction_offset_edge.rst``).
-A copy of this commit with that fix ran all 8 seeds at ss_hot, but the row
-fails:
+The offset bench stopped at ss_hot and at ss_cold before its first trim step,
+because the later even clock edge now falls inside the 8 ps that the bench
+needs ahead of its first sampling edge (``doc/failures/junction_offset_edge.rst``).
+At tt and ff_cold it runs on this commit as it stands. A copy of this commit
+with the first edge pushed on by one period ran all 8 seeds at ss_hot, and
+stopped in its first seed at ss_cold for lack of simulated time.
 
-=============================================== ========== ========== ==============
-Figure (offset bench, ss_hot)                   Before (1) After      Limit
-=============================================== ========== ========== ==============
-worst residual after trim                       4.9 mV     51.4 mV*   at most 12 mV
-worst residual with the taps idle (32 slicers)             3.6 mV
-residuals with the taps at code 32 above 12 mV             14 of 32
-trim reach, low / high                          -109/+97   -108/+103  ±80 mV
-largest trim step                               5.0 mV     4.3 mV     at most 6 mV
-decisions read late                                        33
-CPU time of the bench                           1547 s     2130 s
-=============================================== ========== ========== ==============
+=============================================== ========== ========== ========== ========== ==============
+Figure (offset bench)                           tt before  tt after   ss_hot (1) ss_hot     Limit
+                                                (1)                   before     after (2)
+=============================================== ========== ========== ========== ========== ==============
+worst residual after trim                       7.5 mV     4.9 mV     4.9 mV     51.4 mV*   at most 12 mV
+worst residual with the taps idle                          2.5 mV                3.6 mV
+trim reach, low / high                          -104/+100  -105/+104  -109/+97   -108/+103  ±80 mV
+largest trim step                               4.9 mV     4.4 mV     5.0 mV     4.3 mV     at most 6 mV
+decisions read late                                        1                     33
+CPU time of the bench                           1799 s     1904 s     1547 s     2130 s
+=============================================== ========== ========== ========== ========== ==============
 
-The trims themselves still work, since every slicer ends within 3.6 mV with
-the taps idle. The misses are all in the second step, where each path finds
-its residual through its own offset DAC with the taps at code 32, and the
-worst is the odd error slicer of seed 7. The h1 loop is 17 ps slower at this
-corner, and 33 latch reads reached the bench's latest read time, but we have
-not traced the misses further. Both the stop and the miss are listed in
+(2) on the copy with the first edge pushed on.
+
+At ff_cold the bench gives 5.9 mV after (6.0 mV before), with no late
+reads, a reach of -104/+102 mV and steps of at most 3.9 mV, in 1867 s.
+
+At ss_hot the trims themselves still work, since every slicer ends within
+3.6 mV with the taps idle. The misses are all in the second step, where each
+path finds its residual through its own offset DAC with the taps at code 32
+(14 of the 32 residuals are above 12 mV), and the worst is the odd error
+slicer of seed 7. The h1 loop is 17 ps slower at this corner, and 33 latch
+reads reached the bench's latest read time against 1 at tt, but we have not
+traced the misses further. Both the stop and the miss are listed in
 ``signoff/pending`` under ``offset_first_edge``.
 
 Crossed corners
