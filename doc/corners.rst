@@ -305,8 +305,31 @@ as described in the junction areas section. Before the junction areas it gave
 90 mV.
 
 So the larger source network brings ss_hot_rc08 back over 30 mVppd for about
-7 mV at tt. The CTLE is drawn in ``xschem/ctle.sch``, and the change is left
-to that drawing.
+7 mV at tt.
+
+That network was then put into ``xschem/ctle.sch`` (commit 40fdaf4), and the
+``ctle`` deck was given a second pass at its own corner with every resistor
+and capacitor at 0.8, printed as ``boost_low_passives_db`` and held to 6 dB by
+our row ``ctle_boost_low_passives``. With it, ``signoff sim
+bench/corners/crossed.toml ctle --corner CORNER`` gave:
+
+=============================== ======== ======== ======== ======== ======== ======== ==============
+Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
+                                rc08     rc08     low_rc08 low_rc12 rc08     rc12
+=============================== ======== ======== ======== ======== ======== ======== ==============
+CTLE boost at 6 GHz             6.63 dB  6.40 dB  10.1 dB  13.5 dB  9.75 dB  13.8 dB  at least 6 dB
+CTLE DC gain                    -2.5 dB  -3.4 dB  -5.3 dB  -6.1 dB  -4.7 dB  -5.9 dB
+=============================== ======== ======== ======== ======== ======== ======== ==============
+
+and the model at ss_hot_rc08 gave 37.2 mV (``crossed_model``). At the locked
+slow corners the same network boosted 10.7 dB (ss_hot) and 11.6 dB
+(ss_cold). A whole ``signoff run`` on it (commit 6930449) then found the
+lane's best sampling instant 8 to 14 ps away from the instant chosen on the
+model at ss_cold and ss_hot, from the lane's margin scans, and
+``model_agreement`` at ss_cold at 27% against 20%. The lane had no errors.
+The network went back to 320 ohm and 600 fF, and the row
+``ctle_boost_low_passives`` stands in ``signoff/pending`` with that attempt
+(``doc/failures/ctle_low_passives.rst``).
 
 Lane
 ~~~~
