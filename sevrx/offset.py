@@ -521,7 +521,6 @@ class Lane:
             f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
         self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
-        self.last = {path: 1 for path in PATHS}
         self.late = 0
         self.taps_moved = set()
         self.cycles = 0
@@ -565,12 +564,18 @@ class Lane:
         value = (self.session.measure(f"yp_{path}", f"find v({node}.sum_p) at={at:.6e}")
                  - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
         decisions = {slicer: 1 if level > self.half else -1 for slicer, level in zip(SLICERS, levels)}
-        other = "o" if path == "e" else "e"
+
+        # The tap states are the latches as they drive the taps at the sampling instant: the other
+        # path's newest decision (h1) and this path's last one (h2). A decision read back at its own
+        # edge can still be resolving at the slow corners, and one read wrong there puts twice a tap
+        # into the fit, so a sample whose latches have not settled is kept out of it.
+        across = self.session.measure(f"across_{path}", f"find v(d_{other}) at={at:.6e}")
+        own = self.session.measure(f"own_{path}", f"find v(d_{path}) at={at:.6e}")
+        settled = all(abs(level - self.half) > 0.6 * self.half for level in (across, own))
         # the taps take longer than a cycle to turn on or off, so the first sample after is marked
-        result = Sample(value, decisions, dict(self.codes[path]), self.last[other], self.last[path],
-                        path in self.taps_moved)
+        result = Sample(value, decisions, dict(self.codes[path]), 1 if across > self.half else -1,
+                        1 if own > self.half else -1, path in self.taps_moved or not settled)
         self.taps_moved.discard(path)
-        self.last[path] = decisions["data"]
         self.edge[path] = found + PERIOD
         return result
 
