@@ -7,7 +7,9 @@ FinFETs at 0.7 V. The lane takes a differential signal from its pad through a
 its own summer, h1 and h2 taps, offset DAC, data slicer and error slicer, and
 delivers 8-bit data and error words at 1.5 GHz. Every figure on this page is
 from a pre-layout transistor simulation of the schematics (no extracted
-layout exists), unless it says otherwise.
+layout exists), unless it says otherwise. The schematics carry estimated wire
+loads, 0.15 fF on every local net and the source and drain junction areas of
+every device (``doc/corners.rst``).
 
 Operating conditions
 --------------------

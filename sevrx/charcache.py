@@ -32,6 +32,16 @@ def file_digest(path):
         raise CacheError(f"cannot read {path} for the cache key: {error}") from error
 
 
+def deck_digest(path):
+    """Digest of a SPICE file without its comment lines, which each bench's copy words its own way."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise CacheError(f"cannot read {path} for the cache key: {error}") from error
+    kept = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+    return hashlib.sha256(kept.encode()).hexdigest()
+
+
 def deck_digests(paths):
     """Digest of each deck file and of every file that it includes, by absolute path."""
     digests = {}
@@ -41,7 +51,7 @@ def deck_digests(paths):
         name = str(path.resolve())
         if name in digests:
             continue
-        digests[name] = file_digest(path)
+        digests[name] = deck_digest(path)
         text = path.read_text(errors="replace")
         for included in INCLUDE.findall(text):
             target = Path(included)
@@ -61,7 +71,7 @@ def cache_key(header, netlist, corner, vdd, temperature, rfac, cfac, wires=1.0, 
     folder.
     """
     decks = deck_digests([header, netlist])
-    own = [file_digest(Path(header)), file_digest(Path(netlist))]
+    own = [deck_digest(Path(header)), deck_digest(Path(netlist))]
     settings = {"corner": str(corner), "vdd": float(vdd), "temperature": float(temperature), "rfac": float(rfac),
                 "cfac": float(cfac), "wires": float(wires)}
     text = json.dumps({"settings": settings, "decks": own, "included": sorted(set(decks.values()) - set(own)),

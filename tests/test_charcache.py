@@ -138,3 +138,16 @@ def test_concurrent_benches_compute_once(tmp_path):
     assert calls(tmp_path) == 1
     assert sorted(cached for _, cached in results) == [False, True]
     assert all(data == {"value": 11} for data, _ in results)
+
+
+def test_comment_lines_of_the_decks_leave_the_key_alone(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n")
+    first = tmp_path / "lane_cells.spice"
+    second = tmp_path / "model_cells.spice"
+    first.write_text("* The cells of bench lane\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    second.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    keys = [charcache.cache_key(header, netlist, "tt", 0.7, 25, 1, 1) for netlist in (first, second)]
+    assert keys[0] == keys[1]
+    second.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 2k\n.ends\n")
+    assert charcache.cache_key(header, second, "tt", 0.7, 25, 1, 1) != keys[0]
