@@ -63,12 +63,12 @@ both threshold polarities are checked in every run. A transient run in
 ngspice has no device noise, so a run proves no error rate beyond its bit
 count.
 
-The figures are from ``signoff run signoff/sevrx.toml`` (``make check``),
+The figures are from ``signoff run signoff/sevrx.toml`` on commit 9266347,
 which runs the lane once at each corner: 151 bits sent, of which the first 16
 are start-up bits left out of every figure, and 135 compared. The model eye in
 the agreement row is the bit model's noiseless summer output with the same
 victim and aggressor bits, the same codes and each path's sampling instant as
-measured in the lane.
+measured in the lane. The lane runs at a 3 ps maximum time step.
 
 ================================ ======== ======== ======== ======== =====================
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
@@ -77,20 +77,21 @@ bit errors, data and error path  0        0        0        0        0
 bits compared                    135      135      135      135      at least 127
 error-slicer bits checked        68       69       68       68
 of them on the threshold's side  0        1        0        0
-latency, pad to word (bits)      26.0     26.2     26.0     25.9
-eye height at the slicer input   183 mV   163 mV   197 mV   146 mV   40 mVppd at ss
-model eye, same bits and codes   163 mV   145 mV   183 mV   138 mV
-model against transistors        11.1%    11.1%    6.8%     5.8%     at most 20%
-energy per bit, VDD              0.575 pJ 0.437 pJ 0.429 pJ 0.791 pJ at most 1.2 pJ at tt
+latency, pad to word (bits)      26.0     26.2     26.1     25.9
+eye height at the slicer input   178 mV   161 mV   196 mV   146 mV   40 mVppd at ss
+eye width at the slicer input    0.93 UI  0.90 UI  0.90 UI  0.92 UI
+model eye, same bits and codes   157 mV   144 mV   179 mV   137 mV
+model against transistors        12.9%    11.0%    8.3%     6.1%     at most 20%
+energy per bit, VDD              0.581 pJ 0.442 pJ 0.435 pJ 0.798 pJ at most 1.2 pJ at tt
 summer output common mode        0.513 V  0.486 V  0.489 V  0.538 V
-h1 code, even / odd              9 / 7    12 / 11  10 / 7   7 / 6
-h2 code, even / odd              -3 / -2  -3 / -2  -2 / -1  1 / 1
-level code, even / odd           59 / 59  57 / 57  68 / 69  50 / 50
-offset code, even / odd          0 / 0    0 / 0    0 / 0    1 / 0
+h1 code, even / odd              10 / 8   16 / 14  10 / 8   8 / 7
+h2 code, even / odd              -2 / -3  -2 / -2  -1 / -1  1 / 1
+level code, even / odd           57 / 58  55 / 56  68 / 68  49 / 49
+offset code, even / odd          0 / 0    0 / 0    0 / 0    0 / 0
 trims, data and error            32       32       32       32
-sampling instant after launch    790 ps   797 ps   790 ps   789 ps
-clock insertion to the slicers   19.3 ps  24.8 ps  23.2 ps  16.1 ps
-CPU time of the bench            1143 s   1147 s   1154 s   1232 s
+sampling instant after launch    793 ps   798 ps   793 ps   790 ps
+clock insertion to the slicers   23.3 ps  30.2 ps  28.3 ps  18.9 ps
+CPU time of the bench            1007 s   972 s    1019 s   1091 s
 ================================ ======== ======== ======== ======== =====================
 
 The eye height is the inner eye of the differential summer output, sampled at
@@ -99,8 +100,11 @@ path. The energy integrates the lane's VDD current over the compared bits,
 clock buffers and demux included. The bench draws the 100 uA of iref from the
 same supply, so iref is included too (about 6 fJ a bit at tt). The bench clock
 drivers are not. The summer common mode is the time average over the compared
-bits in the lane deck. Note that h2 is negative at three corners and positive
-at ff_cold, which is why the tap DACs carry a sign. The trims stay at their
+bits in the lane deck. The eye width is the span of sampling offsets over which
+the same eye stays open (see the layout step below). Note that h2 is negative
+at three corners and positive at ff_cold, which is why the tap DACs carry a
+sign. The CPU time includes the characterisation, which that run did twice a
+corner (see the characterisation run time below). The trims stay at their
 centre because the schematic has no mismatch. Few error-slicer bits fall on
 the threshold's own side of zero outside the 15 mV margin, because L sits
 close to the main cursor, so the error threshold is measured on its own by the
@@ -109,7 +113,7 @@ threshold bench below.
 .. image:: eye_tt.png
 
 The eye plot is made by ``python3 -m sevrx.plot_eye`` from the lane run at tt
-of the same ``signoff run``.
+of the same ``signoff run`` (schematic, 135 bits compared).
 
 Bit model
 ---------
@@ -129,25 +133,28 @@ path, with both aggressors and the even/odd skew.
 ================================ ======== ======== ======== ======== =====================
 Figure (model)                   tt       ss_hot   ss_cold  ff_cold  Limit
 ================================ ======== ======== ======== ======== =====================
-eye height at 1e-12              119 mV   90 mV    141 mV   97 mV    at least 30 mVppd
-eye width at 1e-12               0.72 UI  0.66 UI  0.77 UI  0.69 UI  at least 0.2 UI
-noise at the slicer input (rms)  4.2 mV   5.0 mV   3.8 mV   4.0 mV   stated
+eye height at 1e-12              127 mV   103 mV   150 mV   105 mV   at least 30 mVppd
+eye width at 1e-12               0.76 UI  0.71 UI  0.80 UI  0.73 UI  at least 0.2 UI
+noise at the slicer input (rms)  3.2 mV   3.8 mV   2.9 mV   3.1 mV   stated
 random jitter assumed (rms)      0.5 ps   0.5 ps   0.5 ps   0.5 ps   stated
 training from reset              5.6 us   6.9 us   5.6 us   6.9 us   at most 200 us
 core cycles of training          2082     2594     2082     2594
-eye height at 14 Gb/s            102 mV   74 mV    125 mV   82 mV    stretch, 30 mVppd
-eye width at 14 Gb/s             0.68 UI  0.60 UI  0.74 UI  0.65 UI  stretch, 0.2 UI
-worst eye, per-path taps         108 mV   81 mV    129 mV   87 mV    printed only
-worst eye, one shared tap set    105 mV   76 mV    127 mV   84 mV    printed only
-CPU time of the bench            216 s    215 s    223 s    234 s
+eye height at 14 Gb/s            110 mV   85 mV    133 mV   90 mV    stretch, 30 mVppd
+eye width at 14 Gb/s             0.72 UI  0.66 UI  0.77 UI  0.69 UI  stretch, 0.2 UI
+worst eye, per-path taps         117 mV   91 mV    138 mV   96 mV    printed only
+worst eye, one shared tap set    98 mV    79 mV    120 mV   82 mV    printed only
+CPU time of the bench            280 s    277 s    274 s    295 s
 ================================ ======== ======== ======== ======== =====================
 
-Most of the noise is the StrongARM estimate (3.4 to 4.7 mV rms), which
-counts every device that integrates onto the slicer's internal nodes with a
-noise factor of 1. The last two rows take the worst eye over gain, offset and
-skew spreads of ±10%, ±10% and ±5% between the paths, with each path's own
-h1, h2 and L against one set shared by both. The training trace below is made
-by ``python3 -m sevrx.plot_training`` from the model bench's run at tt.
+The figures are from the same ``signoff run`` on commit 9266347, in which the
+model bench characterised each corner itself.
+Most of the noise is the StrongARM estimate, which counts every device that
+integrates onto the slicer's internal nodes with a noise factor of 1. The
+last two rows take the worst eye over gain, offset and skew spreads of ±10%,
+±10% and ±5% between the paths, with each path's own h1, h2, L and O against
+one set trained on both paths' error (see the section on per-path taps). The
+training trace below is made by ``python3 -m sevrx.plot_training`` from the
+model bench's run at tt in the same ``signoff run``.
 
 .. image:: training_tt.png
 
@@ -187,18 +194,22 @@ direction. Every one of them biases its CML stages from the bias cell.
 ============================ ======== ======== ======== ======== ==============
 Figure                       tt       ss_hot   ss_cold  ff_cold  Limit
 ============================ ======== ======== ======== ======== ==============
-return loss, 10 MHz-6 GHz    15.9 dB  13.2 dB  13.1 dB  16.0 dB  at least 10 dB
+return loss, 10 MHz-6 GHz    15.8 dB  13.1 dB  13.0 dB  15.8 dB  at least 10 dB
 cal feedthrough (mV)         0.0001   0.013    0.00002  0.00001  at most 12 mV
 CTLE boost at 6 GHz                   8.6 dB   9.4 dB            at least 6 dB
+CTLE boost, passives at 0.8           4.6 dB   4.8 dB            6 dB, pending
 CTLE DC gain                          -3.1 dB  -2.6 dB
 termination common mode               0.492 V  0.492 V
 CTLE output common mode               0.493 V  0.495 V
-summer output common mode             0.490 V  0.492 V
-h1 loop delay                         52.9 ps  48.9 ps           at most 83 ps
-h1 loop slack                         26.8 ps  30.7 ps           at least 0 ps
-h1 loop delay, wires x2               60.0 ps  55.2 ps           stretch, 83 ps
+summer output common mode             0.490 V  0.490 V
+h1 loop delay                         70.2 ps  64.3 ps           at most 83 ps
+h1 loop slack                         9.5 ps   15.4 ps           at least 0 ps
+h1 loop delay, wires x2               78.5 ps  71.7 ps           stretch, 83 ps
 ============================ ======== ======== ======== ======== ==============
 
+The figures are from the ``signoff run`` on commit 9266347. The junction
+areas added 15 to 17 ps to the h1 loop (52.9 and 48.9 ps before, at ss_hot
+and ss_cold).
 The cal feedthrough is the differential signal left at the CTLE gates with cal
 asserted while 500 mVppd arrives at the pad. The 0.74 vdd target for the CML
 outputs is 0.518 V at tt, 0.492 V at the slow corners and 0.544 V at ff_cold.
