@@ -210,6 +210,7 @@ h1 loop delay, wires x2               78.5 ps  71.7 ps           stretch, 83 ps
 The figures are from the ``signoff run`` on commit 9266347. The junction
 areas added 15 to 17 ps to the h1 loop (52.9 and 48.9 ps before, at ss_hot
 and ss_cold).
+
 The cal feedthrough is the differential signal left at the CTLE gates with cal
 asserted while 500 mVppd arrives at the pad. The 0.74 vdd target for the CML
 outputs is 0.518 V at tt, 0.492 V at the slow corners and 0.544 V at ff_cold.
@@ -369,16 +370,18 @@ codes that it found, with the same noise model and 0.5 ps rms of jitter.
 ================================= ======== ======== ======== ======== ===============
 Figure (model, 14 Gb/s)           tt       ss_hot   ss_cold  ff_cold  Limit
 ================================= ======== ======== ======== ======== ===============
-eye height at 1e-12               101 mV   73 mV    125 mV   83 mV    stretch, 30 mVppd
-eye width at 1e-12                0.68 UI  0.60 UI  0.74 UI  0.65 UI  stretch, 0.2 UI
-h1 settled at the instant, worse  0.9925   0.9968   0.9947   0.9881
+eye height at 1e-12               110 mV   85 mV    133 mV   90 mV    stretch, 30 mVppd
+eye width at 1e-12                0.72 UI  0.66 UI  0.77 UI  0.69 UI  stretch, 0.2 UI
+h1 settled at the instant, worse  0.998    1.013    1.010    0.995
 training from reset               5.9 us   5.9 us   5.9 us   5.9 us
-h1 code, even / odd               14 / 13  18 / 16  14 / 13  11 / 10
-level code, even / odd            55 / 55  53 / 53  64 / 65  46 / 47
+h1 code, even / odd               15 / 13  21 / 19  13 / 12  13 / 11
+level code, even / odd            54 / 54  51 / 52  64 / 64  46 / 46
 ================================= ======== ======== ======== ======== ===============
 
-The h1 step of the other path has settled to within 1.2% by the sampling
-instant at 14 Gb/s as well, so the eye loses height mainly because the channel
+The figures are from the ``signoff run`` on commit 9266347, with the noise of
+the bit model table and 0.5 ps rms of jitter.
+The h1 step of the other path has settled to within 1.3% by the sampling
+instant at 14 Gb/s as well (a share above 1 is the summer's overshoot), so the eye loses height mainly because the channel
 and CTLE leave more ISI a UI at the higher rate, which the larger h1 codes
 show.
 
@@ -405,19 +408,23 @@ the eye around the data slicer's own threshold. An offset left on a path moves
 its eye off the threshold without closing it, so the upper plus lower half used
 elsewhere on this page would not show it.
 
-======== ============== ============== ======================================
-Corner   Per-path codes Shared codes   Worst draw for the shared set
-======== ============== ============== ======================================
-tt       107.0 mV       92.8 mV        gain +10%, offset -10%, skew -5%
-ss_hot   78.5 mV        65.3 mV        gain +10%, offset -10%, skew -5%
-ss_cold  128.1 mV       114.4 mV       gain +10%, offset +10%, skew -5%
-ff_cold  85.4 mV        74.1 mV        gain +10%, offset -10%, skew -5%
-======== ============== ============== ======================================
+======== ============== ==============
+Corner   Per-path codes Shared codes
+======== ============== ==============
+tt       116.6 mV       98.3 mV
+ss_hot   91.4 mV        78.5 mV
+ss_cold  137.7 mV       120.5 mV
+ff_cold  95.8 mV        82.3 mV
+======== ============== ==============
+
+The figures are from the ``signoff run`` on commit 9266347 (model, noise as in
+the bit model table, 0.5 ps rms jitter). The worst draw of each corner is in
+``spreads.json`` in the model bench's run folder.
 
 Every training of both kinds ended in its done state. The per-path codes lose
 most at the corners where the gain and skew differences add up, because the
 main cursor is fixed and neither loop can restore it. The shared set also
-keeps both offsets, up to 5.6 mV at tt, which costs it another 11 to 14 mV.
+keeps both offsets, which costs it another 13 to 18 mV.
 
 Characterisation run time
 -------------------------
@@ -488,10 +495,8 @@ steps, and the lane prints the narrower path. The whole scan is written to
 ``margin.json`` in the run folder. A transient of 135 bits has no noise or
 jitter, so this width is far wider than the model's width at 1e-12.
 
-The figures below are from ``signoff sim`` runs of the lane, lane_wires2x and
-h1loop benches on the schematics, with the lane at its 3 ps maximum time step.
-At ss_hot the lane gave 163.07 mV at a 2 ps step and 162.89 mV at 3 ps, on the
-same codes.
+The figures below are from the ``signoff run`` on commit 9266347 (schematics
+with junction areas, lane at its 3 ps maximum time step, 135 bits compared).
 
 =========================================== ======== ======== ======== ======== =============
 Figure                                      ss_hot   ss_hot   ss_cold  ss_cold  Limit
@@ -499,26 +504,28 @@ Figure                                      ss_hot   ss_hot   ss_cold  ss_cold  
 =========================================== ======== ======== ======== ======== =============
 bit errors, data and error path             0        0        0        0        0
 bits compared                               135      135      135      135
-eye height at the slicer input              162.9 mV 165.7 mV 197.1 mV 197.6 mV 40 mVppd
-eye width at the slicer input, worse path   0.913 UI 0.915 UI 0.882 UI 0.885 UI
-model against lane on eye height            11.4%    13.0%    7.1%     7.6%     at most 20%
-h1 codes, even and odd                      12, 11   13, 12   10, 7    10, 8
-h1 loop delay (h1loop)                      52.9 ps  60.0 ps  48.9 ps  55.2 ps  83 ps
-h1 loop slack (h1loop)                      26.8 ps  19.7 ps  30.7 ps  24.5 ps  at least 0 ps
-CPU time of the lane bench                  800 s    829 s    755 s    831 s
+eye height at the slicer input              161.2 mV 160.0 mV 195.5 mV 196.0 mV 40 mVppd
+eye width at the slicer input, worse path   0.902 UI 0.867 UI 0.899 UI 0.894 UI
+model against lane on eye height            11.0%    12.6%    8.3%     9.0%     at most 20%
+h1 codes, even and odd                      16, 14   15, 13   10, 8    10, 8
+h1 loop delay (h1loop)                      70.2 ps  78.5 ps  64.3 ps  71.7 ps  83 ps
+h1 loop slack (h1loop)                      9.5 ps   1.2 ps   15.4 ps  8.0 ps   at least 0 ps
+CPU time of the lane bench                  972 s    966 s    1019 s   988 s
 =========================================== ======== ======== ======== ======== =============
 
-Doubling the loads adds about 7 ps to the h1 loop at both corners and leaves
-19.7 ps of slack at ss_hot. The eye does not close. Training raises h1 by one
-code on a path to cancel the larger first post-cursor of the slower summer, and
-the eye height at ss_hot comes out 2.8 mV higher. The scan below shows the
-doubled loads moving the early edge of the even eye about 2 ps later, while
-the worse path's width changes by less than 0.01 UI.
+Doubling the loads adds 7 to 8 ps to the h1 loop at both corners and leaves
+1.2 ps of slack at ss_hot, so the h1 loop is the block that a layout must
+watch: any more load on the summer outputs or the h1 wires at ss_hot closes
+it. The eye itself moves little. At ss_hot the eye height falls by 1.1 mV and
+the worse path's width by 0.035 UI, and at ss_cold both stay within 0.5 mV
+and 0.01 UI. The scan below shows both paths at ss_hot, and the doubled loads
+narrow the eye at its late edge.
 
 .. image:: margin_ss_hot.png
 
-The margin plot is made by ``python3 -m sevrx.plot_margin`` from the
-``margin.json`` files of the two ss_hot runs.
+The margin plot is made by ``make margin`` (``python3 -m sevrx.plot_margin``)
+from the ``margin.json`` files of the two ss_hot runs of the same ``signoff
+run`` (schematic, 135 bits compared).
 
 The wire_load bench checks the step itself. It reads the capacitance of two
 summer outputs and the four h1 wires from the imaginary part of each node's AC

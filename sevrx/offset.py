@@ -56,7 +56,7 @@ INSERTION = 20e-12
 
 # searches stop once a bracket is this many offset LSBs wide, or after this many probes
 BRACKET_LSB = 1.5
-PROBES = 6
+PROBES = 8
 # offset codes a helping path stays away from its own switching point
 HELPER_CODES = 6
 # largest step a search takes outward from a one-sided bracket
