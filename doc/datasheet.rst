@@ -515,8 +515,7 @@ CPU time of the lane bench                  972 s    966 s    1019 s   988 s
 
 Doubling the loads adds 7 to 8 ps to the h1 loop at both corners and leaves
 1.2 ps of slack at ss_hot, so the h1 loop is the block that a layout must
-watch: any more load on the summer outputs or the h1 wires at ss_hot closes
-it. The eye itself moves little. At ss_hot the eye height falls by 1.1 mV and
+watch most closely. The eye itself moves little. At ss_hot the eye height falls by 1.1 mV and
 the worse path's width by 0.035 UI, and at ss_cold both stay within 0.5 mV
 and 0.01 UI. The scan below shows both paths at ss_hot, and the doubled loads
 narrow the eye at its late edge.
