@@ -19,24 +19,28 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 
 ## Results
 
-The lane figures come from a pre-layout transistor simulation of the schematics; no layout exists. They are from `signoff run signoff/sevrx.toml` at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+The lane figures come from a pre-layout transistor simulation of the schematics, with junction areas and estimated wire loads; no layout exists. They are from `signoff run signoff/sevrx.toml` on commit 9266347, at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 135 | 135 | 135 | 135 | at least 127 |
-| Eye height at the slicer input (lane) | 183 mV | 163 mV | 197 mV | 146 mV | at least 40 mVppd at ss |
-| Energy per bit, clock buffers, demux and iref included (lane) | 0.575 pJ | 0.437 pJ | 0.429 pJ | 0.791 pJ | at most 1.2 pJ at tt |
-| Model against lane on eye height, same bits and codes (lane) | 11.1% | 11.1% | 6.8% | 5.8% | at most 20% |
-| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 119 mV | 90 mV | 141 mV | 97 mV | at least 30 mVppd |
-| Eye width at 1e-12 (model) | 0.72 UI | 0.66 UI | 0.77 UI | 0.69 UI | at least 0.2 UI |
-| Noise assumed, front end and slicer (model) | 4.2 mV rms | 5.0 mV rms | 3.8 mV rms | 4.0 mV rms | |
+| Eye height at the slicer input (lane) | 178 mV | 161 mV | 196 mV | 146 mV | at least 40 mVppd at ss |
+| Eye height with the summers' wire loads doubled (lane_wires2x) | | 160 mV | 196 mV | | stretch, 40 mVppd |
+| Energy per bit, clock buffers, demux and iref included (lane) | 0.581 pJ | 0.442 pJ | 0.435 pJ | 0.798 pJ | at most 1.2 pJ at tt |
+| Model against lane on eye height, same bits and codes (lane) | 12.9% | 11.0% | 8.3% | 6.1% | at most 20% |
+| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 127 mV | 103 mV | 150 mV | 105 mV | at least 30 mVppd |
+| Eye width at 1e-12 (model) | 0.76 UI | 0.71 UI | 0.80 UI | 0.73 UI | at least 0.2 UI |
+| Eye height at 1e-12 and 14 Gb/s (model) | 110 mV | 85 mV | 133 mV | 90 mV | stretch, 30 mVppd |
+| Noise assumed, front end and slicer (model) | 3.2 mV rms | 3.8 mV rms | 2.9 mV rms | 3.1 mV rms | |
 | Training from reset, the logic's own sequence (model) | 5.6 us | 6.9 us | 5.6 us | 6.9 us | at most 200 us |
-| Input return loss, 10 MHz to 6 GHz (input) | 15.9 dB | 13.2 dB | 13.1 dB | 16.0 dB | at least 10 dB |
+| Input return loss, 10 MHz to 6 GHz (input) | 15.8 dB | 13.1 dB | 13.0 dB | 15.8 dB | at least 10 dB |
 | CTLE boost at 6 GHz over DC (ctle) | | 8.6 dB | 9.4 dB | | at least 6 dB at ss |
-| h1 loop, clock edge to 90% of the step (h1loop) | | 52.9 ps | 48.9 ps | | at most 83 ps at ss |
+| h1 loop, clock edge to 90% of the step (h1loop) | | 70.2 ps | 64.3 ps | | at most 83 ps at ss |
+| h1 loop with the wire loads doubled (h1loop) | | 78.5 ps | 71.7 ps | | stretch, 83 ps |
+| Error-slicer switching point against L x LSB (threshold) | 2.4 mV | 4.0 mV | 2.2 mV | 1.6 mV | at most 5 mV |
 
-The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The offset bench, the flow and the rest of the specification's open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables, `doc/eye_tt.png` shows the slicer inputs of the lane at tt, and `doc/training_tt.png` shows the codes of both paths while the RTL trains the model at tt.
+The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The flow, the C training code and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables, `doc/corners.rst` the junction-area and crossed-corner runs, `doc/eye_tt.png` shows the slicer inputs of the lane at tt, `doc/margin_ss_hot.png` the eye height at ss_hot against sampling offset with the wire loads at 1x and 2x, and `doc/training_tt.png` the codes of both paths while the RTL trains the model at tt.
 
 ![Slicer inputs of the transistor lane at tt](doc/eye_tt.png)
 
