@@ -236,3 +236,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
      - low
      - Every leaf that a designer reads is drawn with wires, supply at the top and tails at the bottom, with mirrored halves.
      - ``tests/test_leaf_drawings.py`` compares each netlist with the one of its grid drawing, device for device and net for net
+   * - 34
+     - With the junction areas the offset bench stopped at ss_hot before its first trim step, and once past it read 35 mV at ss_hot with the taps at code 32. It took each tap's state from a decision read at its own clock edge, and near its switching point a slicer was still resolving there, so a wrong state put twice a tap into the fit of the cal zero.
+     - high
+     - The first decision is taken on the first clock edge. Each sample's tap states are read from the latches as they drive the taps at the sampling instant, a sample whose latches have not settled is kept out of the fit, and a search may take 8 probes.
+     - ``offset_residual`` at every corner; ``tests/test_offset.py`` (states from the latches, an unsettled latch)
