@@ -175,6 +175,14 @@ reads reached the bench's latest read time against 1 at tt, but we have not
 traced the misses further. Both the stop and the miss are listed in
 ``signoff/pending`` under ``offset_first_edge``.
 
+The offset bench was then reworked (first decision on the first clock edge,
+searches sharing cycles) and made to read each sample's tap states from the
+latches at the sampling instant, keeping samples with unsettled latches out of
+the fit, with up to 8 probes a search. With the bench of commit c940db9,
+``signoff sim signoff/sevrx.toml offset`` gives a worst residual of 6.1, 9.5,
+10.3 and 5.3 mV at tt, ss_hot, ss_cold and ff_cold, all within 12 mV. The
+offset bench was not run at the crossings.
+
 Crossed corners
 ---------------
 

@@ -280,26 +280,34 @@ after the offset loop is the difference of its path's two residuals plus one O
 step. The figures are from ``signoff sim signoff/sevrx.toml offset`` at each
 corner on the schematics.
 
-=============================================== ======== ======== ======== ======== ==============
-Figure (offset bench)                           tt       ss_hot   ss_cold  ff_cold  Limit
-=============================================== ======== ======== ======== ======== ==============
-worst residual after trim                       7.5 mV   4.9 mV   5.4 mV   6.0 mV   at most 12 mV
-seeds simulated                                 8        8        8        8        at least 8
-offsets before trim, rms of the 32 slicers      29.5 mV  29.6 mV  29.9 mV  27.9 mV
-trim reach, low / high                          -104/+100 -109/+97 -102/+96 -99/+95  ±80 mV
-largest trim step                               4.9 mV   5.0 mV   4.1 mV   4.4 mV   at most 6 mV
-trims that failed                               0        0        0        0
-searches left open at their probe limit         6        3        6        0
-CPU time of the bench                           1799 s   1547 s   1823 s   1775 s
-=============================================== ======== ======== ======== ======== ==============
+=============================================== ========== ========== ========== ========== ==============
+Figure (offset bench)                           tt         ss_hot     ss_cold    ff_cold    Limit
+=============================================== ========== ========== ========== ========== ==============
+worst residual after trim and the offset loop   6.1 mV     9.5 mV     10.3 mV    5.3 mV     at most 12 mV
+worst residual of one slicer                    6.1 mV     7.6 mV     6.6 mV     5.3 mV
+seeds simulated                                 8          8          8          8          at least 8
+trim reach, low / high                          -106/+104  -109/+103  -105/+100  -103/+101  ±80 mV
+largest trim step                               4.4 mV     4.3 mV     4.5 mV     4.3 mV     at most 6 mV
+trims that failed                               0          0          0          0
+searches left open at their probe limit         0          8          8          4
+decisions read late                             0          38         17         0
+clock cycles of the 8 seeds                     169        218        214        168
+CPU time of the bench                           1055 s     1316 s     1307 s     1040 s
+=============================================== ========== ========== ========== ========== ==============
+
+The figures are from ``signoff sim signoff/sevrx.toml offset`` at each corner
+with the bench of commit c940db9 (schematics with junction areas).
 
 A search that has not narrowed to 1.5 offset LSBs within its probes is
 reported at the bound farther from the cal zero, so those residuals are
 upper bounds. The trim reach and steps come from a sweep of the nominal slicer
-alone in the same bench. The bench now runs ngspice with KLU, takes its first
-decision on the first clock edge and lets both paths search at once, and at tt
-it took 1234 CPU-s and 172 clock cycles where the earlier bench took 1909 CPU-s
-and 231 cycles on the same loaded machine.
+alone in the same bench. The bench runs ngspice with KLU, takes its first
+decision on the first clock edge and lets both paths search at once
+(``doc/failures/offset_cpu_time.rst``). With the junction areas a slicer near
+its switching point can still be resolving when its decision is read at the
+slow corners, so each sample's tap states are read from the latches as they
+drive the taps at the sampling instant, and a sample whose latches have not
+settled is kept out of the fit of the cal zero.
 
 Planted faults
 --------------
@@ -333,7 +341,7 @@ fault, because the weaker summer cannot be ramped out to +L at codes 40 and 64.
 CI would report that as a failed check, but signoff does not count it as a
 catch.
 
-=================================================== ======== ======== ======== ======== ==========
+=================================================== ======== ======== ======== ======== =================
 Figure                                              tt       ss_hot   ss_cold  ff_cold  Limit
 =================================================== ======== ======== ======== ======== =================
 return loss, without a fault                        15.9 dB  13.2 dB  13.1 dB  16.0 dB  at least 10 dB
@@ -348,7 +356,9 @@ model bench CPU time, ``summer_load_multiplier``    174 s    177 s    179 s    2
 =================================================== ======== ======== ======== ======== =================
 
 The figures are from ``signoff sim`` of the input and model benches on clones
-of the project with and without each patch, at each corner. The input bench
+of the project with and without each patch, at each corner, before the
+junction areas. In the ``signoff run`` on commit 9266347, with the junction
+areas, signoff's own faults check caught all four faults. The input bench
 takes about 2 CPU-s a corner, so the pad fault adds under 10 CPU-s to a CI run.
 The summer fault adds the four model runs, about 12 CPU minutes.
 

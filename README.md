@@ -19,7 +19,7 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 
 ## Results
 
-The lane figures come from a pre-layout transistor simulation of the schematics, with junction areas and estimated wire loads; no layout exists. They are from `signoff run signoff/sevrx.toml` on commit 9266347, at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+The lane figures come from a pre-layout transistor simulation of the schematics, with junction areas and estimated wire loads; no layout exists. They are from `signoff run signoff/sevrx.toml` on commit 9266347, at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock. The offset row comes from `signoff sim` of the offset bench at each corner on commit c940db9.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -39,6 +39,7 @@ The lane figures come from a pre-layout transistor simulation of the schematics,
 | h1 loop, clock edge to 90% of the step (h1loop) | | 70.2 ps | 64.3 ps | | at most 83 ps at ss |
 | h1 loop with the wire loads doubled (h1loop) | | 78.5 ps | 71.7 ps | | stretch, 83 ps |
 | Error-slicer switching point against L x LSB (threshold) | 2.4 mV | 4.0 mV | 2.2 mV | 1.6 mV | at most 5 mV |
+| Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.1 mV | 9.5 mV | 10.3 mV | 5.3 mV | at most 12 mV |
 
 The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The flow, the C training code and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables, `doc/corners.rst` the junction-area and crossed-corner runs, `doc/eye_tt.png` shows the slicer inputs of the lane at tt, `doc/margin_ss_hot.png` the eye height at ss_hot against sampling offset with the wire loads at 1x and 2x, and `doc/training_tt.png` the codes of both paths while the RTL trains the model at tt.
 
