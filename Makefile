@@ -61,11 +61,14 @@ rtl: $(BUILD)/rtl/sevrx_logic_tb
 $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 	$(PYTHON) -m sevrx.cosim build
 
-# The logic bench closes its loops around the bit model at tt, so it reads a
-# committed characterisation; this remakes it from the model bench.
+# The logic bench and the C training code run around the bit model without
+# transistors, so they read committed characterisations; this remakes them
+# from the model bench at each corner.
+PARAM_CORNERS := tt ss_hot ss_cold ff_cold
 params: deps netlists rtl
-	signoff sim signoff/sevrx.toml model --corner tt --out $(BUILD)/signoff/params_tt
-	cp $(BUILD)/signoff/params_tt/spec/model/tt/params.json bench/logic/params_tt.json
+	for corner in $(PARAM_CORNERS); do \
+	  signoff sim signoff/sevrx.toml model --corner $$corner --out $(BUILD)/signoff/params_$$corner || exit 1; \
+	  cp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json bench/logic/params_$$corner.json; done
 
 # logic synthesis in Yosys; fails on any latch or check problem
 synth:
