@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sevrx import slicer_noise, tx, waves
+from sevrx import charcache, slicer_noise, tx, waves
 from sevrx.lane import CLOCK_EDGE, ROOT, SKEW, UI, Corner, LaneError, clock_points, read_run, run_deck
 
 GENERATOR = "python3 -m sevrx.characterise"
@@ -549,7 +549,7 @@ def loop_deck(corner, data_file, wires=1.0):
         lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in (flop, f"{flop}_b")]
     lines.append("xdivide_3g ck_e rst clk_3g clk_3g_b supply 0 div2")
     lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in ("clk_3g", "clk_3g_b", "rst")]
-    lines.append(".option rshunt=1e9")
+    lines.append(".option rshunt=1e9 klu")
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {FAST_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -690,7 +690,7 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
         for node in (f"qh_{name}", f"qhb_{name}", f"q_{name}"):
             lines.append(f"c_{node} {node} 0 {{2f*cfac}}")
     lines += [f"c_{node} {node} 0 {{0.15f*cfac}}" for node in ("vcm_ref", "cm")]
-    lines.append(".option rshunt=1e9")
+    lines.append(".option rshunt=1e9 klu")
     nodes = ["v(ck_a)", "v(ck_b)"] + [f"v(q_{name})" for name, *_ in slicers]
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {SLICER_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
@@ -740,6 +740,47 @@ def slicer_search(corner, common_mode):
         raise CharacteriseError("the slicer bench clock moved between runs")
     aperture = SLICER_CLOCK + points.pop("aperture") - edges[0]
     return points, aperture
+
+
+def slicer_decks(corner, common_mode):
+    """The first bisection deck and the gm deck, which between them fix every run of the slicer part."""
+    spans = search_spans()
+    middle = {name: (low + high) / 2 for name, (low, high) in spans.items()}
+    first, _ = slicer_deck(corner, common_mode, middle, SLICER_CLOCK + middle["aperture"], "slicer.dat")
+    netlist = corner.netlist.read_text()
+    input_device, others = integrating_devices(netlist)
+    gm = gm_deck(corner, common_mode, [input_device] + others, latch_pmos(netlist))
+    return first, gm, input_device, others
+
+
+def measure_slicers(corner, common_mode):
+    """Trim and nominal switching points, aperture and input-pair figures of the slicers alone."""
+    _, gm, input_device, others = slicer_decks(corner, common_mode)
+    points, aperture = slicer_search(corner, common_mode)
+    log = run_deck(corner, gm, "gm")
+    devices = [input_device] + others
+    found = read_figures(log, [f"gm_{device}_{name}" for device in devices for name in ("start", "end")]
+                         + ["pmos_vth"])
+    return {"points": points, "aperture": aperture, "gm": found, "input_device": input_device, "others": others}
+
+
+def slicer_part(corner, common_mode):
+    """The slicer part from the cache when a bench of this run has simulated the same decks.
+
+    The slicer decks do not see the summers' wire loads, so the lane and
+    lane_wires2x benches of one corner write them byte for byte alike and
+    share one result. Returns (result, whether it was cached).
+    """
+    first, gm, _, _ = slicer_decks(corner, common_mode)
+    key = charcache.text_key([first, gm], corner.folder)
+
+    def check(data):
+        for name in ("points", "gm"):
+            if not all(np.isfinite(value) for value in data[name].values()):
+                raise ValueError(f"the cached slicer {name} are not finite")
+        float(data["aperture"])
+
+    return charcache.fetch(key, lambda: measure_slicers(corner, common_mode), check=check)
 
 
 def integrating_devices(netlist):
@@ -952,7 +993,10 @@ def characterise_with_checks(corner, conditions=None, wires=1.0):
 
     # slicers alone
     cm = float(np.mean(list(common_mode.values())))
-    points, aperture = slicer_search(corner, cm)
+    alone, slicer_cached = slicer_part(corner, cm)
+    points, aperture, found = alone["points"], alone["aperture"], alone["gm"]
+    input_device, others = alone["input_device"], alone["others"]
+    devices = [input_device] + others
     trim_lsb = {}
     reach = {}
     for kind in ("data", "error"):
@@ -960,12 +1004,6 @@ def characterise_with_checks(corner, conditions=None, wires=1.0):
         values = [points[f"{kind}_{code}"] for code in codes]
         trim_lsb[kind] = fit_lsb(codes, values)
         reach[kind] = (min(values[0], values[2]) - values[1], max(values[0], values[2]) - values[1])
-    netlist = corner.netlist.read_text()
-    input_device, others = integrating_devices(netlist)
-    devices = [input_device] + others
-    log = run_deck(corner, gm_deck(corner, cm, devices, latch_pmos(netlist)), "gm")
-    found = read_figures(log, [f"gm_{device}_{name}" for device in devices for name in ("start", "end")]
-                         + ["pmos_vth"])
 
     # integration ends once the outputs have fallen by a PMOS threshold and the cross-coupled pair turns on
     drop = abs(found["pmos_vth"]) / vdd
@@ -1003,7 +1041,7 @@ def characterise_with_checks(corner, conditions=None, wires=1.0):
              "gm_others_s": gm["gm_others"], "integration_s": lane["integration"], "pmos_vth_v": found["pmos_vth"],
              "step_drift": max(drift.values()), "trim_points": points,
              "cpu_front_s": cpu_front, "cpu_loop_s": cpu_loop,
-             "cpu_slicer_s": cpu_seconds() - cpu_start - cpu_front - cpu_loop,
+             "cpu_slicer_s": cpu_seconds() - cpu_start - cpu_front - cpu_loop, "slicer_cached": int(slicer_cached),
              "threshold_gain": (points[f"error_{TRIM_CENTRE}"] - points[f"data_{TRIM_CENTRE}"])
              / (SLICER_LEVEL * lsb["level"]["e"])}
 

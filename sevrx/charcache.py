@@ -80,6 +80,32 @@ def cache_key(header, netlist, corner, vdd, temperature, rfac, cfac, wires=1.0, 
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def text_key(texts, folder, root=ROOT, sources=SOURCES):
+    """Hash of deck texts, each include line standing for the contents of what it includes.
+
+    Two benches that write the same decks with their own copies of the
+    header and netlist get the same key.
+    """
+    parts = []
+    for text in texts:
+        for line in text.splitlines():
+            if line.lstrip().startswith("*"):
+                continue
+            included = INCLUDE.match(line)
+            if included:
+                target = Path(included.group(1))
+                if not target.is_absolute():
+                    target = Path(folder) / target
+                if not target.is_file():
+                    raise CacheError(f"a deck includes {included.group(1)}, which is missing")
+                line = "include " + " ".join(sorted(deck_digests([target]).values()))
+            parts.append(line)
+        parts.append("")
+    text = json.dumps({"decks": parts, "sources": {source: file_digest(Path(root) / source) for source in sources}},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def _content_digest(data):
     return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()
 

@@ -211,8 +211,8 @@ def deck_text(corner, stimulus, save, data_file):
 
     # A gigaohm from every node to ground lets the operating point converge at the
     # cold corners, where the latches and dynamic flip-flops leave it singular; it
-    # leaks under a nanoampere a node.
-    lines.append(".option rshunt=1e9")
+    # leaks under a nanoampere a node. KLU takes less CPU a time step than Sparse on this deck.
+    lines.append(".option rshunt=1e9 klu")
     lines += [".control", "set num_threads=1", f"tran {STEP:.0e} {stimulus.t_stop:.4e} 0 {STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(save), "quit", ".endc", ".end"]

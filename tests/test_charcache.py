@@ -151,3 +151,44 @@ def test_comment_lines_of_the_decks_leave_the_key_alone(tmp_path):
     assert keys[0] == keys[1]
     second.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 2k\n.ends\n")
     assert charcache.cache_key(header, second, "tt", 0.7, 25, 1, 1) != keys[0]
+
+
+# slicer decks written by two benches
+
+def bench_copy(folder, name, cells):
+    folder = folder / name
+    folder.mkdir()
+    (folder / "header.spice").write_text("* ss_hot\n.temp 100\n.param vdd=0.665\n")
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def slicer_text(folder, level="0.01"):
+    return (f"* slicer at ss_hot\n.include {folder / 'header.spice'}\n.param wires=1\n.include cells.spice\n"
+            f"Vin a 0 {level}\n.end\n")
+
+
+def test_copies_of_the_same_decks_share_a_key(project, tmp_path):
+    lane = bench_copy(tmp_path, "lane", ".subckt slicer a\nR1 a 0 1k\n.ends\n")
+    wires = bench_copy(tmp_path, "lane_wires2x", "* wires 2\n.subckt slicer a\nR1 a 0 1k\n.ends\n")
+    keys = [charcache.text_key([slicer_text(folder), "op\n"], folder, project["root"], SOURCES)
+            for folder in (lane, wires)]
+    assert keys[0] == keys[1]
+
+
+def test_a_changed_level_cell_or_source_changes_the_text_key(project, tmp_path):
+    lane = bench_copy(tmp_path, "lane", ".subckt slicer a\nR1 a 0 1k\n.ends\n")
+    first = charcache.text_key([slicer_text(lane)], lane, project["root"], SOURCES)
+    assert charcache.text_key([slicer_text(lane, "0.02")], lane, project["root"], SOURCES) != first
+    (lane / "cells.spice").write_text(".subckt slicer a\nR1 a 0 2k\n.ends\n")
+    second = charcache.text_key([slicer_text(lane)], lane, project["root"], SOURCES)
+    assert second != first
+    (project["root"] / "b.sp").write_text("* changed\n")
+    assert charcache.text_key([slicer_text(lane)], lane, project["root"], SOURCES) != second
+
+
+def test_a_missing_include_of_a_text_fails(project, tmp_path):
+    lane = bench_copy(tmp_path, "lane", ".subckt slicer a\nR1 a 0 1k\n.ends\n")
+    (lane / "cells.spice").unlink()
+    with pytest.raises(charcache.CacheError):
+        charcache.text_key([slicer_text(lane)], lane, project["root"], SOURCES)
