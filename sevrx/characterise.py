@@ -549,7 +549,7 @@ def loop_deck(corner, data_file, wires=1.0):
         lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in (flop, f"{flop}_b")]
     lines.append("xdivide_3g ck_e rst clk_3g clk_3g_b supply 0 div2")
     lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in ("clk_3g", "clk_3g_b", "rst")]
-    lines.append(".option rshunt=1e9 klu")
+    lines.append(".option rshunt=1e9")
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {FAST_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -690,7 +690,7 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
         for node in (f"qh_{name}", f"qhb_{name}", f"q_{name}"):
             lines.append(f"c_{node} {node} 0 {{2f*cfac}}")
     lines += [f"c_{node} {node} 0 {{0.15f*cfac}}" for node in ("vcm_ref", "cm")]
-    lines.append(".option rshunt=1e9 klu")
+    lines.append(".option rshunt=1e9")
     nodes = ["v(ck_a)", "v(ck_b)"] + [f"v(q_{name})" for name, *_ in slicers]
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {SLICER_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
