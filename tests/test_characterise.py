@@ -462,3 +462,30 @@ def test_nominal_slicers_sit_at_level_zero_on_their_own_clock(tmp_path):
     dac = next(line for line in lines if line.startswith("xthr_error_32 "))
     assert dac.split()[7] == "supply"
     assert sum(line.split()[-6] == "ck_c" for line in lines if line.startswith("xs_")) == 2
+
+
+# slicer part shared between the lane and lane_wires2x
+
+def bench_corner(tmp_path, bench, netlist):
+    folder = tmp_path / bench / "ss_hot"
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text("* ss_hot\n.temp 100\n.param vdd=0.665\n.param rfac=1.2\n.param cfac=1.2\n")
+    cells = folder / "cells.spice"
+    cells.write_text(netlist)
+    return ch.Corner("ss_hot", 0.665, header, cells, folder)
+
+
+def test_slicer_decks_of_both_benches_share_a_key(tmp_path):
+    netlist = (CASES / "char_slicer.spice").read_text()
+    keys = []
+    for bench in ("lane", "lane_wires2x"):
+        corner = bench_corner(tmp_path, bench, netlist)
+        first, gm, _, _ = ch.slicer_decks(corner, 0.488)
+        assert "wires=1" in first
+        keys.append(ch.charcache.text_key([first, gm], corner.folder))
+    assert keys[0] == keys[1]
+
+    moved = bench_corner(tmp_path, "model", netlist)
+    first, gm, _, _ = ch.slicer_decks(moved, 0.489)
+    assert ch.charcache.text_key([first, gm], moved.folder) != keys[0]
