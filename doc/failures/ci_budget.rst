@@ -1,0 +1,169 @@
+CI run over its CPU budget
+==========================
+
+The whole ``.ci/run`` must stay under 180 CPU minutes, so that it finishes
+inside 120 minutes on a 2-core machine. The lane measured 1,110 to 1,160 CPU-s
+a corner, five times the first estimate, and since then every round of work
+has had to look at the total again.
+
+Where the time goes
+-------------------
+
+The last run on a clean clone (commit 14254b5, 8 cores) took 44 minutes and
+224.7 CPU minutes (223.7 user, 1.1 system). The table splits it by bench. The
+command benches print their own ``cpu_s``. The deck benches print none, so
+their figure is the time between the command file and the end of the log that
+signoff writes, which on that run, with no more jobs than cores, matched the
+command benches' own figures to within 2%. The build and the tests were timed
+here with one core in a worktree of the same commit.
+
+=========================================== ======== ======== ======== ======== ======== ==========
+Item                                        tt       ss_hot   ss_cold  ff_cold  total    CPU min
+=========================================== ======== ======== ======== ======== ======== ==========
+offset (8 seeds)                            932      1217     1253     970      4372     72.9
+lane (characterisation included)            946      916      941      1043     3846     64.1
+lane_wires2x (characterisation included)             987      1016              2004     33.4
+threshold (deck, from the log times)        379      371      400      380      1529     25.5
+model (characterisation from the cache)     55       59       51       59       225      3.8
+h1loop (deck)                                        88       100               188      3.1
+bias, input, ctle, wire_load (decks)                                            20       0.3
+logic (no corners)                                                              37       0.6
+fault summer_load_multiplier, 4 model runs  267      270      250      267      1054     17.6
+fault logic_h1_history, make rtl and logic                                      66       1.1
+faults pad_capacitance, layout_h1_wire_net                                      3        0.1
+make deps netlists rtl synth                                                    62       1.0
+pytest, 395 tests                                                               38       0.6
+signoff itself and the rest                                                     38       0.6
+total                                                                           13483    224.7
+=========================================== ======== ======== ======== ======== ======== ==========
+
+Figures are CPU-s unless the column says otherwise. The characterisation is
+about 180 CPU-s of each lane figure and 230 CPU-s of each lane_wires2x figure,
+and each of the four model runs of the summer fault characterises its corner
+again, because the patched summer changes every deck of it. Two flows are
+still to come: the OpenROAD flow (about 5 CPU minutes) and the C training
+code's bench (about 2). With them the run would need 231.7 CPU minutes, so it
+must lose about 52 to meet 180.
+
+Attempts 1 and 2
+----------------
+
+The first round of cuts came with the review of the first lane. The lane
+stopped running a pulse characterisation of its own, lane_wires2x was limited
+to ss_hot and ss_cold, and the offset bench was budgeted at 800 CPU-s a corner
+before it was built. It came out at 1,550 to 1,820 CPU-s a corner. Time steps
+of 4 and 6 ps, looser tolerances, gear integration and quiet aggressors did
+not make it faster, and the sum of the benches' own figures was about 221 CPU
+minutes.
+
+In the second round the lane and model benches of a corner came to share one
+characterisation through ``build/characterisation``, numpy kept its BLAS to
+one thread, the lane's largest time step went from 2 to 3 ps, and the offset
+bench got KLU, its first decision on the first clock edge, the trim's own
+decisions as the first bounds of each search and both paths searching at once
+(``offset_cpu_time.rst``). In the same period the junction areas made every
+transistor deck dearer, and the threshold bench grew from four ramps to a trim
+vote and twelve ramps (a coarse and a fine one for each of six switching
+points), which made it about four times dearer. The clean run above, with the
+offset bench at 930 to 1,250 CPU-s a corner, therefore still came to 224.7 CPU
+minutes.
+
+Attempt 3
+---------
+
+Each change below leaves the benches as they were in what they simulate and
+check: the same corners, seeds, bits, rows and limits.
+
+The lane deck now asks ngspice for KLU. The default solver of this ngspice is
+Sparse, and only the offset bench used KLU. The lane deck of ss_cold, run with
+both solvers at the same time, took 772 CPU-s with KLU against 825 with
+Sparse (6.4% less), and the summer outputs of the two runs differed by at most
+0.3 uV. At tt the Sparse deck took 722 CPU-s against about 635 for the KLU
+deck inside the lane bench (836 CPU-s less its characterisation of 195 and a
+few seconds of training and measurement), but those two runs overlapped only
+in part. With the same codes, the
+lane at tt gave the figures of the clean run to the last printed digit except
+the eye width (0.932522 against 0.932525 UI), and at ss_hot every figure was
+the same. The lane_wires2x deck is the same deck and gets the same gain.
+
+KLU does not pay on the smaller decks. Run one after the other at tt, the
+clocked-loop deck of the characterisation took 87.7 CPU-s with KLU against
+83.7 with Sparse, and one slicer deck 7.8 against 7.3. On the threshold deck
+it took 343 against 330 CPU-s, and it moved the neg40 switching point by
+0.27 mV. The characterisation therefore stays on Sparse. Note that it must
+also stay bitwise stable. With KLU on its loop and slicer decks its parameters
+moved by parts in 10^9, and at ff_cold that was enough for the RTL to train
+h2 of the even path to 0 instead of 1, which moved the even eye by 0.36 mV.
+
+The slicer part of the characterisation is shared between the lane and
+lane_wires2x benches of a corner. Its decks contain neither the summers nor
+their wire loads, and the summer common mode that drives them is a DC figure,
+so both benches write the slicer decks byte for byte alike. In the clean run
+both benches found the same common mode, trim points and aperture at ss_hot
+and at ss_cold. The part is now cached under a key made from the text of its
+first bisection deck and its gm deck, with every included file standing for
+its contents, and from the sources. The second bench waits on the lock and
+reads the first one's result. lane_wires2x at ss_hot then characterised in
+129 CPU-s against 228 in the clean run, with the slicer part taken from the
+cache, and printed the clean run's figures exactly. The summer fault cannot
+use this, because the patched summer moves the common mode and changes the
+netlist.
+
+A largest time step of 3 ps in the threshold bench was tried and left out.
+It took 25% less CPU side by side at tt (248 against 330 CPU-s), and at tt,
+ss_hot and ss_cold every switching point moved by at most 0.24 mV, less than a
+fine ramp step (0.35 to 0.39 mV) and less than the solver alone had moved one
+at tt. At ff_cold, however, the
+pos64 point moved by 0.66 mV, because the 3 ps run found a decision band of
+0.71 mV where the 2 ps run, with either solver, had found none. A step of
+2.5 ps moved the points there by up to 0.26 mV and saved no CPU time.
+
+We also looked again at the offset bench. Its CPU time follows its clock
+cycles (about 5.3 CPU-s a cycle at tt, 168 to 218 cycles for the eight seeds),
+and the per-seed overhead of loading the deck and finding the operating point
+is a few CPU-s, so sharing an operating point between seeds would save under
+100 CPU-s for the whole run. About half the cycles of a seed go to the search
+with the taps at mid code, where a sample whose two tap states agree is forced
+far from the switching point (``offset_taps_lockstep.rst``). Fewer cycles
+need a different search, and a different search moves single residuals by a
+few mV, which at ss_cold (10.3 mV against 12 mV) cannot be taken on trust. We did not change the bench.
+
+Results
+-------
+
+The changed benches were run with ``signoff sim`` at every corner where they
+run. The lane at tt and ss_hot still had KLU on the characterisation's loop
+and slicer decks, which moved its parameters by parts in 10^9 and left the
+trained codes as they were. The lane at ss_cold and ff_cold and both
+lane_wires2x runs had the final code, and their parameter files came out byte
+for byte equal to those of the clean run. The model bench at ss_cold read its
+characterisation from the cache that the lane had filled.
+
+==================== ========== ========== ================================================
+Bench and corner     clean run  this round figures against the clean run
+==================== ========== ========== ================================================
+lane tt              946        836        equal, eye width 0.932522 against 0.932525 UI
+lane ss_hot          916        840        equal
+lane ss_cold         941        995        equal
+lane ff_cold         1043       1038       equal, odd eye width 0.925615 against 0.925617 UI
+lane_wires2x ss_hot  987        717        equal
+lane_wires2x ss_cold 1016       924        equal, agreement 8.97313 against 8.97312%
+model ss_cold        51         54         equal
+==================== ========== ========== ================================================
+
+The figures are CPU-s. The machine carried other jobs during this round, and
+the lane's front-end deck, which did not change, took 78 to 89 CPU-s against
+62 to 64 in the clean run, so the totals above are not a fair comparison. We
+take the savings from the runs side by side instead. At the 6.4% measured at
+ss_cold, KLU saves about 300 of the 4,660 CPU-s that the six lane transients
+took in the clean run, and the shared slicer part saves the 122 CPU-s that
+lane_wires2x spent on it. The clean run would then take about 218 CPU minutes,
+and about 225 with the OpenROAD flow and the C bench. That is still 45 over the
+budget, so the run does not finish on a 2-core machine inside 120 minutes, and
+this attempt is well short of the 52 CPU minutes that it had to find.
+
+The largest items are now the offset bench (73 CPU minutes), the six lane
+transients (about 73), the threshold bench (25) and the ten characterisations
+(about 32, four of them for the summer fault). We found no further cut to
+them that leaves their figures where they are, and any change that moves them
+needs the bench run again at every corner to show how far.
