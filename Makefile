@@ -6,8 +6,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed
-all: netlists rtl
+.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed driver
+all: netlists rtl driver
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -29,7 +29,7 @@ $(BUILD)/channel3.sp: sevrx/channel.py
 $(BUILD)/cells $(BUILD)/xhome/.xschem:
 	mkdir -p $@
 
-test: deps netlists rtl synth
+test: deps netlists rtl synth driver
 	$(PYTHON) -m pytest -q tests
 
 # the tests, then every configuration in signoff/ whole
@@ -69,6 +69,14 @@ params: deps netlists rtl
 	for corner in $(PARAM_CORNERS); do \
 	  signoff sim signoff/sevrx.toml model --corner $$corner --out $(BUILD)/signoff/params_$$corner || exit 1; \
 	  cp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json bench/logic/params_$$corner.json; done
+
+# C training code, loaded by sevrx.driver through ctypes
+DRIVER_CFLAGS := -std=c11 -O2 -Wall -Wextra -Werror -fPIC
+driver: $(BUILD)/driver/libsevrx_train.so
+
+$(BUILD)/driver/libsevrx_train.so: driver/sevrx_train.c driver/sevrx_train.h c/sevrx_regs.h
+	mkdir -p $(dir $@)
+	gcc $(DRIVER_CFLAGS) -Ic -shared -o $@ driver/sevrx_train.c
 
 # logic synthesis in Yosys; fails on any latch or check problem
 synth:
