@@ -1,0 +1,105 @@
+"""cocotb test that runs the C training code on the RTL, closed around the bit model, run by sevrx.driver.run_rtl."""
+
+import dataclasses
+import json
+import os
+import traceback
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.task import bridge, resume
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from sevrx import cosim, driver, twin
+
+CLOCK_PS = 666
+RESET_PS = 20000
+
+
+async def bus_read(dut, address):
+    await FallingEdge(dut.clk_core)
+    dut.addr.value = address
+    dut.re.value = 1
+    await FallingEdge(dut.clk_core)
+    dut.re.value = 0
+    await RisingEdge(dut.clk_core)
+    await FallingEdge(dut.clk_core)
+    return int(dut.rdata.value)
+
+
+async def bus_write(dut, address, value):
+    await FallingEdge(dut.clk_core)
+    dut.addr.value = address
+    dut.wdata.value = value
+    dut.we.value = 1
+    await FallingEdge(dut.clk_core)
+    dut.we.value = 0
+
+
+class RtlBus:
+    """Bus calls from the C code's thread, each run as cocotb bus cycles."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self._read = resume(bus_read)
+        self._write = resume(bus_write)
+
+    def read(self, address):
+        return self._read(self.dut, address)
+
+    def write(self, address, value):
+        self._write(self.dut, address, value)
+
+
+async def feed(dut, bit_model, state):
+    # the same order as closed_loop.py: pins, then the next word, then the edge
+    while state["cycle"] < state["max_cycles"]:
+        codes = cosim.decode_codes(int(dut.codes.value))
+        d_words, e_words = bit_model.words(codes, 4)
+        dut.next_d.value = twin.words_to_int(d_words)
+        dut.next_e.value = twin.words_to_int(e_words)
+        await FallingEdge(dut.clk_core)
+        state["cycle"] += 1
+
+
+@cocotb.test()
+async def driver_loop(dut):
+    job = json.loads(open(os.environ["SEVRX_COSIM_JOB"]).read())
+    try:
+        result = await run(dut, job)
+    except Exception:
+        result = {"error": traceback.format_exc()}
+    with open(job["result"], "w") as handle:
+        json.dump(result, handle)
+
+
+async def run(dut, job):
+    bit_model = cosim.make_model(job["params"], job["seed"], job["pattern"], job["impairments"], job["skew_ui"])
+    config = driver.config_from_dict(job["config"])
+
+    # the lane holds clk_word low while rst is high
+    for name in ("next_d", "next_e", "addr", "wdata", "we", "re"):
+        getattr(dut, name).value = 0
+    dut.clk_word.value = 0
+    dut.rst.value = 1
+    await Timer(RESET_PS, unit="ps")
+    dut.rst.value = 0
+    await Timer(CLOCK_PS, unit="ps")
+    cocotb.start_soon(Clock(dut.clk_word, CLOCK_PS, unit="ps").start())
+
+    while True:
+        await FallingEdge(dut.clk_core)
+        if int(dut.core_ready.value):
+            break
+
+    # The simulator stands still while the C code runs between bus calls, so
+    # the first access starts on this falling edge, as the model bus assumes.
+    state = {"cycle": 0, "max_cycles": job["max_cycles"]}
+    feeder = cocotb.start_soon(feed(dut, bit_model, state))
+    bringup = await bridge(driver.train)(RtlBus(dut), config)
+    pins = cosim.decode_codes(int(dut.codes.value))
+    feeder.cancel()
+    if state["cycle"] >= state["max_cycles"]:
+        raise cosim.CosimError(f"the model stopped after {state['cycle']} core cycles")
+    return {"bringup": dataclasses.asdict(bringup), "pins": {path: pins[path] for path in twin.PATHS},
+            "loop_cycles": state["cycle"]}
