@@ -59,15 +59,15 @@ class Result(ctypes.Structure):
                 ("errors", ctypes.c_uint32), ("reads", ctypes.c_uint32), ("path", PathCodes * 2)]
 
 
-_library = None
+_libraries = {}
 
 
-def load(path=LIBRARY):
-    """The shared library, loaded once."""
-    global _library
-    if _library is not None and path == LIBRARY:
-        return _library
-    if not Path(path).is_file():
+def load(path=None):
+    """The shared library, loaded once for each path."""
+    path = Path(path or LIBRARY)
+    if str(path) in _libraries:
+        return _libraries[str(path)]
+    if not path.is_file():
         raise DriverError(f"{path} is missing; run make driver")
     library = ctypes.CDLL(str(path))
     library.sevrx_train.argtypes = [ctypes.POINTER(Bus), ctypes.POINTER(Config), ctypes.POINTER(Result)]
@@ -77,8 +77,7 @@ def load(path=LIBRARY):
     for name in ("sevrx_train_error_name", "sevrx_state_name", "sevrx_code_name"):
         getattr(library, name).argtypes = [ctypes.c_uint]
         getattr(library, name).restype = ctypes.c_char_p
-    if path == LIBRARY:
-        _library = library
+    _libraries[str(path)] = library
     return library
 
 
@@ -339,7 +338,7 @@ class Bench:
         result, bus = run_model(PARAMS["tt"], config=config, freeze_in="adapt")
         passed = result.outcome() == "poll_limit:adapt"
         self.record("poll_limit", passed,
-                    f"core clock stopped in adapt: {result.outcome()} after {result.reads} reads "
+                    f"core clock stopped in adapt: {result.outcome()} after {result.reads} reads in all "
                     f"(limit {config.poll_limit[twin.STATE['adapt']]}), expected poll_limit:adapt")
 
     def rtl(self):
