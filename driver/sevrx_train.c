@@ -59,8 +59,10 @@ static int read_back(struct session *session)
     struct sevrx_train_result *result = session->result;
     uint32_t codes_e, trims_e, codes_o, trims_o;
 
-    if (!read_register(session, SEVRX_CODES_E_ADDR, &codes_e) || !read_register(session, SEVRX_TRIMS_E_ADDR, &trims_e) ||
-        !read_register(session, SEVRX_CODES_O_ADDR, &codes_o) || !read_register(session, SEVRX_TRIMS_O_ADDR, &trims_o) ||
+    if (!read_register(session, SEVRX_CODES_E_ADDR, &codes_e) ||
+        !read_register(session, SEVRX_TRIMS_E_ADDR, &trims_e) ||
+        !read_register(session, SEVRX_CODES_O_ADDR, &codes_o) ||
+        !read_register(session, SEVRX_TRIMS_O_ADDR, &trims_o) ||
         !read_register(session, SEVRX_CYCLES_ADDR, &result->cycles) ||
         !read_register(session, SEVRX_ERRORS_ADDR, &result->errors))
         return 0;

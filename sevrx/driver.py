@@ -33,7 +33,7 @@ class DriverError(RuntimeError):
 
 READ_FUNCTION = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint32))
 WRITE_FUNCTION = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
-STEPS = len(("idle", "reset", "trim", "adapt", "check"))
+STEPS = twin.STATE["check"] + 1
 
 
 class Bus(ctypes.Structure):
@@ -122,11 +122,13 @@ def train(bus, config=None, library=None):
     config = config or defaults(library)
     problems = []
 
+    # ctypes prints and drops an exception raised in a callback, so we keep its
+    # text and hand C a failed access instead
     def read(_, address, value):
         try:
             value[0] = bus.read(address) & twin.MASK32
             return 0
-        except Exception as error:  # noqa: BLE001 - C cannot take a Python exception
+        except Exception as error:  # noqa: BLE001
             problems.append(f"read {address:#x}: {error!r}")
             return 1
 
@@ -298,8 +300,9 @@ class Bench:
         self.figures[f"bringup_us_{corner}"] = bus.edges / CORE_HZ * 1e6
         self.figures[f"reads_{corner}"] = result.reads
         passed = result.error == "none" and result.step == "done" and result.errors == 0 and not misses
-        detail = (f"{result.outcome()} after {result.cycles} core cycles of training, {bus.edges} of bring-up and "
-                  f"{result.reads} reads; {result.errors} PRBS errors, locked {result.locked}; {describe(result.codes)}")
+        detail = (f"{result.outcome()} after {result.cycles} core cycles of training, {bus.edges} of bring-up "
+                  f"and {result.reads} reads; {result.errors} PRBS errors, locked {result.locked}; "
+                  f"{describe(result.codes)}")
         if misses:
             detail += "; read back unlike the twin: " + ", ".join(misses)
         self.record(f"bringup_{corner}", passed, detail)

@@ -124,8 +124,9 @@ def test_codes_are_read_back_signed_per_path():
     result = driver.train(ScriptBus(trained(), registers))
     assert {name: result.codes["e"][name] for name in even} == even
     assert {name: result.codes["o"][name] for name in odd} == odd
-    assert (result.codes["e"]["trim_data"], result.codes["e"]["trim_error"], result.codes["e"]["polarity"]) == (1, 62, 1)
-    assert (result.codes["o"]["trim_data"], result.codes["o"]["trim_error"], result.codes["o"]["polarity"]) == (40, 20, 0)
+    slicers = {path: tuple(result.codes[path][name] for name in ("trim_data", "trim_error", "polarity"))
+               for path in twin.PATHS}
+    assert slicers == {"e": (1, 62, 1), "o": (40, 20, 0)}
     assert result.cycles == 2082 and result.training_us == pytest.approx(5.552, abs=1e-3)
 
 
