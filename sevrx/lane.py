@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sevrx import compare, energy, eye, prbs, tx, waves, wrdata
+from sevrx import compare, energy, eye, launch, prbs, tx, waves, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 1.0 / 12e9
@@ -322,6 +322,8 @@ def run_lane(corner, wires=1.0):
     # recovered words against the sent bits
     first_arrival = t_data + instant
     edges, streams = words(time, data, vdd, first_arrival)
+    launched = launch.launch_window(time, data["v(clk_word)"], {name: data[f"v({name})"] for name in launch.OUTPUTS},
+                                    vdd, first_arrival)
     # start-up bits are dropped from the sent side, so the offset found is START_BITS too large
     found_alignment = compare.align(victim[START_BITS:], streams["d"], max_latency=latency_guess + START_BITS + 24,
                                     skip=0)
@@ -408,6 +410,9 @@ def run_lane(corner, wires=1.0):
         "training_us": trained.training_us,
         "sampling_phase_ps": instant * 1e12,
         "clock_insertion_ps": params.insertion["e"] * 1e12,
+        "launch_min_ps": launched[0] * 1e12,
+        "launch_max_ps": launched[1] * 1e12,
+        "launch_outside_sdc_ps": launch.outside(launched, launch.load()),
         "cpu_s": cpu,
     }
     figures.update(model_bench.code_figures(trained))
