@@ -40,7 +40,7 @@ check: test
 lane: deps netlists rtl
 	signoff sim signoff/sevrx.toml lane --corner tt
 
-signoff: netlists rtl
+signoff: netlists rtl driver
 	signoff run signoff/sevrx.toml
 
 # Lane with the passives skewed against the process: ss_hot at 0.8 and
