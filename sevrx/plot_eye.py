@@ -51,7 +51,7 @@ def main(argv=None):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("summer output (mV, differential)")
     compared = f", {run['bits']} bits compared, {run['errors']} errors" if "bits" in run else ""
-    figure.suptitle(f"Transistor lane (schematic) at {run['corner']}, lane bench under signoff: slicer inputs, "
+    figure.suptitle(f"Transistor lane (schematic) at {run['corner']}, lane bench under signoff: slicer inputs\n"
                     f"PRBS7 through channel3, {run['count']} bits sent{compared}", fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[1], dpi=72)
