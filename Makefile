@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed
+.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed eye_ss_hot stateye
 all: netlists rtl
 
 deps:
@@ -37,11 +37,21 @@ check: test
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
+# Both print nothing until they end, so they say first what they run. signoff
+# sim and signoff run write to build/signoff/sevrx and empty it first.
 lane: deps netlists rtl
-	signoff sim signoff/sevrx.toml lane --corner tt
+	@echo "lane: signoff sim of bench lane at tt: characterisation, training by the RTL on the bit model,"
+	@echo "lane: then the transistor lane; about 16 minutes on one core, silent until it ends"
+	@signoff sim signoff/sevrx.toml lane --corner tt || { \
+	  echo "lane: failed; its decks (lane.sp last), their logs and command.log are in $(RUN)/lane/tt/" >&2; \
+	  exit 1; }
 
 signoff: netlists rtl
-	signoff run signoff/sevrx.toml
+	@echo "signoff: signoff run of signoff/sevrx.toml, every bench at the corners of its rows;"
+	@echo "signoff: about 45 minutes on 8 cores; its last line is the verdict"
+	@signoff run signoff/sevrx.toml || { \
+	  echo "signoff: failed; report.json is in $(BUILD)/signoff/sevrx/, each bench's deck and log in $(RUN)/BENCH/CORNER/" >&2; \
+	  exit 1; }
 
 # Lane with the passives skewed against the process: ss_hot at 0.8 and
 # ff_cold at 1.2, each trained on the model of its own corner. About 40 CPU
@@ -81,3 +91,14 @@ RUN := build/signoff/sevrx/spec
 margin:
 	$(PYTHON) -m sevrx.plot_margin $(RUN)/lane/ss_hot/margin.json $(RUN)/lane_wires2x/ss_hot/margin.json \
 	  doc/margin_ss_hot.png
+
+# slicer inputs of the lane at ss_hot, from the last signoff run
+eye_ss_hot:
+	$(PYTHON) -m sevrx.plot_eye $(RUN)/lane/ss_hot doc/eye_ss_hot.png
+
+# statistical eye and bathtub at tt on the committed characterisation, with
+# the codes that the RTL trains on it; about 30 CPU seconds
+STATEYE_RUN ?= CI run on 14254b5
+stateye: deps rtl
+	$(PYTHON) -m sevrx.plot_stateye bench/logic/params_tt.json doc/stateye_tt.png \
+	  --folder $(BUILD)/stateye --run "$(STATEYE_RUN)"
