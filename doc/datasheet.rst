@@ -46,6 +46,33 @@ clk_word                    out       1.5 GHz word clock
 vdd, vss                    supply
 =========================== ========= ==========================================================
 
+Channel
+-------
+
+Every lane, model and input figure on this page is taken through channel3,
+our own model of a board trace and connector with an aggressor lane on each
+side of the victim (``sevrx/channel.py``). Each leg is an RLGC ladder with
+skin and dielectric branches, then a lossless line for the 600 ps bulk delay
+and a 10 nF coupling capacitor, and the adjacent legs of neighbouring lanes are
+coupled. It is a bench model and not part of the IP, and it follows no
+standard's channel. The far-end transmitter is also a bench model (500 mVppd,
+20 ps edges, 50 ohm per leg).
+
+============================================ ========
+Figure (bench model, 6 GHz)                  Value
+============================================ ========
+through loss, SDD21                          15.00 dB
+far-end crosstalk of a1 and of a2            45.00 dB
+crosstalk below the through path, each       30.00 dB
+============================================ ========
+
+.. image:: channel_loss.png
+
+Through loss and far-end crosstalk of channel3 (bench model), an ngspice
+``.ac`` run of ``bench/channel.sp`` drawn by ``python3 -m sevrx.plot_channel``
+on commit 5ed8385. The channel has not changed since, and a rerun gives the
+same figures.
+
 Lane results
 ------------
 
@@ -115,6 +142,12 @@ threshold bench below.
 The eye plot is made by ``python3 -m sevrx.plot_eye`` from the lane run at tt
 of the same ``signoff run`` (schematic, 135 bits compared).
 
+.. image:: eye_ss_hot.png
+
+Slicer inputs at ss_hot, the slow corner with the smaller eye (schematic, 135
+bits compared), drawn by ``make eye_ss_hot`` from the lane run folder of the CI
+run on commit 14254b5, whose lane figures equal the table's except for CPU time.
+
 Bit model
 ---------
 
@@ -158,6 +191,21 @@ model bench's run at tt in the same ``signoff run``.
 
 .. image:: training_tt.png
 
+.. image:: stateye_tt.png
+
+Statistical eye and bathtub at tt (model, 3.23 mV rms noise and 0.5 ps rms
+jitter), drawn by ``make stateye`` from ``bench/logic/params_tt.json``, the
+characterisation of the CI run on commit 14254b5, on the codes that the RTL
+trains on it.
+
+The eye panels are contours of equal error ratio against the voltage at the
+summer output and the sampling phase, and the 1e-12 contour at phase zero is
+the eye of the table. The bathtub is the error ratio at the data slicer's own
+switching point, which lies 0.59 mV below the summer's zero-signal output at
+tt with the trims at 32. It therefore crosses 1e-12 about 0.002 UI inside the
+eye width (0.761 and 0.755 UI on the even and odd paths against 0.763 and
+0.757 UI).
+
 Logic
 -----
 
@@ -179,6 +227,44 @@ output bits unknown 8 cycles after reset     0
 core cycles of training from reset at tt     2082
 CPU time of the bench                        about 36 s
 ============================================ ===============
+
+Logic implementation
+--------------------
+
+The logic goes through the PDK's stock OpenROAD flow for asap7 by one script,
+the flow bench, which ``flow.rst`` describes. Timing is checked with
+the kit's slow and fast libraries and an on-chip derate of at least 5%, early
+and late.
+
+============================================ ======= ================
+Figure (flow bench)                          Value   Limit
+============================================ ======= ================
+detailed-route violations                            0
+setup slack, slow library, 5% derate                 at least 0 ns
+hold slack, slow library, 5% derate                  at least 0 ns
+setup slack, fast library, 5% derate                 at least 0 ns
+hold slack, fast library, 5% derate                  at least 0 ns
+derate applied, early and late                       at least 5%
+============================================ ======= ================
+
+Training firmware
+-----------------
+
+The C training code (``driver/``) brings the lane up through the registers
+alone, reads back the codes and returns an error when adaptation cannot
+converge. It is built with gcc and linked to the bit model through ctypes, and
+its register header is generated from the same table as the RTL. ``driver.rst``
+describes it.
+
+============================================================ ======= =============================
+Case (driver bench)                                          Outcome Required
+============================================================ ======= =============================
+cases run
+cases failed                                                         0
+training from reset on the bit model                                 trained codes read back
+offset beyond the trim and O together                                failure naming O at its rail
+normal and beyond-range cases on the RTL                             as on the model
+============================================================ ======= =============================
 
 Block results
 -------------
@@ -554,7 +640,7 @@ and fast process with 0.8. ``make skewed`` runs the lane with the passives
 skewed the other way, at ss_hot with rfac and cfac at 0.8 (ss_hot_rc08) and
 at ff_cold with 1.2 (ff_cold_rc12), each on codes that the RTL trained on the
 bit model of its own corner. Both corners are defined in
-``bench/corners/crossed.toml``, which CI does not run. Unlike the tables
+``bench/corners/crossed.toml``, which CI does not run. Like the tables
 above, these runs carry the source and drain junction areas of every device.
 The figures are from the same ``signoff sim`` commands that the target runs,
 with their output under ``/tmp``.
@@ -581,3 +667,94 @@ against 6 dB, and the bit model's estimate at 1e-12 falls to 25.5 mV, below
 the specification's 30 mVppd. That miss stands in ``signoff/pending``, and
 ``doc/corners.rst`` has the block figures at each crossing and a CTLE source
 network that brings the estimate back to 37 mV.
+
+Sources of figures
+------------------
+
+Every figure on this page comes from the bit model or from a transistor
+simulation of the schematics. Nothing is extracted, because no layout of the
+analog exists. The model's parameters come from block simulations of the
+schematics at the same corner. Where a run is given as a commit, it is a
+``signoff run signoff/sevrx.toml`` on that commit unless the command says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 22 20
+
+   * - Figures
+     - Bench and command
+     - Run
+     - Source
+   * - channel table, ``channel_loss.png``
+     - ``python3 -m sevrx.plot_channel`` (ngspice ``.ac`` of ``bench/channel.sp``)
+     - 5ed8385
+     - bench model, outside the IP
+   * - lane results
+     - lane, ``python3 -m sevrx.lane``
+     - 9266347
+     - schematic, 135 bits; model for the model eye and agreement rows
+   * - ``eye_tt.png``
+     - ``python3 -m sevrx.plot_eye`` on the lane run at tt
+     - 9266347
+     - schematic
+   * - ``eye_ss_hot.png``
+     - ``make eye_ss_hot``
+     - CI run on 14254b5
+     - schematic
+   * - bit model, 14 Gb/s, per-path taps against a shared set
+     - model, ``python3 -m sevrx.model_bench``
+     - 9266347
+     - model
+   * - ``training_tt.png``
+     - ``python3 -m sevrx.plot_training`` on the model run at tt
+     - 9266347
+     - model, trained by the RTL
+   * - ``stateye_tt.png``
+     - ``make stateye``
+     - characterisation of the CI run on 14254b5
+     - model
+   * - logic
+     - logic, ``python3 -m sevrx.logic_bench``
+     - not recorded on this page; the CI run on 14254b5 gives the same
+     - RTL around the model
+   * - logic implementation
+     - flow
+     -
+     -
+   * - training firmware
+     - driver
+     -
+     -
+   * - block results
+     - input, ctle and h1loop
+     - 9266347
+     - schematic
+   * - bias and error threshold
+     - bias and threshold
+     - not recorded on this page; the CI run on 14254b5 gives the same
+     - schematic
+   * - slicer offset after trim
+     - ``signoff sim signoff/sevrx.toml offset`` at each corner
+     - c940db9
+     - schematic, 8 mismatch seeds
+   * - planted faults
+     - ``signoff sim`` of the input and model benches on clones with and without each patch
+     - before the junction areas, commit not recorded; catches from 9266347
+     - schematic (input), model
+   * - characterisation run time
+     - model bench, single runs on the shared machine
+     - not recorded
+     - schematic
+   * - layout step, ``margin_ss_hot.png``
+     - lane and lane_wires2x (``python3 -m sevrx.lane --wires 2``), h1loop; ``make margin``
+     - 9266347
+     - schematic, wire loads 1x and 2x
+   * - wire_load step
+     - wire_load
+     - not recorded on this page
+     - schematic
+   * - skewed passives
+     - ``make skewed``
+     - not recorded, output under ``/tmp``
+     - schematic; model for the model eye row
