@@ -7,19 +7,26 @@ We treat the even and odd paths of the half-rate slicer as a two-way time-interl
 ## Block diagram
 
 ```
-   bench                         | sevrx lane (transistors)
-   PRBS7 -> tx_model -+          |
-   PRBS  -> tx_model -+ channel3 | rx_pad -> rx_term -> ctle -+-> summer_e -> slicer (data)  -> sr_latch -+-> demux -> d[7:0]
-   PRBS  -> tx_model -+ (3 lanes)|  150 fF   2 x 50 ohm       |    ^  ^  ^ \-> slicer (error) -> sr_latch -+-> demux -> e[7:0]
-                                 |           cal isolation    |   h1 h2 off       thr_dac (+L/-L), trim
-   6 GHz clock, odd leg 5% UI late ---------> clkbuf -> ck_e, ck_o                     |
-   100 uA ------------------------------------> bias (replica of the CML loads)       +-> summer_o, slicers (odd path, mirror)
-                                 | h1 of each summer comes from the other path's latch, h2 from its own
+ bench models               |  sevrx lane (transistors)
+                            |                                 h1 h2 offset
+ PRBS7 -> tx -+             |                                      v
+ PRBS7 -> tx -+-> channel3 -|-> rx_pad -> rx_term -> ctle -+-> summer_e -+-> data slicer  -> sr_latch -+-> demux
+ PRBS9 -> tx -+  (victim,   |   150 fF    2 x 50 ohm,      |             +-> error slicer -> sr_latch -+     |
+                  a1, a2)   |             cal isolation    |                 ^ thr_dac (+L/-L), trims  |     v
+                            |                              +-> summer_o -> odd path, the mirror -------+  d[7:0], e[7:0]
+ 6 GHz clock, odd leg       |                                                                             clk_word 1.5 GHz
+ 5% UI late ----------------|-> clkbuf -> ck_e, ck_o
+ iref 100 uA ---------------|-> bias (a replica of each CML load)
+                            |
+                            |   logic (SystemVerilog): 32-bit words at 375 MHz, training, registers
+                            |     -> h1, h2, offset, level and trim codes of each path, and cal
 ```
+
+The h1 tap of each summer is driven by the other path's latch and the h2 tap by its own. Each path has its own data slicer, error slicer, offset DAC, level and trims.
 
 ## Results
 
-The lane figures come from a pre-layout transistor simulation of the schematics, with junction areas and estimated wire loads; no layout exists. They are from `signoff run signoff/sevrx.toml` on commit 9266347, at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock. The offset row comes from `signoff sim` of the offset bench at each corner on commit c940db9.
+The lane figures come from a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads. No layout exists. They are from `signoff run signoff/sevrx.toml` on commit 9266347, at each corner: 151 bits sent, 16 start-up bits left out and 135 compared, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock. The offset row comes from `signoff sim` of the offset bench at each corner on commit c940db9.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -41,22 +48,44 @@ The lane figures come from a pre-layout transistor simulation of the schematics,
 | Error-slicer switching point against L x LSB (threshold) | 2.4 mV | 4.0 mV | 2.2 mV | 1.6 mV | at most 5 mV |
 | Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.1 mV | 9.5 mV | 10.3 mV | 5.3 mV | at most 12 mV |
 
-The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The flow, the C training code and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables, `doc/corners.rst` the junction-area and crossed-corner runs, `doc/eye_tt.png` shows the slicer inputs of the lane at tt, `doc/margin_ss_hot.png` the eye height at ss_hot against sampling offset with the wire loads at 1x and 2x, and `doc/training_tt.png` the codes of both paths while the RTL trains the model at tt.
+The logic bench passes 12 of 12 cases in Verilator around the bit model at tt, and its reset test in Icarus leaves no output bit unknown. The flow, the C training code and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
+
+| Plot | Shows | Source |
+|---|---|---|
+| `eye_tt.png`, `eye_ss_hot.png` | slicer inputs of the lane at tt and ss_hot | schematic |
+| `stateye_tt.png` | statistical eye and bathtub at tt, 0.5 ps rms jitter | model |
+| `training_tt.png` | codes of both paths while the RTL trains the model at tt | model |
+| `margin_ss_hot.png` | eye height at ss_hot against sampling offset, wire loads 1x and 2x | schematic |
+| `channel_loss.png` | through loss and far-end crosstalk of the channel | bench model |
 
 ![Slicer inputs of the transistor lane at tt](doc/eye_tt.png)
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command installed on the design machine. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is listed in `signoff/pending`. It also needs ngspice, xschem, Verilator, Icarus Verilog, Yosys and the ASAP7 kit under `$PDK_ROOT`, which the machine provides, and the Python packages in `requirements.txt` (cocotb among them), which both commands below install.
+The project needs `signoff`, the sign-off command. It is installed on the build machine and is not part of this repository. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The project currently ends SIGNOFF OPEN, which means that every check that fails is an open item in `signoff/pending`. The project also needs ngspice, xschem, Verilator, Icarus Verilog, Yosys, make and the ASAP7 kit under `$PDK_ROOT`, which the build machine provides, and the Python packages in `requirements.txt` (cocotb among them), which both commands below install.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes, printing its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time |
-| `make check` | runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make lane` | the main job: builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes. It prints its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time. It says first what it runs, then takes about 16 minutes on one core and is silent until it ends. |
+| `make check` | the tests: builds everything, runs the Python tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs, through `.ci/run`, which installs make first where it is missing and prints `signoff/pending` at the end. The sign-off part takes about 45 minutes on 8 cores. |
 
-CI runs `.ci/run`, which calls `make check` and prints `signoff/pending`. `make rtl` builds the Verilator simulator of the logic into `build/rtl`, `make synth` synthesises it in Yosys and fails on any latch, and `make params` remakes the committed tt characterisation that the logic bench reads. `make skewed` runs the lane with the passives skewed against the process (ss_hot with rfac and cfac at 0.8, ff_cold at 1.2), and `make margin` redraws `doc/margin_ss_hot.png` from the last signoff run. The lane and model benches of one run share each corner's characterisation through `build/characterisation`, which `make clean` empties.
+Both write their run folders to `build/signoff/sevrx/`, which each run empties first. A failed `make lane` leaves its decks, their logs and `command.log` in `build/signoff/sevrx/spec/lane/tt/`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make signoff` | `signoff run` alone, without the tests |
+| `make rtl` | the Verilator simulator of the logic in `build/rtl` |
+| `make synth` | Yosys synthesis of the logic, failing on any latch |
+| `make params` | remakes the committed characterisations in `bench/logic/` from the model bench at each corner |
+| `make skewed` | the lane with the passives skewed against the process (ss_hot with rfac and cfac at 0.8, ff_cold at 1.2), about 40 CPU minutes |
+| `make margin`, `make eye_ss_hot` | redraw `doc/margin_ss_hot.png` and `doc/eye_ss_hot.png` from the last signoff run |
+| `make stateye` | redraws `doc/stateye_tt.png` from the committed tt characterisation, about 30 CPU seconds |
+
+The lane and model benches of one run share each corner's characterisation through `build/characterisation`, which `make clean` empties.
 
 ## Repository
 
