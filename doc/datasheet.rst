@@ -671,10 +671,11 @@ network that brings the estimate back to 37 mV.
 Sources of figures
 ------------------
 
-Every figure on this page comes from the bit model or from a transistor
-simulation of the schematics. Nothing is extracted, because no layout of the
-analog exists. The model's parameters come from block simulations of the
-schematics at the same corner. Where a run is given as a commit, it is a
+Every analog figure on this page comes from the bit model or from a
+transistor simulation of the schematics, except the channel's, which come from
+its bench model. Nothing is extracted, because no layout of the analog exists.
+The model's parameters come from block simulations of the schematics at the
+same corner. Where a run is given as a commit, it is a
 ``signoff run signoff/sevrx.toml`` on that commit unless the command says
 otherwise.
 
