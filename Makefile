@@ -97,7 +97,8 @@ eye_ss_hot:
 	$(PYTHON) -m sevrx.plot_eye $(RUN)/lane/ss_hot doc/eye_ss_hot.png
 
 # statistical eye and bathtub at tt on the committed characterisation, with
-# the codes that the RTL trains on it; about 30 CPU seconds
+# the codes that the RTL trains on it; about 30 CPU seconds. STATEYE_RUN names
+# the run that wrote bench/logic/params_tt.json and must follow make params.
 STATEYE_RUN ?= CI run on 14254b5
 stateye: deps rtl
 	$(PYTHON) -m sevrx.plot_stateye bench/logic/params_tt.json doc/stateye_tt.png \
