@@ -35,26 +35,51 @@ N 140 0 240 0 {}
 N 100 0 70 0 {}
 C {lab_pin.sym} 70 0 0 0 {name=l2 lab=vss}
 
-T {degeneration: DC gain -3 dB} 140 70 0 0 0.2 0.2 {}
-C {res.sym} 0 90 3 0 {name=R3 value="\{320*rfac\}" m=1}
+T {degeneration in triode, 24 fins:
+384 ohm at ss_hot like R3 at rfac 1.2,
+274 ohm at tt, and no rfac} 140 30 0 0 0.2 0.2 {}
+C {nfet.sym} 0 70 3 1 {name=N5 model=nmos_lvt l=20n nfin=24}
 N -100 30 -100 90 {}
 N -100 90 -30 90 {}
 N 30 90 100 90 {}
 N 100 30 100 90 {}
+N 0 50 0 40 {}
+C {lab_pin.sym} 0 40 3 0 {name=l4 lab=vdd}
+N 0 90 0 110 {}
+C {lab_pin.sym} 0 110 1 0 {name=l5 lab=vss}
 
-T {zero at 0.83 GHz at tt} 140 170 0 0 0.2 0.2 {}
-C {capa.sym} 0 190 3 0 {name=C1 value="\{600f*cfac\}" m=1}
-N -100 90 -100 190 {}
-N -100 190 -30 190 {}
-N 30 190 100 190 {}
-N 100 90 100 190 {}
+T {MOS capacitors, 15000 fins, 22 um2:
+0.8 pF gate and 0.8 pF junction at ss,
+zero near 0.5 GHz whatever cfac} 300 140 0 0 0.2 0.2 {}
+C {nfet.sym} -220 160 0 0 {name=NC1 model=nmos_lvt l=20n nfin=15000}
+N -240 160 -260 160 {}
+C {lab_pin.sym} -260 160 0 0 {name=l6 lab=vdd}
+N -200 130 -160 130 {}
+N -160 130 -160 160 {}
+N -200 190 -160 190 {}
+N -160 190 -160 160 {}
+N -160 160 -100 160 {}
+N -100 90 -100 160 {}
+N -100 160 -100 230 {}
+N -200 160 -180 160 {}
+C {lab_pin.sym} -180 160 3 0 {name=l7 lab=vss}
+C {nfet.sym} 220 160 0 1 {name=NC2 model=nmos_lvt l=20n nfin=15000}
+N 240 160 260 160 {}
+C {lab_pin.sym} 260 160 0 1 {name=l8 lab=vdd}
+N 200 130 160 130 {}
+N 160 130 160 160 {}
+N 200 190 160 190 {}
+N 160 190 160 160 {}
+N 160 160 100 160 {}
+N 100 90 100 160 {}
+N 100 160 100 230 {}
+N 200 160 180 160 {}
+C {lab_pin.sym} 180 160 3 0 {name=l9 lab=vss}
 
 C {capa.sym} -400 260 0 0 {name=CW1 value="\{0.15f*cfac\}" m=1}
-N -100 190 -100 230 {}
 N -100 230 -400 230 {}
 N -400 290 -400 380 {}
 C {capa.sym} 400 260 0 0 {name=CW2 value="\{0.15f*cfac\}" m=1}
-N 100 190 100 230 {}
 N 100 230 400 230 {}
 N 400 290 400 380 {}
 

@@ -22,14 +22,23 @@ C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=out_p}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=in_n}
 C {lab_pin.sym} 920 30 0 1 {name=l11 lab=src_n}
 C {lab_pin.sym} 920 0 0 1 {name=l12 lab=vss}
-T {degeneration: DC gain -3 dB} 1160 -90 0 0 0.2 0.2 {}
-C {res.sym} 1200 0 0 0 {name=R3 value="\{320*rfac\}" m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=src_p}
-C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=src_n}
-T {zero at 0.83 GHz at tt} 1460 -90 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=C1 value="\{600f*cfac\}" m=1}
-C {lab_pin.sym} 1500 -30 0 1 {name=l15 lab=src_p}
-C {lab_pin.sym} 1500 30 0 1 {name=l16 lab=src_n}
+T {degeneration in triode, gate at vdd} 1160 -90 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=N5 model=nmos_lvt l=20n nfin=24}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=src_p}
+C {lab_pin.sym} 1180 0 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=src_n}
+C {lab_pin.sym} 1220 0 0 1 {name=l30 lab=vss}
+T {MOS capacitors to vdd} 1460 -90 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 0 0 0 {name=NC1 model=nmos_lvt l=20n nfin=15000}
+C {lab_pin.sym} 1520 -30 0 1 {name=l15 lab=src_p}
+C {lab_pin.sym} 1480 0 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l16 lab=src_p}
+C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=vss}
+C {nfet.sym} 1800 0 0 0 {name=NC2 model=nmos_lvt l=20n nfin=15000}
+C {lab_pin.sym} 1820 -30 0 1 {name=l33 lab=src_n}
+C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 1820 30 0 1 {name=l35 lab=src_n}
+C {lab_pin.sym} 1820 0 0 1 {name=l36 lab=vss}
 T {tail: 1.5 mA, 44 I_u at low Vds} -40 210 0 0 0.2 0.2 {}
 C {nfet.sym} 0 300 0 0 {name=N3 model=nmos_lvt l=20n nfin=176}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=src_p}
