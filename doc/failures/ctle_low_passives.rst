@@ -71,20 +71,20 @@ CTLE peak                            10.3 GHz  10.8 GHz  12.1 GHz  13.9 GHz
 worst tail against its target        3.7%      3.9%                          at most 5%
 CTLE tail against its target         -0.3%     -1.7%
 return loss, 10 MHz-6 GHz            13.1 dB             15.7 dB   15.6 dB   at least 10 dB
-model eye height at 1e-12            102 mV    151 mV                        at least 30 mVppd
-lane bit errors                      0         0                             0
-lane eye height at the slicer input  161 mV    189 mV                        40 mVppd at ss
-model against transistors, before    11.0%     8.3%                          at most 20%
-model against transistors            10.2%     7.4%                          at most 20%
-h1 code, even / odd                  16 / 14   9 / 8
-level code, even / odd               56 / 57   69 / 68
-CPU time of the lane                 684 s     728 s
+model eye height at 1e-12            102 mV    151 mV    134 mV    137 mV    at least 30 mVppd
+lane bit errors                      0         0         0         0         0
+lane eye height at the slicer input  161 mV    189 mV    191 mV    189 mV    40 mVppd at ss
+model against transistors, before    11.0%     8.3%      12.9%     6.1%      at most 20%
+model against transistors            10.2%     7.4%      12.8%     10.8%     at most 20%
+h1 code, even / odd                  16 / 14   9 / 8     11 / 9    10 / 8
+level code, even / odd               56 / 57   69 / 68   61 / 61   58 / 59
+CPU time of the lane                 684 s     728 s     910 s     984 s
 ==================================== ========= ========= ========= ========= ===================
 
 The figures marked before are from the datasheet and ``doc/corners.rst`` for
 320 ohm and 600 fF. The model at ss_hot_rc08 (``crossed_model``) gives an
-eye of 45.3 mV against 30 mVppd, up from 25.5 mV, in 266 CPU-s. At the six
-crossings the ``ctle`` deck gives:
+eye of 45.3 mV against 30 mVppd, up from 25.5 mV, in 266 CPU-s. At the
+crossings in that file the ``ctle`` deck gives:
 
 ================= ======== ======== ======== ======== ======== ======== ========
 Figure            ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       ff_cold
@@ -94,6 +94,10 @@ CTLE boost        6.38 dB  6.42 dB  8.83 dB  9.30 dB  8.56 dB  9.45 dB  9.43 dB
 CTLE DC gain      -1.9 dB  -3.2 dB  -3.5 dB  -2.0 dB  -3.1 dB  -1.8 dB  -0.3 dB
 ================= ======== ======== ======== ======== ======== ======== ========
 
-The boost now spans 6.4 to 9.6 dB over every corner and crossing, against 4.6
-to 10.9 dB before, and the lanes at the slow corners agree with the model a
-little better than before. This network is our candidate for the CTLE.
+The boost now spans 6.4 to 9.6 dB over the locked corners and the crossings,
+against 4.6 to 10.9 dB before. Every lane recovers all 135 bits, and the
+agreement with the model improves a little at the slow corners and at tt. At
+ff_cold the CTLE now boosts 0.9 dB more than before, the lane's eye grows from
+146 to 189 mV and the agreement moves from 6.1 to 10.8%, still well inside
+20%. With this network the row ``ctle_boost_low_passives`` and the model eye
+at ss_hot_rc08 are met, and both left ``signoff/pending``.
