@@ -45,8 +45,9 @@ and the four crossings, and with the ``h1loop`` deck at ss_hot and the
 the same decks with the changed netlists while sweeping. An attempt may be
 kept only if the locked corners stay within 5% with no worse a worst tail than
 before (3.86%), the crossings improve, and the h1 loop and CTLE rows still
-hold. The lane, model, offset and threshold benches were not run on any of
-them.
+hold. The ``threshold`` deck was run on attempt 3 at ss_hot alone, and gave
+3.67 mV against 5 mV (the README gives 4.0 mV for main). The lane, model and
+offset benches were not run on any attempt.
 
 Attempt 1: a second stage in each replica amplifier
 ----------------------------------------------------
