@@ -53,8 +53,8 @@ Attempt 1: a second stage in each replica amplifier
 ----------------------------------------------------
 
 Each amplifier drives a pmos common-source stage (18 fins) into a one-fin
-nmos diode on the line, and the pair's inputs swap sides so that the loop
-keeps its sign. The pmos stage runs at the density of the amplifier's own
+nmos diode on the line, and the first stage takes its output from the other
+side of its mirror so that the loop keeps its sign. The pmos stage runs at the density of the amplifier's own
 loads (12 fins at 10 uA each), so the pair's two drains sit at the same
 voltage at every corner and the mirror carries no systematic offset. The
 remaining offset comes from the spread of the line current with rfac and
@@ -70,8 +70,8 @@ rang: a 5 fC kick on each line overshot by 70% at tt. With the line capacitor
 at 3 pF and a one-fin diode, the overshoot is 3% at tt and 15% at ff_cold.
 Two nanoseconds after the kick the line is back within 0.1 mV at tt and
 ff_cold and within 0.5 mV at ss_hot_rc08, where the old cell still held
-3.0 mV of a 4.5 mV dip at ss_hot. The bias cell draws 368 uA at
-tt, against 337 uA before.
+3.0 mV of a 4.5 mV dip at ss_hot. The bias cell draws 368 uA at tt, against
+337 uA before.
 
 ================= ========== ========== ==========
 Corner            Main       Attempt 1  Attempt 1,
@@ -92,8 +92,8 @@ and an asterisk marks a locked corner that is worse than on main. The CTLE
 and main tails now lie within 1.5% at every corner, and both fast crossings
 pass. The taps do not, because the old amplifier offset had been pulling the
 tap line down at the slow corners and so centred the spread between code 0
-and full scale, which is 7% wide at ss_hot and 21% at ss_hot_rc08. Without the offset the tap at code
-0 sets the worst figure at ss_hot. A wider steering copy in the tap replica
+and full scale, which is 7% wide at ss_hot and 21% at ss_hot_rc08. Without
+the offset the tap at code 0 sets the worst figure at ss_hot. A wider steering copy in the tap replica
 (5 fins in place of 4) moves the spread down but cannot narrow it. The
 ``h1loop`` deck at ss_hot gave 70.3 ps (9.4 ps of slack) and 78.4 ps with the
 wires doubled. The ``ctle`` deck gave 8.56 dB of boost at ss_hot and 9.27 dB
@@ -128,8 +128,9 @@ wires doubled one path no longer toggled (the deck prints 999), where main
 gives 78.5 ps with 1.2 ps of slack. We take the cause to be the junction
 capacitance that the wider sources add behind the switches, but did not trace
 it. Doubling the switches as well (4 fins a unit) brought the crossings to
-6.7% and 9.0%, but then neither path toggled even at the drawn wire loads. Not kept, because it gives up the doubled-wire h1 loop for a partial
-gain at the crossings.
+6.7% and 9.0%, but then neither path toggled even at the drawn wire loads.
+Not kept, because it gives up the doubled-wire h1 loop for a partial gain at
+the crossings.
 
 Attempt 3: wider steering and split pairs
 -----------------------------------------
@@ -175,8 +176,9 @@ Bias cell supply, tt                337 uA     368 uA
 
 With the wires doubled the h1 step now reaches 90% at the next sampling edge
 itself, so the stretch margin is gone, although the slicer still takes the
-right decision. The boost with low passives falls because the CTLE tail is
-now at its target there (it was 4% low). The tap at a mid code also improves
+right decision. The boost with low passives falls by about 0.3 dB, with the
+CTLE tail now at its target there (it was 4% low) and the DC gain 0.3 dB
+higher. The tap at a mid code also improves
 (+4.6% at code 24 at ss_hot, +11.8% at ss_hot_rc08), but it remains the
 highest current of the sweep.
 
@@ -186,8 +188,8 @@ crossings came to 5.2% and 6.9%, but the h1 loop took 72.7 ps at ss_hot and
 no longer toggled with the wires doubled. With 56 fins, sources and switches
 doubled and a 7-fin copy, every corner was within 3.6%, but the even-to-odd
 step was not seen at the drawn wire loads, and the odd-to-even one took
-75.7 ps. Attempt 3 is kept as a candidate. It
-meets every condition above, but the crossings at slow process still miss.
+75.7 ps. Attempt 3 is kept as a candidate. It meets every condition above,
+but the crossings at slow process still miss.
 
 What is left
 ------------
