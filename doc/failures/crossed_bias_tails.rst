@@ -52,14 +52,14 @@ offset benches were not run on any attempt.
 Attempt 1: a second stage in each replica amplifier
 ----------------------------------------------------
 
-Each amplifier drives a pmos common-source stage (18 fins) into a one-fin
-nmos diode on the line, and the first stage takes its output from the other
-side of its mirror so that the loop keeps its sign. The pmos stage runs at the density of the amplifier's own
-loads (12 fins at 10 uA each), so the pair's two drains sit at the same
-voltage at every corner and the mirror carries no systematic offset. The
-remaining offset comes from the spread of the line current with rfac and
-vdd, and lies between -2.7 and +0.6 mV at the eight corners, against -13.7 to
-+6.2 mV before.
+Each amplifier drives a pmos common-source stage (18 fins) into a one-fin nmos
+diode on the line, and the first stage takes its output from the other side of
+its mirror so that the loop keeps its sign. The pmos stage runs at the density
+of the amplifier's own loads (12 fins at 10 uA each), so the pair's two drains
+sit at the same voltage at every corner and the mirror carries no systematic
+offset. The remaining offset comes from the spread of the line current with
+rfac and vdd, and lies between -2.7 and +0.6 mV at the eight corners, against
+-13.7 to +6.2 mV before.
 
 The first version put a 1 pF compensation capacitor on the first-stage
 output. The ``h1loop`` deck starts its transient with ``uic`` and only the
@@ -88,17 +88,17 @@ ff_hot_low_rc12   9.17%      3.11%      2.24%
 ================= ========== ========== ==========
 
 The figure is the worst tail of the ``bias`` deck (``tail_error_max_pct``),
-and an asterisk marks a locked corner that is worse than on main. The CTLE
-and main tails now lie within 1.5% at every corner, and both fast crossings
-pass. The taps do not, because the old amplifier offset had been pulling the
-tap line down at the slow corners and so centred the spread between code 0
-and full scale, which is 7% wide at ss_hot and 21% at ss_hot_rc08. Without
-the offset the tap at code 0 sets the worst figure at ss_hot. A wider steering copy in the tap replica
-(5 fins in place of 4) moves the spread down but cannot narrow it. The
-``h1loop`` deck at ss_hot gave 70.3 ps (9.4 ps of slack) and 78.4 ps with the
-wires doubled. The ``ctle`` deck gave 8.56 dB of boost at ss_hot and 9.27 dB
-at ss_cold. Not kept, because ss_hot is worse than on main and ss_hot_rc08
-does not improve.
+and an asterisk marks a locked corner that is worse than on main. The CTLE and
+main tails now lie within 1.5% at every corner, and both fast crossings pass.
+The taps do not, because the old amplifier offset had been pulling the tap
+line down at the slow corners and so centred the spread between code 0 and
+full scale, which is 7% wide at ss_hot and 21% at ss_hot_rc08. Without the
+offset the tap at code 0 sets the worst figure at ss_hot. A wider steering
+copy in the tap replica (5 fins in place of 4) moves the spread down but
+cannot narrow it. The ``h1loop`` deck at ss_hot gave 70.3 ps (9.4 ps of slack)
+and 78.4 ps with the wires doubled. The ``ctle`` deck gave 8.56 dB of boost at
+ss_hot and 9.27 dB at ss_cold. Not kept, because ss_hot is worse than on main
+and ss_hot_rc08 does not improve.
 
 Attempt 2: twice the fins in the tap unit sources
 -------------------------------------------------
