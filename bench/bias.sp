@@ -31,9 +31,14 @@ xctle in_p in_n eq_p eq_n vb_ctle vdd ctle_gnd ctle
 vmload vdd vdd_load 0
 vmsum sum_gnd 0 0
 xsum eq_p eq_n sum_p sum_n vb_sum vdd_load sum_gnd summer
-vh1 h1c 0 0
+vh1b0 h1c0 0 0
+vh1b1 h1c1 0 0
+vh1b2 h1c2 0 0
+vh1b3 h1c3 0 0
+vh1b4 h1c4 0 0
+vh1b5 h1c5 0 0
 vmh1 h1_gnd 0 0
-xh1 vdd 0 h1c h1c h1c h1c h1c h1c 0 sum_p sum_n vb_tap vdd h1_gnd tap_dac
+xh1 vdd 0 h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 0 sum_p sum_n vb_tap vdd h1_gnd tap_dac
 vmh2 h2_gnd 0 0
 xh2 vdd 0 0 0 0 0 0 0 0 sum_p sum_n vb_tap vdd h2_gnd tap_dac
 vmoff off_gnd 0 0
@@ -45,12 +50,20 @@ xsum_o eq_p eq_n sum_o_p sum_o_n vb_sum vdd 0 summer
 .control
 set num_threads=1
 
-* codes at zero, then h1 at full scale
+* Codes at zero, then h1 over a sweep of codes. A tap's current peaks at a
+* mid code, where its units spread over the split pair and the steering
+* device, so full scale alone is not its worst.
 let worst = 0
-foreach code 0 1
-  if $code = 1
-    let full = v(vdd)
-    alter vh1 dc = $&full
+let h1_worst = 0
+foreach code 0 8 16 24 32 40 48 56 63
+  if $code > 0
+    let high = v(vdd)
+    let bits = $code
+    foreach bit 0 1 2 3 4 5
+      let level = high*(bits - 2*floor(bits/2))
+      alter vh1b$bit dc = $&level
+      let bits = floor(bits/2)
+    end
   end
   op
   let vd = v(vdd)
@@ -95,7 +108,11 @@ foreach code 0 1
     echo "vcm_ref_v = $&vcm_ref_v"
     echo "summer_cm_minus_vcm_ref_mv = $&cm_ref_mv"
     echo "bias_supply_ua = $&bias_ua"
-  else
+  end
+  if abs(h1_err) > h1_worst
+    let h1_worst = abs(h1_err)
+  end
+  if $code = 63
     echo "tap_h1_full_err_pct = $&h1_err"
     echo "summer_load_h1_full_err_pct = $&load_err"
     echo "summer_cm_h1_full_minus_vcm_ref_mv = $&cm_ref_mv"
@@ -107,6 +124,7 @@ foreach code 0 1
     end
   end
 end
+echo "tap_h1_code_err_max_pct = $&h1_worst"
 echo "tail_error_max_pct = $&worst"
 .endc
 
