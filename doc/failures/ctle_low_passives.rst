@@ -78,6 +78,8 @@ model against transistors, before    11.0%     8.3%      12.9%     6.1%      at 
 model against transistors            10.2%     7.4%      12.8%     10.8%     at most 20%
 h1 code, even / odd                  16 / 14   9 / 8     11 / 9    10 / 8
 level code, even / odd               56 / 57   69 / 68   61 / 61   58 / 59
+lane eye, wire loads doubled, before 160 mV    196 mV                        stretch, 40 mVppd
+lane eye, wire loads doubled         160 mV    189 mV                        stretch, 40 mVppd
 CPU time of the lane                 684 s     728 s     910 s     984 s
 ==================================== ========= ========= ========= ========= ===================
 
