@@ -84,9 +84,12 @@ CPU time of the lane                 684 s     728 s     910 s     984 s
 ==================================== ========= ========= ========= ========= ===================
 
 The figures marked before are from the datasheet and ``doc/corners.rst`` for
-320 ohm and 600 fF. The model at ss_hot_rc08 (``crossed_model``) gives an
-eye of 45.3 mV against 30 mVppd, up from 25.5 mV, in 266 CPU-s. At the
-crossings in that file the ``ctle`` deck gives:
+320 ohm and 600 fF. The model (``crossed_model``) gives an eye of 45.3 mV at
+ss_hot_rc08 against 30 mVppd, up from 25.5 mV, and 89.0 mV at ss_cold_rc08,
+up from 65.9 mV. The lane at ss_hot_rc08 (``crossed_lane``, 785 CPU-s)
+recovers all 135 bits with an eye of 80.4 mV, up from 60.2 mV, and agrees
+with the model to 10.4%, against 15.3% before. At the crossings in that file
+the ``ctle`` deck gives:
 
 ================= ======== ======== ======== ======== ======== ======== ========
 Figure            ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       ff_cold
