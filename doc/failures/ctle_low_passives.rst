@@ -80,6 +80,8 @@ h1 code, even / odd                  16 / 14   9 / 8     11 / 9    10 / 8
 level code, even / odd               56 / 57   69 / 68   61 / 61   58 / 59
 lane eye, wire loads doubled, before 160 mV    196 mV                        stretch, 40 mVppd
 lane eye, wire loads doubled         160 mV    189 mV                        stretch, 40 mVppd
+worst offset residual, before        9.5 mV    10.3 mV                       at most 12 mV
+worst offset residual                9.5 mV    5.8 mV                        at most 12 mV
 CPU time of the lane                 684 s     728 s     910 s     984 s
 ==================================== ========= ========= ========= ========= ===================
 
@@ -105,4 +107,5 @@ agreement with the model improves a little at the slow corners and at tt. At
 ff_cold the CTLE now boosts 0.9 dB more than before, the lane's eye grows from
 146 to 189 mV and the agreement moves from 6.1 to 10.8%, still well inside
 20%. With this network the row ``ctle_boost_low_passives`` and the model eye
-at ss_hot_rc08 are met, and both left ``signoff/pending``.
+at ss_hot_rc08 are met, and both left ``signoff/pending``. The offset bench
+(1317 and 1379 CPU-s) runs all 8 seeds at both slow corners.
