@@ -78,13 +78,20 @@ model against transistors, before    11.0%     8.3%      12.9%     6.1%      at 
 model against transistors            10.2%     7.4%      12.8%     10.8%     at most 20%
 h1 code, even / odd                  16 / 14   9 / 8     11 / 9    10 / 8
 level code, even / odd               56 / 57   69 / 68   61 / 61   58 / 59
+lane eye, wire loads doubled, before 160 mV    196 mV                        stretch, 40 mVppd
+lane eye, wire loads doubled         160 mV    189 mV                        stretch, 40 mVppd
+worst offset residual, before        9.5 mV    10.3 mV                       at most 12 mV
+worst offset residual                9.5 mV    5.8 mV                        at most 12 mV
 CPU time of the lane                 684 s     728 s     910 s     984 s
 ==================================== ========= ========= ========= ========= ===================
 
 The figures marked before are from the datasheet and ``doc/corners.rst`` for
-320 ohm and 600 fF. The model at ss_hot_rc08 (``crossed_model``) gives an
-eye of 45.3 mV against 30 mVppd, up from 25.5 mV, in 266 CPU-s. At the
-crossings in that file the ``ctle`` deck gives:
+320 ohm and 600 fF. The model (``crossed_model``) gives an eye of 45.3 mV at
+ss_hot_rc08 against 30 mVppd, up from 25.5 mV, and 89.0 mV at ss_cold_rc08,
+up from 65.9 mV. The lane at ss_hot_rc08 (``crossed_lane``, 785 CPU-s)
+recovers all 135 bits with an eye of 80.4 mV, up from 60.2 mV, and agrees
+with the model to 10.4%, against 15.3% before. At the crossings in that file
+the ``ctle`` deck gives:
 
 ================= ======== ======== ======== ======== ======== ======== ========
 Figure            ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       ff_cold
@@ -100,4 +107,5 @@ agreement with the model improves a little at the slow corners and at tt. At
 ff_cold the CTLE now boosts 0.9 dB more than before, the lane's eye grows from
 146 to 189 mV and the agreement moves from 6.1 to 10.8%, still well inside
 20%. With this network the row ``ctle_boost_low_passives`` and the model eye
-at ss_hot_rc08 are met, and both left ``signoff/pending``.
+at ss_hot_rc08 are met, and both left ``signoff/pending``. The offset bench
+(1317 and 1379 CPU-s) runs all 8 seeds at both slow corners.
