@@ -81,3 +81,8 @@ RUN := build/signoff/sevrx/spec
 margin:
 	$(PYTHON) -m sevrx.plot_margin $(RUN)/lane/ss_hot/margin.json $(RUN)/lane_wires2x/ss_hot/margin.json \
 	  doc/margin_ss_hot.png
+
+# the logic through the stock OpenROAD flow in build/flow, and the routed picture
+.PHONY: flow
+flow:
+	$(PYTHON) -m sevrx.flow --png doc/logic_routed.png
