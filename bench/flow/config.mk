@@ -8,6 +8,16 @@ export DESIGN_NICKNAME = sevrx_logic
 RTL_FILES = sevrx_regs_pkg reset_sync clkdiv gearbox regs prbs_gen prbs_chk votes trim path_loop sequencer sevrx_logic
 export VERILOG_FILES = $(foreach name,$(RTL_FILES),$(SEVRX_ROOT)/rtl/$(name).sv)
 export SYNTH_HDL_FRONTEND = slang
+
+# The lane is on low-threshold devices, and the core's adaptation path (vote
+# sums, accumulators and code update) does not fit 2.67 ns in the RVT library
+# at the slow corner.
+export ASAP7_USE_VT = LVT
+
+# The platform's adder map turns every adder into a ripple of FA and HA cells,
+# which ABC cannot restructure. Without it ABC maps the arithmetic itself, and
+# the core's worst path at synthesis goes from -1.53 ns to within the period.
+export ADDER_MAP_FILE =
 export SDC_FILE = $(SEVRX_SDC)
 
 # corners

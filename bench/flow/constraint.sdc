@@ -26,7 +26,7 @@ set_timing_derate -late 1.05 -net_delay
 
 # port environment
 set data_inputs [get_ports {d[*] e[*] addr[*] wdata[*] we re}]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $data_inputs
 set_load 2 [all_outputs]
 
 # The demux launches d and e on the falling edge of clk_word. The delays are
