@@ -16,7 +16,7 @@ WIDTH_PX = 640
 
 def draw(gds, png):
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(str(gds), True)
@@ -29,7 +29,7 @@ def draw(gds, png):
 
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(index).cell.bbox()
     height_px = max(1, round(WIDTH_PX * box.height() / box.width()))
     view.save_image(str(png), WIDTH_PX, height_px)
 

@@ -1,0 +1,35 @@
+Hold buffers on the word-to-core crossing
+=========================================
+
+The third run (LVT cells, no adder map) closed setup in the flow's own
+session, which loads both libraries at once. In that session a divided clock
+takes the slow library's latency up to its divider at the fast corner too, so
+clk_core looked about 100 ps later at the fast corner than it is. The flow
+then saw hold misses of up to 0.38 ns after the clock tree and 0.23 ns after
+global routing on paths into clk_core, and filled them with chains of up to
+16 BUFx2. They sit on the gearbox-to-core crossing (gear.d_word and e_word
+to d_core and e_core) and on the word reset's path into the core reset
+synchroniser. Timed with the fast library alone, the same database after the
+tree met hold by 4 ps. Timed with the slow library alone, the crossing, which
+STA gives a single clk_word cycle of 667 ps, missed setup by 82 ps, and the
+word reset's recovery into the gearbox met it by 16 ps.
+
+The crossing has two clk_word cycles in the design. The gearbox loads d_word
+and e_word on the edge that takes phase from 3 to 0, and clk_core rises on
+the edge that takes phase from 1 to 2. The next run should state that in the
+SDC, which also keeps the flow from eating the setup margin with hold
+buffers:
+
+::
+
+  set_multicycle_path -setup -start 2 -from [get_cells {gear.d_word* gear.e_word*}] -to [get_cells {d_core* e_core* data_word*}]
+  set_multicycle_path -hold -start 1 -from [get_cells {gear.d_word* gear.e_word*}] -to [get_cells {d_core* e_core* data_word*}]
+
+The names are those that synthesis gives the registers, so each pattern must
+be checked to match in every stage's SDC. The word reset releases the core
+reset's synchroniser two clk_word cycles before clk_core can rise, because
+the same reset holds the clock register low. A removal check at the edge
+where both clocks rise together is therefore false, and a
+set_false_path -hold from the word reset's last stage to the core
+synchroniser would keep the flow from delaying that reset too. Neither
+exception has been run.
