@@ -1,0 +1,183 @@
+Logic through the stock OpenROAD flow
+=====================================
+
+The training logic (``rtl/sevrx_logic.sv`` and the modules it instantiates)
+goes through the kit's stock OpenROAD flow on the asap7 platform with no
+change to the flow's own scripts. ``python3 -m sevrx.flow`` fills in the SDC,
+runs the flow to its final stage in a run folder, times the routed block once
+at each corner and prints the figures that signoff holds. Under ``signoff``
+it is the command bench ``flow`` (no corners) and works in its own run
+folder. By hand it works in ``build/flow``, and ``make flow`` also draws
+``doc/logic_routed.png``. Nothing is ever written into the flow's install.
+
+Flow settings
+-------------
+
+``bench/flow/config.mk`` holds every setting that differs from the
+platform's defaults.
+
+======================= ============================== ==============================================
+Variable                Value                          Reason
+======================= ============================== ==============================================
+SYNTH_HDL_FRONTEND      slang                          the RTL is SystemVerilog with a package
+ASAP7_USE_VT            LVT                            the lane's own threshold, and setup needs it
+ADDER_MAP_FILE          (empty)                        ABC maps the adders, see below
+CORNER                  WC                             synthesis maps to the slow library
+CORNERS                 slow fast                      timing and repair see both libraries
+SLOW_LIB_FILES          $(WC_NLDM_LIB_FILES)           SS, 0.63 V, 100 C
+FAST_LIB_FILES          $(BC_NLDM_LIB_FILES)           FF, 0.77 V, 25 C
+SETUP_SLACK_MARGIN      20 ps                          repair aims past zero
+HOLD_SLACK_MARGIN       20 ps                          repair aims past zero
+CORE_UTILIZATION        40 %                           see below
+CORE_ASPECT_RATIO       1
+CORE_MARGIN             2 um
+PLACE_DENSITY           0.60                           the platform's default
+BUFFER_PORTS_ARGS       -inputs                        see below
+======================= ============================== ==============================================
+
+Synthesis gives about 12,900 LVT cells, 1,200 of them flip-flops, in about
+1,660 um2. Every asap7 flip-flop with an asynchronous reset also has a set
+pin, so the flow adds a TIEHI cell for each, and the resizer adds hold and
+input buffers. At 40% utilisation the core is about 64 um square.
+
+The core's longest path runs from the captured error word through the vote
+sums and the accumulators of ``path_loop.sv`` to the code registers. With the
+platform's adder map every adder on it becomes a ripple of FA and HA cells
+that ABC cannot restructure, and the path missed the 2.67 ns core period by
+2.3 ns in RVT cells and 1.3 ns in LVT cells. Leaving the map out lets ABC map
+the arithmetic on the flow's Kogge-Stone carry network
+(``doc/failures/flow_setup_slack.rst``).
+
+The clock stage starts by cloning every inverter in a clock network next to
+its registers and deleting the original, and the tree builder skips a clock
+net that already carries a buffer. The core clock therefore leaves the
+divider through a NOR2 gate (an AND with the divider's reset in
+``rtl/clkdiv.sv``), and output ports are not buffered, so that no port
+buffer sits on the clk_core root. ``doc/failures/flow_clock_root.rst`` has
+the two runs that failed before this.
+
+Constraints
+-----------
+
+``bench/flow/constraint.sdc`` is the template. It is in the kit's units
+(ps and fF), and the flow reads it at every stage through the SDC that each
+stage writes back.
+
+==================== ================================================================================
+Item                 Constraint
+==================== ================================================================================
+clk_word             666.667 ps (1.5 GHz) at the clk_word pin
+clk_core             clk_word divided by 4, generated on the gate behind the divider's clock register
+uncertainty          20 ps setup, 10 ps hold, both clocks
+derate               0.95 early and 1.05 late, on cell and net delays
+d, e                 against clk_word, -min and -max from ``bench/flow/launch.json``
+addr, wdata, we, re  against clk_core, 100 ps min and 1000 ps max
+rdata, data_word,    against clk_core, 0 ps min and 1000 ps max
+pattern_word
+cal and DAC codes    against clk_core, 0 ps min and 1333 ps max
+rst                  false path
+input drive          BUFx2
+output load          2 fF
+==================== ================================================================================
+
+The bus master runs on our clk_core output, so it launches at least one
+buffer and a clock-to-output after the edge, and we give it 1000 ps of the
+2667 ps period for its logic and wiring in each direction. The codes and cal
+change at most once per vote window of 8 core cycles, and the words sampled
+while a DAC settles are dropped, but they are still timed in one core cycle
+with half of it left for the wires to the DACs. rst asserts asynchronously
+and both reset synchronisers retime its release, so no path from the pin is
+timed. The crossing from the gearbox to the core register is timed as a
+single clk_word cycle, although the core edge comes two cycles after the word
+is complete.
+
+The flow's notes for a port budget that follows the clock tree
+(SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sources the SDC again) do not
+apply here. The word input delays are measured from clk_word at our own
+clk_word pin, which is where the SDC's ideal edge sits, so they must not move
+with the tree.
+
+Word input delays
+-----------------
+
+The demux launches d and e on the falling edge of clk_word, and the logic
+captures them on the next rising edge. ``python3 -m sevrx.launch`` takes the
+lane's measured launch times after the rising edge at the logic's clk_word
+pin, the earliest at ff_cold and the latest at ss_hot and ss_cold, widens
+them by 10 ps and rounds them outward to 5 ps. The result is in
+``bench/flow/launch.json`` only, and the bench writes the SDC of each run
+from the template and those two numbers.
+
+======== ================= ===============
+Corner   Launch (ps)       Used for
+======== ================= ===============
+ff_cold  365.8 to 367.9    -min 355 ps
+ss_hot   394.7 to 399.4    -max 410 ps
+ss_cold  390.1 to 393.8
+======== ================= ===============
+
+A missing or garbled ``launch.json`` fails the bench before the flow starts.
+
+Figures and how they are read
+-----------------------------
+
+Each figure comes from the flow's own tools and files.
+
+==================== ===========================================================================
+Figure               Source
+==================== ===========================================================================
+route_violations     the last violation count in the detailed router's log (5_2_route.log),
+                     which must also say that routing completed
+setup_slack_slow_ns  ``report_worst_slack -max`` in an OpenROAD session of the flow
+hold_slack_slow_ns   (``make run`` with ``bench/flow/corner_slack.tcl``) on 6_final.odb with
+setup_slack_fast_ns  the final SDC and SPEF, ``-min`` for hold, one session for each corner
+hold_slack_fast_ns   with only that corner's library loaded
+derate_pct           the set_timing_derate lines of 6_final.sdc, which the flow wrote back
+                     from what it applied; the smaller of early and late on cells and nets
+cells, area_um2,     the final metrics (6_report.json), standard cells
+core_utilisation_pct
+cpu_s                CPU time of the bench and every process it waited for
+==================== ===========================================================================
+
+One corner is loaded in each timing session because, with both loaded, a
+divided clock takes the slow corner's latency up to its divider at the fast
+corner too.
+
+The flow's ``make lvs`` fails as installed. It is not run, and nothing
+stands in for it.
+
+Results
+-------
+
+No run of this bench has met every row yet. The latest is
+``signoff sim signoff/sevrx.toml flow --out build/flowrun`` with the bench
+files of commit 0cd46f7 (LVT cells, no adder map, 2 cores). Its detailed
+router was left with 4,446 violations after its first pass, and signoff
+stopped the bench at the bench's 60-minute limit during the second pass, so
+the run has no final figures. The steps up to global routing took 3,340
+CPU-s (2,307 of them in global routing with its repair and pin access, 491
+in the clock tree), against the architecture's budget of 5 CPU minutes. The
+figures below come from ``corner_slack.tcl`` run by hand on the same run's
+4_1_cts.odb (after the clock tree and its repair) with placement
+parasitics, one library at a time.
+
+==================== ============================== ==========
+Figure               After the clock tree            Limit
+==================== ============================== ==========
+setup_slack_slow_ns  -0.082                          at least 0
+hold_slack_fast_ns   0.004                           at least 0
+==================== ============================== ==========
+
+The flow's own session with both libraries reported +0.030 ns of setup and
+-0.187 ns of hold at the same point. The setup miss at the slow library is
+on the gearbox-to-core crossing, after the flow filled it with hold buffers
+for a miss that only its two-library session sees
+(``doc/failures/flow_hold_over_repair.rst``). That note gives the multicycle
+path that the next run should carry.
+
+Earlier runs, each stopped before routing, are in
+``doc/failures/flow_clock_root.rst`` (no tree for clk_core, then a crash in
+the tree builder) and ``doc/failures/flow_setup_slack.rst`` (setup missed by
+2.3 ns with RVT cells and 1.3 ns with LVT cells). ``doc/logic_routed.png``
+is drawn by ``make flow`` from the routed GDS and does not exist yet.
+
