@@ -72,8 +72,7 @@ uncertainty          20 ps setup, 10 ps hold, both clocks
 derate               0.95 early and 1.05 late, on cell and net delays
 d, e                 against clk_word, -min and -max from ``bench/flow/launch.json``
 addr, wdata, we, re  against clk_core, 100 ps min and 1000 ps max
-rdata, data_word,    against clk_core, 0 ps min and 1000 ps max
-pattern_word
+bus outputs          rdata, data_word and pattern_word against clk_core, 0 ps min and 1000 ps max
 cal and DAC codes    against clk_core, 0 ps min and 1333 ps max
 rst                  false path
 input drive          BUFx2
