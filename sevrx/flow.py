@@ -145,6 +145,9 @@ def design_figures(metrics):
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise FlowError(f"the final metrics have no number under {key}")
         figures[figure] = value
+    if figures["cells"] != int(figures["cells"]):
+        raise FlowError(f"the final metrics give {figures['cells']} cells")
+    figures["cells"] = int(figures["cells"])
     figures["core_utilisation_pct"] *= 100
     return figures
 
