@@ -111,3 +111,8 @@ STATEYE_RUN ?= CI run on 14254b5
 stateye: deps rtl
 	$(PYTHON) -m sevrx.plot_stateye bench/logic/params_tt.json doc/stateye_tt.png \
 	  --folder $(BUILD)/stateye --run "$(STATEYE_RUN)"
+
+# the logic through the stock OpenROAD flow in build/flow, and the routed picture
+.PHONY: flow
+flow:
+	$(PYTHON) -m sevrx.flow --png doc/logic_routed.png
