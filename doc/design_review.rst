@@ -136,7 +136,7 @@ training. Its findings are numbered on from the second review.
      - The offset rule had the wrong sign for the lane. O -= sign(sum e) drove a 0.5 mV offset to the rail in about 1,090 core cycles and dragged h1 and h2 with it.
      - high
      - The conventions are stated once and O += sign(sum e). The model takes every code's direction and LSB from the characterisation.
-     - ``logic`` case ``offset_after_cal`` (+20 mV after cal ends at O = +19 ± 1); the C driver's beyond-range case *to be built*
+     - ``logic`` case ``offset_after_cal`` (+20 mV after cal ends at O = +19 ± 1); the ``driver`` case with the offset beyond the DAC's reach, which ends in a failure naming O at its rail
    * - 18
      - The logic's only clock stops in reset, so a synchronous reset is never seen and a logic that drives rst freezes itself.
      - medium
@@ -146,12 +146,12 @@ training. Its findings are numbered on from the second review.
      - The C code would meet only the model's register twin, so a field placed differently in the RTL and the twin passes every test.
      - medium
      - One table, ``rtl/registers.txt``, generates the SystemVerilog package, the twin's map, the C header and ``doc/registers.rst``.
-     - ``tests/test_regtable.py`` regenerates and compares every view; the C code against the RTL *to be built*
+     - ``tests/test_regtable.py`` regenerates and compares every view; the ``driver`` bench runs the C code on the RTL in cocotb and on the twin, and both give the same codes, cycles and bus reads
    * - 20
      - The CI budget was 2.5 times the plan's once the lane had measured 1,110 to 1,160 CPU-s a corner.
      - medium
      - The lane no longer runs its own pulse characterisation, the offset bench was budgeted before it was built, and every command bench prints its CPU time.
-     - ``cpu_s`` of each command bench. The whole run is still over its budget, because the offset bench takes about twice its 800 CPU-s a corner (``ci_budget`` in ``signoff/pending``)
+     - ``cpu_s`` of each command bench. The whole run is still over its budget after three attempts (``doc/failures/ci_budget.rst``, ``ci_budget`` in ``signoff/pending``)
    * - 21
      - h1loop biased its stages with an ideal current and an ideal vcm_ref. With the bias cell the summer tail was 15 to 19% short at the slow corners.
      - medium
@@ -209,8 +209,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
    * - 28
      - At slow process with every resistor and capacitor at 0.8 the CTLE reaches 4.6 dB of boost against 6 dB, and the model eye at ss_hot with those passives falls to 25.5 mV.
      - high
-     - Not fixed. A source network of 520 ohm and 800 fF met the boost there but over-equalised at the locked slow corners, where the model's sampling instant then missed the lane's best by 8 to 14 ps and agreement at ss_cold fell to 27% (``doc/failures/ctle_low_passives.rst``).
-     - Our row ``ctle_boost_low_passives``, printed by the ``ctle`` deck at the slow corners with the passives at 0.8, pending in ``signoff/pending``
+     - The source network is a 24-fin triode device and two 15,000-fin MOS capacitors, which follow process and temperature but not the passive spread. A network of 520 ohm and 800 fF had met the boost there but over-equalised at the locked slow corners (``doc/failures/ctle_low_passives.rst``).
+     - Our row ``ctle_boost_low_passives``, printed by the ``ctle`` deck at the slow corners with the passives at 0.8
    * - 29
      - The h1 feedback wires were written out in four places (the lane top, the h1loop deck, the characterisation and the offset bench), so a wire-load step could reach one copy and miss another.
      - medium
@@ -241,3 +241,13 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
      - high
      - The first decision is taken on the first clock edge. Each sample's tap states are read from the latches as they drive the taps at the sampling instant, a sample whose latches have not settled is kept out of the fit, and a search may take 8 probes.
      - ``offset_residual`` at every corner; ``tests/test_offset.py`` (states from the latches, an unsettled latch)
+   * - 35
+     - The ``bias`` bench held each tap at code 0 and at full scale only, but a tap draws most at a mid code, where its units spread over the split pair and the steering device. The h1 tap at code 24 drew 5.3% over its target at ss_hot while the bench reported 3.7%.
+     - medium
+     - The bench steps the h1 tap through its codes. Each replica amplifier of the bias cell has a second stage, which removes its systematic offset, and the tap DAC's pairs have 44 fins (``doc/failures/bias_tap_mid_code.rst``).
+     - ``bias_tails`` over the sweep of codes at every corner
+   * - 36
+     - The logic's input delays for d and e were free numbers, so the flow could close timing against a launch that the demux does not have.
+     - medium
+     - The lane measures every transition of d and e after the rising edge of clk_word. The flow's SDC takes its input delays from ``bench/flow/launch.json``, the earliest launch at ff_cold and the latest at the slow corners with 10 ps of guard.
+     - Our row ``launch_window`` (the lane's launch inside those delays at every corner); ``tests/test_launch.py``
