@@ -255,14 +255,18 @@ def read_figures(log, names):
         found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise CharacteriseError(f"{Path(log).name} prints {name} {len(found)} times, not once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise CharacteriseError(f"{Path(log).name}: {name} = {found[0]} is not a number") from None
-        if not np.isfinite(value):
-            raise CharacteriseError(f"{Path(log).name}: {name} is not finite")
-        figures[name] = value
+        figures[name] = finite_number(found[0], f"{Path(log).name}: {name}")
     return figures
+
+
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacteriseError(f"{where} = {text} is not a number") from None
+    if not np.isfinite(value):
+        raise CharacteriseError(f"{where} is not finite")
+    return value
 
 
 def operating_point(corner, text, stem):
@@ -287,12 +291,7 @@ def nodeset_lines(printed, stem="deck"):
         fields = line.split()
         if len(fields) != 3 or fields[1] != "=" or "#" in fields[0]:
             continue
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise CharacteriseError(f"{stem}: {fields[0]} = {fields[2]} is not a number") from None
-        if not np.isfinite(value):
-            raise CharacteriseError(f"{stem}: {fields[0]} is not finite")
+        finite_number(fields[2], f"{stem}: {fields[0]}")
         lines.append(f".nodeset v({fields[0]})={fields[2]}")
     if not lines:
         raise CharacteriseError(f"{stem} printed no node voltage at its operating point")

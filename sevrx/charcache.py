@@ -32,13 +32,16 @@ def file_digest(path):
         raise CacheError(f"cannot read {path} for the cache key: {error}") from error
 
 
-def deck_digest(path):
-    """Digest of a SPICE file without its comment lines, which each bench's copy words its own way."""
+def read_deck(path):
     try:
-        lines = Path(path).read_text(errors="replace").splitlines()
+        return Path(path).read_text(errors="replace")
     except OSError as error:
         raise CacheError(f"cannot read {path} for the cache key: {error}") from error
-    kept = "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+
+
+def text_digest(text):
+    """Digest of SPICE text without its comment lines, which each bench's copy words its own way."""
+    kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
     return hashlib.sha256(kept.encode()).hexdigest()
 
 
@@ -51,8 +54,8 @@ def deck_digests(paths):
         name = str(path.resolve())
         if name in digests:
             continue
-        digests[name] = deck_digest(path)
-        text = path.read_text(errors="replace")
+        text = read_deck(path)
+        digests[name] = text_digest(text)
         for included in INCLUDE.findall(text):
             target = Path(included)
             if not target.is_absolute():
@@ -71,7 +74,7 @@ def cache_key(header, netlist, corner, vdd, temperature, rfac, cfac, wires=1.0, 
     folder.
     """
     decks = deck_digests([header, netlist])
-    own = [deck_digest(Path(header)), deck_digest(Path(netlist))]
+    own = [decks[str(Path(header).resolve())], decks[str(Path(netlist).resolve())]]
     settings = {"corner": str(corner), "vdd": float(vdd), "temperature": float(temperature), "rfac": float(rfac),
                 "cfac": float(cfac), "wires": float(wires)}
     text = json.dumps({"settings": settings, "decks": own, "included": sorted(set(decks.values()) - set(own)),

@@ -474,6 +474,11 @@ class Session:
 
 # one seed on the transistors
 
+def resolved(level, half):
+    """A latch output far enough from mid-supply to count as a decision."""
+    return abs(level - half) > 0.6 * half
+
+
 def read_latches(session, edge, nodes, half, t_stop, latest):
     """Latch levels after a clock edge, read again a little later while any is still moving.
 
@@ -485,7 +490,7 @@ def read_latches(session, edge, nodes, half, t_stop, latest):
     while True:
         session.run_to(time, t_stop)
         levels = [session.value(f"{node}[length({node})-1]") for node in nodes]
-        if all(abs(level - half) > 0.6 * half for level in levels):
+        if all(resolved(level, half) for level in levels):
             return levels, False
         if time >= latest:
             return levels, True
@@ -571,7 +576,7 @@ class Lane:
         # into the fit, so a sample whose latches have not settled is kept out of it.
         across = self.session.measure(f"across_{path}", f"find v(d_{other}) at={at:.6e}")
         own = self.session.measure(f"own_{path}", f"find v(d_{path}) at={at:.6e}")
-        settled = all(abs(level - self.half) > 0.6 * self.half for level in (across, own))
+        settled = resolved(across, self.half) and resolved(own, self.half)
         # the taps take longer than a cycle to turn on or off, so the first sample after is marked
         result = Sample(value, decisions, dict(self.codes[path]), 1 if across > self.half else -1,
                         1 if own > self.half else -1, path in self.taps_moved or not settled)
