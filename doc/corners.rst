@@ -197,6 +197,16 @@ benches ``crossed_lane``, ``crossed_model`` and ``crossed_offset``, which read
 the crossings from the same file. Their figures carry the new bench names, so
 no row judges them, and the tables below hold them to the limits instead.
 
+The tables of this section were made with the CTLE's old source network
+(320 ohm and 600 fF) and the bias cell's single-stage replica amplifiers,
+except the error-threshold figures, which come from the trimmed bench. The
+CTLE now degenerates with a triode device and MOS capacitors, and
+``doc/failures/ctle_low_passives.rst`` (attempt 2) gives its boost at every
+crossing, the model at ss_hot_rc08 and the lane there. The bias cell's
+two-stage replicas are tabled at every crossing in
+``doc/failures/crossed_bias_tails.rst`` (attempt 3). The other crossed figures
+were not rerun on the new circuits.
+
 ================= ======= ======= ===== ==== ====
 Corner            Process vdd (V) T (C) rfac cfac
 ================= ======= ======= ===== ==== ====

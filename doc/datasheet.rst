@@ -73,6 +73,42 @@ Through loss and far-end crosstalk of channel3 (bench model), an ngspice
 on commit 5ed8385. The channel has not changed since, and a rerun gives the
 same figures.
 
+Current CTLE
+------------
+
+The CTLE's source degeneration is a 24-fin triode device with two 15,000-fin
+MOS capacitors. Neither follows the spread of the resistors and capacitors, so
+the boost holds 6 dB at the slow corners with every passive at 0.8
+(``doc/failures/ctle_low_passives.rst``). The tables further down come from
+the signoff run on commit 9266347, made with the former network of 320 ohm and
+600 fF. The benches that the CTLE reaches were rerun on the current network
+with ``signoff sim`` on commit 2c4d016, one bench and corner at a time, and
+their figures below replace the rows of the same name in those tables. The
+lane figures are schematic (151 bits sent, 135 compared). The model figures
+are estimates with the noise shown and 0.5 ps rms of jitter.
+
+================================== ======== ======== ======== ======== =====================
+Figure (commit 2c4d016)            tt       ss_hot   ss_cold  ff_cold  Limit
+================================== ======== ======== ======== ======== =====================
+CTLE boost at 6 GHz (ctle)         9.29 dB  8.69 dB  8.74 dB  9.58 dB  at least 6 dB at ss
+boost, passives at 0.8 (ctle)               6.42 dB  6.38 dB           at least 6 dB
+bit errors (lane)                  0        0        0        0        0
+eye height (lane)                  191 mV   161 mV   189 mV   189 mV   40 mVppd at ss
+eye width (lane)                   0.88 UI  0.88 UI  0.89 UI  0.89 UI
+model against transistors (lane)   12.8%    10.2%    7.4%     10.8%    at most 20%
+energy per bit (lane)              0.582 pJ 0.442 pJ 0.435 pJ 0.800 pJ at most 1.2 pJ at tt
+eye height, wires x2 (lane)                 160 mV   189 mV            stretch, 40 mVppd
+eye height at 1e-12 (model)        134 mV   102 mV   151 mV   137 mV   at least 30 mVppd
+eye width at 1e-12 (model)         0.76 UI  0.70 UI  0.81 UI  0.76 UI  at least 0.2 UI
+eye height at 14 Gb/s (model)      114 mV   84 mV    135 mV   118 mV   stretch, 30 mVppd
+noise assumed (model)              3.2 mV   3.8 mV   2.9 mV   3.1 mV
+per-path / shared taps (model)     120/104  91/77    138/120  125/110  printed
+residual offset, 8 seeds (offset)           9.5 mV   5.8 mV            at most 12 mV
+================================== ======== ======== ======== ======== =====================
+
+The offset bench was not rerun at tt and ff_cold. The h1loop, threshold and
+wire_load benches hold no CTLE, and their figures stand.
+
 Lane results
 ------------
 
@@ -256,15 +292,27 @@ converge. It is built with gcc and linked to the bit model through ctypes, and
 its register header is generated from the same table as the RTL. ``driver.rst``
 describes it.
 
-============================================================ ======= =============================
-Case (driver bench)                                          Outcome Required
-============================================================ ======= =============================
-cases run
-cases failed                                                         0
-training from reset on the bit model                                 trained codes read back
-offset beyond the trim and O together                                failure naming O at its rail
-normal and beyond-range cases on the RTL                             as on the model
-============================================================ ======= =============================
+The driver bench (``python3 -m sevrx.driver``) runs the C code on the bit
+model at the committed characterisation of each corner and once on the RTL in
+Verilator, with cocotb running each bus cycle that the C code asks for. The
+figures are from ``signoff run signoff/sevrx.toml --release`` on commit
+edc9123.
+
+============================================== ============================== ==============================
+Case (driver bench)                            Outcome                        Required
+============================================== ============================== ==============================
+bring-up on the model at tt and ss_cold        trained in 5.55 us, codes read trained, codes read back
+                                               back, no PRBS errors
+bring-up on the model at ss_hot and ff_cold    trained in 6.92 us, codes read trained, codes read back
+                                               back, no PRBS errors
+offset of -250 mV on the odd path              rail: O, odd path, lower rail  failure naming O at its rail
+main cursor of 321 mV                          rail: level, even path, upper  failure naming the level
+TIMEOUT_ADAPT at 100 core cycles               timeout in adapt               the sequencer's time-out
+core clock stopped in adapt                    poll_limit in adapt            the driver's own limit
+bring-up on the RTL at tt                      trained, same codes, cycles    as on the model
+                                               and bus reads as on the twin
+cases failed                                   0 of 9                         0
+============================================== ============================== ==============================
 
 Block results
 -------------
@@ -328,6 +376,7 @@ measured from the cal zero.
 Figure                                          tt       ss_hot   ss_cold  ff_cold  Limit
 =============================================== ======== ======== ======== ======== ==============
 worst tail against its target                   2.8%     3.7%     3.9%     3.6%     at most 5%
+worst tail, h1 tap over its codes (2)           3.9%     5.3%     3.9%     4.6%     at most 5%
 summer common mode less vcm_ref                 -2.7 mV  -4.2 mV  -3.2 mV  -2.3 mV
 bias cell supply current (iref excluded)        337 uA   277 uA   273 uA   430 uA
 error-slicer switching point against L x LSB    2.41 mV  3.97 mV  2.21 mV  1.64 mV  at most 5 mV
@@ -340,7 +389,13 @@ level LSB of ``thr_dac``                        1.685 mV 1.598 mV 1.601 mV 1.769
 CPU time of the bench                           402 s    397 s    467 s    425 s
 =============================================== ======== ======== ======== ======== ==============
 
-The row is met at every corner. The untrimmed slicer already switches within
+(2) The bias bench now steps the h1 tap through codes 8 to 63, because a tap
+draws most at a mid code (``doc/failures/bias_tap_mid_code.rst``). These
+figures are from ``signoff sim`` of the bias bench at each corner on the
+current circuits, and ``bias_tails`` misses at ss_hot, where it stands in
+``signoff/pending``.
+
+The threshold row is met at every corner. The untrimmed slicer already switches within
 0.4 mV of the cal zero, so the trim stays at 32. What is left at ±L is the
 threshold pair, which acts 0.7 to 3% stronger than the ``thr_dac`` step, and
 an offset of about 0.5 mV at ±L that a trim at level 0 cannot see. About 40%

@@ -244,8 +244,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
    * - 35
      - The ``bias`` bench held each tap at code 0 and at full scale only, but a tap draws most at a mid code, where its units spread over the split pair and the steering device. The h1 tap at code 24 drew 5.3% over its target at ss_hot while the bench reported 3.7%.
      - medium
-     - The bench steps the h1 tap through its codes. Each replica amplifier of the bias cell has a second stage, which removes its systematic offset, and the tap DAC's pairs have 44 fins (``doc/failures/bias_tap_mid_code.rst``).
-     - ``bias_tails`` over the sweep of codes at every corner
+     - Not fixed. The bench steps the h1 tap through its codes and shows 5.3% at ss_hot. Two-stage replica amplifiers and 44-fin tap pairs met the row but broke the offset bench at the slow corners, and were taken out (``doc/failures/bias_tap_mid_code.rst``).
+     - ``bias_tails`` over the sweep of codes at every corner, pending in ``signoff/pending``
    * - 36
      - The logic's input delays for d and e were free numbers, so the flow could close timing against a launch that the demux does not have.
      - medium

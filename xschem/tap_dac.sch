@@ -18,35 +18,35 @@ C {opin.sym} -600 -500 0 0 {name=p11 lab=out_n}
 C {ipin.sym} -600 -460 0 0 {name=p12 lab=vb}
 C {iopin.sym} -600 -420 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p14 lab=vss}
-C {nfet.sym} 0 -600 0 0 {name=N1 model=nmos_lvt l=20n nfin=44}
+C {nfet.sym} 0 -600 0 0 {name=N1 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=d_p}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=tail_a}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {pair A: 44 fins lift the full-scale tail off the sources; wider slows the h1 loop} 70 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -600 0 0 {name=N2 model=nmos_lvt l=20n nfin=44}
+T {pair A: 40 fins hold the tail near 0.3 V at full scale} 70 -640 0 0 0.2 0.2 {}
+C {nfet.sym} 400 -600 0 0 {name=N2 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 420 -630 0 1 {name=l5 lab=out_n}
 C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=d_n}
 C {lab_pin.sym} 420 -570 0 1 {name=l7 lab=tail_a}
 C {lab_pin.sym} 420 -600 0 1 {name=l8 lab=vss}
-C {nfet.sym} 800 -600 0 0 {name=N3 model=nmos_lvt l=20n nfin=44}
+C {nfet.sym} 800 -600 0 0 {name=N3 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 820 -630 0 1 {name=l9 lab=out_n}
 C {lab_pin.sym} 780 -600 0 0 {name=l10 lab=d_p}
 C {lab_pin.sym} 820 -570 0 1 {name=l11 lab=tail_b}
 C {lab_pin.sym} 820 -600 0 1 {name=l12 lab=vss}
 T {pair B: crossed for a negative tap} 870 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 -600 0 0 {name=N4 model=nmos_lvt l=20n nfin=44}
+C {nfet.sym} 1200 -600 0 0 {name=N4 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 1220 -630 0 1 {name=l13 lab=out_p}
 C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=d_n}
 C {lab_pin.sym} 1220 -570 0 1 {name=l15 lab=tail_b}
 C {lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vss}
-C {nfet.sym} 1600 -600 0 0 {name=N5 model=nmos_lvt l=20n nfin=44}
+C {nfet.sym} 1600 -600 0 0 {name=N5 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 1620 -630 0 1 {name=l17 lab=out_p}
 C {lab_pin.sym} 1580 -600 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1620 -570 0 1 {name=l19 lab=tail_off}
 C {lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
 T {split pair: same size as the steering pairs so the tail sits alike} 1670 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 -600 0 0 {name=N6 model=nmos_lvt l=20n nfin=44}
+C {nfet.sym} 2000 -600 0 0 {name=N6 model=nmos_lvt l=20n nfin=40}
 C {lab_pin.sym} 2020 -630 0 1 {name=l21 lab=out_n}
 C {lab_pin.sym} 1980 -600 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 2020 -570 0 1 {name=l23 lab=tail_off}

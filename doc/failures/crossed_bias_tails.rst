@@ -188,8 +188,12 @@ crossings came to 5.2% and 6.9%, but the h1 loop took 72.7 ps at ss_hot and
 no longer toggled with the wires doubled. With 56 fins, sources and switches
 doubled and a 7-fin copy, every corner was within 3.6%, but the even-to-odd
 step was not seen at the drawn wire loads, and the odd-to-even one took
-75.7 ps. Attempt 3 is kept as a candidate. It meets every condition above,
-but the crossings at slow process still miss.
+75.7 ps. Attempt 3 met every condition above, but the crossings at slow
+process still miss. In a whole signoff run (commit edc9123) it then broke the
+offset bench at the slow corners (70.5 mV at ss_hot and 57.4 mV at ss_cold,
+seeds 7 and 8 of the odd path with the taps at mid code), so the bias cell and
+the tap DAC are back as they were before attempt 1
+(``doc/failures/bias_tap_mid_code.rst``).
 
 What is left
 ------------
