@@ -746,6 +746,14 @@ otherwise.
      - ``python3 -m sevrx.plot_channel`` (ngspice ``.ac`` of ``bench/channel.sp``)
      - 5ed8385
      - bench model, outside the IP
+   * - current CTLE
+     - ``signoff sim`` of ctle, lane, lane_wires2x, model and offset, one corner at a time
+     - 2c4d016
+     - schematic, 135 bits; model for the model rows
+   * - bias tails over the h1 codes
+     - ``signoff sim`` of bias at each corner
+     - 62832f6 (the bias bench of that commit on its circuits)
+     - schematic
    * - lane results
      - lane, ``python3 -m sevrx.lane``
      - 9266347
@@ -779,9 +787,9 @@ otherwise.
      -
      -
    * - training firmware
-     - driver
-     -
-     -
+     - driver, ``python3 -m sevrx.driver``
+     - ``signoff run --release`` on edc9123
+     - C code on the model at each corner's committed characterisation, and on the RTL
    * - block results
      - input, ctle and h1loop
      - 9266347
