@@ -23,7 +23,7 @@ PNG_SCRIPT = BENCH / "routed_png.py"
 LAUNCH_JSON = launch.LAUNCH_JSON
 DESIGN = "sevrx_logic"
 CORNERS = ("slow", "fast")
-NUM_CORES = 2
+NUM_CORES = 3
 PLACEHOLDERS = ("@INPUT_DELAY_MIN_PS@", "@INPUT_DELAY_MAX_PS@")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 

@@ -28,6 +28,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 
+# Global routing spent 632 s in a second setup and hold repair on top of the
+# one after the clock tree. The routed block is timed one corner at a time
+# afterwards, which is where its slack is judged.
+export SKIP_INCREMENTAL_REPAIR = 1
+
 # floorplan
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1

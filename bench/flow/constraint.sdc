@@ -56,3 +56,23 @@ set_output_delay -clock clk_core -max 1333 $lane_outputs
 # rst asserts asynchronously, and both reset synchronisers retime its release
 # on clk_word, so no path from the pin is timed.
 set_false_path -from [get_ports rst]
+
+# A pattern that matches nothing would drop its exception without a word, so
+# each one is counted against the RTL.
+proc sevrx_cells {pattern count} {
+  set cells [get_cells $pattern]
+  if {[llength $cells] != $count} {
+    error "'$pattern' matches [llength $cells] cells instead of $count"
+  }
+  return $cells
+}
+
+# word to core crossing
+set gear_words [concat [sevrx_cells gear.d_word* 32] [sevrx_cells gear.e_word* 32]]
+set core_words [concat [sevrx_cells data_word* 32] [sevrx_cells e_core* 32]]
+# The gearbox loads its word as phase goes from 3 to 0, and clk_core rises as it goes from 1 to 2.
+set_multicycle_path -setup -start 2 -from $gear_words -to $core_words
+set_multicycle_path -hold -start 1 -from $gear_words -to $core_words
+
+# The word reset releases while the clock register is held low, two clk_word cycles before clk_core can rise.
+set_false_path -hold -from [sevrx_cells word_reset.chain*3* 1] -to [sevrx_cells core_reset.chain* 2]
