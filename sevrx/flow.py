@@ -134,6 +134,64 @@ def derate_pct(sdc_text):
     return 100 * min(early, late)
 
 
+def sdc_commands(sdc_text):
+    """Commands of an SDC with their continued lines joined, each as a list of words."""
+    commands, pending = [], ""
+    for line in sdc_text.splitlines():
+        if line.rstrip().endswith("\\"):
+            pending += line.rstrip()[:-1] + " "
+            continue
+        command = (pending + line).strip()
+        pending = ""
+        if command and not command.startswith("#"):
+            commands.append(command)
+    if pending:
+        raise FlowError("the SDC ends inside a continued line")
+    return commands
+
+
+def exception_cells(sdc_text):
+    """{(command, options, multiplier): (cells after -from, cells after -to)} for every exception between cells."""
+    found = {}
+    for command in sdc_commands(sdc_text):
+        name = command.split()[0]
+        if name not in ("set_multicycle_path", "set_false_path"):
+            continue
+        parts = re.split(r"\s(-from|-to|-through)\s", " " + command + " ")
+        head = parts[0].split()
+        ends = dict(zip(parts[1::2], parts[2::2]))
+        if "-from" not in ends or "get_ports" in ends["-from"]:
+            continue
+        options = tuple(word for word in head[1:] if word.startswith("-"))
+        multiplier = None
+        if name == "set_multicycle_path":
+            words = re.split(r"[\s\]]+", ends.get("-to", ends["-from"]).strip())
+            if not words or not re.fullmatch(r"\d+", words[-1]):
+                raise FlowError(f"unread multicycle path: {command[:80]}")
+            multiplier = int(words[-1])
+        key = (name, options, multiplier)
+        if key in found:
+            raise FlowError(f"{name} {' '.join(options)} is given twice")
+        found[key] = tuple(len(re.findall(r"get_cells", ends.get(side, ""))) for side in ("-from", "-to"))
+    return found
+
+
+# The crossing and reset exceptions of the SDC template, with the registers
+# that each must still name in the flow's final SDC.
+EXCEPTIONS = {("set_multicycle_path", ("-setup", "-start"), 2): (64, 64),
+              ("set_multicycle_path", ("-hold",), 1): (64, 64),
+              ("set_false_path", ("-hold",), None): (1, 2)}
+
+
+def check_exceptions(sdc_text):
+    """Fails unless the final SDC holds each exception of the template on all of its registers."""
+    found = exception_cells(sdc_text)
+    for key, counts in EXCEPTIONS.items():
+        if found.get(key) != counts:
+            raise FlowError(f"the flow's SDC has {' '.join(key[0:1] + key[1])} on {found.get(key)} registers "
+                            f"instead of {counts}")
+
+
 def design_figures(metrics):
     """Cells, area and utilisation of the finished block from the flow's final metrics."""
     names = {"cells": "finish__design__instance__count__stdcell",
@@ -196,7 +254,9 @@ class Flow:
         for corner in CORNERS:
             figures[f"setup_slack_{corner}_ns"] = slacks[corner]["setup"]
             figures[f"hold_slack_{corner}_ns"] = slacks[corner]["hold"]
-        figures["derate_pct"] = derate_pct(self.read("results", "6_final.sdc"))
+        final_sdc = self.read("results", "6_final.sdc")
+        check_exceptions(final_sdc)
+        figures["derate_pct"] = derate_pct(final_sdc)
         try:
             metrics = json.loads(self.read("logs", "6_report.json"))
         except ValueError as error:
