@@ -28,6 +28,7 @@ SLOW_LIB_FILES          $(WC_NLDM_LIB_FILES)           SS, 0.63 V, 100 C
 FAST_LIB_FILES          $(BC_NLDM_LIB_FILES)           FF, 0.77 V, 25 C
 SETUP_SLACK_MARGIN      20 ps                          repair aims past zero
 HOLD_SLACK_MARGIN       20 ps                          repair aims past zero
+SKIP_INCREMENTAL_REPAIR 1                              no second repair after global routing
 CORE_UTILIZATION        40 %                           see below
 CORE_ASPECT_RATIO       1
 CORE_MARGIN             2 um
@@ -75,6 +76,9 @@ addr, wdata, we, re  against clk_core, 100 ps min and 1000 ps max
 bus outputs          rdata, data_word and pattern_word against clk_core, 0 ps min and 1000 ps max
 cal and DAC codes    against clk_core, 0 ps min and 1333 ps max
 rst                  false path
+word-to-core         multicycle path, setup 2 and hold 2 clk_word cycles (-start), from gear.d_word and
+                     gear.e_word to the core registers (data_word and e_core after synthesis)
+core reset release   hold false path from the word reset's last stage to the core reset synchroniser
 input drive          BUFx2
 output load          2 fF
 ==================== ================================================================================
@@ -86,9 +90,22 @@ change at most once per vote window of 8 core cycles, and the words sampled
 while a DAC settles are dropped, but they are still timed in one core cycle
 with half of it left for the wires to the DACs. rst asserts asynchronously
 and both reset synchronisers retime its release, so no path from the pin is
-timed. The crossing from the gearbox to the core register is timed as a
-single clk_word cycle, although the core edge comes two cycles after the word
-is complete.
+timed.
+
+The gearbox loads its 32-bit words on the clk_word edge that takes phase from
+3 to 0, and clk_core rises on the edge that takes it from 1 to 2, so the
+crossing into the core registers has two clk_word cycles. The word then
+stays for two more cycles, and the hold check is moved one cycle later, so
+that the flow does not fill the crossing with buffers for a miss that only
+its two-library session sees (``doc/failures/flow_hold_over_repair.rst``).
+The word reset releases the core reset
+synchroniser while it still holds the clock register low, so no clk_core
+edge comes within two clk_word cycles of the release and the removal check
+at the common edge is false. Its recovery check stays. Each exception names
+its registers through a count, so the SDC stops the flow when a pattern
+matches other than the 64, 64, 1 and 2 registers of the RTL, and the bench
+fails unless the final SDC still holds all three exceptions on those
+registers.
 
 The flow's notes for a port budget that follows the clock tree
 (SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sources the SDC again) do not

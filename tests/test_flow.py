@@ -122,7 +122,7 @@ def final_exceptions(words=64, setup=2):
     gear = [f"gear.d_word[{bit}]$_DFFE_PN0P_" for bit in range(words // 2)]
     gear += [f"gear.e_word[{bit}]$_DFFE_PN0P_" for bit in range(words // 2)]
     core = [f"data_word[{bit}]$_DFF_PN0_" for bit in range(32)] + [f"e_core[{bit}]$_DFF_PN0_" for bit in range(32)]
-    return (f"set_multicycle_path -hold\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} 1\n"
+    return (f"set_multicycle_path -hold\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} 2\n"
             f"set_multicycle_path -setup -start\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} {setup}\n"
             "set_false_path -hold\\\n    -from [get_cells {word_reset.chain[3]$_DFF_PP0_}]\\\n"
             f"    -to {cell_list(['core_reset.chain[0]$_DFF_PN0_', 'core_reset.chain[1]$_DFF_PN0_'])}\n"
@@ -131,7 +131,7 @@ def final_exceptions(words=64, setup=2):
 
 def test_exceptions_kept():
     found = flow.exception_cells(final_exceptions())
-    assert found == {("set_multicycle_path", ("-hold",), 1): (64, 64),
+    assert found == {("set_multicycle_path", ("-hold",), 2): (64, 64),
                      ("set_multicycle_path", ("-setup", "-start"), 2): (64, 64),
                      ("set_false_path", ("-hold",), None): (1, 2)}
     flow.check_exceptions(final_exceptions())
@@ -139,7 +139,7 @@ def test_exceptions_kept():
 
 @pytest.mark.parametrize("text", [final_exceptions(words=62), final_exceptions(setup=3),
                                   final_exceptions().split("set_false_path -hold")[0],
-                                  final_exceptions().replace(" 1\n", "\n", 1),
+                                  final_exceptions().replace(" 2\n", "\n", 1),
                                   final_exceptions() + "set_false_path -hold\\\n"])
 def test_exceptions_lost(text):
     with pytest.raises(flow.FlowError):

@@ -72,7 +72,8 @@ set gear_words [concat [sevrx_cells gear.d_word* 32] [sevrx_cells gear.e_word* 3
 set core_words [concat [sevrx_cells data_word* 32] [sevrx_cells e_core* 32]]
 # The gearbox loads its word as phase goes from 3 to 0, and clk_core rises as it goes from 1 to 2.
 set_multicycle_path -setup -start 2 -from $gear_words -to $core_words
-set_multicycle_path -hold -start 1 -from $gear_words -to $core_words
+# The word stays two cycles past the core edge, and a hold check at the launch edge would repair a miss that only the two-library session sees.
+set_multicycle_path -hold -start 2 -from $gear_words -to $core_words
 
 # The word reset releases while the clock register is held low, two clk_word cycles before clk_core can rise.
 set_false_path -hold -from [sevrx_cells word_reset.chain*3* 1] -to [sevrx_cells core_reset.chain* 2]

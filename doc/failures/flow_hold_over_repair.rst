@@ -33,3 +33,30 @@ where both clocks rise together is therefore false, and a
 set_false_path -hold from the word reset's last stage to the core
 synchroniser would keep the flow from delaying that reset too. Neither
 exception has been run.
+
+Fourth run
+----------
+
+The fourth run carried both exceptions as proposed, with the crossing's hold
+check left at the launch edge (-hold -start 1), and skipped the flow's
+second repair after global routing (SKIP_INCREMENTAL_REPAIR). Every pattern
+matched the expected 64, 64, 1 and 2 registers, and each stage's SDC kept
+the three exceptions. The setup of the crossing now has two clk_word
+cycles, and it met setup at the slow corner after global routing with
+143 ps to spare.
+
+The hold check at the launch edge is where the two-library session invents
+its miss, so the repair after the clock tree still saw -378 ps on 310
+endpoints and inserted 2,793 BUFx2 (11.7% of the cell area). It put them on
+the gearbox word registers' own output net, ahead of the inverter that feeds
+both the core register and the register's hold path (its enable mux).
+That loop has one clk_word cycle, and after global routing it missed setup
+by 304 ps at the slow corner (gear.e_word[31] to itself). With the second
+repair skipped, nothing took the buffers out again.
+
+The gearbox word changes only on every fourth clk_word edge, two cycles
+after the core edge that captures it. A hold multiplier of 2 (-hold -start
+2) checks it against a launch one cycle after the core edge, which is still
+a cycle short of the real margin, and moves the invented miss of about
+380 ps out of the repair's reach. The SDC template now carries that
+multiplier, and no run has used it yet.
