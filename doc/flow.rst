@@ -167,29 +167,28 @@ Results
 
 No run of this bench has met every row yet. The latest is
 ``signoff sim signoff/sevrx.toml flow --out build/flowrun`` with the bench
-files of commit 0cd46f7 (LVT cells, no adder map, 2 cores). Its detailed
-router was left with 4,446 violations after its first pass, and signoff
-stopped the bench at the bench's 60-minute limit during the second pass, so
-the run has no final figures. The steps up to global routing took 3,340
-CPU-s (2,307 of them in global routing with its repair and pin access, 491
-in the clock tree), against the architecture's budget of 5 CPU minutes. The
-figures below come from ``corner_slack.tcl`` run by hand on the same run's
-4_1_cts.odb (after the clock tree and its repair) with placement
-parasitics, one library at a time.
+files of commit 23ee120 (the crossing's hold check still at the launch edge,
+no repair after global routing, 3 cores). The steps up to global routing took
+1,776 CPU-s against 3,340 in the run before (764 in global routing, of which
+the pin access is most, and 464 in the clock tree). The detailed router then
+took 30 CPU minutes for its first pass, which left 4,061 violations, and
+about 9 minutes of wall time for each pass after it. That run's hold
+buffers broke the gearbox word loop (``doc/failures/flow_hold_over_repair.rst``).
+After global routing the flow's two-library session gave these figures.
 
 ==================== ============================== ==========
-Figure               After the clock tree            Limit
+Figure               After global routing            Limit
 ==================== ============================== ==========
-setup_slack_slow_ns  -0.082                          at least 0
-hold_slack_fast_ns   0.004                           at least 0
+setup, both corners  -0.304 (gear.e_word[31] loop)   at least 0
+hold, both corners   met (no hold TNS)               at least 0
+cells                17,220
+area_um2             1,944 (after the clock tree)
 ==================== ============================== ==========
 
-The flow's own session with both libraries reported +0.030 ns of setup and
--0.187 ns of hold at the same point. The setup miss at the slow library is
-on the gearbox-to-core crossing, after the flow filled it with hold buffers
-for a miss that only its two-library session sees
-(``doc/failures/flow_hold_over_repair.rst``). That note gives the multicycle
-path that the next run should carry.
+The run before it (commit 0cd46f7, crossing timed in one clk_word cycle)
+missed setup at the slow library by 0.082 ns after the clock tree, timed
+one library at a time, and its detailed router was stopped at 60 minutes
+with 4,446 violations after the first pass.
 
 Earlier runs, each stopped before routing, are in
 ``doc/failures/flow_clock_root.rst`` (no tree for clk_core, then a crash in
