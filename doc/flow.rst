@@ -165,34 +165,47 @@ stands in for it.
 Results
 -------
 
-No run of this bench has met every row yet. The latest is
-``signoff sim signoff/sevrx.toml flow --out build/flowrun`` with the bench
-files of commit 23ee120 (the crossing's hold check still at the launch edge,
-no repair after global routing, 3 cores). The steps up to global routing took
-1,776 CPU-s against 3,340 in the run before (764 in global routing, of which
-the pin access is most, and 464 in the clock tree). The detailed router then
-took 30 CPU minutes for its first pass, which left 4,061 violations, and
-about 9 minutes of wall time for each pass after it. That run's hold
-buffers broke the gearbox word loop (``doc/failures/flow_hold_over_repair.rst``).
-After global routing the flow's two-library session gave these figures.
+The latest run is ``signoff sim signoff/sevrx.toml flow --out
+build/flowrun`` with the bench files of commit 23ee120 (the crossing's hold
+check still at the launch edge, no repair after global routing, 3 cores). It
+routed, and it met every row but the setup slack at the slow library.
 
-==================== ============================== ==========
-Figure               After global routing            Limit
-==================== ============================== ==========
-setup, both corners  -0.304 (gear.e_word[31] loop)   at least 0
-hold, both corners   met (no hold TNS)               at least 0
+==================== ========== ==========
+Figure               Run        Limit
+==================== ========== ==========
+route_violations     0          at most 0
+setup_slack_slow_ns  -0.3146    at least 0
+hold_slack_slow_ns   0.0291     at least 0
+setup_slack_fast_ns  0.1460     at least 0
+hold_slack_fast_ns   0.0180     at least 0
+derate_pct           5.00       at least 5
 cells                17,220
-area_um2             1,944 (after the clock tree)
-==================== ============================== ==========
+area_um2             1,944.29
+core_utilisation_pct 46.97
+cpu_s                8,329
+==================== ========== ==========
 
-The run before it (commit 0cd46f7, crossing timed in one clk_word cycle)
-missed setup at the slow library by 0.082 ns after the clock tree, timed
-one library at a time, and its detailed router was stopped at 60 minutes
-with 4,446 violations after the first pass.
+The setup miss is on the gearbox word registers' own load loop
+(gear.e_word[31] to itself), which the hold buffers for the crossing's
+invented hold miss lengthened (``doc/failures/flow_hold_over_repair.rst``).
+The SDC template now moves that hold check one clk_word cycle later, and no
+run has used it yet.
+
+The run took 8,329 CPU-s against the architecture's budget of 5 CPU minutes.
+The steps up to global routing took 1,776 CPU-s, against 3,340 in the run
+before (764 in global routing, most of it pin access, and 464 in the clock
+tree). The detailed router took 6,074 CPU-s (35 minutes on 3 threads). Its
+first two passes took about 30 CPU minutes each and left 4,061 and 500
+violations, mostly end-of-line keep-out and spacing on M2, and the fifth
+pass reached zero. The 2,793 hold buffers and the 47% utilisation
+both crowd M2, so the next run should also try a lower utilisation.
 
 Earlier runs, each stopped before routing, are in
 ``doc/failures/flow_clock_root.rst`` (no tree for clk_core, then a crash in
 the tree builder) and ``doc/failures/flow_setup_slack.rst`` (setup missed by
-2.3 ns with RVT cells and 1.3 ns with LVT cells). ``doc/logic_routed.png``
-is drawn by ``make flow`` from the routed GDS and does not exist yet.
+2.3 ns with RVT cells and 1.3 ns with LVT cells). The third run, stopped
+in detailed routing, is in ``doc/failures/flow_hold_over_repair.rst``.
+``doc/logic_routed.png``
+is drawn with ``bench/flow/routed_png.py`` from the routed GDS of the run
+above (M1 to M7 and the cell boundaries).
 

@@ -52,7 +52,9 @@ the gearbox word registers' own output net, ahead of the inverter that feeds
 both the core register and the register's hold path (its enable mux).
 That loop has one clk_word cycle, and after global routing it missed setup
 by 304 ps at the slow corner (gear.e_word[31] to itself). With the second
-repair skipped, nothing took the buffers out again.
+repair skipped, nothing took the buffers out again. The run routed with no
+violations, and timed one library at a time it missed setup at the slow
+library by 0.3146 ns and met the other three slacks (``doc/flow.rst``).
 
 The gearbox word changes only on every fourth clk_word edge, two cycles
 after the core edge that captures it. A hold multiplier of 2 (-hold -start
