@@ -272,16 +272,29 @@ the flow bench, which ``flow.rst`` describes. Timing is checked with
 the kit's slow and fast libraries and an on-chip derate of at least 5%, early
 and late.
 
-============================================ ======= ================
-Figure (flow bench)                          Value   Limit
-============================================ ======= ================
-detailed-route violations                            0
-setup slack, slow library, 5% derate                 at least 0 ns
-hold slack, slow library, 5% derate                  at least 0 ns
-setup slack, fast library, 5% derate                 at least 0 ns
-hold slack, fast library, 5% derate                  at least 0 ns
-derate applied, early and late                       at least 5%
-============================================ ======= ================
+The figures are from ``signoff sim signoff/sevrx.toml flow`` with the bench
+files of commit 23ee120, the same as those of this page's commit but for the
+number of threads. The setup slack at the slow library misses and stands in
+``signoff/pending``.
+
+============================================ ========== ================
+Figure (flow bench)                          Value      Limit
+============================================ ========== ================
+detailed-route violations                    0          0
+setup slack, slow library, 5% derate         -0.315 ns  at least 0 ns
+hold slack, slow library, 5% derate          0.029 ns   at least 0 ns
+setup slack, fast library, 5% derate         0.146 ns   at least 0 ns
+hold slack, fast library, 5% derate          0.018 ns   at least 0 ns
+derate applied, early and late               5.00%      at least 5%
+standard cells                               17,220
+cell area                                    1,944 um2
+CPU time of the bench                        8,329 s
+============================================ ========== ================
+
+.. image:: logic_routed.png
+
+The routed logic, drawn by ``bench/flow/routed_png.py`` from the GDS of the
+same run.
 
 Training firmware
 -----------------
@@ -782,10 +795,10 @@ otherwise.
      - logic, ``python3 -m sevrx.logic_bench``
      - not recorded on this page; the CI run on 14254b5 gives the same
      - RTL around the model
-   * - logic implementation
-     - flow
-     -
-     -
+   * - logic implementation, ``logic_routed.png``
+     - flow, ``python3 -m sevrx.flow``
+     - ``signoff sim`` with the bench files of 23ee120
+     - the stock OpenROAD flow on the kit's slow and fast libraries
    * - training firmware
      - driver, ``python3 -m sevrx.driver``
      - ``signoff run --release`` on edc9123

@@ -28,6 +28,7 @@ SLOW_LIB_FILES          $(WC_NLDM_LIB_FILES)           SS, 0.63 V, 100 C
 FAST_LIB_FILES          $(BC_NLDM_LIB_FILES)           FF, 0.77 V, 25 C
 SETUP_SLACK_MARGIN      20 ps                          repair aims past zero
 HOLD_SLACK_MARGIN       20 ps                          repair aims past zero
+SKIP_INCREMENTAL_REPAIR 1                              no second repair after global routing
 CORE_UTILIZATION        40 %                           see below
 CORE_ASPECT_RATIO       1
 CORE_MARGIN             2 um
@@ -75,6 +76,9 @@ addr, wdata, we, re  against clk_core, 100 ps min and 1000 ps max
 bus outputs          rdata, data_word and pattern_word against clk_core, 0 ps min and 1000 ps max
 cal and DAC codes    against clk_core, 0 ps min and 1333 ps max
 rst                  false path
+word-to-core         multicycle path, setup 2 and hold 2 clk_word cycles (-start), from gear.d_word and
+                     gear.e_word to the core registers (data_word and e_core after synthesis)
+core reset release   hold false path from the word reset's last stage to the core reset synchroniser
 input drive          BUFx2
 output load          2 fF
 ==================== ================================================================================
@@ -86,9 +90,23 @@ change at most once per vote window of 8 core cycles, and the words sampled
 while a DAC settles are dropped, but they are still timed in one core cycle
 with half of it left for the wires to the DACs. rst asserts asynchronously
 and both reset synchronisers retime its release, so no path from the pin is
-timed. The crossing from the gearbox to the core register is timed as a
-single clk_word cycle, although the core edge comes two cycles after the word
-is complete.
+timed.
+
+The gearbox loads its 32-bit words on the clk_word edge that takes phase from
+3 to 0, and clk_core rises on the edge that takes it from 1 to 2, so the
+crossing into the core registers has two clk_word cycles. Its hold check
+stays at the launch edge (-hold -start 1), as in the run below. The word in
+fact stays for two more cycles, and moving the hold check one cycle later
+would keep the flow from filling the crossing with buffers for a miss that
+only its two-library session sees (``doc/failures/flow_hold_over_repair.rst``).
+The word reset releases the core reset
+synchroniser while it still holds the clock register low, so no clk_core
+edge comes within two clk_word cycles of the release and the removal check
+at the common edge is false. Its recovery check stays. Each exception names
+its registers through a count, so the SDC stops the flow when a pattern
+matches other than the 64, 64, 1 and 2 registers of the RTL, and the bench
+fails unless the final SDC still holds all three exceptions on those
+registers.
 
 The flow's notes for a port budget that follows the clock tree
 (SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sources the SDC again) do not
@@ -148,35 +166,48 @@ stands in for it.
 Results
 -------
 
-No run of this bench has met every row yet. The latest is
-``signoff sim signoff/sevrx.toml flow --out build/flowrun`` with the bench
-files of commit 0cd46f7 (LVT cells, no adder map, 2 cores). Its detailed
-router was left with 4,446 violations after its first pass, and signoff
-stopped the bench at the bench's 60-minute limit during the second pass, so
-the run has no final figures. The steps up to global routing took 3,340
-CPU-s (2,307 of them in global routing with its repair and pin access, 491
-in the clock tree), against the architecture's budget of 5 CPU minutes. The
-figures below come from ``corner_slack.tcl`` run by hand on the same run's
-4_1_cts.odb (after the clock tree and its repair) with placement
-parasitics, one library at a time.
+The latest run is ``signoff sim signoff/sevrx.toml flow --out
+build/flowrun`` with the bench files of commit 23ee120 (the crossing's hold
+check still at the launch edge, no repair after global routing, 3 cores). It
+routed, and it met every row but the setup slack at the slow library.
 
-==================== ============================== ==========
-Figure               After the clock tree            Limit
-==================== ============================== ==========
-setup_slack_slow_ns  -0.082                          at least 0
-hold_slack_fast_ns   0.004                           at least 0
-==================== ============================== ==========
+==================== ========== ==========
+Figure               Run        Limit
+==================== ========== ==========
+route_violations     0          at most 0
+setup_slack_slow_ns  -0.3146    at least 0
+hold_slack_slow_ns   0.0291     at least 0
+setup_slack_fast_ns  0.1460     at least 0
+hold_slack_fast_ns   0.0180     at least 0
+derate_pct           5.00       at least 5
+cells                17,220
+area_um2             1,944.29
+core_utilisation_pct 46.97
+cpu_s                8,329
+==================== ========== ==========
 
-The flow's own session with both libraries reported +0.030 ns of setup and
--0.187 ns of hold at the same point. The setup miss at the slow library is
-on the gearbox-to-core crossing, after the flow filled it with hold buffers
-for a miss that only its two-library session sees
-(``doc/failures/flow_hold_over_repair.rst``). That note gives the multicycle
-path that the next run should carry.
+The setup miss is on the gearbox word registers' own load loop
+(gear.e_word[31] to itself), which the hold buffers for the crossing's
+invented hold miss lengthened (``doc/failures/flow_hold_over_repair.rst``).
+Moving that hold check one clk_word cycle later (-hold -start 2) is the next
+attempt, and no run has used it yet. The bench now gives the flow every core
+of the machine, because the detailed router scales with its threads.
+
+The run took 8,329 CPU-s against the architecture's budget of 5 CPU minutes.
+The steps up to global routing took 1,776 CPU-s, against 3,340 in the run
+before (764 in global routing, most of it pin access, and 464 in the clock
+tree). The detailed router took 6,074 CPU-s (35 minutes on 3 threads). Its
+first two passes took about 30 CPU minutes each and left 4,061 and 500
+violations, mostly end-of-line keep-out and spacing on M2, and the fifth
+pass reached zero. The 2,793 hold buffers and the 47% utilisation
+both crowd M2, so the next run should also try a lower utilisation.
 
 Earlier runs, each stopped before routing, are in
 ``doc/failures/flow_clock_root.rst`` (no tree for clk_core, then a crash in
 the tree builder) and ``doc/failures/flow_setup_slack.rst`` (setup missed by
-2.3 ns with RVT cells and 1.3 ns with LVT cells). ``doc/logic_routed.png``
-is drawn by ``make flow`` from the routed GDS and does not exist yet.
+2.3 ns with RVT cells and 1.3 ns with LVT cells). The third run, stopped
+in detailed routing, is in ``doc/failures/flow_hold_over_repair.rst``.
+``doc/logic_routed.png``
+is drawn with ``bench/flow/routed_png.py`` from the routed GDS of the run
+above (M1 to M7 and the cell boundaries).
 

@@ -58,6 +58,7 @@ The offset figures at tt and ff_cold are from `signoff sim` of the offset bench 
 | `training_tt.png` | codes of both paths while the RTL trains the model at tt | model |
 | `margin_ss_hot.png` | eye height at ss_hot against sampling offset, wire loads 1x and 2x | schematic |
 | `channel_loss.png` | through loss and far-end crosstalk of the channel | bench model |
+| `logic_routed.png` | the logic routed by the stock OpenROAD flow | flow |
 
 ![Slicer inputs of the transistor lane at tt](doc/eye_tt.png)
 
