@@ -2,7 +2,6 @@
 
 module gearbox (
   input  logic        clk_word,
-  input  logic        rst_n,
   input  logic [1:0]  phase,
   input  logic [7:0]  d,
   input  logic [7:0]  e,
@@ -12,21 +11,16 @@ module gearbox (
 
   logic [23:0] d_shift, e_shift;
 
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
-      d_shift <= '0;
-      e_shift <= '0;
-      d_word <= '0;
-      e_word <= '0;
-    end else begin
-      d_shift <= {d, d_shift[23:8]};
-      e_shift <= {e, e_shift[23:8]};
+  // Data only, so no reset. The phase is held at 0 in reset, and the first
+  // word loads from four fresh bytes.
+  always_ff @(posedge clk_word) begin
+    d_shift <= {d, d_shift[23:8]};
+    e_shift <= {e, e_shift[23:8]};
 
-      // the word is complete on the fourth byte; the core edge follows two cycles later
-      if (phase == 2'd3) begin
-        d_word <= {d, d_shift};
-        e_word <= {e, e_shift};
-      end
+    // the word is complete on the fourth byte; the core edge follows two cycles later
+    if (phase == 2'd3) begin
+      d_word <= {d, d_shift};
+      e_word <= {e, e_shift};
     end
   end
 

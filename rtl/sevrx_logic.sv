@@ -47,20 +47,19 @@ module sevrx_logic
   clkdiv divider (.clk_word, .rst_n(rst_word_n), .phase, .clk_core);
   reset_sync #(.STAGES(2)) core_reset (.clk(clk_core), .rst_n_in(rst_word_n), .rst_n);
 
-  gearbox gear (.clk_word, .rst_n(rst_word_n), .phase, .d, .e, .d_word, .e_word);
+  gearbox gear (.clk_word, .phase, .d, .e, .d_word, .e_word);
 
   // The core takes the gearbox word into its own register, two clk_word
   // cycles after the word is complete, so that no logic sits on the crossing.
+  // d_core is the data_word output, so it alone keeps a reset.
   always_ff @(posedge clk_core or negedge rst_n) begin
-    if (!rst_n) begin
-      d_core <= '0;
-      e_core <= '0;
-      history <= '0;
-    end else begin
-      d_core <= d_word;
-      e_core <= e_word;
-      history <= d_core[31:30];
-    end
+    if (!rst_n) d_core <= '0;
+    else d_core <= d_word;
+  end
+
+  always_ff @(posedge clk_core) begin
+    e_core <= e_word;
+    history <= d_core[31:30];
   end
 
   assign data_word = d_core;

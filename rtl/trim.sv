@@ -1,10 +1,10 @@
 // Zero-input trim of the data and error slicers of one path, run with cal
 // asserted. Each trim steps toward balance once per vote window and ends on
 // whichever of its last two codes had the votes nearer balance. A trim at its
-// rail with one-sided votes asks the offset code to step toward it until that
-// slicer balances, and then both trims of the path search again. Training
-// fails when the offset code is held at its own rail with one-sided votes for
-// 64 windows.
+// rail with one-sided votes asks the offset code to step toward it, one code
+// at a window end, until that slicer balances, and then both trims of the path
+// search again. Training fails when the offset code is held at its own rail
+// with one-sided votes for 64 windows.
 
 module trim (
   input  logic       clk,
@@ -79,11 +79,12 @@ module trim (
     if (shortfall) begin
       if (!shortfall_vote_zero && shortfall_vote_up == shortfall_up) begin
         if (!offset_forced && (shortfall_up ? offset != 7'd63 : offset != 7'h41)) begin
-          offset_step = 1'b1;
+          // the partial sum is one-sided long before the window ends
+          offset_step = window_end;
           next_rail = '0;
         end else begin
           next_rail = rail + 7'd1;
-          fail = next_rail >= 7'(RAIL_VOTES);
+          fail = window_end && next_rail >= 7'(RAIL_VOTES);
         end
       end else begin
         next_shortfall = 1'b0;
@@ -143,7 +144,9 @@ module trim (
         codes <= next_codes;
       end
 
-      if (start) begin
+      // A restart clears the assist, and outside the trim step nothing moves,
+      // because a one-sided sum left by a time-out would keep stepping O.
+      if (start || reset_codes) begin
         sums <= '0;
         done <= '0;
         has_previous <= '0;
