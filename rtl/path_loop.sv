@@ -6,6 +6,9 @@
 // the last one, and adapt may end when none has moved by more than one code.
 // Adapt then sets each code to that mean, because a sign-sign code dithers a
 // code or two about its target and its last value can land on either side.
+// One adder keeps the four running sums, since the codes only move at window
+// ends: code k joins its sum at position k of a window, and its mean is
+// checked against the checkpoint at position k + 4.
 
 module path_loop
   import sevrx_regs_pkg::*;
@@ -15,6 +18,8 @@ module path_loop
   input  logic       reset_codes,    // codes to their start values
   input  logic       start,          // enter the adapt step
   input  logic       accumulate,
+  input  logic       adapting,       // in the adapt step this cycle
+  input  logic [2:0] position,       // cycle within the vote window
   input  logic       window_end,
   input  logic       pair,           // second window of a pair
   input  logic       settle,         // compare with the checkpoint at this window end
@@ -44,19 +49,25 @@ module path_loop
   localparam int RAIL_VOTES = 64;
   localparam int SETTLE_CODES = 1;
   localparam int AVERAGE_SHIFT = 6;
+  localparam logic [13:0] AVERAGE_START = 14'(1 << (AVERAGE_SHIFT - 1));
 
   // code order h1, h2, offset, level (index 0 to 3), each 8-bit two's complement
   logic [3:0][7:0]  lows, highs;
   logic [3:0][2:0]  names;
   logic [3:0][7:0]  codes, next_codes, checkpoint, forces;
   logic [3:0][6:0]  rail, next_rail;
-  logic [3:0][13:0] average, next_average;
+  logic [3:0][13:0] average;
   logic [3:0][7:0]  means;
-  logic [13:0]      total, rounded;
+  logic [13:0]      total;
+  logic [1:0]       slot;
+  logic [3:0]       moved, moved_now;
   logic [3:0][1:0]  vote;              // 01 up, 11 down, 00 none
   logic [3:0]       voting;
-  logic [10:0]      sum_e, sum_h1, sum_h2, pair_e, pair_level;
-  logic [10:0]      total_e, total_h1, total_h2, total_offset, total_level, signed_e;
+  // One window holds at most 8 words of 16 votes, so its sums reach +-128
+  // and a pair of windows +-256.
+  logic [8:0]       sum_e, sum_h1, sum_h2, pair_e, pair_level;
+  logic [8:0]       total_e, total_h1, total_h2, signed_e;
+  logic [9:0]       total_offset, total_level;
   logic [8:0]       difference;
   logic [7:0]       code_now, code_then;
   logic [1:0]       step;
@@ -67,30 +78,38 @@ module path_loop
   assign forces = {{1'b0, force_level}, {force_offset[6], force_offset}, {force_h2[6], force_h2},
                    {force_h1[6], force_h1}};
 
+  for (genvar code = 0; code < 4; code++) begin : mean_of
+    assign means[code] = average[code][AVERAGE_SHIFT +: 8];
+  end
+
   assign h1 = codes[0][6:0];
   assign h2 = codes[1][6:0];
   assign offset = codes[2][6:0];
   assign level = codes[3][6:0];
 
-  function automatic logic [1:0] sign_of(input logic [10:0] value);
-    return value == 11'd0 ? 2'b00 : (value[10] ? 2'b11 : 2'b01);
+  function automatic logic [1:0] sign_of(input logic [9:0] value);
+    return value == 10'd0 ? 2'b00 : (value[9] ? 2'b11 : 2'b01);
   endfunction
 
-  function automatic logic [10:0] widen(input logic [5:0] value);
-    return {{5{value[5]}}, value};
+  function automatic logic [8:0] widen(input logic [5:0] value);
+    return {{3{value[5]}}, value};
+  endfunction
+
+  function automatic logic [9:0] pair_sum(input logic [8:0] first, input logic [8:0] second);
+    return {first[8], first} + {second[8], second};
   endfunction
 
   always_comb begin
-    total_e = sum_e + (accumulate ? widen(e_sum) : 11'd0);
-    total_h1 = sum_h1 + (accumulate ? widen(h1_sum) : 11'd0);
-    total_h2 = sum_h2 + (accumulate ? widen(h2_sum) : 11'd0);
+    total_e = sum_e + (accumulate ? widen(e_sum) : 9'd0);
+    total_h1 = sum_h1 + (accumulate ? widen(h1_sum) : 9'd0);
+    total_h2 = sum_h2 + (accumulate ? widen(h2_sum) : 9'd0);
     signed_e = polarity ? -total_e : total_e;
-    total_offset = pair_e + total_e;
-    total_level = pair_level + signed_e;
+    total_offset = pair_sum(pair_e, total_e);
+    total_level = pair_sum(pair_level, signed_e);
 
     step = '0;
-    vote[0] = sign_of(total_h1);
-    vote[1] = sign_of(total_h2);
+    vote[0] = sign_of({total_h1[8], total_h1});
+    vote[1] = sign_of({total_h2[8], total_h2});
     vote[2] = sign_of(total_offset);
     vote[3] = sign_of(total_level);
     voting = {pair, pair, 1'b1, 1'b1};
@@ -119,35 +138,29 @@ module path_loop
       end
     end
 
-    // running sums for the mean, rounded half up with an arithmetic shift
-    total = '0;
-    rounded = '0;
-    for (int code = 0; code < 4; code++) begin
-      code_now = codes[code];
-      total = average[code] + {{6{code_now[7]}}, code_now};
-      rounded = total + 14'(1 << (AVERAGE_SHIFT - 1));
-      next_average[code] = total;
-      means[code] = rounded[AVERAGE_SHIFT +: 8];
-    end
+    // Running sums for the mean. Each block's sum starts at half an LSB of
+    // the mean, so the shift rounds half up.
+    slot = position[1:0];
+    code_now = codes[slot];
+    total = average[slot] + {{6{code_now[7]}}, code_now};
 
+    // calm: no mean more than one code from its checkpoint
+    code_now = means[slot];
+    code_then = checkpoint[slot];
+    difference = {code_now[7], code_now} - {code_then[7], code_then} + 9'(SETTLE_CODES);
+    moved_now = moved;
+    moved_now[slot] = difference > 9'(2 * SETTLE_CODES);
     calm = 1'b1;
-    difference = '0;
-    code_now = '0;
-    code_then = '0;
-    for (int code = 0; code < 4; code++) begin
-      code_now = means[code];
-      code_then = checkpoint[code];
-      difference = {code_now[7], code_now} - {code_then[7], code_then};
-      if (difference[8]) difference = -difference;
-      if (!force_enable[code] && (difference > 9'(SETTLE_CODES) || rail[code] != 7'd0)) calm = 1'b0;
-    end
+    for (int code = 0; code < 4; code++)
+      if (!force_enable[code] && (moved_now[code] || rail[code] != 7'd0)) calm = 1'b0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       codes <= '0;
       checkpoint <= '0;
-      average <= '0;
+      average <= {4{AVERAGE_START}};
+      moved <= '0;
       rail <= '0;
       sum_e <= '0;
       sum_h1 <= '0;
@@ -160,16 +173,18 @@ module path_loop
       end else if (start) begin
         codes[3] <= LEVEL_START;
         checkpoint <= {LEVEL_START, codes[2], codes[1], codes[0]};
-        average <= '0;
         rail <= '0;
       end else if (offset_step) begin
         codes[2] <= offset_up ? codes[2] + 8'd1 : codes[2] - 8'd1;
       end else if (window_end) begin
         codes <= finish ? means : next_codes;
-        average <= settle ? '0 : next_average;
         rail <= next_rail;
         if (settle) checkpoint <= means;
       end
+
+      if (start || window_end && settle) average <= {4{AVERAGE_START}};
+      else if (adapting && !position[2]) average[slot] <= total;
+      if (position[2]) moved[slot] <= moved_now[slot];
 
       if (start) begin
         sum_e <= '0;
@@ -181,8 +196,8 @@ module path_loop
         sum_e <= '0;
         sum_h1 <= '0;
         sum_h2 <= '0;
-        pair_e <= pair ? 11'd0 : total_e;
-        pair_level <= pair ? 11'd0 : signed_e;
+        pair_e <= pair ? 9'd0 : total_e;
+        pair_level <= pair ? 9'd0 : signed_e;
       end else if (accumulate) begin
         sum_e <= total_e;
         sum_h1 <= total_h1;

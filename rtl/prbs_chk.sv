@@ -12,7 +12,7 @@ module prbs_chk (
   input  logic        clear,
   input  logic [31:0] word,
   output logic        locked,
-  output logic [31:0] errors
+  output logic [15:0] errors
 );
 
   localparam int LOCK_LOSS_ERRORS = 8;
@@ -21,7 +21,7 @@ module prbs_chk (
   logic [30:0] received_line, own_line;
   logic [31:0] predicted, expected;
   logic [5:0]  wrong;
-  logic [32:0] total;
+  logic [16:0] total;
 
   always_comb begin
     received_line = history;
@@ -34,10 +34,21 @@ module prbs_chk (
     end
   end
 
+  function automatic logic [5:0] ones(input logic [31:0] bits);
+    logic [15:0][1:0] pairs;
+    logic [7:0][2:0]  fours;
+    logic [3:0][3:0]  eights;
+    logic [1:0][4:0]  sixteens;
+    for (int k = 0; k < 16; k++) pairs[k] = {1'b0, bits[2 * k]} + {1'b0, bits[2 * k + 1]};
+    for (int k = 0; k < 8; k++) fours[k] = {1'b0, pairs[2 * k]} + {1'b0, pairs[2 * k + 1]};
+    for (int k = 0; k < 4; k++) eights[k] = {1'b0, fours[2 * k]} + {1'b0, fours[2 * k + 1]};
+    for (int k = 0; k < 2; k++) sixteens[k] = {1'b0, eights[2 * k]} + {1'b0, eights[2 * k + 1]};
+    return {1'b0, sixteens[0]} + {1'b0, sixteens[1]};
+  endfunction
+
   always_comb begin
-    wrong = '0;
-    for (int k = 0; k < 32; k++) wrong = wrong + {5'd0, expected[k] ^ word[k]};
-    total = {1'b0, errors} + {27'd0, wrong};
+    wrong = ones(expected ^ word);
+    total = {1'b0, errors} + {11'd0, wrong};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -54,7 +65,7 @@ module prbs_chk (
       locked <= (predicted == word) && (word != '0);
     end else begin
       history <= own_line;
-      errors <= total[32] ? 32'hffff_ffff : total[31:0];
+      errors <= total[16] ? '1 : total[15:0];
       if (wrong > 6'(LOCK_LOSS_ERRORS)) locked <= 1'b0;
     end
   end

@@ -37,6 +37,8 @@ module sequencer
   output logic        adapt_start,
   output logic        adapt_accumulate,
   output logic        adapt_window_end,
+  output logic        adapting,
+  output logic [2:0]  window,
   output logic        pair,
   output logic        settle,
   output logic        polarity,
@@ -49,7 +51,7 @@ module sequencer
   output logic [2:0]  fail_code,
   output logic        fail_path,
   output logic        fail_rail,
-  output logic [31:0] cycles
+  output logic [17:0] cycles          // three full time-outs and reset fit
 );
 
   localparam int RESET_STEP_CYCLES = 16;
@@ -57,7 +59,6 @@ module sequencer
   localparam int SETTLE_WINDOWS = 64;
 
   logic [15:0] step_cycles, check_count, limit;
-  logic [2:0]  window;
   logic [15:0] windows;
   logic        timed_out, used, window_end, restart, active;
   logic        trim_failed, loop_failed, long_enough;
@@ -80,6 +81,7 @@ module sequencer
     trim_window_end = active && state == STATE_TRIM && window_end;
     adapt_accumulate = active && state == STATE_ADAPT && used;
     adapt_window_end = active && state == STATE_ADAPT && window_end;
+    adapting = active && state == STATE_ADAPT;
     settle = windows[5:0] == 6'(SETTLE_WINDOWS - 1);
     long_enough = {1'b0, windows} + 17'd1 >= {1'b0, adapt_windows};
 
@@ -108,7 +110,7 @@ module sequencer
     end else begin
       step_cycles <= step_cycles == 16'hffff ? step_cycles : step_cycles + 16'd1;
       if (state == STATE_RESET || state == STATE_TRIM || state == STATE_ADAPT || state == STATE_CHECK)
-        cycles <= cycles == 32'hffff_ffff ? cycles : cycles + 32'd1;
+        cycles <= cycles == '1 ? cycles : cycles + 18'd1;
 
       if (restart) begin
         state <= STATE_RESET;

@@ -66,6 +66,8 @@ module sevrx_logic
 
   // registers
   logic [31:0] status, cycles, errors, codes_e, trims_e, codes_o, trims_o;
+  logic [17:0] cycle_count;
+  logic [15:0] error_count;
   logic [31:0] control, pulses, check_words, timeout_trim, timeout_adapt, timeout_check, window, adapt_windows;
   logic [31:0] force_e, force_trims_e, force_enable_e, force_o, force_trims_o, force_enable_o;
 
@@ -91,7 +93,7 @@ module sevrx_logic
   prbs_chk pattern_check (
     .clk(clk_core), .rst_n, .prbs31,
     .clear(checker_clear || pulses[CONTROL_CLEAR_ERRORS_LSB]),
-    .word(checked), .locked, .errors
+    .word(checked), .locked, .errors(error_count)
   );
 
   // votes
@@ -99,13 +101,14 @@ module sevrx_logic
   logic [1:0][5:0]    data_sum, error_sum, e_sum, h1_sum, h2_sum;
 
   votes counter (
-    .d_word(d_core), .e_word(e_core), .history, .polarity,
+    .d_word(d_core), .e_word(e_core), .history, .polarity, .trim(cal),
     .data_sum, .error_sum, .e_sum, .h1_sum, .h2_sum
   );
 
   // sequencer
   logic        reset_codes, trim_start, trim_accumulate, trim_window_end;
-  logic        adapt_start, adapt_accumulate, adapt_window_end, pair, settle;
+  logic        adapt_start, adapt_accumulate, adapt_window_end, adapting, pair, settle;
+  logic [2:0]  position;
   logic [1:0]  trim_finished, trim_fail, trim_fail_up, loop_fail, loop_fail_up, loop_calm;
   logic [1:0][2:0] loop_fail_code;
   logic [2:0]  state, fail_step, fail_code;
@@ -120,10 +123,10 @@ module sevrx_logic
     .timeout_check(timeout_check[15:0]), .check_words(check_words[15:0]),
     .adapt_windows(adapt_windows[15:0]),
     .trim_finished, .trim_fail, .trim_fail_up, .loop_fail, .loop_fail_code, .loop_fail_up, .loop_calm,
-    .locked, .errors_seen(errors != 0),
+    .locked, .errors_seen(error_count != 0),
     .reset_codes, .trim_start, .trim_accumulate, .trim_window_end,
-    .adapt_start, .adapt_accumulate, .adapt_window_end, .pair, .settle, .polarity, .cal, .checker_clear,
-    .state, .fail_reason, .fail_step, .fail_code, .fail_path, .fail_rail, .cycles
+    .adapt_start, .adapt_accumulate, .adapt_window_end, .adapting, .window(position), .pair, .settle, .polarity, .cal, .checker_clear,
+    .state, .fail_reason, .fail_step, .fail_code, .fail_path, .fail_rail, .cycles(cycle_count)
   );
 
   // per path: trims, then the adaptive codes
@@ -153,7 +156,7 @@ module sevrx_logic
 
     path_loop loop (
       .clk(clk_core), .rst_n, .reset_codes, .start(adapt_start),
-      .accumulate(adapt_accumulate), .window_end(adapt_window_end), .pair, .settle, .finish(checker_clear),
+      .accumulate(adapt_accumulate), .adapting, .position, .window_end(adapt_window_end), .pair, .settle, .finish(checker_clear),
       .polarity,
       .e_sum(e_sum[path]), .h1_sum(h1_sum[path]), .h2_sum(h2_sum[path]),
       .offset_step(offset_step[path]), .offset_up(offset_up[path]),
@@ -167,6 +170,9 @@ module sevrx_logic
   end
 
   // read-only views
+  assign cycles = 32'(cycle_count);
+  assign errors = 32'(error_count);
+
   always_comb begin
     status = '0;
     status[STATUS_STATE_LSB +: STATUS_STATE_WIDTH] = state;

@@ -56,7 +56,7 @@ package sevrx_regs_pkg;
   localparam logic [31:0] WRITABLE_CYCLES = 32'h00000000;
   localparam logic [31:0] PULSE_CYCLES = 32'h00000000;
   localparam int CYCLES_CYCLES_LSB = 0;
-  localparam int CYCLES_CYCLES_WIDTH = 32;
+  localparam int CYCLES_CYCLES_WIDTH = 18;
 
   // ERRORS
   localparam logic [7:0] ADDR_ERRORS = 8'h04;
@@ -64,7 +64,7 @@ package sevrx_regs_pkg;
   localparam logic [31:0] WRITABLE_ERRORS = 32'h00000000;
   localparam logic [31:0] PULSE_ERRORS = 32'h00000000;
   localparam int ERRORS_ERRORS_LSB = 0;
-  localparam int ERRORS_ERRORS_WIDTH = 32;
+  localparam int ERRORS_ERRORS_WIDTH = 16;
 
   // CHECK_WORDS
   localparam logic [7:0] ADDR_CHECK_WORDS = 8'h05;

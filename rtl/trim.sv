@@ -33,23 +33,24 @@ module trim (
   localparam int RAIL_VOTES = 64;
 
   // index 0 is the data slicer, 1 the error slicer
-  logic [1:0][10:0] sums, totals;
+  // a window of at most 8 words of 16 votes sums to +-128
+  logic [1:0][8:0]  sums, totals;
   logic [1:0][5:0]  codes, next_codes, previous_code, next_previous_code;
-  logic [1:0][10:0] previous_size, next_previous_size;
+  logic [1:0][8:0]  previous_size, next_previous_size;
   logic [1:0]       done, has_previous, previous_up;
   logic [1:0]       next_done, next_has_previous, next_previous_up;
   logic             shortfall, shortfall_slicer, shortfall_up;
   logic             next_shortfall, next_shortfall_slicer, next_shortfall_up;
   logic [6:0]       rail, next_rail;
   logic             railed, up, shortfall_vote_up, shortfall_vote_zero;
-  logic [10:0]      size, total, shortfall_total;
+  logic [8:0]       size, total, shortfall_total;
 
   assign trim_data = codes[0];
   assign trim_error = codes[1];
 
   always_comb begin
-    totals[0] = sums[0] + (accumulate ? {{5{data_sum[5]}}, data_sum} : 11'd0);
-    totals[1] = sums[1] + (accumulate ? {{5{error_sum[5]}}, error_sum} : 11'd0);
+    totals[0] = sums[0] + (accumulate ? {{3{data_sum[5]}}, data_sum} : 9'd0);
+    totals[1] = sums[1] + (accumulate ? {{3{error_sum[5]}}, error_sum} : 9'd0);
   end
 
   // end of a window
@@ -73,8 +74,8 @@ module trim (
     size = '0;
     total = '0;
     shortfall_total = totals[shortfall_slicer];
-    shortfall_vote_zero = shortfall_total == 11'd0;
-    shortfall_vote_up = !shortfall_total[10];
+    shortfall_vote_zero = shortfall_total == 9'd0;
+    shortfall_vote_up = !shortfall_total[8];
 
     if (shortfall) begin
       if (!shortfall_vote_zero && shortfall_vote_up == shortfall_up) begin
@@ -95,10 +96,10 @@ module trim (
     end else begin
       for (int slicer = 0; slicer < 2; slicer++) begin
         total = totals[slicer];
-        up = !total[10];
-        size = total[10] ? -total : total;
+        up = !total[8];
+        size = total[8] ? -total : total;
         if (!done[slicer] && !force_enable[slicer]) begin
-          if (total == 11'd0) begin
+          if (total == 9'd0) begin
             next_done[slicer] = 1'b1;
           end else if (has_previous[slicer] && up != previous_up[slicer]) begin
             next_done[slicer] = 1'b1;

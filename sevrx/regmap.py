@@ -24,10 +24,10 @@ REGISTERS = {
         'cal': (24, 1, 'ro', False, 0),
     }),
     'CYCLES': (0x03, {
-        'cycles': (0, 32, 'ro', False, 0),
+        'cycles': (0, 18, 'ro', False, 0),
     }),
     'ERRORS': (0x04, {
-        'errors': (0, 32, 'ro', False, 0),
+        'errors': (0, 16, 'ro', False, 0),
     }),
     'CHECK_WORDS': (0x05, {
         'words': (0, 16, 'rw', False, 1024),

@@ -40,6 +40,8 @@ NAME_OF_STATE = {number: name for name, number in STATE.items()}
 NAME_OF_REASON = {number: name for name, number in REASON.items()}
 NAME_OF_CODE = {number: name for name, number in CODE.items()}
 MASK32 = (1 << 32) - 1
+CYCLES_MAX = (1 << regmap.REGISTERS["CYCLES"][1]["cycles"][1]) - 1
+ERRORS_MAX = (1 << regmap.REGISTERS["ERRORS"][1]["errors"][1]) - 1
 
 
 def sign(value):
@@ -247,7 +249,7 @@ class Twin:
         used = self.window >= drop
         window_end = self.window == WINDOW - 1
         if state in (STATE["reset"], STATE["trim"], STATE["adapt"], STATE["check"]):
-            self.cycles = min(self.cycles + 1, MASK32)
+            self.cycles = min(self.cycles + 1, CYCLES_MAX)
 
         if self.pulses["start"] or state == STATE["idle"] and self.control("auto_start"):
             self._enter_reset(next_codes)
@@ -291,6 +293,13 @@ class Twin:
                 self.window += 1
         elif state == STATE["adapt"]:
             self._accumulate(count, used)
+
+            # code k joins its running sum at position k of the window
+            if self.window < len(TAPS):
+                code = TAPS[self.window]
+                for path in PATHS:
+                    self.paths[path].average[code] += self.paths[path].codes[code]
+
             if window_end:
                 settled = self.windows % SETTLE_WINDOWS == SETTLE_WINDOWS - 1
                 calm = True
@@ -298,8 +307,7 @@ class Twin:
                 for path in PATHS:
                     entry = self.paths[path]
                     if settled:
-                        means = {code: (entry.average[code] + entry.codes[code] + AVERAGE_ROUND) >> AVERAGE_SHIFT
-                                 for code in TAPS}
+                        means = {code: (entry.average[code] + AVERAGE_ROUND) >> AVERAGE_SHIFT for code in TAPS}
                         for code in TAPS:
                             moved = abs(means[code] - entry.checkpoint[code])
                             if forced[path][code] is None and (moved > SETTLE_CODES or entry.rail[code]):
@@ -313,9 +321,9 @@ class Twin:
                     entry = self.paths[path]
                     for code in TAPS:
                         if finish:
-                            next_codes[path][code] = (entry.average[code] + entry.codes[code] + AVERAGE_ROUND) \
-                                >> AVERAGE_SHIFT
-                        entry.average[code] = 0 if settled else entry.average[code] + entry.codes[code]
+                            next_codes[path][code] = (entry.average[code] + AVERAGE_ROUND) >> AVERAGE_SHIFT
+                        if settled:
+                            entry.average[code] = 0
                 if failure:
                     self._set_fail(REASON["rail"], state, *failure)
                 elif finish:
@@ -381,7 +389,7 @@ class Twin:
         else:
             expected, checker["history"] = prbs_word(checker["history"], order)
             wrong = bin(expected ^ word).count("1")
-            checker["errors"] = min(checker["errors"] + wrong, MASK32)
+            checker["errors"] = min(checker["errors"] + wrong, ERRORS_MAX)
             if wrong > LOCK_LOSS_ERRORS:
                 checker["locked"] = 0
 

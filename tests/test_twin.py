@@ -221,11 +221,12 @@ def test_adapt_ends_on_the_rounded_mean_of_the_last_block():
     entry = machine.paths["e"]
     entry.codes.update(level=56, h2=-3)
     entry.checkpoint.update(level=57, h2=-3)
-    entry.average.update(level=63 * 57 + 23, h2=-221)
+    # the window's own codes joined the sums at its positions 0 to 3
+    entry.average.update(level=63 * 57 + 23 + 56, h2=-221 - 3)
     # all data bits zero with pol low: no bit is used, so no code steps
     machine.step(0, 0)
     assert machine.status()["state"] == "check"
-    # level (63 * 57 + 23 + 56) / 64 = 57.48, h2 -224 / 64 = -3.5 rounds half up
+    # level (63 * 57 + 23 + 56) / 64 = 57.34, h2 -224 / 64 = -3.5 rounds half up
     assert (machine.codes()["e"]["level"], machine.codes()["e"]["h2"]) == (57, -3)
 
 
@@ -235,7 +236,7 @@ def test_adapt_goes_on_while_a_block_mean_moves():
     entry = machine.paths["o"]
     entry.codes.update(level=60)
     entry.checkpoint.update(level=58)
-    entry.average.update(level=63 * 60)
+    entry.average.update(level=64 * 60)
     machine.step(0, 0)
     assert machine.status()["state"] == "adapt" and machine.codes()["o"]["level"] == 60
     assert entry.checkpoint["level"] == 60 and entry.average["level"] == 0
