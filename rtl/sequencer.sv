@@ -18,7 +18,7 @@ module sequencer
   input  logic [15:0] timeout_adapt,
   input  logic [15:0] timeout_check,
   input  logic [15:0] check_words,
-  input  logic [15:0] adapt_windows,
+  input  logic [12:0] adapt_windows,
 
   input  logic [1:0]  trim_finished,
   input  logic [1:0]  trim_fail,
@@ -45,9 +45,9 @@ module sequencer
   output logic        cal,
   output logic        checker_clear,
 
-  output logic [2:0]  state,
-  output logic [1:0]  fail_reason,
-  output logic [2:0]  fail_step,
+  output state_e      state,
+  output reason_e     fail_reason,
+  output state_e      fail_step,
   output logic [2:0]  fail_code,
   output logic        fail_path,
   output logic        fail_rail,
@@ -59,12 +59,12 @@ module sequencer
   localparam int SETTLE_WINDOWS = 64;
 
   logic [15:0] step_cycles, check_count, limit;
-  logic [15:0] windows;
+  logic [12:0] windows;                // the adapt time-out holds at most 8191
   logic        timed_out, used, window_end, restart, active;
   logic        trim_failed, loop_failed, long_enough;
 
   always_comb begin
-    case (state)
+    unique case (state)
       STATE_TRIM: limit = timeout_trim;
       STATE_ADAPT: limit = timeout_adapt;
       default: limit = timeout_check;
@@ -83,7 +83,7 @@ module sequencer
     adapt_window_end = active && state == STATE_ADAPT && window_end;
     adapting = active && state == STATE_ADAPT;
     settle = windows[5:0] == 6'(SETTLE_WINDOWS - 1);
-    long_enough = {1'b0, windows} + 17'd1 >= {1'b0, adapt_windows};
+    long_enough = {1'b0, windows} + 14'd1 >= {1'b0, adapt_windows};
 
     trim_failed = |trim_fail;
     loop_failed = |loop_fail;
@@ -128,7 +128,7 @@ module sequencer
         fail_reason <= REASON_TIMEOUT;
         fail_step <= state;
       end else begin
-        case (state)
+        unique case (state)
           STATE_RESET: begin
             if (trim_start) begin
               state <= STATE_TRIM;
@@ -180,7 +180,7 @@ module sequencer
             end else begin
               pair <= !pair;
               polarity <= !polarity;
-              windows <= windows + 16'd1;
+              windows <= windows + 13'd1;
               window <= '0;
             end
           end

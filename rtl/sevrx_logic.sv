@@ -111,8 +111,9 @@ module sevrx_logic
   logic [2:0]  position;
   logic [1:0]  trim_finished, trim_fail, trim_fail_up, loop_fail, loop_fail_up, loop_calm;
   logic [1:0][2:0] loop_fail_code;
-  logic [2:0]  state, fail_step, fail_code;
-  logic [1:0]  fail_reason;
+  state_e      state, fail_step;
+  reason_e     fail_reason;
+  logic [2:0]  fail_code;
   logic        fail_path, fail_rail;
 
   sequencer control_sequence (
@@ -121,7 +122,7 @@ module sevrx_logic
     .drop(window[WINDOW_DROP_LSB +: WINDOW_DROP_WIDTH]),
     .timeout_trim(timeout_trim[15:0]), .timeout_adapt(timeout_adapt[15:0]),
     .timeout_check(timeout_check[15:0]), .check_words(check_words[15:0]),
-    .adapt_windows(adapt_windows[15:0]),
+    .adapt_windows(adapt_windows[12:0]),
     .trim_finished, .trim_fail, .trim_fail_up, .loop_fail, .loop_fail_code, .loop_fail_up, .loop_calm,
     .locked, .errors_seen(error_count != 0),
     .reset_codes, .trim_start, .trim_accumulate, .trim_window_end,

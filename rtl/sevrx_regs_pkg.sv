@@ -109,10 +109,10 @@ package sevrx_regs_pkg;
   // ADAPT_WINDOWS
   localparam logic [7:0] ADDR_ADAPT_WINDOWS = 8'h0a;
   localparam logic [31:0] RESET_ADAPT_WINDOWS = 32'h00000200;
-  localparam logic [31:0] WRITABLE_ADAPT_WINDOWS = 32'h0000ffff;
+  localparam logic [31:0] WRITABLE_ADAPT_WINDOWS = 32'h00001fff;
   localparam logic [31:0] PULSE_ADAPT_WINDOWS = 32'h00000000;
   localparam int ADAPT_WINDOWS_WINDOWS_LSB = 0;
-  localparam int ADAPT_WINDOWS_WINDOWS_WIDTH = 16;
+  localparam int ADAPT_WINDOWS_WINDOWS_WIDTH = 13;
 
   // CODES_E
   localparam logic [7:0] ADDR_CODES_E = 8'h10;
@@ -250,25 +250,31 @@ package sevrx_regs_pkg;
   localparam int FORCE_ENABLE_O_TRIM_ERROR_LSB = 5;
   localparam int FORCE_ENABLE_O_TRIM_ERROR_WIDTH = 1;
 
-  localparam logic [2:0] STATE_IDLE = 3'd0;
-  localparam logic [2:0] STATE_RESET = 3'd1;
-  localparam logic [2:0] STATE_TRIM = 3'd2;
-  localparam logic [2:0] STATE_ADAPT = 3'd3;
-  localparam logic [2:0] STATE_CHECK = 3'd4;
-  localparam logic [2:0] STATE_DONE = 3'd5;
-  localparam logic [2:0] STATE_FAIL = 3'd6;
+  typedef enum logic [2:0] {
+    STATE_IDLE = 3'd0,
+    STATE_RESET = 3'd1,
+    STATE_TRIM = 3'd2,
+    STATE_ADAPT = 3'd3,
+    STATE_CHECK = 3'd4,
+    STATE_DONE = 3'd5,
+    STATE_FAIL = 3'd6
+  } state_e;
 
-  localparam logic [1:0] REASON_NONE = 2'd0;
-  localparam logic [1:0] REASON_RAIL = 2'd1;
-  localparam logic [1:0] REASON_TIMEOUT = 2'd2;
-  localparam logic [1:0] REASON_ERRORS = 2'd3;
+  typedef enum logic [1:0] {
+    REASON_NONE = 2'd0,
+    REASON_RAIL = 2'd1,
+    REASON_TIMEOUT = 2'd2,
+    REASON_ERRORS = 2'd3
+  } reason_e;
 
-  localparam logic [2:0] CODE_NONE = 3'd0;
-  localparam logic [2:0] CODE_H1 = 3'd1;
-  localparam logic [2:0] CODE_H2 = 3'd2;
-  localparam logic [2:0] CODE_OFFSET = 3'd3;
-  localparam logic [2:0] CODE_LEVEL = 3'd4;
-  localparam logic [2:0] CODE_TRIM_DATA = 3'd5;
-  localparam logic [2:0] CODE_TRIM_ERROR = 3'd6;
+  typedef enum logic [2:0] {
+    CODE_NONE = 3'd0,
+    CODE_H1 = 3'd1,
+    CODE_H2 = 3'd2,
+    CODE_OFFSET = 3'd3,
+    CODE_LEVEL = 3'd4,
+    CODE_TRIM_DATA = 3'd5,
+    CODE_TRIM_ERROR = 3'd6
+  } code_e;
 
 endpackage

@@ -45,7 +45,7 @@ REGISTERS = {
         'drop': (0, 3, 'rw', False, 3),
     }),
     'ADAPT_WINDOWS': (0x0a, {
-        'windows': (0, 16, 'rw', False, 512),
+        'windows': (0, 13, 'rw', False, 512),
     }),
     'CODES_E': (0x10, {
         'h1': (0, 8, 'ro', True, 0),

@@ -162,8 +162,10 @@ def package(table):
         lines.append("")
     for group, names in table.values.items():
         width = value_width(names)
-        for name, (number, _) in names.items():
-            lines.append(f"  localparam logic [{width - 1}:0] {group.upper()}_{name.upper()} = {width}'d{number};")
+        lines.append(f"  typedef enum logic [{width - 1}:0] {{")
+        items = [f"    {group.upper()}_{name.upper()} = {width}'d{number}" for name, (number, _) in names.items()]
+        lines.append(",\n".join(items))
+        lines.append(f"  }} {group}_e;")
         lines.append("")
     lines.append("endpackage")
     return "\n".join(lines) + "\n"

@@ -316,7 +316,7 @@ class Twin:
                     result = self._adapt_update(path, next_codes[path], forced[path])
                     failure = failure or result
                 finish = not failure and settled and (
-                    calm or self.windows + 1 >= self.registers["ADAPT_WINDOWS"] & 0xFFFF)
+                    calm or self.windows + 1 >= self.field("ADAPT_WINDOWS", "windows"))
                 for path in PATHS:
                     entry = self.paths[path]
                     for code in TAPS:
