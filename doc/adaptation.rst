@@ -192,7 +192,34 @@ level_beyond_range   main cursor 1.5 times the top of L's range               fa
 prbs31_errors        loopback PRBS31, 5 single-bit errors injected            5 errors counted
 register_force       h2 of the even path forced to 5                          done, h2 still 5, h1 trained
 step_timeout         adapt limited to 100 cycles                              fail ``timeout:adapt``
+assist_window        as trim_past_reach                                       done, O of each path steps by one code
+                                                                              in every window of the assist, 8 core
+                                                                              cycles apart, twin equal in codes and
+                                                                              cycles and on every cycle
+assist_timeout       as trim_past_reach, ``TIMEOUT_TRIM`` set so that the     fail ``timeout:trim`` at the planned
+                     time-out falls mid-window during the assist, 200 cycles  cycle, O of both paths unchanged to the
+                     run after it                                             end
+assist_restart       as trim_past_reach, a START pulse mid-window during the  O at 0 on both paths from the restart
+                     assist                                                   to the cycle the next trim starts, done,
+                                                                              twin equal in codes and cycles
+crossing             Icarus, LFSR bytes on ``d`` and ``e`` for 200            no change of the gearbox word within one
+                     ``clk_word`` cycles after reset                          ``clk_word`` cycle of a ``clk_core`` rise
 ==================== ======================================================== ========================================
+
+The assist cases place their time-out and START with the twin. A twin run on
+the same model shows the cycles in which the even path's assist is running,
+and the case takes the middle one among those at which the trim window stands
+at position 4. With the tt characterisation the assist steps O from cycle 281
+to 449, and both the time-out and the restart land on cycle 366.
+
+The crossing case (``bench/logic/crossing_tb.sv``) compares the gearbox word
+half a cycle after every ``clk_word`` edge with the one before, and asserts
+that no change comes on the edge of a ``clk_core`` rise or on either edge
+next to it. The layout flow's multicycle path on the crossing depends on this
+(see ``doc/flow.rst``). It prints the loads and rises it saw, and the case
+fails when either is zero. ``tests/cases/crossing_late_load.patch`` loads the
+word one phase late, and ``tests/test_logic_bench.py`` shows that the check
+fails on it.
 
 The same command runs the reset test in Icarus (``bench/logic/reset_tb.sv``).
 It holds ``clk_word`` low while ``rst`` is high, as the lane does, releases

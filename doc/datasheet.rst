@@ -251,17 +251,18 @@ into 32-bit words, runs the trim, adapt and check steps of training on the
 ``registers.rst``, generated from ``rtl/registers.txt``. The logic bench
 (``python3 -m sevrx.logic_bench``) drives the RTL in Verilator through cocotb
 with its loops closed around the bit model at the committed tt
-characterisation, and runs the reset test in Icarus with clk_word held low
-while reset is high.
+characterisation, and runs the reset test and the clock-crossing check in
+Icarus.
 
 ============================================ ===============
 Figure (logic bench)                         Value
 ============================================ ===============
-cases run                                    12
+cases run                                    16
 cases failed                                 0
 output bits unknown 8 cycles after reset     0
 core cycles of training from reset at tt     2082
-CPU time of the bench                        about 36 s
+gearbox word changes near a clk_core rise    0
+CPU time of the bench                        about 48 s
 ============================================ ===============
 
 Logic implementation

@@ -122,8 +122,9 @@ def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None,
     Returns status ("done" or "fail"), fail_code ("" or, for example,
     "rail:offset:e:+" or "timeout:adapt"), the codes on the lane pins when
     training ended, core_cycles from the CYCLES register, errors, a trace of
-    every change of codes and, with record_words, the words that the core took
-    on each edge. writes maps a core cycle to a list of (address, value) bus
+    every change of codes, states as [cycle, state] at every change of the
+    sequencer state and, with record_words, the words that the core took on
+    each edge. writes maps a core cycle to a list of (address, value) bus
     writes that land on that cycle's edge, and reads lists registers read over
     the bus at the end. Raises CosimError when the simulation cannot run or
     ends without a result.

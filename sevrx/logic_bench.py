@@ -15,8 +15,13 @@ from sevrx import cosim, model, twin
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "bench/logic/params_tt.json"
 RESET_BENCH = ROOT / "bench/logic/reset_tb.sv"
+CROSSING_BENCH = ROOT / "bench/logic/crossing_tb.sv"
 CORE_HZ = 375e6
 TOLERANCE_CODES = 2
+
+# position in the trim window at which a time-out or a restart is placed
+MID_WINDOW = 4
+CYCLES_AFTER_FAIL = 200
 
 
 class BenchError(RuntimeError):
@@ -59,6 +64,7 @@ class Bench:
         self.folder = Path(folder)
         self.figures = {}
         self.results = []
+        self.watched = None
 
     def train(self, name, **options):
         return cosim.train(self.params_json, self.folder / name, **options)
@@ -156,13 +162,17 @@ class Bench:
         self.record("trim_with_offset", passed, f"{outcome(result)}, O {'helped' if helped else 'did not move'}; "
                                                 f"{describe(result['codes'])}")
 
-    def trim_past_reach(self):
+    def _past_reach(self):
         # The trim reaches further than 85 mV at tt, so the case above can train on
         # the trims alone. Here the data slicer needs 1.2 times the trim's reach.
         reach = self.params.source.get("trim_reach_v", {}).get("high", 31 * abs(self.params.lsb["trim_data"]["e"]))
         slicer = 1.2 * reach - 0.035
         impairments = dict(self._quiet(), path_offset_v={"e": 0.035, "o": 0.035},
                            slicer_offset_v={"e": {"data": slicer, "error": 0.0}, "o": {"data": slicer, "error": 0.0}})
+        return slicer, impairments
+
+    def trim_past_reach(self):
+        slicer, impairments = self._past_reach()
         result = self.train("trim_past_reach", impairments=impairments)
         helped = all(result["codes"][path]["offset"] > 0 for path in twin.PATHS)
         passed = result["status"] == "done" and helped
@@ -220,6 +230,121 @@ class Bench:
         self.record("step_timeout", passed,
                     f"adapt limited to 100 cycles: {outcome(result)}, expected timeout:adapt")
 
+    # offset assist
+
+    def _assist_twin(self):
+        """The twin trained past the trim's reach, watched on every edge, run once for the assist cases."""
+        if self.watched is None:
+            _, impairments = self._past_reach()
+            self.watched = WatchedTwin()
+            bit_model = cosim.make_model(self.params_json, impairments=impairments)
+            twin.run_closed_loop(bit_model, cosim.MAX_CYCLES, twin=self.watched)
+        return self.watched
+
+    def _twin_run(self, cycles, writes=None, stop=True):
+        _, impairments = self._past_reach()
+        bit_model = cosim.make_model(self.params_json, impairments=impairments)
+        machine, _ = twin.run_closed_loop(bit_model, cycles, writes=writes, stop=stop)
+        return machine
+
+    def assist_window(self):
+        _, impairments = self._past_reach()
+        result = self.train("assist_window", impairments=impairments, record_words=True)
+        trim_start = entered(result["states"], "trim")
+        adapt_start = entered(result["states"], "adapt", after=trim_start)
+        faults = []
+        figures = []
+        for path in twin.PATHS:
+            steps, problems = assist_run(result["trace"], path, trim_start, adapt_start)
+            faults += [f"{path} {problem}" for problem in problems]
+            if steps:
+                windows = (steps[-1][0] - steps[0][0]) // twin.WINDOW + 1
+                figures.append(f"{path} O {len(steps)} steps in {windows} windows, "
+                               f"cycles {steps[0][0]} to {steps[-1][0]}")
+
+        machine = self._assist_twin()
+        same = same_codes(machine.codes(), result["codes"])
+        cycles_equal = machine.cycles == result["core_cycles"]
+        replay = replay_mismatch(result)
+        passed = result["status"] == "done" and not faults and same and cycles_equal and replay is None
+        detail = (f"{outcome(result)}; trim from cycle {trim_start} to {adapt_start}; " + "; ".join(figures)
+                  + f"; twin codes {'equal' if same else 'differ: ' + describe(machine.codes())}, cycles "
+                  f"{result['core_cycles']} against {machine.cycles}; twin replay "
+                  f"{'equal on every cycle' if replay is None else replay}")
+        if faults:
+            detail += "; " + ", ".join(faults)
+        self.record("assist_window", passed, detail)
+
+    def assist_timeout(self):
+        machine = self._assist_twin()
+        before = mid_assist(machine.seen)
+        limit = machine.seen[before]["step_cycles"]
+        failure = before + 1
+        writes = {0: [(address("TIMEOUT_TRIM"), limit)]}
+        _, impairments = self._past_reach()
+        result = self.train("assist_timeout", impairments=impairments, writes=writes,
+                            max_cycles=failure + CYCLES_AFTER_FAIL, stop=False)
+
+        failed_at = entered(result["states"], "fail")
+        held = codes_over(result["trace"], failed_at, result["loop_cycles"])
+        moved = [f"{path} O {entry[path]['offset']} at cycle {entry['cycle']}"
+                 for entry in held for path in twin.PATHS if entry[path]["offset"] != held[0][path]["offset"]]
+        steps, _ = assist_run(result["trace"], "e", entered(result["states"], "trim"), failed_at)
+        last_step = steps[-1][0] if steps else None
+        running = last_step == failure - MID_WINDOW - 1
+
+        other = self._twin_run(result["loop_cycles"], writes=writes, stop=False)
+        same = same_codes(other.codes(), result["codes"])
+        passed = (result["fail_code"] == "timeout:trim" and failed_at == failure and running and not moved
+                  and same)
+        detail = (f"TIMEOUT_TRIM {limit}, planned at cycle {failure} in window position {MID_WINDOW}: "
+                  f"{outcome(result)} at cycle {failed_at}; last e O step at cycle {last_step}; O e "
+                  f"{held[0]['e']['offset']} o {held[0]['o']['offset']} "
+                  f"{'held' if not moved else 'moved: ' + ', '.join(moved[:4])} through cycle "
+                  f"{result['loop_cycles']}; twin codes {'equal' if same else 'differ: ' + describe(other.codes())}")
+        self.record("assist_timeout", passed, detail)
+
+    def assist_restart(self):
+        machine = self._assist_twin()
+        before = mid_assist(machine.seen)
+        restart = before + 1
+        # the write lands on the edge after its cycle, and the pulse acts one edge later
+        writes = {before - 1: [(address("CONTROL"), control(start=1))]}
+        _, impairments = self._past_reach()
+        result = self.train("assist_restart", impairments=impairments, writes=writes)
+
+        first_trim = entered(result["states"], "trim")
+        restarted = entered(result["states"], "reset", after=first_trim)
+        trim_again = entered(result["states"], "trim", after=restarted)
+        span = codes_over(result["trace"], restarted, trim_again)
+        stray = [f"{path} O {entry[path]['offset']} at cycle {entry['cycle']}"
+                 for entry in span for path in twin.PATHS if entry[path]["offset"] != 0]
+        offset_before = codes_over(result["trace"], restarted - 1, restarted - 1)[0]
+        steps, _ = assist_run(result["trace"], "e", first_trim, restarted - 1)
+        last_step = steps[-1][0] if steps else None
+        running = last_step == restart - MID_WINDOW - 1
+
+        other = self._twin_run(cosim.MAX_CYCLES, writes=writes)
+        same = same_codes(other.codes(), result["codes"])
+        cycles_equal = other.cycles == result["core_cycles"]
+        passed = (result["status"] == "done" and restarted == restart and running and not stray and same
+                  and cycles_equal)
+        detail = (f"START planned at cycle {restart} in window position {MID_WINDOW}: restart at cycle {restarted} "
+                  f"from O e {offset_before['e']['offset']} o {offset_before['o']['offset']}, last e O step at cycle "
+                  f"{last_step}, trim again at cycle "
+                  f"{trim_again}, O {'0 throughout' if not stray else 'not 0: ' + ', '.join(stray[:4])}; "
+                  f"{outcome(result)}; twin codes {'equal' if same else 'differ: ' + describe(other.codes())}, "
+                  f"cycles {result['core_cycles']} against {other.cycles}")
+        self.record("assist_restart", passed, detail)
+
+    # gearbox to core crossing
+
+    def crossing(self):
+        counts = run_crossing(ROOT / "rtl", self.folder / "crossing")
+        passed = counts["violations"] == 0 and counts["loads"] > 0 and counts["rises"] > 0
+        self.record("crossing", passed, f"{counts['violations']} word changes within one clk_word cycle of a "
+                                        f"clk_core rise, {counts['loads']} loads and {counts['rises']} rises")
+
     def reset_test(self):
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise BenchError("iverilog or vvp is not on PATH")
@@ -237,6 +362,116 @@ class Bench:
             raise BenchError(f"the reset test printed no count: {run.stdout.strip()} {run.stderr.strip()}")
         self.figures["reset_unknown"] = int(match.group(1))
         print(f"reset test: {match.group(1)} output bits unknown 8 clk_word cycles after release", flush=True)
+
+
+class WatchedTwin(twin.Twin):
+    """The twin with its sequencer and the even path's assist kept after every edge, index 0 before the first."""
+
+    def __init__(self):
+        super().__init__()
+        self.seen = [self._snapshot()]
+
+    def _snapshot(self):
+        return {"state": self.state, "window": self.window, "step_cycles": self.step_cycles,
+                "assist": self.paths["e"].shortfall}
+
+    def step(self, data, error):
+        super().step(data, error)
+        self.seen.append(self._snapshot())
+
+
+def mid_assist(seen, position=MID_WINDOW):
+    """A cycle in the middle of the even path's assist after which the trim window stands at position."""
+    cycles = [cycle for cycle, entry in enumerate(seen)
+              if entry["state"] == twin.STATE["trim"] and entry["assist"] and entry["window"] == position]
+    if not cycles:
+        raise BenchError("the twin shows no offset assist on the even path")
+    return cycles[len(cycles) // 2]
+
+
+def entered(states, name, after=-1):
+    """First cycle later than after at which the sequencer is in state name."""
+    for cycle, state in states:
+        if cycle > after and state == twin.STATE[name]:
+            return cycle
+    raise BenchError(f"the state record shows no {name} after cycle {after}")
+
+
+def codes_over(trace, first, last):
+    """Trace entries in force on any cycle from first to last."""
+    start = [entry for entry in trace if entry["cycle"] <= first]
+    if not start:
+        raise BenchError(f"the trace has no codes at cycle {first}")
+    return start[-1:] + [entry for entry in trace if first < entry["cycle"] <= last]
+
+
+def assist_run(trace, path, start, end, window=twin.WINDOW):
+    """O steps of one path's assist in a trim step entered at cycle start and left at end.
+
+    Windows are counted from start, and window k ends on cycle start + 8 (k + 1).
+    Returns the O changes as (cycle, step) and the faults found: no assist,
+    a window from the first O change to the last whose codes did not change
+    exactly once and by one O code, or O changes that are not a window apart.
+    """
+    changes = []
+    previous = None
+    for entry in trace:
+        if previous is not None and start < entry["cycle"] <= end and entry["cal"]:
+            for name in twin.CODES:
+                step = entry[path][name] - previous[path][name]
+                if step:
+                    changes.append((entry["cycle"], name, step))
+        previous = entry
+    steps = [(cycle, step) for cycle, name, step in changes if name == "offset"]
+    if len(steps) < 2:
+        return steps, ["no offset assist in the trim step"]
+
+    faults = []
+    first = (steps[0][0] - start - 1) // window
+    last = (steps[-1][0] - start - 1) // window
+    for index in range(first, last + 1):
+        inside = [change for change in changes if (change[0] - start - 1) // window == index]
+        if len(inside) != 1 or inside[0][1] != "offset" or abs(inside[0][2]) != 1:
+            faults.append(f"window {index}: {inside or 'no change'}")
+    for (cycle, _), (next_cycle, _) in zip(steps, steps[1:]):
+        if next_cycle - cycle != window:
+            faults.append(f"O steps at cycles {cycle} and {next_cycle}")
+    return steps, faults
+
+
+def same_codes(mine, theirs):
+    return all(mine[path][name] == theirs[path][name] for path in twin.PATHS for name in twin.CODES)
+
+
+def read_crossing(text):
+    """Counts printed by the crossing test; raises BenchError unless each is there once as a number."""
+    counts = {}
+    for name in ("violations", "loads", "rises"):
+        found = re.findall(rf"^crossing_{name} = (.*)$", text, re.MULTILINE)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0].strip()):
+            raise BenchError(f"the crossing test printed no single count of {name}")
+        counts[name] = int(found[0])
+    return counts
+
+
+def run_crossing(rtl, folder):
+    """Compile the crossing test in Icarus on the RTL in folder rtl and run it."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog or vvp is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [Path(rtl) / Path(source).name for source in cosim.SOURCES if source.startswith("rtl/")]
+    sources.append(CROSSING_BENCH)
+    compiled = folder / "crossing.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    (folder / "crossing.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the crossing test failed to run: {run.stderr.strip()}")
+    return read_crossing(run.stdout)
 
 
 def replay_mismatch(result):
@@ -262,7 +497,8 @@ def replay_mismatch(result):
 
 
 CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "trim_past_reach",
-         "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "step_timeout"]
+         "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "step_timeout",
+         "assist_window", "assist_timeout", "assist_restart", "crossing"]
 
 
 def main(argv=None):

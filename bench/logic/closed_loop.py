@@ -62,6 +62,7 @@ async def run(dut):
             break
 
     trace = []
+    states = []
     words = []
     last = None
     codes = None
@@ -70,6 +71,8 @@ async def run(dut):
     while cycle < job["max_cycles"]:
         codes = cosim.decode_codes(int(dut.codes.value))
         state = int(dut.state.value)
+        if not states or states[-1][1] != state:
+            states.append([cycle, state])
         if job["stop"] and state in end_states:
             break
         if job["record_words"]:
@@ -114,6 +117,6 @@ async def run(dut):
     return {"status": "done" if status["state"] == "done" else "fail", "fail_code": cosim.fail_code(status),
             "state": status, "codes": codes, "read_codes": read_codes, "core_cycles": registers["CYCLES"],
             "loop_cycles": cycle,
-            "errors": registers["ERRORS"], "reads": extra, "trace": trace, "words": words,
+            "errors": registers["ERRORS"], "reads": extra, "trace": trace, "states": states, "words": words,
             "pulse_codes": bit_model.pulse_codes(),
             "cursors": {path: bit_model.cursors(path) for path in twin.PATHS}}
