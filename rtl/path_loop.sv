@@ -158,55 +158,52 @@ module path_loop
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       codes <= '0;
-      checkpoint <= '0;
-      average <= {4{AVERAGE_START}};
-      moved <= '0;
       rail <= '0;
-      sum_e <= '0;
-      sum_h1 <= '0;
-      sum_h2 <= '0;
-      pair_e <= '0;
-      pair_level <= '0;
     end else begin
       if (reset_codes) begin
         codes <= '0;
       end else if (start) begin
         codes[3] <= LEVEL_START;
-        checkpoint <= {LEVEL_START, codes[2], codes[1], codes[0]};
         rail <= '0;
       end else if (offset_step) begin
         codes[2] <= offset_up ? codes[2] + 8'd1 : codes[2] - 8'd1;
       end else if (window_end) begin
         codes <= finish ? means : next_codes;
         rail <= next_rail;
-        if (settle) checkpoint <= means;
-      end
-
-      if (start || window_end && settle) average <= {4{AVERAGE_START}};
-      else if (adapting && !position[2]) average[slot] <= total;
-      if (position[2]) moved[slot] <= moved_now[slot];
-
-      if (start) begin
-        sum_e <= '0;
-        sum_h1 <= '0;
-        sum_h2 <= '0;
-        pair_e <= '0;
-        pair_level <= '0;
-      end else if (window_end) begin
-        sum_e <= '0;
-        sum_h1 <= '0;
-        sum_h2 <= '0;
-        pair_e <= pair ? 9'd0 : total_e;
-        pair_level <= pair ? 9'd0 : signed_e;
-      end else if (accumulate) begin
-        sum_e <= total_e;
-        sum_h1 <= total_h1;
-        sum_h2 <= total_h2;
       end
 
       // forced codes win
       for (int code = 0; code < 4; code++)
         if (force_enable[code]) codes[code] <= forces[code];
+    end
+  end
+
+  // Sums, means and checkpoints are all set when adapt starts, so they
+  // carry no reset.
+  always_ff @(posedge clk) begin
+    if (start) checkpoint <= {LEVEL_START, codes[2], codes[1], codes[0]};
+    else if (window_end && settle) checkpoint <= means;
+
+    if (start || window_end && settle) average <= {4{AVERAGE_START}};
+    else if (adapting && !position[2]) average[slot] <= total;
+    if (position[2]) moved[slot] <= moved_now[slot];
+
+    if (start || window_end) begin
+      sum_e <= '0;
+      sum_h1 <= '0;
+      sum_h2 <= '0;
+    end else if (accumulate) begin
+      sum_e <= total_e;
+      sum_h1 <= total_h1;
+      sum_h2 <= total_h2;
+    end
+
+    if (start) begin
+      pair_e <= '0;
+      pair_level <= '0;
+    end else if (window_end) begin
+      pair_e <= pair ? 9'd0 : total_e;
+      pair_level <= pair ? 9'd0 : signed_e;
     end
   end
 

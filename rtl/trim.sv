@@ -128,15 +128,9 @@ module trim (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       codes <= {TRIM_CENTRE, TRIM_CENTRE};
-      sums <= '0;
       done <= '0;
       has_previous <= '0;
-      previous_up <= '0;
-      previous_code <= '0;
-      previous_size <= '0;
       shortfall <= 1'b0;
-      shortfall_slicer <= 1'b0;
-      shortfall_up <= 1'b0;
       rail <= '0;
     end else begin
       if (reset_codes) begin
@@ -148,29 +142,35 @@ module trim (
       // A restart clears the assist, and outside the trim step nothing moves,
       // because a one-sided sum left by a time-out would keep stepping O.
       if (start || reset_codes) begin
-        sums <= '0;
         done <= '0;
         has_previous <= '0;
         shortfall <= 1'b0;
         rail <= '0;
       end else if (window_end) begin
-        sums <= '0;
         done <= next_done;
         has_previous <= next_has_previous;
-        previous_up <= next_previous_up;
-        previous_code <= next_previous_code;
-        previous_size <= next_previous_size;
         shortfall <= next_shortfall;
-        shortfall_slicer <= next_shortfall_slicer;
-        shortfall_up <= next_shortfall_up;
         rail <= next_rail;
-      end else if (accumulate) begin
-        sums <= totals;
       end
 
       // forced codes win
       if (force_enable[0]) codes[0] <= force_data;
       if (force_enable[1]) codes[1] <= force_error;
+    end
+  end
+
+  // The sums are cleared when trim starts, and the last code, its vote and
+  // the shortfall's slicer are read only behind the flags above.
+  always_ff @(posedge clk) begin
+    if (start || reset_codes || window_end) sums <= '0;
+    else if (accumulate) sums <= totals;
+
+    if (window_end) begin
+      previous_up <= next_previous_up;
+      previous_code <= next_previous_code;
+      previous_size <= next_previous_size;
+      shortfall_slicer <= next_shortfall_slicer;
+      shortfall_up <= next_shortfall_up;
     end
   end
 

@@ -180,7 +180,7 @@ def exception_cells(sdc_text):
 # The crossing and reset exceptions of the SDC template, with the registers
 # that each must still name in the flow's final SDC.
 EXCEPTIONS = {("set_multicycle_path", ("-setup", "-start"), 2): (64, 64),
-              ("set_multicycle_path", ("-hold",), 1): (64, 64),
+              ("set_multicycle_path", ("-hold",), 3): (64, 64),
               ("set_false_path", ("-hold",), None): (1, 2)}
 
 

@@ -118,11 +118,11 @@ def cell_list(names):
     return "[list " + "\\\n           ".join(f"[get_cells {{{name}}}]" for name in names) + "]"
 
 
-def final_exceptions(words=64, setup=2):
+def final_exceptions(words=64, setup=2, hold=3):
     gear = [f"gear.d_word[{bit}]$_DFFE_PN0P_" for bit in range(words // 2)]
     gear += [f"gear.e_word[{bit}]$_DFFE_PN0P_" for bit in range(words // 2)]
     core = [f"data_word[{bit}]$_DFF_PN0_" for bit in range(32)] + [f"e_core[{bit}]$_DFF_PN0_" for bit in range(32)]
-    return (f"set_multicycle_path -hold\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} 1\n"
+    return (f"set_multicycle_path -hold\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} {hold}\n"
             f"set_multicycle_path -setup -start\\\n    -from {cell_list(gear)}\\\n    -to {cell_list(core)} {setup}\n"
             "set_false_path -hold\\\n    -from [get_cells {word_reset.chain[3]$_DFF_PP0_}]\\\n"
             f"    -to {cell_list(['core_reset.chain[0]$_DFF_PN0_', 'core_reset.chain[1]$_DFF_PN0_'])}\n"
@@ -131,15 +131,15 @@ def final_exceptions(words=64, setup=2):
 
 def test_exceptions_kept():
     found = flow.exception_cells(final_exceptions())
-    assert found == {("set_multicycle_path", ("-hold",), 1): (64, 64),
+    assert found == {("set_multicycle_path", ("-hold",), 3): (64, 64),
                      ("set_multicycle_path", ("-setup", "-start"), 2): (64, 64),
                      ("set_false_path", ("-hold",), None): (1, 2)}
     flow.check_exceptions(final_exceptions())
 
 
-@pytest.mark.parametrize("text", [final_exceptions(words=62), final_exceptions(setup=3),
+@pytest.mark.parametrize("text", [final_exceptions(words=62), final_exceptions(setup=3), final_exceptions(hold=1),
                                   final_exceptions().split("set_false_path -hold")[0],
-                                  final_exceptions().replace(" 1\n", "\n", 1),
+                                  final_exceptions().replace(" 3\n", "\n", 1),
                                   final_exceptions() + "set_false_path -hold\\\n"])
 def test_exceptions_lost(text):
     with pytest.raises(flow.FlowError):

@@ -20,6 +20,13 @@ export ASAP7_USE_VT = LVT
 export ADDER_MAP_FILE =
 export SDC_FILE = $(SEVRX_SDC)
 
+# Nearly all the logic runs on clk_core, whose 2.67 ns leave the core's paths
+# plenty of room, so ABC maps for area against that period rather than for
+# speed against clk_word's. The clk_word side is a shift register, a divider
+# and two synchronisers.
+export ABC_AREA = 1
+export ABC_CLOCK_PERIOD_IN_PS = 2667
+
 # corners
 export CORNER = WC
 export CORNERS = slow fast

@@ -67,12 +67,15 @@ proc sevrx_cells {pattern count} {
   return $cells
 }
 
-# word to core crossing
+# Word to core crossing. The gearbox loads its word as phase goes from 3 to
+# 0, and clk_core rises as it goes from 1 to 2, so the word stands two
+# clk_word cycles before and two after every core edge. Setup gets the two
+# cycles before, and the hold check moves to the next load, two cycles after
+# the core edge (three launch cycles past the default hold edge).
 set gear_words [concat [sevrx_cells gear.d_word* 32] [sevrx_cells gear.e_word* 32]]
 set core_words [concat [sevrx_cells data_word* 32] [sevrx_cells e_core* 32]]
-# The gearbox loads its word as phase goes from 3 to 0, and clk_core rises as it goes from 1 to 2.
 set_multicycle_path -setup -start 2 -from $gear_words -to $core_words
-set_multicycle_path -hold -start 1 -from $gear_words -to $core_words
+set_multicycle_path -hold -start 3 -from $gear_words -to $core_words
 
 # The word reset releases while the clock register is held low, two clk_word cycles before clk_core can rise.
 set_false_path -hold -from [sevrx_cells word_reset.chain*3* 1] -to [sevrx_cells core_reset.chain* 2]
