@@ -256,3 +256,44 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
      - medium
      - The crossing has a setup multicycle of two clk_word cycles, and the word reset's release into the core synchroniser a hold-only false path, both shown by the RTL. Moving the crossing's hold check one cycle later is the next attempt (``doc/failures/flow_hold_over_repair.rst``).
      - ``flow`` bench, slack per library in sessions of their own; ``setup_slack_slow`` pending at -0.315 ns
+
+Review of the built specification
+---------------------------------
+
+With every part of the specification built, the lane was rerun at tt and at
+ss_hot on seeds that no bench uses, and the parts changed since the last
+review were read again: the CTLE's source network, the slicer trim, the bias
+cell, the h1 loop, the training logic and the flow's constraints. The logic's
+size and the CI's CPU time were analysed from a synthesis of the logic and a
+static timing run. Its findings are numbered on from the last round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The offset assist stepped O on every core cycle, not once a vote window, because its step followed the running vote sum. With a data slicer beyond the trim's reach O went 4, 9, 14 and on to 39 in one simulation of trim alone, five codes a window, while the twin steps one. The RTL and the twin disagreed on codes and cycles in every assist case.
+     - medium
+     - O steps only at the end of a trim window.
+     - Logic bench case ``assist_window`` (22 steps in 22 windows on each path, codes and cycles equal to the twin's); the proof ``offset_once_a_window`` (``doc/proofs.rst``)
+   * - 39
+     - A time-out or a restart during the assist left O moving. After a trim time-out in the middle of an assist window O ran from 7 to its +63 rail within 100 cycles while the status read a time-out. A START in the middle of a window left O at 16 when the next trim began, and the trims then absorbed about 15 mV that was not there.
+     - medium
+     - The step of finding 38, and the assist's sums and flags cleared on a restart and held outside the trim step.
+     - Logic bench cases ``assist_timeout`` (O held for 200 cycles after the failure) and ``assist_restart`` (O at 0 until and when trim starts again); the proof ``failure_holds_codes``
+   * - 40
+     - The crossing's hold check sat on the capture edge (-hold -start 1), while the gearbox word changes two clk_word cycles before and two after every clk_core rise. In the flow's two-library session the divided clock's extra insertion delay became a hold requirement of about 380 ps, and the flow added 2,793 hold buffers, which broke the word load loop's setup by 0.31 ns.
+     - high
+     - The hold check is placed at the word's next load, two clk_word cycles after the core edge (-hold -start 3), and the logic bench asserts that the word never changes within one clk_word cycle of a clk_core rise.
+     - ``setup_slack_slow``, ``hold_slack_fast`` and the flow bench's ``hold_buffers``; logic bench case ``crossing``, which fails on the late-load test bug in ``tests/cases/crossing_late_load.patch``
+   * - 41
+     - CI could not finish on a 2-core machine. The clean run took 404 CPU minutes, 167 of them in the flow on 17,220 cells, of which 2,793 were the hold buffers of finding 40 and about 2,400 a vote block built as adder chains.
+     - high
+     - A lean logic (vote sums as popcount trees, one adder for the running means, counters cut to what the time-outs need, no reset on data registers) routed without hold buffers on the crossing. The other cuts of the budget stand in ``ci_budget`` in ``signoff/pending``.
+     - The flow bench's ``cpu_s`` and ``cells``; ``make synth``; the CPU time of the whole ``.ci/run``
+

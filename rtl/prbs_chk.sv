@@ -53,21 +53,20 @@ module prbs_chk (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history <= '0;
       locked <= 1'b0;
       errors <= '0;
     end else if (clear) begin
-      history <= received_line;
       locked <= 1'b0;
       errors <= '0;
     end else if (!locked) begin
-      history <= received_line;
       locked <= (predicted == word) && (word != '0);
     end else begin
-      history <= own_line;
       errors <= total[16] ? '1 : total[15:0];
       if (wrong > 6'(LOCK_LOSS_ERRORS)) locked <= 1'b0;
     end
   end
+
+  // Unlocked, the history fills from the received bits, so it needs no reset.
+  always_ff @(posedge clk) history <= locked && !clear ? own_line : received_line;
 
 endmodule

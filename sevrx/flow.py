@@ -193,6 +193,13 @@ def check_exceptions(sdc_text):
                             f"instead of {counts}")
 
 
+def hold_buffers(netlist):
+    """Buffers that the flow's hold repair left in the routed netlist (6_final.v), which it names hold<N>."""
+    if not re.search(rf"^module {DESIGN}\b", netlist, re.MULTILINE) or not re.search(r"^endmodule", netlist, re.MULTILINE):
+        raise FlowError(f"the routed netlist holds no module {DESIGN}")
+    return len(re.findall(r"^\s*[A-Za-z]\w*\s+\\?hold\d+\s*\(", netlist, re.MULTILINE))
+
+
 def design_figures(metrics):
     """Cells, area and utilisation of the finished block from the flow's final metrics."""
     names = {"cells": "finish__design__instance__count__stdcell",
@@ -263,6 +270,7 @@ class Flow:
         except ValueError as error:
             raise FlowError(f"6_report.json: {error}") from error
         figures.update(design_figures(metrics))
+        figures["hold_buffers"] = hold_buffers(self.read("results", "6_final.v"))
         return figures
 
     def read(self, kind, name):
@@ -301,7 +309,7 @@ def main(argv=None):
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    for name in ("route_violations", "cells"):
+    for name in ("route_violations", "cells", "hold_buffers"):
         print(f"{name} = {figures[name]:d}")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {figures[name]:.4f}")

@@ -144,3 +144,32 @@ def test_exceptions_kept():
 def test_exceptions_lost(text):
     with pytest.raises(flow.FlowError):
         flow.check_exceptions(text)
+
+
+# hold buffers in the routed netlist
+
+ROUTED = """module sevrx_logic (clk_word);
+ input clk_word;
+ BUFx2_ASAP7_75t_L hold12 (.A(net1), .Y(net2));
+ BUFx2_ASAP7_75t_L hold7 (.A(net2),
+    .Y(net3));
+ BUFx2_ASAP7_75t_L input3 (.A(d[0]), .Y(net4));
+ DFFHQNx1_ASAP7_75t_L threshold_hold1 (.CLK(clk), .D(net3), .QN(net5));
+ BUFx2_ASAP7_75t_L \\hold40 (.A(net5), .Y(net6));
+endmodule
+"""
+
+
+def test_hold_buffers_counted():
+    assert flow.hold_buffers(ROUTED) == 3
+
+
+def test_hold_buffers_none():
+    assert flow.hold_buffers(ROUTED.replace("hold", "place")) == 0
+
+
+@pytest.mark.parametrize("text", ["", ROUTED.replace("module sevrx_logic", "module other"),
+                                  ROUTED.replace("endmodule", "")])
+def test_hold_buffers_unread(text):
+    with pytest.raises(flow.FlowError):
+        flow.hold_buffers(text)
