@@ -99,6 +99,7 @@ The lane and model benches of one run share each corner's characterisation throu
 | `spice/` | hand-written levels above the leaves: one path, the demux tree and the lane top |
 | `bench/` | ngspice benches, the transmitter and channel models, and behavioural stand-ins for closing the lane |
 | `rtl/` | the training logic in SystemVerilog and its register table, `rtl/registers.txt` |
+| `formal/` | SymbiYosys proofs of the training logic, run by `python3 -m sevrx.proofs` (`doc/proofs.rst`) |
 | `c/` | the C register header generated from the register table |
 | `driver/` | the C training code that brings the lane up through the registers |
 | `sevrx/` | the lane, model, logic and offset benches, the block characterisation, the bit model and its statistical eye, the logic's Python twin and cocotb harness, the channel generator, PRBS, and the measurements with their tests |
