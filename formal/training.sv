@@ -27,7 +27,7 @@ module training
   input  logic [15:0]       timeout_adapt,
   input  logic [15:0]       timeout_check,
   input  logic [15:0]       check_words,
-  input  logic [15:0]       adapt_windows,
+  input  logic [12:0]       adapt_windows,
   input  logic              locked,
   input  logic              errors_seen,
   input  logic [1:0][5:0]   data_sum,        // signed vote sums of one word, per path
@@ -52,10 +52,13 @@ module training
   logic        adapt_start, adapt_accumulate, adapt_window_end, pair, settle, polarity, cal, checker_clear;
   logic [1:0]  trim_finished, trim_fail, trim_fail_up, loop_fail, loop_fail_up, loop_calm;
   logic [1:0][2:0] loop_fail_code;
-  logic [2:0]  state, fail_step, fail_code;
-  logic [1:0]  fail_reason;
+  state_e      state, fail_step;
+  reason_e     fail_reason;
+  logic [2:0]  fail_code;
   logic        fail_path, fail_rail;
-  logic [31:0] cycles;
+  logic [17:0] cycles;
+  logic        adapting;
+  logic [2:0]  position;
 
   sequencer control_sequence (
     .clk, .rst_n, .start_pulse, .auto_start, .drop,
@@ -63,8 +66,8 @@ module training
     .trim_finished, .trim_fail, .trim_fail_up, .loop_fail, .loop_fail_code, .loop_fail_up, .loop_calm,
     .locked, .errors_seen,
     .reset_codes, .trim_start, .trim_accumulate, .trim_window_end,
-    .adapt_start, .adapt_accumulate, .adapt_window_end, .pair, .settle, .polarity, .cal, .checker_clear,
-    .state(state), .fail_reason, .fail_step, .fail_code, .fail_path, .fail_rail, .cycles
+    .adapt_start, .adapt_accumulate, .adapt_window_end, .adapting, .window(position), .pair, .settle, .polarity,
+    .cal, .checker_clear, .state, .fail_reason, .fail_step, .fail_code, .fail_path, .fail_rail, .cycles
   );
 
   logic [1:0][6:0] h1, h2, offset, level;
@@ -87,7 +90,8 @@ module training
 
     path_loop loop (
       .clk, .rst_n, .reset_codes, .start(adapt_start),
-      .accumulate(adapt_accumulate), .window_end(adapt_window_end), .pair, .settle, .finish(checker_clear),
+      .accumulate(adapt_accumulate), .adapting, .position, .window_end(adapt_window_end), .pair, .settle,
+      .finish(checker_clear),
       .polarity,
       .e_sum(e_sum[path]), .h1_sum(h1_sum[path]), .h2_sum(h2_sum[path]),
       .offset_step(offset_step[path]), .offset_up(offset_up[path]),
@@ -213,19 +217,7 @@ module training
 `endif
 
 `ifdef RAILS
-  // Forced values come from registers whose fields are wider than the codes,
-  // so any 7-bit value can be forced. The RTL passes a forced value through
-  // unchecked; the property holds for forced values within the rails, which
-  // are assumed here. Level (0..127) and the trims (0..63) fill their port
-  // widths, so for them the property is that no step wraps around.
-  always_comb begin
-    for (int path = 0; path < 2; path++) begin
-      assume (force_h1[path] != 7'h40);
-      assume (force_h2[path] != 7'h40);
-      assume (force_offset[path] != 7'h40);
-    end
-  end
-
+  // A forced -64 is taken as -63, so no force is assumed.
   logic [1:0][CODES-1:0][8:0] change;
   logic [1:0][1:0]            touched;   // trim_error, trim_data forced since the trim step began
 

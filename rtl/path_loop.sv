@@ -75,8 +75,12 @@ module path_loop
   assign lows = {8'd0, 8'hc1, 8'hc1, 8'hc1};
   assign highs = {8'd127, 8'd63, 8'd63, 8'd63};
   assign names = {CODE_LEVEL, CODE_OFFSET, CODE_H2, CODE_H1};
-  assign forces = {{1'b0, force_level}, {force_offset[6], force_offset}, {force_h2[6], force_h2},
-                   {force_h1[6], force_h1}};
+  // a forced -64 would sit past the lower rail, so it is taken as -63
+  function automatic logic [7:0] railed(input logic [6:0] value);
+    return value == 7'h40 ? 8'hc1 : {value[6], value};
+  endfunction
+
+  assign forces = {{1'b0, force_level}, railed(force_offset), railed(force_h2), railed(force_h1)};
 
   for (genvar code = 0; code < 4; code++) begin : mean_of
     assign means[code] = average[code][AVERAGE_SHIFT +: 8];

@@ -21,11 +21,13 @@ module prbs_gen (
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) history <= '1;
-    else history <= line;
+    if (!rst_n) begin
+      history <= '1;
+      word <= '0;
+    end else begin
+      history <= line;
+      word <= next_word;
+    end
   end
-
-  // The word follows the seeded history from the first core edge, in reset too.
-  always_ff @(posedge clk) word <= next_word;
 
 endmodule

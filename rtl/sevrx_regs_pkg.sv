@@ -169,14 +169,14 @@ package sevrx_regs_pkg;
   // FORCE_E
   localparam logic [7:0] ADDR_FORCE_E = 8'h14;
   localparam logic [31:0] RESET_FORCE_E = 32'h00000000;
-  localparam logic [31:0] WRITABLE_FORCE_E = 32'h7fffffff;
+  localparam logic [31:0] WRITABLE_FORCE_E = 32'h7f7f7f7f;
   localparam logic [31:0] PULSE_FORCE_E = 32'h00000000;
   localparam int FORCE_E_H1_LSB = 0;
-  localparam int FORCE_E_H1_WIDTH = 8;
+  localparam int FORCE_E_H1_WIDTH = 7;
   localparam int FORCE_E_H2_LSB = 8;
-  localparam int FORCE_E_H2_WIDTH = 8;
+  localparam int FORCE_E_H2_WIDTH = 7;
   localparam int FORCE_E_OFFSET_LSB = 16;
-  localparam int FORCE_E_OFFSET_WIDTH = 8;
+  localparam int FORCE_E_OFFSET_WIDTH = 7;
   localparam int FORCE_E_LEVEL_LSB = 24;
   localparam int FORCE_E_LEVEL_WIDTH = 7;
 
@@ -211,14 +211,14 @@ package sevrx_regs_pkg;
   // FORCE_O
   localparam logic [7:0] ADDR_FORCE_O = 8'h18;
   localparam logic [31:0] RESET_FORCE_O = 32'h00000000;
-  localparam logic [31:0] WRITABLE_FORCE_O = 32'h7fffffff;
+  localparam logic [31:0] WRITABLE_FORCE_O = 32'h7f7f7f7f;
   localparam logic [31:0] PULSE_FORCE_O = 32'h00000000;
   localparam int FORCE_O_H1_LSB = 0;
-  localparam int FORCE_O_H1_WIDTH = 8;
+  localparam int FORCE_O_H1_WIDTH = 7;
   localparam int FORCE_O_H2_LSB = 8;
-  localparam int FORCE_O_H2_WIDTH = 8;
+  localparam int FORCE_O_H2_WIDTH = 7;
   localparam int FORCE_O_OFFSET_LSB = 16;
-  localparam int FORCE_O_OFFSET_WIDTH = 8;
+  localparam int FORCE_O_OFFSET_WIDTH = 7;
   localparam int FORCE_O_LEVEL_LSB = 24;
   localparam int FORCE_O_LEVEL_WIDTH = 7;
 

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from sevrx import cosim, model, twin
+from sevrx import cosim, model, proofs, twin
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "bench/logic/params_tt.json"
@@ -345,6 +345,10 @@ class Bench:
         self.record("crossing", passed, f"{counts['violations']} word changes within one clk_word cycle of a "
                                         f"clk_core rise, {counts['loads']} loads and {counts['rises']} rises")
 
+    def formal_proofs(self):
+        for name, passed, detail in proofs.run(self.folder / "proofs"):
+            self.record(f"proof_{name}", passed, detail)
+
     def reset_test(self):
         if shutil.which("iverilog") is None or shutil.which("vvp") is None:
             raise BenchError("iverilog or vvp is not on PATH")
@@ -498,7 +502,7 @@ def replay_mismatch(result):
 
 CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "trim_past_reach",
          "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "step_timeout",
-         "assist_window", "assist_timeout", "assist_restart", "crossing"]
+         "assist_window", "assist_timeout", "assist_restart", "crossing", "formal_proofs"]
 
 
 def main(argv=None):
@@ -516,7 +520,7 @@ def main(argv=None):
         bench.reset_test()
         for name in args.only or CASES:
             getattr(bench, name)()
-    except (cosim.CosimError, BenchError, OSError, ValueError, subprocess.SubprocessError) as error:
+    except (cosim.CosimError, BenchError, proofs.ProofError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

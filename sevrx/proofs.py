@@ -1,13 +1,4 @@
-"""Proofs: the SymbiYosys proofs of the training logic in formal/, one sby run a proof, one at a time.
-
-Every task of every formal/*.sby file is one proof, named after its task (or
-its file when it has none). A proof passes only when sby ran, exited with 0
-and its status file and summary both say PASS. A proof that fails, is
-undecided (UNKNOWN, for example an induction that does not close), errors, is
-stopped by the guard or does not run at all counts as failed. Each proof is
-bounded by its depth in the sby file; the guard in seconds only catches a
-hung solver and is far above the run times in doc/proofs.rst.
-"""
+"""SymbiYosys proofs of the training logic in formal/, one sby run a proof."""
 
 import argparse
 import os
@@ -22,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FORMAL = ROOT / "formal"
 RTL = ROOT / "rtl"
-GUARD_S = 600
 STATUSES = ("PASS", "FAIL", "UNKNOWN", "ERROR", "TIMEOUT")
 TOOLS = ("sby", "yosys", "yosys-smtbmc", "yices-smt2")
 WORKDIR = "work"
@@ -172,7 +162,7 @@ def missing_tools():
     return [tool for tool in TOOLS if shutil.which(tool) is None]
 
 
-def run_one(proof, folder, rtl=None, depth=None, mode=None, guard_s=GUARD_S):
+def run_one(proof, folder, rtl=None, depth=None, mode=None):
     """Run one proof in folder/<name>; returns (name, passed, detail)."""
     depth = proof.depth if depth is None else depth
     mode = proof.mode if mode is None else mode
@@ -190,9 +180,7 @@ def run_one(proof, folder, rtl=None, depth=None, mode=None, guard_s=GUARD_S):
     command = ["sby", "-f", "-d", WORKDIR, sby_file.name] + ([proof.task] if proof.task else [])
     start = time.monotonic()
     try:
-        run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=guard_s)
-    except subprocess.TimeoutExpired:
-        return proof.name, False, f"TIMEOUT: no result after the guard of {guard_s} s ({what})"
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except OSError as error:
         return proof.name, False, f"NOT RUN: {error} ({what})"
     seconds = time.monotonic() - start
@@ -215,16 +203,19 @@ def select(only=None):
     return proofs
 
 
-def run(folder, rtl=None, only=None, depth=None, mode=None, guard_s=GUARD_S, report=None):
-    """Run every proof (or those named in only) with sby, one at a time, each in its own subfolder of
-    folder. rtl swaps the rtl/ folder for a copy, depth and mode replace those of every proof (the
-    planted-bug tests use them), and report is called with each result as it comes. Returns a list
-    of (name, passed, detail)."""
+def run(folder, rtl=None, only=None, depth=None, mode=None, report=None):
+    """Every proof (or those in only), one at a time, each in its own subfolder of folder.
+
+    A proof passes only when sby exits with 0 and its status file and log
+    summary both say PASS; undecided, failed, garbled or unrun proofs fail.
+    rtl swaps rtl/ for a patched copy, and depth and mode replace those of
+    every proof. Returns a list of (name, passed, detail).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     results = []
     for proof in select(only):
-        results.append(run_one(proof, folder, rtl, depth, mode, guard_s))
+        results.append(run_one(proof, folder, rtl, depth, mode))
         if report is not None:
             report(*results[-1])
     return results

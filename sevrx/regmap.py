@@ -70,9 +70,9 @@ REGISTERS = {
         'polarity': (16, 1, 'ro', False, 0),
     }),
     'FORCE_E': (0x14, {
-        'h1': (0, 8, 'rw', True, 0),
-        'h2': (8, 8, 'rw', True, 0),
-        'offset': (16, 8, 'rw', True, 0),
+        'h1': (0, 7, 'rw', True, 0),
+        'h2': (8, 7, 'rw', True, 0),
+        'offset': (16, 7, 'rw', True, 0),
         'level': (24, 7, 'rw', False, 0),
     }),
     'FORCE_TRIMS_E': (0x15, {
@@ -88,9 +88,9 @@ REGISTERS = {
         'trim_error': (5, 1, 'rw', False, 0),
     }),
     'FORCE_O': (0x18, {
-        'h1': (0, 8, 'rw', True, 0),
-        'h2': (8, 8, 'rw', True, 0),
-        'offset': (16, 8, 'rw', True, 0),
+        'h1': (0, 7, 'rw', True, 0),
+        'h2': (8, 7, 'rw', True, 0),
+        'offset': (16, 7, 'rw', True, 0),
         'level': (24, 7, 'rw', False, 0),
     }),
     'FORCE_TRIMS_O': (0x19, {

@@ -208,7 +208,7 @@ class Twin:
         if not field_value(f"FORCE_ENABLE_{suffix}", code, self.registers[f"FORCE_ENABLE_{suffix}"]):
             return None
         name = f"FORCE_{suffix}" if code in TAPS else f"FORCE_TRIMS_{suffix}"
-        return field_value(name, code, self.registers[name])
+        return max(field_value(name, code, self.registers[name]), LIMITS[code][0])
 
     # what the lane sees
 
