@@ -1,18 +1,15 @@
 Proofs
 ======
 
-Five properties of the training logic in ``rtl/`` are proved with SymbiYosys
-(``sby``, engine ``smtbmc yices`` for all five). The harnesses and sby files
-are in ``formal/``. ``python3 -m sevrx.proofs`` runs every proof one at a time,
-each in its own folder under ``build/proofs/`` (or ``$SIGNOFF_DIR``), prints
-one line a proof and ``proofs_failed = N``; ``sevrx.proofs.run(folder)``
-returns ``(name, passed, detail)`` for each. A proof passes only when sby exits
-with 0 and both its status file and its log summary say PASS. FAIL, UNKNOWN
-(an induction that does not close), ERROR, a garbled or missing status, a run
-stopped by the guard and a run that cannot start (sby, yosys or yices missing)
-all count as failed. Each proof is bounded by its depth; a guard of 600 s
-against a hung solver counts as a failure too. One by hand:
-``cd formal && sby -f training.sby rails``.
+Five properties of the training logic are proved with SymbiYosys (``sby``
+with the ``smtbmc yices`` engine). The harnesses and sby files are in
+``formal/``, and the logic bench runs every proof as a case
+(``proof_<name>``). ``python3 -m sevrx.proofs`` runs them alone, one at a
+time, each in its own folder under ``build/proofs/``. A proof passes only
+when sby exits with 0 and both its status file and its log summary say PASS,
+so a failed, undecided (an induction that does not close), garbled or unrun
+proof fails the bench. Each proof is bounded by its depth. One proof by hand
+is run with ``cd formal && sby -f training.sby rails``.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +25,7 @@ against a hung solver counts as a failure too. One by hand:
      - k-induction, depth 12 (closes at 8, one window)
      - 4-5 s
    * - ``rails``: h1, h2 and O never -64; no code steps past a rail and wraps
-     - the same with path 1 left out (what it tells the sequencer is free on every cycle);
-       forced h1, h2 and O assumed not -64
+     - the same with path 1 left out (what it tells the sequencer is free on every cycle)
      - BMC from reset, depth 43
      - 20-22 s
    * - ``fail_hold``: in fail no code of either path moves until a start pulse or a force
@@ -83,12 +79,11 @@ rails
   may afterwards end on its code from before the force, so a trim's step is
   checked until it is forced and again from the next trim start.
 
-  Forced values are assumed within the rails. The RTL does not guarantee it:
-  a force field is 8 bits and the code takes its low 7, so a write of -64 or
-  +64 forces -64, and a value beyond +-64 aliases (100 forces -28). Released
-  at -64, O steps down by the trim's assist, or h1, h2 and O by their votes,
-  to 8'hbf, which reads +63 on the port: a jump from one rail to the other.
-  A BMC run with the assumption taken out fails this way at step 34.
+  A force field is 7 bits, like the code it sets, and a forced -64 is taken
+  as -63, so every forced value lies within the rails and none is assumed.
+  Before that change the field was 8 bits and the code took its low 7, so
+  100 forced -28, and a code released at -64 stepped down to 8'hbf, which
+  reads +63 on the port. A run of this proof found it at step 34.
 
   This is BMC, not induction: inside the path loop the codes are 8 bits and on
   the port 7, so an induction from the ports alone can start from an internal
@@ -144,7 +139,7 @@ the bug, because a failed induction alone only says UNKNOWN).
      - Bug, and where the proof fails
    * - ``offset_every_cycle``
      - offset_window
-     - O's assist without the window_end gate (the finding fixed in 6c1da36): step 28
+     - O's assist without the window_end gate, as before finding 38: step 28
    * - ``fail_trim_window``
      - fail_hold
      - the trim window end without its state gate, so the trims step in fail: step 27

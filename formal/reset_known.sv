@@ -1,15 +1,7 @@
-// Miter of two copies of the whole lane logic, rtl/sevrx_logic.sv, for the
-// property that the outputs are known after reset. Formal has no x, so both
-// copies start from arbitrary and independent states, every flop included:
-// those with a reset and the data-only ones without (the gearbox words, the
-// core's copy of e, the data history). Both see the same inputs, reset in the
-// first step, and from the next step on every output of the two must agree.
-// An output that depended on a flop that reset does not set would differ.
-//
-// Read with read_verilog -formal, because it needs the global clock of the
-// solver's steps: the design is multiclock (clk_core comes from a register
-// on clk_word), so sby runs with multiclock on and clk2fflogic models every
-// flop, asynchronous resets included, on the global clock.
+// Miter for known outputs after reset: two copies of sevrx_logic start from
+// arbitrary and independent states, see the same inputs and must agree on
+// every output from the step after reset. Read with -formal for the solver's
+// global clock, since clk_core comes from a register on clk_word.
 
 module reset_known (
   input  wire        clk_word,

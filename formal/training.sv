@@ -1,17 +1,8 @@
-// Formal harness of the training logic: the sequencer, and the trim and the
-// path loop of both paths, wired as in rtl/sevrx_logic.sv. Vote sums and
-// register values are free inputs, constrained only to their legal ranges.
-// Each property is selected by a define (see formal/training.sby):
-//
-//   OFFSET_WINDOW  in the trim step O changes at most once per 8 core cycles
-//   RAILS          every code stays within its rails, no code wraps
-//   FAIL_HOLD      in STATE_FAIL no code changes until a start pulse or a force
-//   TIMEOUTS       every step ends within its time-out, reset after 16 cycles
-//
-// Only module ports are used, except in TIMEOUTS, whose k-induction needs one
-// helper invariant on the sequencer's step counter (see STEP_COUNTER below).
-// The state port is compared with the package constants only, so it may be a
-// logic [2:0] or a 3-bit enum.
+// Formal harness of the training logic: the sequencer and both paths' trims
+// and loops, wired as in sevrx_logic, with the vote sums and registers free.
+// Each property is chosen by a define from training.sby. The state is only
+// compared with the package constants, and one helper invariant of the
+// time-out proof names the sequencer's step counter.
 
 module training
   import sevrx_regs_pkg::*;
@@ -46,7 +37,7 @@ module training
                                              // fail, fail_code, fail_up, calm
 );
 
-  // ---------------------------------------------------------------- the logic
+  // the logic
 
   logic        reset_codes, trim_start, trim_accumulate, trim_window_end;
   logic        adapt_start, adapt_accumulate, adapt_window_end, pair, settle, polarity, cal, checker_clear;
@@ -115,7 +106,7 @@ module training
     assign {trim_data[1], trim_error[1]} = '0;
   end
 
-  // ---------------------------------------------------------- the environment
+  // the environment
 
   // Reset in the first cycle, then never again. In the induction step init
   // may start high for one cycle, which only adds a reset.
@@ -142,7 +133,7 @@ module training
     end
   end
 
-  // ------------------------------------------------- the codes, one cycle back
+  // the codes, one cycle back
 
   // code order in the arrays below: h1, h2, offset, level, trim_data, trim_error
   localparam int CODES = 6;

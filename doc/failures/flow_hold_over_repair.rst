@@ -56,10 +56,25 @@ repair skipped, nothing took the buffers out again. The run routed with no
 violations, and timed one library at a time it missed setup at the slow
 library by 0.3146 ns and met the other three slacks (``doc/flow.rst``).
 
+Fix
+---
+
 The gearbox word changes only on every fourth clk_word edge, two cycles
-after the core edge that captures it. A hold multiplier of 2 (-hold -start
-2) checks it against a launch one cycle after the core edge, which is still
-a cycle short of the real margin, and moves the invented miss of about
-380 ps out of the repair's reach. That is the next attempt. It was not run
-within the time of this change, so the SDC template keeps the multiplier of
-the fourth run, whose figures stand in ``doc/flow.rst``.
+after the core edge that captures it, so the hold check belongs at that
+next load. In OpenSTA's terms the default hold of a two-cycle setup
+multicycle sits one launch cycle after the setup's launch edge (+667 ps),
+-hold -start 1 puts it on the capture edge (0 ps, the fourth run), -start 2
+one cycle after it (-667 ps) and -start 3 at the next load (-1333 ps). A
+short STA session on the synthesised netlist showed these four relations,
+and the template now carries -hold -start 3. The logic bench holds the RTL
+to it: its ``crossing`` case fails when the word changes within one
+clk_word cycle of a clk_core rise, as it does on the late-load test bug in
+``tests/cases/crossing_late_load.patch``.
+
+The fifth run, on the lean logic, put no hold buffer on the crossing. The
+repair after the clock tree inserted 164 hold buffers. Of them, 84 sit on
+wdata and re, whose minimum input delay of 100 ps is taken from the ideal
+core edge, 32 on the gearbox's byte shift registers, whose flip-flops feed
+each other directly, and the rest on short paths into the register block.
+It routed with no violations and met setup and hold at both libraries
+(``doc/flow.rst``).
