@@ -23,8 +23,9 @@ PNG_SCRIPT = BENCH / "routed_png.py"
 LAUNCH_JSON = launch.LAUNCH_JSON
 DESIGN = "sevrx_logic"
 CORNERS = ("slow", "fast")
-# threads for the flow's tools; detailed routing takes most of its time and scales with them
-NUM_CORES = os.cpu_count() or 1
+# Four threads cost no more CPU than one in detailed routing, and global
+# routing's pin access doubled its CPU on eight for the same wall time.
+NUM_CORES = min(4, os.cpu_count() or 1)
 PLACEHOLDERS = ("@INPUT_DELAY_MIN_PS@", "@INPUT_DELAY_MAX_PS@")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -235,9 +236,13 @@ class Flow:
         command = ["make", "-f", str(makefile), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={self.folder}",
                    f"SEVRX_ROOT={ROOT}", f"SEVRX_SDC={self.folder / 'constraint.sdc'}", f"NUM_CORES={NUM_CORES}",
                    *(f"{name}={value}" for name, value in variables.items()), *targets]
+        # OpenMP threads spin while they wait by default, which tripled the
+        # CPU time of global placement without changing its result.
+        environment = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
         log = self.folder / log_name
         with open(log, "w") as output:
-            result = subprocess.run(command, cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
+            result = subprocess.run(command, cwd=self.folder, stdout=output, stderr=subprocess.STDOUT,
+                                    env=environment)
         if result.returncode != 0:
             raise FlowError(f"make {' '.join(targets)} failed with {result.returncode}, see {log}")
         return log.read_text(errors="replace")
