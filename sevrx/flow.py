@@ -23,8 +23,8 @@ PNG_SCRIPT = BENCH / "routed_png.py"
 LAUNCH_JSON = launch.LAUNCH_JSON
 DESIGN = "sevrx_logic"
 CORNERS = ("slow", "fast")
-# Four threads cost no more CPU than one in detailed routing, and global
-# routing's pin access doubled its CPU on eight for the same wall time.
+# Detailed routing took as much CPU on four threads as on eight, and four
+# leave cores to the benches that run beside the flow.
 NUM_CORES = min(4, os.cpu_count() or 1)
 PLACEHOLDERS = ("@INPUT_DELAY_MIN_PS@", "@INPUT_DELAY_MAX_PS@")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
