@@ -251,18 +251,20 @@ into 32-bit words, runs the trim, adapt and check steps of training on the
 ``registers.rst``, generated from ``rtl/registers.txt``. The logic bench
 (``python3 -m sevrx.logic_bench``) drives the RTL in Verilator through cocotb
 with its loops closed around the bit model at the committed tt
-characterisation, and runs the reset test and the clock-crossing check in
-Icarus.
+characterisation, runs the reset test and the clock-crossing check in
+Icarus, and proves five properties of the training logic with SymbiYosys
+(``proofs.rst``).
 
 ============================================ ===============
 Figure (logic bench)                         Value
 ============================================ ===============
-cases run                                    16
+cases run, the five proofs included          21
 cases failed                                 0
 output bits unknown 8 cycles after reset     0
 core cycles of training from reset at tt     2082
 gearbox word changes near a clk_core rise    0
-CPU time of the bench                        about 48 s
+cells in ``make synth`` (Yosys, generic)     7,855
+CPU time of the bench                        about 80 s
 ============================================ ===============
 
 Logic implementation
@@ -273,23 +275,22 @@ the flow bench, which ``flow.rst`` describes. Timing is checked with
 the kit's slow and fast libraries and an on-chip derate of at least 5%, early
 and late.
 
-The figures are from ``signoff sim signoff/sevrx.toml flow`` with the bench
-files of commit 23ee120, the same as those of this page's commit but for the
-number of threads. The setup slack at the slow library misses and stands in
-``signoff/pending``.
+The figures are from ``make flow`` on the RTL, constraints and flow settings
+of this page's commit. Every row is met.
 
 ============================================ ========== ================
 Figure (flow bench)                          Value      Limit
 ============================================ ========== ================
 detailed-route violations                    0          0
-setup slack, slow library, 5% derate         -0.315 ns  at least 0 ns
-hold slack, slow library, 5% derate          0.029 ns   at least 0 ns
-setup slack, fast library, 5% derate         0.146 ns   at least 0 ns
-hold slack, fast library, 5% derate          0.018 ns   at least 0 ns
+setup slack, slow library, 5% derate         0.204 ns   at least 0 ns
+hold slack, slow library, 5% derate          0.028 ns   at least 0 ns
+setup slack, fast library, 5% derate         0.227 ns   at least 0 ns
+hold slack, fast library, 5% derate          0.020 ns   at least 0 ns
 derate applied, early and late               5.00%      at least 5%
-standard cells                               17,220
-cell area                                    1,944 um2
-CPU time of the bench                        8,329 s
+standard cells                               11,403
+hold buffers                                 111
+cell area                                    1,379 um2
+CPU time of the bench                        5,113 s
 ============================================ ========== ================
 
 .. image:: logic_routed.png
@@ -794,11 +795,11 @@ otherwise.
      - model
    * - logic
      - logic, ``python3 -m sevrx.logic_bench``
-     - not recorded on this page; the CI run on 14254b5 gives the same
-     - RTL around the model
+     - the bench by hand on this page's RTL
+     - RTL around the model, and proofs on the RTL
    * - logic implementation, ``logic_routed.png``
      - flow, ``python3 -m sevrx.flow``
-     - ``signoff sim`` with the bench files of 23ee120
+     - ``make flow`` on this page's RTL and flow files
      - the stock OpenROAD flow on the kit's slow and fast libraries
    * - training firmware
      - driver, ``python3 -m sevrx.driver``

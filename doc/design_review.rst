@@ -254,8 +254,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
    * - 37
      - The stock flow times both libraries in one session, where a divided clock takes the slow library's latency up to its divider at the fast corner too. It saw hold misses of about 380 ps into clk_core that neither library alone has, and filled the gearbox-to-core crossing with 2,793 hold buffers, which broke setup at the slow library.
      - medium
-     - The crossing has a setup multicycle of two clk_word cycles, and the word reset's release into the core synchroniser a hold-only false path, both shown by the RTL. Moving the crossing's hold check one cycle later is the next attempt (``doc/failures/flow_hold_over_repair.rst``).
-     - ``flow`` bench, slack per library in sessions of their own; ``setup_slack_slow`` pending at -0.315 ns
+     - The crossing has a setup multicycle of two clk_word cycles, and the word reset's release into the core synchroniser a hold-only false path, both shown by the RTL. The crossing's hold check now sits at the word's next load (finding 40, ``doc/failures/flow_hold_over_repair.rst``).
+     - ``flow`` bench, slack per library in sessions of their own; ``setup_slack_slow`` met
 
 Review of the built specification
 ---------------------------------

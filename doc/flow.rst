@@ -22,6 +22,8 @@ Variable                Value                          Reason
 SYNTH_HDL_FRONTEND      slang                          the RTL is SystemVerilog with a package
 ASAP7_USE_VT            LVT                            the lane's own threshold, and setup needs it
 ADDER_MAP_FILE          (empty)                        ABC maps the adders, see below
+ABC_AREA                1                              see below
+ABC_CLOCK_PERIOD_IN_PS  2667                           the core period, see below
 CORNER                  WC                             synthesis maps to the slow library
 CORNERS                 slow fast                      timing and repair see both libraries
 SLOW_LIB_FILES          $(WC_NLDM_LIB_FILES)           SS, 0.63 V, 100 C
@@ -36,10 +38,22 @@ PLACE_DENSITY           0.60                           the platform's default
 BUFFER_PORTS_ARGS       -inputs                        see below
 ======================= ============================== ==============================================
 
-Synthesis gives about 12,900 LVT cells, 1,200 of them flip-flops, in about
-1,660 um2. Every asap7 flip-flop with an asynchronous reset also has a set
-pin, so the flow adds a TIEHI cell for each, and the resizer adds hold and
-input buffers. At 40% utilisation the core is about 64 um square.
+The bench runs the flow's tools on four threads (NUM_CORES, fewer on a
+smaller machine) with ``OMP_WAIT_POLICY=PASSIVE``. OpenMP threads otherwise
+spin while they wait, which tripled the CPU time of global placement.
+
+Nearly all the logic runs on clk_core, so ABC maps for area against the
+2.67 ns core period instead of for speed against clk_word's 667 ps, which it
+would take from the first clock of the SDC. The clk_word side is a shift
+register, a divider and two synchronisers. ``make synth`` (Yosys with its
+generic cells) gives 7,855 cells, and the flow's synthesis 10,344 LVT
+cells, 580 of them flip-flops with an asynchronous reset and 553 without.
+Every asap7 flip-flop with an asynchronous reset also has a set pin, so the
+flow adds a TIEHI cell for each, and the floorplan adds 422 endcaps and 213
+tap cells. The data registers carry no reset for that reason: the gearbox
+and its error copy, the loops' sums, means and checkpoints, the trims' last
+codes and the PRBS checker's history. At 40% utilisation the core is about
+57 um square.
 
 The core's longest path runs from the captured error word through the vote
 sums and the accumulators of ``path_loop.sv`` to the code registers. With the
@@ -76,8 +90,8 @@ addr, wdata, we, re  against clk_core, 100 ps min and 1000 ps max
 bus outputs          rdata, data_word and pattern_word against clk_core, 0 ps min and 1000 ps max
 cal and DAC codes    against clk_core, 0 ps min and 1333 ps max
 rst                  false path
-word-to-core         multicycle path, setup 2 and hold 2 clk_word cycles (-start), from gear.d_word and
-                     gear.e_word to the core registers (data_word and e_core after synthesis)
+word-to-core         multicycle path from gear.d_word and gear.e_word to the core registers (data_word
+                     and e_core after synthesis), setup 2 and hold 3 clk_word cycles (-start)
 core reset release   hold false path from the word reset's last stage to the core reset synchroniser
 input drive          BUFx2
 output load          2 fF
@@ -94,13 +108,18 @@ timed.
 
 The gearbox loads its 32-bit words on the clk_word edge that takes phase from
 3 to 0, and clk_core rises on the edge that takes it from 1 to 2, so the
-crossing into the core registers has two clk_word cycles. Its hold check
-stays at the launch edge (-hold -start 1), as in the run below. The word in
-fact stays for two more cycles, and moving the hold check one cycle later
-would keep the flow from filling the crossing with buffers for a miss that
-only its two-library session sees (``doc/failures/flow_hold_over_repair.rst``).
-The word reset releases the core reset
-synchroniser while it still holds the clock register low, so no clk_core
+word stands two clk_word cycles before and two after every core edge. The
+setup check gets the two cycles before. The hold check belongs at the next
+load, two cycles after the core edge. In OpenSTA the default hold of a
+two-cycle setup multicycle sits one launch cycle after the setup's launch,
+and -hold -start 3 moves it to the next load, which a short STA session on
+the synthesised netlist showed as a hold relation of -1333 ps. With the
+check at the core edge (-start 1) the flow's two-library session invented a
+hold miss of about 380 ps and filled the crossing with 2,793 buffers
+(``doc/failures/flow_hold_over_repair.rst``). The logic bench holds the RTL
+to the two cycles with its ``crossing`` case.
+
+The word reset releases the core reset synchroniser while it still holds the clock register low, so no clk_core
 edge comes within two clk_word cycles of the release and the removal check
 at the common edge is false. Its recovery check stays. Each exception names
 its registers through a count, so the SDC stops the flow when a pattern
@@ -166,48 +185,64 @@ stands in for it.
 Results
 -------
 
-The latest run is ``signoff sim signoff/sevrx.toml flow --out
-build/flowrun`` with the bench files of commit 23ee120 (the crossing's hold
-check still at the launch edge, no repair after global routing, 3 cores). It
-routed, and it met every row but the setup slack at the slow library.
+The latest run is ``make flow`` in ``build/flow`` on the RTL, SDC and flow
+settings of this commit (four threads, passive OpenMP waits). It routed with
+no violations and met every row.
 
 ==================== ========== ==========
 Figure               Run        Limit
 ==================== ========== ==========
 route_violations     0          at most 0
-setup_slack_slow_ns  -0.3146    at least 0
-hold_slack_slow_ns   0.0291     at least 0
-setup_slack_fast_ns  0.1460     at least 0
-hold_slack_fast_ns   0.0180     at least 0
+setup_slack_slow_ns  0.2041     at least 0
+hold_slack_slow_ns   0.0278     at least 0
+setup_slack_fast_ns  0.2269     at least 0
+hold_slack_fast_ns   0.0199     at least 0
 derate_pct           5.00       at least 5
-cells                17,220
-area_um2             1,944.29
-core_utilisation_pct 46.97
-cpu_s                8,329
+cells                11,403
+hold_buffers         111
+area_um2             1,378.68
+core_utilisation_pct 42.32
+cpu_s                5,113
 ==================== ========== ==========
 
-The setup miss is on the gearbox word registers' own load loop
-(gear.e_word[31] to itself), which the hold buffers for the crossing's
-invented hold miss lengthened (``doc/failures/flow_hold_over_repair.rst``).
-Moving that hold check one clk_word cycle later (-hold -start 2) is the next
-attempt, and no run has used it yet. The bench now gives the flow every core
-of the machine, because the detailed router scales with its threads.
+None of the hold buffers sits on the word-to-core crossing. Of the 111, 45
+sit on wdata and re, whose minimum input delay of 100 ps is taken from the
+ideal core edge, 32 on the gearbox's byte shift registers, whose flip-flops
+feed each other directly, and the rest on short paths into the register
+block. The routed count misses the plan's 10,000 cells. Synthesis gives
+10,344, and the floorplan adds 582 tie cells, 422 endcaps and 213 tap cells
+before repair.
 
-The run took 8,329 CPU-s against the architecture's budget of 5 CPU minutes.
-The steps up to global routing took 1,776 CPU-s, against 3,340 in the run
-before (764 in global routing, most of it pin access, and 464 in the clock
-tree). The detailed router took 6,074 CPU-s (35 minutes on 3 threads). Its
-first two passes took about 30 CPU minutes each and left 4,061 and 500
-violations, mostly end-of-line keep-out and spacing on M2, and the fifth
-pass reached zero. The 2,793 hold buffers and the 47% utilisation
-both crowd M2, so the next run should also try a lower utilisation.
+The bench took 5,113 CPU-s (85 minutes) and 28.5 minutes on an idle machine
+with eight cores, against the plan's 30 CPU minutes. The stages took, in
+CPU-s:
 
-Earlier runs, each stopped before routing, are in
+======================== ========
+Stage                    CPU-s
+======================== ========
+synthesis                33
+floorplan                46
+placement                186
+clock tree and repair    310
+global routing           618
+detailed routing         3,634
+final report             199
+fill, merge and slack    87
+======================== ========
+
+Detailed routing takes as long on four threads as on eight, and its first
+pass over the 10,760 nets alone takes about 17 CPU minutes
+(``doc/failures/flow_cpu.rst``). On a 2-core machine the flow's tools get two
+threads. Most of the CPU time then runs two-wide, so the bench would take
+about 45 to 50 minutes alone, and up to its 85 CPU minutes when it shares
+the cores with other benches. Its ``minutes`` in ``signoff/sevrx.toml`` is
+120 for that reason.
+
+The runs before, each with its own failure, are in
 ``doc/failures/flow_clock_root.rst`` (no tree for clk_core, then a crash in
-the tree builder) and ``doc/failures/flow_setup_slack.rst`` (setup missed by
-2.3 ns with RVT cells and 1.3 ns with LVT cells). The third run, stopped
-in detailed routing, is in ``doc/failures/flow_hold_over_repair.rst``.
-``doc/logic_routed.png``
-is drawn with ``bench/flow/routed_png.py`` from the routed GDS of the run
-above (M1 to M7 and the cell boundaries).
-
+the tree builder), ``doc/failures/flow_setup_slack.rst`` (setup missed by
+2.3 ns with RVT cells and 1.3 ns with LVT cells) and
+``doc/failures/flow_hold_over_repair.rst`` (2,793 hold buffers on the
+crossing and -0.31 ns of setup at the slow library).
+``doc/logic_routed.png`` is drawn with ``bench/flow/routed_png.py`` from the
+routed GDS of the run above (M1 to M7 and the cell boundaries).

@@ -72,7 +72,7 @@ clk_word cycle of a clk_core rise, as it does on the late-load test bug in
 ``tests/cases/crossing_late_load.patch``.
 
 The fifth run, on the lean logic, put no hold buffer on the crossing. The
-repair after the clock tree inserted 164 hold buffers. Of them, 84 sit on
+repair after the clock tree inserted 111 hold buffers. Of them, 45 sit on
 wdata and re, whose minimum input delay of 100 ps is taken from the ideal
 core edge, 32 on the gearbox's byte shift registers, whose flip-flops feed
 each other directly, and the rest on short paths into the register block.

@@ -49,7 +49,7 @@ The lane figures come from a pre-layout transistor simulation of the schematics 
 | Error-slicer switching point against L x LSB (threshold) | 2.4 mV | 4.0 mV | 2.2 mV | 1.6 mV | at most 5 mV |
 | Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.1 mV | 9.5 mV | 5.8 mV | 5.3 mV | at most 12 mV |
 
-The offset figures at tt and ff_cold are from `signoff sim` of the offset bench on commit c940db9, and the input return loss at the four corners from the run on 9266347. The bias tails, whose bench now steps the h1 tap through its codes, reach 5.3% at ss_hot against 5% and stand in `signoff/pending`. The logic bench passes 16 of 16 cases, 15 in Verilator around the bit model at tt and the clock-crossing check in Icarus, and its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow (`doc/flow.rst`) and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
+The offset figures at tt and ff_cold are from `signoff sim` of the offset bench on commit c940db9, and the input return loss at the four corners from the run on 9266347. The bias tails, whose bench now steps the h1 tap through its codes, reach 5.3% at ss_hot against 5% and stand in `signoff/pending`. The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`), and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
 
 | Plot | Shows | Source |
 |---|---|---|
