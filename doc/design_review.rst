@@ -296,4 +296,8 @@ static timing run. Its findings are numbered on from the last round.
      - high
      - A lean logic (vote sums as popcount trees, one adder for the running means, counters cut to what the time-outs need, no reset on data registers) routed without hold buffers on the crossing. The other cuts of the budget stand in ``ci_budget`` in ``signoff/pending``.
      - The flow bench's ``cpu_s`` and ``cells``; ``make synth``; the CPU time of the whole ``.ci/run``
-
+   * - 42
+     - A forced code could sit past its rail. The force fields were 8 bits and each code took their low 7, so a write of -64 forced -64 and a write of 100 forced -28. Released at -64, O stepped down to 8'hbf, which reads +63 on the lane pins. The rails proof found it at step 34 once its assumption on forced values was taken out.
+     - low
+     - The force fields are 7 bits, like the codes, and a forced -64 is taken as -63.
+     - The proof ``rails`` with no assumption on forces (``doc/proofs.rst``)
