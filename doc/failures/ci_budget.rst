@@ -167,3 +167,27 @@ transients (about 73), the threshold bench (25) and the ten characterisations
 (about 32, four of them for the summer fault). We found no further cut to
 them that leaves their figures where they are, and any change that moves them
 needs the bench run again at every corner to show how far.
+
+The flow on the lean logic
+--------------------------
+
+The clean run on a778ad6, with the logic's flow added, took 404 CPU minutes,
+167 of them in the flow. With the lean logic and no hold buffers on the
+crossing (``doc/failures/flow_cpu.rst``), the clean run on 1e68511 took 259
+CPU minutes (15,258 user and 274 system CPU-s) and 51.5 minutes on eight
+cores, and ended SIGNOFF OPEN with ``bias_tails`` the one failed item.
+
+==================================== ========
+Bench                                CPU-s
+==================================== ========
+flow                                 5,264
+offset, four corners                 3,268
+lane, four corners                   2,783
+lane_wires2x, two corners            1,336
+model, four corners                  136
+logic (five proofs included)         77
+driver                               12
+==================================== ========
+
+The flow is still the largest item and 58 CPU minutes over its share, and
+the run is 79 over the budget.
