@@ -350,17 +350,7 @@ class Bench:
             self.record(f"proof_{name}", passed, detail)
 
     def reset_test(self):
-        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-            raise BenchError("iverilog or vvp is not on PATH")
-        folder = self.folder / "reset"
-        folder.mkdir(parents=True, exist_ok=True)
-        sources = [ROOT / source for source in cosim.SOURCES if not source.startswith("bench/")] + [RESET_BENCH]
-        compiled = folder / "reset.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in sources],
-                               capture_output=True, text=True)
-        if build.returncode != 0:
-            raise BenchError(f"iverilog failed: {build.stderr.strip()}")
-        run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+        run = run_icarus(RESET_BENCH, ROOT / "rtl", self.folder / "reset", timeout=120)
         match = re.search(r"^reset_unknown = (\d+)$", run.stdout, re.MULTILINE)
         if run.returncode != 0 or match is None:
             raise BenchError(f"the reset test printed no count: {run.stdout.strip()} {run.stderr.strip()}")
@@ -458,21 +448,25 @@ def read_crossing(text):
     return counts
 
 
-def run_crossing(rtl, folder):
-    """Compile the crossing test in Icarus on the RTL in folder rtl and run it."""
+def run_icarus(bench, rtl, folder, timeout=None):
+    """Compile a testbench in Icarus with the RTL in folder rtl, run it in folder and return the run."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("iverilog or vvp is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [Path(rtl) / Path(source).name for source in cosim.SOURCES if source.startswith("rtl/")]
-    sources.append(CROSSING_BENCH)
-    compiled = folder / "crossing.vvp"
+    sources = [Path(rtl) / Path(source).name for source in cosim.SOURCES if source.startswith("rtl/")] + [bench]
+    compiled = folder / f"{Path(bench).stem}.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in sources],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
-    (folder / "crossing.log").write_text(run.stdout + run.stderr)
+    return subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=timeout)
+
+
+def run_crossing(rtl, folder):
+    """Run the crossing test in Icarus on the RTL in folder rtl."""
+    run = run_icarus(CROSSING_BENCH, rtl, folder)
+    (Path(folder) / "crossing.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"the crossing test failed to run: {run.stderr.strip()}")
     return read_crossing(run.stdout)
