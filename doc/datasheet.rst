@@ -595,15 +595,11 @@ keeps both offsets, which costs it another 13 to 18 mV.
 Characterisation run time
 -------------------------
 
-The lane and model benches of one ``signoff run`` characterise the same
-corner. The first of them writes its parameter files to
-``build/characterisation``, keyed by a hash of the header and netlist that
-signoff writes (with every file they include), the corner, vdd, temperature,
-rfac, cfac, the wire factor and the sources that write the decks. The other
-waits on a lock file while the first one computes and then reads its result.
-An entry that cannot be read, or whose content does not match its own hash, is
-computed again. A fault run works in its own copy of the project, so it never
-reads what a clean run cached.
+Every bench that needs the bit model characterises its own corner in its own
+run folder, and no bench reads another's results. The model bench runs the
+clocked loop at 12 and then 14 Gb/s, while the lane and lane_wires2x benches
+stop the loop at the end of its 12 Gb/s part, because nothing at 14 Gb/s
+bears on their figures.
 
 The characterisation itself was cut where its parameters do not change. The
 channel's lossless line delays everything by 600 ps, so each step is launched
@@ -623,9 +619,7 @@ whole characterisation            168        136        135
 
 The loop before the cut ran at 6 GHz alone, and after it at both rates. At
 ss_hot the whole characterisation took 202 CPU s before the cut, without the
-14 Gb/s part. With the cache filled and numpy's BLAS held to one thread, the
-model bench at tt took 33 CPU s. It took 176 CPU s when it characterised the
-corner itself, with BLAS on every core.
+14 Gb/s part.
 
 The CPU times come from one run each on the shared machine and move by about
 15% with its load. Against the parameter files from before the cut, the DAC

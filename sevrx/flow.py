@@ -13,8 +13,9 @@ import time
 from pathlib import Path
 
 from sevrx import launch
+from sevrx.sim import kit
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench/flow"
 CONFIG = BENCH / "config.mk"
 SDC_TEMPLATE = BENCH / "constraint.sdc"
@@ -224,7 +225,10 @@ def design_figures(metrics):
 class Flow:
     def __init__(self, folder):
         self.folder = Path(folder).resolve()
-        self.flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+        try:
+            self.flow_home = kit.flow_home()
+        except kit.KitError as error:
+            raise FlowError(str(error)) from None
 
     def path(self, kind, name):
         return self.folder / kind / "asap7" / DESIGN / "base" / name
@@ -302,8 +306,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow"
     start = time.process_time()
-    flow = Flow(folder)
     try:
+        flow = Flow(folder)
         delays = launch.load(LAUNCH_JSON)
         print(f"input delays of d and e: {delays[0]:g} to {delays[1]:g} ps after clk_word", flush=True)
         flow.prepare(delays)

@@ -2,33 +2,24 @@
 
 import argparse
 import json
-import os
 import resource
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from sevrx import compare, energy, eye, launch, prbs, tx, waves, wrdata
+from sevrx import compare, energy, eye, launch, model, model_bench, prbs, tx, waves
+from sevrx.sim import link
+from sevrx.sim.codes import CODE_PINS, PathCodes
+from sevrx.sim.constants import PATHS, ROOT, SKEW, STEP, UI
+from sevrx.sim.deck import Corner, SimError, bench_clock, clock_lines, read_run, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-UI = 1.0 / 12e9
-SKEW = 0.05 * UI
-CLOCK_EDGE = 15e-12
-
-# Largest time step. Against 2 ps, 3 ps moved the eye height by 0.1 mV at tt
-# and 0.2 mV at ss_hot, on the same codes and with no errors, and it cuts the
-# lane bench's CPU time by 15 to 18%.
-STEP = 3e-12
 START_BITS = 16
 DEMUX_BITS = 16
-SPARE_BITS = 8
-TAP_BITS = 6
-LEVEL_BITS = 7
-TRIM_CENTRE = 32
+# The last compared bit reaches the word outputs about DEMUX_BITS after its
+# sampling instant (16.7 measured); two more leave room for the clk_word edge
+# that delivers it.
+LATENCY_GUARD = 2
 ERROR_MARGIN = 0.015
 
 # Margin scan: sampling instants moved in 1 ps steps up to 0.75 UI either way,
@@ -38,84 +29,14 @@ SCAN_POINTS = 62
 
 SEEDS = {"victim": 1, "a1": 37, "a2": 101}
 
-LIMITS = ROOT / "signoff/sevrx.limits.toml"
-
-LANE_SOURCES = [
-    "spice/rx_path.sp",
-    "spice/h1_wires.sp",
-    "spice/demux.sp",
-    "spice/rx_lane.sp",
-    "build/channel3.sp",
-    "bench/tx_model.sp",
-]
-
-
-class LaneError(RuntimeError):
-    pass
-
+LANE_SOURCES = ["spice/rx_path.sp", "spice/h1_wires.sp", "spice/demux.sp", "spice/rx_lane.sp"]
 
 # codes that the logic trains; the lane sets each path's polarity itself
 TRAINED = ("h1", "h2", "offset", "level", "trim_data", "trim_error")
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @classmethod
-    def from_environment(cls):
-        names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise LaneError(f"the lane runs under signoff and needs {', '.join(missing)}")
-        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                     Path(os.environ["SIGNOFF_DIR"]))
-        for path in (corner.header, corner.netlist):
-            if not path.is_file():
-                raise LaneError(f"missing {path}")
-        known = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
-        if corner.name not in known:
-            raise LaneError(f"unknown corner {corner.name}; the limits define {', '.join(known)}")
-        return corner
-
-
-@dataclass
-class PathCodes:
-    h1: int = 0
-    h2: int = 0
-    offset: int = 0
-    level: int = 0
-    polarity: int = 0
-    trim_data: int = TRIM_CENTRE
-    trim_error: int = TRIM_CENTRE
-
-    def levels(self):
-        """Pin values in rx_lane's port order for one path, as logic levels."""
-        def tap(code):
-            return [(abs(code) >> bit) & 1 for bit in range(TAP_BITS)] + [int(code < 0)]
-
-        def binary(code, width):
-            return [(code >> bit) & 1 for bit in range(width)]
-
-        for name, code, limit in (("h1", self.h1, 63), ("h2", self.h2, 63), ("offset", self.offset, 63)):
-            if abs(code) > limit:
-                raise LaneError(f"{name} code {code} is out of range")
-        if not 0 <= self.level < 2 ** LEVEL_BITS:
-            raise LaneError(f"level code {self.level} is out of range")
-        if not (0 <= self.trim_data < 64 and 0 <= self.trim_error < 64):
-            raise LaneError(f"trim codes {self.trim_data} and {self.trim_error} are out of range")
-        return (tap(self.h1) + tap(self.h2) + tap(self.offset) + binary(self.level, LEVEL_BITS) + [self.polarity]
-                + binary(self.trim_data, 6) + binary(self.trim_error, 6))
-
-
-CODE_PINS = (["h1c%d" % bit for bit in range(6)] + ["h1s"] + ["h2c%d" % bit for bit in range(6)] + ["h2s"]
-             + ["oc%d" % bit for bit in range(6)] + ["os"] + ["lc%d" % bit for bit in range(7)] + ["pol"]
-             + ["td%d" % bit for bit in range(6)] + ["te%d" % bit for bit in range(6)])
+class LaneError(SimError):
+    pass
 
 
 @dataclass
@@ -136,39 +57,12 @@ class Stimulus:
                 "a2": tx.pwl_points(self.aggressors[1], UI, self.t_data)}
 
 
-def clock_points(t_first_rise, t_stop, vdd, stop=None, delay=0.0, invert=False):
-    """PWL of one bench clock leg: leg p rises at t_first_rise + 2 n UI, leg n is its complement.
-
-    The leg is shifted by delay and held low from stop on.
-    """
-    period = 2 * UI
-
-    def high(time):
-        return (((time - delay - t_first_rise) % period) < UI) != invert
-
-    end = t_stop if stop is None else min(stop, t_stop)
-    points = [(0.0, vdd if high(0.0) else 0.0)]
-    index = int(np.floor((0.0 - delay - t_first_rise) / UI)) + 1
-    while True:
-        time = t_first_rise + delay + index * UI
-        index += 1
-        if time + CLOCK_EDGE >= end:
-            break
-        target = vdd if high(time + 1e-15) else 0.0
-        if target != points[-1][1]:
-            points += [(time, points[-1][1]), (time + CLOCK_EDGE, target)]
-    if stop is not None and points[-1][1] != 0.0:
-        time = max(stop, points[-1][0] + 1e-12)
-        points += [(time, points[-1][1]), (time + CLOCK_EDGE, 0.0)]
-    return points
-
-
 def deck_text(corner, stimulus, save, data_file):
     """The whole ngspice deck of one lane run."""
     vdd = corner.vdd
     lines = [f"* sevrx lane at {corner.name}", f".include {corner.header}", f".param wires={stimulus.wires}",
              f".include {corner.netlist}"]
-    lines += [f".include {ROOT / path}" for path in LANE_SOURCES]
+    lines += [f".include {ROOT / path}" for path in LANE_SOURCES] + [f".include {path}" for path in link.SOURCES]
 
     # supplies, bias current and control
     # The supply node is not called vdd, because ngspice renamed an instance's node vdd
@@ -176,33 +70,17 @@ def deck_text(corner, stimulus, save, data_file):
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u", "Vcal cal 0 0",
               f"Vrst rst 0 PWL(0 {vdd} 0.2n {vdd} 0.22n 0)"]
 
-    # transmitters and the coupled channel
-    for name, points in stimulus.drives().items():
-        lines.append(f"Vtx{name}_p src{name}_p 0 PWL(\n{tx.pwl_text(points, 0.5)} )")
-        lines.append(f"Vtx{name}_n src{name}_n 0 PWL(\n{tx.pwl_text(points, -0.5)} )")
-        lines.append(f"Xtx{name} src{name}_p src{name}_n tx{name}_p tx{name}_n 0 tx_model")
-    lines.append("Xch txv_p txv_n txa1_p txa1_n txa2_p txa2_n rxv_p rxv_n rxa1_p rxa1_n rxa2_p rxa2_n 0 channel3")
+    # transmitters and channel
+    lines += link.link_lines(stimulus.drives())
 
-    # aggressor receivers: matched termination and pad
-    for name in ("a1", "a2"):
-        for leg in ("p", "n"):
-            lines.append(f"Rt{name}{leg} rx{name}_{leg} vterm 50")
-            lines.append(f"Ct{name}{leg} rx{name}_{leg} 0 150f")
-    lines.append("Vterm vterm 0 0.5")
-
-    # bench clock, leg n complements leg p and lags it by the even/odd skew
-    for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
-        points = clock_points(stimulus.t_clock, stimulus.t_stop, vdd, None, delay, invert)
-        lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
-    lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
+    # bench clock
+    lines += clock_lines(bench_clock(stimulus.t_clock, stimulus.t_stop, vdd))
 
     # static codes
     ports = []
-    for path in ("e", "o"):
-        for pin, level in zip(CODE_PINS, stimulus.codes[path].levels()):
-            node = f"{pin}_{path}"
-            ports.append(node)
-            lines.append(f"V{node} {node} 0 {vdd * level:.4f}")
+    for path in PATHS:
+        lines += stimulus.codes[path].static_lines(path, vdd)
+        ports += [f"{pin}_{path}" for pin in CODE_PINS]
 
     outputs = [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)] + ["clk_word"]
     lines.append("Xlane rxv_p rxv_n cki_p cki_n iref rst cal " + " ".join(ports + outputs) + " supply 0 rx_lane")
@@ -217,36 +95,6 @@ def deck_text(corner, stimulus, save, data_file):
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(save), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_deck(corner, text, stem):
-    """Run one deck in the corner's folder; an ngspice failure or a short run raises."""
-    folder = corner.folder
-    deck = folder / f"{stem}.sp"
-    log = folder / f"{stem}.log"
-    deck.write_text(text)
-    init = folder / ".spiceinit"
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init.write_text(f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise LaneError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(bad[:3])}")
-    return log
-
-
-def read_run(path, names, t_stop):
-    data = wrdata.read_wrdata(path, names)
-    time = data["time"]
-    if time[-1] < 0.999 * t_stop:
-        raise LaneError(f"{path.name} ends at {time[-1] * 1e9:.3f} ns, short of {t_stop * 1e9:.3f} ns")
-    return data
 
 
 def path_node(path, name):
@@ -285,11 +133,9 @@ def words(time, data, vdd, t_from):
 
 
 def run_lane(corner, wires=1.0):
-    from sevrx import model, model_bench
-
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_self = resource.getrusage(resource.RUSAGE_SELF)
-    trained = model_bench.train(corner, wires)
+    trained = model_bench.train(corner, wires, fast=False)
     params = trained.params
     instant = trained.phase
     codes = {path: PathCodes(**{name: int(trained.codes[path][name]) for name in TRAINED},
@@ -298,7 +144,7 @@ def run_lane(corner, wires=1.0):
 
     flight_bits = int(np.ceil(instant / UI))
     latency_guess = flight_bits + DEMUX_BITS
-    count = START_BITS + 127 + SPARE_BITS
+    count = START_BITS + 127
     victim = prbs.prbs(7, count, SEEDS["victim"])
     aggressors = [prbs.prbs(7, count, SEEDS["a1"]), prbs.prbs(9, count, SEEDS["a2"])]
 
@@ -307,7 +153,7 @@ def run_lane(corner, wires=1.0):
     t_clock = t_data + instant - params.insertion["e"] - params.aperture["e"]
     while t_clock < 50e-12:
         t_clock += 2 * UI
-    t_stop = t_data + (count + DEMUX_BITS + 8) * UI + instant
+    t_stop = t_data + instant + (count + DEMUX_BITS + LATENCY_GUARD) * UI
     stimulus = Stimulus(victim, aggressors, t_data, t_clock, t_stop, codes=codes, wires=wires)
     save = ["v(xlane.ck_e)", "v(xlane.ck_o)", "v(clk_word)", "i(vdd)"]
     save += [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
@@ -344,7 +190,7 @@ def run_lane(corner, wires=1.0):
     for path, clock in (("e", "v(xlane.ck_e)"), ("o", "v(xlane.ck_o)")):
         instants = waves.crossings(time, data[clock], vdd / 2) + params.aperture[path]
         index = np.round((instants - t_data - instant - (SKEW if path == "o" else 0.0)) / UI).astype(int)
-        keep = (index >= START_BITS) & (index < count - SPARE_BITS)
+        keep = (index >= START_BITS) & (index < count)
         instants, index = instants[keep], index[keep]
         if np.any(index % 2 != (0 if path == "e" else 1)):
             raise LaneError(f"path {path} samples bits of the wrong parity")
@@ -417,7 +263,7 @@ def run_lane(corner, wires=1.0):
     }
     figures.update(model_bench.code_figures(trained))
     run = {"corner": corner.name, "t_data": t_data, "instant": instant, "ui": UI, "skew": SKEW, "count": count,
-           "start_bits": START_BITS, "spare_bits": SPARE_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
+           "start_bits": START_BITS, "wires": wires, "victim": victim.tolist(), "bits": checked,
            "errors": figures["errors"]}
     (corner.folder / "lane.json").write_text(json.dumps(run))
     margin = {"corner": corner.name, "wires": wires, "ui_ps": UI * 1e12, "offset_ps": (offsets * 1e12).tolist(),
@@ -446,7 +292,7 @@ def main(argv=None):
     parser.add_argument("--wires", type=float, default=1.0, help="scale of the summers' wire loads")
     args = parser.parse_args(argv)
     try:
-        corner = Corner.from_environment()
+        corner = Corner.from_environment("lane")
         figures = run_lane(corner, args.wires)
     except (RuntimeError, compare.AlignmentError, ValueError, OSError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -17,8 +17,9 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import waves
+from sevrx.sim import deck
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 LAUNCH_JSON = ROOT / "bench/flow/launch.json"
 PERIOD_S = 8 / 12e9
 GUARD_PS = 10.0
@@ -98,14 +99,11 @@ def outside(window, delays):
 
 
 def read_figures(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip() in ("launch_min_ps", "launch_max_ps"):
-            figures[name.strip()] = float(value)
-    if set(figures) != {"launch_min_ps", "launch_max_ps"}:
-        raise LaunchError(f"{path}: launch_min_ps or launch_max_ps is missing")
-    return figures["launch_min_ps"] * 1e-12, figures["launch_max_ps"] * 1e-12
+    try:
+        found = deck.read_figures(path, ["launch_min_ps", "launch_max_ps"])
+    except deck.SimError as error:
+        raise LaunchError(f"{path}: {error}") from None
+    return found["launch_min_ps"] * 1e-12, found["launch_max_ps"] * 1e-12
 
 
 def collect(run, out):

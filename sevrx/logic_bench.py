@@ -11,8 +11,8 @@ import time
 from pathlib import Path
 
 from sevrx import cosim, model, proofs, twin
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "bench/logic/params_tt.json"
 RESET_BENCH = ROOT / "bench/logic/reset_tb.sv"
 CROSSING_BENCH = ROOT / "bench/logic/crossing_tb.sv"

@@ -1,20 +1,4 @@
-"""Bit-by-bit model of the lane, fed by the block characterisation of one corner.
-
-For path p at bit k the summer output is
-
-    y[k] = y0 + g_p sum_j h_p[j] b[k-j] + sum_a sum_j x_a,p[j] a[k-j]
-           + LSB_O O_p + LSB_h1 h1_p (f_p d[k-1] + (1 - f_p) d[k-3]) + LSB_h2 h2_p d[k-2]
-           + o_p + n[k]
-
-with b, a and d taken as +-1, h_p and x_a,p the pulse responses sampled at the
-path's own instant, f_p the share of the h1 step settled by that instant, and
-every LSB signed as the characterisation measured it (a positive code lowers
-the output, so LSB_O, LSB_h1 and LSB_h2 come out negative). The data slicer
-decides d = +1 when y + s_d > P_d + LSB_td (td - 32), and the error slicer
-decides e = +1 when y + s_e > P_e + s L LSB_L + LSB_te (te - 32), s = +1 for
-pol low. P_d and P_e are the nominal slicers' switching points at the centre
-trim code and level 0, which training trims out as it would on the lane.
-"""
+"""Bit-by-bit model of the lane from the characterisation of one corner (doc/model.rst)."""
 
 import json
 from dataclasses import dataclass, field
@@ -23,9 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import prbs
+from sevrx.sim.constants import PATHS, TRIM_CENTRE
 
-PATHS = ("e", "o")
-TRIM_CENTRE = 32
 PRE_CURSORS = 1
 POST_CURSORS = 24
 LATENCY_BITS = 32

@@ -5,13 +5,18 @@ import resource
 import sys
 from dataclasses import dataclass
 
-from sevrx import charcache, cosim, model, stateye
-from sevrx.lane import Corner, LaneError
+from sevrx import cosim, model, stateye
+from sevrx.characterise.run import characterise_with_checks
+from sevrx.sim.deck import Corner, SimError
 
 FAST_SUFFIX = "_14g"
 JITTER_RMS = 0.5e-12
 TARGET_BER = 1e-12
 TRAINING_SEED = 1
+
+
+class TrainingError(SimError):
+    pass
 
 
 @dataclass
@@ -20,7 +25,6 @@ class Trained:
     phase: float
     instants: dict
     result: dict
-    cached: bool = False
     fast: dict = None
 
     @property
@@ -33,15 +37,17 @@ class Trained:
         return self.result["core_cycles"] * 32 * self.params.ui * 1e6
 
 
-def train(corner, wires=1.0):
-    """Characterise the blocks at the corner, then let the RTL train the bit model from reset."""
-    found, cached = charcache.characterisation(corner, wires=wires)
-    trained = train_on(found["params"], corner.folder, "")
+def train(corner, wires=1.0, fast=True):
+    """Characterise the blocks at the corner, then let the RTL train the bit model from reset.
+
+    With fast the characterisation also gives the parameter file at 14 Gb/s.
+    """
+    params, checks = characterise_with_checks(corner, wires=wires, fast=fast)
+    trained = train_on(params, corner.folder, "")
     if trained.result["status"] != "done":
-        raise LaneError(f"training ended in failure {trained.result.get('fail_code', '?')} "
-                        f"after {trained.result['core_cycles']} core cycles")
-    trained.cached = cached
-    trained.fast = found["checks"]["fast"]
+        raise TrainingError(f"training ended in failure {trained.result.get('fail_code', '?')} "
+                            f"after {trained.result['core_cycles']} core cycles")
+    trained.fast = checks.get("fast")
     return trained
 
 
@@ -102,7 +108,6 @@ def figures(trained, folder):
         "shared_training_failures": spreads["shared_failures"],
         "spread_draws": len(spreads["rows"]),
         "sampling_phase_ps": trained.phase * 1e12,
-        "characterisation_cached": int(trained.cached),
     })
     for name in ("per_path", "shared"):
         for part, value in spreads[f"{name}_case"].items():
@@ -121,10 +126,10 @@ def main():
     before = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        corner = Corner.from_environment()
+        corner = Corner.from_environment("model bench")
         trained = train(corner)
         found = figures(trained, corner.folder)
-    except (LaneError, model.ModelError, ValueError, OSError, RuntimeError) as error:
+    except (model.ModelError, ValueError, OSError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     after = resource.getrusage(resource.RUSAGE_SELF)

@@ -7,7 +7,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sevrx.sim.constants import ROOT
+
 AUTO_NET = re.compile(r"^net\d+$")
 TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
 

@@ -30,7 +30,8 @@ from pathlib import Path
 import numpy as np
 
 from sevrx import prbs, tx
-from sevrx.lane import CLOCK_EDGE, SKEW, STEP, UI, Corner, LaneError, clock_points
+from sevrx.sim.constants import CLOCK_EDGE, SKEW, STEP, UI
+from sevrx.sim.deck import Corner, SimError, clock_points
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -1082,7 +1083,7 @@ def main(argv=None):
     try:
         corner = Corner.from_environment()
         figures, own_name, loop_name = run_bench(corner)
-    except (OffsetError, LaneError, ValueError, OSError) as error:
+    except (OffsetError, SimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     print(f"worst own residual: {own_name}")

@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from sevrx import channel
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_bench(folder):

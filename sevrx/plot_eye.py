@@ -23,7 +23,7 @@ def eye_traces(folder):
         signal = data[lane.path_node(path, "sum_p")] - data[lane.path_node(path, "sum_n")]
         edges = waves.crossings(time, data[f"v(xlane.ck_{path})"], vdd / 2)
         first = run["t_data"] + run["instant"] + run["start_bits"] * ui
-        last = run["t_data"] + run["instant"] + (run["count"] - run["spare_bits"]) * ui
+        last = run["t_data"] + run["instant"] + run["count"] * ui
         edges = edges[(edges > first) & (edges < last)]
         offsets = np.linspace(-ui, ui, 201)
         traces[path] = (offsets, np.array([np.interp(edge + offsets, time, signal) for edge in edges]))

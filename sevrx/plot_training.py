@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-PATHS = ("e", "o")
+from sevrx.sim.constants import PATHS
+
 CODES = (("h1", "h1"), ("h2", "h2"), ("level", "error level L"), ("offset", "offset O"),
          ("trim_data", "data slicer trim"), ("trim_error", "error slicer trim"))
 CORE_CLOCK = 375e6

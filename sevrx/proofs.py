@@ -10,7 +10,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sevrx.sim.constants import ROOT
+
 FORMAL = ROOT / "formal"
 RTL = ROOT / "rtl"
 STATUSES = ("PASS", "FAIL", "UNKNOWN", "ERROR", "TIMEOUT")

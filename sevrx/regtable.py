@@ -5,7 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from sevrx.sim.constants import ROOT
+
 TABLE = ROOT / "rtl/registers.txt"
 COMMAND = "python3 -m sevrx.regtable"
 OUTPUTS = {

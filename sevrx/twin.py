@@ -10,8 +10,8 @@ edge, after the logic has used the old values.
 from dataclasses import dataclass, field
 
 from sevrx import regmap
+from sevrx.sim.constants import PATHS, TRIM_CENTRE
 
-PATHS = ("e", "o")
 TAPS = ("h1", "h2", "offset", "level")
 SLICERS = ("trim_data", "trim_error")
 CODES = TAPS + SLICERS
@@ -26,7 +26,6 @@ SETTLE_CODES = 1
 LEVEL_START = 64
 AVERAGE_SHIFT = 6
 AVERAGE_ROUND = 1 << (AVERAGE_SHIFT - 1)
-TRIM_CENTRE = 32
 LOCK_LOSS_ERRORS = 8
 PRBS_TAP = {7: 6, 31: 28}
 

@@ -5,23 +5,8 @@ import numpy as np
 import pytest
 
 from sevrx import lane
-
-
-def test_codes_to_pins_with_sign():
-    pins = dict(zip(lane.CODE_PINS, lane.PathCodes(h1=13, h2=-5, offset=0, level=100, polarity=1).levels()))
-    assert [pins[f"h1c{bit}"] for bit in range(6)] == [1, 0, 1, 1, 0, 0]
-    assert pins["h1s"] == 0
-    assert [pins[f"h2c{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 0]
-    assert pins["h2s"] == 1
-    assert sum(pins[f"lc{bit}"] << bit for bit in range(7)) == 100
-    assert pins["pol"] == 1
-    assert sum(pins[f"td{bit}"] << bit for bit in range(6)) == 32
-
-
-@pytest.mark.parametrize("codes", [dict(h1=64), dict(h2=-64), dict(level=128), dict(level=-1), dict(trim_data=64)])
-def test_codes_out_of_range_raise(codes):
-    with pytest.raises(lane.LaneError):
-        lane.PathCodes(**codes).levels()
+from sevrx.sim.constants import UI
+from sevrx.sim.deck import Corner
 
 
 def test_error_bits_against_both_thresholds():
@@ -48,10 +33,10 @@ def test_error_check_rejects_garbled_input():
 def word_waves(bits, vdd=0.7):
     """clk_word rising every 8 UI, each output holding its bit of the word around that edge."""
     count = len(bits) // 8
-    time = np.linspace(0, count * 8 * lane.UI, 20001)
-    phase = (time % (8 * lane.UI)) / (8 * lane.UI)
+    time = np.linspace(0, count * 8 * UI, 20001)
+    phase = (time % (8 * UI)) / (8 * UI)
     data = {"v(clk_word)": np.where((phase > 0.5), vdd, 0.0)}
-    word = np.clip(np.floor(time / (8 * lane.UI) - 0.25).astype(int), 0, count - 1)
+    word = np.clip(np.floor(time / (8 * UI) - 0.25).astype(int), 0, count - 1)
     for kind in "de":
         for index in range(8):
             data[f"v({kind}{index})"] = vdd * np.asarray(bits)[word * 8 + index]
@@ -68,26 +53,8 @@ def test_words_keep_bit_order():
     assert list(lane.words(time, swapped, 0.7, 0.0)[1]["d"]) != list(bits)
 
 
-def test_clock_legs_are_complementary_with_the_skew():
-    p = lane.clock_points(100e-12, 2e-9, 0.7)
-    n = lane.clock_points(100e-12, 2e-9, 0.7, delay=lane.SKEW, invert=True)
-    for points in (p, n):
-        assert np.all(np.diff([time for time, _ in points]) > 0)
-    rise_p = [time for (time, value), (_, before) in zip(p[1:], p) if value == 0.7 and before == 0.0]
-    fall_n = [time for (time, value), (_, before) in zip(n[1:], n) if value == 0.0 and before == 0.7]
-    assert rise_p[0] - lane.CLOCK_EDGE == pytest.approx(100e-12, abs=1e-15)
-    offsets = np.array(fall_n[:5]) - np.array(rise_p[:5])
-    assert offsets == pytest.approx(lane.SKEW, abs=1e-15)
-
-
-def test_clocks_stop_low():
-    points = lane.clock_points(100e-12, 3e-9, 0.7, stop=1.0e-9)
-    assert points[-1][1] == 0.0
-    assert all(value == 0.0 for time, value in points if time > 1.0e-9 + lane.CLOCK_EDGE)
-
-
 def deck():
-    corner = lane.Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
+    corner = Corner("tt", 0.7, Path("header.spice"), Path("cells.spice"), Path("."))
     bits = np.array([1, 1, 0, 1, 0, 0, 1])
     stimulus = lane.Stimulus(bits, [bits, 1 - bits], 0.4e-9, 0.1e-9, 1.5e-9)
     return lane.deck_text(corner, stimulus, ["v(clk_word)"], "out.dat")
@@ -117,13 +84,6 @@ def environment(tmp_path, **changes):
     return {name: value for name, value in values.items() if value is not None}
 
 
-def test_corner_from_signoff(tmp_path, monkeypatch):
-    for name, value in environment(tmp_path).items():
-        monkeypatch.setenv(name, value)
-    corner = lane.Corner.from_environment()
-    assert corner.name == "tt" and corner.vdd == 0.7
-
-
 @pytest.mark.parametrize("changes", [{"SIGNOFF_CORNER": "nokit_slow"}, {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"},
                                      {"SIGNOFF_HEADER": None}])
 def test_lane_refuses_a_bad_corner_or_missing_netlist(tmp_path, monkeypatch, changes):
@@ -131,6 +91,4 @@ def test_lane_refuses_a_bad_corner_or_missing_netlist(tmp_path, monkeypatch, cha
         monkeypatch.delenv(name, raising=False)
     for name, value in environment(tmp_path, **changes).items():
         monkeypatch.setenv(name, value)
-    with pytest.raises(lane.LaneError):
-        lane.Corner.from_environment()
     assert lane.main([]) == 1

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sevrx import charcache, characterise, model, model_bench
+from sevrx import model, model_bench
 
 CASE = Path(__file__).resolve().parent / "cases/params_synthetic.json"
 
@@ -21,41 +21,33 @@ def test_training_time_runs_on_the_core_clock_of_the_rate(rate, cycles, microsec
 
 
 class Corner:
-    def __init__(self, folder):
-        self.name = "tt"
-        self.vdd = 0.7
-        self.folder = folder
-        self.header = folder / "header.spice"
-        self.netlist = folder / "cells.spice"
-        self.header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
-        self.netlist.write_text(".subckt summer a b\nR1 a b {100*rfac}\n.ends\n")
+    name = "tt"
+    folder = Path(".")
 
 
-def test_second_bench_reads_the_characterisation_of_the_first(tmp_path, monkeypatch):
+def test_every_bench_characterises_its_own_corner(monkeypatch):
     calls = []
+    corner = Corner()
 
-    def fake(corner, conditions=None, wires=1.0):
-        calls.append(corner.name)
-        return json.loads(CASE.read_text()), {"fast": {}}
+    def characterise(corner, wires=1.0, fast=True):
+        calls.append((corner, wires, fast))
+        return json.loads(CASE.read_text()), ({"fast": {"ui_s": 1 / 14e9}} if fast else {})
 
-    monkeypatch.setattr(characterise, "characterise_with_checks", fake)
-    corner = Corner(tmp_path)
-    conditions = characterise.Conditions(25.0, 1.0, 1.0)
-    cache = tmp_path / "cache"
-    first, cached = charcache.characterisation(corner, conditions, folder=cache)
-    assert not cached
-    second, cached = charcache.characterisation(corner, conditions, folder=cache)
-    assert cached and second == first and calls == ["tt"]
+    def train_on(data, folder, suffix):
+        return model_bench.Trained(model.Params.from_dict(data), 0.0, {}, {"status": "done", "core_cycles": 1})
 
-    # a changed netlist is characterised again, and so is a cached file that the model cannot read
-    corner.netlist.write_text(".subckt summer a b\nR1 a b {101*rfac}\n.ends\n")
-    charcache.characterisation(corner, conditions, folder=cache)
-    assert len(calls) == 2
-    for entry in cache.glob("*.json"):
-        garbled = json.loads(entry.read_text())
-        del garbled["data"]["params"]["step"]
-        garbled["sha256"] = charcache._content_digest(garbled["data"])
-        entry.write_text(json.dumps(garbled))
-    corner.netlist.write_text(".subckt summer a b\nR1 a b {100*rfac}\n.ends\n")
-    again, cached = charcache.characterisation(corner, conditions, folder=cache)
-    assert not cached and again == first and len(calls) == 3
+    monkeypatch.setattr(model_bench, "characterise_with_checks", characterise)
+    monkeypatch.setattr(model_bench, "train_on", train_on)
+    first = model_bench.train(corner, 2.0, fast=False)
+    second = model_bench.train(corner)
+    assert calls == [(corner, 2.0, False), (corner, 1.0, True)]
+    assert first.fast is None and second.fast == {"ui_s": 1 / 14e9}
+
+
+def test_failed_training_raises(monkeypatch):
+    monkeypatch.setattr(model_bench, "characterise_with_checks",
+                        lambda corner, wires=1.0, fast=True: (json.loads(CASE.read_text()), {}))
+    monkeypatch.setattr(model_bench, "train_on", lambda data, folder, suffix: model_bench.Trained(
+        model.Params.from_dict(data), 0.0, {}, {"status": "fail", "fail_code": "timeout:adapt", "core_cycles": 9}))
+    with pytest.raises(model_bench.TrainingError, match="timeout:adapt"):
+        model_bench.train(Corner())

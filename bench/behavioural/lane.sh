@@ -7,7 +7,7 @@ out=build/behavioural
 rm -rf "$out" && mkdir -p "$out"
 cat > "$out/header.spice" <<HEADER
 * tt
-.include ${PDK_ROOT:-/opt/pdk}/asap7/models/ngspice/7nm_TT.pm
+.include ${PDK_ROOT:?PDK_ROOT must name the folder that holds asap7}/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7
 .param rfac=1.0

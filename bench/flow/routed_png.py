@@ -6,12 +6,21 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-LAYER_PROPERTIES = FLOW_HOME / "platforms/asap7/KLayout/asap7.lyp"
+LAYER_PROPERTIES = "platforms/asap7/KLayout/asap7.lyp"
 
 # M1 to M7 and the cell boundary, drawing datatype only
 SHOWN = {(19, 0), (20, 0), (30, 0), (40, 0), (50, 0), (60, 0), (70, 0), (235, 0)}
 WIDTH_PX = 640
+
+
+def layer_properties():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        sys.exit("routed_png.py: FLOW_HOME is not set; it must name the OpenROAD flow scripts")
+    path = Path(home) / LAYER_PROPERTIES
+    if not path.is_file():
+        sys.exit(f"routed_png.py: FLOW_HOME={home} holds no {LAYER_PROPERTIES}")
+    return path
 
 
 def draw(gds, png):
@@ -20,7 +29,7 @@ def draw(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYER_PROPERTIES), index, False)
+    view.load_layer_props(str(layer_properties()), index, False)
 
     layout = view.cellview(index).layout()
     for node in view.each_layer():

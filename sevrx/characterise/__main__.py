@@ -1,0 +1,5 @@
+import sys
+
+from sevrx.characterise.run import main
+
+sys.exit(main())

@@ -89,7 +89,7 @@ Other targets:
 | `make margin`, `make eye_ss_hot` | redraw `doc/margin_ss_hot.png` and `doc/eye_ss_hot.png` from the last signoff run |
 | `make stateye` | redraws `doc/stateye_tt.png` from the committed tt characterisation, about 30 CPU seconds |
 
-The lane and model benches of one run share each corner's characterisation through `build/characterisation`, which `make clean` empties.
+Each bench that needs the bit model characterises its own corner in its own run folder; no bench reads another's results.
 
 ## Repository
 
