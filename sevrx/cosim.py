@@ -115,6 +115,45 @@ def _impairments_dict(impairments):
             "main_cursor_v": impairments.main_cursor_v}
 
 
+def run_job(test_module, job, folder, build_dir=BUILD):
+    """Run a cocotb test module of bench/logic on job in folder.
+
+    Returns the result that the test wrote, with cpu_s. Raises CosimError
+    when the simulation cannot run or ends without a result.
+    """
+    binary = Path(build_dir) / TOP
+    if not binary.is_file():
+        raise CosimError(f"{binary} is missing; run make rtl first")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    result_path = folder / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    job_path = folder / "job.json"
+    job_path.write_text(json.dumps(dict(job, result=str(result_path))))
+
+    runner = _runner()
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for entry in (str(ROOT), str(ROOT / "bench/logic")):
+        if entry not in sys.path:
+            sys.path.append(entry)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        runner.test(test_module=test_module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir,
+                    test_dir=folder, extra_env={"SEVRX_COSIM_JOB": str(job_path)},
+                    results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+    except SystemExit as error:
+        raise CosimError(f"the simulation failed to start: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if not result_path.is_file():
+        raise CosimError(f"the simulation wrote no result; see {folder / 'sim.log'}")
+    result = json.loads(result_path.read_text())
+    if "error" in result:
+        raise CosimError(f"the simulation failed: {result['error']}")
+    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result
+
+
 def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None, max_cycles=MAX_CYCLES,
           record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
     """Train the RTL from reset around a BitModel in folder.
@@ -129,44 +168,15 @@ def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None,
     the bus at the end. Raises CosimError when the simulation cannot run or
     ends without a result.
     """
-    binary = Path(build_dir) / TOP
-    if not binary.is_file():
-        raise CosimError(f"{binary} is missing; run make rtl first")
     params_json = Path(params_json).resolve()
     if not params_json.is_file():
         raise CosimError(f"no characterisation at {params_json}")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    result_path = folder / "result.json"
-    if result_path.exists():
-        result_path.unlink()
     job = {"params": str(params_json), "seed": int(seed), "pattern": int(pattern),
            "impairments": _impairments_dict(impairments),
            "writes": {str(cycle): [[int(a), int(v)] for a, v in entries] for cycle, entries in (writes or {}).items()},
            "max_cycles": int(max_cycles), "record_words": bool(record_words), "stop": bool(stop),
-           "reads": [int(address) for address in reads], "skew_ui": float(skew_ui), "result": str(result_path)}
-    (folder / "job.json").write_text(json.dumps(job))
-
-    runner = _runner()
-    environment = {"SEVRX_COSIM_JOB": str(folder / "job.json")}
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
-    for entry in (str(ROOT), str(ROOT / "bench/logic")):
-        if entry not in sys.path:
-            sys.path.append(entry)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=folder,
-                    extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
-    except SystemExit as error:
-        raise CosimError(f"the simulation failed to start: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if not result_path.is_file():
-        raise CosimError(f"the simulation wrote no result; see {folder / 'sim.log'}")
-    result = json.loads(result_path.read_text())
-    if "error" in result:
-        raise CosimError(f"the simulation failed: {result['error']}")
-    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return result
+           "reads": [int(address) for address in reads], "skew_ui": float(skew_ui)}
+    return run_job(TEST_MODULE, job, folder, build_dir)
 
 
 def main(argv=None):
