@@ -2,7 +2,6 @@
 
 import argparse
 import ctypes
-import json
 import os
 import resource
 import sys
@@ -229,45 +228,19 @@ def run_rtl(params_json, folder, seed=1, impairments=None, config=None, max_cycl
     Returns the bring-up as a dict (Bringup's fields), the codes on the lane
     pins at the end, the core cycles that the harness ran and cpu_s.
     """
-    binary = Path(build_dir) / cosim.TOP
-    if not binary.is_file():
-        raise DriverError(f"{binary} is missing; run make rtl first")
     load()
     params_json = Path(params_json).resolve()
     if not params_json.is_file():
         raise DriverError(f"no characterisation at {params_json}")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    result_path = folder / "result.json"
-    if result_path.exists():
-        result_path.unlink()
     config = config or defaults()
     job = {"params": str(params_json), "seed": int(seed), "pattern": 7,
            "impairments": cosim._impairments_dict(impairments), "skew_ui": 0.0, "max_cycles": int(max_cycles),
            "config": {name: (list(getattr(config, name)) if name == "poll_limit" else getattr(config, name))
-                      for name, _ in Config._fields_},
-           "result": str(result_path)}
-    (folder / "job.json").write_text(json.dumps(job))
-
-    runner = cosim._runner()
-    for entry in (str(ROOT), str(ROOT / "bench/logic")):
-        if entry not in sys.path:
-            sys.path.append(entry)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+                      for name, _ in Config._fields_}}
     try:
-        runner.test(test_module=RTL_TEST_MODULE, hdl_toplevel=cosim.TOP, hdl_toplevel_lang="verilog",
-                    build_dir=build_dir, test_dir=folder, extra_env={"SEVRX_COSIM_JOB": str(folder / "job.json")},
-                    results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
-    except SystemExit as error:
-        raise DriverError(f"the simulation failed to start: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if not result_path.is_file():
-        raise DriverError(f"the simulation wrote no result; see {folder / 'sim.log'}")
-    result = json.loads(result_path.read_text())
-    if "error" in result:
-        raise DriverError(f"the simulation failed: {result['error']}")
-    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return result
+        return cosim.run_job(RTL_TEST_MODULE, job, folder, build_dir)
+    except cosim.CosimError as error:
+        raise DriverError(str(error)) from error
 
 
 def config_from_dict(values):
