@@ -1,65 +1,21 @@
 """cocotb test that closes the RTL's loops around the bit model, run by sevrx.cosim.train."""
 
-import json
-import os
-import traceback
-
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge
 
+import harness
 from sevrx import cosim, twin
-
-CLOCK_PS = 666
-RESET_PS = 20000
-
-
-def load_job():
-    job = json.loads(open(os.environ["SEVRX_COSIM_JOB"]).read())
-    bit_model = cosim.make_model(job["params"], job["seed"], job["pattern"], job["impairments"], job["skew_ui"])
-    return job, bit_model
-
-
-async def bus_read(dut, address):
-    await FallingEdge(dut.clk_core)
-    dut.addr.value = address
-    dut.re.value = 1
-    await FallingEdge(dut.clk_core)
-    dut.re.value = 0
-    await RisingEdge(dut.clk_core)
-    await FallingEdge(dut.clk_core)
-    return int(dut.rdata.value)
 
 
 @cocotb.test()
 async def closed_loop(dut):
-    job = json.loads(open(os.environ["SEVRX_COSIM_JOB"]).read())
-    try:
-        result = await run(dut)
-    except Exception:
-        result = {"error": traceback.format_exc()}
-    with open(job["result"], "w") as handle:
-        json.dump(result, handle)
+    await harness.record_result(dut, run)
 
 
-async def run(dut):
-    job, bit_model = load_job()
+async def run(dut, job):
+    bit_model = harness.make_model(job)
     writes = {int(cycle): entries for cycle, entries in job["writes"].items()}
-
-    # the lane holds clk_word low while rst is high
-    for name in ("next_d", "next_e", "addr", "wdata", "we", "re"):
-        getattr(dut, name).value = 0
-    dut.clk_word.value = 0
-    dut.rst.value = 1
-    await Timer(RESET_PS, unit="ps")
-    dut.rst.value = 0
-    await Timer(CLOCK_PS, unit="ps")
-    cocotb.start_soon(Clock(dut.clk_word, CLOCK_PS, unit="ps").start())
-
-    while True:
-        await FallingEdge(dut.clk_core)
-        if int(dut.core_ready.value):
-            break
+    await harness.start(dut)
 
     trace = []
     states = []
@@ -100,12 +56,12 @@ async def run(dut):
         cycle += 1
 
     dut.we.value = 0
-    status_word = await bus_read(dut, twin.address_of("STATUS"))
+    status_word = await harness.bus_read(dut, twin.address_of("STATUS"))
     status = cosim.decode_status(status_word)
     registers = {}
     for name in ("CYCLES", "ERRORS", "CODES_E", "TRIMS_E", "CODES_O", "TRIMS_O"):
-        registers[name] = await bus_read(dut, twin.address_of(name))
-    extra = {str(address): await bus_read(dut, address) for address in job["reads"]}
+        registers[name] = await harness.bus_read(dut, twin.address_of(name))
+    extra = {str(address): await harness.bus_read(dut, address) for address in job["reads"]}
     # codes as read over the bus, a few cycles after the pins' codes when training had not ended
     read_codes = {"cal": twin.field_value("STATUS", "cal", status_word)}
     for path in twin.PATHS:

@@ -1,30 +1,13 @@
 """cocotb test that runs the C training code on the RTL, closed around the bit model, run by sevrx.driver.run_rtl."""
 
 import dataclasses
-import json
-import os
-import traceback
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.task import bridge, resume
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge
 
+import harness
 from sevrx import cosim, driver, twin
-
-CLOCK_PS = 666
-RESET_PS = 20000
-
-
-async def bus_read(dut, address):
-    await FallingEdge(dut.clk_core)
-    dut.addr.value = address
-    dut.re.value = 1
-    await FallingEdge(dut.clk_core)
-    dut.re.value = 0
-    await RisingEdge(dut.clk_core)
-    await FallingEdge(dut.clk_core)
-    return int(dut.rdata.value)
 
 
 async def bus_write(dut, address, value):
@@ -41,7 +24,7 @@ class RtlBus:
 
     def __init__(self, dut):
         self.dut = dut
-        self._read = resume(bus_read)
+        self._read = resume(harness.bus_read)
         self._write = resume(bus_write)
 
     def read(self, address):
@@ -64,33 +47,13 @@ async def feed(dut, bit_model, state):
 
 @cocotb.test()
 async def driver_loop(dut):
-    job = json.loads(open(os.environ["SEVRX_COSIM_JOB"]).read())
-    try:
-        result = await run(dut, job)
-    except Exception:
-        result = {"error": traceback.format_exc()}
-    with open(job["result"], "w") as handle:
-        json.dump(result, handle)
+    await harness.record_result(dut, run)
 
 
 async def run(dut, job):
-    bit_model = cosim.make_model(job["params"], job["seed"], job["pattern"], job["impairments"], job["skew_ui"])
+    bit_model = harness.make_model(job)
     config = driver.config_from_dict(job["config"])
-
-    # the lane holds clk_word low while rst is high
-    for name in ("next_d", "next_e", "addr", "wdata", "we", "re"):
-        getattr(dut, name).value = 0
-    dut.clk_word.value = 0
-    dut.rst.value = 1
-    await Timer(RESET_PS, unit="ps")
-    dut.rst.value = 0
-    await Timer(CLOCK_PS, unit="ps")
-    cocotb.start_soon(Clock(dut.clk_word, CLOCK_PS, unit="ps").start())
-
-    while True:
-        await FallingEdge(dut.clk_core)
-        if int(dut.core_ready.value):
-            break
+    await harness.start(dut)
 
     # The simulator stands still while the C code runs between bus calls, so
     # the first access starts on this falling edge, as the model bus assumes.
