@@ -19,7 +19,7 @@ TEST_MODULE = "closed_loop"
 MAX_CYCLES = 75000
 BUILD_JOBS = 2
 
-# bit fields of one path in the harness's codes vector, LSB first
+# pin fields of one path, LSB first
 PIN_FIELDS = [("h1", 6), ("h1_sign", 1), ("h2", 6), ("h2_sign", 1), ("offset", 6), ("offset_sign", 1),
               ("level", 7), ("polarity", 1), ("trim_data", 6), ("trim_error", 6)]
 PATH_BITS = sum(width for _, width in PIN_FIELDS)
@@ -30,7 +30,6 @@ class CosimError(RuntimeError):
 
 
 def decode_codes(vector):
-    """Lane pins packed by the harness, as signed codes."""
     codes = {"cal": (vector >> (2 * PATH_BITS)) & 1}
     for index, path in enumerate(twin.PATHS):
         word = vector >> (index * PATH_BITS)
@@ -48,7 +47,6 @@ def decode_codes(vector):
 
 
 def fail_code(status):
-    """Readable failure from the decoded STATUS fields, '' when training is done."""
     reason = status["reason"]
     if status["state"] == "done":
         return ""
@@ -78,13 +76,12 @@ def _runner():
         raise CosimError(f"cocotb is not installed: {error}") from error
     if shutil.which("verilator") is None:
         raise CosimError("verilator is not on PATH")
-    # the shared build machine allows two compile jobs
+    # two compile jobs, shared machine
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     return cocotb_runner.get_runner("verilator")
 
 
 def build(build_dir=BUILD):
-    """Verilate the logic and its harness once into build_dir."""
     runner = _runner()
     runner.build(sources=[ROOT / source for source in SOURCES], hdl_toplevel=TOP, build_dir=build_dir,
                  build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style"], timescale=("1ps", "1ps"), always=True)
@@ -95,7 +92,6 @@ def build(build_dir=BUILD):
 
 
 def make_model(params_json, seed=1, pattern=7, impairments=None, skew_ui=0.0):
-    """The bit model that a training runs against, the odd instant moved by skew_ui."""
     from sevrx import model
     params = model.Params.load(params_json)
     if isinstance(impairments, dict):
@@ -116,14 +112,11 @@ def _impairments_dict(impairments):
 
 
 def run_job(test_module, job, folder, build_dir=BUILD):
-    """Run a cocotb test module of bench/logic on job in folder.
-
-    Returns the result that the test wrote, with cpu_s. Raises CosimError
-    when the simulation cannot run or ends without a result.
-    """
     binary = Path(build_dir) / TOP
     if not binary.is_file():
         raise CosimError(f"{binary} is missing; run make rtl first")
+
+    # folder and job file
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     result_path = folder / "result.json"
@@ -132,8 +125,9 @@ def run_job(test_module, job, folder, build_dir=BUILD):
     job_path = folder / "job.json"
     job_path.write_text(json.dumps(dict(job, result=str(result_path))))
 
+    # The runner hands its own sys.path to the simulator as PYTHONPATH, so the
+    # test modules in bench/logic and the sevrx package must be on it.
     runner = _runner()
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
     for entry in (str(ROOT), str(ROOT / "bench/logic")):
         if entry not in sys.path:
             sys.path.append(entry)
@@ -145,6 +139,8 @@ def run_job(test_module, job, folder, build_dir=BUILD):
     except SystemExit as error:
         raise CosimError(f"the simulation failed to start: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # result checks
     if not result_path.is_file():
         raise CosimError(f"the simulation wrote no result; see {folder / 'sim.log'}")
     result = json.loads(result_path.read_text())
@@ -158,15 +154,10 @@ def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None,
           record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
     """Train the RTL from reset around a BitModel in folder.
 
-    Returns status ("done" or "fail"), fail_code ("" or, for example,
-    "rail:offset:e:+" or "timeout:adapt"), the codes on the lane pins when
-    training ended, core_cycles from the CYCLES register, errors, a trace of
-    every change of codes, states as [cycle, state] at every change of the
-    sequencer state and, with record_words, the words that the core took on
-    each edge. writes maps a core cycle to a list of (address, value) bus
-    writes that land on that cycle's edge, and reads lists registers read over
-    the bus at the end. Raises CosimError when the simulation cannot run or
-    ends without a result.
+    writes maps a core cycle to the (address, value) bus writes that land on
+    its edge, and reads lists registers read over the bus at the end. The
+    result is written by bench/logic/closed_loop.py, with fail_code "" when
+    training is done (else, for example, "rail:offset:e:+" or "timeout:adapt").
     """
     params_json = Path(params_json).resolve()
     if not params_json.is_file():

@@ -19,7 +19,7 @@ RTL_TEST_MODULE = "driver_loop"
 RTL_MAX_CYCLES = 75000
 COSIM_TOLERANCE_CODES = 2
 
-# core clock edges that one access takes on the RTL bus (bench/logic/driver_loop.py)
+# core edges per RTL bus access
 READ_CYCLES = 3
 WRITE_CYCLES = 2
 
@@ -62,7 +62,6 @@ _libraries = {}
 
 
 def load(path=None):
-    """The shared library, loaded once for each path."""
     path = Path(path or LIBRARY)
     if str(path) in _libraries:
         return _libraries[str(path)]
@@ -86,9 +85,9 @@ def defaults(library=None):
     return config
 
 
+# sevrx_train result, named
 @dataclass
 class Bringup:
-    """What sevrx_train returned, with names in place of numbers."""
     error: str
     step: str
     fail_code: str
@@ -116,13 +115,12 @@ class Bringup:
 
 
 def train(bus, config=None, library=None):
-    """Run sevrx_train on a Python bus (read(address) -> int, write(address, value))."""
     library = library or load()
     config = config or defaults(library)
     problems = []
 
-    # ctypes prints and drops an exception raised in a callback, so we keep its
-    # text and hand C a failed access instead
+    # ctypes would print and drop an exception raised in a callback, so we keep
+    # its text and hand C a failed access instead.
     def read(_, address, value):
         try:
             value[0] = bus.read(address) & twin.MASK32
@@ -139,12 +137,13 @@ def train(bus, config=None, library=None):
             problems.append(f"write {address:#x}: {error!r}")
             return 1
 
-    # the callbacks must outlive the call
+    # keep the callbacks alive
     callbacks = (READ_FUNCTION(read), WRITE_FUNCTION(write))
     handle = Bus(callbacks[0], callbacks[1], None)
     result = Result()
     library.sevrx_train(ctypes.byref(handle), ctypes.byref(config), ctypes.byref(result))
 
+    # codes by path
     codes = {}
     for index, path in enumerate(twin.PATHS):
         entry = result.path[index]
@@ -160,10 +159,9 @@ def train(bus, config=None, library=None):
 class ModelBus:
     """Register bus on the logic's twin, closed around a BitModel.
 
-    Each access advances the twin by the core edges that the same access
-    takes on the RTL bus, feeding the model's words through the same pipeline
-    as twin.run_closed_loop. With freeze_in, the core clock stops for good once
-    the sequencer is in that state.
+    Each access advances the twin by as many core edges as it takes on the RTL
+    bus, with the model's words in the pipeline of twin.run_closed_loop. With
+    freeze_in, the core clock stops for good once the sequencer is in that state.
     """
 
     def __init__(self, bit_model, machine=None, freeze_in=None):
@@ -184,7 +182,7 @@ class ModelBus:
         self.twin.step(*self.queue.pop(0))
         self.edges += 1
 
-    # re is sampled on the first edge, rdata taken two edges later
+    # read on the first edge
     def read(self, address):
         self.tick()
         value = self.twin.read(address)
@@ -193,7 +191,7 @@ class ModelBus:
         self.reads += 1
         return value
 
-    # we is sampled on the second edge
+    # write on the second edge
     def write(self, address, value):
         for _ in range(WRITE_CYCLES - 1):
             self.tick()
@@ -215,7 +213,6 @@ def describe(codes):
 
 
 def run_model(params_json, seed=1, impairments=None, config=None, freeze_in=None):
-    """The C code against the twin and a BitModel; returns (bring-up, bus)."""
     bit_model = cosim.make_model(params_json, seed=seed, impairments=impairments)
     bus = ModelBus(bit_model, freeze_in=freeze_in)
     return train(bus, config), bus
@@ -225,8 +222,8 @@ def run_rtl(params_json, folder, seed=1, impairments=None, config=None, max_cycl
             build_dir=cosim.BUILD):
     """The C code against the RTL in Verilator, closed around a BitModel, in folder.
 
-    Returns the bring-up as a dict (Bringup's fields), the codes on the lane
-    pins at the end, the core cycles that the harness ran and cpu_s.
+    Returns the bring-up as a dict of Bringup's fields, the pin codes at the
+    end, the core cycles that the test ran (loop_cycles) and cpu_s.
     """
     load()
     params_json = Path(params_json).resolve()
@@ -326,6 +323,8 @@ class Bench:
         # start, so the model's bits differ; the same writes on the same edges
         # through the logic bench's harness must give exactly our codes.
         restarted = cosim.train(PARAMS["tt"], self.folder / "rtl_tt_cosim_restarted", writes=bus.landed)
+
+        # comparisons
         against_twin = codes_differ(bringup["codes"], twin_run.codes)
         against_pins = codes_differ(bringup["codes"], result["pins"])
         against_cosim = codes_differ(bringup["codes"], reference["read_codes"])
@@ -333,6 +332,8 @@ class Bench:
         far = [f"{path} {name}" for path in twin.PATHS for name in twin.CODES
                if abs(bringup["codes"][path][name] - reference["read_codes"][path][name]) > COSIM_TOLERANCE_CODES]
         same_cycles = bringup["cycles"] == twin_run.cycles and bringup["reads"] == twin_run.reads
+
+        # figures and verdict
         self.figures["rtl_training_us"] = bringup["cycles"] / CORE_HZ * 1e6
         self.figures["rtl_cpu_s"] = result["cpu_s"]
         self.figures["rtl_codes_unlike_cosim"] = len(against_cosim)
@@ -377,6 +378,8 @@ def main(argv=None):
     except (DriverError, cosim.CosimError, model.ModelError, OSError, ValueError, KeyError) as error:
         print(f"driver bench: {error}", file=sys.stderr)
         return 1
+
+    # summary
     failures = [name for name, passed, _ in bench.results if not passed]
     if failures:
         print("failed cases: " + ", ".join(failures))

@@ -1,4 +1,4 @@
-"""cocotb test that closes the RTL's loops around the bit model, run by sevrx.cosim.train."""
+"""The RTL trained around the bit model, run by sevrx.cosim.train."""
 
 import cocotb
 from cocotb.triggers import FallingEdge
@@ -17,6 +17,7 @@ async def run(dut, job):
     writes = {int(cycle): entries for cycle, entries in job["writes"].items()}
     await harness.start(dut)
 
+    # training loop
     trace = []
     states = []
     words = []
@@ -42,6 +43,8 @@ async def run(dut, job):
         d_words, e_words = bit_model.words(codes, 4)
         dut.next_d.value = twin.words_to_int(d_words)
         dut.next_e.value = twin.words_to_int(e_words)
+
+        # bus write on this edge
         entries = writes.get(cycle, [])
         if entries:
             address, value = entries[0]
@@ -55,6 +58,7 @@ async def run(dut, job):
         await FallingEdge(dut.clk_core)
         cycle += 1
 
+    # registers over the bus
     dut.we.value = 0
     status_word = await harness.bus_read(dut, twin.address_of("STATUS"))
     status = cosim.decode_status(status_word)
@@ -62,7 +66,9 @@ async def run(dut, job):
     for name in ("CYCLES", "ERRORS", "CODES_E", "TRIMS_E", "CODES_O", "TRIMS_O"):
         registers[name] = await harness.bus_read(dut, twin.address_of(name))
     extra = {str(address): await harness.bus_read(dut, address) for address in job["reads"]}
-    # codes as read over the bus, a few cycles after the pins' codes when training had not ended
+
+    # The codes read over the bus lag the pin codes by a few cycles when
+    # training has not ended.
     read_codes = {"cal": twin.field_value("STATUS", "cal", status_word)}
     for path in twin.PATHS:
         suffix = path.upper()

@@ -1,4 +1,4 @@
-"""cocotb test that runs the C training code on the RTL, closed around the bit model, run by sevrx.driver.run_rtl."""
+"""The C training code on the RTL, run by sevrx.driver.run_rtl."""
 
 import dataclasses
 
@@ -19,9 +19,8 @@ async def bus_write(dut, address, value):
     dut.we.value = 0
 
 
+# C bus calls as cocotb cycles
 class RtlBus:
-    """Bus calls from the C code's thread, each run as cocotb bus cycles."""
-
     def __init__(self, dut):
         self.dut = dut
         self._read = resume(harness.bus_read)
@@ -35,7 +34,7 @@ class RtlBus:
 
 
 async def feed(dut, bit_model, state):
-    # the same order as closed_loop.py: pins, then the next word, then the edge
+    # same order as closed_loop.py
     while state["cycle"] < state["max_cycles"]:
         codes = cosim.decode_codes(int(dut.codes.value))
         d_words, e_words = bit_model.words(codes, 4)

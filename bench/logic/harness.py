@@ -34,10 +34,11 @@ async def bus_read(dut, address):
 
 
 async def start(dut):
+    # inputs idle
     for name in ("next_d", "next_e", "addr", "wdata", "we", "re"):
         getattr(dut, name).value = 0
 
-    # the lane holds clk_word low while rst is high
+    # clk_word low during reset
     dut.clk_word.value = 0
     dut.rst.value = 1
     await Timer(RESET_PS, unit="ps")
