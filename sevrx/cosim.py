@@ -19,7 +19,7 @@ TEST_MODULE = "closed_loop"
 MAX_CYCLES = 75000
 BUILD_JOBS = 2
 
-# bit fields of one path in the harness's codes vector, LSB first
+# pin fields of one path, LSB first
 PIN_FIELDS = [("h1", 6), ("h1_sign", 1), ("h2", 6), ("h2_sign", 1), ("offset", 6), ("offset_sign", 1),
               ("level", 7), ("polarity", 1), ("trim_data", 6), ("trim_error", 6)]
 PATH_BITS = sum(width for _, width in PIN_FIELDS)
@@ -30,7 +30,6 @@ class CosimError(RuntimeError):
 
 
 def decode_codes(vector):
-    """Lane pins packed by the harness, as signed codes."""
     codes = {"cal": (vector >> (2 * PATH_BITS)) & 1}
     for index, path in enumerate(twin.PATHS):
         word = vector >> (index * PATH_BITS)
@@ -48,7 +47,6 @@ def decode_codes(vector):
 
 
 def fail_code(status):
-    """Readable failure from the decoded STATUS fields, '' when training is done."""
     reason = status["reason"]
     if status["state"] == "done":
         return ""
@@ -78,13 +76,12 @@ def _runner():
         raise CosimError(f"cocotb is not installed: {error}") from error
     if shutil.which("verilator") is None:
         raise CosimError("verilator is not on PATH")
-    # the shared build machine allows two compile jobs
+    # two compile jobs, shared machine
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
     return cocotb_runner.get_runner("verilator")
 
 
 def build(build_dir=BUILD):
-    """Verilate the logic and its harness once into build_dir."""
     runner = _runner()
     runner.build(sources=[ROOT / source for source in SOURCES], hdl_toplevel=TOP, build_dir=build_dir,
                  build_args=["-Wno-fatal", "-Wno-lint", "-Wno-style"], timescale=("1ps", "1ps"), always=True)
@@ -95,7 +92,6 @@ def build(build_dir=BUILD):
 
 
 def make_model(params_json, seed=1, pattern=7, impairments=None, skew_ui=0.0):
-    """The bit model that a training runs against, the odd instant moved by skew_ui."""
     from sevrx import model
     params = model.Params.load(params_json)
     if isinstance(impairments, dict):
@@ -115,51 +111,36 @@ def _impairments_dict(impairments):
             "main_cursor_v": impairments.main_cursor_v}
 
 
-def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None, max_cycles=MAX_CYCLES,
-          record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
-    """Train the RTL from reset around a BitModel in folder.
-
-    Returns status ("done" or "fail"), fail_code ("" or, for example,
-    "rail:offset:e:+" or "timeout:adapt"), the codes on the lane pins when
-    training ended, core_cycles from the CYCLES register, errors, a trace of
-    every change of codes, states as [cycle, state] at every change of the
-    sequencer state and, with record_words, the words that the core took on
-    each edge. writes maps a core cycle to a list of (address, value) bus
-    writes that land on that cycle's edge, and reads lists registers read over
-    the bus at the end. Raises CosimError when the simulation cannot run or
-    ends without a result.
-    """
+def run_job(test_module, job, folder, build_dir=BUILD):
     binary = Path(build_dir) / TOP
     if not binary.is_file():
         raise CosimError(f"{binary} is missing; run make rtl first")
-    params_json = Path(params_json).resolve()
-    if not params_json.is_file():
-        raise CosimError(f"no characterisation at {params_json}")
+
+    # folder and job file
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     result_path = folder / "result.json"
     if result_path.exists():
         result_path.unlink()
-    job = {"params": str(params_json), "seed": int(seed), "pattern": int(pattern),
-           "impairments": _impairments_dict(impairments),
-           "writes": {str(cycle): [[int(a), int(v)] for a, v in entries] for cycle, entries in (writes or {}).items()},
-           "max_cycles": int(max_cycles), "record_words": bool(record_words), "stop": bool(stop),
-           "reads": [int(address) for address in reads], "skew_ui": float(skew_ui), "result": str(result_path)}
-    (folder / "job.json").write_text(json.dumps(job))
+    job_path = folder / "job.json"
+    job_path.write_text(json.dumps(dict(job, result=str(result_path))))
 
+    # The runner hands its own sys.path to the simulator as PYTHONPATH, so the
+    # test modules in bench/logic and the sevrx package must be on it.
     runner = _runner()
-    environment = {"SEVRX_COSIM_JOB": str(folder / "job.json")}
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
     for entry in (str(ROOT), str(ROOT / "bench/logic")):
         if entry not in sys.path:
             sys.path.append(entry)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir, test_dir=folder,
-                    extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+        runner.test(test_module=test_module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir,
+                    test_dir=folder, extra_env={"SEVRX_COSIM_JOB": str(job_path)},
+                    results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
     except SystemExit as error:
         raise CosimError(f"the simulation failed to start: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # result checks
     if not result_path.is_file():
         raise CosimError(f"the simulation wrote no result; see {folder / 'sim.log'}")
     result = json.loads(result_path.read_text())
@@ -167,6 +148,26 @@ def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None,
         raise CosimError(f"the simulation failed: {result['error']}")
     result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return result
+
+
+def train(params_json, folder, seed=1, impairments=None, pattern=7, writes=None, max_cycles=MAX_CYCLES,
+          record_words=False, stop=True, reads=(), skew_ui=0.0, build_dir=BUILD):
+    """Train the RTL from reset around a BitModel in folder.
+
+    writes maps a core cycle to the (address, value) bus writes that land on
+    its edge, and reads lists registers read over the bus at the end. The
+    result is written by bench/logic/closed_loop.py, with fail_code "" when
+    training is done (else, for example, "rail:offset:e:+" or "timeout:adapt").
+    """
+    params_json = Path(params_json).resolve()
+    if not params_json.is_file():
+        raise CosimError(f"no characterisation at {params_json}")
+    job = {"params": str(params_json), "seed": int(seed), "pattern": int(pattern),
+           "impairments": _impairments_dict(impairments),
+           "writes": {str(cycle): [[int(a), int(v)] for a, v in entries] for cycle, entries in (writes or {}).items()},
+           "max_cycles": int(max_cycles), "record_words": bool(record_words), "stop": bool(stop),
+           "reads": [int(address) for address in reads], "skew_ui": float(skew_ui)}
+    return run_job(TEST_MODULE, job, folder, build_dir)
 
 
 def main(argv=None):
