@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 from sevrx import twin
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/rtl"
 TOP = "sevrx_logic_tb"
 SOURCES = ["rtl/sevrx_regs_pkg.sv", "rtl/reset_sync.sv", "rtl/clkdiv.sv", "rtl/gearbox.sv", "rtl/regs.sv",

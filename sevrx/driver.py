@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sevrx import cosim, model, twin
+from sevrx.sim.constants import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build/driver/libsevrx_train.so"
 PARAMS = {corner: ROOT / f"bench/logic/params_{corner}.json" for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")}
 CORE_HZ = 375e6
