@@ -102,7 +102,7 @@ The lane at ss_hot
 
 With the junction areas, ``signoff sim signoff/sevrx.toml lane --corner
 ss_hot`` stopped in its characterisation, because the clocked-loop deck of
-``sevrx/characterise.py`` ends too soon for the later clock edges (see
+``sevrx/characterise/loop.py`` ends too soon for the later clock edges (see
 ``doc/failures/junction_loop_window.rst``). The loop itself toggled cleanly.
 Run on a copy of this commit with ``LOOP_STOP`` at 1.1 ns, the lane passes:
 

@@ -489,8 +489,9 @@ its slicer input from a replica of the same summer, so its delay even improves
 (50.5 ps against 52.9 ps at ss_hot). The bit model is built from the step
 response through the summer, so its eye shrinks with the gain. Training still
 completes at every corner, but the eye height at 1e-12 misses its limit
-everywhere. Every model row is held at all four corners, so this fault reruns
-the model bench four times. The lane was not run with it.
+everywhere. The fault is judged on its own row, ``model_eye_height_ss_hot``,
+which holds the same figure at ss_hot alone, so it reruns the model bench
+once. The lane was not run with it.
 
 Note that the threshold bench stops with failed measurements under the summer
 fault, because the weaker summer cannot be ramped out to +L at codes 40 and 64.
@@ -516,7 +517,7 @@ of the project with and without each patch, at each corner, before the
 junction areas. In the ``signoff run`` on commit 9266347, with the junction
 areas, signoff's own faults check caught all four faults. The input bench
 takes about 2 CPU-s a corner, so the pad fault adds under 10 CPU-s to a CI run.
-The summer fault adds the four model runs, about 12 CPU minutes.
+The summer fault adds one model run at ss_hot, about 4 CPU minutes.
 
 14 Gb/s and per-path taps
 -------------------------

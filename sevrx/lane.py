@@ -22,8 +22,7 @@ DEMUX_BITS = 16
 LATENCY_GUARD = 2
 ERROR_MARGIN = 0.015
 
-# Margin scan: sampling instants moved in 1 ps steps up to 0.75 UI either way,
-# far enough that an eye centred off its instant still closes inside the scan.
+# margin scan, 0.75 UI either way
 SCAN_STEP = 1e-12
 SCAN_POINTS = 62
 
@@ -31,7 +30,7 @@ SEEDS = {"victim": 1, "a1": 37, "a2": 101}
 
 LANE_SOURCES = ["spice/rx_path.sp", "spice/h1_wires.sp", "spice/demux.sp", "spice/rx_lane.sp"]
 
-# codes that the logic trains; the lane sets each path's polarity itself
+# codes the logic trains
 TRAINED = ("h1", "h2", "offset", "level", "trim_data", "trim_error")
 
 
@@ -64,7 +63,6 @@ def deck_text(corner, stimulus, save, data_file):
              f".include {corner.netlist}"]
     lines += [f".include {ROOT / path}" for path in LANE_SOURCES] + [f".include {path}" for path in link.SOURCES]
 
-    # supplies, bias current and control
     # The supply node is not called vdd, because ngspice renamed an instance's node vdd
     # after the parameter vdd on the behavioural lane and cut the lane off its supply.
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u", "Vcal cal 0 0",
@@ -135,6 +133,8 @@ def words(time, data, vdd, t_from):
 def run_lane(corner, wires=1.0):
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_self = resource.getrusage(resource.RUSAGE_SELF)
+
+    # training on the bit model
     trained = model_bench.train(corner, wires, fast=False)
     params = trained.params
     instant = trained.phase
@@ -142,19 +142,22 @@ def run_lane(corner, wires=1.0):
                              polarity=polarity)
              for path, polarity in (("e", 0), ("o", 1))}
 
+    # patterns
     flight_bits = int(np.ceil(instant / UI))
     latency_guess = flight_bits + DEMUX_BITS
     count = START_BITS + 127
     victim = prbs.prbs(7, count, SEEDS["victim"])
     aggressors = [prbs.prbs(7, count, SEEDS["a1"]), prbs.prbs(9, count, SEEDS["a2"])]
 
-    # first even sample lands on the first bit's chosen instant
+    # first even sample on the first bit
     t_data = 0.4e-9
     t_clock = t_data + instant - params.insertion["e"] - params.aperture["e"]
     while t_clock < 50e-12:
         t_clock += 2 * UI
     t_stop = t_data + instant + (count + DEMUX_BITS + LATENCY_GUARD) * UI
     stimulus = Stimulus(victim, aggressors, t_data, t_clock, t_stop, codes=codes, wires=wires)
+
+    # transistor run
     save = ["v(xlane.ck_e)", "v(xlane.ck_o)", "v(clk_word)", "i(vdd)"]
     save += [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
     for path in "eo":
@@ -165,7 +168,7 @@ def run_lane(corner, wires=1.0):
     time = data["time"]
     vdd = corner.vdd
 
-    # recovered words against the sent bits
+    # words against the sent bits
     first_arrival = t_data + instant
     edges, streams = words(time, data, vdd, first_arrival)
     launched = launch.launch_window(time, data["v(clk_word)"], {name: data[f"v({name})"] for name in launch.OUTPUTS},
@@ -176,7 +179,7 @@ def run_lane(corner, wires=1.0):
     offset = found_alignment.latency_bits - START_BITS
     checked = found_alignment.bits
 
-    # slicer-input eye at each path's own sampling instant, and the error slicers against it
+    # eyes and error slicers
     heights = {}
     model_heights = {}
     lane_instants = {}
@@ -213,14 +216,14 @@ def run_lane(corner, wires=1.0):
     _, worst = eye.worse_path(heights)
     _, narrowest = eye.worse_path(widths)
 
-    # the model's noiseless eye with the same bits, codes and sampling instants
+    # model eye on the same bits
     twin = model.BitModel(params, lane_instants, noise=False)
     modelled, _ = twin.summer_values({path: vars(codes[path]) for path in "eo"}, victim, aggressors)
     for path in "eo":
         model_heights[path] = eye.inner_eye_height(modelled[samples[path]], victim[samples[path]])
     agreement = eye.agreement_pct(model_heights, heights)
 
-    # supply energy and summer common mode over the compared bits
+    # energy and common mode
     t_first = t_data + instant + START_BITS * UI
     per_bit = energy.energy_per_bit(time, data["i(vdd)"], vdd, t_first, t_first + checked * UI, checked)
     window = (time >= t_first) & (time <= t_first + checked * UI)
@@ -229,6 +232,7 @@ def run_lane(corner, wires=1.0):
         middle = (data[path_node(path, "sum_p")] + data[path_node(path, "sum_n")])[window] / 2
         common[path] = float(np.trapezoid(middle, time[window]) / np.ptp(time[window]))
 
+    # figures
     cpu_end = resource.getrusage(resource.RUSAGE_SELF)
     cpu_lane = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
     cpu = cpu_lane + (cpu_end.ru_utime + cpu_end.ru_stime) - (cpu_self.ru_utime + cpu_self.ru_stime)
@@ -276,7 +280,7 @@ def run_lane(corner, wires=1.0):
 def latency_in_bits(offset, edges, t_data):
     """Bits from a bit's launch at the transmitter to the clk_word edge that delivers it."""
     first_word = edges[0]
-    # received index i = sent index + offset; bit i sits in word i // 8
+    # received bit i = sent bit i - offset, in word i // 8
     launches = []
     for received in range(8, 8 * min(len(edges), 20)):
         sent = received - offset

@@ -83,7 +83,7 @@ def figures(trained, folder):
         "jitter_ps_rms": JITTER_RMS * 1e12,
     }
 
-    # stretch rate, trained by the same RTL on the model at that rate
+    # 14 Gb/s training and eye
     fast = train_on(trained.fast, folder, FAST_SUFFIX)
     found["training_14g_done"] = int(fast.result["status"] == "done")
     found["training_14g_us"] = fast.training_us

@@ -4,15 +4,14 @@ import numpy as np
 
 from sevrx import tx
 from sevrx.characterise.receiver import (OUTPUT_STEP, PATH_SOURCES, CharacteriseError, check_solver, code_levels,
-                                             deck_header, receiver_lines)
+                                         deck_header, receiver_lines)
 from sevrx.characterise import responses
 from sevrx.sim import link
 from sevrx.sim.codes import CODE_PINS
 from sevrx.sim.constants import TAP_TOP
 from sevrx.sim.deck import operating_point, read_figures, read_run, run_deck, with_nodeset
 
-# A step is the transmitter's drive going from rest to a one: 0.5 V open
-# circuit, which is +250 mV differential into a matched load.
+# transmitter step, +250 mV into 100 ohm
 TX_EDGE = 20e-12
 TX_LEVEL = 0.5
 
@@ -30,7 +29,7 @@ STEP_LENGTH = 3.2e-9
 # arrival and is zero ahead of it.
 STEP_QUIET = 0.5e-9
 ARRIVAL_CHECK = 50e-12
-# quiet time after the probes, for the last code change to settle
+# settling after the probes
 STEP_LEAD = 0.3e-9
 # Code pins switch over 40 ps, because sharper edges stall the 4 ps time
 # step. Against 2 ps and 10 ps edges at ff_cold, no pulse cursor moved by
@@ -52,7 +51,7 @@ LAST_STEP_SHARE = 0.02
 PROBE_CODES = (-63, -21, 21, 63)
 LEVEL_SETTINGS = ((32, 0), (96, 0), (96, 1))
 
-# front end: code probes and the step responses
+# probes and steps
 
 def probe_phases():
     """Tap and level codes of the probe phases, as (tag, codes of one path).
@@ -119,21 +118,20 @@ def front_deck(corner, data_file, wires=1.0):
     lines += receiver_lines(corner)
     lines += phase_sources(corner, phases, PHASE_LENGTH)
 
-    # one clock pulse in the second phase, then the slicers stay in reset
+    # one clock pulse, second phase
     vdd = corner.vdd
     rise = PHASE_LENGTH + 20e-12
     pulse = "PWL(0 0 {0:.4f}p 0 {1:.4f}p {4:.4f} {2:.4f}p {4:.4f} {3:.4f}p 0)".format(
         rise * 1e12, (rise + 15e-12) * 1e12, (rise + 45e-12) * 1e12, (rise + 60e-12) * 1e12, vdd)
     lines += [f"Vcke ck_e 0 {pulse}", f"Vcko ck_o 0 {pulse}"]
 
-    # transmitters at zero differential through the operating point
+    # transmitters at rest through the op
     drives = {"v": step_points(starts["victim"]), "a1": step_points(starts["a1"]), "a2": step_points(starts["a2"])}
     lines += link.link_lines(drives, ac_victim=True)
     # KLU breaks .noise, so the noise run needs the Sparse solver
     lines += [".option rshunt=1e9", ".option sparse"]
 
-    # steps, then the noise of everything ahead of the slicers at the
-    # operating point, where every code is zero and the clocks are low
+    # steps, then noise at the operating point
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {t_stop:.4e} 0 {STEP_MAX_TIME_STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -148,6 +146,8 @@ def front_deck(corner, data_file, wires=1.0):
 def measure_front(corner, wires=1.0):
     """DAC LSBs, summer common mode, y0, the three step responses and the front end's noise."""
     vdd = corner.vdd
+
+    # run
     text, phases, starts, t_stop = front_deck(corner, "front.dat", wires)
     log = run_deck(corner, with_nodeset(text, operating_point(corner, text, "front_op")), "front")
     check_solver(log)
@@ -159,6 +159,7 @@ def measure_front(corner, wires=1.0):
         return dict(zip([tag for tag, _ in phases],
                         responses.phase_means(time, expression, len(phases), PHASE_LENGTH, PHASE_TAIL)))
 
+    # DAC steps and common mode
     summer = {path: data[f"v(xp{path}.sum_p)"] - data[f"v(xp{path}.sum_n)"] for path in "eo"}
     lsb = {"h1": {}, "h2": {}, "offset": {}, "level": {}}
     common_mode = {}
@@ -184,11 +185,13 @@ def measure_front(corner, wires=1.0):
         common_mode[path] = (data[f"v(xp{path}.sum_p)"][0] + data[f"v(xp{path}.sum_n)"][0]) / 2
     y0 = float(means(summer["e"])["base"])
 
-    # A step that still moves at its end would leak into the next one, so each
-    # tail is held against the victim's settled step.
+    # step responses
     steps = {name: responses.step_response(time, summer["e"], starts[name], window, quiet=STEP_QUIET)
              for name, window in STEP_WINDOWS}
     scale = abs(float(steps["victim"][-1]))
+
+    # A step that still moves at its end would leak into the next one, so each
+    # tail is held against the victim's settled step.
     drift = {}
     for name, window in STEP_WINDOWS:
         drift[name] = responses.tail_drift(steps[name], scale)

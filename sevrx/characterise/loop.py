@@ -6,12 +6,12 @@ import numpy as np
 
 from sevrx import tx, waves
 from sevrx.characterise.receiver import (LOOP_MAX_TIME_STEP, OUTPUT_STEP, PATH_SOURCES, CharacteriseError, code_levels, deck_header,
-                                             receiver_lines)
+                                         receiver_lines)
 from sevrx.characterise.responses import edge_delays, integration_times, settled_fraction
 from sevrx.sim.constants import CLOCK_EDGE, SKEW, TAP_TOP, UI
 from sevrx.sim.deck import clock_points
 
-# stretch rate of the model; the skew stays 5% of its UI
+# stretch rate, skew 5% of its UI
 FAST_RATE = 14e9
 FAST_UI = 1.0 / FAST_RATE
 FAST_SKEW = SKEW / UI * FAST_UI
@@ -79,7 +79,7 @@ def loop_deck(corner, data_file, wires=1.0, fast=True):
         for pin, level in code_levels(h1=code).items():
             lines.append(f"V{pin}_{path} {pin}_{path} 0 {vdd * level:.4f}")
 
-    # bench clock through 50 ohm, odd leg late by the skew, at the lane rate and then the stretch rate
+    # bench clock, lane rate then stretch rate
     for leg, delay, fast_delay, invert in (("p", 0.0, 0.0, False), ("n", SKEW, FAST_SKEW, True)):
         points = clock_points(LOOP_CLOCK, LOOP_STOP, vdd, None, delay, invert)
         if fast:
@@ -98,6 +98,8 @@ def loop_deck(corner, data_file, wires=1.0, fast=True):
         lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in (flop, f"{flop}_b")]
     lines.append("xdivide_3g ck_e rst clk_3g clk_3g_b supply 0 div2")
     lines += [f"c{node} {node} 0 {{0.15f*cfac}}" for node in ("clk_3g", "clk_3g_b", "rst")]
+
+    # transient
     lines.append(".option rshunt=1e9")
     lines += [".control", "set num_threads=1",
               f"tran {OUTPUT_STEP:.0e} {FAST_STOP if fast else LOOP_STOP:.4e} 0 {LOOP_MAX_TIME_STEP:.0e}",
@@ -117,6 +119,8 @@ def loop_timing(loop, rate, vdd, aperture, drop):
     data = between(loop, rate.start, rate.stop)
     time = data["time"]
     ui = rate.ui
+
+    # clock insertion
     source_rises = {"e": waves.crossings(time, data["v(ckp_src)"], vdd / 2),
                     "o": waves.crossings(time, data["v(ckn_src)"], vdd / 2)}
     insertion = {}
@@ -128,11 +132,13 @@ def loop_timing(loop, rate, vdd, aperture, drop):
             raise CharacteriseError(f"ck_{path} rose {clock_rises[path].size} times after the warm-up")
         insertion[path] = float(np.mean(edge_delays(source_rises[path], clock_rises[path])))
 
+    # slicer integration
     integration = shortest({path: float(np.mean(integration_times(time, data[f"v(ck_{path})"],
                                                                     data[f"v(xp{path}.ds_b)"],
                                                                     data[f"v(xp{path}.dr_b)"], vdd, drop, ui)))
                             for path in "eo"})
 
+    # h1 settling at the other path's instants
     settled = {}
     for path in "eo":
         other = "o" if path == "e" else "e"

@@ -11,7 +11,7 @@ import numpy as np
 from sevrx import slicer_noise
 from sevrx.characterise.front import STEP_WINDOWS, STEP_LENGTH, measure_front
 from sevrx.characterise.loop import (FAST_RATE, FAST_SKEW, FAST_STOP, FAST_UI, LOOP_STOP, RATES, loop_deck,
-                                         loop_nodes, loop_timing)
+                                     loop_nodes, loop_timing)
 from sevrx.characterise.receiver import OUTPUT_STEP, CharacteriseError
 from sevrx.characterise.responses import fit_lsb, held, pulse_response
 from sevrx.characterise.slicers import SLICER_LEVEL, common_reach, mean_gm, measure_slicers
@@ -58,6 +58,7 @@ def characterise_with_checks(corner, conditions=None, wires=1.0, fast=True):
     alone = measure_slicers(corner, cm)
     points, aperture, found = alone["points"], alone["aperture"], alone["gm"]
     input_device, others = alone["input_device"], alone["others"]
+    # trim LSBs and reach
     trim_lsb = {}
     reach = {}
     for kind in ("data", "error"):
@@ -80,6 +81,7 @@ def characterise_with_checks(corner, conditions=None, wires=1.0, fast=True):
         return {"front_end": front["noise"], "slicer": slicer_rms,
                 "total": float(np.hypot(front["noise"], slicer_rms))}
 
+    # parameter file
     lane = timing["lane"]
     result = {
         "generator": f"{GENERATOR} (corner {corner.name})",
@@ -100,6 +102,7 @@ def characterise_with_checks(corner, conditions=None, wires=1.0, fast=True):
         "slicer_point_v": {path: {"data": points["data_nominal"], "error": points["error_nominal"]}
                            for path in "eo"},
     }
+    # check figures
     extra = {"summer_cm_v": cm,
              "level_pol_ratio": max(front["level_ratio"].values(), key=lambda ratio: abs(ratio + 1)),
              "gm_input_s": gm["gm_input"], "gm_others_s": gm["gm_others"], "integration_s": lane["integration"],

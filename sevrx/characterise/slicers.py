@@ -14,7 +14,7 @@ SLICER_LEVEL = 64
 SEARCH_SPANS = {"data": (-0.2, 0.2), "error": (-0.1, 0.35)}
 SEARCH_STEPS = 8
 APERTURE_AMPLITUDE = 0.01
-# step times searched for the aperture, from the first clock rise at the source
+# aperture search, from the first clock rise
 APERTURE_SPAN = (0.0, 100e-12)
 APERTURE_EDGE = 5e-12
 SLICER_CLOCK = 50e-12
@@ -60,7 +60,7 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
     level = " ".join("supply" if (SLICER_LEVEL >> bit) & 1 else "0" for bit in range(7))
     level_zero = " ".join(["0"] * 7)
 
-    # two clock buffers from one bench clock, each ck_e driving its own slicers
+    # three clock buffers on one bench clock
     for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
         points = clock_points(SLICER_CLOCK, SLICER_STOP, vdd, None, delay, invert)
         lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
@@ -69,12 +69,14 @@ def slicer_deck(corner, common_mode, levels, step_time, data_file):
                   f"xclk{buffer} cki{buffer}_p cki{buffer}_n ck_{buffer} cko_{buffer} supply 0 clkbuf",
                   f"cck_{buffer} ck_{buffer} 0 {{0.5f*cfac}}"]
 
+    # trim slicers and the aperture slicer
     slicers = [(name, kind, code, f"{levels[name] / 2:.6f}") for name, kind, code in trim_slicers()]
     start = step_time - APERTURE_EDGE / 2
     step = (f"PWL(0 {-APERTURE_AMPLITUDE / 2:.6f} {start * 1e12:.4f}p {-APERTURE_AMPLITUDE / 2:.6f} "
             f"{(start + APERTURE_EDGE) * 1e12:.4f}p {APERTURE_AMPLITUDE / 2:.6f})")
     slicers.append(("aperture", "data", TRIM_CENTRE, step))
     clocks = {name: "ck_a" if index < 4 else "ck_b" for index, (name, *_) in enumerate(slicers)}
+    # nominal slicers on ck_c
     for name, kind, code in nominal_slicers():
         slicers.append((name, kind, code, f"{levels[name] / 2:.6f}"))
         clocks[name] = "ck_c"
@@ -115,6 +117,7 @@ def slicer_search(corner, common_mode):
     high = {name: span[1] for name, span in spans.items()}
     edges = []
     nodeset = None
+    # bisection, every slicer at once
     for _ in range(SEARCH_STEPS):
         middle = {name: (low[name] + high[name]) / 2 for name in low}
         text, nodes = slicer_deck(corner, common_mode, middle, SLICER_CLOCK + middle["aperture"], "slicer.dat")
@@ -139,6 +142,7 @@ def slicer_search(corner, common_mode):
             else:
                 low[name] = middle[name]
 
+    # switching points
     points = {}
     for name in low:
         span = spans[name]
@@ -217,6 +221,7 @@ def gm_deck(corner, common_mode, devices, pmos=None):
     trim = " ".join("supply" if (TRIM_CENTRE >> bit) & 1 else "0" for bit in range(TRIM_BITS))
     for name in ("xstart", "xend"):
         lines.append(f"{name} in in vcm_ref vcm_ref {trim} ck s_b r_b supply 0 slicer")
+    # gm at both ends of integration
     lines += [".control", "set num_threads=1", "op"]
     if pmos:
         lines += [f"let pmos_vth = @n.xstart.{pmos}[vth]", 'echo "pmos_vth = $&pmos_vth"']
