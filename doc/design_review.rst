@@ -219,8 +219,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
    * - 30
      - The lane and the model bench each characterised the same corner in one run, and numpy ran a BLAS thread on every core, which took as much CPU as the arithmetic.
      - medium
-     - The characterisation is cached under ``build/characterisation``, keyed by every file and setting that it reads, with a lock so that two benches compute it once. Every sevrx process keeps BLAS to one thread.
-     - ``tests/test_charcache.py``; ``characterisation_cached`` printed by both benches
+     - Every sevrx process keeps BLAS to one thread. The characterisation was cached under ``build/characterisation`` so that two benches computed it once; the cache was taken out again (row 43).
+     - The CPU time that each bench prints
    * - 31
      - The 14 Gb/s eye reused the 12 Gb/s h1 settling and chose its codes from the pulse response, and the shared-tap comparison averaged the per-path codes instead of training them.
      - low
@@ -301,3 +301,13 @@ static timing run. Its findings are numbered on from the last round.
      - low
      - The force fields are 7 bits, like the codes, and a forced -64 is taken as -63.
      - The proof ``rails`` with no assumption on forces (``doc/proofs.rst``)
+   * - 43
+     - Benches shared results. The lane and model benches of one run shared each corner's characterisation through a content-keyed cache in ``build/characterisation``, so a model figure could come from another bench's process, and the key was a hand-kept list of source files that a new import escaped.
+     - medium
+     - No cache (row 30 is withdrawn). Each bench characterises its own blocks at its own corner in its own run folder, and the lane benches stop the clocked loop after its 12 Gb/s part. The decks stand on one low package, ``sevrx/sim``, with no import cycle.
+     - The CPU time that each bench prints, which now counts its characterisation; ``tests/test_model_bench.py`` (every train characterises)
+   * - 44
+     - The benches other than the flow took about 170 CPU minutes of CI: the offset bench 73 with the channel and transmitters in every seed's deck, the threshold bench 25, and the lane benches 69 with 8 spare bits each and the 14 Gb/s half of the characterisation.
+     - high
+     - The cuts of ``doc/failures/ci_budget.rst`` (attempt 4): an offset deck without the parts that cal isolates, the threshold and offset searches by bisection, the lane with 127 compared bits and no spare, and the summer fault on a model row at ss_hot alone.
+     - The CPU time of each bench and of the whole ``.ci/run`` on a clean clone
