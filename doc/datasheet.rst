@@ -133,6 +133,14 @@ the agreement row is the bit model's noiseless summer output with the same
 victim and aggressor bits, the same codes and each path's sampling instant as
 measured in the lane. The lane runs at a 3 ps maximum time step.
 
+The bench now sends 143 bits, 16 start-up bits and 127 compared, and stops
+two bits after the latency that it expects for the last one, with no spare
+bits. Rerun at tt with ``signoff sim`` on commit e7e4c12 against the bench
+of 151 bits, every eye figure, code, error count and the sampling phase came
+out the same. The energy a bit moved by 0.02% and the model agreement by
+0.0001 points, because their windows now end at the 127th bit, and the bench
+took 678 CPU-s with its own characterisation of 185 CPU-s.
+
 ================================ ======== ======== ======== ======== =====================
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
 ================================ ======== ======== ======== ======== =====================
