@@ -136,10 +136,11 @@ measured in the lane. The lane runs at a 3 ps maximum time step.
 The bench now sends 143 bits, 16 start-up bits and 127 compared, and stops
 two bits after the latency that it expects for the last one, with no spare
 bits. Rerun at tt with ``signoff sim`` on commit e7e4c12 against the bench
-of 151 bits, every eye figure, code, error count and the sampling phase came
-out the same. The energy a bit moved by 0.02% and the model agreement by
-0.0001 points, because their windows now end at the 127th bit, and the bench
-took 678 CPU-s with its own characterisation of 185 CPU-s.
+of 151 bits, the lane's eye heights and widths, the codes, the error counts
+and the sampling phase came out the same. The model eye moved by 0.003 mV, the
+energy a bit by 0.02%, the summer common mode by 15 uV and the earliest
+launch by 0.08 ps, because the pattern now ends after the 143rd bit. The
+bench took 678 CPU-s, 185 of them in its own characterisation.
 
 ================================ ======== ======== ======== ======== =====================
 Figure                           tt       ss_hot   ss_cold  ff_cold  Limit
