@@ -7,11 +7,12 @@
 * level code bits, polarity, error trim bits and the ramp of the summer input
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 polarity=0
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=1
-.param ramp_start=0 ramp_stop=0
-.param ramp_begin=150p decisions=10
+.param clock_delay=100p ramp_begin=150p segment=8
+.param level0=0 level1=0 level2=0 level3=0 level4=0 level5=0 level6=0 level7=0 level8=0
 .csparam ui={ui}
-.csparam decisions={decisions}
+.csparam clock_delay={clock_delay}
 .csparam ramp_begin={ramp_begin}
+.csparam segment={segment}
 
 vdd vdd 0 {vdd}
 iref vdd iref 100u
@@ -19,8 +20,8 @@ xbias iref vb_ctle vb_sum vb_tap vcm_ref vdd 0 bias
 .include ../spice/rx_path.sp
 
 * bench clock legs through 50 ohm into the clock buffers
-vckp ckp_s 0 pulse(0 {vdd} 100p 15p 15p {ui-15p} {2*ui})
-vckn ckn_s 0 pulse({vdd} 0 100p 15p 15p {ui-15p} {2*ui})
+vckp ckp_s 0 pulse(0 {vdd} {clock_delay} 15p 15p {ui-15p} {2*ui})
+vckn ckn_s 0 pulse({vdd} 0 {clock_delay} 15p 15p {ui-15p} {2*ui})
 rckp ckp_s ckp {50*rfac}
 rckn ckn_s ckn {50*rfac}
 xclk ckp ckn ck_e ck_o vdd 0 clkbuf
@@ -29,8 +30,11 @@ ccko ck_o 0 {0.5f*cfac}
 * Summer input: a slow differential ramp about the CTLE output level, behind
 * the CTLE's own output resistance. A ramp held at zero is the cal zero.
 vcmin cm_in 0 {0.74*vdd}
-vramp ramp 0 dc 0 pwl(0 {ramp_start} {ramp_begin} {ramp_start}
-+ {ramp_begin+decisions*2*ui} {ramp_stop} {ramp_begin+(decisions+1)*2*ui} {ramp_stop})
+vramp ramp 0 dc 0 pwl(0 {level0} {ramp_begin} {level0}
++ {ramp_begin+1*segment*2*ui} {level1} {ramp_begin+2*segment*2*ui} {level2}
++ {ramp_begin+3*segment*2*ui} {level3} {ramp_begin+4*segment*2*ui} {level4}
++ {ramp_begin+5*segment*2*ui} {level5} {ramp_begin+6*segment*2*ui} {level6}
++ {ramp_begin+7*segment*2*ui} {level7} {ramp_begin+8*segment*2*ui} {level8})
 einp drive_p cm_in ramp 0 0.5
 einn drive_n cm_in ramp 0 -0.5
 rinp drive_p in_p {120*rfac}
@@ -79,6 +83,7 @@ cte5 te5 0 {0.15f*cfac}
 .control
 set num_threads=1
 set failed = 0
+save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
 
 * LSB from th_p - th_n at codes 0 and 64, polarity low
 op
@@ -99,6 +104,11 @@ let level = v(ramp)
 let half = v(vdd)[0]/2
 set half = $&half
 set transfer = $curplot
+
+* Decision n is taken at edge n and held by the latch until edge n+1. It is
+* read 12 ps before the bench clock of edge n+1 starts to rise, where the
+* transient is paused to look at it: a pause restarts the integration, and
+* one inside a clock edge moves the later decisions.
 
 * Error trim with cal asserted: level 0 and the summer input at zero. As in
 * the logic, a majority of ones raises the trim code by one and a majority
@@ -125,9 +135,14 @@ repeat 8
       let bit = bit + 1
     end
     reset
+    delete all
+    save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
+    let t_read = clock_delay + 5*2*ui - 12p
+    stop when time > $&t_read
     let tstop = ramp_begin + 6*2*ui
     tran 0.5p $&tstop 0 2p
     meas tran first_edge when v(ck_e)=$half rise=1
+    set first_edge = $&first_edge
     let t_edge = first_edge + 2*ui
     let diff = v(xpath.sum_p) - v(xpath.sum_n)
     meas tran zero find diff at=$&t_edge
@@ -135,8 +150,8 @@ repeat 8
     let sum = 0
     let n = 1
     while n < 5
-      let t_held = first_edge + (n + 1)*2*ui - 2p
-      meas tran decision find v(e) at=$&t_held
+      let t_read = clock_delay + (n + 1)*2*ui - 12p
+      meas tran decision find v(e) at=$&t_read
       let sum = sum - 1
       if decision > $half
         let sum = sum + 2
@@ -196,52 +211,75 @@ set lower = $&lower
 let upper = lower + 1
 set upper = $&upper
 
-* Each run ramps the summer output upwards across the cal zero plus s L lsb,
-* first over window mV either side of it and then over the band that the
-* first ramp found, widened by margin mV below and reach mV above. In the
-* band the decisions may alternate, so the switching point is the middle of
-* the first and the last turn from 0 to 1. Runs 1 and 2 find the switching
-* points of the last two trim codes at level 0, and the trim ends on the one
-* nearer the cal zero, as the logic's vote does.
+* Each run ramps the summer output upwards across the cal zero plus s L lsb
+* in steps of 0.35 mV a clock. In the band the decisions may alternate, so
+* the switching point is the middle of the first and the last turn from 0 to
+* 1. The ramp stops once the slicer has decided 1 twice running after a turn,
+* because above the band a decision of 1 is followed by another and no turn
+* can follow. Each ramp starts a little below the band that the runs before
+* it predict: the level 0 point near the cal zero, the upper trim code about
+* one trim step above the lower, +64 at 64 lsb from the level 0 point, -64
+* mirrored about the level 0 point, and the two at code 40 on the line
+* through the two at 64. A ramp that opens on a one, or turns on its first
+* step, may have started inside the band, so it is run again from 3 mV lower
+* and then from window mV below the expected point. A ramp never reaches
+* beyond window + reach mV above the expected point. Runs 1 and 2 find the
+* switching points of the last two trim codes at level 0, and the trim ends
+* on the one nearer the cal zero, as the logic's vote does.
+set step = 0.35m
 set window = 8m
-set margin = 0.3m
 set reach = 1.5m
 set worst = 0
+set band_top = 0
 foreach run 1 2 3 4 5 6
+  setplot $transfer
   if $run = 1
     set tag = trim_lower
     set code = 0
     set sign = 1
     set trim = $lower
+    let start = $cal_zero - 2.1m
   end
   if $run = 2
     set tag = trim_upper
     set code = 0
     set sign = 1
     set trim = $upper
+    let start = $cal_zero + 1e-3*$point_trim_lower + 2.3m
   end
   if $run = 3
     set tag = pos64
     set code = 64
     set sign = 1
     set trim = $chosen
+    let start = $cal_zero + 1e-3*$point_chosen + 64*$lsb - 0.8m
   end
   if $run = 4
-    set tag = pos40
-    set code = 40
-    set sign = 1
-  end
-  if $run = 5
-    set tag = neg40
-    set code = 40
-    set sign = -1
-  end
-  if $run = 6
     set tag = neg64
     set code = 64
     set sign = -1
+    let start = $cal_zero + 1e-3*(2*$point_chosen - $point_pos64) - 2.6m
   end
-  setplot $transfer
+  if $run > 4
+    let centre = ($point_pos64 + $point_neg64)/2
+    let swing = ($point_pos64 - $point_neg64)*40/128
+    let spread = $band_top/2
+    if spread < 0.35
+      let spread = 0.35
+    end
+  end
+  if $run = 5
+    set tag = pos40
+    set code = 40
+    set sign = 1
+    let start = $cal_zero + 1e-3*(centre + swing - spread) - 0.9m
+  end
+  if $run = 6
+    set tag = neg40
+    set code = 40
+    set sign = -1
+    let start = $cal_zero + 1e-3*(centre - swing - spread) - 0.9m
+  end
   let bit = 0
   while bit < 7
     let value = floor($code/2^bit) % 2
@@ -258,79 +296,140 @@ foreach run 1 2 3 4 5 6
   alterparam polarity = $&pol
   let expected = $sign*$code*$lsb
   set expected = $&expected
-  let low = $cal_zero + expected - $window
-  let high = $cal_zero + expected + $window
-  set low = $&low
-  set high = $&high
-  set found = 1
+  let floor_start = $cal_zero + expected - $window
+  set floor_start = $&floor_start
+  let top = $cal_zero + expected + $window + $reach
+  set top = $&top
+  if $failed = 1
+    let start = $floor_start
+  end
+  set start = $&start
+  set found = 0
+  set attempt = 1
+  set ramping = 1
   let step_mv = 0
   let band_mv = 0
   let point_mv = 999
 
-  foreach pass 1 2
-    if $found = 1
+  repeat 3
+    if $ramping = 1
       setplot $transfer
-      meas dc start find level when out=$low
-      meas dc stop find level when out=$high
-      alterparam ramp_start = $&start
-      alterparam ramp_stop = $&stop
+      let total = ceil(($top - $start)/$step)
+      if total > 8*segment
+        let total = 8*segment
+      end
+      set total = $&total
+      let knot = 0
+      while knot < 9
+        let target = $start + knot*segment*$step
+        if target > $top
+          let target = $top
+        end
+        meas dc ramp_level find level when out=$&target
+        alterparam level$&knot = $&ramp_level
+        let knot = knot + 1
+      end
       reset
-      let tstop = ramp_begin + (decisions + 1)*2*ui
+      delete all
+      save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
+      let t_read = clock_delay + 2*ui - 12p
+      stop when time > $&t_read
+      let tstop = clock_delay + ($total + 2)*2*ui
       tran 0.5p $&tstop 0 2p
-      let diff = v(xpath.sum_p) - v(xpath.sum_n)
-      let th = v(xpath.th_p) - v(xpath.th_n)
-      meas tran first_edge when v(ck_e)=$half rise=1
 
-      * Decision n is taken at edge n and held by the latch until edge n+1.
       let n = 0
       let turns = 0
+      let first_turn = 0
       let opening = 0
       let prior = 0
       let previous = 0
-      let total = decisions + 1
-      while n < total
-        let t_edge = first_edge + n*2*ui
-        let t_held = t_edge + 2*ui - 2p
+      let reading = 1
+      while reading > 0
+        let diff = v(xpath.sum_p) - v(xpath.sum_n)
+        let t_edge = $first_edge + n*2*ui
+        let t_read = clock_delay + (n + 1)*2*ui - 12p
         meas tran sample find diff at=$&t_edge
-        meas tran decision find v(e) at=$&t_held
+        meas tran decision find v(e) at=$&t_read
         let taken = 0
         if decision > $half
           let taken = 1
         end
         if n = 0
           let opening = taken
+          if taken = 1
+            let reading = 0
+          end
         else
           if taken > prior
             if turns = 0
               let first_below = previous
               let first_above = sample
+              let first_turn = n
             end
             let last_below = previous
             let last_above = sample
             let turns = turns + 1
           end
+          if turns > 0 & taken = 1 & prior = 1
+            let reading = 0
+          end
+          if n >= $total
+            let reading = 0
+          end
         end
         let previous = sample
         let prior = taken
-        let n = n + 1
+        if reading > 0
+          let n = n + 1
+          let t_read = clock_delay + (n + 1)*2*ui - 12p
+          delete all
+          stop when time > $&t_read
+          resume
+        end
+      end
+
+      set ramping = 0
+      let early = opening
+      if first_turn = 1
+        let early = 1
+      end
+      if early = 1
+        if $attempt < 3
+          set ramping = 1
+          let next = $start - 3m
+          if $attempt = 2
+            if $floor_start < next
+              let next = $floor_start
+            end
+          end
+          set start = $&next
+          let count = $attempt + 1
+          set attempt = $&count
+        end
       end
 
       * A ramp that opens on a one or ends on a zero has not crossed the
       * switching point, and the run fails.
-      if opening = 1
-        set found = 0
-      end
-      if prior = 0
-        set found = 0
-      end
-      if $found = 1
-        let low = first_below - $margin
-        let high = last_above + $reach
-        set low = $&low
-        set high = $&high
-        let step_mv = 1e3*(first_above - first_below)
-        let band_mv = 1e3*(last_below + last_above - first_below - first_above)/2
-        let point_mv = 1e3*((first_below + first_above + last_below + last_above)/4 - $cal_zero)
+      if $ramping = 0
+        set found = 1
+        if opening = 1
+          set found = 0
+        end
+        if prior = 0
+          set found = 0
+        end
+        let th = v(xpath.th_p) - v(xpath.th_n)
+        let t_last = $first_edge + n*2*ui
+        if n = 0
+          let t_last = $first_edge + 2*ui
+        end
+        meas tran th_run avg th from=$first_edge to=$&t_last
+        let th_mv = 1e3*th_run
+        if $found = 1
+          let step_mv = 1e3*(first_above - first_below)
+          let band_mv = 1e3*(last_below + last_above - first_below - first_above)/2
+          let point_mv = 1e3*((first_below + first_above + last_below + last_above)/4 - $cal_zero)
+        end
       end
     end
   end
@@ -341,11 +440,11 @@ foreach run 1 2 3 4 5 6
     let err_mv = 999
   else
     let err_mv = point_mv - 1e3*$expected
+    if band_mv > $band_top
+      set band_top = $&band_mv
+    end
   end
   let expected_mv = 1e3*$expected
-  let t_last = first_edge + total*2*ui - 2p
-  meas tran th_run avg th from=$&first_edge to=$&t_last
-  let th_mv = 1e3*th_run
   echo "threshold_{$tag}_mv = $&point_mv"
   echo "band_{$tag}_mv = $&band_mv"
   set point_$tag = $&point_mv
@@ -363,6 +462,7 @@ foreach run 1 2 3 4 5 6
       set chosen = $lower
       let residual = $point_trim_lower
     end
+    set point_chosen = $&residual
     echo "error_trim_lower = $lower"
     echo "error_trim = $chosen"
     echo "error_trim_residual_mv = $&residual"
