@@ -4,7 +4,7 @@
 .param ui=83.33p
 .option rshunt=1e9
 
-* level code bits, polarity, error trim bits and the ramp of the summer input
+* codes, trim and ramp knots
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 polarity=0
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=1
 .param clock_delay=100p ramp_begin=150p segment=8
@@ -19,7 +19,7 @@ iref vdd iref 100u
 xbias iref vb_ctle vb_sum vb_tap vcm_ref vdd 0 bias
 .include ../spice/rx_path.sp
 
-* bench clock legs through 50 ohm into the clock buffers
+* bench clock through 50 ohm
 vckp ckp_s 0 pulse(0 {vdd} {clock_delay} 15p 15p {ui-15p} {2*ui})
 vckn ckn_s 0 pulse({vdd} 0 {clock_delay} 15p 15p {ui-15p} {2*ui})
 rckp ckp_s ckp {50*rfac}
@@ -27,8 +27,9 @@ rckn ckn_s ckn {50*rfac}
 xclk ckp ckn ck_e ck_o vdd 0 clkbuf
 ccko ck_o 0 {0.5f*cfac}
 
-* Summer input: a slow differential ramp about the CTLE output level, behind
-* the CTLE's own output resistance. A ramp held at zero is the cal zero.
+* The ramp has a knot every segment clocks, each placed on the summer
+* transfer, so that the summer output steps evenly although the summer
+* compresses at +-L.
 vcmin cm_in 0 {0.74*vdd}
 vramp ramp 0 dc 0 pwl(0 {level0} {ramp_begin} {level0}
 + {ramp_begin+1*segment*2*ui} {level1} {ramp_begin+2*segment*2*ui} {level2}
@@ -56,7 +57,7 @@ vt3 te3 0 {t3*vdd}
 vt4 te4 0 {t4*vdd}
 vt5 te5 0 {t5*vdd}
 
-* even path, taps at zero with the h1 steering held, data trim at its centre
+* even path, taps at zero
 xpath in_p in_n ck_e vdd 0 q_h1 q_h1b d e
 + 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0
@@ -66,7 +67,7 @@ xpath in_p in_n ck_e vdd 0 q_h1 q_h1b d e
 + te0 te1 te2 te3 te4 te5
 + vb_sum vb_tap vcm_ref vdd 0 rx_path
 
-* h1 wires to the other path, demux inputs
+* h1 wires and demux inputs
 cqh1 q_h1 0 {2f*cfac}
 cqh1b q_h1b 0 {2f*cfac}
 cd d 0 {1f*cfac}
@@ -83,9 +84,11 @@ cte5 te5 0 {0.15f*cfac}
 .control
 set num_threads=1
 set failed = 0
+
+* probed nodes only
 save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
 
-* LSB from th_p - th_n at codes 0 and 64, polarity low
+* LSB from codes 0 and 64
 op
 let th_zero = v(xpath.th_p) - v(xpath.th_n)
 set th_zero = $&th_zero
@@ -97,7 +100,7 @@ let lsb_mv = 1e3*lsb
 set lsb = $&lsb
 echo "level_lsb_mv = $&lsb_mv"
 
-* summer transfer with the clock at rest
+* summer transfer, clock at rest
 dc vramp -0.3 0.3 5m
 let out = v(xpath.sum_p) - v(xpath.sum_n)
 let level = v(ramp)
@@ -105,19 +108,13 @@ let half = v(vdd)[0]/2
 set half = $&half
 set transfer = $curplot
 
-* Decision n is taken at edge n and held by the latch until edge n+1. It is
-* read 12 ps before the bench clock of edge n+1 starts to rise, where the
-* transient is paused to look at it: a pause restarts the integration, and
-* one inside a clock edge moves the later decisions.
+* Decision n is read 12 ps before the bench clock of edge n+1 rises, and the
+* transient is paused there to read it. A pause restarts the integration, so
+* one inside a clock edge would move the later decisions.
 
-* Error trim with cal asserted: level 0 and the summer input at zero. As in
-* the logic, a majority of ones raises the trim code by one and a majority
-* of zeros lowers it until the vote turns over, and a tied vote ends the trim
-* at once. Each code gets the votes of clocks 1 to 4, after the latch has left
-* its operating point. Near its switching point the slicer remembers its last
-* decision by up to 0.7 mV and alternates, which ties the vote as noise does
-* on the lane. The summer output at clock 1 is the cal zero, and every
-* switching point below is taken from it.
+* Error trim vote at level 0 with the ramp at zero, clocks 1 to 4 a code, as
+* the logic runs it. Near its switching point the slicer remembers its last
+* decision and alternates, which ties the vote, and a tie ends the trim.
 alterparam b6 = 0
 reset
 set trim = 32
@@ -127,6 +124,7 @@ set walked = 0
 set balanced = 0
 repeat 8
   if $walking = 1
+    * trim code
     setplot $transfer
     let bit = 0
     while bit < 6
@@ -141,12 +139,15 @@ repeat 8
     stop when time > $&t_read
     let tstop = ramp_begin + 6*2*ui
     tran 0.5p $&tstop 0 2p
+
+    * cal zero at clock 1
     meas tran first_edge when v(ck_e)=$half rise=1
     set first_edge = $&first_edge
     let t_edge = first_edge + 2*ui
     let diff = v(xpath.sum_p) - v(xpath.sum_n)
     meas tran zero find diff at=$&t_edge
     set cal_zero = $&zero
+
     let sum = 0
     let n = 1
     while n < 5
@@ -158,6 +159,8 @@ repeat 8
       end
       let n = n + 1
     end
+
+    * step, turn over or tie
     let vote = 0
     if sum > 0
       let vote = 1
@@ -195,6 +198,7 @@ end
 if $walking = 1
   set failed = 1
 end
+
 echo "error_trim_walk = $walked"
 let zero_mv = 1e3*$cal_zero
 echo "cal_zero_mv = $&zero_mv"
@@ -211,27 +215,22 @@ set lower = $&lower
 let upper = lower + 1
 set upper = $&upper
 
-* Each run ramps the summer output upwards across the cal zero plus s L lsb
-* in steps of 0.35 mV a clock. In the band the decisions may alternate, so
-* the switching point is the middle of the first and the last turn from 0 to
-* 1. The ramp stops once the slicer has decided 1 twice running after a turn,
-* because above the band a decision of 1 is followed by another and no turn
-* can follow. Each ramp starts a little below the band that the runs before
-* it predict: the level 0 point near the cal zero, the upper trim code about
-* one trim step above the lower, +64 at 64 lsb from the level 0 point, -64
-* mirrored about the level 0 point, and the two at code 40 on the line
-* through the two at 64. A ramp that opens on a one, or turns on its first
-* step, may have started inside the band, so it is run again from 3 mV lower
-* and then from window mV below the expected point. A ramp never reaches
-* beyond window + reach mV above the expected point. Runs 1 and 2 find the
-* switching points of the last two trim codes at level 0, and the trim ends
-* on the one nearer the cal zero, as the logic's vote does.
+* One rising ramp for each switching point. Inside the band the decisions
+* alternate, so the point is the middle of the first and the last turn from 0
+* to 1, and the ramp stops after two decisions of 1 in a row past a turn,
+* because above the band a 1 is always followed by another. Each ramp starts
+* just below the band that the runs before it predict. One that opens on a 1
+* or turns at its first step may have started inside the band, so it runs
+* again from 3 mV lower and then from the bottom of the window. The margins
+* under the predicted bands cover the spread of the four corners.
 set step = 0.35m
 set window = 8m
 set reach = 1.5m
 set worst = 0
 set band_top = 0
 foreach run 1 2 3 4 5 6
+
+  * level 0 at the last two trim codes
   setplot $transfer
   if $run = 1
     set tag = trim_lower
@@ -247,6 +246,8 @@ foreach run 1 2 3 4 5 6
     set trim = $upper
     let start = $cal_zero + 1e-3*$point_trim_lower + 2.3m
   end
+
+  * +64 and its mirror about level 0
   if $run = 3
     set tag = pos64
     set code = 64
@@ -260,6 +261,8 @@ foreach run 1 2 3 4 5 6
     set sign = -1
     let start = $cal_zero + 1e-3*(2*$point_chosen - $point_pos64) - 2.6m
   end
+
+  * code 40 on the line through +-64
   if $run > 4
     let centre = ($point_pos64 + $point_neg64)/2
     let swing = ($point_pos64 - $point_neg64)*40/128
@@ -280,6 +283,8 @@ foreach run 1 2 3 4 5 6
     set sign = -1
     let start = $cal_zero + 1e-3*(centre - swing - spread) - 0.9m
   end
+
+  * code, trim and polarity
   let bit = 0
   while bit < 7
     let value = floor($code/2^bit) % 2
@@ -294,6 +299,8 @@ foreach run 1 2 3 4 5 6
   end
   let pol = (1 - $sign)/2
   alterparam polarity = $&pol
+
+  * window about the expected point
   let expected = $sign*$code*$lsb
   set expected = $&expected
   let floor_start = $cal_zero + expected - $window
@@ -313,6 +320,8 @@ foreach run 1 2 3 4 5 6
 
   repeat 3
     if $ramping = 1
+
+      * ramp knots
       setplot $transfer
       let total = ceil(($top - $start)/$step)
       if total > 8*segment
@@ -329,6 +338,7 @@ foreach run 1 2 3 4 5 6
         alterparam level$&knot = $&ramp_level
         let knot = knot + 1
       end
+
       reset
       delete all
       save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
@@ -337,6 +347,7 @@ foreach run 1 2 3 4 5 6
       let tstop = clock_delay + ($total + 2)*2*ui
       tran 0.5p $&tstop 0 2p
 
+      * one decision a clock
       let n = 0
       let turns = 0
       let first_turn = 0
@@ -370,6 +381,8 @@ foreach run 1 2 3 4 5 6
             let last_above = sample
             let turns = turns + 1
           end
+
+          * past the band
           if turns > 0 & taken = 1 & prior = 1
             let reading = 0
           end
@@ -388,6 +401,7 @@ foreach run 1 2 3 4 5 6
         end
       end
 
+      * run again from lower
       set ramping = 0
       let early = opening
       if first_turn = 1
@@ -408,8 +422,7 @@ foreach run 1 2 3 4 5 6
         end
       end
 
-      * A ramp that opens on a one or ends on a zero has not crossed the
-      * switching point, and the run fails.
+      * fails if opened on 1 or ended on 0
       if $ramping = 0
         set found = 1
         if opening = 1
@@ -451,7 +464,7 @@ foreach run 1 2 3 4 5 6
   set step_$tag = $&step_mv
 
   if $run = 2
-    * the nearer of the two trim codes, and what it leaves at the cal zero
+    * nearer trim code
     set chosen = $upper
     let residual = $point_trim_upper
     if abs($point_trim_lower) < abs($point_trim_upper)
@@ -478,10 +491,7 @@ foreach run 1 2 3 4 5 6
   end
 end
 
-* The mean of a code's two switching points is what the trim left of the
-* slicer's own offset, and half their difference over L lsb is the gain of
-* the threshold pair against the input pair. Switching points are printed
-* from the cal zero.
+* offset and gain at +-L
 let offset_64 = ($point_pos64 + $point_neg64)/2
 let offset_40 = ($point_pos40 + $point_neg40)/2
 let gain_64 = 100*(($point_pos64 - $point_neg64)/(2e3*64*$lsb) - 1)
