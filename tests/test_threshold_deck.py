@@ -75,8 +75,9 @@ def test_centred_slicer(tmp_path):
 
 
 def test_trim_walks_down_and_keeps_the_nearer_code(tmp_path):
-    # codes 32 and 31 switch above the cal zero and 30 below it, at -1.75 and
-    # 1.55 mV, so the walk takes two steps and the trim ends on 31
+    # codes 32 and 31 switch above the cal zero (4.85 and 1.55 mV) and 30
+    # below it (-1.75 mV), so the walk takes two steps down and the trim ends
+    # on 31, the nearer of the last two
     cell = dict(CENTRED, gain_t=1.03, offset=4.85, offset_l=0.5, band=0)
     figures, _ = run_deck(tmp_path / "walk", cell)
     assert figures["error_trim_walk"] == 2
