@@ -88,25 +88,28 @@ set failed = 0
 * probed nodes only
 save v(xpath.th_p) v(xpath.th_n) v(xpath.sum_p) v(xpath.sum_n) v(ramp) v(vdd) v(ck_e) v(e)
 
-* LSB from codes 0 and 64
+* threshold at code 0
 op
 let th_zero = v(xpath.th_p) - v(xpath.th_n)
 set th_zero = $&th_zero
+
+* summer transfer at code 64, clock at rest
 alterparam b6 = 1
 reset
-op
-let lsb = (v(xpath.th_p) - v(xpath.th_n) - $th_zero)/64
-let lsb_mv = 1e3*lsb
-set lsb = $&lsb
-echo "level_lsb_mv = $&lsb_mv"
-
-* summer transfer, clock at rest
-dc vramp -0.3 0.3 5m
+dc vramp -0.3 0.3 10m
 let out = v(xpath.sum_p) - v(xpath.sum_n)
 let level = v(ramp)
 let half = v(vdd)[0]/2
 set half = $&half
 set transfer = $curplot
+
+* LSB from codes 0 and 64
+let th = v(xpath.th_p) - v(xpath.th_n)
+meas dc th_64 find th at=0
+let lsb = (th_64 - $th_zero)/64
+let lsb_mv = 1e3*lsb
+set lsb = $&lsb
+echo "level_lsb_mv = $&lsb_mv"
 
 * Decision n is read 12 ps before the bench clock of edge n+1 rises, and the
 * transient is paused there to read it. A pause restarts the integration, so
@@ -237,14 +240,14 @@ foreach run 1 2 3 4 5 6
     set code = 0
     set sign = 1
     set trim = $lower
-    let start = $cal_zero - 2.1m
+    let start = $cal_zero - 1.7m
   end
   if $run = 2
     set tag = trim_upper
     set code = 0
     set sign = 1
     set trim = $upper
-    let start = $cal_zero + 1e-3*$point_trim_lower + 2.3m
+    let start = $cal_zero + 1e-3*$point_trim_lower + 2.5m
   end
 
   * +64 and its mirror about level 0
@@ -253,7 +256,7 @@ foreach run 1 2 3 4 5 6
     set code = 64
     set sign = 1
     set trim = $chosen
-    let start = $cal_zero + 1e-3*$point_chosen + 64*$lsb - 0.8m
+    let start = $cal_zero + 1e-3*$point_chosen + 64*$lsb - 0.4m
   end
   if $run = 4
     set tag = neg64
@@ -275,13 +278,13 @@ foreach run 1 2 3 4 5 6
     set tag = pos40
     set code = 40
     set sign = 1
-    let start = $cal_zero + 1e-3*(centre + swing - spread) - 0.9m
+    let start = $cal_zero + 1e-3*(centre + swing - spread) - 0.7m
   end
   if $run = 6
     set tag = neg40
     set code = 40
     set sign = -1
-    let start = $cal_zero + 1e-3*(centre - swing - spread) - 0.9m
+    let start = $cal_zero + 1e-3*(centre - swing - spread) - 0.7m
   end
 
   * code, trim and polarity

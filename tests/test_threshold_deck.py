@@ -89,10 +89,10 @@ def test_trim_walks_down_and_keeps_the_nearer_code(tmp_path):
 
 
 def test_trim_walks_up_and_a_ramp_turning_at_once_runs_again(tmp_path):
-    # code 32 switches 1.6 mV below the cal zero and 33 above it. The level 0
+    # code 32 switches 1.2 mV below the cal zero and 33 above it. The level 0
     # ramp starts 0.1 mV under the band, so it turns on its first step and
     # runs again from 3 mV lower.
-    cell = dict(CENTRED, offset=-1.6)
+    cell = dict(CENTRED, offset=-1.2)
     figures, output = run_deck(tmp_path / "walk_up", cell)
     assert figures["error_trim_walk"] == 1
     assert figures["error_trim_lower"] == 32 and figures["error_trim"] == 32
