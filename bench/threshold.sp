@@ -226,7 +226,7 @@ set upper = $&upper
 * or turns at its first step may have started inside the band, so it runs
 * again from 3 mV lower and then from the bottom of the window. The margins
 * under the predicted bands cover the spread of the four corners.
-set step = 0.35m
+set step = 0.33m
 set window = 8m
 set reach = 1.5m
 set worst = 0

@@ -71,7 +71,7 @@ def test_centred_slicer(tmp_path):
     assert figures["error_neg64_mv"] == pytest.approx(-worst, abs=0.35)
     assert figures["threshold_gain_64_pct"] == pytest.approx(2.0, abs=0.3)
     assert figures["slicer_offset_64_mv"] == pytest.approx(-0.3, abs=0.35)
-    assert 0.3 < figures["threshold_step_mv"] <= 0.36
+    assert 0.3 < figures["threshold_step_mv"] <= 0.34
 
 
 def test_trim_walks_down_and_keeps_the_nearer_code(tmp_path):
