@@ -42,10 +42,32 @@ The bench now runs the logic's trim first. With cal asserted (level 0 and the
 summer input at zero) each code gets the vote of four clocks, the code moves
 one step toward a majority until the vote turns over or ties, and the trim
 ends on whichever of its last two codes switches nearer the cal zero. Every
-switching point is then found with a coarse ramp and a second ramp over the
-band it found (0.3 to 0.4 mV a clock), and taken as the middle of the first
-and the last turn from 0 to 1. Points are measured from the cal zero, and the
-band width of each is printed.
+switching point is then found with a rising ramp of 0.33 mV a clock, and taken
+as the middle of the first and the last turn from 0 to 1. Points are measured
+from the cal zero, and the band width of each is printed.
+
+Each ramp starts just below the band that the runs before it predict. The
+lower trim code is looked for near the cal zero, the upper one a trim step
+above it, +64 at 64 LSB above the level 0 point, -64 mirrored about that
+point, and code 40 on the line through the two points at 64. Above the band a
+decision of 1 is always followed by another, so the ramp stops after two of
+them in a row past a turn. A ramp that opens on a 1, or turns at its first
+step, may have started inside the band, and it runs again from 3 mV lower and
+then from 8 mV below the expected point. The transient is paused at every
+clock to read the decision, 12 ps before the bench clock rises, because a
+pause inside a clock edge restarts the integration there and moves the later
+decisions.
+
+The first trimmed bench bracketed each point with a coarse ramp over ±8 mV
+before a fine ramp over the band it found, and took about 2.6 times the CPU
+time when the two ran side by side. At the four corners the single ramp moves
+every switching point by 0.29 mV or less, within one ramp step. The band
+widths move by up to 0.68 mV, because the last turn in a band can fall two
+samples short of its top, and a band narrower than two steps may show or not
+depending on where the samples land. At ff_hot_low_rc12 the first trimmed
+bench failed on the upper trim code, whose decisions still alternated at the
+end of its fine ramp. The single ramp finds it, and that crossing misses the
+row at 6.46 mV, as ss_hot_rc08 does at 6.90 mV.
 
 The characterisation now measures the data and error slicers' switching points
 at code 32 and level 0 on a clock buffer of their own, and the bit model
@@ -59,11 +81,11 @@ both paths, the codes nearest to cancelling them with steps of 3.2 and
 
 The row is now met at every corner, from ``signoff sim`` on the schematics:
 
-======== ============= ==============
-Corner   first bench   trimmed bench
-======== ============= ==============
-tt       3.97 mV       2.41 mV
-ss_hot   5.31 mV       3.97 mV
-ss_cold  2.32 mV       2.21 mV
-ff_cold  4.98 mV       1.64 mV
-======== ============= ==============
+======== ============= ============== ==============
+Corner   first bench   trimmed bench  single ramp
+======== ============= ============== ==============
+tt       3.97 mV       2.41 mV        2.31 mV
+ss_hot   5.31 mV       3.97 mV        4.03 mV
+ss_cold  2.32 mV       2.21 mV        2.18 mV
+ff_cold  4.98 mV       1.64 mV        1.54 mV
+======== ============= ============== ==============
