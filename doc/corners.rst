@@ -297,6 +297,13 @@ four switching points at the chosen trim, which is the lower code, are 5.15,
 2.54, -3.70 and -6.57 mV off at +64, +40, -40 and -64 codes, with 5.7% of
 excess gain. Each run took 345 to 375 CPU-s.
 
+The threshold bench with one ramp a switching point (commit 7e390b9) was run
+at ss_hot_rc08 and ff_hot_low_rc12 with ``signoff sim``. At ss_hot_rc08 it
+gave 6.90 mV against 6.84, with no switching point moved by more than 0.13 mV.
+At ff_hot_low_rc12 its ramps start below the predicted band and run until the
+band is passed, so it completes, at 6.46 mV. The other crossings were not
+rerun with it.
+
 Bit model
 ~~~~~~~~~
 

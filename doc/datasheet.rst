@@ -390,11 +390,15 @@ as the logic does, with cal asserted (level 0 and the summer input at zero).
 Each code gets the vote of four clocks and the code steps toward the majority
 until the vote turns over or ties, and the trim then ends on whichever of its
 last two codes switches nearer the cal zero. It then ramps the summer output
-slowly upwards across +L and -L at codes 40 and 64, once coarsely and once in
-steps of 0.3 to 0.4 mV a clock. Near its switching point the slicer
-remembers its last decision and alternates on a fixed input, so the switching
-point is taken as the middle of the first and the last turn from 0 to 1,
-measured from the cal zero.
+slowly upwards across +L and -L at codes 40 and 64, in steps of 0.33 mV a
+clock, each ramp starting just below the band that the bench's earlier runs
+predict and stopping two decisions past it. Near its switching point the
+slicer remembers its last decision and alternates on a fixed input, so the
+switching point is taken as the middle of the first and the last turn from 0
+to 1, measured from the cal zero. The figures below are from the earlier bench
+with a coarse and a fine ramp for each point. The single ramp moved every
+switching point by 0.29 mV or less at the four corners, and the bench now
+takes 83 to 109 CPU-s a corner (``doc/failures/error_threshold.rst``).
 
 =============================================== ======== ======== ======== ======== ==============
 Figure                                          tt       ss_hot   ss_cold  ff_cold  Limit
