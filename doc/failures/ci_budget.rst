@@ -191,3 +191,37 @@ driver                               12
 
 The flow is still the largest item and 58 CPU minutes over its share, and
 the run is 79 over the budget.
+
+Attempt 4
+---------
+
+The fourth round takes out the characterisation cache, because benches must
+not share results, and cuts each bench to what it must simulate. Every bench
+that needs the bit model now characterises its own corner, so the lane and
+lane_wires2x benches pay for their characterisation again, and the model
+bench pays for its own at every corner. Each figure below is from ``signoff
+sim`` of one bench at one corner, side by side with at most seven other
+single-thread jobs on the machine.
+
+The lane benches stop the characterisation's clocked loop at the end of its
+12 Gb/s part, and the lane sends 143 bits (16 start-up bits and 127 compared)
+and stops two bits after the latency that it expects for the last one, where
+it used to send 8 spare bits and run 8 more. At tt the lane took 678 CPU-s,
+185 of them in its own characterisation, against 535 CPU-s for the bench of
+151 bits with the characterisation read from the cache. The transient alone
+went from about 525 to 493 CPU-s. Its parameter file equals the model bench's
+at tt in every entry, and its figures are listed in the datasheet. lane_wires2x
+at ss_hot took 578 CPU-s.
+
+The model bench at tt took 238 CPU-s against 236 for the bench with the cache,
+which characterised in that run too, and its figures were the same to the last
+digit. The planted summer fault now has its own row,
+``model_eye_height_ss_hot``, which holds the model's eye at ss_hot alone, so
+the fault reruns the model bench once instead of four times. With the fault
+the row read 13.8 mV against its 30 mV, in 176 seconds.
+
+The threshold bench runs one ramp a switching point, which starts just below
+the band that its earlier runs predict and stops two decisions past it, in
+place of a coarse and a fine ramp (``error_threshold.rst``). Run side by side
+with the old deck, the four corners took 354 and 368 CPU-s in two runs against
+928, and every switching point moved by 0.29 mV or less.
