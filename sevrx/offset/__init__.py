@@ -1,0 +1,5 @@
+"""Offset bench: slicer offsets of the lane under fixed DELVTRAND seeds, before and after trim."""
+
+
+class OffsetError(RuntimeError):
+    pass

@@ -1,0 +1,5 @@
+import sys
+
+from sevrx.offset.bench import main
+
+sys.exit(main())

@@ -1,0 +1,103 @@
+"""The offset bench over its seeds at one corner, and its figures."""
+
+import argparse
+import resource
+import sys
+
+from sevrx.offset import OffsetError
+from sevrx.offset.deck import PATHS
+from sevrx.offset.phases import measure_seed
+from sevrx.offset.searches import data_after_loop, reach_figures, sweep_trim, worst
+from sevrx.offset.session import Lane, SlicerBench
+from sevrx.sim.constants import ROOT
+from sevrx.sim.deck import Corner, SimError
+
+SEEDS = tuple(range(1, 9))
+
+
+def trim_transfer(corner, cycles=400):
+    """Switching point of the nominal slicer at every trim code, and how many reads came late."""
+    bench = SlicerBench(corner, cycles)
+    try:
+        return sweep_trim(bench.decide), bench.late
+    finally:
+        bench.close()
+
+
+def summarise(results, reach):
+    """Figures of the bench from each seed's result and the trim sweep, in mV where a voltage."""
+    figures = {"trim_reach_low_mv": reach["low"] * 1e3, "trim_reach_high_mv": reach["high"] * 1e3,
+               "trim_step_max_mv": reach["step_max"] * 1e3, "trim_step_min_mv": reach["step_min"] * 1e3}
+    own, after_loop, lsbs = {}, {}, []
+    failures = open_brackets = cycles = 0
+    for seed, result in results.items():
+        for key, value in result["before"].items():
+            figures[f"offset_seed{seed}_{key}_mv"] = value * 1e3
+        for taps in ("idle", "mid"):
+            for key, value in result[taps].items():
+                own[f"seed{seed} {key} taps {taps}"] = value
+                figures[f"residual_seed{seed}_{key}_{taps}_mv"] = value * 1e3
+            for path in PATHS:
+                after_loop[f"seed{seed} data_{path} after the offset loop, taps {taps}"] = data_after_loop(
+                    result[taps][f"data_{path}"], result[taps][f"error_{path}"], result["lsb"][path])
+        lsbs += list(result["lsb"].values())
+        failures += result["trim_failures"]
+        open_brackets += result["open"]
+        cycles += result["cycles"]
+    own_name, own_value = worst(own)
+    loop_name, loop_value = worst(after_loop)
+    figures.update({
+        "residual_mv": max(abs(own_value), abs(loop_value)) * 1e3,
+        "residual_own_mv": abs(own_value) * 1e3,
+        "residual_after_loop_mv": abs(loop_value) * 1e3,
+        "samples": len(results),
+        "offset_lsb_mv": max(lsbs) * 1e3,
+        "trim_failures": failures,
+        "open_brackets": open_brackets,
+        "cycles": cycles,
+    })
+    return figures, own_name, loop_name
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def run_bench(corner, seeds=SEEDS, cycles=64):
+    before = cpu_seconds()
+    netlist = corner.netlist.read_text()
+    rx_path = (ROOT / "spice/rx_path.sp").read_text()
+    for path in (ROOT / "build/channel3.sp", ROOT / "bench/tx_model.sp"):
+        if not path.is_file():
+            raise OffsetError(f"missing {path}")
+    transfer, late = trim_transfer(corner)
+    reach = reach_figures(transfer)
+    results = {}
+    for seed in seeds:
+        lane = Lane(corner, seed, netlist, rx_path, cycles)
+        results[seed] = measure_seed(lane, transfer)
+    figures, own_name, loop_name = summarise(results, reach)
+    figures["late_decisions"] = late + sum(result["late"] for result in results.values())
+    figures["cpu_s"] = cpu_seconds() - before
+    return figures, own_name, loop_name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        figures, own_name, loop_name = run_bench(corner)
+    except (OffsetError, SimError, ValueError, OSError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"worst own residual: {own_name}")
+    print(f"worst data slicer after the offset loop: {loop_name}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

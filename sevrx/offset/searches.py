@@ -1,0 +1,190 @@
+"""Searches and fits of the offset bench, free of the simulator."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from sevrx.offset import OffsetError
+from sevrx.offset.deck import OFFSET_TOP, TRIM_BITS, TRIM_CENTRE
+
+
+def sar_probe(code, bit):
+    return code | (1 << bit)
+
+
+@dataclass
+class TrimSearch:
+    """The logic's trim as a bisection over the trim code.
+
+    A decision of +1 (summer output above the switching point) asks for a
+    higher code, because a higher code raises the switching point. The search
+    ends on the highest code that still decided +1, so the switching point
+    lies between that code and the next. rail is +1 or -1 when the code is
+    pinned at 63 or 0 with the decisions still one-sided.
+    """
+    bits: int = TRIM_BITS
+    code: int = 0
+    bit: int = TRIM_BITS - 1
+    rail: int = 0
+    done: bool = False
+    checking_zero: bool = False
+
+    def probe(self):
+        if self.checking_zero:
+            return 0
+        return sar_probe(self.code, self.bit)
+
+    def update(self, decision):
+        if decision not in (1, -1):
+            raise OffsetError(f"decision {decision} is not +1 or -1")
+        probe = self.probe()
+        if self.checking_zero:
+            self.rail = -1 if decision < 0 else 0
+            self.done = True
+            return
+        if decision > 0:
+            self.code = probe
+        if self.bit == 0:
+            top = 2 ** self.bits - 1
+            if self.code == top:
+                self.rail = 1
+                self.done = True
+            elif self.code == 0:
+                self.checking_zero = True
+            else:
+                self.done = True
+        else:
+            self.bit -= 1
+
+
+@dataclass
+class Bracket:
+    """Switching point of one slicer from (summer output, decision) pairs."""
+    below: float = -np.inf
+    above: float = np.inf
+    samples: list = field(default_factory=list)
+
+    def add(self, value, decision):
+        if decision not in (1, -1) or not np.isfinite(value):
+            raise OffsetError(f"sample {value} with decision {decision} is not usable")
+        self.samples.append((value, decision))
+        if decision > 0:
+            self.above = min(self.above, value)
+        else:
+            self.below = max(self.below, value)
+
+    def closed(self):
+        return np.isfinite(self.below) and np.isfinite(self.above)
+
+    def width(self):
+        return self.above - self.below
+
+    def point(self):
+        """Switching point: the middle of the bracket, or the middle of the overlap when decisions disagree."""
+        if not self.closed():
+            raise OffsetError("the switching point was not bracketed")
+        return 0.5 * (self.below + self.above)
+
+    def target(self, guess, spread):
+        """Summer output to probe next: the middle when closed, otherwise a widening step outward."""
+        if self.closed():
+            return self.point()
+        if np.isfinite(self.above):
+            return self.above - spread
+        if np.isfinite(self.below):
+            return self.below + spread
+        return guess
+
+
+def offset_code(reference, lsb, target):
+    """Offset code that puts the summer output nearest target; a positive code lowers the output."""
+    if not lsb > 0:
+        raise OffsetError(f"offset LSB {lsb} is not positive")
+    return int(np.clip(np.round((reference - target) / lsb), -OFFSET_TOP, OFFSET_TOP))
+
+
+def nearer(residual_low, residual_high):
+    """True when the upper of the last two trim codes leaves the smaller residual."""
+    return abs(residual_high) < abs(residual_low)
+
+
+def data_after_loop(data_residual, error_residual, offset_lsb):
+    """The data slicer's offset once the offset loop has centred the error slicer."""
+    return abs(data_residual - error_residual) + abs(offset_lsb)
+
+
+def worst(values):
+    """The entry with the largest magnitude, as (key, value)."""
+    if not values:
+        raise OffsetError("no residual to judge")
+    key = max(values, key=lambda name: abs(values[name]))
+    return key, values[key]
+
+
+def fit_reference(samples, offset, lsb=None):
+    """Summer output at the offset code offset, with the part that follows the latches fitted out.
+
+    samples: (value, offset code, h1 state, h2 state) with states +1 or -1 and
+    0 where the tap is idle. The offset LSB is fitted too unless it is given.
+    Returns (reference, offset LSB).
+    """
+    rows = np.array(samples, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != 4 or not np.all(np.isfinite(rows)):
+        raise OffsetError("the cal zero needs at least three complete samples")
+    values = rows[:, 0].copy()
+    columns = [np.ones(len(rows))]
+    if lsb is None:
+        columns.append(-(rows[:, 1] - offset))
+    else:
+        values += lsb * (rows[:, 1] - offset)
+    for index in (2, 3):
+        states = rows[:, index]
+        if np.any(states != 0) and np.ptp(states) == 0:
+            raise OffsetError("a tap state never changed, so the cal zero cannot be told from the tap")
+        # h1 and h2 can move in lock step; then one column carries both
+        if np.ptp(states) > 0 and np.linalg.matrix_rank(np.stack(columns + [states], 1)) == len(columns) + 1:
+            columns.append(states)
+    matrix = np.stack(columns, 1)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise OffsetError("the samples do not separate the offset code from the cal zero")
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return float(solution[0]), float(lsb if lsb is not None else solution[1])
+
+
+def sweep_trim(decide, codes=range(2 ** TRIM_BITS), resolution=0.5e-3, probes=16, first_spread=32e-3,
+               step_guess=3.5e-3):
+    """Switching point at every trim code from decide(code, volts) -> +1 or -1.
+
+    Each code starts from the last point plus the last step and bisects
+    until the bracket is no wider than resolution.
+    """
+    points = []
+    for code in codes:
+        if len(points) >= 2:
+            guess, spread = 2 * points[-1] - points[-2], resolution
+        elif points:
+            guess, spread = points[-1] + step_guess, resolution
+        else:
+            guess, spread = 0.0, first_spread
+        bracket = Bracket()
+        for _ in range(probes):
+            target = bracket.target(guess, spread)
+            if not bracket.closed():
+                spread *= 2
+            bracket.add(target, decide(code, target))
+            if bracket.closed() and bracket.width() <= resolution:
+                break
+        if not (bracket.closed() and bracket.width() <= resolution):
+            raise OffsetError(f"trim code {code} was not resolved in {probes} decisions")
+        points.append(bracket.point())
+    return np.array(points)
+
+
+def reach_figures(points):
+    """Reach below and above the centre code and the largest and smallest step, in volts."""
+    points = np.asarray(points, dtype=float)
+    if points.shape != (2 ** TRIM_BITS,) or not np.all(np.isfinite(points)):
+        raise OffsetError("the trim sweep needs one finite switching point for every code")
+    steps = np.diff(points)
+    return {"low": float(points[0] - points[TRIM_CENTRE]), "high": float(points[-1] - points[TRIM_CENTRE]),
+            "step_max": float(steps.max()), "step_min": float(steps.min())}

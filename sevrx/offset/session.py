@@ -1,0 +1,289 @@
+"""ngspice in pipe mode, stepped one decision at a time between the bench's code changes."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+
+from sevrx import tx
+from sevrx.offset import OffsetError
+from sevrx.offset.deck import CODE_FIELDS, PATHS, PERIOD, SLICERS, TRIM_CENTRE, deck_text, initial_codes, pin_levels
+from sevrx.sim.constants import CLOCK_EDGE, SKEW, STEP, UI
+from sevrx.sim.deck import clock_points
+
+# a decision is read this long after its clock edge, when the latch has settled
+READ_DELAY = 65e-12
+READ_LATEST = 125e-12
+LOOK_AHEAD = 8e-12
+FIRST_STOP = 0.05e-9
+# first guess of the clock insertion to the slicers, which each sample then measures
+INSERTION = 20e-12
+
+
+class Session:
+    """One ngspice in pipe mode, stepped from stop to stop."""
+
+    MARK = "@@offset@@"
+
+    def __init__(self, folder, deck_name, log_name):
+        self.folder = folder
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        self.log = open(folder / log_name, "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=environment, bufsize=1)
+        self.command(f"source {deck_name}")
+        self.time = 0.0
+        self.started = False
+
+    def command(self, text):
+        """Send commands and return their output lines; an ngspice error raises."""
+        self.log.write(text + "\n")
+        self.process.stdin.write(text + f"\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise OffsetError(f"ngspice ended during: {text.splitlines()[0]}")
+            if line.strip().endswith(self.MARK) and "echo" not in line:
+                break
+            lines.append(line.rstrip("\n"))
+        self.log.write("\n".join(lines) + "\n")
+        bad = [line for line in lines if re.search(r"\berror\b|fatal|timestep too small|aborted", line, re.I)]
+        if bad:
+            raise OffsetError(f"ngspice failed: {'; '.join(bad[:3])}")
+        return lines
+
+    def run_to(self, time, t_stop):
+        """Advance the transient to just past time."""
+        self.command("delete all")
+        self.command(f"stop when time > {time:.6e}")
+        if not self.started:
+            self.command(f"tran {STEP:.0e} {t_stop:.6e} 0 {STEP:.0e}")
+            self.started = True
+        else:
+            self.command("resume")
+        now = self.value("time[length(time)-1]")
+        if now < time:
+            raise OffsetError(f"the transient stopped at {now * 1e9:.4f} ns, short of {time * 1e9:.4f} ns")
+        self.time = now
+
+    def value(self, expression):
+        lines = self.command(f"print {expression}")
+        for line in lines:
+            match = re.match(r"\s*\S.*?=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                return float(match.group(1))
+        raise OffsetError(f"no value for {expression}: {' | '.join(lines[-3:])}")
+
+    def measure(self, name, text):
+        lines = self.command(f"meas tran {name} {text}")
+        for line in lines:
+            match = re.match(rf"\s*{name}\s*=\s*([-+0-9.eE]+)", line)
+            if match:
+                return float(match.group(1))
+        raise OffsetError(f"measure {name} failed: {' | '.join(lines[-3:])}")
+
+    def alter(self, source, volts):
+        self.command(f"alter {source} dc = {volts:.4f}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+# one seed on the transistors
+
+def resolved(level, half):
+    """A latch output far enough from mid-supply to count as a decision."""
+    return abs(level - half) > 0.6 * half
+
+
+def read_latches(session, edge, nodes, half, t_stop, latest):
+    """Latch levels after a clock edge, read again a little later while any is still moving.
+
+    A slicer that sees a fraction of a millivolt resolves late at the slow
+    corners, so the first read can catch its latch halfway. At latest the
+    levels are taken as they stand. Returns (levels, True when read at latest).
+    """
+    time = edge + READ_DELAY
+    while True:
+        session.run_to(time, t_stop)
+        levels = [session.value(f"{node}[length({node})-1]") for node in nodes]
+        if all(resolved(level, half) for level in levels):
+            return levels, False
+        if time >= latest:
+            return levels, True
+        time = min(time + 10e-12, latest)
+
+
+@dataclass
+class Sample:
+    value: float
+    decisions: dict
+    codes: dict
+    h1_state: int
+    h2_state: int
+    taps_moved: bool = False
+
+
+class Lane:
+    """The offset deck of one seed, stepped one sampling cycle at a time."""
+
+    PROBES = ["v(ck_e)", "v(ck_o)", "v(d_e)", "v(e_e)", "v(d_o)", "v(e_o)",
+              "v(xpe.sum_p)", "v(xpe.sum_n)", "v(xpo.sum_p)", "v(xpo.sum_n)"]
+
+    def __init__(self, corner, seed, netlist, rx_path, cycles):
+        self.corner = corner
+        self.half = corner.vdd / 2
+        self.t_clock = 0.1e-9
+        self.t_stop = FIRST_STOP + (cycles + 4) * PERIOD
+        text, self.devices = deck_text(corner, seed, netlist, rx_path, self.t_clock, self.t_stop)
+        text = text.replace("\n.end\n", "\n.save " + " ".join(self.PROBES) + "\n.end\n")
+        deck = f"offset_seed{seed}.sp"
+        (corner.folder / deck).write_text(text)
+        (corner.folder / ".spiceinit").write_text(
+            f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
+        self.codes = initial_codes()
+        self.late = 0
+        self.taps_moved = set()
+        self.cycles = 0
+        self.limit = cycles
+        # The first decision is taken on the first rising edge. The bench clock is low for a UI before
+        # it, so the slicers start from precharge, and with cal asserted the summer output starts at
+        # its operating point.
+        self.edge = {"e": self.t_clock + 0.5 * CLOCK_EDGE + INSERTION,
+                     "o": self.t_clock + UI + SKEW + 0.5 * CLOCK_EDGE + INSERTION}
+        try:
+            self.session.run_to(FIRST_STOP, self.t_stop)
+        except OffsetError:
+            self.session.close()
+            raise
+
+    def set(self, path, name, code):
+        if self.codes[path][name] == code:
+            return
+        if name in ("h1", "h2"):
+            self.taps_moved.add(path)
+        for pin, level in zip(CODE_FIELDS[name], pin_levels(name, code)):
+            self.session.alter(f"V{pin}_{path}", self.corner.vdd * level)
+        self.codes[path][name] = code
+
+    def sample(self, path):
+        """Decisions of one path at its next clock edge, and the summer output at that edge."""
+        edge = self.edge[path]
+        if self.session.time > edge - LOOK_AHEAD:
+            raise OffsetError(f"path {path} would be read {(self.session.time - edge) * 1e12:.1f} ps after its edge")
+        other = "o" if path == "e" else "e"
+        levels, late = read_latches(self.session, edge, [f"v({net}_{path})" for net in ("d", "e")], self.half,
+                                    self.t_stop, self.edge[other] - LOOK_AHEAD - 2e-12)
+        self.late += int(late)
+        found = self.session.measure(f"edge_{path}", f"when v(ck_{path})={self.half:.5f} rise=1 "
+                                     f"from={edge - 0.25 * PERIOD:.6e}")
+        if abs(found - edge) > 0.2 * PERIOD:
+            raise OffsetError(f"ck_{path} rose at {found * 1e12:.1f} ps, expected near {edge * 1e12:.1f} ps")
+        node = "xpe" if path == "e" else "xpo"
+        # read before the edge, so that the slicers' own kickback is not in it
+        at = found - LOOK_AHEAD
+        value = (self.session.measure(f"yp_{path}", f"find v({node}.sum_p) at={at:.6e}")
+                 - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
+        decisions = {slicer: 1 if level > self.half else -1 for slicer, level in zip(SLICERS, levels)}
+
+        # The tap states are the latches as they drive the taps at the sampling instant: the other
+        # path's newest decision (h1) and this path's last one (h2). A decision read back at its own
+        # edge can still be resolving at the slow corners, and one read wrong there puts twice a tap
+        # into the fit, so a sample whose latches have not settled is kept out of it.
+        across = self.session.measure(f"across_{path}", f"find v(d_{other}) at={at:.6e}")
+        own = self.session.measure(f"own_{path}", f"find v(d_{path}) at={at:.6e}")
+        settled = resolved(across, self.half) and resolved(own, self.half)
+        # the taps take longer than a cycle to turn on or off, so the first sample after is marked
+        result = Sample(value, decisions, dict(self.codes[path]), 1 if across > self.half else -1,
+                        1 if own > self.half else -1, path in self.taps_moved or not settled)
+        self.taps_moved.discard(path)
+        self.edge[path] = found + PERIOD
+        return result
+
+    def cycle(self, planner):
+        """One sampling cycle of both paths.
+
+        planner(path, sample) returns the codes for that path's next sample.
+        They are altered straight after the path's own decision, so each has
+        most of a cycle to settle before its next edge.
+        """
+        self.cycles += 1
+        if self.cycles > self.limit:
+            raise OffsetError(f"the seed needs more than {self.limit} cycles")
+        for path in PATHS:
+            sample = self.sample(path)
+            for name, code in planner(path, sample).items():
+                self.set(path, name, code)
+
+    def close(self):
+        self.session.close()
+
+
+class SlicerBench:
+    """One nominal slicer loaded by its latch, driven through the summer's load resistance."""
+
+    def __init__(self, corner, cycles):
+        self.corner = corner
+        self.half = corner.vdd / 2
+        self.t_clock = 0.1e-9
+        self.t_stop = 0.3e-9 + (cycles + 4) * PERIOD
+        self.cycles = 0
+        self.limit = cycles
+        lines = [f"* sevrx slicer trim sweep at {corner.name}", f".include {corner.header}",
+                 ".param wires=1", f".include {corner.netlist}",
+                 "Vdd supply 0 {vdd}", "Vcm cm 0 {0.74*vdd}", "Vinp src_p cm 0", "Vinn src_n cm 0",
+                 "Rinp src_p in_p {128*rfac}", "Rinn src_n in_n {128*rfac}",
+                 "Cinp in_p 0 {5f*cfac}", "Cinn in_n 0 {5f*cfac}",
+                 "Rthp cm th_p {128*rfac}", "Rthn cm th_n {128*rfac}"]
+        points = clock_points(self.t_clock, self.t_stop, corner.vdd)
+        lines += [f"Vck ck_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )", "Rck ck_src ck 50", "Cck ck 0 {0.5f*cfac}"]
+        for bit, level in enumerate(pin_levels("trim_data", TRIM_CENTRE)):
+            lines.append(f"Vt{bit} t{bit} 0 {corner.vdd * level:.4f}")
+        lines += ["xs in_p in_n th_p th_n t0 t1 t2 t3 t4 t5 ck s_b r_b supply 0 slicer",
+                  "xl s_b r_b q_h1 q_h1b q qb supply 0 sr_latch",
+                  "Cs s_b 0 {0.15f*cfac}", "Cr r_b 0 {0.15f*cfac}", "Cq q 0 {1.15f*cfac}", "Cqb qb 0 {0.15f*cfac}",
+                  "Ch q_h1 0 {2f*cfac}", "Chb q_h1b 0 {2f*cfac}",
+                  ".option rshunt=1e9", ".save v(ck) v(q)", ".end"]
+        (corner.folder / "trim_sweep.sp").write_text("\n".join(lines) + "\n")
+        (corner.folder / ".spiceinit").write_text(
+            f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        self.session = Session(corner.folder, "trim_sweep.sp", "trim_sweep.log")
+        self.code = TRIM_CENTRE
+        self.late = 0
+        try:
+            self.session.run_to(0.3e-9, self.t_stop)
+            self.edge = self.session.measure("first", f"when v(ck)={self.half:.5f} rise=1 from=0.2e-9") + PERIOD
+        except OffsetError:
+            self.session.close()
+            raise
+
+    def decide(self, code, volts):
+        self.cycles += 1
+        if self.cycles > self.limit:
+            raise OffsetError(f"the trim sweep needs more than {self.limit} cycles")
+        if code != self.code:
+            for bit, level in enumerate(pin_levels("trim_data", code)):
+                self.session.alter(f"Vt{bit}", self.corner.vdd * level)
+            self.code = code
+        self.session.alter("Vinp", volts / 2)
+        self.session.alter("Vinn", -volts / 2)
+        while self.edge < self.session.time + 0.3 * PERIOD:
+            self.edge += PERIOD
+        (level,), late = read_latches(self.session, self.edge, ["v(q)"], self.half, self.t_stop,
+                                      self.edge + READ_LATEST)
+        self.late += int(late)
+        self.edge += PERIOD
+        return 1 if level > self.half else -1
+
+    def close(self):
+        self.session.close()
