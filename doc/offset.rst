@@ -12,12 +12,39 @@ the transistors, one decision per clock cycle.
 
 The stimulus of every residual is the path's own offset DAC. A decision at
 offset code O tells on which side of the slicer's switching point the summer
-output lay at that sampling instant, and the summer output is read just before
+output lay at that sampling instant, and the summer output is read 8 ps before
 the slicer's clock edge. A slicer's residual is its switching point less the
 summer output at the path's offset code with the taps idle (the cal zero).
-With h1 and h2 at code 32 the taps follow the latches, so the cal zero is the
-part of the summer output that does not follow the decisions, fitted over the
-samples. No source stands between the blocks.
+
+The bench holds the data inputs of the h1 and h2 taps itself, so that every
+sample is static. In the lane they follow the latches, and with both paths
+searching at once a tap moving in the last picoseconds before a sampling edge
+made the samples disagree with the decisions (``doc/failures/offset_seed_fit.rst``).
+With h1 and h2 at code 32 the cal zero is the mean of the summer output in the
+two states where h1 and h2 pull opposite ways, each sampled at the path's own
+offset code. The mismatched offset DAC is not evenly spaced, so no output is
+carried from one code to another by the mean step. The latches still drive
+their h1 wires and loads as in ``rx_lane``.
+
+Each seed runs three steps on each path, and a path moves on as soon as its
+own step is done:
+
+1. The trim, as the logic runs it, with the taps idle. Both trims of a path
+   bisect over the trim code against the cal zero, and one more decision with
+   the summer output lowered by half a step of the nominal trim picks the
+   nearer of the last two codes. A trim pinned at a rail steps O by 16 codes
+   toward it and both trims start again.
+2. The residuals with the taps idle, from brackets on each slicer's switching
+   point, which the trim's decisions at the final codes start.
+3. The residuals with h1 and h2 at code 32. The first sample after the tap
+   codes change is left out, because the tap currents take longer than a
+   cycle to move.
+
+A search stops once each bracket is at most 1.5 offset LSBs wide. One left
+wider, after 12 samples or with no code left that falls inside it, counts as
+open and is reported at its bound farther from the cal zero. A latch reads as
+a decision once it is within a fifth of half the supply of a rail, and the
+latch just before the path's next edge puts right a decision read too early.
 
 The bench is the package ``sevrx/offset/``:
 

@@ -1,11 +1,13 @@
 import re
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from sevrx.offset import OffsetError, deck, mismatch, searches
-from sevrx.sim.constants import ROOT
+from sevrx.offset import OffsetError, deck, mismatch
 
+ROOT = Path(__file__).resolve().parent.parent
 
 NETLIST = """** sch_path: cells
 .subckt slicer in_p in_n ck vdd vss
@@ -44,14 +46,23 @@ def test_draws_have_the_stated_sigma():
     assert abs(np.mean(values)) < 0.001
 
 
-def test_path_copies_name_each_instance():
-    rx_path = (ROOT / "spice/rx_path.sp").read_text()
-    text, copies = mismatch.path_text("o", rx_path)
+def test_path_copies_name_each_instance_and_free_the_h2_tap():
+    text, copies = mismatch.path_text("o", (ROOT / "spice/rx_path.sp").read_text())
     assert copies == {"summer_o_sum": "summer", "tap_dac_o_h1": "tap_dac", "tap_dac_o_h2": "tap_dac",
                       "tap_dac_o_off": "tap_dac", "slicer_o_sd": "slicer", "slicer_o_se": "slicer"}
-    assert text.splitlines()[0].startswith(".subckt rx_path_o ")
+    head = text.splitlines()[0]
+    assert head.startswith(".subckt rx_path_o ") and head.endswith(" vdd vss h2_p h2_n")
+    assert re.search(r"^xh2 h2_p h2_n .* tap_dac_o_h2$", text, re.M)
+    assert re.search(r"^xh1 fb_p fb_n .* tap_dac_o_h1$", text, re.M)
     assert re.search(r"^xthr .* thr_dac$", text, re.M)
     assert re.search(r"^xld .* sr_latch$", text, re.M)
+
+
+@pytest.mark.parametrize("line", ["xh2 q qb c0 sum_p sum_n tap_dac", "xh3 d db c0 sum_p sum_n tap_dac"])
+def test_a_path_whose_h2_tap_is_not_on_its_latch_fails(line):
+    rx_path = f".subckt rx_path a b d db\n{line}\n.ends rx_path\n"
+    with pytest.raises(OffsetError):
+        mismatch.path_text("e", rx_path)
 
 
 @pytest.mark.parametrize("text", [
@@ -78,7 +89,28 @@ def test_code_pins():
     for field, code in (("trim_error", 64), ("trim_data", -1), ("h1", 64)):
         with pytest.raises(OffsetError):
             deck.pin_levels(field, code)
-    assert searches.offset_code(0.010, 0.001, 0.004) == 6
-    assert searches.offset_code(0.010, 0.001, 0.200) == -63
+    assert deck.input_levels(1) == (1, 0) and deck.input_levels(-1) == (0, 1)
     with pytest.raises(OffsetError):
-        searches.offset_code(0.0, -0.001, 0.0)
+        deck.input_levels(0)
+
+
+def lane_cells():
+    cells = []
+    for cell, ports in (("rx_term", "pad_p pad_n in_p in_n cal vdd vss"), ("ctle", "a b c d vb vdd vss"),
+                        ("bias", "a b c d e vdd vss"), ("summer", "a b c d vb vdd vss"),
+                        ("tap_dac", "a b c vdd vss"), ("slicer", "a b c vdd vss")):
+        cells.append(f".subckt {cell} {ports}\nN1 a b vss vss nmos_lvt l=20n nfin=2\n.ends\n")
+    return "".join(cells)
+
+
+def test_lane_deck_holds_the_tap_data():
+    corner = SimpleNamespace(name="tt", vdd=0.7, header=Path("header.spice"), netlist=Path("cells.spice"))
+    text, devices = deck.deck_text(corner, 3, lane_cells(), (ROOT / "spice/rx_path.sp").read_text(),
+                                   0.1e-9, 2e-9, ["v(ck_e)"])
+    assert devices == 3 + 2 * 6
+    assert re.search(r"^\.save v\(ck_e\)$", text, re.M)
+    assert re.search(r"^xpe eq_p eq_n ck_e h1p_e h1n_e qe_h1 qe_h1b d_e e_e .* h2p_e h2n_e rx_path_e$", text, re.M)
+    assert re.search(r"^xpo eq_p eq_n ck_o h1p_o h1n_o qo_h1 qo_h1b d_o e_o .* h2p_o h2n_o rx_path_o$", text, re.M)
+    for source in ("Vh1p_e h1p_e 0 0.7000", "Vh1n_e h1n_e 0 0.0000", "Vh2p_o h2p_o 0 0.0000",
+                   "Vh2n_o h2n_o 0 0.7000", "Vcal cal 0 0.7"):
+        assert source in text

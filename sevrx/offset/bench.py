@@ -28,7 +28,7 @@ def summarise(results, reach):
     """Figures of the bench from each seed's result and the trim sweep, in mV where a voltage."""
     figures = {"trim_reach_low_mv": reach["low"] * 1e3, "trim_reach_high_mv": reach["high"] * 1e3,
                "trim_step_max_mv": reach["step_max"] * 1e3, "trim_step_min_mv": reach["step_min"] * 1e3}
-    own, after_loop, lsbs = {}, {}, []
+    own, after_loop, lsbs, shifts = {}, {}, [], []
     failures = open_brackets = cycles = 0
     for seed, result in results.items():
         for key, value in result["before"].items():
@@ -41,6 +41,7 @@ def summarise(results, reach):
                 after_loop[f"seed{seed} data_{path} after the offset loop, taps {taps}"] = data_after_loop(
                     result[taps][f"data_{path}"], result[taps][f"error_{path}"], result["lsb"][path])
         lsbs += list(result["lsb"].values())
+        shifts += list(result["zero_shift"].values())
         failures += result["trim_failures"]
         open_brackets += result["open"]
         cycles += result["cycles"]
@@ -52,6 +53,7 @@ def summarise(results, reach):
         "residual_after_loop_mv": abs(loop_value) * 1e3,
         "samples": len(results),
         "offset_lsb_mv": max(lsbs) * 1e3,
+        "tap_zero_shift_mv": max(abs(shift) for shift in shifts) * 1e3,
         "trim_failures": failures,
         "open_brackets": open_brackets,
         "cycles": cycles,
@@ -83,6 +85,7 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
         results[seed] = measure_seed(lane, transfer)
     figures, own_name, loop_name = summarise(results, reach)
     figures["late_decisions"] = late + sum(result["late"] for result in results.values())
+    figures["corrected_decisions"] = sum(result["corrected"] for result in results.values())
     figures["cpu_s"] = cpu_seconds() - before
     return figures, own_name, loop_name
 

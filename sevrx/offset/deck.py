@@ -26,6 +26,9 @@ CODE_FIELDS = {
     "trim_error": ["te%d" % bit for bit in range(TRIM_BITS)],
 }
 
+# data inputs of the h1 and h2 taps, held by the bench: +1 drives the p leg high
+TAP_INPUTS = {"h1_state": "h1", "h2_state": "h2"}
+
 
 def pin_levels(field_name, code):
     """Logic levels of one code's pins, in CODE_FIELDS order."""
@@ -40,12 +43,20 @@ def pin_levels(field_name, code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
+def input_levels(state):
+    """Levels of a tap's p and n data inputs for a state of +1 or -1."""
+    if state not in (1, -1):
+        raise OffsetError(f"tap state {state} is not +1 or -1")
+    return (1, 0) if state > 0 else (0, 1)
+
+
 def initial_codes():
-    return {path: {"h1": 0, "h2": 0, "offset": 0, "level": 0, "trim_data": TRIM_CENTRE, "trim_error": TRIM_CENTRE}
+    return {path: {"h1": 0, "h2": 0, "offset": 0, "level": 0, "trim_data": TRIM_CENTRE,
+                   "trim_error": TRIM_CENTRE, "h1_state": 1, "h2_state": -1}
             for path in PATHS}
 
 
-def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop):
+def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
     """The whole deck of one seed: front end, both paths, clocks, transmitters and channel."""
     blocks = subcircuits(netlist)
     copies = {"rx_term_m": "rx_term", "ctle_m": "ctle", "bias_m": "bias"}
@@ -93,20 +104,24 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop):
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias_m",
               "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
 
-    # static codes, one source a pin so that each can be altered
+    # static codes and tap data, one source a pin so that each can be altered
     codes = initial_codes()
     for path in PATHS:
         for name, pins in CODE_FIELDS.items():
             for pin, level in zip(pins, pin_levels(name, codes[path][name])):
                 lines.append(f"V{pin}_{path} {pin}_{path} 0 {corner.vdd * level:.4f}")
+        for field_name, tap in TAP_INPUTS.items():
+            for leg, level in zip("pn", input_levels(codes[path][field_name])):
+                lines.append(f"V{tap}{leg}_{path} {tap}{leg}_{path} 0 {corner.vdd * level:.4f}")
 
     def port_list(path):
         return " ".join(f"{pin}_{path}" for name in CODE_FIELDS for pin in CODE_FIELDS[name])
 
-    lines.append(f"xpe eq_p eq_n ck_e qo_h1 qo_h1b qe_h1 qe_h1b d_e e_e {port_list('e')} "
-                 "vb_sum vb_tap vcm_ref supply 0 rx_path_e")
-    lines.append(f"xpo eq_p eq_n ck_o qe_h1 qe_h1b qo_h1 qo_h1b d_o e_o {port_list('o')} "
-                 "vb_sum vb_tap vcm_ref supply 0 rx_path_o")
+    # The latches drive their h1 wires and loads as in rx_lane, but no tap
+    # follows them, because the bench holds each tap's data.
+    for path, node in (("e", "xpe"), ("o", "xpo")):
+        lines.append(f"{node} eq_p eq_n ck_{path} h1p_{path} h1n_{path} q{path}_h1 q{path}_h1b d_{path} e_{path} "
+                     f"{port_list(path)} vb_sum vb_tap vcm_ref supply 0 h2p_{path} h2n_{path} rx_path_{path}")
 
     # wires and local nets as in rx_lane; the demux inputs are replaced by their load
     for node in ("qe_h1", "qe_h1b", "qo_h1", "qo_h1b"):
@@ -116,6 +131,5 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop):
         lines.append(f"Cn{node} {node} 0 {{{size}f*cfac}}")
     for node in ("d_e", "e_e", "d_o", "e_o"):
         lines.append(f"Cload{node} {node} 0 {{1.15f*cfac}}")
-    lines.append(".option rshunt=1e9 klu")
-    lines.append(".end")
+    lines += [".option rshunt=1e9 klu", ".save " + " ".join(save), ".end"]
     return "\n".join(lines) + "\n", devices

@@ -63,19 +63,31 @@ def mismatched_copy(blocks, cell, instance, seed, sigma=SIGMA):
 
 
 def path_text(path, rx_path):
-    """rx_path as rx_path_<path>, every mismatched cell renamed to its own copy."""
+    """rx_path as rx_path_<path>, every mismatched cell renamed to its own copy.
+
+    The h2 tap takes its data from two new ports, h2_p and h2_n, in place of
+    the path's own latch, so that the bench holds both taps' data still.
+    """
     blocks = subcircuits(rx_path)
     if "rx_path" not in blocks:
         raise OffsetError("spice/rx_path.sp has no subcircuit rx_path")
     ports, lines = blocks["rx_path"]
-    out = [f".subckt rx_path_{path} {' '.join(ports)}"]
+    out = [f".subckt rx_path_{path} {' '.join(ports)} h2_p h2_n"]
     copies = {}
+    rewired = 0
     for line in lines:
         words = line.split()
+        if words and words[0].lower() == "xh2":
+            if words[1:3] != ["d", "db"]:
+                raise OffsetError(f"the h2 tap of rx_path does not take d and db: {line.strip()}")
+            words[1:3] = ["h2_p", "h2_n"]
+            rewired += 1
         if words and words[0][0] in "Xx" and words[-1] in MISMATCHED:
             copy = f"{words[-1]}_{path}_{words[0][1:].lower()}"
             copies[copy] = words[-1]
-            line = " ".join(words[:-1] + [copy])
-        out.append(line)
+            words[-1] = copy
+        out.append(" ".join(words) if words else line)
+    if rewired != 1:
+        raise OffsetError(f"rx_path has {rewired} h2 taps, expected one")
     out.append(f".ends rx_path_{path}")
     return "\n".join(out), copies

@@ -1,19 +1,24 @@
-"""Trim and residual searches of one seed."""
+"""Trim and residual searches of one seed, each path stepping through them on its own."""
 
 import numpy as np
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import PATHS, SLICERS, TAP_MID, TRIM_CENTRE, TRIM_TOP, OFFSET_TOP
-from sevrx.offset.searches import Bracket, TrimSearch, fit_reference, offset_code
+from sevrx.offset.deck import OFFSET_TOP, PATHS, SLICERS, TAP_MID, TRIM_CENTRE, TRIM_TOP
+from sevrx.offset.searches import Bracket, TrimSearch, fit_line, offset_code
 
 RAIL_STEP = 16
-# searches stop once a bracket is this many offset LSBs wide, or after this many probes
+# searches stop once a bracket is this many offset LSBs wide, or after this many samples
 BRACKET_LSB = 1.5
-PROBES = 8
-# offset codes a helping path stays away from its own switching point
-HELPER_CODES = 6
+SEARCH_SAMPLES = 12
 # largest step a search takes outward from a one-sided bracket
 SPREAD_TOP = 8e-3
+# tap data held by the bench while the taps are at mid code, (h1, h2); each pair
+# has h1 and h2 pulling opposite ways, and the two together give the cal zero
+STATES = ((1, -1), (-1, 1))
+
+
+def matches(sample, codes):
+    return sample.settled and all(sample.codes[name] == code for name, code in codes.items())
 
 
 class TrimPhase:
@@ -36,8 +41,7 @@ class TrimPhase:
         self.final = {}
         self.failed = set()
         self.stepped = {}
-        self.samples = {path: [] for path in PATHS}
-        self.decisions = {path: [] for path in PATHS}
+        self.history = {path: [] for path in PATHS}
 
     def half_step(self, code):
         code = min(code, TRIM_TOP - 1)
@@ -55,11 +59,10 @@ class TrimPhase:
                 "offset": self.offset[path], "h1": 0, "h2": 0}
 
     def __call__(self, path, sample):
-        if path in self.final or not all(sample.codes[name] == code for name, code in self.codes(path).items()):
+        if path in self.final or not matches(sample, self.codes(path)):
             return self.codes(path)
         searches = self.searches[path]
-        self.samples[path].append((sample.value, sample.codes["offset"], 0, 0))
-        self.decisions[path].append((sample.value, sample.codes, sample.decisions))
+        self.history[path].append(sample)
         if path in self.shift:
             chosen = []
             for slicer, search in searches.items():
@@ -93,152 +96,222 @@ class TrimPhase:
     def seeds(self, path):
         """Each slicer's (summer output, decision) pairs taken at its final trim code."""
         found = {slicer: [] for slicer in SLICERS}
-        for value, codes, decisions in self.decisions[path]:
+        for sample in self.history[path]:
             for index, slicer in enumerate(SLICERS):
-                if codes[f"trim_{slicer}"] == self.final[path][index]:
-                    found[slicer].append((value, decisions[slicer]))
+                if sample.codes[f"trim_{slicer}"] == self.final[path][index]:
+                    found[slicer].append((sample.value, sample.decisions[slicer]))
         return found
+
+    def line(self, path):
+        return [(sample.value, sample.codes["offset"]) for sample in self.history[path]]
 
 
 class SearchPhase:
-    """Switching points of both slicers of each path, stepped through the offset code.
+    """Switching points of both slicers of each path, stepped through the path's offset code.
 
-    taps gives each path's h1 and h2 code. With the taps at mid code, h1
-    follows the other path's data latch and h2 this path's own, so only a
-    sample in which they disagree lands near the switching point. The next
-    sample disagrees, if at all, in the state (-d, +d) with d the decision
-    just taken, so each probe is aimed at the summer output last seen in that
-    state. A sample in which they agree is forced, and it still bounds the
-    switching point and feeds the fit of the cal zero. A path whose search is
-    done keeps helping the other one until both are done.
+    taps is the h1 and h2 code of both paths. The bench holds the taps' data,
+    so every sample is static. With the taps idle the cal zero is the summer
+    output at the path's starting offset code, which the trim has sampled. With
+    the taps at mid code it is the mean of the summer output in the two states
+    of STATES, each sampled once at that code before the search starts.
+
+    The offset DAC is mismatched too, and one code step at a carry was seen at
+    twice the mean, so the cal zero is never carried across codes by the mean
+    step. Each probe is placed from the outputs already seen in its state on
+    either side, in whichever state lands nearer its target. A search whose
+    brackets no unsampled code can narrow stops.
     """
 
-    def __init__(self, trims, taps, references, lsb, probes, seeds=None, guesses=None):
-        self.trims = trims
+    def __init__(self, taps, limit=SEARCH_SAMPLES):
         self.taps = taps
-        self.references = references
-        self.lsb = lsb
-        self.limit = probes
-        self.brackets = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
-        self.guide = {path: {slicer: Bracket() for slicer in SLICERS} for path in PATHS}
-        for path, rows in (seeds or {}).items():
-            for slicer, pairs in rows.items():
-                for value, decision in pairs:
-                    self.brackets[path][slicer].add(value, decision)
-                    self.guide[path][slicer].add(value, decision)
-        self.guesses = guesses or (lambda path, slicer: 0.0)
+        self.limit = limit
+        self.setup = {}
         self.samples = {path: [] for path in PATHS}
-        self.offset = {path: references[path][1] for path in PATHS}
-        self.spread = {path: {slicer: 1e-3 for slicer in SLICERS} for path in PATHS}
-        self.count = {path: 0 for path in PATHS}
-        self.steered = {path: False for path in PATHS}
-        self.zeros = {path: {} for path in PATHS}
+        self.spread = {}
+        self.stopped = set()
 
-    def fixed(self, path):
-        data, error = self.trims[path]
-        return {"trim_data": data, "trim_error": error, "h1": self.taps[path], "h2": self.taps[path]}
+    def start(self, path, trims, reference, lsb, seeds=None, guesses=None, steps=None):
+        """Ready path: trims, (summer output, offset code) with the taps idle, offset LSB, earlier decisions.
 
-    def narrow(self, bracket):
-        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb
+        steps holds the offset DAC's output at codes seen before, as steps() returns it.
+        """
+        if not lsb > 0:
+            raise OffsetError(f"offset LSB {lsb} is not positive")
+        self.setup[path] = {"trims": trims, "reference": reference, "lsb": lsb, "steps": steps or {},
+                            "seeds": seeds or {slicer: [] for slicer in SLICERS},
+                            "guesses": guesses or {slicer: 0.0 for slicer in SLICERS}}
+        self.spread[path] = {slicer: lsb for slicer in SLICERS}
 
-    def resolved(self, path):
-        return all(self.narrow(bracket) for bracket in self.brackets[path].values())
+    def states(self):
+        return STATES if self.taps else STATES[:1]
+
+    def fixed(self, path, state):
+        data, error = self.setup[path]["trims"]
+        return {"trim_data": data, "trim_error": error, "h1": self.taps, "h2": self.taps,
+                "h1_state": state[0], "h2_state": state[1]}
+
+    def state_of(self, sample):
+        return sample.codes["h1_state"], sample.codes["h2_state"]
+
+    def bracket(self, path, slicer):
+        pairs = self.setup[path]["seeds"][slicer] + [(sample.value, sample.decisions[slicer])
+                                                      for sample in self.samples[path]]
+        return Bracket(pairs)
+
+    def narrow(self, path, bracket):
+        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.setup[path]["lsb"]
+
+    def anchors(self, path, state):
+        """(offset code, summer output) pairs seen in one state."""
+        seen = [(sample.codes["offset"], sample.value) for sample in self.samples[path]
+                if self.state_of(sample) == state]
+        if not self.taps:
+            zero, base = self.setup[path]["reference"]
+            seen.append((base, zero))
+        return seen
 
     def zero(self, path, state):
-        """Summer output at the path's offset code in a tap state, from the states seen so far."""
-        seen = self.zeros[path]
-        if state in seen:
-            return seen[state]
-        first, second = state
-        # the four states sit at z + a h1 + b h2, so three of them give the fourth
-        corners = [(first, -second), (-first, second), (-first, -second)]
-        if state != (0, 0) and all(corner in seen for corner in corners):
-            return seen[corners[0]] + seen[corners[1]] - seen[corners[2]]
-        mixed = [value for key, value in seen.items() if key[0] != key[1]]
-        if mixed:
-            return float(np.mean(mixed))
-        return self.references[path][0]
+        """Summer output at the starting offset code in one state, or None before it is sampled there."""
+        base = self.setup[path]["reference"][1]
+        values = [value for code, value in self.anchors(path, state) if code == base]
+        return float(np.mean(values)) if values else None
 
-    def centre(self, path):
-        """The cal zero as the states seen so far place it: the mean of two opposite states."""
-        seen = self.zeros[path]
-        for pair in (((1, 1), (-1, -1)), ((1, -1), (-1, 1)), ((0, 0), (0, 0))):
-            if all(state in seen for state in pair):
-                return float(np.mean([seen[state] for state in pair]))
-        return self.references[path][0]
-
-    def __call__(self, path, sample):
-        fixed = self.fixed(path)
-        taps = self.taps[path]
-        base = self.references[path][1]
-        if all(sample.codes[name] == code for name, code in fixed.items()) and not sample.taps_moved:
-            self.count[path] += 1
-            state = (sample.h1_state, sample.h2_state) if taps else (0, 0)
-            self.samples[path].append((sample.value, sample.codes["offset"]) + state)
-            steer = not taps or state[0] != state[1]
-            self.steered[path] = steer
-            self.zeros[path][state] = sample.value + self.lsb * (sample.codes["offset"] - base)
-            for slicer, bracket in self.brackets[path].items():
-                bracket.add(sample.value, sample.decisions[slicer])
-                if steer:
-                    self.guide[path][slicer].add(sample.value, sample.decisions[slicer])
-        data = sample.decisions["data"]
-        state = (-data, data) if taps else (0, 0)
-        reference = self.zero(path, state)
-        if not self.finished(path):
-            open_slicers = [slicer for slicer in SLICERS if not self.narrow(self.brackets[path][slicer])]
-            widths = {slicer: (self.guide[path][slicer].width() if self.guide[path][slicer].closed() else np.inf)
-                      for slicer in open_slicers or SLICERS}
-            slicer = max(widths, key=widths.get)
-            bracket = self.guide[path][slicer]
-            target = bracket.target(self.centre(path) + self.guesses(path, slicer), self.spread[path][slicer])
-            if not bracket.closed() and self.steered[path]:
-                self.spread[path][slicer] = min(2 * self.spread[path][slicer], SPREAD_TOP)
-            code = offset_code(reference + self.lsb * base, self.lsb, target)
-            if bracket.closed():
-                # a code whose output repeats a bound learns nothing, so step inside the bracket
-                output = reference - self.lsb * (code - base)
-                if output >= bracket.above - 0.2 * self.lsb:
-                    code += 1
-                elif output <= bracket.below + 0.2 * self.lsb:
-                    code -= 1
-            self.offset[path] = int(np.clip(code, -OFFSET_TOP, OFFSET_TOP))
-        elif taps and self.brackets[path]["data"].closed():
-            # Done, so help the other path. Its next sample has h1 and h2 apart exactly when this
-            # path's next decision repeats its last one or is forced, so aim clear of the data
-            # slicer on the side of the last decision.
-            bracket = self.brackets[path]["data"]
-            target = bracket.above + HELPER_CODES * self.lsb if data > 0 else bracket.below - HELPER_CODES * self.lsb
-            self.offset[path] = offset_code(reference + self.lsb * base, self.lsb, target)
-        return dict(fixed, offset=self.offset[path])
-
-    def separable(self, path):
-        """With the taps on, each tap state has been seen both ways, so the cal zero can be fitted."""
-        if not self.taps[path]:
-            return True
-        states = np.array([row[2:] for row in self.samples[path]])
-        return len(states) >= 3 and all(len(set(states[:, index])) == 2 for index in (0, 1))
+    def cal_zero(self, path):
+        zeros = [self.zero(path, state) for state in self.states()]
+        return None if None in zeros else float(np.mean(zeros))
 
     def finished(self, path):
-        return (self.resolved(path) and self.separable(path)) or self.count[path] >= self.limit
+        if path not in self.setup:
+            return False
+        if path in self.stopped or len(self.samples[path]) >= self.limit:
+            return True
+        if self.cal_zero(path) is None:
+            return False
+        return all(self.narrow(path, self.bracket(path, slicer)) for slicer in SLICERS)
+
+    def steps(self, path):
+        """The offset DAC's output at each code seen, less its output at the starting code.
+
+        The DAC adds the same output in every tap state, so the codes seen in
+        one state and in the earlier phases place the probes of the others.
+        """
+        found = dict(self.setup[path]["steps"])
+        for sample in self.samples[path]:
+            zero = self.zero(path, self.state_of(sample))
+            if zero is not None:
+                found.setdefault(sample.codes["offset"], sample.value - zero)
+        found[self.setup[path]["reference"][1]] = 0.0
+        return found
+
+    def predict(self, path, state, code):
+        """Summer output at code in a state whose cal zero is known, from the codes seen on either side."""
+        lsb = self.setup[path]["lsb"]
+        seen = self.steps(path)
+        below = [anchor for anchor in seen if anchor < code]
+        above = [anchor for anchor in seen if anchor > code]
+        if below and above:
+            low, high = max(below), min(above)
+            step = seen[low] + (seen[high] - seen[low]) * (code - low) / (high - low)
+        else:
+            nearest = max(below) if below else min(above)
+            step = seen[nearest] - lsb * (code - nearest)
+        return self.zero(path, state) + step
+
+    def place(self, path, slicer, target):
+        """(state, offset code) of the next probe of slicer, or None when no code falls inside its bracket.
+
+        A code already sampled in a state gives its output again, and one
+        whose output would land within a fifth of an LSB of a bound learns
+        nothing, so both are passed over.
+        """
+        lsb = self.setup[path]["lsb"]
+        bracket = self.bracket(path, slicer)
+        best = None
+        for state in self.states():
+            sampled = {sample.codes["offset"] for sample in self.samples[path] if self.state_of(sample) == state}
+            for code in range(-OFFSET_TOP, OFFSET_TOP + 1):
+                if code in sampled:
+                    continue
+                output = self.predict(path, state, code)
+                if bracket.closed() and not bracket.below + 0.2 * lsb < output < bracket.above - 0.2 * lsb:
+                    continue
+                if best is None or abs(output - target) < best[0]:
+                    best = (abs(output - target), state, code)
+        return None if best is None else best[1:]
+
+    def plan(self, path):
+        """State and offset code of the path's next sample, or None when no probe can narrow a bracket."""
+        setup = self.setup[path]
+        base = setup["reference"][1]
+        for state in self.states():
+            if self.zero(path, state) is None:
+                return state, base
+        brackets = {slicer: self.bracket(path, slicer) for slicer in SLICERS}
+        open_slicers = [slicer for slicer in SLICERS if not self.narrow(path, brackets[slicer])]
+        for slicer in sorted(open_slicers, key=lambda name: -brackets[name].width() if brackets[name].closed()
+                             else -np.inf):
+            bracket = brackets[slicer]
+            guess = self.cal_zero(path) + setup["guesses"][slicer]
+            target = bracket.target(guess, self.spread[path][slicer])
+            # the residual with the taps idle usually lies within a code or two, so try it first
+            if bracket.below + 0.5 * setup["lsb"] < guess < bracket.above - 0.5 * setup["lsb"]:
+                target = guess
+            placed = self.place(path, slicer, target)
+            if placed is None:
+                continue
+            if not bracket.closed():
+                self.spread[path][slicer] = min(2 * self.spread[path][slicer], SPREAD_TOP)
+            return placed
+        return None
+
+    def __call__(self, path, sample):
+        if not self.finished(path) and any(matches(sample, self.fixed(path, state)) for state in self.states()):
+            self.samples[path].append(sample)
+        planned = None if self.finished(path) else self.plan(path)
+        if planned is None:
+            self.stopped.add(path)
+            return dict(self.fixed(path, self.state_of(sample)), offset=sample.codes["offset"])
+        state, code = planned
+        return dict(self.fixed(path, state), offset=code)
 
 
 def run_phases(lane, phases):
-    """Run the phases in order, each path moving on as soon as its own part is done."""
+    """Run (phase, start) pairs in order, each path moving on as soon as its own part is done.
+
+    start(path) readies a phase for a path when the one before has finished it.
+    """
     stage = {path: 0 for path in PATHS}
+    last = len(phases) - 1
 
     def planner(path, sample):
-        while stage[path] < len(phases) - 1 and phases[stage[path]].finished(path):
-            stage[path] += 1
-        codes = phases[stage[path]](path, sample)
+        codes = phases[stage[path]][0](path, sample)
         # a phase that has just finished hands over at once, so its next codes are already the next phase's
-        while stage[path] < len(phases) - 1 and phases[stage[path]].finished(path):
+        while stage[path] < last and phases[stage[path]][0].finished(path):
             stage[path] += 1
-            codes = phases[stage[path]](path, sample)
+            phase, start = phases[stage[path]]
+            start(path)
+            codes = phase(path, sample)
         return codes
 
-    while not all(phases[-1].finished(path) and stage[path] == len(phases) - 1 for path in PATHS):
+    while not all(stage[path] == last and phases[last][0].finished(path) for path in PATHS):
         lane.cycle(planner)
+
+
+def residuals(phase, path, zero, lsb, result, name):
+    """Each slicer's switching point less the cal zero; a bracket left wide counts its farther bound."""
+    opened = 0
+    for slicer in SLICERS:
+        bracket = phase.bracket(path, slicer)
+        key = f"{slicer}_{path}"
+        if bracket.closed() and bracket.width() <= BRACKET_LSB * lsb:
+            result[name][key] = bracket.point() - zero
+        else:
+            bounds = [bound - zero for bound in (bracket.below, bracket.above) if np.isfinite(bound)]
+            if not bounds:
+                raise OffsetError(f"no sample bounds {key} with the taps {name}")
+            result[name][key] = max(bounds, key=abs)
+            opened += 1
+    return opened
 
 
 def measure_seed(lane, transfer, lsb_guess=1.2e-3):
@@ -247,66 +320,61 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
     transfer holds the nominal slicer's switching point at each trim code (V).
     """
     try:
-        result = {"devices": lane.devices}
         trim = TrimPhase(transfer, lsb_guess)
-        run_phases(lane, [trim])
-        result["trims"] = dict(trim.final)
-        result["offsets"] = dict(trim.offset)
-        result["trim_failures"] = len(trim.failed)
+        idle = SearchPhase(0)
+        mid = SearchPhase(TAP_MID)
+        fits = {}
 
-        # the cal zero and offset LSB as the trim saw them steer the searches
-        references, seeds, lsbs = {}, {}, []
-        for path in PATHS:
-            value = float(np.mean([row[0] for row in trim.samples[path] if row[1] == trim.offset[path]]))
-            references[path] = (value, trim.offset[path])
-            seeds[path] = trim.seeds(path)
+        def start_idle(path):
+            base = trim.offset[path]
+            rows = trim.line(path)
+            zero = float(np.mean([value for value, code in rows if code == base]))
             try:
-                lsbs.append(fit_reference(trim.samples[path], trim.offset[path])[1])
+                lsb = fit_line(rows, base)[1]
             except OffsetError:
-                pass
-        lsb = float(np.mean(lsbs)) if lsbs and min(lsbs) > 0 else lsb_guess
+                lsb = lsb_guess
+            steps = {code: float(np.mean([value for value, seen in rows if seen == code])) - zero
+                     for code in {code for _, code in rows}}
+            idle.start(path, trim.final[path], (zero, base), lsb if lsb > 0 else lsb_guess, trim.seeds(path),
+                       steps=steps)
 
-        # Both paths search with the taps idle, starting from the trim's own decisions at the
-        # final codes, then each turns its taps to mid code and searches again from there.
-        idle = SearchPhase(trim.final, {"e": 0, "o": 0}, references, lsb, 2 * PROBES + 2, seeds)
+        def start_mid(path):
+            base = trim.offset[path]
+            lsb = fit_line(trim.line(path) + [(sample.value, sample.codes["offset"])
+                                               for sample in idle.samples[path]], base)[1]
+            if not lsb > 0:
+                raise OffsetError(f"a positive offset code moved path {path} up by {-lsb * 1e3:.3f} mV a code")
+            zero = idle.cal_zero(path)
+            fits[path] = (zero, lsb)
+            guesses = {}
+            for slicer in SLICERS:
+                bracket = idle.bracket(path, slicer)
+                guesses[slicer] = bracket.point() - zero if bracket.closed() else 0.0
+            mid.start(path, trim.final[path], (zero, base), lsb, guesses=guesses, steps=idle.steps(path))
 
-        def guesses(path, slicer):
-            bracket = idle.brackets[path][slicer]
-            return bracket.point() - references[path][0] if bracket.closed() else 0.0
+        run_phases(lane, [(trim, None), (idle, start_idle), (mid, start_mid)])
 
-        mid = SearchPhase(trim.final, {"e": TAP_MID, "o": TAP_MID}, references, lsb, 2 * PROBES + 2,
-                          guesses=guesses)
-        run_phases(lane, [trim, idle, mid])
-
-        result["idle"], result["mid"], result["before"], result["lsb"], result["open"] = {}, {}, {}, {}, 0
+        result = {"devices": lane.devices, "trims": dict(trim.final), "offsets": dict(trim.offset),
+                  "trim_failures": len(trim.failed), "idle": {}, "mid": {}, "before": {}, "lsb": {},
+                  "zero_shift": {}, "open": 0}
         for path in PATHS:
-            rows = trim.samples[path] + idle.samples[path]
-            zero, path_lsb = fit_reference(rows, trim.offset[path])
-            if not path_lsb > 0:
-                raise OffsetError(f"a positive offset code moved path {path} up by {-path_lsb * 1e3:.3f} mV a code")
-            try:
-                zero_mid, _ = fit_reference(mid.samples[path], trim.offset[path], path_lsb)
-            except OffsetError:
-                if path not in trim.failed:
-                    raise
-                zero_mid = zero
-            result["lsb"][path] = path_lsb
+            zero, lsb = fits[path]
+            base = trim.offset[path]
+            result["lsb"][path] = lsb
+            result["open"] += residuals(idle, path, zero, lsb, result, "idle")
+            zero_mid = mid.cal_zero(path)
+            if zero_mid is None:
+                raise OffsetError(f"path {path} has no cal zero with the taps at mid code")
+            result["zero_shift"][path] = zero_mid - zero
+            result["open"] += residuals(mid, path, zero_mid, lsb, result, "mid")
             for index, slicer in enumerate(SLICERS):
                 key = f"{slicer}_{path}"
-                for name, phase, reference in (("idle", idle, zero), ("mid", mid, zero_mid)):
-                    bracket = phase.brackets[path][slicer]
-                    if bracket.closed() and bracket.width() <= BRACKET_LSB * path_lsb:
-                        result[name][key] = bracket.point() - reference
-                    else:
-                        # not narrowed in time: the bound farther from the cal zero, counted as open
-                        bounds = [bound - reference for bound in (bracket.below, bracket.above) if np.isfinite(bound)]
-                        result[name][key] = max(bounds, key=abs)
-                        result["open"] += 1
                 code = trim.final[path][index]
-                result["before"][key] = (result["idle"][key] - path_lsb * trim.offset[path]
+                result["before"][key] = (result["idle"][key] - lsb * base
                                          - (transfer[code] - transfer[TRIM_CENTRE]))
         result["cycles"] = lane.cycles
         result["late"] = lane.late
+        result["corrected"] = lane.corrected
         return result
     finally:
         lane.close()

@@ -1,6 +1,6 @@
 """Searches and fits of the offset bench, free of the simulator."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -57,17 +57,18 @@ class TrimSearch:
             self.bit -= 1
 
 
-@dataclass
 class Bracket:
     """Switching point of one slicer from (summer output, decision) pairs."""
-    below: float = -np.inf
-    above: float = np.inf
-    samples: list = field(default_factory=list)
+
+    def __init__(self, pairs=()):
+        self.below = -np.inf
+        self.above = np.inf
+        for value, decision in pairs:
+            self.add(value, decision)
 
     def add(self, value, decision):
         if decision not in (1, -1) or not np.isfinite(value):
             raise OffsetError(f"sample {value} with decision {decision} is not usable")
-        self.samples.append((value, decision))
         if decision > 0:
             self.above = min(self.above, value)
         else:
@@ -86,7 +87,7 @@ class Bracket:
         return 0.5 * (self.below + self.above)
 
     def target(self, guess, spread):
-        """Summer output to probe next: the middle when closed, otherwise a widening step outward."""
+        """Summer output to probe next: the middle when closed, otherwise a step outward."""
         if self.closed():
             return self.point()
         if np.isfinite(self.above):
@@ -101,6 +102,23 @@ def offset_code(reference, lsb, target):
     if not lsb > 0:
         raise OffsetError(f"offset LSB {lsb} is not positive")
     return int(np.clip(np.round((reference - target) / lsb), -OFFSET_TOP, OFFSET_TOP))
+
+
+def fit_line(samples, base, lsb=None):
+    """Summer output at the offset code base, and the offset LSB, from (value, offset code) pairs.
+
+    A positive code lowers the output, so the LSB comes out positive. With
+    lsb given only the output at base is fitted.
+    """
+    rows = np.array(samples, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 or len(rows) < 1 or not np.all(np.isfinite(rows)):
+        raise OffsetError("the cal zero needs complete (value, code) samples")
+    if lsb is not None:
+        return float(np.mean(rows[:, 0] + lsb * (rows[:, 1] - base))), float(lsb)
+    if len(set(rows[:, 1])) < 2:
+        raise OffsetError("the samples do not separate the offset code from the cal zero")
+    slope, intercept = np.polyfit(rows[:, 1] - base, rows[:, 0], 1)
+    return float(intercept), float(-slope)
 
 
 def nearer(residual_low, residual_high):
@@ -119,36 +137,6 @@ def worst(values):
         raise OffsetError("no residual to judge")
     key = max(values, key=lambda name: abs(values[name]))
     return key, values[key]
-
-
-def fit_reference(samples, offset, lsb=None):
-    """Summer output at the offset code offset, with the part that follows the latches fitted out.
-
-    samples: (value, offset code, h1 state, h2 state) with states +1 or -1 and
-    0 where the tap is idle. The offset LSB is fitted too unless it is given.
-    Returns (reference, offset LSB).
-    """
-    rows = np.array(samples, dtype=float)
-    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] != 4 or not np.all(np.isfinite(rows)):
-        raise OffsetError("the cal zero needs at least three complete samples")
-    values = rows[:, 0].copy()
-    columns = [np.ones(len(rows))]
-    if lsb is None:
-        columns.append(-(rows[:, 1] - offset))
-    else:
-        values += lsb * (rows[:, 1] - offset)
-    for index in (2, 3):
-        states = rows[:, index]
-        if np.any(states != 0) and np.ptp(states) == 0:
-            raise OffsetError("a tap state never changed, so the cal zero cannot be told from the tap")
-        # h1 and h2 can move in lock step; then one column carries both
-        if np.ptp(states) > 0 and np.linalg.matrix_rank(np.stack(columns + [states], 1)) == len(columns) + 1:
-            columns.append(states)
-    matrix = np.stack(columns, 1)
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise OffsetError("the samples do not separate the offset code from the cal zero")
-    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    return float(solution[0]), float(lsb if lsb is not None else solution[1])
 
 
 def sweep_trim(decide, codes=range(2 ** TRIM_BITS), resolution=0.5e-3, probes=16, first_spread=32e-3,

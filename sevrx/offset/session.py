@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 from sevrx import tx
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import CODE_FIELDS, PATHS, PERIOD, SLICERS, TRIM_CENTRE, deck_text, initial_codes, pin_levels
+from sevrx.offset.deck import (CODE_FIELDS, PATHS, PERIOD, SLICERS, TAP_INPUTS, TRIM_CENTRE, deck_text,
+                               initial_codes, input_levels, pin_levels)
 from sevrx.sim.constants import CLOCK_EDGE, SKEW, STEP, UI
 from sevrx.sim.deck import clock_points
 
@@ -18,6 +19,10 @@ LOOK_AHEAD = 8e-12
 FIRST_STOP = 0.05e-9
 # first guess of the clock insertion to the slicers, which each sample then measures
 INSERTION = 20e-12
+# A latch output counts as a decision only this close to a rail, as a fraction
+# of half the supply. At 0.6 a latch on its way up late in a slow corner was
+# read at 0.1 V as a decision the other way.
+SETTLED = 0.8
 
 
 class Session:
@@ -98,11 +103,9 @@ class Session:
         self.log.close()
 
 
-# one seed on the transistors
-
 def resolved(level, half):
-    """A latch output far enough from mid-supply to count as a decision."""
-    return abs(level - half) > 0.6 * half
+    """A latch output close enough to a rail to count as a decision."""
+    return abs(level - half) > SETTLED * half
 
 
 def read_latches(session, edge, nodes, half, t_stop, latest):
@@ -125,12 +128,15 @@ def read_latches(session, edge, nodes, half, t_stop, latest):
 
 @dataclass
 class Sample:
+    """One decision of both slicers of a path and the summer output it was taken on.
+
+    settled is False for the first sample after the path's tap codes change,
+    because the tap currents take longer than a cycle to move.
+    """
     value: float
     decisions: dict
     codes: dict
-    h1_state: int
-    h2_state: int
-    taps_moved: bool = False
+    settled: bool = True
 
 
 class Lane:
@@ -144,8 +150,7 @@ class Lane:
         self.half = corner.vdd / 2
         self.t_clock = 0.1e-9
         self.t_stop = FIRST_STOP + (cycles + 4) * PERIOD
-        text, self.devices = deck_text(corner, seed, netlist, rx_path, self.t_clock, self.t_stop)
-        text = text.replace("\n.end\n", "\n.save " + " ".join(self.PROBES) + "\n.end\n")
+        text, self.devices = deck_text(corner, seed, netlist, rx_path, self.t_clock, self.t_stop, self.PROBES)
         deck = f"offset_seed{seed}.sp"
         (corner.folder / deck).write_text(text)
         (corner.folder / ".spiceinit").write_text(
@@ -153,7 +158,9 @@ class Lane:
         self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
         self.late = 0
+        self.corrected = 0
         self.taps_moved = set()
+        self.previous = {}
         self.cycles = 0
         self.limit = cycles
         # The first decision is taken on the first rising edge. The bench clock is low for a UI before
@@ -170,11 +177,33 @@ class Lane:
     def set(self, path, name, code):
         if self.codes[path][name] == code:
             return
-        if name in ("h1", "h2"):
-            self.taps_moved.add(path)
-        for pin, level in zip(CODE_FIELDS[name], pin_levels(name, code)):
-            self.session.alter(f"V{pin}_{path}", self.corner.vdd * level)
+        if name in TAP_INPUTS:
+            for leg, level in zip("pn", input_levels(code)):
+                self.session.alter(f"V{TAP_INPUTS[name]}{leg}_{path}", self.corner.vdd * level)
+        else:
+            if name in ("h1", "h2"):
+                self.taps_moved.add(path)
+            for pin, level in zip(CODE_FIELDS[name], pin_levels(name, code)):
+                self.session.alter(f"V{pin}_{path}", self.corner.vdd * level)
         self.codes[path][name] = code
+
+    def check_previous(self, path, at):
+        """Put right the last decisions of path from its latches just before this edge.
+
+        A latch that resolved after it was read can still move the other way,
+        and by the next edge it has long settled.
+        """
+        earlier = self.previous.get(path)
+        if earlier is None:
+            return
+        for slicer, net in zip(SLICERS, ("d", "e")):
+            level = self.session.measure(f"held_{net}_{path}", f"find v({net}_{path}) at={at:.6e}")
+            if not resolved(level, self.half):
+                continue
+            final = 1 if level > self.half else -1
+            if final != earlier.decisions[slicer]:
+                earlier.decisions[slicer] = final
+                self.corrected += 1
 
     def sample(self, path):
         """Decisions of one path at its next clock edge, and the summer output at that edge."""
@@ -190,23 +219,16 @@ class Lane:
         if abs(found - edge) > 0.2 * PERIOD:
             raise OffsetError(f"ck_{path} rose at {found * 1e12:.1f} ps, expected near {edge * 1e12:.1f} ps")
         node = "xpe" if path == "e" else "xpo"
+
         # read before the edge, so that the slicers' own kickback is not in it
         at = found - LOOK_AHEAD
         value = (self.session.measure(f"yp_{path}", f"find v({node}.sum_p) at={at:.6e}")
                  - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
+        self.check_previous(path, at)
         decisions = {slicer: 1 if level > self.half else -1 for slicer, level in zip(SLICERS, levels)}
-
-        # The tap states are the latches as they drive the taps at the sampling instant: the other
-        # path's newest decision (h1) and this path's last one (h2). A decision read back at its own
-        # edge can still be resolving at the slow corners, and one read wrong there puts twice a tap
-        # into the fit, so a sample whose latches have not settled is kept out of it.
-        across = self.session.measure(f"across_{path}", f"find v(d_{other}) at={at:.6e}")
-        own = self.session.measure(f"own_{path}", f"find v(d_{path}) at={at:.6e}")
-        settled = resolved(across, self.half) and resolved(own, self.half)
-        # the taps take longer than a cycle to turn on or off, so the first sample after is marked
-        result = Sample(value, decisions, dict(self.codes[path]), 1 if across > self.half else -1,
-                        1 if own > self.half else -1, path in self.taps_moved or not settled)
+        result = Sample(value, decisions, dict(self.codes[path]), path not in self.taps_moved)
         self.taps_moved.discard(path)
+        self.previous[path] = result
         self.edge[path] = found + PERIOD
         return result
 
