@@ -5,10 +5,18 @@ The offset bench (``python3 -m sevrx.offset``) measures the slicer offsets of
 the lane under fixed mismatch seeds, before and after trim. Every device of
 ``rx_term``, ``ctle``, ``bias``, both summers with their tap DACs and the four
 slicers gets its own DELVTRAND draw (10 mV sigma) from a fixed seed. The deck
-is the lane without its demux, with cal asserted and the transmitter sending
-through the channel. ngspice runs in pipe mode, and the bench steps the codes
-between clock cycles (stop, alter, resume), so the trim and every search run on
-the transistors, one decision per clock cycle.
+is the lane without its demux, with cal asserted. Cal isolates the CTLE from
+the pad (the input bench holds the feedthrough to microvolts), so the deck has
+no transmitter, channel or aggressor termination, and the victim's pad rests
+on its own termination. ngspice runs in pipe mode, and the bench steps the
+codes between clock cycles (stop, alter, resume), so the trim and every search
+run on the transistors, one decision per clock cycle.
+
+The CPU time follows the simulated time, and a cycle is about 56 steps of the
+lane's 3 ps largest step. The bench clock's corners go through a B source,
+because ngspice sets a breakpoint at every corner of a V source's PWL and
+restarts at a tenth of its step after each one, which cost both legs of the
+clock a third of the time points of a cycle.
 
 The stimulus of every residual is the path's own offset DAC. A decision at
 offset code O tells on which side of the slicer's switching point the summer

@@ -94,6 +94,15 @@ def test_code_pins():
         deck.input_levels(0)
 
 
+def test_clock_leg_has_the_corners_and_no_breakpoints():
+    points = [(0.0, 0.0), (1e-10, 0.0), (1.15e-10, 0.7), (1.833333e-10, 0.7)]
+    text = deck.clock_source("ckp", "ckp_src", points)
+    assert text.startswith("Bckp ckp_src 0 V = pwl(time,")
+    body = re.sub(r"\n\+", " ", text).split("pwl(time,", 1)[1].rstrip(")")
+    numbers = [float(word) for word in body.split(",")]
+    assert numbers == pytest.approx([value for point in points for value in point], rel=1e-9)
+
+
 def lane_cells():
     cells = []
     for cell, ports in (("rx_term", "pad_p pad_n in_p in_n cal vdd vss"), ("ctle", "a b c d vb vdd vss"),
@@ -103,12 +112,16 @@ def lane_cells():
     return "".join(cells)
 
 
-def test_lane_deck_holds_the_tap_data():
+def test_lane_deck_rests_the_pad_and_holds_the_tap_data(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
     corner = SimpleNamespace(name="tt", vdd=0.7, header=Path("header.spice"), netlist=Path("cells.spice"))
-    text, devices = deck.deck_text(corner, 3, lane_cells(), (ROOT / "spice/rx_path.sp").read_text(),
+    text, devices = deck.lane_deck(corner, 3, lane_cells(), (ROOT / "spice/rx_path.sp").read_text(),
                                    0.1e-9, 2e-9, ["v(ck_e)"])
     assert devices == 3 + 2 * 6
-    assert re.search(r"^\.save v\(ck_e\)$", text, re.M)
+    for absent in ("channel3", "tx_model", "Vterm", "Xch", "PWL("):
+        assert absent not in text
+    assert "xterm rxv_p rxv_n in_p in_n cal supply 0 rx_term_m" in text
+    assert re.search(r"^Bckp ckp_src 0 V = pwl\(time,", text, re.M)
     assert re.search(r"^xpe eq_p eq_n ck_e h1p_e h1n_e qe_h1 qe_h1b d_e e_e .* h2p_e h2n_e rx_path_e$", text, re.M)
     assert re.search(r"^xpo eq_p eq_n ck_o h1p_o h1n_o qo_h1 qo_h1b d_o e_o .* h2p_o h2n_o rx_path_o$", text, re.M)
     for source in ("Vh1p_e h1p_e 0 0.7000", "Vh1n_e h1n_e 0 0.0000", "Vh2p_o h2p_o 0 0.0000",

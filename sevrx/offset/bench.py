@@ -74,9 +74,6 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
     before = cpu_seconds()
     netlist = corner.netlist.read_text()
     rx_path = (ROOT / "spice/rx_path.sp").read_text()
-    for path in (ROOT / "build/channel3.sp", ROOT / "bench/tx_model.sp"):
-        if not path.is_file():
-            raise OffsetError(f"missing {path}")
     transfer, late = trim_transfer(corner)
     reach = reach_figures(transfer)
     results = {}

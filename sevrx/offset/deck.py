@@ -1,11 +1,10 @@
 """Decks of the offset bench: one seed's lane with cal asserted, and the nominal slicer."""
 
-import numpy as np
+import os
 
-from sevrx import prbs, tx
 from sevrx.offset import OffsetError
 from sevrx.offset.mismatch import mismatched_copy, path_text, subcircuits
-from sevrx.sim.constants import ROOT, SKEW, UI
+from sevrx.sim.constants import SKEW, UI
 from sevrx.sim.deck import clock_points
 
 TRIM_BITS = 6
@@ -13,8 +12,8 @@ TRIM_CENTRE = 32
 TRIM_TOP = 2 ** TRIM_BITS - 1
 OFFSET_TOP = 63
 TAP_MID = 32
-SLICERS = ("data", "error")
 PATHS = ("e", "o")
+SLICERS = ("data", "error")
 PERIOD = 2 * UI
 
 CODE_FIELDS = {
@@ -56,8 +55,31 @@ def initial_codes():
             for path in PATHS}
 
 
-def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
-    """The whole deck of one seed: front end, both paths, clocks, transmitters and channel."""
+def clock_source(name, node, points):
+    """A bench clock leg as a behavioural PWL.
+
+    A V source's PWL sets a breakpoint at every corner, and ngspice restarts
+    at a tenth of its step after each one. With both legs that came to a third
+    of the time points of a cycle, so the same corners go through a B source,
+    which sets none.
+    """
+    pairs = [f"{time:.10e}, {level:.6g}" for time, level in points]
+    rows = [", ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return f"B{name} {node} 0 V = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
+def clock_legs(t_clock, t_stop, vdd):
+    """Both legs of the bench clock through 50 ohm, leg n late by the even/odd skew."""
+    lines = []
+    for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
+        points = clock_points(t_clock, t_stop, vdd, None, delay, invert)
+        lines.append(clock_source(f"ck{leg}", f"ck{leg}_src", points))
+    lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
+    return lines
+
+
+def lane_deck(corner, seed, netlist, rx_path, t_clock, t_stop, save):
+    """The deck of one seed: front end at rest, both paths and the clocks, cal asserted."""
     blocks = subcircuits(netlist)
     copies = {"rx_term_m": "rx_term", "ctle_m": "ctle", "bias_m": "bias"}
     paths = []
@@ -66,8 +88,7 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
         paths.append(text)
         copies.update(found)
     lines = [f"* sevrx offset bench at {corner.name}, seed {seed}", f".include {corner.header}",
-             ".param wires=1", f".include {corner.netlist}",
-             f".include {ROOT / 'build/channel3.sp'}", f".include {ROOT / 'bench/tx_model.sp'}"]
+             ".param wires=1", f".include {corner.netlist}"]
     devices = 0
     for copy, cell in sorted(copies.items()):
         text, count = mismatched_copy(blocks, cell, copy, seed)
@@ -78,31 +99,13 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
     # supplies, bias current, cal asserted
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u", f"Vcal cal 0 {corner.vdd}"]
 
-    # transmitters and channel; the victim keeps sending while cal isolates the CTLE
-    count = int(np.ceil(t_stop / UI)) + 4
-    patterns = {"v": prbs.prbs(7, count, 1), "a1": prbs.prbs(7, count, 37), "a2": prbs.prbs(9, count, 101)}
-    for name, bits in patterns.items():
-        points = tx.pwl_points(bits, UI, 0.2e-9)
-        lines.append(f"Vtx{name}_p src{name}_p 0 PWL(\n{tx.pwl_text(points, 0.5)} )")
-        lines.append(f"Vtx{name}_n src{name}_n 0 PWL(\n{tx.pwl_text(points, -0.5)} )")
-        lines.append(f"Xtx{name} src{name}_p src{name}_n tx{name}_p tx{name}_n 0 tx_model")
-    lines.append("Xch txv_p txv_n txa1_p txa1_n txa2_p txa2_n rxv_p rxv_n rxa1_p rxa1_n rxa2_p rxa2_n 0 channel3")
-    for name in ("a1", "a2"):
-        for leg in ("p", "n"):
-            lines += [f"Rt{name}{leg} rx{name}_{leg} vterm 50", f"Ct{name}{leg} rx{name}_{leg} 0 150f"]
-    lines.append("Vterm vterm 0 0.5")
-
-    # bench clock through 50 ohm
-    for leg, delay, invert in (("p", 0.0, False), ("n", SKEW, True)):
-        points = clock_points(t_clock, t_stop, corner.vdd, None, delay, invert)
-        lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
-    lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50"]
-
-    # front end and clocks
+    # Cal isolates the CTLE from the pad, so no transmitter drives it and the
+    # victim's pad rests on its own termination.
     lines += ["xpad rxv_p rxv_n 0 rx_pad", "xterm rxv_p rxv_n in_p in_n cal supply 0 rx_term_m",
               "xctle in_p in_n eq_p eq_n vb_ctle supply 0 ctle_m",
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias_m",
               "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
+    lines += clock_legs(t_clock, t_stop, corner.vdd)
 
     # static codes and tap data, one source a pin so that each can be altered
     codes = initial_codes()
@@ -122,8 +125,6 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
     for path, node in (("e", "xpe"), ("o", "xpo")):
         lines.append(f"{node} eq_p eq_n ck_{path} h1p_{path} h1n_{path} q{path}_h1 q{path}_h1b d_{path} e_{path} "
                      f"{port_list(path)} vb_sum vb_tap vcm_ref supply 0 h2p_{path} h2n_{path} rx_path_{path}")
-
-    # wires and local nets as in rx_lane; the demux inputs are replaced by their load
     for node in ("qe_h1", "qe_h1b", "qo_h1", "qo_h1b"):
         lines.append(f"Cw{node} {node} 0 {{2f*cfac}}")
     for node, size in (("in_p", 0.15), ("in_n", 0.15), ("eq_p", 0.5), ("eq_n", 0.5), ("ck_e", 0.5), ("ck_o", 0.5),
@@ -133,3 +134,33 @@ def deck_text(corner, seed, netlist, rx_path, t_clock, t_stop, save):
         lines.append(f"Cload{node} {node} 0 {{1.15f*cfac}}")
     lines += [".option rshunt=1e9 klu", ".save " + " ".join(save), ".end"]
     return "\n".join(lines) + "\n", devices
+
+
+def slicer_deck(corner, t_clock, t_stop):
+    """One nominal slicer loaded by its latch, driven through the summer's load resistance."""
+    lines = [f"* sevrx slicer trim sweep at {corner.name}", f".include {corner.header}",
+             ".param wires=1", f".include {corner.netlist}",
+             "Vdd supply 0 {vdd}", "Vcm cm 0 {0.74*vdd}", "Vinp src_p cm 0", "Vinn src_n cm 0",
+             "Rinp src_p in_p {128*rfac}", "Rinn src_n in_n {128*rfac}",
+             "Cinp in_p 0 {5f*cfac}", "Cinn in_n 0 {5f*cfac}",
+             "Rthp cm th_p {128*rfac}", "Rthn cm th_n {128*rfac}"]
+    points = clock_points(t_clock, t_stop, corner.vdd)
+    lines += [clock_source("ck", "ck_src", points), "Rck ck_src ck 50", "Cck ck 0 {0.5f*cfac}"]
+    for bit, level in enumerate(pin_levels("trim_data", TRIM_CENTRE)):
+        lines.append(f"Vt{bit} t{bit} 0 {corner.vdd * level:.4f}")
+    lines += ["xs in_p in_n th_p th_n t0 t1 t2 t3 t4 t5 ck s_b r_b supply 0 slicer",
+              "xl s_b r_b q_h1 q_h1b q qb supply 0 sr_latch",
+              "Cs s_b 0 {0.15f*cfac}", "Cr r_b 0 {0.15f*cfac}", "Cq q 0 {1.15f*cfac}", "Cqb qb 0 {0.15f*cfac}",
+              "Ch q_h1 0 {2f*cfac}", "Chb q_h1b 0 {2f*cfac}",
+              ".option rshunt=1e9", ".save v(ck) v(q)", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spice_init(folder):
+    """.spiceinit of a run folder: one thread and the kit's BSIM-CMG model."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise OffsetError("PDK_ROOT is not set")
+    (folder / ".spiceinit").write_text(
+        f"set num_threads=1\noption numdgt=7\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+

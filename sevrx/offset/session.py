@@ -5,12 +5,10 @@ import re
 import subprocess
 from dataclasses import dataclass
 
-from sevrx import tx
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import (CODE_FIELDS, PATHS, PERIOD, SLICERS, TAP_INPUTS, TRIM_CENTRE, deck_text,
-                               initial_codes, input_levels, pin_levels)
+from sevrx.offset.deck import (CODE_FIELDS, PATHS, PERIOD, SLICERS, TAP_INPUTS, TRIM_CENTRE, initial_codes,
+                               input_levels, lane_deck, pin_levels, slicer_deck, spice_init)
 from sevrx.sim.constants import CLOCK_EDGE, SKEW, STEP, UI
-from sevrx.sim.deck import clock_points
 
 # a decision is read this long after its clock edge, when the latch has settled
 READ_DELAY = 65e-12
@@ -150,11 +148,10 @@ class Lane:
         self.half = corner.vdd / 2
         self.t_clock = 0.1e-9
         self.t_stop = FIRST_STOP + (cycles + 4) * PERIOD
-        text, self.devices = deck_text(corner, seed, netlist, rx_path, self.t_clock, self.t_stop, self.PROBES)
+        text, self.devices = lane_deck(corner, seed, netlist, rx_path, self.t_clock, self.t_stop, self.PROBES)
         deck = f"offset_seed{seed}.sp"
         (corner.folder / deck).write_text(text)
-        (corner.folder / ".spiceinit").write_text(
-            f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        spice_init(corner.folder)
         self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
         self.late = 0
@@ -177,14 +174,18 @@ class Lane:
     def set(self, path, name, code):
         if self.codes[path][name] == code:
             return
+        # only the pins that change
         if name in TAP_INPUTS:
-            for leg, level in zip("pn", input_levels(code)):
-                self.session.alter(f"V{TAP_INPUTS[name]}{leg}_{path}", self.corner.vdd * level)
+            pins = [f"{TAP_INPUTS[name]}{leg}" for leg in "pn"]
+            levels = (input_levels(self.codes[path][name]), input_levels(code))
         else:
             if name in ("h1", "h2"):
                 self.taps_moved.add(path)
-            for pin, level in zip(CODE_FIELDS[name], pin_levels(name, code)):
-                self.session.alter(f"V{pin}_{path}", self.corner.vdd * level)
+            pins = CODE_FIELDS[name]
+            levels = (pin_levels(name, self.codes[path][name]), pin_levels(name, code))
+        for pin, old, new in zip(pins, *levels):
+            if new != old:
+                self.session.alter(f"V{pin}_{path}", self.corner.vdd * new)
         self.codes[path][name] = code
 
     def check_previous(self, path, at):
@@ -252,7 +253,7 @@ class Lane:
 
 
 class SlicerBench:
-    """One nominal slicer loaded by its latch, driven through the summer's load resistance."""
+    """The nominal slicer, one decision a clock cycle at a trim code and input."""
 
     def __init__(self, corner, cycles):
         self.corner = corner
@@ -261,24 +262,8 @@ class SlicerBench:
         self.t_stop = 0.3e-9 + (cycles + 4) * PERIOD
         self.cycles = 0
         self.limit = cycles
-        lines = [f"* sevrx slicer trim sweep at {corner.name}", f".include {corner.header}",
-                 ".param wires=1", f".include {corner.netlist}",
-                 "Vdd supply 0 {vdd}", "Vcm cm 0 {0.74*vdd}", "Vinp src_p cm 0", "Vinn src_n cm 0",
-                 "Rinp src_p in_p {128*rfac}", "Rinn src_n in_n {128*rfac}",
-                 "Cinp in_p 0 {5f*cfac}", "Cinn in_n 0 {5f*cfac}",
-                 "Rthp cm th_p {128*rfac}", "Rthn cm th_n {128*rfac}"]
-        points = clock_points(self.t_clock, self.t_stop, corner.vdd)
-        lines += [f"Vck ck_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )", "Rck ck_src ck 50", "Cck ck 0 {0.5f*cfac}"]
-        for bit, level in enumerate(pin_levels("trim_data", TRIM_CENTRE)):
-            lines.append(f"Vt{bit} t{bit} 0 {corner.vdd * level:.4f}")
-        lines += ["xs in_p in_n th_p th_n t0 t1 t2 t3 t4 t5 ck s_b r_b supply 0 slicer",
-                  "xl s_b r_b q_h1 q_h1b q qb supply 0 sr_latch",
-                  "Cs s_b 0 {0.15f*cfac}", "Cr r_b 0 {0.15f*cfac}", "Cq q 0 {1.15f*cfac}", "Cqb qb 0 {0.15f*cfac}",
-                  "Ch q_h1 0 {2f*cfac}", "Chb q_h1b 0 {2f*cfac}",
-                  ".option rshunt=1e9", ".save v(ck) v(q)", ".end"]
-        (corner.folder / "trim_sweep.sp").write_text("\n".join(lines) + "\n")
-        (corner.folder / ".spiceinit").write_text(
-            f"set num_threads=1\noption numdgt=7\nosdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        (corner.folder / "trim_sweep.sp").write_text(slicer_deck(corner, self.t_clock, self.t_stop))
+        spice_init(corner.folder)
         self.session = Session(corner.folder, "trim_sweep.sp", "trim_sweep.log")
         self.code = TRIM_CENTRE
         self.late = 0
@@ -293,10 +278,10 @@ class SlicerBench:
         self.cycles += 1
         if self.cycles > self.limit:
             raise OffsetError(f"the trim sweep needs more than {self.limit} cycles")
-        if code != self.code:
-            for bit, level in enumerate(pin_levels("trim_data", code)):
-                self.session.alter(f"Vt{bit}", self.corner.vdd * level)
-            self.code = code
+        for bit, (old, new) in enumerate(zip(pin_levels("trim_data", self.code), pin_levels("trim_data", code))):
+            if new != old:
+                self.session.alter(f"Vt{bit}", self.corner.vdd * new)
+        self.code = code
         self.session.alter("Vinp", volts / 2)
         self.session.alter("Vinn", -volts / 2)
         while self.edge < self.session.time + 0.3 * PERIOD:
