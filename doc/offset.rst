@@ -48,6 +48,13 @@ own step is done:
    codes change is left out, because the tap currents take longer than a
    cycle to move.
 
+The trim's reach and steps come from a sweep of the nominal slicer alone,
+driven through the summer's load resistance, which finds its switching point
+at every trim code to 0.5 mV. The transfer is monotonic, so the sweep starts
+at code 32 and walks up, then down from code 31, and each code starts from the
+straight line through its two neighbours already found. That takes two or
+three decisions a code, where a search from scratch takes about eight.
+
 A search stops once each bracket is at most 1.5 offset LSBs wide. One left
 wider, after 12 samples or with no code left that falls inside it, counts as
 open and is reported at its bound farther from the cal zero. A latch reads as

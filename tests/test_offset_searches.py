@@ -86,16 +86,46 @@ def test_data_slicer_after_the_loop():
     assert searches.nearer(-0.003, 0.001) and not searches.nearer(-0.001, 0.003)
 
 
-def test_sweep_returns_the_transfer():
+@pytest.mark.parametrize("point", [0.0131, -0.0131, 0.0002, -0.0452])
+def test_switching_point_from_either_side(point):
+    calls = []
+
+    def decide(volts):
+        calls.append(volts)
+        return 1 if volts > point else -1
+
+    found = searches.switching_point(decide, 0.0, 0.5e-3, 4e-3, 16)
+    assert found == pytest.approx(point, abs=0.25e-3)
+    # a guess within a step takes two decisions
+    calls.clear()
+    assert searches.switching_point(decide, point + 0.3e-3, 0.5e-3, 0.5e-3, 16) == pytest.approx(point, abs=0.25e-3)
+    assert len(calls) == 2
+
+
+def test_sweep_returns_the_transfer_in_few_decisions():
     transfer = 3.1e-3 * (np.arange(64) - 32) - 2.5e-6 * (np.arange(64) - 32) ** 3 + 0.7e-3
-    points = searches.sweep_trim(lambda code, volts: 1 if volts > transfer[code] else -1)
+    calls = []
+
+    def decide(code, volts):
+        calls.append(code)
+        return 1 if volts > transfer[code] else -1
+
+    points = searches.sweep_trim(decide)
     assert np.max(np.abs(points - transfer)) <= 0.25e-3
+    assert len(calls) <= 3 * 64
+    assert calls[0] == 32 and calls[-1] == 0
     figures = searches.reach_figures(points)
     assert figures["low"] == pytest.approx(transfer[0] - transfer[32], abs=0.5e-3)
     assert figures["high"] == pytest.approx(transfer[63] - transfer[32], abs=0.5e-3)
     assert figures["step_max"] == pytest.approx(np.max(np.diff(transfer)), abs=0.5e-3)
+    assert figures["step_min"] == pytest.approx(np.min(np.diff(transfer)), abs=0.5e-3)
 
 
 def test_sweep_with_a_swapped_slicer_fails():
     with pytest.raises(OffsetError):
         searches.sweep_trim(lambda code, volts: -1 if volts > TRANSFER[code] else 1)
+
+
+def test_sweep_with_a_stuck_slicer_fails():
+    with pytest.raises(OffsetError):
+        searches.sweep_trim(lambda code, volts: 1)

@@ -139,33 +139,58 @@ def worst(values):
     return key, values[key]
 
 
-def sweep_trim(decide, codes=range(2 ** TRIM_BITS), resolution=0.5e-3, probes=16, first_spread=32e-3,
-               step_guess=3.5e-3):
+def sweep_order():
+    """Trim codes from the centre up, then from below the centre down."""
+    top = 2 ** TRIM_BITS
+    return list(range(TRIM_CENTRE, top)) + list(range(TRIM_CENTRE - 1, -1, -1))
+
+
+def switching_point(decide, guess, resolution, first_step, probes):
+    """Switching point of a noiseless slicer near guess, to within resolution.
+
+    decide(volts) is +1 above the point. The first probes step outward from
+    guess by first_step until the decisions change, doubling after three
+    steps, and the bracket is then halved.
+    """
+    bracket = Bracket()
+    value, step = guess, first_step
+    for count in range(probes):
+        decision = decide(value)
+        bracket.add(value, decision)
+        if bracket.closed():
+            # a step of exactly the resolution must close it, whatever the rounding
+            if bracket.width() <= resolution * (1 + 1e-9):
+                return bracket.point()
+            value = bracket.point()
+            continue
+        value = value - step if decision > 0 else value + step
+        if count >= 2:
+            step *= 2
+    raise OffsetError(f"no switching point within {probes} decisions of {guess * 1e3:.2f} mV")
+
+
+def sweep_trim(decide, resolution=0.5e-3, probes=16, first_spread=4e-3, step_guess=3.5e-3):
     """Switching point at every trim code from decide(code, volts) -> +1 or -1.
 
-    Each code starts from the last point plus the last step and bisects
-    until the bracket is no wider than resolution.
+    The transfer is monotonic, so each code starts from the straight line
+    through its two neighbours already found and is resolved in two or three
+    decisions, where a search from scratch takes about eight.
     """
-    points = []
-    for code in codes:
-        if len(points) >= 2:
-            guess, spread = 2 * points[-1] - points[-2], resolution
-        elif points:
-            guess, spread = points[-1] + step_guess, resolution
+    points = {}
+    for code in sweep_order():
+        side = 1 if code >= TRIM_CENTRE else -1
+        walked = [points[index] for index in (code - 2 * side, code - side) if index in points]
+        if len(walked) == 2:
+            guess, step = 2 * walked[1] - walked[0], resolution
+        elif walked:
+            guess, step = walked[0] + side * step_guess, resolution
         else:
-            guess, spread = 0.0, first_spread
-        bracket = Bracket()
-        for _ in range(probes):
-            target = bracket.target(guess, spread)
-            if not bracket.closed():
-                spread *= 2
-            bracket.add(target, decide(code, target))
-            if bracket.closed() and bracket.width() <= resolution:
-                break
-        if not (bracket.closed() and bracket.width() <= resolution):
-            raise OffsetError(f"trim code {code} was not resolved in {probes} decisions")
-        points.append(bracket.point())
-    return np.array(points)
+            guess, step = 0.0, first_spread
+        try:
+            points[code] = switching_point(lambda volts: decide(code, volts), guess, resolution, step, probes)
+        except OffsetError as error:
+            raise OffsetError(f"trim code {code}: {error}") from None
+    return np.array([points[code] for code in range(2 ** TRIM_BITS)])
 
 
 def reach_figures(points):
