@@ -6,7 +6,8 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed driver eye_ss_hot stateye
+.PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed driver eye_ss_hot stateye \
+  offset_seeds
 all: netlists rtl driver
 
 deps:
@@ -63,6 +64,26 @@ skewed: deps netlists rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# The offset bench at ss_hot on 32 seeds past its own 1 to 8, four signoff runs
+# of 8 seeds side by side, each in its own folder; not part of CI. The seeds
+# reach the bench through SEVRX_OFFSET_SEEDS, because signoff gives a bench no
+# arguments. A run that misses a row still prints its figures, so the target
+# fails only when a run prints none.
+OFFSET_SEED_RUNS := 9-16 17-24 25-32 33-40
+offset_seeds: netlists
+	@echo "offset_seeds: the offset bench at ss_hot on seeds 9 to 40 in four runs side by side, about 5 minutes each"
+	@mkdir -p $(BUILD)/offset_seeds
+	@for seeds in $(OFFSET_SEED_RUNS); do \
+	  SEVRX_OFFSET_SEEDS=$$seeds signoff sim signoff/sevrx.toml offset --corner ss_hot \
+	    --out $(BUILD)/offset_seeds/$$seeds > $(BUILD)/offset_seeds/$$seeds.log 2>&1 & \
+	done; wait
+	@status=0; for seeds in $(OFFSET_SEED_RUNS); do \
+	  log=$(BUILD)/offset_seeds/$$seeds/spec/offset/ss_hot/command.log; \
+	  echo "seeds $$seeds: $$log"; \
+	  grep -E '^(worst|residual_mv|residual_own_mv|residual_after_loop_mv|open_brackets|cycles|cpu_s)' $$log \
+	    || { echo "offset_seeds: seeds $$seeds printed no figures, see $(BUILD)/offset_seeds/$$seeds.log" >&2; status=1; }; \
+	done; exit $$status
 
 # logic: the Verilator simulator of the RTL and its cocotb harness, built once
 RTL_SOURCES := $(wildcard rtl/*.sv) bench/logic/sevrx_logic_tb.sv

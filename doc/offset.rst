@@ -61,6 +61,13 @@ open and is reported at its bound farther from the cal zero. A latch reads as
 a decision once it is within a fifth of half the supply of a rail, and the
 latch just before the path's next edge puts right a decision read too early.
 
+The bench's own seeds are 1 to 8. ``python3 -m sevrx.offset --seeds 9-16,20``
+runs others in their place, and so does ``SEVRX_OFFSET_SEEDS`` in the
+environment, which is how a seed list reaches the bench under ``signoff sim``.
+``make offset_seeds`` runs seeds 9 to 40 at ss_hot in four such runs side by
+side, each in its own folder under ``build/offset_seeds/``. It is not part of
+CI.
+
 The bench is the package ``sevrx/offset/``:
 
 ============== ==============================================================

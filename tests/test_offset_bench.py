@@ -1,6 +1,6 @@
 import pytest
 
-from sevrx.offset import bench
+from sevrx.offset import OffsetError, bench
 
 
 def result(data_e, error_e, shift=0.0):
@@ -28,3 +28,20 @@ def test_summary_keeps_the_largest_shift_of_the_cal_zero_either_sign():
     assert figures["tap_zero_shift_mv"] == pytest.approx(3.0)
     figures, _, _ = bench.summarise({2: result(0.0, 0.0, -0.0015), 1: result(0.0, 0.0, 0.001)}, REACH)
     assert figures["tap_zero_shift_mv"] == pytest.approx(3.0)
+
+
+def test_seed_lists():
+    assert bench.parse_seeds("9-12,20") == (9, 10, 11, 12, 20)
+    assert bench.parse_seeds(" 7 ") == (7,)
+
+
+@pytest.mark.parametrize("text", ["", "a-b", "4-2", "0", "3,3", "1-4,2"])
+def test_garbled_seed_lists_fail(text):
+    with pytest.raises(OffsetError):
+        bench.parse_seeds(text)
+
+
+def test_the_bench_needs_its_corner(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert bench.main(["--seeds", "9"]) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err

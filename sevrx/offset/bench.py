@@ -1,6 +1,7 @@
 """The offset bench over its seeds at one corner, and its figures."""
 
 import argparse
+import os
 import resource
 import sys
 
@@ -13,9 +14,29 @@ from sevrx.sim.constants import ROOT
 from sevrx.sim.deck import Corner, SimError
 
 SEEDS = tuple(range(1, 9))
+# cycles allowed to one seed's deck and to the trim sweep
+SEED_CYCLES = 64
+SWEEP_CYCLES = 400
 
 
-def trim_transfer(corner, cycles=400):
+def parse_seeds(text):
+    """Seeds from a list such as "9-16,20"; every seed must be a positive integer and appear once."""
+    seeds = []
+    for item in text.split(","):
+        first, _, last = item.strip().partition("-")
+        try:
+            low, high = int(first), int(last or first)
+        except ValueError:
+            raise OffsetError(f"seed list {text!r} is not numbers and ranges") from None
+        if low < 1 or high < low:
+            raise OffsetError(f"seed range {item.strip()!r} is empty or below 1")
+        seeds += range(low, high + 1)
+    if len(set(seeds)) != len(seeds):
+        raise OffsetError(f"seed list {text!r} names a seed twice")
+    return tuple(seeds)
+
+
+def trim_transfer(corner, cycles=SWEEP_CYCLES):
     """Switching point of the nominal slicer at every trim code, and how many reads came late."""
     bench = SlicerBench(corner, cycles)
     try:
@@ -70,7 +91,7 @@ def cpu_seconds():
     return total
 
 
-def run_bench(corner, seeds=SEEDS, cycles=64):
+def run_bench(corner, seeds=SEEDS):
     before = cpu_seconds()
     netlist = corner.netlist.read_text()
     rx_path = (ROOT / "spice/rx_path.sp").read_text()
@@ -78,7 +99,7 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
     reach = reach_figures(transfer)
     results = {}
     for seed in seeds:
-        lane = Lane(corner, seed, netlist, rx_path, cycles)
+        lane = Lane(corner, seed, netlist, rx_path, SEED_CYCLES)
         results[seed] = measure_seed(lane, transfer)
     figures, own_name, loop_name = summarise(results, reach)
     figures["late_decisions"] = late + sum(result["late"] for result in results.values())
@@ -88,14 +109,20 @@ def run_bench(corner, seeds=SEEDS, cycles=64):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="Offset bench: slicer offsets under fixed mismatch seeds.")
+    # signoff gives a bench no arguments, so a seed list can also come through the environment
+    parser.add_argument("--seeds", default=os.environ.get("SEVRX_OFFSET_SEEDS"),
+                        help="seeds such as 9-16,20 in place of 1 to 8")
+    args = parser.parse_args(argv)
     try:
+        seeds = parse_seeds(args.seeds) if args.seeds else SEEDS
         corner = Corner.from_environment()
-        figures, own_name, loop_name = run_bench(corner)
+        figures, own_name, loop_name = run_bench(corner, seeds)
     except (OffsetError, SimError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
+    if seeds != SEEDS:
+        print(f"seeds: {', '.join(str(seed) for seed in seeds)}")
     print(f"worst own residual: {own_name}")
     print(f"worst data slicer after the offset loop: {loop_name}")
     for name, value in figures.items():
