@@ -83,15 +83,11 @@ def test_missing_cell_or_device_fails():
         mismatch.mismatched_copy(blocks, "empty", "empty_m", seed=1)
 
 
-def test_code_pins():
-    assert deck.pin_levels("offset", -5) == [1, 0, 1, 0, 0, 0, 1]
-    assert deck.pin_levels("trim_data", 37) == [1, 0, 1, 0, 0, 1]
-    for field, code in (("trim_error", 64), ("trim_data", -1), ("h1", 64)):
-        with pytest.raises(OffsetError):
-            deck.pin_levels(field, code)
+def test_tap_data_levels():
     assert deck.input_levels(1) == (1, 0) and deck.input_levels(-1) == (0, 1)
-    with pytest.raises(OffsetError):
-        deck.input_levels(0)
+    for state in (0, 2, None):
+        with pytest.raises(OffsetError):
+            deck.input_levels(state)
 
 
 def test_clock_leg_has_the_corners_and_no_breakpoints():
@@ -112,8 +108,7 @@ def lane_cells():
     return "".join(cells)
 
 
-def test_lane_deck_rests_the_pad_and_holds_the_tap_data(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
+def test_lane_deck_rests_the_pad_and_holds_the_tap_data():
     corner = SimpleNamespace(name="tt", vdd=0.7, header=Path("header.spice"), netlist=Path("cells.spice"))
     text, devices = deck.lane_deck(corner, 3, lane_cells(), (ROOT / "spice/rx_path.sp").read_text(),
                                    0.1e-9, 2e-9, ["v(ck_e)"])

@@ -66,13 +66,6 @@ def test_line_gives_the_cal_zero_and_lsb():
     assert searches.fit_line([(0.0031, 2)], 0, 0.001)[0] == pytest.approx(0.0051)
 
 
-def test_code_for_a_target():
-    assert searches.offset_code(0.010, 0.001, 0.004) == 6
-    assert searches.offset_code(0.010, 0.001, 0.200) == -63
-    with pytest.raises(OffsetError):
-        searches.offset_code(0.0, -0.001, 0.0)
-
-
 def test_worst_picks_the_largest_magnitude_in_either_order():
     assert searches.worst({"a": 0.002, "b": -0.009, "c": 0.004}) == ("b", -0.009)
     assert searches.worst({"c": 0.004, "b": -0.009, "a": 0.002}) == ("b", -0.009)
@@ -83,7 +76,6 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
 def test_data_slicer_after_the_loop():
     assert searches.data_after_loop(0.003, -0.002, 0.0011) == pytest.approx(0.0061)
     assert searches.data_after_loop(-0.002, 0.003, 0.0011) == pytest.approx(0.0061)
-    assert searches.nearer(-0.003, 0.001) and not searches.nearer(-0.001, 0.003)
 
 
 @pytest.mark.parametrize("point", [0.0131, -0.0131, 0.0002, -0.0452])

@@ -1,6 +1,7 @@
 import pytest
 
 from sevrx.offset import OffsetError, deck, session
+from sevrx.sim.kit import KitError
 
 
 class LatchSession:
@@ -96,3 +97,9 @@ def test_a_path_read_after_its_edge_fails():
     lane.session.time = 1e-9
     with pytest.raises(OffsetError):
         lane.sample("e")
+
+
+def test_a_session_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError):
+        session.Session(tmp_path, "deck.sp", "deck.log")

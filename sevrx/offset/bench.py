@@ -6,12 +6,12 @@ import resource
 import sys
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import PATHS
 from sevrx.offset.phases import measure_seed
 from sevrx.offset.searches import data_after_loop, reach_figures, sweep_trim, worst
 from sevrx.offset.session import Lane, SlicerBench
-from sevrx.sim.constants import ROOT
+from sevrx.sim.constants import PATHS, ROOT
 from sevrx.sim.deck import Corner, SimError
+from sevrx.sim.kit import KitError
 
 SEEDS = tuple(range(1, 9))
 # cycles allowed to one seed's deck and to the trim sweep
@@ -118,7 +118,7 @@ def main(argv=None):
         seeds = parse_seeds(args.seeds) if args.seeds else SEEDS
         corner = Corner.from_environment()
         figures, own_name, loop_name = run_bench(corner, seeds)
-    except (OffsetError, SimError, ValueError, OSError) as error:
+    except (OffsetError, SimError, KitError, ValueError, OSError) as error:
         print(f"offset: {error}", file=sys.stderr)
         return 1
     if seeds != SEEDS:

@@ -1,45 +1,17 @@
 """Decks of the offset bench: one seed's lane with cal asserted, and the nominal slicer."""
 
-import os
-
 from sevrx.offset import OffsetError
 from sevrx.offset.mismatch import mismatched_copy, path_text, subcircuits
-from sevrx.sim.constants import SKEW, UI
+from sevrx.sim.codes import CODE_FIELDS, pin_levels
+from sevrx.sim.constants import PATHS, SKEW, TRIM_CENTRE, UI
 from sevrx.sim.deck import clock_points
 
-TRIM_BITS = 6
-TRIM_CENTRE = 32
-TRIM_TOP = 2 ** TRIM_BITS - 1
-OFFSET_TOP = 63
 TAP_MID = 32
-PATHS = ("e", "o")
 SLICERS = ("data", "error")
 PERIOD = 2 * UI
 
-CODE_FIELDS = {
-    "h1": ["h1c%d" % bit for bit in range(6)] + ["h1s"],
-    "h2": ["h2c%d" % bit for bit in range(6)] + ["h2s"],
-    "offset": ["oc%d" % bit for bit in range(6)] + ["os"],
-    "level": ["lc%d" % bit for bit in range(7)] + ["pol"],
-    "trim_data": ["td%d" % bit for bit in range(TRIM_BITS)],
-    "trim_error": ["te%d" % bit for bit in range(TRIM_BITS)],
-}
-
 # data inputs of the h1 and h2 taps, held by the bench: +1 drives the p leg high
 TAP_INPUTS = {"h1_state": "h1", "h2_state": "h2"}
-
-
-def pin_levels(field_name, code):
-    """Logic levels of one code's pins, in CODE_FIELDS order."""
-    if field_name in ("h1", "h2", "offset"):
-        if abs(code) > 63:
-            raise OffsetError(f"{field_name} code {code} is out of range")
-        return [(abs(code) >> bit) & 1 for bit in range(6)] + [int(code < 0)]
-    if field_name == "level":
-        return [(code >> bit) & 1 for bit in range(7)] + [0]
-    if not 0 <= code <= TRIM_TOP:
-        raise OffsetError(f"{field_name} code {code} is out of range")
-    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
 def input_levels(state):
@@ -154,13 +126,3 @@ def slicer_deck(corner, t_clock, t_stop):
               "Ch q_h1 0 {2f*cfac}", "Chb q_h1b 0 {2f*cfac}",
               ".option rshunt=1e9", ".save v(ck) v(q)", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def spice_init(folder):
-    """.spiceinit of a run folder: one thread and the kit's BSIM-CMG model."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise OffsetError("PDK_ROOT is not set")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\noption numdgt=7\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-

@@ -3,8 +3,9 @@
 import numpy as np
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import OFFSET_TOP, PATHS, SLICERS, TAP_MID, TRIM_CENTRE, TRIM_TOP
-from sevrx.offset.searches import Bracket, TrimSearch, fit_line, offset_code
+from sevrx.offset.deck import SLICERS, TAP_MID
+from sevrx.offset.searches import Bracket, TrimSearch, fit_line
+from sevrx.sim.constants import PATHS, TAP_TOP, TRIM_CENTRE, TRIM_TOP
 
 RAIL_STEP = 16
 # searches stop once a bracket is this many offset LSBs wide, or after this many samples
@@ -79,7 +80,7 @@ class TrimPhase:
             if not rails:
                 half = np.mean([self.half_step(search.code) for search in searches.values()])
                 self.shift[path] = max(1, int(round(half / self.lsb)))
-            elif (len(rails) > 1 or abs(self.offset[path]) + RAIL_STEP > OFFSET_TOP
+            elif (len(rails) > 1 or abs(self.offset[path]) + RAIL_STEP > TAP_TOP
                   or self.stepped.get(path, 0) == -min(rails)):
                 # the two trims want opposite ways, the offset code is spent, or it would step back
                 self.failed.add(path)
@@ -229,7 +230,7 @@ class SearchPhase:
         best = None
         for state in self.states():
             sampled = {sample.codes["offset"] for sample in self.samples[path] if self.state_of(sample) == state}
-            for code in range(-OFFSET_TOP, OFFSET_TOP + 1):
+            for code in range(-TAP_TOP, TAP_TOP + 1):
                 if code in sampled:
                     continue
                 output = self.predict(path, state, code)

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import OFFSET_TOP, TRIM_BITS, TRIM_CENTRE
+from sevrx.sim.constants import TAP_TOP, TRIM_BITS, TRIM_CENTRE
 
 
 def sar_probe(code, bit):
@@ -97,13 +97,6 @@ class Bracket:
         return guess
 
 
-def offset_code(reference, lsb, target):
-    """Offset code that puts the summer output nearest target; a positive code lowers the output."""
-    if not lsb > 0:
-        raise OffsetError(f"offset LSB {lsb} is not positive")
-    return int(np.clip(np.round((reference - target) / lsb), -OFFSET_TOP, OFFSET_TOP))
-
-
 def fit_line(samples, base, lsb=None):
     """Summer output at the offset code base, and the offset LSB, from (value, offset code) pairs.
 
@@ -119,11 +112,6 @@ def fit_line(samples, base, lsb=None):
         raise OffsetError("the samples do not separate the offset code from the cal zero")
     slope, intercept = np.polyfit(rows[:, 1] - base, rows[:, 0], 1)
     return float(intercept), float(-slope)
-
-
-def nearer(residual_low, residual_high):
-    """True when the upper of the last two trim codes leaves the smaller residual."""
-    return abs(residual_high) < abs(residual_low)
 
 
 def data_after_loop(data_residual, error_residual, offset_lsb):

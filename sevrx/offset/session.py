@@ -1,14 +1,14 @@
 """ngspice in pipe mode, stepped one decision at a time between the bench's code changes."""
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import (CODE_FIELDS, PATHS, PERIOD, SLICERS, TAP_INPUTS, TRIM_CENTRE, initial_codes,
-                               input_levels, lane_deck, pin_levels, slicer_deck, spice_init)
-from sevrx.sim.constants import CLOCK_EDGE, SKEW, STEP, UI
+from sevrx.offset.deck import PERIOD, SLICERS, TAP_INPUTS, initial_codes, input_levels, lane_deck, slicer_deck
+from sevrx.sim.codes import CODE_FIELDS, pin_levels
+from sevrx.sim.constants import CLOCK_EDGE, PATHS, SKEW, STEP, TRIM_CENTRE, UI
+from sevrx.sim.deck import spice_init
 
 # a decision is read this long after its clock edge, when the latch has settled
 READ_DELAY = 65e-12
@@ -30,7 +30,8 @@ class Session:
 
     def __init__(self, folder, deck_name, log_name):
         self.folder = folder
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        # numdgt so that print gives the digits the searches need
+        environment = spice_init(folder, ["option numdgt=7"])
         self.log = open(folder / log_name, "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -151,7 +152,6 @@ class Lane:
         text, self.devices = lane_deck(corner, seed, netlist, rx_path, self.t_clock, self.t_stop, self.PROBES)
         deck = f"offset_seed{seed}.sp"
         (corner.folder / deck).write_text(text)
-        spice_init(corner.folder)
         self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
         self.late = 0
@@ -263,7 +263,6 @@ class SlicerBench:
         self.cycles = 0
         self.limit = cycles
         (corner.folder / "trim_sweep.sp").write_text(slicer_deck(corner, self.t_clock, self.t_stop))
-        spice_init(corner.folder)
         self.session = Session(corner.folder, "trim_sweep.sp", "trim_sweep.log")
         self.code = TRIM_CENTRE
         self.late = 0
