@@ -4,7 +4,7 @@ import pytest
 from sevrx.offset import OffsetError, deck, phases
 from sevrx.offset.session import Sample
 
-# a linear trim of 3.5 mV a code, centred on code 32
+# linear trim, 3.5 mV a code
 TRANSFER = 3.5e-3 * (np.arange(64) - 32)
 LSB = 1.1e-3
 
@@ -49,7 +49,7 @@ class FakeLane:
             raise OffsetError("runaway")
         for path in deck.PATHS:
             codes = self.codes[path]
-            # with slow taps, a sample right after a tap change still sees the old tap codes
+            # slow taps keep the old codes one sample
             moved = (codes["h1"], codes["h2"]) != self.tap_codes[path]
             h1, h2 = self.tap_codes[path] if self.slow_taps and moved else (codes["h1"], codes["h2"])
             self.tap_codes[path] = (codes["h1"], codes["h2"])
@@ -104,7 +104,7 @@ def test_unequal_taps_leave_the_residual_alone(h1_lsb, h2_lsb):
     result = measure(FakeLane(OFFSETS, h1_lsb=h1_lsb, h2_lsb=h2_lsb))
     assert result["open"] == 0
     for key, known in OFFSETS.items():
-        # the two states' outputs are not a whole code apart, so a bracket can close at 1.5 LSB
+        # states no whole code apart close at up to 1.5 LSB
         assert result["mid"][key] == pytest.approx(expected_residual(known), abs=0.75 * LSB + 1e-9)
     assert result["zero_shift"]["o"] == pytest.approx(0.0, abs=1e-9)
 
@@ -192,7 +192,7 @@ def test_mid_zero_is_the_mean_of_both_states_at_the_starting_code():
     for state, value, code in ((phases.STATES[0], 0.0052, 2), (phases.STATES[1], -0.0011, 4)):
         codes = dict(search.fixed("o", state), offset=code)
         search.samples["o"].append(Sample(value, {"data": 1, "error": 1}, codes))
-    # a sample two codes off says nothing about the cal zero, because the codes are not evenly spaced
+    # no zero carried across codes
     assert search.zero("o", phases.STATES[1]) is None and search.cal_zero("o") is None
     codes = dict(search.fixed("o", phases.STATES[1]), offset=2)
     search.samples["o"].append(Sample(-0.0013, {"data": 1, "error": 1}, codes))

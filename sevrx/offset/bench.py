@@ -14,7 +14,7 @@ from sevrx.sim.deck import Corner, SimError
 from sevrx.sim.kit import KitError
 
 SEEDS = tuple(range(1, 9))
-# cycles allowed to one seed's deck and to the trim sweep
+# cycle limits
 SEED_CYCLES = 64
 SWEEP_CYCLES = 400
 
@@ -110,7 +110,7 @@ def run_bench(corner, seeds=SEEDS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset bench: slicer offsets under fixed mismatch seeds.")
-    # signoff gives a bench no arguments, so a seed list can also come through the environment
+    # Signoff gives a bench no arguments, so the seeds can also come from the environment.
     parser.add_argument("--seeds", default=os.environ.get("SEVRX_OFFSET_SEEDS"),
                         help="seeds such as 9-16,20 in place of 1 to 8")
     args = parser.parse_args(argv)

@@ -10,7 +10,7 @@ TAP_MID = 32
 SLICERS = ("data", "error")
 PERIOD = 2 * UI
 
-# data inputs of the h1 and h2 taps, held by the bench: +1 drives the p leg high
+# tap data, +1 with the p leg high
 TAP_INPUTS = {"h1_state": "h1", "h2_state": "h2"}
 
 
@@ -72,14 +72,14 @@ def lane_deck(corner, seed, netlist, rx_path, t_clock, t_stop, save):
     lines += ["Vdd supply 0 {vdd}", "Iref supply iref 100u", f"Vcal cal 0 {corner.vdd}"]
 
     # Cal isolates the CTLE from the pad, so no transmitter drives it and the
-    # victim's pad rests on its own termination.
+    # pad rests on its own termination.
     lines += ["xpad rxv_p rxv_n 0 rx_pad", "xterm rxv_p rxv_n in_p in_n cal supply 0 rx_term_m",
               "xctle in_p in_n eq_p eq_n vb_ctle supply 0 ctle_m",
               "xbias iref vb_ctle vb_sum vb_tap vcm_ref supply 0 bias_m",
               "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
     lines += clock_legs(t_clock, t_stop, corner.vdd)
 
-    # static codes and tap data, one source a pin so that each can be altered
+    # one source a pin, to alter
     codes = initial_codes()
     for path in PATHS:
         for name, pins in CODE_FIELDS.items():

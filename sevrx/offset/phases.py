@@ -8,13 +8,12 @@ from sevrx.offset.searches import Bracket, TrimSearch, fit_line
 from sevrx.sim.constants import PATHS, TAP_TOP, TRIM_CENTRE, TRIM_TOP
 
 RAIL_STEP = 16
-# searches stop once a bracket is this many offset LSBs wide, or after this many samples
+# search ends
 BRACKET_LSB = 1.5
 SEARCH_SAMPLES = 12
-# largest step a search takes outward from a one-sided bracket
+# widest step outward
 SPREAD_TOP = 8e-3
-# tap data held by the bench while the taps are at mid code, (h1, h2); each pair
-# has h1 and h2 pulling opposite ways, and the two together give the cal zero
+# tap data at mid code, (h1, h2) apart
 STATES = ((1, -1), (-1, 1))
 
 
@@ -82,7 +81,7 @@ class TrimPhase:
                 self.shift[path] = max(1, int(round(half / self.lsb)))
             elif (len(rails) > 1 or abs(self.offset[path]) + RAIL_STEP > TAP_TOP
                   or self.stepped.get(path, 0) == -min(rails)):
-                # the two trims want opposite ways, the offset code is spent, or it would step back
+                # opposed rails, O spent or a step back
                 self.failed.add(path)
                 self.final[path] = tuple(search.code for search in searches.values())
             else:
@@ -254,7 +253,7 @@ class SearchPhase:
             bracket = brackets[slicer]
             guess = self.cal_zero(path) + setup["guesses"][slicer]
             target = bracket.target(guess, self.spread[path][slicer])
-            # the residual with the taps idle usually lies within a code or two, so try it first
+            # idle residual first
             if bracket.below + 0.5 * setup["lsb"] < guess < bracket.above - 0.5 * setup["lsb"]:
                 target = guess
             placed = self.place(path, slicer, target)
@@ -286,7 +285,7 @@ def run_phases(lane, phases):
 
     def planner(path, sample):
         codes = phases[stage[path]][0](path, sample)
-        # a phase that has just finished hands over at once, so its next codes are already the next phase's
+        # hand over at once
         while stage[path] < last and phases[stage[path]][0].finished(path):
             stage[path] += 1
             phase, start = phases[stage[path]]

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from sevrx.offset import OffsetError
-from sevrx.sim.constants import TAP_TOP, TRIM_BITS, TRIM_CENTRE
+from sevrx.sim.constants import TRIM_BITS, TRIM_CENTRE
 
 
 def sar_probe(code, bit):
@@ -146,7 +146,7 @@ def switching_point(decide, guess, resolution, first_step, probes):
         decision = decide(value)
         bracket.add(value, decision)
         if bracket.closed():
-            # a step of exactly the resolution must close it, whatever the rounding
+            # one exact step closes it
             if bracket.width() <= resolution * (1 + 1e-9):
                 return bracket.point()
             value = bracket.point()

@@ -10,12 +10,12 @@ from sevrx.sim.codes import CODE_FIELDS, pin_levels
 from sevrx.sim.constants import CLOCK_EDGE, PATHS, SKEW, STEP, TRIM_CENTRE, UI
 from sevrx.sim.deck import spice_init
 
-# a decision is read this long after its clock edge, when the latch has settled
+# latch reads after an edge, summer output before it
 READ_DELAY = 65e-12
 READ_LATEST = 125e-12
 LOOK_AHEAD = 8e-12
+# first stop and clock insertion guess
 FIRST_STOP = 0.05e-9
-# first guess of the clock insertion to the slicers, which each sample then measures
 INSERTION = 20e-12
 # A latch output counts as a decision only this close to a rail, as a fraction
 # of half the supply. At 0.6 a latch on its way up late in a slow corner was
@@ -30,7 +30,7 @@ class Session:
 
     def __init__(self, folder, deck_name, log_name):
         self.folder = folder
-        # numdgt so that print gives the digits the searches need
+        # digits for print
         environment = spice_init(folder, ["option numdgt=7"])
         self.log = open(folder / log_name, "w")
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
@@ -221,7 +221,7 @@ class Lane:
             raise OffsetError(f"ck_{path} rose at {found * 1e12:.1f} ps, expected near {edge * 1e12:.1f} ps")
         node = "xpe" if path == "e" else "xpo"
 
-        # read before the edge, so that the slicers' own kickback is not in it
+        # ahead of the slicers' kickback
         at = found - LOOK_AHEAD
         value = (self.session.measure(f"yp_{path}", f"find v({node}.sum_p) at={at:.6e}")
                  - self.session.measure(f"yn_{path}", f"find v({node}.sum_n) at={at:.6e}"))
