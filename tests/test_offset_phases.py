@@ -226,3 +226,11 @@ def test_a_corrected_decision_reaches_the_bracket():
     assert search.bracket("e", "data").below == pytest.approx(0.0004)
     sample.decisions["data"] = 1
     assert search.bracket("e", "data").above == pytest.approx(0.0004)
+
+
+def test_lsb_comes_from_the_codes_seen_once_they_span_enough():
+    search = phases.SearchPhase(0)
+    search.start("e", (32, 32), (0.004, 0), 1.2e-3, steps={1: -0.0009, -2: 0.0024})
+    assert search.lsb("e") == pytest.approx(1.2e-3)
+    search.setup["e"]["steps"].update({-4: 0.0046, 3: -0.0031})
+    assert search.lsb("e") == pytest.approx(1.1e-3, rel=0.05)

@@ -13,6 +13,8 @@ BRACKET_LSB = 1.5
 SEARCH_SAMPLES = 12
 # widest step outward
 SPREAD_TOP = 8e-3
+# offset codes the samples span before their mean step serves as the LSB
+SPAN = 6
 # tap data at mid code, (h1, h2) apart
 STATES = ((1, -1), (-1, 1))
 
@@ -159,7 +161,7 @@ class SearchPhase:
         return Bracket(pairs)
 
     def narrow(self, path, bracket):
-        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.setup[path]["lsb"]
+        return bracket.closed() and bracket.width() <= BRACKET_LSB * self.lsb(path)
 
     def anchors(self, path, state):
         """(offset code, summer output) pairs seen in one state."""
@@ -203,9 +205,25 @@ class SearchPhase:
         found[self.setup[path]["reference"][1]] = 0.0
         return found
 
+    def lsb(self, path):
+        """Mean offset DAC step over the codes seen, once they span SPAN codes, else the starting one.
+
+        The steps next to the starting code include the sign change and
+        were seen 40% off the mean, so a few codes there make a poor LSB.
+        """
+        steps = self.steps(path)
+        if not self.spans(path):
+            return self.setup[path]["lsb"]
+        codes = sorted(steps)
+        return -float(np.polyfit(codes, [steps[code] for code in codes], 1)[0])
+
+    def spans(self, path):
+        steps = self.steps(path)
+        return max(steps) - min(steps) >= SPAN
+
     def predict(self, path, state, code):
         """Summer output at code in a state whose cal zero is known, from the codes seen on either side."""
-        lsb = self.setup[path]["lsb"]
+        lsb = self.lsb(path)
         seen = self.steps(path)
         below = [anchor for anchor in seen if anchor < code]
         above = [anchor for anchor in seen if anchor > code]
@@ -224,7 +242,7 @@ class SearchPhase:
         whose output would land within a fifth of an LSB of a bound learns
         nothing, so both are passed over.
         """
-        lsb = self.setup[path]["lsb"]
+        lsb = self.lsb(path)
         bracket = self.bracket(path, slicer)
         best = None
         for state in self.states():
@@ -254,7 +272,7 @@ class SearchPhase:
             guess = self.cal_zero(path) + setup["guesses"][slicer]
             target = bracket.target(guess, self.spread[path][slicer])
             # idle residual first
-            if bracket.below + 0.5 * setup["lsb"] < guess < bracket.above - 0.5 * setup["lsb"]:
+            if bracket.below + 0.5 * self.lsb(path) < guess < bracket.above - 0.5 * self.lsb(path):
                 target = guess
             placed = self.place(path, slicer, target)
             if placed is None:
@@ -298,7 +316,7 @@ def run_phases(lane, phases):
 
 
 def residuals(phase, path, zero, lsb, result, name):
-    """Each slicer's switching point less the cal zero; a bracket left wide counts its farther bound."""
+    """Each slicer's switching point less the cal zero; a bracket wider than BRACKET_LSB counts its farther bound."""
     opened = 0
     for slicer in SLICERS:
         bracket = phase.bracket(path, slicer)
@@ -323,20 +341,16 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
         trim = TrimPhase(transfer, lsb_guess)
         idle = SearchPhase(0)
         mid = SearchPhase(TAP_MID)
-        fits = {}
+        zeros = {}
 
         def start_idle(path):
             base = trim.offset[path]
             rows = trim.line(path)
             zero = float(np.mean([value for value, code in rows if code == base]))
-            try:
-                lsb = fit_line(rows, base)[1]
-            except OffsetError:
-                lsb = lsb_guess
             steps = {code: float(np.mean([value for value, seen in rows if seen == code])) - zero
                      for code in {code for _, code in rows}}
-            idle.start(path, trim.final[path], (zero, base), lsb if lsb > 0 else lsb_guess, trim.seeds(path),
-                       steps=steps)
+            # the trim's one step off its code says little of the LSB, so the search starts from the guess
+            idle.start(path, trim.final[path], (zero, base), lsb_guess, trim.seeds(path), steps=steps)
 
         def start_mid(path):
             base = trim.offset[path]
@@ -344,8 +358,10 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                                                for sample in idle.samples[path]], base)[1]
             if not lsb > 0:
                 raise OffsetError(f"a positive offset code moved path {path} up by {-lsb * 1e3:.3f} mV a code")
+            if idle.spans(path):
+                lsb = idle.lsb(path)
             zero = idle.cal_zero(path)
-            fits[path] = (zero, lsb)
+            zeros[path] = zero
             guesses = {}
             for slicer in SLICERS:
                 bracket = idle.bracket(path, slicer)
@@ -358,9 +374,10 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                   "trim_failures": len(trim.failed), "idle": {}, "mid": {}, "before": {}, "lsb": {},
                   "zero_shift": {}, "open": 0}
         for path in PATHS:
-            zero, lsb = fits[path]
+            zero, lsb = zeros[path], mid.lsb(path)
             base = trim.offset[path]
             result["lsb"][path] = lsb
+            # judged on the LSB over every code seen, which the idle search alone spans too few of
             result["open"] += residuals(idle, path, zero, lsb, result, "idle")
             zero_mid = mid.cal_zero(path)
             if zero_mid is None:
