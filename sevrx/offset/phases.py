@@ -130,19 +130,23 @@ class SearchPhase:
         self.setup = {}
         self.samples = {path: [] for path in PATHS}
         self.spread = {}
+        self.outward = {}
         self.stopped = set()
 
     def start(self, path, trims, reference, lsb, seeds=None, guesses=None, steps=None):
         """Ready path: trims, (summer output, offset code) with the taps idle, offset LSB, earlier decisions.
 
-        steps holds the offset DAC's output at codes seen before, as steps() returns it.
+        steps holds the offset DAC's output at codes seen before, as steps() returns it,
+        and guesses each slicer's switching point as a summer output, the cal zero
+        when not given.
         """
         if not lsb > 0:
             raise OffsetError(f"offset LSB {lsb} is not positive")
         self.setup[path] = {"trims": trims, "reference": reference, "lsb": lsb, "steps": steps or {},
                             "seeds": seeds or {slicer: [] for slicer in SLICERS},
-                            "guesses": guesses or {slicer: 0.0 for slicer in SLICERS}}
+                            "guesses": guesses or {slicer: reference[0] for slicer in SLICERS}}
         self.spread[path] = {slicer: lsb for slicer in SLICERS}
+        self.outward[path] = {slicer: 0 for slicer in SLICERS}
 
     def states(self):
         return STATES if self.taps else STATES[:1]
@@ -209,7 +213,7 @@ class SearchPhase:
         """Mean offset DAC step over the codes seen, once they span SPAN codes, else the starting one.
 
         The steps next to the starting code include the sign change and
-        were seen 40% off the mean, so a few codes there make a poor LSB.
+        were seen at half the mean, so a few codes there make a poor LSB.
         """
         steps = self.steps(path)
         if not self.spans(path):
@@ -269,16 +273,18 @@ class SearchPhase:
         for slicer in sorted(open_slicers, key=lambda name: -brackets[name].width() if brackets[name].closed()
                              else -np.inf):
             bracket = brackets[slicer]
-            guess = self.cal_zero(path) + setup["guesses"][slicer]
+            guess = setup["guesses"][slicer]
             target = bracket.target(guess, self.spread[path][slicer])
-            # idle residual first
             if bracket.below + 0.5 * self.lsb(path) < guess < bracket.above - 0.5 * self.lsb(path):
                 target = guess
             placed = self.place(path, slicer, target)
             if placed is None:
                 continue
+            # one LSB at a time at first, since a trim leaves a slicer within about a step of the cal zero
             if not bracket.closed():
-                self.spread[path][slicer] = min(2 * self.spread[path][slicer], SPREAD_TOP)
+                self.outward[path][slicer] += 1
+                if self.outward[path][slicer] > 2:
+                    self.spread[path][slicer] = min(2 * self.spread[path][slicer], SPREAD_TOP)
             return placed
         return None
 
@@ -362,10 +368,12 @@ def measure_seed(lane, transfer, lsb_guess=1.2e-3):
                 lsb = idle.lsb(path)
             zero = idle.cal_zero(path)
             zeros[path] = zero
+            # The taps shift the cal zero by a few mV but a slicer's own switching point far less,
+            # so each search starts where the slicer switched with the taps idle.
             guesses = {}
             for slicer in SLICERS:
                 bracket = idle.bracket(path, slicer)
-                guesses[slicer] = bracket.point() - zero if bracket.closed() else 0.0
+                guesses[slicer] = bracket.point() if bracket.closed() else zero
             mid.start(path, trim.final[path], (zero, base), lsb, guesses=guesses, steps=idle.steps(path))
 
         run_phases(lane, [(trim, None), (idle, start_idle), (mid, start_mid)])
