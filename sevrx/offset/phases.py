@@ -14,7 +14,7 @@ SEARCH_SAMPLES = 12
 # widest step outward
 SPREAD_TOP = 8e-3
 # offset codes the samples span before their mean step serves as the LSB
-SPAN = 6
+SPAN = 4
 # tap data at mid code, (h1, h2) apart
 STATES = ((1, -1), (-1, 1))
 
@@ -248,6 +248,7 @@ class SearchPhase:
         """
         lsb = self.lsb(path)
         bracket = self.bracket(path, slicer)
+        seen = self.steps(path)
         best = None
         for state in self.states():
             sampled = {sample.codes["offset"] for sample in self.samples[path] if self.state_of(sample) == state}
@@ -257,8 +258,10 @@ class SearchPhase:
                 output = self.predict(path, state, code)
                 if bracket.closed() and not bracket.below + 0.2 * lsb < output < bracket.above - 0.2 * lsb:
                     continue
-                if best is None or abs(output - target) < best[0]:
-                    best = (abs(output - target), state, code)
+                # among codes that land alike, the one nearest a code seen is placed best
+                cost = abs(output - target) + 0.05 * lsb * min(abs(code - known) for known in seen)
+                if best is None or cost < best[0]:
+                    best = (cost, state, code)
         return None if best is None else best[1:]
 
     def plan(self, path):
