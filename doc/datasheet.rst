@@ -434,45 +434,36 @@ Slicer offset after trim
 ------------------------
 
 Each slicer has a 6-bit trim on an auxiliary pair driven by two R-2R ladders,
-code 32 the centre. The offset bench (``python3 -m sevrx.offset``) gives every
-device of the front end, the bias cell, both summers with their tap DACs and
-the four slicers its own threshold offset (DELVTRAND, 10 mV sigma) from 8
-fixed seeds. It runs the logic's trim with cal asserted and the transmitter
-sending, as a bisection over the same codes, stepping O when a trim is pinned
+code 32 the centre. The offset bench (``python3 -m sevrx.offset``,
+``doc/offset.rst``) gives every device of the front end, the bias cell, both
+summers with their tap DACs and the four slicers its own threshold offset
+(DELVTRAND, 10 mV sigma) from 8 fixed seeds. It runs the logic's trim with cal
+asserted, as a bisection over the same codes, stepping O when a trim is pinned
 at its rail. It then finds each slicer's residual through the path's own
-offset DAC, with the taps at zero and at code 32. The residual of a data slicer
-after the offset loop is the difference of its path's two residuals plus one O
-step. The figures are from ``signoff sim signoff/sevrx.toml offset`` at each
-corner on the schematics.
+offset DAC, with the taps at zero and at code 32, the taps' data held by the
+bench. The residual of a data slicer after the offset loop is the difference
+of its path's two residuals plus one O step.
 
-=============================================== ========== ========== ========== ========== ==============
-Figure (offset bench)                           tt         ss_hot     ss_cold    ff_cold    Limit
-=============================================== ========== ========== ========== ========== ==============
-worst residual after trim and the offset loop   6.1 mV     9.5 mV     10.3 mV    5.3 mV     at most 12 mV
-worst residual of one slicer                    6.1 mV     7.6 mV     6.6 mV     5.3 mV
-seeds simulated                                 8          8          8          8          at least 8
-trim reach, low / high                          -106/+104  -109/+103  -105/+100  -103/+101  ±80 mV
-largest trim step                               4.4 mV     4.3 mV     4.5 mV     4.3 mV     at most 6 mV
-trims that failed                               0          0          0          0
-searches left open at their probe limit         0          8          8          4
-decisions read late                             0          38         17         0
-clock cycles of the 8 seeds                     169        218        214        168
-CPU time of the bench                           1055 s     1316 s     1307 s     1040 s
-=============================================== ========== ========== ========== ========== ==============
+=============================================== ============= ============= ============= ============= ==============
+Figure (offset bench)                           tt            ss_hot        ss_cold       ff_cold       Limit
+=============================================== ============= ============= ============= ============= ==============
+worst residual after trim and the offset loop   5.7 mV        5.1 mV        4.8 mV        5.4 mV        at most 12 mV
+worst residual of one slicer                    5.7 mV        5.1 mV        4.8 mV        4.7 mV
+seeds simulated                                 8             8             8             8             at least 8
+trim reach, low / high (mV)                     -106/+104.5   -106.5/+104.5 -102.5/+100.5 -106/+104     ±80 mV
+largest trim step                               4.0 mV        4.25 mV       4.5 mV        4.0 mV        at most 6 mV
+trims that failed                               0             0             0             0
+brackets left open                              0             2             2             0
+largest shift of a cal zero, taps at code 32    4.2 mV        3.7 mV        4.4 mV        4.1 mV
+clock cycles of the 8 seeds                     121           128           136           133
+=============================================== ============= ============= ============= ============= ==============
 
 The figures are from ``signoff sim signoff/sevrx.toml offset`` at each corner
-with the bench of commit c940db9 (schematics with junction areas).
-
-A search that has not narrowed to 1.5 offset LSBs within its probes is
-reported at the bound farther from the cal zero, so those residuals are
-upper bounds. The trim reach and steps come from a sweep of the nominal slicer
-alone in the same bench. The bench runs ngspice with KLU, takes its first
-decision on the first clock edge and lets both paths search at once
-(``doc/failures/offset_cpu_time.rst``). With the junction areas a slicer near
-its switching point can still be resolving when its decision is read at the
-slow corners, so each sample's tap states are read from the latches as they
-drive the taps at the sampling instant, and a sample whose latches have not
-settled is kept out of the fit of the cal zero.
+with the bench of commit 2f7999d, on the schematics with junction areas. A
+bracket left wider than 1.5 offset LSBs is reported at its bound farther from
+the cal zero, so those residuals are upper bounds. The trim reach and steps
+come from a sweep of the nominal slicer alone in the same bench. The bench's
+CPU time and the figures of the earlier bench are in ``doc/offset.rst``.
 
 Planted faults
 --------------

@@ -63,10 +63,33 @@ With the fix the three seeds read as follows at ss_hot, data slicer first
 (this bench by hand, one seed at a time, with the transmitters still in the
 deck):
 
-==== ==== ========================= ==========================
+==== ==== ========================== ==========================
 Seed Path Residuals, taps at code 32 Residuals with taps idle
-==== ==== ========================= ==========================
-13   odd  1.68 and 0.92 mV          -0.55 and 0.43 mV
-18   odd  -2.45 and -2.45 mV        -0.47 and -0.47 mV
-20   even 1.39 and 0.27 mV          0.47 and -0.47 mV
-==== ==== ========================= ==========================
+==== ==== ========================== ==========================
+13   odd  1.68 and 0.92 mV           -0.55 and 0.43 mV
+18   odd  -2.45 and -2.45 mV         -0.47 and -0.47 mV
+20   even 1.39 and 0.27 mV           0.47 and -0.47 mV
+==== ==== ========================== ==========================
+
+The rebuilt bench on 32 seeds
+-----------------------------
+
+``make offset_seeds`` on commit 2f7999d ran the bench at ss_hot on seeds 9 to
+40, four ``signoff sim`` runs of 8 seeds side by side. No seed reaches 12 mV:
+
+=========== ============ ================= ===================== ============= ======
+Seeds       residual_mv  worst own, taps   worst after the loop  open brackets cycles
+=========== ============ ================= ===================== ============= ======
+9 to 16     5.18 mV      5.18 mV (12 odd)  4.57 mV (15 even)     6             125
+17 to 24    6.38 mV      5.06 mV (21 even) 6.38 mV (22 even)     0             128
+25 to 32    4.45 mV      4.45 mV (31 odd)  3.73 mV (32 even)     5             115
+33 to 40    5.27 mV      5.27 mV (33 odd)  3.80 mV (35 even)     4             120
+=========== ============ ================= ===================== ============= ======
+
+Every worst case is at mid code. Seeds 13, 18 and 20 read 1.66, -2.91 and
+-2.13 mV at their worst slicer. The 15 open brackets are reported at their
+farther bound, so those residuals are upper bounds. In the runs we traced at
+ss_cold, each open bracket lay between two neighbouring codes of the offset
+DAC more than 1.5 LSB apart. The old bench took 797 cycles for the same seeds
+by hand and this one 488. The largest shift of a cal zero when the taps go to
+code 32 is 3.8 mV.
