@@ -6,7 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sevrx import lane, model_bench, offset  # noqa: E402
+from sevrx import lane, model_bench  # noqa: E402
+from sevrx.offset import bench as offset_bench  # noqa: E402
 
 # The lane commands accept only the locked corners, to catch a
 # misspelt name, so the crossings are read from this configuration instead.
@@ -15,7 +16,7 @@ lane.LIMITS = ROOT / "bench" / "corners" / "crossed.toml"
 COMMANDS = {
     "lane": lambda: lane.main([]),
     "model": model_bench.main,
-    "offset": lambda: offset.main([]),
+    "offset": lambda: offset_bench.main([]),
 }
 
 if __name__ == "__main__":
