@@ -160,3 +160,13 @@ def test_nodeset_goes_ahead_of_the_control_section():
     text = with_nodeset(deck, [".nodeset v(a)=0.5"])
     assert text.index(".nodeset v(a)=0.5") < text.index(".control")
     assert text.startswith("* title\n")
+
+
+def test_crossed_corners_read_from_their_own_configuration(tmp_path, monkeypatch):
+    from sevrx.sim import deck
+    for name, value in environment(tmp_path, SIGNOFF_CORNER="ss_hot_rc08").items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SimError):
+        Corner.from_environment()
+    monkeypatch.setattr(deck, "LIMITS", Path(__file__).resolve().parent.parent / "bench/corners/crossed.toml")
+    assert Corner.from_environment().name == "ss_hot_rc08"

@@ -8,10 +8,11 @@ sys.path.insert(0, str(ROOT))
 
 from sevrx import lane, model_bench  # noqa: E402
 from sevrx.offset import bench as offset_bench  # noqa: E402
+from sevrx.sim import deck  # noqa: E402
 
-# The lane commands accept only the locked corners, to catch a
-# misspelt name, so the crossings are read from this configuration instead.
-lane.LIMITS = ROOT / "bench" / "corners" / "crossed.toml"
+# The benches accept only the locked corners, to catch a misspelt name, so
+# the crossings are read from this configuration instead.
+deck.LIMITS = ROOT / "bench" / "corners" / "crossed.toml"
 
 COMMANDS = {
     "lane": lambda: lane.main([]),
