@@ -240,7 +240,7 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
      - With the junction areas the offset bench stopped at ss_hot before its first trim step, and once past it read 35 mV at ss_hot with the taps at code 32. It took each tap's state from a decision read at its own clock edge, and near its switching point a slicer was still resolving there, so a wrong state put twice a tap into the fit of the cal zero.
      - high
      - The first decision is taken on the first clock edge. Each sample's tap states are read from the latches as they drive the taps at the sampling instant, a sample whose latches have not settled is kept out of the fit, and a search may take 8 probes.
-     - ``offset_residual`` at every corner; ``tests/test_offset.py`` (states from the latches, an unsettled latch)
+     - ``offset_residual`` at every corner; the tap states are held by the bench since row 45
    * - 35
      - The ``bias`` bench held each tap at code 0 and at full scale only, but a tap draws most at a mid code, where its units spread over the split pair and the steering device. The h1 tap at code 24 drew 5.3% over its target at ss_hot while the bench reported 3.7%.
      - medium
@@ -311,3 +311,8 @@ static timing run. Its findings are numbered on from the last round.
      - high
      - The cuts of ``doc/failures/ci_budget.rst`` (attempt 4): an offset deck without the parts that cal isolates, the threshold and offset searches by bisection, the lane with 127 compared bits and no spare, and the summer fault on a model row at ss_hot alone.
      - The CPU time of each bench and of the whole ``.ci/run`` on a clean clone
+   * - 45
+     - The offset bench's fit failed on seeds that it was not built on. On seeds 9 to 40 at ss_hot it read 23.8, -72.1 and 46.6 mV on one path of seeds 13, 18 and 20, with the taps at code 32 and both slicers of that path alike, while their residuals with the taps idle were under 1.6 mV. The taps followed the latches, and the odd latch resolves 10 to 20 ps before the even edge, so the even path's h1 still moved while the even slicer sampled. Its search swung between two codes, its latch toggled every cycle, and the odd path then saw h1 and h2 agree on every sample and reported an open bracket at a sample forced about 70 mV off. With the taps' data held, the summer output moved by 1.1 mV between the tap states, so the circuit was not at fault.
+     - high
+     - The bench drives each tap's data from its own sources, takes the cal zero at code 32 as the mean of the two opposed states, counts a decision only near a rail and puts right one read too early from the latch before the next edge (``doc/failures/offset_seed_fit.rst``). The deck leaves out the transmitters and the channel, which cal isolates.
+     - ``offset_residual`` at every corner; ``make offset_seeds`` on seeds 9 to 40 at ss_hot, worst 6.4 mV (``doc/offset.rst``)

@@ -47,9 +47,9 @@ The lane figures come from a pre-layout transistor simulation of the schematics 
 | h1 loop, clock edge to 90% of the step (h1loop) | | 70.2 ps | 64.3 ps | | at most 83 ps at ss |
 | h1 loop with the wire loads doubled (h1loop) | | 78.5 ps | 71.7 ps | | stretch, 83 ps |
 | Error-slicer switching point against L x LSB (threshold) | 2.3 mV | 4.0 mV | 2.2 mV | 1.5 mV | at most 5 mV |
-| Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.1 mV | 9.5 mV | 5.8 mV | 5.3 mV | at most 12 mV |
+| Worst slicer offset after trim, 8 mismatch seeds (offset) | 5.7 mV | 5.1 mV | 4.8 mV | 5.4 mV | at most 12 mV |
 
-The offset figures at tt and ff_cold are from `signoff sim` of the offset bench on commit c940db9, the input return loss at the four corners from the run on 9266347, and the error-slicer switching points from `signoff sim` of the threshold bench on commit 7e390b9. The bias tails, whose bench now steps the h1 tap through its codes, reach 5.3% at ss_hot against 5% and stand in `signoff/pending`. The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`), and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
+The offset figures are from `signoff sim` of the offset bench on commit 2f7999d at each corner (on 32 other seeds at ss_hot its worst residual was 6.4 mV, `doc/offset.rst`), the input return loss at the four corners from the run on 9266347, and the error-slicer switching points from `signoff sim` of the threshold bench on commit 7e390b9. The bias tails, whose bench now steps the h1 tap through its codes, reach 5.3% at ss_hot against 5% and stand in `signoff/pending`. The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`), and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
 
 | Plot | Shows | Source |
 |---|---|---|
