@@ -238,3 +238,32 @@ took 1,828 CPU-s (30.5 CPU minutes) against 52 for the old bench, so the bench
 is still 10 CPU minutes over its 20. About 370 of the 756 mismatched devices
 of a seed's deck decode the tap codes and sit at a rail between code changes,
 but they stay, because their mismatch is part of what the bench measures.
+
+The clean run on 4ede93a, with every cut of this attempt, took 232.8 CPU
+minutes (13,671 user and 298 system CPU-s) and 50.4 minutes on eight cores,
+and ended SIGNOFF OPEN with ``bias_tails`` the one failed item, as before.
+
+==================================== ======== =========
+Bench                                CPU-s    budget
+==================================== ======== =========
+flow                                 5,636    1,800
+lane, four corners                   2,803
+offset, four corners                 1,828    1,200
+lane_wires2x, two corners            1,447
+model, four corners                  756
+threshold, four corners (from logs)  about 420 600
+h1loop, two corners (from logs)      about 235
+faults, four                         251 (wall)
+logic (five proofs included)         73
+driver                               12
+==================================== ======== =========
+
+The deck benches print no CPU time, so their figures are the times between
+signoff's command file and the end of each log. Against the run on 1e68511
+the offset bench lost 24 CPU minutes, the threshold bench about 18 and the
+summer fault about 12, while the lane, lane_wires2x and model benches gained
+about 13 because each now characterises its own corner. The run is still 53
+CPU minutes over its budget. The flow alone is 64 over its share, so the next
+cut is the flow's detailed routing (``flow_cpu.rst``). Without that excess the
+other benches would fit, with the offset bench still 10 CPU minutes over its
+own share.
