@@ -4,12 +4,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sevrx import tx, waves
+from sevrx import waves
 from sevrx.characterise.receiver import (LOOP_MAX_TIME_STEP, OUTPUT_STEP, PATH_SOURCES, CharacteriseError, code_levels, deck_header,
                                          receiver_lines)
 from sevrx.characterise.responses import edge_delays, integration_times, settled_fraction
 from sevrx.sim.constants import CLOCK_EDGE, SKEW, TAP_TOP, UI
-from sevrx.sim.deck import clock_points
+from sevrx.sim.deck import clock_lines, clock_points
 
 # stretch rate, skew 5% of its UI
 FAST_RATE = 14e9
@@ -80,12 +80,12 @@ def loop_deck(corner, data_file, wires=1.0, fast=True):
             lines.append(f"V{pin}_{path} {pin}_{path} 0 {vdd * level:.4f}")
 
     # bench clock, lane rate then stretch rate
+    legs = {}
     for leg, delay, fast_delay, invert in (("p", 0.0, 0.0, False), ("n", SKEW, FAST_SKEW, True)):
-        points = clock_points(LOOP_CLOCK, LOOP_STOP, vdd, None, delay, invert)
+        legs[leg] = clock_points(LOOP_CLOCK, LOOP_STOP, vdd, None, delay, invert)
         if fast:
-            points += fast_clock_points(vdd, fast_delay, invert)
-        lines.append(f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(points, 1.0)} )")
-    lines += ["Rckp ckp_src cki_p 50", "Rckn ckn_src cki_n 50", "xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
+            legs[leg] += fast_clock_points(vdd, fast_delay, invert)
+    lines += clock_lines(legs) + ["xclk cki_p cki_n ck_e ck_o supply 0 clkbuf"]
 
     # The retiming flops and the first divider are all of the demux that ck_e
     # and ck_o drive, so the rest of the tree is left out. They leave reset

@@ -91,10 +91,10 @@ def clock_points(t_first_rise, t_stop, vdd, stop=None, delay=0.0, invert=False):
     return points
 
 
-def clock_lines(legs, suffix=""):
-    """Both legs of the bench clock behind 50 ohm, into cki_p and cki_n (suffix names a second pair)."""
+def clock_lines(legs):
+    """Both legs of the bench clock behind 50 ohm, into cki_p and cki_n."""
     lines = [f"Vck{leg} ck{leg}_src 0 PWL(\n{tx.pwl_text(legs[leg], 1.0)} )" for leg in "pn"]
-    return lines + [f"Rck{suffix}{leg} ck{leg}_src cki{suffix}_{leg} 50" for leg in "pn"]
+    return lines + [f"Rck{leg} ck{leg}_src cki_{leg} 50" for leg in "pn"]
 
 
 def bench_clock(t_first_rise, t_stop, vdd):
