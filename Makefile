@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed driver eye_ss_hot stateye \
-  offset_seeds
+  offset_seeds offset_crossed
 all: netlists rtl driver
 
 deps:
@@ -83,6 +83,28 @@ offset_seeds: netlists
 	  echo "seeds $$seeds: $$log"; \
 	  grep -E '^(worst|residual_mv|residual_own_mv|residual_after_loop_mv|open_brackets|cycles|cpu_s)' $$log \
 	    || { echo "offset_seeds: seeds $$seeds printed no figures, see $(BUILD)/offset_seeds/$$seeds.log" >&2; status=1; }; \
+	done; exit $$status
+
+# The offset bench on its own seeds 1 to 8 at the six crossings of
+# bench/corners/crossed.toml, six signoff runs side by side, each in its own
+# folder; not part of CI. No row judges the bench crossed_offset, so the
+# target prints each corner's figures against the 12 mV of offset_residual and
+# fails on a miss or on a run that prints none.
+OFFSET_CROSSINGS := ss_cold_rc08 ss_hot_rc08 ff_hot_low_rc08 ff_hot_low_rc12 tt_rc08 tt_rc12
+offset_crossed: netlists
+	@echo "offset_crossed: the offset bench at the six crossings, six runs side by side, about 8 minutes each"
+	@mkdir -p $(BUILD)/offset_crossed
+	@for corner in $(OFFSET_CROSSINGS); do \
+	  signoff sim bench/corners/crossed.toml crossed_offset --corner $$corner \
+	    --out $(BUILD)/offset_crossed/$$corner > $(BUILD)/offset_crossed/$$corner.log 2>&1 & \
+	done; wait
+	@status=0; for corner in $(OFFSET_CROSSINGS); do \
+	  log=$(BUILD)/offset_crossed/$$corner/spec/crossed_offset/$$corner/command.log; \
+	  echo "$$corner: $$log"; \
+	  grep -E '^(worst|residual_mv|residual_own_mv|residual_after_loop_mv|open_brackets|cpu_s)' $$log \
+	    || { echo "offset_crossed: $$corner printed no figures, see $(BUILD)/offset_crossed/$$corner.log" >&2; status=1; continue; }; \
+	  awk -v corner=$$corner '/^residual_mv = / { found = 1; if ($$3 > 12) { print "offset_crossed: " corner " misses 12 mV with " $$3 " mV"; exit 1 } } \
+	    END { if (!found) exit 1 }' $$log || status=1; \
 	done; exit $$status
 
 # logic: the Verilator simulator of the RTL and its cocotb harness, built once

@@ -58,11 +58,27 @@ def _integer(value, name):
     return int(value)
 
 
+def held_to_end(run, cycles, codes):
+    """The trace carried on to the run's last core cycle.
+
+    The trace gains an entry only when a code changes, so the codes of a run
+    that ends with a check phase stop short of its end.
+    """
+    end = run.get("core_cycles")
+    if end is None or end <= cycles[-1]:
+        return cycles, codes
+    end = _integer(end, "core_cycles")
+    return (np.append(cycles, end),
+            {path: {name: np.append(values, values[-1]) for name, values in table.items()}
+             for path, table in codes.items()})
+
+
 def draw(run, cycles, codes, output, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    cycles, codes = held_to_end(run, cycles, codes)
     figure, axes = plt.subplots(2, 3, figsize=(8, 5), sharex=True)
     for axis, (name, label) in zip(axes.flat, CODES):
         for path, style in (("e", "-"), ("o", "--")):
@@ -71,6 +87,7 @@ def draw(run, cycles, codes, output, title=None):
         axis.set_title(label, fontsize=9)
         axis.tick_params(labelsize=8)
         axis.grid(alpha=0.3)
+        axis.set_xlim(cycles[0], cycles[-1])
     for axis in axes[1]:
         axis.set_xlabel("core cycles (375 MHz)", fontsize=8)
     for axis in axes[:, 0]:

@@ -62,3 +62,23 @@ def test_garbled_trace_raises(change):
 
 def test_missing_file_fails(tmp_path):
     assert plot_training.main([str(tmp_path / "none.json"), str(tmp_path / "trace.png")]) == 1
+
+
+def test_codes_are_held_to_the_last_core_cycle():
+    data = json.loads(open(CASE).read())
+    data["trace"] = data["trace"][:-1]
+    last = data["trace"][-1]
+    run, cycles, codes = read_trace(data)
+    assert cycles[-1] == last["cycle"] < 2400
+    cycles, codes = plot_training.held_to_end(run, cycles, codes)
+    assert cycles[-1] == 2400 and cycles[-2] == last["cycle"]
+    assert codes["e"]["h1"][-1] == codes["e"]["h1"][-2] == last["e"]["h1"]
+    assert codes["o"]["offset"][-1] == last["o"]["offset"]
+
+
+def test_trace_reaching_the_end_is_left_alone():
+    run, cycles, codes = read_trace(CASE)
+    held, _ = plot_training.held_to_end(run, cycles, codes)
+    assert held.size == cycles.size
+    bare, _ = plot_training.held_to_end({}, cycles[:3], {})
+    assert bare.size == 3
