@@ -116,12 +116,21 @@ $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 
 # The logic bench and the C training code run around the bit model without
 # transistors, so they read committed characterisations; this remakes them
-# from the model bench at each corner.
+# from the model bench at each corner, four runs side by side, and heads each
+# file with the run that made it.
 PARAM_CORNERS := tt ss_hot ss_cold ff_cold
 params: deps netlists rtl
+	@echo "params: signoff sim of the model bench at $(PARAM_CORNERS), side by side, about 4 minutes"
+	@for corner in $(PARAM_CORNERS); do \
+	  signoff sim signoff/sevrx.toml model --corner $$corner --out $(BUILD)/signoff/params_$$corner \
+	    > $(BUILD)/params_$$corner.log 2>&1 & \
+	done; wait
+	@commit=$$(git describe --always --dirty); \
 	for corner in $(PARAM_CORNERS); do \
-	  signoff sim signoff/sevrx.toml model --corner $$corner --out $(BUILD)/signoff/params_$$corner || exit 1; \
-	  cp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json bench/logic/params_$$corner.json; done
+	  $(PYTHON) -m sevrx.characterise.stamp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json \
+	    bench/logic/params_$$corner.json "make params on commit $$commit, signoff sim of the model bench at $$corner" \
+	    || { echo "params: no characterisation at $$corner, see $(BUILD)/params_$$corner.log" >&2; exit 1; }; \
+	done
 
 # C training code, loaded by sevrx.driver through ctypes
 DRIVER_CFLAGS := -std=c11 -O2 -Wall -Wextra -Werror -fPIC

@@ -84,10 +84,11 @@ Other targets:
 | `make synth` | Yosys synthesis of the logic, failing on any latch |
 | `make driver` | the C training library `build/driver/libsevrx_train.so` |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, and `doc/logic_routed.png` |
-| `make params` | remakes the committed characterisations in `bench/logic/` from the model bench at each corner |
+| `make params` | remakes the committed characterisations in `bench/logic/` from the model bench at each corner, four runs side by side, each file headed by the run that made it |
 | `make skewed` | the lane with the passives skewed against the process (ss_hot with rfac and cfac at 0.8, ff_cold at 1.2), about 40 CPU minutes |
 | `make margin`, `make eye_ss_hot` | redraw `doc/margin_ss_hot.png` and `doc/eye_ss_hot.png` from the last signoff run |
 | `make offset_seeds` | the offset bench at ss_hot on seeds 9 to 40, four `signoff sim` runs side by side in `build/offset_seeds/`, about 5 minutes each (`doc/offset.rst`) |
+| `make offset_crossed` | the offset bench on its own eight seeds at the six crossings of `bench/corners/crossed.toml`, six `signoff sim` runs side by side in `build/offset_crossed/`, about 8 minutes each; fails when a crossing misses 12 mV |
 | `make stateye` | redraws `doc/stateye_tt.png` from the committed tt characterisation, about 30 CPU seconds |
 
 Each bench that needs the bit model characterises its own corner in its own run folder; no bench reads another's results.
