@@ -224,8 +224,11 @@ set upper = $&upper
 * because above the band a 1 is always followed by another. Each ramp starts
 * just below the band that the runs before it predict. One that opens on a 1
 * or turns at its first step may have started inside the band, so it runs
-* again from 3 mV lower and then from the bottom of the window. The margins
-* under the predicted bands cover the spread of the four corners.
+* again from 3 mV lower and then from the bottom of the window. One that
+* reaches its top before passing the band runs again from the same start with
+* its top a window higher, at most twice, and its knots spread to keep the
+* step. The margins under the predicted bands cover the spread of the corners.
+set knot_clocks = $&segment
 set step = 0.33m
 set window = 8m
 set reach = 1.5m
@@ -316,24 +319,27 @@ foreach run 1 2 3 4 5 6
   set start = $&start
   set found = 0
   set attempt = 1
+  set extended = 0
   set ramping = 1
   let step_mv = 0
   let band_mv = 0
   let point_mv = 999
 
-  repeat 3
+  repeat 5
     if $ramping = 1
 
       * ramp knots
       setplot $transfer
       let total = ceil(($top - $start)/$step)
-      if total > 8*segment
-        let total = 8*segment
+      let clocks = ceil(total/8)
+      if clocks < $knot_clocks
+        let clocks = $knot_clocks
       end
+      alterparam segment = $&clocks
       set total = $&total
       let knot = 0
       while knot < 9
-        let target = $start + knot*segment*$step
+        let target = $start + knot*clocks*$step
         if target > $top
           let target = $top
         end
@@ -357,6 +363,7 @@ foreach run 1 2 3 4 5 6
       let opening = 0
       let prior = 0
       let previous = 0
+      let passed = 0
       let reading = 1
       while reading > 0
         let diff = v(xpath.sum_p) - v(xpath.sum_n)
@@ -388,6 +395,7 @@ foreach run 1 2 3 4 5 6
           * past the band
           if turns > 0 & taken = 1 & prior = 1
             let reading = 0
+            let passed = 1
           end
           if n >= $total
             let reading = 0
@@ -423,15 +431,27 @@ foreach run 1 2 3 4 5 6
           let count = $attempt + 1
           set attempt = $&count
         end
+      else
+
+        * run again to a higher top
+        if passed = 0
+          if $extended < 2
+            set ramping = 1
+            let next = $top + $window
+            set top = $&next
+            let count = $extended + 1
+            set extended = $&count
+          end
+        end
       end
 
-      * fails if opened on 1 or ended on 0
+      * fails if opened on 1 or never passed the band
       if $ramping = 0
         set found = 1
         if opening = 1
           set found = 0
         end
-        if prior = 0
+        if passed = 0
           set found = 0
         end
         let th = v(xpath.th_p) - v(xpath.th_n)
@@ -450,7 +470,10 @@ foreach run 1 2 3 4 5 6
     end
   end
 
+  let ramps = $attempt + $extended
+  echo "ramps_{$tag} = $&ramps"
   if $found = 0
+    echo "threshold: the $tag ramp did not bracket its switching point"
     set failed = 1
     let point_mv = 999
     let err_mv = 999

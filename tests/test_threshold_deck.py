@@ -116,3 +116,24 @@ def test_point_outside_the_window_fails(tmp_path):
     assert figures["threshold_pos64_mv"] == 999
     assert figures["threshold_neg64_mv"] == 999
     assert figures["error_threshold_err_mv"] == 999
+
+
+def test_ramp_ending_inside_or_below_its_band_runs_to_a_higher_top(tmp_path):
+    # +64 lies 11.4 mV above L x LSB and its ramp tops out 9.5 mV above it, so
+    # that ramp ends on zeros and runs again with its top a window higher
+    cell = dict(CENTRED, offset_l=9.0)
+    figures, output = run_deck(tmp_path / "high", cell)
+    assert "did not bracket" not in output
+    worst = check_points(figures, cell, (32, 32))
+    assert figures["error_pos64_mv"] == pytest.approx(worst, abs=0.35)
+    assert figures["ramps_pos64"] == 2
+
+
+def test_point_beyond_the_extended_tops_fails(tmp_path):
+    # +64 lies 32 mV above L x LSB, past the top of the third ramp
+    cell = dict(CENTRED, offset_l=30.0)
+    figures, output = run_deck(tmp_path / "beyond", cell)
+    assert "threshold: the pos64 ramp did not bracket its switching point" in output
+    assert figures["ramps_pos64"] == 3
+    assert figures["threshold_pos64_mv"] == 999
+    assert figures["error_threshold_err_mv"] == 999
