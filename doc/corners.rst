@@ -268,7 +268,8 @@ CTLE tail against its target    -4.2%    -4.3%    2.4%     7.7%     -0.7%    1.3
 h1 tap at full scale            -10.9%   -13.4%   -1.3%    5.6%     -4.4%    -0.1%
 taps at code 0                  5.8%     8.0%     6.1%     9.2%     3.4%     3.0%
 summer common mode less vcm_ref -11.4 mV -13.9 mV -3.8 mV  -1.7 mV  -4.7 mV  -1.9 mV
-error threshold against L x LSB 5.20 mV* 6.84 mV* 4.07 mV  fail*    2.35 mV  2.60 mV  at most 5 mV
+error threshold against L x LSB 1.54 mV  3.20 mV  1.76 mV  2.60 mV  3.13 mV  2.16 mV  at most 5 mV
+threshold pair against step     +0.2%    +1.7%    -0.8%    +1.9%    -1.9%    -1.4%
 slicer offset at trim centre    -0.8 mV  -0.9 mV  -1.8 mV  -0.6 mV  -1.1 mV  -1.1 mV
 level LSB of ``thr_dac``        1.594 mV 1.590 mV 1.598 mV 1.603 mV 1.681 mV 1.687 mV
 =============================== ======== ======== ======== ======== ======== ======== ==============
@@ -278,31 +279,22 @@ same tail the same way. At slow process with passives at 0.8 the tails must
 carry 25% more current from 0.665 V, and the h1 tap at full scale, which
 steers all of its current through one 40-fin device, falls 11 to 13% short
 while the taps at code 0 run 6 to 8% over. At fast process and 0.665 V with passives at 1.2 every
-tail runs 6 to 9% over. The error threshold misses by the same mechanism as at
-ss_hot, a slicer that switches below zero and a threshold pair with about 2.5%
-more gain than the DAC step, and the row was already pending.
+tail runs 6 to 9% over.
 
-The error threshold at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 was
-rerun with the trimmed threshold bench of commit bb0ae8a, which takes each
-switching point at the middle of the decision band after the error trim; the
-other three crossings still hold figures from the first version. The trim
-leaves 0.3 mV at the cal zero, but the threshold pair has 3.9% (ss_cold_rc08)
-and 5.3% (ss_hot_rc08) more gain than the ``thr_dac`` step and the slicer
-switches 1.2 to 1.5 mV below zero, so the worst point is always code 64 with
-negative polarity, at 5.20 and 6.84 mV. At ff_hot_low_rc12 the bench fails.
-Its fine ramp at the upper trim code ends on a decision of zero, because the
-decisions still alternate from 2.7 mV up to the ramp's end at 4.4 mV, so no
-figure is printed. The
-four switching points at the chosen trim, which is the lower code, are 5.15,
-2.54, -3.70 and -6.57 mV off at +64, +40, -40 and -64 codes, with 5.7% of
-excess gain. Each run took 345 to 375 CPU-s.
-
-The threshold bench with one ramp a switching point (commit 7e390b9) was run
-at ss_hot_rc08 and ff_hot_low_rc12 with ``signoff sim``. At ss_hot_rc08 it
-gave 6.90 mV against 6.84, with no switching point moved by more than 0.13 mV.
-At ff_hot_low_rc12 its ramps start below the predicted band and run until the
-band is passed, so it completes, at 6.46 mV. The other crossings were not
-rerun with it.
+The error threshold was rerun at all six crossings with ``signoff sim`` on
+the threshold bench of commit 415ed52, first with the earlier ``thr_dac`` and
+then with the one of commit 8ee99e6, whose figures the table gives. Before the
+change the threshold pair had 4.0 to 5.6% more gain than the ``thr_dac`` step
+at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12, and the row missed there at
+5.20, 6.90 and 6.46 mV, each at code 64 with negative polarity. The pair's
+gates sat 6.3 to 10.5 mV above the summer output, because the DAC's half-code
+level followed ``vcm_ref`` by 0.41 only. The summer output sits well below
+``vcm_ref`` where the tails miss their targets, and ``vcm_ref`` itself falls
+to 0.725 vdd at ff_hot_low_rc12. The DAC now holds that
+level at 0.44 vcm_ref + 0.40 vdd, near the summer output, and the pair lies
+within 1.9% of the step at every crossing. The slicer still switches 0.6 to
+1.4 mV below zero at code 64. The locked corners give 1.57 to 3.60 mV
+(``doc/failures/error_threshold.rst``).
 
 Bit model
 ~~~~~~~~~

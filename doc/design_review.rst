@@ -316,3 +316,30 @@ static timing run. Its findings are numbered on from the last round.
      - high
      - The bench drives each tap's data from its own sources, takes the cal zero at code 32 as the mean of the two opposed states, counts a decision only near a rail and puts right one read too early from the latch before the next edge (``doc/failures/offset_seed_fit.rst``). The deck leaves out the transmitters and the channel, which cal isolates.
      - ``offset_residual`` at every corner; ``make offset_seeds`` on seeds 9 to 40 at ss_hot, worst 6.4 mV (``doc/offset.rst``)
+
+Error threshold at the crossings
+--------------------------------
+
+The threshold bench was rerun at the six crossings and the four locked corners
+after its ramps and the ``thr_dac`` were changed. Its findings are numbered on
+from the last round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - A ramp that reached its top inside the decision band, or below it, ended the bench with no figure, as the fine ramp at the upper trim code did at ff_hot_low_rc12 in an earlier version of the bench.
+     - medium
+     - A ramp that has not passed the band at its top runs again from the same start with its top a window higher, at most twice, and one that still does not bracket its point fails by name.
+     - ``tests/test_threshold_deck.py``, where a +64 point past the first top is found on the second ramp and one past the third top fails
+   * - 47
+     - The threshold pair's gates sat 2.4 to 10.5 mV above the summer output, because the ``thr_dac`` level followed ``vcm_ref`` by 0.41 only and the summer output falls below ``vcm_ref`` where the tails miss their targets. The pair gained about 0.5% on the input pair for each mV at 0.665 V, and the row missed at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (5.20, 6.90 and 6.46 mV).
+     - high
+     - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which keeps the gates within 4.6 mV of the summer output at the ten corners with the same LSB. The worst point is now 3.60 mV (ff_cold).
+     - ``error_threshold`` at the locked corners and at the six crossings of ``bench/corners/crossed.toml`` (``doc/failures/error_threshold.rst``)

@@ -89,3 +89,106 @@ ss_hot   5.31 mV       3.97 mV        4.03 mV
 ss_cold  2.32 mV       2.21 mV        2.18 mV
 ff_cold  4.98 mV       1.64 mV        1.54 mV
 ======== ============= ============== ==============
+
+Threshold pair above the summer output
+--------------------------------------
+
+At the slow crossings with passives at 0.8 and at ff_hot_low_rc12 the
+switching points at code 64 lay 4.0 to 5.6% further out than L times the
+``thr_dac`` step, and the row missed at three of the six crossings. The cause
+is the common mode of the threshold pair's gates against that of the input
+pair's. The input pair sits at the summer output. The threshold pair sits at
+the DAC's half-code level, which three conductances on each output set: the
+tie to ``vcm_ref`` (R1), the lift to vdd (R2) and the ladder, which rests at
+vdd/2. That level was 0.41 vcm_ref + 0.44 vdd, so it followed ``vcm_ref`` by
+0.41 only. ``vcm_ref`` is the drop of the summer line's replica, the level
+that the summer output would reach with every tail on its target, and at the
+crossings the tails miss their targets by up to 13% (``doc/corners.rst``). At
+the bench's operating point the gates sat above the summer output at every
+corner:
+
+================ ================ ============== ============== ==============
+Corner           summer output    gates less     gates less     pair against
+                 less vcm_ref     vcm_ref        summer output  DAC step
+================ ================ ============== ============== ==============
+tt               -2.9 mV          +0.5 mV        +3.4 mV        +1.5%
+ss_hot           -6.5 mV          -1.1 mV        +5.4 mV        +3.1%
+ss_cold          -4.2 mV          -1.8 mV        +2.4 mV        +1.3%
+ff_cold          -2.8 mV          +2.7 mV        +5.5 mV        +0.7%
+ss_cold_rc08     -9.1 mV          -2.8 mV        +6.3 mV        +4.0%
+ss_hot_rc08      -11.7 mV         -3.0 mV        +8.8 mV        +5.4%
+ff_hot_low_rc08  -4.9 mV          +2.1 mV        +7.0 mV        +2.6%
+ff_hot_low_rc12  -4.4 mV          +6.1 mV        +10.5 mV       +5.6%
+tt_rc08          -4.5 mV          -0.3 mV        +4.1 mV        +1.3%
+tt_rc12          -2.5 mV          +1.2 mV        +3.7 mV        +2.0%
+================ ================ ============== ============== ==============
+
+At ss_hot_rc08 most of the difference comes from the summer output, 11.7 mV
+under ``vcm_ref``. At ff_hot_low_rc12 most comes from the
+DAC, whose level stays near 0.74 vdd while ``vcm_ref`` falls to 0.725 vdd.
+Gates that sit higher carry more current, so the threshold pair gains on the
+input pair. Two diagnostic decks at ss_hot_rc08 showed it directly. They are
+copies of the bench's deck with the DAC outputs replaced by ideal sources, not
+project benches. With the sources at the DAC's own outputs the pair was 7.7%
+strong, and with the same difference placed on the summer output's common
+mode it was 0.25% weak. The real DAC gave 5.4%, less than its ideal copy. We
+take that to be the clock's kickback on its 3 kohm outputs while the pair
+integrates, but it was not measured apart. At ff_hot_low_rc12 the ideal sources on the summer's common mode
+still left 3.5%, so there they are a poor stand-in for the DAC, and we did not
+trace that part further.
+
+A passive ladder cannot follow the summer output fully. The ladder must move
+each output by up to 0.154 vdd from its vdd/2 rest, which fixes its share of
+the output conductance at 0.31 for the present LSB. The lift then needs 0.28
+to raise the level to 0.74 vdd, and 0.41 is left for ``vcm_ref``. A DAC tied
+to the summer output's own common mode would still follow it by 0.41, and the
+summer output moves from 0.719 to 0.739 vdd over the ten corners.
+
+The fix keeps the ladder's share and the output conductance, so the LSB and
+the 3 kohm output resistance stay as they were, and moves the other two
+weights to 0.44 for ``vcm_ref`` and 0.25 for the lift. R1 and R3 go from
+7373.4 to 6772.0 ohm and R2 and R4 from 10537.3 to 12069.0 ohm, each times
+rfac. The half-code level becomes 0.44 vcm_ref + 0.40 vdd, 0.73 vdd at tt.
+These weights came from a fit to the operating points before the change, as
+those that keep the ladder's share and put the gates nearest the summer output
+over the ten corners. At the bench's operating point they now
+sit between 4.6 mV below and 3.1 mV above it, against 2.4 to 10.5 mV above
+before. This centres the spread rather than removing it. The pair is now up to
+1.9% strong at the crossings at 0.665 V with passives at 0.8 or 1.2, and up to
+2.4% weak at the locked corners and the tt crossings. Its gain moved by about 0.5% for each mV that
+its gates moved against the summer output at 0.665 V (5.35 to 1.73% at
+ss_hot_rc08 for 6.9 mV) and by 0.4% a mV at ff_cold.
+
+Because the level now lies below ``vcm_ref``, each DAC output draws 0.7 to
+1.5 uA from it, and ``vcm_ref`` falls by about 2 mV in the bench, which has
+one DAC. The lane has two, so it should fall by about twice that there, and
+the error slicers' gates with it by 0.44 of the extra. The lane was not rerun.
+
+The bench also runs a ramp again when it reaches its top before passing the
+band, from the same start with the top a window higher and its knots spread
+to keep the step, at most twice. A ramp that still does not bracket its point
+fails by name. None of the runs below needed a higher top. The +64 ramp
+starts 0.4 mV under the point that a pair stronger than the step would give,
+so it now opens inside or above the band at eight of the ten corners and runs
+a second time from 3 mV lower.
+
+Both columns come from ``signoff sim`` on the schematics, with the bench of
+commit 415ed52. The first has the earlier ``thr_dac`` of that commit and the
+second the resistors of commit 8ee99e6. The pair's gain is taken at code 64,
+and a star marks a miss of the 5 mV row.
+
+================ ============= ============= ============= =============
+Corner           worst point   pair against  worst point   pair against
+                 (415ed52)     DAC step      (8ee99e6)     DAC step
+================ ============= ============= ============= =============
+tt               2.31 mV       +1.5%         2.83 mV       -2.0%
+ss_hot           4.03 mV       +3.1%         1.57 mV       -0.5%
+ss_cold          2.18 mV       +1.3%         3.24 mV       -2.3%
+ff_cold          1.54 mV       +0.7%         3.60 mV       -2.4%
+ss_cold_rc08     5.20 mV*      +4.0%         1.54 mV       +0.2%
+ss_hot_rc08      6.90 mV*      +5.4%         3.20 mV       +1.7%
+ff_hot_low_rc08  3.49 mV       +2.6%         1.76 mV       -0.8%
+ff_hot_low_rc12  6.46 mV*      +5.6%         2.60 mV       +1.9%
+tt_rc08          2.35 mV       +1.3%         3.13 mV       -1.9%
+tt_rc12          2.91 mV       +2.0%         2.16 mV       -1.4%
+================ ============= ============= ============= =============
