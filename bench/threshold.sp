@@ -259,13 +259,13 @@ foreach run 1 2 3 4 5 6
     set code = 64
     set sign = 1
     set trim = $chosen
-    let start = $cal_zero + 1e-3*$point_chosen + 64*$lsb - 0.4m
+    let start = $cal_zero + 1e-3*$point_chosen + 64*$lsb - 4m
   end
   if $run = 4
     set tag = neg64
     set code = 64
     set sign = -1
-    let start = $cal_zero + 1e-3*(2*$point_chosen - $point_pos64) - 2.6m
+    let start = $cal_zero + 1e-3*(2*$point_chosen - $point_pos64) - 3.6m
   end
 
   * code 40 on the line through +-64

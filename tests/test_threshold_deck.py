@@ -101,12 +101,14 @@ def test_trim_walks_up_and_a_ramp_turning_at_once_runs_again(tmp_path):
 
 
 def test_far_point_is_found_from_lower_starts(tmp_path):
-    # +64 lies 3 mV below its prediction and opens on a one once, and -64 lies
-    # 6 mV below its mirror of +64 and is found from the bottom of the window
-    cell = dict(CENTRED, offset_l=-3.0)
+    # +64 lies 5.7 mV below its prediction and opens on a one once, and -64
+    # lies 7 mV below its mirror of +64 and is found from the bottom of the
+    # window
+    cell = dict(CENTRED, gain_t=0.98, offset_l=-3.5)
     figures, output = run_deck(tmp_path / "far", cell)
     check_points(figures, cell, (32, 32))
-    assert len(re.findall(r"^ramp_level\s+=", output, re.M)) == 9 * 9
+    assert figures["ramps_pos64"] == 2
+    assert figures["ramps_neg64"] == 3
 
 
 def test_point_outside_the_window_fails(tmp_path):
