@@ -268,8 +268,8 @@ CTLE tail against its target    -4.2%    -4.3%    2.4%     7.7%     -0.7%    1.3
 h1 tap at full scale            -10.9%   -13.4%   -1.3%    5.6%     -4.4%    -0.1%
 taps at code 0                  5.8%     8.0%     6.1%     9.2%     3.4%     3.0%
 summer common mode less vcm_ref -11.4 mV -13.9 mV -3.8 mV  -1.7 mV  -4.7 mV  -1.9 mV
-error threshold against L x LSB 1.54 mV  3.20 mV  1.76 mV  2.60 mV  3.13 mV  2.16 mV  at most 5 mV
-threshold pair against step     +0.2%    +1.7%    -0.8%    +1.9%    -1.9%    -1.4%
+error threshold against L x LSB 1.41 mV  3.22 mV  1.67 mV  2.35 mV  3.04 mV  2.12 mV  at most 5 mV
+threshold pair against step     +0.1%    +1.8%    -0.7%    +1.8%    -2.0%    -1.4%
 slicer offset at trim centre    -0.8 mV  -0.9 mV  -1.8 mV  -0.6 mV  -1.1 mV  -1.1 mV
 level LSB of ``thr_dac``        1.594 mV 1.590 mV 1.598 mV 1.603 mV 1.681 mV 1.687 mV
 =============================== ======== ======== ======== ======== ======== ======== ==============
@@ -281,19 +281,20 @@ steers all of its current through one 40-fin device, falls 11 to 13% short
 while the taps at code 0 run 6 to 8% over. At fast process and 0.665 V with passives at 1.2 every
 tail runs 6 to 9% over.
 
-The error threshold was rerun at all six crossings with ``signoff sim`` on
-the threshold bench of commit 415ed52, first with the earlier ``thr_dac`` and
-then with the one of commit 8ee99e6, whose figures the table gives. Before the
+The error threshold was rerun at all six crossings with ``signoff sim`` on the
+threshold bench of commit 415ed52, first with the earlier ``thr_dac`` and then
+with the one of commit 8ee99e6, and once more on the bench of commit 770be0b,
+whose ramps at code 64 start lower. The table gives the last run. Before the
 change the threshold pair had 4.0 to 5.6% more gain than the ``thr_dac`` step
 at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12, and the row missed there at
 5.20, 6.90 and 6.46 mV, each at code 64 with negative polarity. The pair's
 gates sat 6.3 to 10.5 mV above the summer output, because the DAC's half-code
 level followed ``vcm_ref`` by 0.41 only. The summer output sits well below
 ``vcm_ref`` where the tails miss their targets, and ``vcm_ref`` itself falls
-to 0.725 vdd at ff_hot_low_rc12. The DAC now holds that
-level at 0.44 vcm_ref + 0.40 vdd, near the summer output, and the pair lies
-within 1.9% of the step at every crossing. The slicer still switches 0.6 to
-1.4 mV below zero at code 64. The locked corners give 1.57 to 3.60 mV
+to 0.725 vdd at ff_hot_low_rc12. The DAC now holds that level at
+0.44 vcm_ref + 0.40 vdd, near the summer output, and the pair lies within 2.0%
+of the step at every crossing. The slicer still switches 0.5 to 1.4 mV below zero at code
+64. The locked corners give 1.50 to 3.48 mV
 (``doc/failures/error_threshold.rst``).
 
 Bit model

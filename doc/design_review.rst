@@ -341,5 +341,5 @@ from the last round.
    * - 47
      - The threshold pair's gates sat 2.4 to 10.5 mV above the summer output, because the ``thr_dac`` level followed ``vcm_ref`` by 0.41 only and the summer output falls below ``vcm_ref`` where the tails miss their targets. The pair gained about 0.5% on the input pair for each mV at 0.665 V, and the row missed at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (5.20, 6.90 and 6.46 mV).
      - high
-     - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which keeps the gates within 4.6 mV of the summer output at the ten corners with the same LSB. The worst point is now 3.60 mV (ff_cold).
+     - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which keeps the gates within 4.6 mV of the summer output at the ten corners with the same LSB. The worst point is now 3.48 mV (ff_cold).
      - ``error_threshold`` at the locked corners and at the six crossings of ``bench/corners/crossed.toml`` (``doc/failures/error_threshold.rst``)

@@ -124,18 +124,18 @@ tt_rc12          -2.5 mV          +1.2 mV        +3.7 mV        +2.0%
 ================ ================ ============== ============== ==============
 
 At ss_hot_rc08 most of the difference comes from the summer output, 11.7 mV
-under ``vcm_ref``. At ff_hot_low_rc12 most comes from the
-DAC, whose level stays near 0.74 vdd while ``vcm_ref`` falls to 0.725 vdd.
-Gates that sit higher carry more current, so the threshold pair gains on the
-input pair. Two diagnostic decks at ss_hot_rc08 showed it directly. They are
-copies of the bench's deck with the DAC outputs replaced by ideal sources, not
-project benches. With the sources at the DAC's own outputs the pair was 7.7%
-strong, and with the same difference placed on the summer output's common
-mode it was 0.25% weak. The real DAC gave 5.4%, less than its ideal copy. We
-take that to be the clock's kickback on its 3 kohm outputs while the pair
-integrates, but it was not measured apart. At ff_hot_low_rc12 the ideal sources on the summer's common mode
-still left 3.5%, so there they are a poor stand-in for the DAC, and we did not
-trace that part further.
+under ``vcm_ref``. At ff_hot_low_rc12 most comes from the DAC, whose level
+stays near 0.74 vdd while ``vcm_ref`` falls to 0.725 vdd. Gates that sit
+higher carry more current, so the threshold pair gains on the input pair. Two
+diagnostic decks at ss_hot_rc08 showed it directly. They are copies of the
+bench's deck with the DAC outputs replaced by ideal sources, not project
+benches. With the sources at the DAC's own outputs the pair was 7.7% strong,
+and with the same difference placed on the summer output's common mode it was
+0.25% weak. The real DAC gave 5.4%, less than its ideal copy. We take that to
+be the clock's kickback on its 3 kohm outputs while the pair integrates, but
+it was not measured apart. At ff_hot_low_rc12 the ideal sources on the
+summer's common mode still left 3.5%, so there they are a poor stand-in for
+the DAC, and we did not trace that part further.
 
 A passive ladder cannot follow the summer output fully. The ladder must move
 each output by up to 0.154 vdd from its vdd/2 rest, which fixes its share of
@@ -151,13 +151,13 @@ weights to 0.44 for ``vcm_ref`` and 0.25 for the lift. R1 and R3 go from
 rfac. The half-code level becomes 0.44 vcm_ref + 0.40 vdd, 0.73 vdd at tt.
 These weights came from a fit to the operating points before the change, as
 those that keep the ladder's share and put the gates nearest the summer output
-over the ten corners. At the bench's operating point they now
-sit between 4.6 mV below and 3.1 mV above it, against 2.4 to 10.5 mV above
-before. This centres the spread rather than removing it. The pair is now up to
-1.9% strong at the crossings at 0.665 V with passives at 0.8 or 1.2, and up to
-2.4% weak at the locked corners and the tt crossings. Its gain moved by about 0.5% for each mV that
-its gates moved against the summer output at 0.665 V (5.35 to 1.73% at
-ss_hot_rc08 for 6.9 mV) and by 0.4% a mV at ff_cold.
+over the ten corners. At the bench's operating point they now sit between 4.6
+mV below and 3.1 mV above it, against 2.4 to 10.5 mV above before. This
+centres the spread rather than removing it. The pair is now up to 1.8% strong
+at the crossings at 0.665 V with passives at 0.8 or 1.2, and up to 2.4% weak
+at the locked corners and the tt crossings. Its gain moved by about 0.5% for
+each mV that its gates moved against the summer output at 0.665 V (5.35 to
+1.73% at ss_hot_rc08 for 6.9 mV) and by 0.4% a mV at ff_cold.
 
 Because the level now lies below ``vcm_ref``, each DAC output draws 0.7 to
 1.5 uA from it, and ``vcm_ref`` falls by about 2 mV in the bench, which has
@@ -168,27 +168,31 @@ The bench also runs a ramp again when it reaches its top before passing the
 band, from the same start with the top a window higher and its knots spread
 to keep the step, at most twice. A ramp that still does not bracket its point
 fails by name. None of the runs below needed a higher top. The +64 ramp
-starts 0.4 mV under the point that a pair stronger than the step would give,
-so it now opens inside or above the band at eight of the ten corners and runs
-a second time from 3 mV lower.
+started 0.4 mV under its prediction and -64 2.6 mV under its mirror, which
+suited a pair stronger than the step. With the new DAC the +64 ramp opened
+inside or above its band at eight of the ten corners and ran a second time, so
+the two now start 4 and 3.6 mV under, which covers a pair within 2.4% of the
+step either way. With those starts no ramp at code 64 ran twice.
 
-Both columns come from ``signoff sim`` on the schematics, with the bench of
-commit 415ed52. The first has the earlier ``thr_dac`` of that commit and the
-second the resistors of commit 8ee99e6. The pair's gain is taken at code 64,
-and a star marks a miss of the 5 mV row.
+Every figure below comes from ``signoff sim`` on the schematics. The first
+pair of columns has the earlier ``thr_dac`` on the bench of commit 415ed52,
+the second the new resistors of commit 8ee99e6 on the same bench, and the
+third the same circuit on the bench of commit 770be0b, whose ramps at code 64
+start lower. The starts move the worst points by 0.25 mV or less. The pair's
+gain is taken at code 64, and a star marks a miss of the 5 mV row.
 
-================ ============= ============= ============= =============
-Corner           worst point   pair against  worst point   pair against
-                 (415ed52)     DAC step      (8ee99e6)     DAC step
-================ ============= ============= ============= =============
-tt               2.31 mV       +1.5%         2.83 mV       -2.0%
-ss_hot           4.03 mV       +3.1%         1.57 mV       -0.5%
-ss_cold          2.18 mV       +1.3%         3.24 mV       -2.3%
-ff_cold          1.54 mV       +0.7%         3.60 mV       -2.4%
-ss_cold_rc08     5.20 mV*      +4.0%         1.54 mV       +0.2%
-ss_hot_rc08      6.90 mV*      +5.4%         3.20 mV       +1.7%
-ff_hot_low_rc08  3.49 mV       +2.6%         1.76 mV       -0.8%
-ff_hot_low_rc12  6.46 mV*      +5.6%         2.60 mV       +1.9%
-tt_rc08          2.35 mV       +1.3%         3.13 mV       -1.9%
-tt_rc12          2.91 mV       +2.0%         2.16 mV       -1.4%
-================ ============= ============= ============= =============
+================ ========== ======= ========== ======= ========== =======
+Corner           worst      pair    worst      pair    worst      pair
+                 415ed52    415ed52 8ee99e6    8ee99e6 770be0b    770be0b
+================ ========== ======= ========== ======= ========== =======
+tt               2.31 mV    +1.5%   2.83 mV    -2.0%   2.77 mV    -1.9%
+ss_hot           4.03 mV    +3.1%   1.57 mV    -0.5%   1.50 mV    -0.5%
+ss_cold          2.18 mV    +1.3%   3.24 mV    -2.3%   3.10 mV    -2.4%
+ff_cold          1.54 mV    +0.7%   3.60 mV    -2.4%   3.48 mV    -2.3%
+ss_cold_rc08     5.20 mV*   +4.0%   1.54 mV    +0.2%   1.41 mV    +0.1%
+ss_hot_rc08      6.90 mV*   +5.4%   3.20 mV    +1.7%   3.22 mV    +1.8%
+ff_hot_low_rc08  3.49 mV    +2.6%   1.76 mV    -0.8%   1.67 mV    -0.7%
+ff_hot_low_rc12  6.46 mV*   +5.6%   2.60 mV    +1.9%   2.35 mV    +1.8%
+tt_rc08          2.35 mV    +1.3%   3.13 mV    -1.9%   3.04 mV    -2.0%
+tt_rc12          2.91 mV    +2.0%   2.16 mV    -1.4%   2.12 mV    -1.4%
+================ ========== ======= ========== ======= ========== =======
