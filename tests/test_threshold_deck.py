@@ -101,12 +101,14 @@ def test_trim_walks_up_and_a_ramp_turning_at_once_runs_again(tmp_path):
 
 
 def test_far_point_is_found_from_lower_starts(tmp_path):
-    # +64 lies 3 mV below its prediction and opens on a one once, and -64 lies
-    # 6 mV below its mirror of +64 and is found from the bottom of the window
-    cell = dict(CENTRED, offset_l=-3.0)
+    # +64 lies 5.7 mV below its prediction and opens on a one once, and -64
+    # lies 7 mV below its mirror of +64 and is found from the bottom of the
+    # window
+    cell = dict(CENTRED, gain_t=0.98, offset_l=-3.5)
     figures, output = run_deck(tmp_path / "far", cell)
     check_points(figures, cell, (32, 32))
-    assert len(re.findall(r"^ramp_level\s+=", output, re.M)) == 9 * 9
+    assert figures["ramps_pos64"] == 2
+    assert figures["ramps_neg64"] == 3
 
 
 def test_point_outside_the_window_fails(tmp_path):
@@ -115,4 +117,25 @@ def test_point_outside_the_window_fails(tmp_path):
     assert "threshold: a switching point lies outside its ramp" in output
     assert figures["threshold_pos64_mv"] == 999
     assert figures["threshold_neg64_mv"] == 999
+    assert figures["error_threshold_err_mv"] == 999
+
+
+def test_ramp_ending_inside_or_below_its_band_runs_to_a_higher_top(tmp_path):
+    # +64 lies 11.4 mV above L x LSB and its ramp tops out 9.5 mV above it, so
+    # that ramp ends on zeros and runs again with its top a window higher
+    cell = dict(CENTRED, offset_l=9.0)
+    figures, output = run_deck(tmp_path / "high", cell)
+    assert "did not bracket" not in output
+    worst = check_points(figures, cell, (32, 32))
+    assert figures["error_pos64_mv"] == pytest.approx(worst, abs=0.35)
+    assert figures["ramps_pos64"] == 2
+
+
+def test_point_beyond_the_extended_tops_fails(tmp_path):
+    # +64 lies 32 mV above L x LSB, past the top of the third ramp
+    cell = dict(CENTRED, offset_l=30.0)
+    figures, output = run_deck(tmp_path / "beyond", cell)
+    assert "threshold: the pos64 ramp did not bracket its switching point" in output
+    assert figures["ramps_pos64"] == 3
+    assert figures["threshold_pos64_mv"] == 999
     assert figures["error_threshold_err_mv"] == 999
