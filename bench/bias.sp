@@ -50,9 +50,9 @@ xsum_o eq_p eq_n sum_o_p sum_o_n vb_sum vdd 0 summer
 .control
 set num_threads=1
 
-* Codes at zero, then h1 over a sweep of codes. A tap's current peaks at a
-* mid code, where its units spread over the split pair and the steering
-* device, so full scale alone is not its worst.
+* Codes at zero, then h1 over a sweep of codes. A bit that cannot keep its
+* density when it is switched off moves the tap's current with the code, and
+* the worst of such a tap can lie at a mid code.
 let worst = 0
 let h1_worst = 0
 foreach code 0 8 16 24 32 40 48 56 63

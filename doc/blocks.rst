@@ -29,9 +29,45 @@ tail, and an amplifier sets the line so that the replica load drops 0.26 vdd.
 The input copy holds the tail copy at the tail's own drain voltage, so a tail
 carries its share of ``0.26 vdd / (R_load * rfac)`` at every corner: 1.52 mA
 for each CTLE tail at tt, 1.07 mA for the summer main tail and 0.59 mA for
-each tap at code 0. A stage whose load, tail or input device changes size
+each tap. A stage whose load, tail or input device changes size
 needs its replica changed with it. Every testbench that biases a CML stage
 uses ``bias`` itself, and the ``bias`` bench checks each tail at every corner.
+
+Tap DAC
+-------
+
+``tap_dac`` has 63 unit sources on ``vb`` in six binary bits (1 to 32 units,
+one fin a unit). Each bit switches its whole current to one of three tails of
+its own: ``tail_a`` under pair A, which draws it from ``out_p`` when ``d_p``
+is high, ``tail_b`` under the crossed pair B for a negative tap (``sgn``
+high), and ``tail_off`` under a split pair with its gates at ``vdd``, which
+returns it to ``out_p`` and ``out_n`` in equal halves when the bit is off. The
+decode is static, and the data pairs are switched fully by CMOS levels.
+
+A bit that is on runs through one device of its pair, and a bit that is off
+runs through both devices of its split pair, so each split device has half
+the fins of a pair device. A bit's current then meets the same density
+whichever way it is switched, its tail sits at one voltage, and its unit
+sources see the same drain voltage at every code. The tap line of ``bias``
+copies bits 4 and 5 (8 units through a 5-fin steering copy). Bits 0 and 1
+cannot halve a one-fin device, so their split pairs run at half the density
+of their pairs, and bits 1 to 3 run at 2 units a fin to keep the gate load
+down.
+
+=== ===== ============== ================ ============
+Bit Units Pair A and B   Split, each side Units a fin
+=== ===== ============== ================ ============
+0   1     1 fin          1 fin            1 (0.5 off)
+1   2     1 fin          1 fin            2 (1 off)
+2   4     2 fins         1 fin            2
+3   8     4 fins         2 fins           2
+4   16    10 fins        5 fins           1.6
+5   32    20 fins        10 fins          1.6
+=== ===== ============== ================ ============
+
+Each of ``d_p`` and ``d_n`` carries 76 gate fins and each of ``out_p`` and
+``out_n`` 96 drain fins, against 80 and 120 when every bit shared one 40-fin
+pair of each kind.
 
 Cells
 -----
@@ -50,7 +86,8 @@ summer       in_p in_n out_p out_n vb vdd vss                                   
                                                                                           into out_p/out_n at the path level
 tap_dac      d_p d_n c0 c1 c2 c3 c4 c5 sgn out_p out_n vb vdd vss                         6-bit tap; with sgn low and d_p high the code
                                                                                           current is drawn from out_p; bits that are off split
-                                                                                          their current equally between out_p and out_n
+                                                                                          their current equally between out_p and out_n; every
+                                                                                          bit has its own pairs (see Tap DAC above)
 slicer       in_p in_n th_p th_n t0 t1 t2 t3 t4 t5 ck s_b r_b vdd vss                     StrongARM, evaluates while ck is high; s_b falls
                                                                                           when (in_p - in_n) > (th_p - th_n), r_b falls
                                                                                           otherwise; both high while ck is low; trim code 32

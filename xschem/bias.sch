@@ -238,8 +238,8 @@ N 1540 -290 1540 160 {}
 N 1540 160 1080 160 {}
 
 T {tap line (unit sources)} 1750 -560 0 0 0.3 0.3 {}
-T {load x 75.75 / 2 x 4 / 5} 1800 -370 0 0 0.2 0.2 {}
-C {res.sym} 2000 -360 0 0 {name=R5 value="\{3878*rfac\}" m=1}
+T {load x 75.75 / 2 x 4 / 8} 1800 -370 0 0 0.2 0.2 {}
+C {res.sym} 2000 -360 0 0 {name=R5 value="\{2424*rfac\}" m=1}
 N 2000 -440 2000 -390 {}
 N 2000 -330 2000 -280 {}
 N 2000 -280 2000 -240 {}
@@ -248,12 +248,11 @@ N 2100 -280 2200 -280 {}
 N 2200 -280 2200 -230 {}
 C {capa.sym} 2100 -250 0 0 {name=CW10 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2100 -220 0 1 {name=l24 lab=vss}
-T {steering copy: 6.3 fins
-would copy code 0 and 3.2
-full scale, so 4 fins
-centres the droop of
-the sources} 1750 -290 0 0 0.2 0.2 {}
-C {nfet.sym} 1980 -210 0 0 {name=N12 model=nmos_lvt l=20n nfin=4}
+T {steering copy: 5 fins
+for 8 units, the density
+of bits 4 and 5 of
+the tap DACs} 1750 -290 0 0 0.2 0.2 {}
+C {nfet.sym} 1980 -210 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
 N 1960 -210 1940 -210 {}
 N 2000 -210 2020 -210 {}
 C {lab_pin.sym} 2020 -210 0 1 {name=l25 lab=vss}
@@ -263,7 +262,7 @@ N 2000 -150 2140 -150 {}
 C {capa.sym} 2140 -120 0 0 {name=CW11 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2140 -90 0 1 {name=l26 lab=vss}
 T {switch: twice the source} 1780 -110 0 0 0.2 0.2 {}
-C {nfet.sym} 1980 -90 0 0 {name=N13 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 1980 -90 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
 N 1960 -90 1940 -90 {}
 N 1940 -90 1940 -210 {}
 N 1940 -210 1940 -440 {}
@@ -274,8 +273,8 @@ N 2000 -30 2000 0 {}
 N 2000 -30 2140 -30 {}
 C {capa.sym} 2140 0 0 0 {name=CW12 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2140 30 0 1 {name=l28 lab=vss}
-T {5 units of I_u / 4} 1800 40 0 0 0.2 0.2 {}
-C {nfet.sym} 2020 30 0 1 {name=N14 model=nmos_lvt l=20n nfin=5}
+T {8 units of I_u / 4} 1800 40 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 30 0 1 {name=N14 model=nmos_lvt l=20n nfin=8}
 N 2000 30 1980 30 {}
 N 1980 30 1980 280 {}
 N 2000 60 2000 280 {}

@@ -18,50 +18,213 @@ C {opin.sym} -600 -500 0 0 {name=p11 lab=out_n}
 C {ipin.sym} -600 -460 0 0 {name=p12 lab=vb}
 C {iopin.sym} -600 -420 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p14 lab=vss}
-C {nfet.sym} 0 -600 0 0 {name=N1 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=out_p}
-C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=d_p}
-C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=tail_a}
-C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {pair A: 40 fins hold the tail near 0.3 V at full scale} 70 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 400 -600 0 0 {name=N2 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 420 -630 0 1 {name=l5 lab=out_n}
-C {lab_pin.sym} 380 -600 0 0 {name=l6 lab=d_n}
-C {lab_pin.sym} 420 -570 0 1 {name=l7 lab=tail_a}
-C {lab_pin.sym} 420 -600 0 1 {name=l8 lab=vss}
-C {nfet.sym} 800 -600 0 0 {name=N3 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 820 -630 0 1 {name=l9 lab=out_n}
-C {lab_pin.sym} 780 -600 0 0 {name=l10 lab=d_p}
-C {lab_pin.sym} 820 -570 0 1 {name=l11 lab=tail_b}
-C {lab_pin.sym} 820 -600 0 1 {name=l12 lab=vss}
-T {pair B: crossed for a negative tap} 870 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 -600 0 0 {name=N4 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 1220 -630 0 1 {name=l13 lab=out_p}
-C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=d_n}
-C {lab_pin.sym} 1220 -570 0 1 {name=l15 lab=tail_b}
-C {lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vss}
-C {nfet.sym} 1600 -600 0 0 {name=N5 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 1620 -630 0 1 {name=l17 lab=out_p}
-C {lab_pin.sym} 1580 -600 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} 1620 -570 0 1 {name=l19 lab=tail_off}
-C {lab_pin.sym} 1620 -600 0 1 {name=l20 lab=vss}
-T {split pair: same size as the steering pairs so the tail sits alike} 1670 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 -600 0 0 {name=N6 model=nmos_lvt l=20n nfin=40}
-C {lab_pin.sym} 2020 -630 0 1 {name=l21 lab=out_n}
-C {lab_pin.sym} 1980 -600 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 2020 -570 0 1 {name=l23 lab=tail_off}
-C {lab_pin.sym} 2020 -600 0 1 {name=l24 lab=vss}
-C {pfet.sym} 2400 -600 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 -630 0 1 {name=l25 lab=sgn_b}
-C {lab_pin.sym} 2380 -600 0 0 {name=l26 lab=sgn}
-C {lab_pin.sym} 2420 -570 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 2420 -600 0 1 {name=l28 lab=vdd}
-T {static decode: one fin} 2470 -640 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 -300 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2420 -330 0 1 {name=l29 lab=sgn_b}
-C {lab_pin.sym} 2380 -300 0 0 {name=l30 lab=sgn}
-C {lab_pin.sym} 2420 -270 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2420 -300 0 1 {name=l32 lab=vss}
+T {Each bit steers through its own pairs, so its tail sits at one voltage whatever the code.} -20 -960 0 0 0.25 0.25 {}
+T {The pairs come to 38 fins a side, so d_p and d_n carry 76 gate fins and out_p and out_n 96 drain fins.} -20 -920 0 0 0.25 0.25 {}
+T {bit 0: 1-fin pairs, 1 fin a side of split} -20 -790 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -700 0 0 {name=N97 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 -730 0 1 {name=l449 lab=out_p}
+C {lab_pin.sym} -20 -700 0 0 {name=l450 lab=vdd}
+C {lab_pin.sym} 20 -670 0 1 {name=l451 lab=tail_off0}
+C {lab_pin.sym} 20 -700 0 1 {name=l452 lab=vss}
+C {nfet.sym} 200 -700 0 0 {name=N98 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 -730 0 1 {name=l453 lab=out_n}
+C {lab_pin.sym} 180 -700 0 0 {name=l454 lab=vdd}
+C {lab_pin.sym} 220 -670 0 1 {name=l455 lab=tail_off0}
+C {lab_pin.sym} 220 -700 0 1 {name=l456 lab=vss}
+T {a fin is the least, so the split runs at half density} -20 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -400 0 0 {name=N95 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 -430 0 1 {name=l457 lab=out_n}
+C {lab_pin.sym} -20 -400 0 0 {name=l458 lab=d_p}
+C {lab_pin.sym} 20 -370 0 1 {name=l459 lab=tail_b0}
+C {lab_pin.sym} 20 -400 0 1 {name=l460 lab=vss}
+C {nfet.sym} 200 -400 0 0 {name=N96 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 -430 0 1 {name=l461 lab=out_p}
+C {lab_pin.sym} 180 -400 0 0 {name=l462 lab=d_n}
+C {lab_pin.sym} 220 -370 0 1 {name=l463 lab=tail_b0}
+C {lab_pin.sym} 220 -400 0 1 {name=l464 lab=vss}
+C {nfet.sym} 0 -100 0 0 {name=N93 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 -130 0 1 {name=l465 lab=out_p}
+C {lab_pin.sym} -20 -100 0 0 {name=l466 lab=d_p}
+C {lab_pin.sym} 20 -70 0 1 {name=l467 lab=tail_a0}
+C {lab_pin.sym} 20 -100 0 1 {name=l468 lab=vss}
+C {nfet.sym} 200 -100 0 0 {name=N94 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 -130 0 1 {name=l469 lab=out_n}
+C {lab_pin.sym} 180 -100 0 0 {name=l470 lab=d_n}
+C {lab_pin.sym} 220 -70 0 1 {name=l471 lab=tail_a0}
+C {lab_pin.sym} 220 -100 0 1 {name=l472 lab=vss}
+T {bit 1: as bit 0, at 2 units a fin} 580 -790 0 0 0.2 0.2 {}
+C {nfet.sym} 600 -700 0 0 {name=N103 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -730 0 1 {name=l473 lab=out_p}
+C {lab_pin.sym} 580 -700 0 0 {name=l474 lab=vdd}
+C {lab_pin.sym} 620 -670 0 1 {name=l475 lab=tail_off1}
+C {lab_pin.sym} 620 -700 0 1 {name=l476 lab=vss}
+C {nfet.sym} 800 -700 0 0 {name=N104 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 -730 0 1 {name=l477 lab=out_n}
+C {lab_pin.sym} 780 -700 0 0 {name=l478 lab=vdd}
+C {lab_pin.sym} 820 -670 0 1 {name=l479 lab=tail_off1}
+C {lab_pin.sym} 820 -700 0 1 {name=l480 lab=vss}
+T {a 2-fin pair here cost the h1 loop 0.2 ps at ss_hot} 580 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 600 -400 0 0 {name=N101 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -430 0 1 {name=l481 lab=out_n}
+C {lab_pin.sym} 580 -400 0 0 {name=l482 lab=d_p}
+C {lab_pin.sym} 620 -370 0 1 {name=l483 lab=tail_b1}
+C {lab_pin.sym} 620 -400 0 1 {name=l484 lab=vss}
+C {nfet.sym} 800 -400 0 0 {name=N102 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 -430 0 1 {name=l485 lab=out_p}
+C {lab_pin.sym} 780 -400 0 0 {name=l486 lab=d_n}
+C {lab_pin.sym} 820 -370 0 1 {name=l487 lab=tail_b1}
+C {lab_pin.sym} 820 -400 0 1 {name=l488 lab=vss}
+C {nfet.sym} 600 -100 0 0 {name=N99 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -130 0 1 {name=l489 lab=out_p}
+C {lab_pin.sym} 580 -100 0 0 {name=l490 lab=d_p}
+C {lab_pin.sym} 620 -70 0 1 {name=l491 lab=tail_a1}
+C {lab_pin.sym} 620 -100 0 1 {name=l492 lab=vss}
+C {nfet.sym} 800 -100 0 0 {name=N100 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 -130 0 1 {name=l493 lab=out_n}
+C {lab_pin.sym} 780 -100 0 0 {name=l494 lab=d_n}
+C {lab_pin.sym} 820 -70 0 1 {name=l495 lab=tail_a1}
+C {lab_pin.sym} 820 -100 0 1 {name=l496 lab=vss}
+T {bit 2: split 1 fin a side, 2 units a fin} 1180 -790 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 -700 0 0 {name=N109 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 -730 0 1 {name=l497 lab=out_p}
+C {lab_pin.sym} 1180 -700 0 0 {name=l498 lab=vdd}
+C {lab_pin.sym} 1220 -670 0 1 {name=l499 lab=tail_off2}
+C {lab_pin.sym} 1220 -700 0 1 {name=l500 lab=vss}
+C {nfet.sym} 1400 -700 0 0 {name=N110 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 -730 0 1 {name=l501 lab=out_n}
+C {lab_pin.sym} 1380 -700 0 0 {name=l502 lab=vdd}
+C {lab_pin.sym} 1420 -670 0 1 {name=l503 lab=tail_off2}
+C {lab_pin.sym} 1420 -700 0 1 {name=l504 lab=vss}
+T {2-fin pairs, the same density as the split} 1180 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 -400 0 0 {name=N107 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 -430 0 1 {name=l505 lab=out_n}
+C {lab_pin.sym} 1180 -400 0 0 {name=l506 lab=d_p}
+C {lab_pin.sym} 1220 -370 0 1 {name=l507 lab=tail_b2}
+C {lab_pin.sym} 1220 -400 0 1 {name=l508 lab=vss}
+C {nfet.sym} 1400 -400 0 0 {name=N108 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 -430 0 1 {name=l509 lab=out_p}
+C {lab_pin.sym} 1380 -400 0 0 {name=l510 lab=d_n}
+C {lab_pin.sym} 1420 -370 0 1 {name=l511 lab=tail_b2}
+C {lab_pin.sym} 1420 -400 0 1 {name=l512 lab=vss}
+C {nfet.sym} 1200 -100 0 0 {name=N105 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 -130 0 1 {name=l513 lab=out_p}
+C {lab_pin.sym} 1180 -100 0 0 {name=l514 lab=d_p}
+C {lab_pin.sym} 1220 -70 0 1 {name=l515 lab=tail_a2}
+C {lab_pin.sym} 1220 -100 0 1 {name=l516 lab=vss}
+C {nfet.sym} 1400 -100 0 0 {name=N106 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 -130 0 1 {name=l517 lab=out_n}
+C {lab_pin.sym} 1380 -100 0 0 {name=l518 lab=d_n}
+C {lab_pin.sym} 1420 -70 0 1 {name=l519 lab=tail_a2}
+C {lab_pin.sym} 1420 -100 0 1 {name=l520 lab=vss}
+T {bit 3: split 2 fins a side} 1780 -790 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 -700 0 0 {name=N115 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1820 -730 0 1 {name=l521 lab=out_p}
+C {lab_pin.sym} 1780 -700 0 0 {name=l522 lab=vdd}
+C {lab_pin.sym} 1820 -670 0 1 {name=l523 lab=tail_off3}
+C {lab_pin.sym} 1820 -700 0 1 {name=l524 lab=vss}
+C {nfet.sym} 2000 -700 0 0 {name=N116 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2020 -730 0 1 {name=l525 lab=out_n}
+C {lab_pin.sym} 1980 -700 0 0 {name=l526 lab=vdd}
+C {lab_pin.sym} 2020 -670 0 1 {name=l527 lab=tail_off3}
+C {lab_pin.sym} 2020 -700 0 1 {name=l528 lab=vss}
+T {4-fin pairs, 2 units a fin: 5 fins has no even split} 1780 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 -400 0 0 {name=N113 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1820 -430 0 1 {name=l529 lab=out_n}
+C {lab_pin.sym} 1780 -400 0 0 {name=l530 lab=d_p}
+C {lab_pin.sym} 1820 -370 0 1 {name=l531 lab=tail_b3}
+C {lab_pin.sym} 1820 -400 0 1 {name=l532 lab=vss}
+C {nfet.sym} 2000 -400 0 0 {name=N114 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2020 -430 0 1 {name=l533 lab=out_p}
+C {lab_pin.sym} 1980 -400 0 0 {name=l534 lab=d_n}
+C {lab_pin.sym} 2020 -370 0 1 {name=l535 lab=tail_b3}
+C {lab_pin.sym} 2020 -400 0 1 {name=l536 lab=vss}
+C {nfet.sym} 1800 -100 0 0 {name=N111 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1820 -130 0 1 {name=l537 lab=out_p}
+C {lab_pin.sym} 1780 -100 0 0 {name=l538 lab=d_p}
+C {lab_pin.sym} 1820 -70 0 1 {name=l539 lab=tail_a3}
+C {lab_pin.sym} 1820 -100 0 1 {name=l540 lab=vss}
+C {nfet.sym} 2000 -100 0 0 {name=N112 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2020 -130 0 1 {name=l541 lab=out_n}
+C {lab_pin.sym} 1980 -100 0 0 {name=l542 lab=d_n}
+C {lab_pin.sym} 2020 -70 0 1 {name=l543 lab=tail_a3}
+C {lab_pin.sym} 2020 -100 0 1 {name=l544 lab=vss}
+T {bit 4: split 5 fins a side} 2380 -790 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 -700 0 0 {name=N121 model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 2420 -730 0 1 {name=l545 lab=out_p}
+C {lab_pin.sym} 2380 -700 0 0 {name=l546 lab=vdd}
+C {lab_pin.sym} 2420 -670 0 1 {name=l547 lab=tail_off4}
+C {lab_pin.sym} 2420 -700 0 1 {name=l548 lab=vss}
+C {nfet.sym} 2600 -700 0 0 {name=N122 model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 2620 -730 0 1 {name=l549 lab=out_n}
+C {lab_pin.sym} 2580 -700 0 0 {name=l550 lab=vdd}
+C {lab_pin.sym} 2620 -670 0 1 {name=l551 lab=tail_off4}
+C {lab_pin.sym} 2620 -700 0 1 {name=l552 lab=vss}
+T {10-fin pairs, 1.6 units a fin as in the replica} 2380 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 -400 0 0 {name=N119 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 2420 -430 0 1 {name=l553 lab=out_n}
+C {lab_pin.sym} 2380 -400 0 0 {name=l554 lab=d_p}
+C {lab_pin.sym} 2420 -370 0 1 {name=l555 lab=tail_b4}
+C {lab_pin.sym} 2420 -400 0 1 {name=l556 lab=vss}
+C {nfet.sym} 2600 -400 0 0 {name=N120 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 2620 -430 0 1 {name=l557 lab=out_p}
+C {lab_pin.sym} 2580 -400 0 0 {name=l558 lab=d_n}
+C {lab_pin.sym} 2620 -370 0 1 {name=l559 lab=tail_b4}
+C {lab_pin.sym} 2620 -400 0 1 {name=l560 lab=vss}
+C {nfet.sym} 2400 -100 0 0 {name=N117 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 2420 -130 0 1 {name=l561 lab=out_p}
+C {lab_pin.sym} 2380 -100 0 0 {name=l562 lab=d_p}
+C {lab_pin.sym} 2420 -70 0 1 {name=l563 lab=tail_a4}
+C {lab_pin.sym} 2420 -100 0 1 {name=l564 lab=vss}
+C {nfet.sym} 2600 -100 0 0 {name=N118 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 2620 -130 0 1 {name=l565 lab=out_n}
+C {lab_pin.sym} 2580 -100 0 0 {name=l566 lab=d_n}
+C {lab_pin.sym} 2620 -70 0 1 {name=l567 lab=tail_a4}
+C {lab_pin.sym} 2620 -100 0 1 {name=l568 lab=vss}
+T {split: gates at vdd, half a pair device a side,
+so an idle bit runs at the density of a steered one} 2980 -820 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 -700 0 0 {name=N5 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 3020 -730 0 1 {name=l17 lab=out_p}
+C {lab_pin.sym} 2980 -700 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 3020 -670 0 1 {name=l19 lab=tail_off5}
+C {lab_pin.sym} 3020 -700 0 1 {name=l20 lab=vss}
+C {nfet.sym} 3200 -700 0 0 {name=N6 model=nmos_lvt l=20n nfin=10}
+C {lab_pin.sym} 3220 -730 0 1 {name=l21 lab=out_n}
+C {lab_pin.sym} 3180 -700 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 3220 -670 0 1 {name=l23 lab=tail_off5}
+C {lab_pin.sym} 3220 -700 0 1 {name=l24 lab=vss}
+T {pair B: crossed for a negative tap, as pair A} 2980 -490 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 -400 0 0 {name=N3 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3020 -430 0 1 {name=l9 lab=out_n}
+C {lab_pin.sym} 2980 -400 0 0 {name=l10 lab=d_p}
+C {lab_pin.sym} 3020 -370 0 1 {name=l11 lab=tail_b5}
+C {lab_pin.sym} 3020 -400 0 1 {name=l12 lab=vss}
+C {nfet.sym} 3200 -400 0 0 {name=N4 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3220 -430 0 1 {name=l13 lab=out_p}
+C {lab_pin.sym} 3180 -400 0 0 {name=l14 lab=d_n}
+C {lab_pin.sym} 3220 -370 0 1 {name=l15 lab=tail_b5}
+C {lab_pin.sym} 3220 -400 0 1 {name=l16 lab=vss}
+T {pair A: 20 fins, 1.6 units a fin as in the replica} 2980 -190 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 -100 0 0 {name=N1 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3020 -130 0 1 {name=l1 lab=out_p}
+C {lab_pin.sym} 2980 -100 0 0 {name=l2 lab=d_p}
+C {lab_pin.sym} 3020 -70 0 1 {name=l3 lab=tail_a5}
+C {lab_pin.sym} 3020 -100 0 1 {name=l4 lab=vss}
+C {nfet.sym} 3200 -100 0 0 {name=N2 model=nmos_lvt l=20n nfin=20}
+C {lab_pin.sym} 3220 -130 0 1 {name=l5 lab=out_n}
+C {lab_pin.sym} 3180 -100 0 0 {name=l6 lab=d_n}
+C {lab_pin.sym} 3220 -70 0 1 {name=l7 lab=tail_a5}
+C {lab_pin.sym} 3220 -100 0 1 {name=l8 lab=vss}
+C {pfet.sym} 3800 -600 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3820 -630 0 1 {name=l25 lab=sgn_b}
+C {lab_pin.sym} 3780 -600 0 0 {name=l26 lab=sgn}
+C {lab_pin.sym} 3820 -570 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 3820 -600 0 1 {name=l28 lab=vdd}
+T {static decode: one fin} 3870 -640 0 0 0.2 0.2 {}
+C {nfet.sym} 3800 -300 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3820 -330 0 1 {name=l29 lab=sgn_b}
+C {lab_pin.sym} 3780 -300 0 0 {name=l30 lab=sgn}
+C {lab_pin.sym} 3820 -270 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 3820 -300 0 1 {name=l32 lab=vss}
 C {nfet.sym} 0 600 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=src0}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=vb}
@@ -69,18 +232,18 @@ C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l36 lab=vss}
 T {unit source: 1 fin is I_u/4} 70 560 0 0 0.2 0.2 {}
 C {nfet.sym} 0 300 0 0 {name=N10 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 270 0 1 {name=l37 lab=tail_a}
+C {lab_pin.sym} 20 270 0 1 {name=l37 lab=tail_a0}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=on_a0}
 C {lab_pin.sym} 20 330 0 1 {name=l39 lab=src0}
 C {lab_pin.sym} 20 300 0 1 {name=l40 lab=vss}
 T {switches: twice their source, for a small drop} 70 260 0 0 0.2 0.2 {}
 C {nfet.sym} 200 300 0 0 {name=N11 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 270 0 1 {name=l41 lab=tail_b}
+C {lab_pin.sym} 220 270 0 1 {name=l41 lab=tail_b0}
 C {lab_pin.sym} 180 300 0 0 {name=l42 lab=on_b0}
 C {lab_pin.sym} 220 330 0 1 {name=l43 lab=src0}
 C {lab_pin.sym} 220 300 0 1 {name=l44 lab=vss}
 C {nfet.sym} 400 300 0 0 {name=N12 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 270 0 1 {name=l45 lab=tail_off}
+C {lab_pin.sym} 420 270 0 1 {name=l45 lab=tail_off0}
 C {lab_pin.sym} 380 300 0 0 {name=l46 lab=off0}
 C {lab_pin.sym} 420 330 0 1 {name=l47 lab=src0}
 C {lab_pin.sym} 420 300 0 1 {name=l48 lab=vss}
@@ -141,17 +304,17 @@ C {lab_pin.sym} 620 630 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l92 lab=vss}
 T {bit 1: 2 units} 670 560 0 0 0.2 0.2 {}
 C {nfet.sym} 600 300 0 0 {name=N24 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 270 0 1 {name=l93 lab=tail_a}
+C {lab_pin.sym} 620 270 0 1 {name=l93 lab=tail_a1}
 C {lab_pin.sym} 580 300 0 0 {name=l94 lab=on_a1}
 C {lab_pin.sym} 620 330 0 1 {name=l95 lab=src1}
 C {lab_pin.sym} 620 300 0 1 {name=l96 lab=vss}
 C {nfet.sym} 800 300 0 0 {name=N25 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 270 0 1 {name=l97 lab=tail_b}
+C {lab_pin.sym} 820 270 0 1 {name=l97 lab=tail_b1}
 C {lab_pin.sym} 780 300 0 0 {name=l98 lab=on_b1}
 C {lab_pin.sym} 820 330 0 1 {name=l99 lab=src1}
 C {lab_pin.sym} 820 300 0 1 {name=l100 lab=vss}
 C {nfet.sym} 1000 300 0 0 {name=N26 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 270 0 1 {name=l101 lab=tail_off}
+C {lab_pin.sym} 1020 270 0 1 {name=l101 lab=tail_off1}
 C {lab_pin.sym} 980 300 0 0 {name=l102 lab=off1}
 C {lab_pin.sym} 1020 330 0 1 {name=l103 lab=src1}
 C {lab_pin.sym} 1020 300 0 1 {name=l104 lab=vss}
@@ -212,17 +375,17 @@ C {lab_pin.sym} 1220 630 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l148 lab=vss}
 T {bit 2: 4 units} 1270 560 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 300 0 0 {name=N38 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 270 0 1 {name=l149 lab=tail_a}
+C {lab_pin.sym} 1220 270 0 1 {name=l149 lab=tail_a2}
 C {lab_pin.sym} 1180 300 0 0 {name=l150 lab=on_a2}
 C {lab_pin.sym} 1220 330 0 1 {name=l151 lab=src2}
 C {lab_pin.sym} 1220 300 0 1 {name=l152 lab=vss}
 C {nfet.sym} 1400 300 0 0 {name=N39 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1420 270 0 1 {name=l153 lab=tail_b}
+C {lab_pin.sym} 1420 270 0 1 {name=l153 lab=tail_b2}
 C {lab_pin.sym} 1380 300 0 0 {name=l154 lab=on_b2}
 C {lab_pin.sym} 1420 330 0 1 {name=l155 lab=src2}
 C {lab_pin.sym} 1420 300 0 1 {name=l156 lab=vss}
 C {nfet.sym} 1600 300 0 0 {name=N40 model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1620 270 0 1 {name=l157 lab=tail_off}
+C {lab_pin.sym} 1620 270 0 1 {name=l157 lab=tail_off2}
 C {lab_pin.sym} 1580 300 0 0 {name=l158 lab=off2}
 C {lab_pin.sym} 1620 330 0 1 {name=l159 lab=src2}
 C {lab_pin.sym} 1620 300 0 1 {name=l160 lab=vss}
@@ -283,17 +446,17 @@ C {lab_pin.sym} 1820 630 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1820 600 0 1 {name=l204 lab=vss}
 T {bit 3: 8 units} 1870 560 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 300 0 0 {name=N52 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1820 270 0 1 {name=l205 lab=tail_a}
+C {lab_pin.sym} 1820 270 0 1 {name=l205 lab=tail_a3}
 C {lab_pin.sym} 1780 300 0 0 {name=l206 lab=on_a3}
 C {lab_pin.sym} 1820 330 0 1 {name=l207 lab=src3}
 C {lab_pin.sym} 1820 300 0 1 {name=l208 lab=vss}
 C {nfet.sym} 2000 300 0 0 {name=N53 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 2020 270 0 1 {name=l209 lab=tail_b}
+C {lab_pin.sym} 2020 270 0 1 {name=l209 lab=tail_b3}
 C {lab_pin.sym} 1980 300 0 0 {name=l210 lab=on_b3}
 C {lab_pin.sym} 2020 330 0 1 {name=l211 lab=src3}
 C {lab_pin.sym} 2020 300 0 1 {name=l212 lab=vss}
 C {nfet.sym} 2200 300 0 0 {name=N54 model=nmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 2220 270 0 1 {name=l213 lab=tail_off}
+C {lab_pin.sym} 2220 270 0 1 {name=l213 lab=tail_off3}
 C {lab_pin.sym} 2180 300 0 0 {name=l214 lab=off3}
 C {lab_pin.sym} 2220 330 0 1 {name=l215 lab=src3}
 C {lab_pin.sym} 2220 300 0 1 {name=l216 lab=vss}
@@ -354,17 +517,17 @@ C {lab_pin.sym} 2420 630 0 1 {name=l259 lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l260 lab=vss}
 T {bit 4: 16 units} 2470 560 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 300 0 0 {name=N66 model=nmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 2420 270 0 1 {name=l261 lab=tail_a}
+C {lab_pin.sym} 2420 270 0 1 {name=l261 lab=tail_a4}
 C {lab_pin.sym} 2380 300 0 0 {name=l262 lab=on_a4}
 C {lab_pin.sym} 2420 330 0 1 {name=l263 lab=src4}
 C {lab_pin.sym} 2420 300 0 1 {name=l264 lab=vss}
 C {nfet.sym} 2600 300 0 0 {name=N67 model=nmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 2620 270 0 1 {name=l265 lab=tail_b}
+C {lab_pin.sym} 2620 270 0 1 {name=l265 lab=tail_b4}
 C {lab_pin.sym} 2580 300 0 0 {name=l266 lab=on_b4}
 C {lab_pin.sym} 2620 330 0 1 {name=l267 lab=src4}
 C {lab_pin.sym} 2620 300 0 1 {name=l268 lab=vss}
 C {nfet.sym} 2800 300 0 0 {name=N68 model=nmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 2820 270 0 1 {name=l269 lab=tail_off}
+C {lab_pin.sym} 2820 270 0 1 {name=l269 lab=tail_off4}
 C {lab_pin.sym} 2780 300 0 0 {name=l270 lab=off4}
 C {lab_pin.sym} 2820 330 0 1 {name=l271 lab=src4}
 C {lab_pin.sym} 2820 300 0 1 {name=l272 lab=vss}
@@ -425,17 +588,17 @@ C {lab_pin.sym} 3020 630 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} 3020 600 0 1 {name=l316 lab=vss}
 T {bit 5: 32 units} 3070 560 0 0 0.2 0.2 {}
 C {nfet.sym} 3000 300 0 0 {name=N80 model=nmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 3020 270 0 1 {name=l317 lab=tail_a}
+C {lab_pin.sym} 3020 270 0 1 {name=l317 lab=tail_a5}
 C {lab_pin.sym} 2980 300 0 0 {name=l318 lab=on_a5}
 C {lab_pin.sym} 3020 330 0 1 {name=l319 lab=src5}
 C {lab_pin.sym} 3020 300 0 1 {name=l320 lab=vss}
 C {nfet.sym} 3200 300 0 0 {name=N81 model=nmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 3220 270 0 1 {name=l321 lab=tail_b}
+C {lab_pin.sym} 3220 270 0 1 {name=l321 lab=tail_b5}
 C {lab_pin.sym} 3180 300 0 0 {name=l322 lab=on_b5}
 C {lab_pin.sym} 3220 330 0 1 {name=l323 lab=src5}
 C {lab_pin.sym} 3220 300 0 1 {name=l324 lab=vss}
 C {nfet.sym} 3400 300 0 0 {name=N82 model=nmos_lvt l=20n nfin=64}
-C {lab_pin.sym} 3420 270 0 1 {name=l325 lab=tail_off}
+C {lab_pin.sym} 3420 270 0 1 {name=l325 lab=tail_off5}
 C {lab_pin.sym} 3380 300 0 0 {name=l326 lab=off5}
 C {lab_pin.sym} 3420 330 0 1 {name=l327 lab=src5}
 C {lab_pin.sym} 3420 300 0 1 {name=l328 lab=vss}
@@ -490,13 +653,13 @@ C {lab_pin.sym} 3380 1450 0 0 {name=l366 lab=sgn_b}
 C {lab_pin.sym} 3420 1480 0 1 {name=l367 lab=vss}
 C {lab_pin.sym} 3420 1450 0 1 {name=l368 lab=vss}
 C {capa.sym} -400 1800 0 0 {name=Cn1 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} -400 1770 0 1 {name=l369 lab=tail_a}
+C {lab_pin.sym} -400 1770 0 1 {name=l369 lab=tail_a0}
 C {lab_pin.sym} -400 1830 0 1 {name=l370 lab=vss}
 C {capa.sym} -250 1800 0 0 {name=Cn2 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} -250 1770 0 1 {name=l371 lab=tail_b}
+C {lab_pin.sym} -250 1770 0 1 {name=l371 lab=tail_b0}
 C {lab_pin.sym} -250 1830 0 1 {name=l372 lab=vss}
 C {capa.sym} -100 1800 0 0 {name=Cn3 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} -100 1770 0 1 {name=l373 lab=tail_off}
+C {lab_pin.sym} -100 1770 0 1 {name=l373 lab=tail_off0}
 C {lab_pin.sym} -100 1830 0 1 {name=l374 lab=vss}
 C {capa.sym} 50 1800 0 0 {name=Cn4 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 50 1770 0 1 {name=l375 lab=sgn_b}
@@ -609,3 +772,48 @@ C {lab_pin.sym} 800 2280 0 1 {name=l446 lab=vss}
 C {capa.sym} 950 2250 0 0 {name=Cn40 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 950 2220 0 1 {name=l447 lab=xb5}
 C {lab_pin.sym} 950 2280 0 1 {name=l448 lab=vss}
+C {capa.sym} -400 2400 0 0 {name=Cn41 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -400 2370 0 1 {name=l569 lab=tail_a1}
+C {lab_pin.sym} -400 2430 0 1 {name=l570 lab=vss}
+C {capa.sym} -250 2400 0 0 {name=Cn42 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -250 2370 0 1 {name=l571 lab=tail_b1}
+C {lab_pin.sym} -250 2430 0 1 {name=l572 lab=vss}
+C {capa.sym} -100 2400 0 0 {name=Cn43 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -100 2370 0 1 {name=l573 lab=tail_off1}
+C {lab_pin.sym} -100 2430 0 1 {name=l574 lab=vss}
+C {capa.sym} 50 2400 0 0 {name=Cn44 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 50 2370 0 1 {name=l575 lab=tail_a2}
+C {lab_pin.sym} 50 2430 0 1 {name=l576 lab=vss}
+C {capa.sym} 200 2400 0 0 {name=Cn45 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 200 2370 0 1 {name=l577 lab=tail_b2}
+C {lab_pin.sym} 200 2430 0 1 {name=l578 lab=vss}
+C {capa.sym} 350 2400 0 0 {name=Cn46 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 350 2370 0 1 {name=l579 lab=tail_off2}
+C {lab_pin.sym} 350 2430 0 1 {name=l580 lab=vss}
+C {capa.sym} 500 2400 0 0 {name=Cn47 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 500 2370 0 1 {name=l581 lab=tail_a3}
+C {lab_pin.sym} 500 2430 0 1 {name=l582 lab=vss}
+C {capa.sym} 650 2400 0 0 {name=Cn48 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 650 2370 0 1 {name=l583 lab=tail_b3}
+C {lab_pin.sym} 650 2430 0 1 {name=l584 lab=vss}
+C {capa.sym} 800 2400 0 0 {name=Cn49 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 800 2370 0 1 {name=l585 lab=tail_off3}
+C {lab_pin.sym} 800 2430 0 1 {name=l586 lab=vss}
+C {capa.sym} 950 2400 0 0 {name=Cn50 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 950 2370 0 1 {name=l587 lab=tail_a4}
+C {lab_pin.sym} 950 2430 0 1 {name=l588 lab=vss}
+C {capa.sym} -400 2550 0 0 {name=Cn51 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -400 2520 0 1 {name=l589 lab=tail_b4}
+C {lab_pin.sym} -400 2580 0 1 {name=l590 lab=vss}
+C {capa.sym} -250 2550 0 0 {name=Cn52 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -250 2520 0 1 {name=l591 lab=tail_off4}
+C {lab_pin.sym} -250 2580 0 1 {name=l592 lab=vss}
+C {capa.sym} -100 2550 0 0 {name=Cn53 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} -100 2520 0 1 {name=l593 lab=tail_a5}
+C {lab_pin.sym} -100 2580 0 1 {name=l594 lab=vss}
+C {capa.sym} 50 2550 0 0 {name=Cn54 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 50 2520 0 1 {name=l595 lab=tail_b5}
+C {lab_pin.sym} 50 2580 0 1 {name=l596 lab=vss}
+C {capa.sym} 200 2550 0 0 {name=Cn55 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 200 2520 0 1 {name=l597 lab=tail_off5}
+C {lab_pin.sym} 200 2580 0 1 {name=l598 lab=vss}

@@ -176,29 +176,29 @@ N 1380 -260 1380 -230 {}
 C {capa.sym} 1380 -200 0 0 {name=C2 value="\{1p*cfac\}" m=1}
 N 1380 -170 1380 400 {}
 T {tap line (unit sources)} 1600 -480 0 0 0.3 0.3 {}
-T {load x 75.75 / 2 x 4 / 5} 1680 -350 0 0 0.2 0.2 {}
+T {load x 75.75 / 2 x 4 / 8} 1680 -350 0 0 0.2 0.2 {}
 N 1660 -400 1660 -360 {}
-C {res.sym} 1660 -330 0 0 {name=R5 value="\{3878*rfac\}" m=1}
+C {res.sym} 1660 -330 0 0 {name=R5 value="\{2424*rfac\}" m=1}
 N 1660 -300 1660 -260 {}
 N 1660 -260 1660 -230 {}
-C {nfet.sym} 1640 -200 0 0 {name=N12 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1640 -200 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1660 -200 0 1 {name=l40 lab=vss}
-T {steering copy: 6.3 fins would copy
-code 0 and 3.2 full scale, so 4 fins
-centres the droop of the sources} 1420 -250 0 0 0.2 0.2 {}
+T {steering copy: 5 fins for 8 units,
+the density of bits 4 and 5 of the
+tap DACs} 1420 -250 0 0 0.2 0.2 {}
 N 1660 -170 1660 -140 {}
 N 1660 -140 1660 -110 {}
-C {nfet.sym} 1640 -80 0 0 {name=N13 model=nmos_lvt l=20n nfin=10}
+C {nfet.sym} 1640 -80 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1620 -80 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1660 -80 0 1 {name=l42 lab=vss}
 T {switch: twice the source} 1480 -110 0 0 0.2 0.2 {}
 N 1660 -50 1660 -20 {}
 N 1660 -20 1660 10 {}
-C {nfet.sym} 1640 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=5}
+C {nfet.sym} 1640 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1620 40 0 0 {name=l43 lab=vb_tap}
 C {lab_pin.sym} 1660 40 0 1 {name=l44 lab=vss}
-T {5 units of I_u / 4} 1480 10 0 0 0.2 0.2 {}
+T {8 units of I_u / 4} 1480 10 0 0 0.2 0.2 {}
 N 1660 70 1660 400 {}
 N 1660 -260 1720 -260 {}
 N 1720 -260 1780 -260 {}
