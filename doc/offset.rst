@@ -164,8 +164,8 @@ and 467 CPU-s at tt, ss_hot, ss_cold and ff_cold, 30.5 CPU minutes, where the
 earlier bench took 52 CPU minutes in the runs above. Alone on the machine, the bench of
 commit 9123cdc took 317 CPU-s at ss_hot for 125 cycles. CPU time follows the
 machine's load, so the cycle counts are the firmer comparison. The bench is
-still above the 20 CPU minutes planned for the four corners. Of the 756
-mismatched devices of a seed's deck, 552 are in the six tap DACs and 372 of
+still above the 20 CPU minutes planned for the four corners. Of the 936
+mismatched devices of a seed's deck, 732 are in the six tap DACs and 372 of
 those in the gates that decode their codes, which hold their rails between
 code changes.
 

@@ -39,15 +39,17 @@ the bench does not show. A longer device does not help. In the kit's cards a
 the cards carry no length dependence in their output conductance. Lower
 overdrive and more drain voltage do help (7% at 0.35 V of gate voltage).
 
-Each attempt below was run with the ``bias`` deck at the four locked corners
-and the four crossings, and with the ``h1loop`` deck at ss_hot and the
+Attempts 1 to 3 were run with the ``bias`` deck at the four locked corners and
+the first four crossings, and with the ``h1loop`` deck at ss_hot and the
 ``ctle`` deck at ss_hot and ss_cold, all by ``signoff sim``, or by ngspice on
-the same decks with the changed netlists while sweeping. An attempt may be
-kept only if the locked corners stay within 5% with no worse a worst tail than
-before (3.86%), the crossings improve, and the h1 loop and CTLE rows still
-hold. The ``threshold`` deck was run on attempt 3 at ss_hot alone, and gave
-3.67 mV against 5 mV (the README gives 4.0 mV for main). The lane, model and
-offset benches were not run on any attempt.
+the same decks with the changed netlists while sweeping. Attempts 4 and 5 add
+tt_rc08 and tt_rc12, and their sections list what else was run. An attempt may
+be kept only if the locked corners stay within 5% with no worse a worst tail
+than before (3.86%), the crossings improve, and the h1 loop and CTLE rows
+still hold. The ``threshold`` deck was run on attempt 3 at ss_hot alone, and
+gave 3.67 mV against 5 mV (the README gives 4.0 mV for main). The lane and
+model benches were not run on any attempt, and the offset bench only where
+noted below.
 
 Attempt 1: a second stage in each replica amplifier
 ----------------------------------------------------
@@ -195,15 +197,147 @@ seeds 7 and 8 of the odd path with the taps at mid code), so the bias cell and
 the tap DAC are back as they were before attempt 1
 (``doc/failures/bias_tap_mid_code.rst``).
 
+Attempt 4: steering pairs of its own for each bit
+-------------------------------------------------
+
+The bias cell is as on main except for the tap replica, and ``tap_dac`` gives
+every bit its own pair A, crossed pair B and split pair in place of the three
+shared 40-fin pairs. A bit that is on runs through one device of its pair, and
+a bit that is off runs through both devices of its split pair, so each split
+device has half the fins of a pair device. The bit's tail then sits at the
+same voltage whichever way it is switched. Bits 4 and 5 have 10 and 20 fins a
+pair device (1.6 units a fin), bits 2 and 3 have 2 and 4 (2 units a fin), and
+bits 0 and 1 have one fin, with one-fin split devices that run at half the
+density of their pairs. The tap replica copies bits 4 and 5: 8 units of
+source, a 16-fin switch and a 5-fin steering copy over a load of 2424 ohm
+(the summer load times 75.75 / 2 x 4 / 8).
+
+The pairs come to 38 fins a side, so each data input carries 76 gate fins (80
+on main) and each summer output 96 drain fins (120 on main). We held the gate
+load under 80 fins because it sets the h1 loop. With a 2-fin pair in bit 1 (39
+fins a side) and in bit 0 as well (40 fins a side, every bit at one density)
+the ``h1loop`` deck took 70.28 and 70.42 ps at ss_hot, against 70.24 ps on
+main. With bit 4 at 2 units a fin the tap fell 2.6% further at ss_hot_rc08,
+and with bit 5 at 18 fins 2.5%, so the large bits stay at 1.6 units a fin.
+Those sizings were run by ngspice on the bias and h1loop decks with the
+netlists changed, and the tables below are from ``signoff sim`` on the drawn
+cells.
+
+================= ========== ========== ========== ========== ============
+Corner            Main       Attempt 4  CTLE       Tap at     Tap at full
+                                                   code 0     scale
+================= ========== ========== ========== ========== ============
+tt                3.87%      0.48%      +0.43%     +0.06%     -0.48%
+ss_hot            5.27%*     1.93%      -0.27%     -1.00%     -1.93%
+ss_cold           3.86%      2.55%      -1.74%     -1.99%     -2.55%
+ff_cold           4.57%      1.65%      +1.65%     +1.28%     +0.80%
+ss_cold_rc08      10.89%*    7.11%*     -4.15%     -5.36%     -7.11%
+ss_hot_rc08       14.52%*    10.43%*    -4.30%     -8.40%     -10.43%
+ff_hot_low_rc08   7.80%*     2.45%      +2.45%     +1.39%     +0.35%
+ff_hot_low_rc12   10.16%*    7.74%*     +7.74%     +6.89%     +6.37%
+tt_rc08           5.12%*     2.45%      -0.74%     -1.44%     -2.45%
+tt_rc12           3.85%      1.31%      +1.31%     +1.04%     +0.66%
+================= ========== ========== ========== ========== ============
+
+The first two columns are ``tail_error_max_pct`` of the ``bias`` deck, which
+now includes the sweep of the h1 code, and main is commit a104a06 with the
+same deck. An asterisk marks a miss of 5%. Over the codes 0 to 56 the tap
+moves by at most 0.6% at every corner (from -8.40% to -8.99% at ss_hot_rc08,
+where it moved by 20% over the same codes on main). The further step at code
+63 (1.4% at ss_hot_rc08) comes from bits 0 and 1, which cannot keep their
+density. The level that is left at the slow crossings is the offset of the
+single-stage amplifier. At ss_hot_rc08 the line sits at 0.54 V and the
+amplifier's mirror at 0.39 V, and the replica node ends 13 mV above its
+reference (7.6% low). The tails of the DAC follow the replica to within 1 mV
+there. At ff_hot_low_rc12 the worst tail is now the CTLE (+7.7%), whose line
+this attempt does not change.
+
+=================================== ========== ========== ==============
+Figure                              Main       Attempt 4  Limit
+=================================== ========== ========== ==============
+h1 loop delay, ss_hot               70.24 ps   70.10 ps   at most 83 ps
+h1 loop slack, ss_hot               9.50 ps    9.64 ps    at least 0 ps
+h1 loop delay, wires x2, ss_hot     78.51 ps   78.11 ps   stretch, 83 ps
+h1 loop slack, wires x2, ss_hot     1.23 ps    1.62 ps
+h1 loop delay, ss_cold              64.29 ps   64.07 ps   at most 83 ps
+h1 loop slack, ss_cold              15.38 ps   15.60 ps   at least 0 ps
+h1 loop delay, wires x2, ss_cold    71.65 ps   71.42 ps   stretch, 83 ps
+h1 loop slack, wires x2, ss_cold    8.01 ps    8.24 ps
+CTLE boost, ss_hot                  8.69 dB    8.69 dB    at least 6 dB
+CTLE boost, low passives, ss_hot    6.42 dB    6.42 dB    at least 6 dB
+Bias cell supply, tt                337 uA     366 uA
+Offset residual, tt                 5.7 mV     6.32 mV    at most 12 mV
+Offset residual, ss_hot             5.1 mV     4.27 mV    at most 12 mV
+Offset residual, ss_cold            4.8 mV     5.47 mV    at most 12 mV
+Offset residual, ff_cold            5.4 mV     7.75 mV    at most 12 mV
+Offset residual, seeds 9 to 40      6.38 mV    6.68 mV
+=================================== ========== ========== ==============
+
+The h1 step at ss_hot grows from 120.6 to 128.6 mV, because the tap at full
+scale is now 1.9% low where it was 3.7% low. The bias cell draws 29 uA more,
+for the 3 units that the replica gains. The main column of the
+offset rows at the four corners is the datasheet's (bench of commit 2f7999d)
+and was not rerun here. The row for seeds 9 to 40 is ``make offset_seeds`` at
+ss_hot on a104a06 and on this attempt, run alone on the machine. The worst
+residual of the four corners is now seed 3's even error slicer with the taps
+at code 32 at ff_cold, and of seeds 9 to 40 seed 12's odd error slicer with
+the taps at code 32 (seed 21's even data slicer after the offset loop on
+a104a06). The draws of every device change with the redrawn DAC, which has
+122 devices in place of 92, so no seed's figure compares one to one. Kept,
+because every locked corner holds 5% with a worst tail of 2.55% (5.27% on
+main), every crossing improves and two of them (ff_hot_low_rc08 and tt_rc08)
+now pass, and the h1 loop, CTLE and offset rows hold.
+
+Attempt 5: attempt 4 with a second stage in the tap amplifier
+-------------------------------------------------------------
+
+On top of attempt 4, the amplifier of the tap line alone gets the second stage
+of attempt 1: 12-fin pmos loads, an 18-fin pmos stage into a one-fin diode on
+the line, and 3 pF on the line. The CTLE and summer lines are as on main. This
+attempt was run by ngspice on the ``bias`` and ``h1loop`` decks with the
+netlists changed, the bias cell netlisted from its drawing.
+
+================= ========== ========== ========== ========== ============
+Corner            Attempt 4  Attempt 5  CTLE       Tap at     Tap at full
+                                                   code 0     scale
+================= ========== ========== ========== ========== ============
+tt                0.48%      0.46%      +0.43%     +0.09%     -0.46%
+ss_hot            1.93%      0.66%      -0.27%     +0.33%     -0.66%
+ss_cold           2.55%      1.74%      -1.74%     +0.04%     -0.57%
+ff_cold           1.65%      1.65%      +1.65%     -0.08%     -0.54%
+ss_cold_rc08      7.11%*     4.15%      -4.15%     -1.53%     -3.63%
+ss_hot_rc08       10.43%*    6.77%*     -4.30%     -4.37%     -6.77%
+ff_hot_low_rc08   2.45%      2.45%      +2.45%     -0.17%     -1.13%
+ff_hot_low_rc12   7.74%*     7.74%*     +7.74%     +1.26%     +0.85%
+tt_rc08           2.45%      1.74%      -0.74%     -0.69%     -1.74%
+tt_rc12           1.31%      1.31%      +1.31%     +0.50%     +0.13%
+================= ========== ========== ========== ========== ============
+
+The replica now ends between -2.5 mV (ff_hot_low_rc12) and +6.4 mV
+(ss_hot_rc08) off its reference, against -12.3 and +13.2 mV in attempt 4. At
+ss_hot_rc08 the line sits at 0.60 V, which leaves the pmos stage about 65 mV,
+and we take that to be what unbalances the first stage there. Bits 0 and 1 still
+take 1.7% off the tap at code 63 there.
+
+The ``h1loop`` deck at ss_hot gave 70.60 ps with 9.14 ps of slack, and 78.56 ps
+with 1.17 ps of slack with the wires doubled, all worse than main. The h1 step
+grew to 130.9 mV, with the tap at full scale now 0.7% low at ss_hot. With
+pairs of 1, 2, 2, 4, 8 and 16 fins (68 gate fins a data input) and a 4-fin
+steering copy the loop came to 69.92 ps, 9.81 ps and 2.55 ps, but the tap at
+ss_hot_rc08 fell to 13.4% low. The ``ctle`` and offset benches were not run
+on this attempt. Not kept, because the h1 loop is worse than on main.
+
 What is left
 ------------
 
-The tap spread at slow process with low resistors comes from headroom. The
-steering device at full scale needs about 0.5 V of gate voltage at
-ss_hot_rc08, which leaves the switch and the source 0.16 V, and every
-capacitance added to the tail, the steering gates or the summer outputs to
-win headroom costs the h1 loop, which with the wires doubled has no time to
-give. A cascode on the sources does not fit under that 0.16 V. A fix would
-need a different tap structure, for example tap DACs that keep the steering
-pair's current density fixed whatever the code, or a replica per tap DAC that
-copies its own code.
+Since attempt 4 the tap no longer moves with its code, apart from bits 0 and
+1. Two faults remain at the crossings. The single-stage amplifier of the tap
+line must hold a line that swings from 0.34 V (ff_hot_low_rc12) to 0.54 V
+(ss_hot_rc08) while its mirror stays near 0.4 V, which costs up to 13 mV at
+the replica, and the CTLE line is 7.7% high at ff_hot_low_rc12. A second
+stage in the tap amplifier takes out most of the first (attempt 5), but it
+cost the h1 loop 0.5 ps against attempt 4. An amplifier that keeps its balance
+over that range without slowing the tap line, and the CTLE line's own
+amplifier, are what is left to change. The sources themselves still sit
+close to triode at ss_hot_rc08 (0.10 V on their drains), which is why a bit
+that cannot keep its density costs so much there.
