@@ -327,6 +327,38 @@ steering copy the loop came to 69.92 ps, 9.81 ps and 2.55 ps, but the tap at
 ss_hot_rc08 fell to 13.4% low. The ``ctle`` and offset benches were not run
 on this attempt. Not kept, because the h1 loop is worse than on main.
 
+Attempt 6: wider loads in the tap amplifier
+-------------------------------------------
+
+On top of attempt 4, the pmos loads of the tap amplifier go from 6 to 9 fins,
+which lifts its mirror towards the line at the slow crossings and away from
+it at ff_hot_low_rc12, where the CTLE already sets the worst tail. This
+attempt was run by ngspice on the ``bias`` and ``h1loop`` decks with the
+netlists changed, and is not drawn.
+
+================= ========== ========== ========== ========== ============
+Corner            Attempt 4  Attempt 6  CTLE       Tap at     Tap at full
+                                                   code 0     scale
+================= ========== ========== ========== ========== ============
+tt                0.48%      0.67%      +0.43%     +0.67%     +0.10%
+ss_hot            1.93%      0.95%      -0.27%     +0.02%     -0.95%
+ss_cold           2.55%      1.99%      -1.74%     -1.41%     -1.99%
+ff_cold           1.65%      1.80%      +1.65%     +1.80%     +1.30%
+ss_cold_rc08      7.11%*     6.56%*     -4.15%     -4.75%     -6.56%
+ss_hot_rc08       10.43%*    9.52%*     -4.30%     -7.41%     -9.52%
+ff_hot_low_rc08   2.45%      2.45%      +2.45%     +2.29%     +1.20%
+ff_hot_low_rc12   7.74%*     7.74%*     +7.74%     +7.74%     +7.20%
+tt_rc08           2.45%      1.91%      -0.74%     -0.87%     -1.91%
+tt_rc12           1.31%      1.65%      +1.31%     +1.65%     +1.27%
+================= ========== ========== ========== ========== ============
+
+The ``h1loop`` deck at ss_hot gave 70.13 ps with 9.61 ps of slack, and 1.70 ps
+of slack with the wires doubled. With 12-fin loads ss_hot_rc08 came to 9.05%
+and ff_hot_low_rc12 to 8.29%, the tap now the worst there. The gain is about
+1% at the slow crossings, and none of them passes. Not kept, because it was
+not drawn nor run through the offset bench in this round, and it leaves every
+crossing that misses still missing.
+
 What is left
 ------------
 
@@ -334,10 +366,11 @@ Since attempt 4 the tap no longer moves with its code, apart from bits 0 and
 1. Two faults remain at the crossings. The single-stage amplifier of the tap
 line must hold a line that swings from 0.34 V (ff_hot_low_rc12) to 0.54 V
 (ss_hot_rc08) while its mirror stays near 0.4 V, which costs up to 13 mV at
-the replica, and the CTLE line is 7.7% high at ff_hot_low_rc12. A second
-stage in the tap amplifier takes out most of the first (attempt 5), but it
-cost the h1 loop 0.5 ps against attempt 4. An amplifier that keeps its balance
-over that range without slowing the tap line, and the CTLE line's own
-amplifier, are what is left to change. The sources themselves still sit
-close to triode at ss_hot_rc08 (0.10 V on their drains), which is why a bit
-that cannot keep its density costs so much there.
+the replica, and the CTLE line is 7.7% high at ff_hot_low_rc12. A second stage
+in the tap amplifier takes out most of the first (attempt 5), but it cost the
+h1 loop 0.5 ps against attempt 4. Wider pmos loads in the single stage move
+about 1% of the error from the slow crossings onto ff_hot_low_rc12 (attempt
+6). An amplifier that keeps its balance over that range without slowing the
+tap line, and the CTLE line's own amplifier, are what is left to change. The
+sources themselves still sit close to triode at ss_hot_rc08 (0.10 V on their
+drains), which is why a bit that cannot keep its density costs so much there.
