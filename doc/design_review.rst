@@ -244,8 +244,8 @@ first lane. The runs are recorded in ``doc/corners.rst`` and the datasheet.
    * - 35
      - The ``bias`` bench held each tap at code 0 and at full scale only, but a tap draws most at a mid code, where its units spread over the split pair and the steering device. The h1 tap at code 24 drew 5.3% over its target at ss_hot while the bench reported 3.7%.
      - medium
-     - Not fixed. The bench steps the h1 tap through its codes and shows 5.3% at ss_hot. Two-stage replica amplifiers and 44-fin tap pairs met the row but broke the offset bench at the slow corners, and were taken out (``doc/failures/bias_tap_mid_code.rst``).
-     - ``bias_tails`` over the sweep of codes at every corner, pending in ``signoff/pending``
+     - The bench steps the h1 tap through its codes. Each bit of the tap DAC now has its own steering, crossed and split pairs scaled to its units, so its tail sits alike whichever way it is switched, and the tap moves by at most 0.6% over codes 0 to 56 (finding 48, ``doc/failures/bias_tap_mid_code.rst``).
+     - ``bias_tails`` over the sweep of codes at every corner
    * - 36
      - The logic's input delays for d and e were free numbers, so the flow could close timing against a launch that the demux does not have.
      - medium
@@ -317,12 +317,13 @@ static timing run. Its findings are numbered on from the last round.
      - The bench drives each tap's data from its own sources, takes the cal zero at code 32 as the mean of the two opposed states, counts a decision only near a rail and puts right one read too early from the latch before the next edge (``doc/failures/offset_seed_fit.rst``). The deck leaves out the transmitters and the channel, which cal isolates.
      - ``offset_residual`` at every corner; ``make offset_seeds`` on seeds 9 to 40 at ss_hot, worst 6.4 mV (``doc/offset.rst``)
 
-Error threshold at the crossings
---------------------------------
+Error threshold and tap DAC at the crossings
+--------------------------------------------
 
 The threshold bench was rerun at the six crossings and the four locked corners
-after its ramps and the ``thr_dac`` were changed. Its findings are numbered on
-from the last round.
+after its ramps and the ``thr_dac`` were changed, and the bias bench after the
+tap DAC was redrawn with pairs of its own for each bit. Their findings are
+numbered on from the last round.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,8 @@ from the last round.
      - high
      - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which keeps the gates within 4.6 mV of the summer output at the ten corners with the same LSB. The worst point is now 3.48 mV (ff_cold).
      - ``error_threshold`` at the locked corners and at the six crossings of ``bench/corners/crossed.toml`` (``doc/failures/error_threshold.rst``)
+   * - 48
+     - With the per-bit tap DAC the tap tails follow their replica within 1 mV at every crossing, but the worst tail still misses 5% at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (7.1, 10.4 and 7.7%). At the slow crossings the single-stage replica amplifier leaves up to 13 mV of offset on the tap line, and at ff_hot_low_rc12 the worst tail is the CTLE line. A second stage in the tap amplifier met ss_cold_rc08 but cost 0.5 ps of h1 loop, and wider amplifier loads gained about 1%.
+     - medium
+     - Not fixed after three recorded attempts of this round (``doc/failures/crossed_bias_tails.rst``, attempts 4 to 6). The per-bit tap DAC is kept.
+     - Our row ``crossed_bias_tails``, pending in ``signoff/pending``; ``signoff sim bench/corners/crossed.toml bias`` at each crossing
