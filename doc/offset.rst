@@ -179,6 +179,34 @@ environment, which is how a seed list reaches the bench under ``signoff sim``.
 side, each in its own folder under ``build/offset_seeds/``. It is not part of
 CI.
 
+Crossings
+---------
+
+``make offset_crossed`` runs the bench on its own seeds at the six crossings
+of ``bench/corners/crossed.toml``, six ``signoff sim`` runs of the bench
+``crossed_offset`` side by side, each in its own folder under
+``build/offset_crossed/``. No row judges that bench, so the target holds each
+crossing to the 12 mV of ``offset_residual`` itself. It is not part of CI. The
+figures below are from the target on commit 8b4348e, with the per-bit tap DAC.
+
+=============================== ======== ======== ======== ======== ======== ========
+Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt
+                                rc08     rc08     low_rc08 low_rc12 rc08     rc12
+=============================== ======== ======== ======== ======== ======== ========
+residual_mv                     4.58 mV  3.83 mV  4.65 mV  11.75 mV 4.77 mV  6.51 mV
+residual_own_mv                 4.58 mV  3.83 mV  4.56 mV  11.75 mV 4.27 mV  6.51 mV
+residual_after_loop_mv          3.17 mV  3.63 mV  4.65 mV  9.50 mV  4.77 mV  5.42 mV
+open brackets                   4        0        0        0        0        0
+clock cycles                    116      122      124      120      121      130
+CPU time, six side by side      600 s    612 s    597 s    601 s    605 s    638 s
+=============================== ======== ======== ======== ======== ======== ========
+
+Every crossing is within 12 mV, but ff_hot_low_rc12 only just. Its worst is
+seed 8's even error slicer with the taps at code 32, and the same slicer reads
+9.5 mV after the offset loop. That crossing also runs the taps 6 to 7% over
+their target (``doc/failures/crossed_bias_tails.rst``). We did not trace
+whether the two are linked.
+
 The package
 -----------
 
