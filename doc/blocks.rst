@@ -97,8 +97,8 @@ sr_latch     s_b r_b q_h1 q_h1b q qb vdd vss                                    
                                                                                           both are high; q_h1/q_h1b drive the other path's h1
                                                                                           pair, q/qb the own h2 pair and the demux
 thr_dac      c0 c1 c2 c3 c4 c5 c6 pol vcm_ref th_p th_n vdd vss                           th_p - th_n = +code LSB with pol low, -code LSB with
-                                                                                          pol high, centred on 0.44 vcm_ref + 0.40 vdd, which
-                                                                                          is 0.73 vdd at tt, near the summer output
+                                                                                          pol high, centred on 0.41 vcm_ref + 0.44 vdd, which
+                                                                                          is 0.74 vdd at tt, near the summer output
 clkbuf       cki_p cki_n ck_e ck_o vdd vss                                                inverter chains from the bench clock legs, weakly
                                                                                           cross-coupled at the end
 div2         ck rst q qb vdd vss                                                          TSPC divide by 2, reset on rst

@@ -263,39 +263,36 @@ Bias and error threshold
 Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
                                 rc08     rc08     low_rc08 low_rc12 rc08     rc12
 =============================== ======== ======== ======== ======== ======== ======== ==============
-worst tail against its target   10.9%*   13.4%*   6.1%*    9.2%*    4.4%     3.0%     at most 5%
+worst tail against its target   7.1%*    10.4%*   2.4%     7.7%*    2.4%     1.3%     at most 5%
 CTLE tail against its target    -4.2%    -4.3%    2.4%     7.7%     -0.7%    1.3%
-h1 tap at full scale            -10.9%   -13.4%   -1.3%    5.6%     -4.4%    -0.1%
-taps at code 0                  5.8%     8.0%     6.1%     9.2%     3.4%     3.0%
-summer common mode less vcm_ref -11.4 mV -13.9 mV -3.8 mV  -1.7 mV  -4.7 mV  -1.9 mV
-error threshold against L x LSB 1.41 mV  3.22 mV  1.67 mV  2.35 mV  3.04 mV  2.12 mV  at most 5 mV
-threshold pair against step     +0.1%    +1.8%    -0.7%    +1.8%    -2.0%    -1.4%
-slicer offset at trim centre    -0.8 mV  -0.9 mV  -1.8 mV  -0.6 mV  -1.1 mV  -1.1 mV
+h1 tap at full scale            -7.1%    -10.4%   0.4%     6.4%     -2.4%    0.7%
+taps at code 0                  -5.4%    -8.4%    1.4%     6.9%     -1.4%    1.0%
+summer common mode less vcm_ref 0.6 mV   3.7 mV   1.2 mV   0.8 mV   0.8 mV   0.3 mV
+error threshold against L x LSB 3.67 mV  4.92 mV  0.87 mV  4.71 mV  2.06 mV  1.56 mV  at most 5 mV
+threshold pair against step     -2.5%    -3.6%    +0.0%    +4.0%    -1.1%    +0.8%
+mean of the ±64 points          -1.1 mV  -1.3 mV  -0.7 mV  -0.6 mV  -0.9 mV  -0.7 mV
 level LSB of ``thr_dac``        1.594 mV 1.590 mV 1.598 mV 1.603 mV 1.681 mV 1.687 mV
 =============================== ======== ======== ======== ======== ======== ======== ==============
 
-The bias cell misses its 5% wherever the process and the passives pull the
-same tail the same way. At slow process with passives at 0.8 the tails must
-carry 25% more current from 0.665 V, and the h1 tap at full scale, which
-steers all of its current through one 40-fin device, falls 11 to 13% short
-while the taps at code 0 run 6 to 8% over. At fast process and 0.665 V with passives at 1.2 every
-tail runs 6 to 9% over.
+The bias rows are from ``signoff sim`` of the bias bench with the per-bit tap
+DAC (``doc/failures/crossed_bias_tails.rst``, attempt 4). Each bit of a tap
+now keeps its current density whichever way it is switched, so the tap moves
+by at most 0.6% over its codes and the summer output sits within 4 mV of
+``vcm_ref``. The cell still misses 5% at three crossings. At slow process with
+passives at 0.8 the single-stage tap amplifier leaves up to 13 mV of offset on
+the tap line and every tap runs 7 to 10% low, and at ff_hot_low_rc12 the CTLE
+line runs 7.7% over.
 
-The error threshold was rerun at all six crossings with ``signoff sim`` on the
-threshold bench of commit 415ed52, first with the earlier ``thr_dac`` and then
-with the one of commit 8ee99e6, and once more on the bench of commit 770be0b,
-whose ramps at code 64 start lower. The table gives the last run. Before the
-change the threshold pair had 4.0 to 5.6% more gain than the ``thr_dac`` step
-at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12, and the row missed there at
-5.20, 6.90 and 6.46 mV, each at code 64 with negative polarity. The pair's
-gates sat 6.3 to 10.5 mV above the summer output, because the DAC's half-code
-level followed ``vcm_ref`` by 0.41 only. The summer output sits well below
-``vcm_ref`` where the tails miss their targets, and ``vcm_ref`` itself falls
-to 0.725 vdd at ff_hot_low_rc12. The DAC now holds that level at
-0.44 vcm_ref + 0.40 vdd, near the summer output, and the pair lies within 2.0%
-of the step at every crossing. The slicer still switches 0.5 to 1.4 mV below zero at code
-64. The locked corners give 1.50 to 3.48 mV
-(``doc/failures/error_threshold.rst``).
+The error threshold was first mended with the ``thr_dac`` level at
+0.44 vcm_ref + 0.40 vdd (commit 8ee99e6), when the summer output sat up to
+13.9 mV below ``vcm_ref`` at the slow crossings. The per-bit tap DAC then
+brought the summer output to within 4 mV of ``vcm_ref`` everywhere, and the
+level went back to 0.41 vcm_ref + 0.44 vdd, which balances ss_hot_rc08 against
+ff_hot_low_rc12. The table gives that circuit (commit e4442a8) on the
+threshold bench of commit 770be0b. Every crossing is within 5 mV, the two at
+0.665 V with passives at 0.8 and 1.2 by 0.1 and 0.3 mV only, where the
+threshold pair is 3.6% weak and 4.0% strong. The locked corners give 0.90 to
+1.19 mV (``doc/failures/error_threshold.rst``).
 
 Bit model
 ~~~~~~~~~

@@ -342,10 +342,15 @@ numbered on from the last round.
    * - 47
      - The threshold pair's gates sat 2.4 to 10.5 mV above the summer output, because the ``thr_dac`` level followed ``vcm_ref`` by 0.41 only and the summer output falls below ``vcm_ref`` where the tails miss their targets. The pair gained about 0.5% on the input pair for each mV at 0.665 V, and the row missed at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (5.20, 6.90 and 6.46 mV).
      - high
-     - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which keeps the gates within 4.6 mV of the summer output at the ten corners with the same LSB. The worst point is now 3.48 mV (ff_cold).
+     - The ``thr_dac`` tie and lift resistors put the half-code level at 0.44 vcm_ref + 0.40 vdd, which kept the gates within 4.6 mV of the summer output at the ten corners with the same LSB, worst point 3.48 mV (ff_cold). The per-bit tap DAC then moved the summer output, and the level went back (finding 49).
      - ``error_threshold`` at the locked corners and at the six crossings of ``bench/corners/crossed.toml`` (``doc/failures/error_threshold.rst``)
    * - 48
      - With the per-bit tap DAC the tap tails follow their replica within 1 mV at every crossing, but the worst tail still misses 5% at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (7.1, 10.4 and 7.7%). At the slow crossings the single-stage replica amplifier leaves up to 13 mV of offset on the tap line, and at ff_hot_low_rc12 the worst tail is the CTLE line. A second stage in the tap amplifier met ss_cold_rc08 but cost 0.5 ps of h1 loop, and wider amplifier loads gained about 1%.
      - medium
      - Not fixed after three recorded attempts of this round (``doc/failures/crossed_bias_tails.rst``, attempts 4 to 6). The per-bit tap DAC is kept.
      - Our row ``crossed_bias_tails``, pending in ``signoff/pending``; ``signoff sim bench/corners/crossed.toml bias`` at each crossing
+   * - 49
+     - The per-bit tap DAC brought the summer output to within 4 mV of ``vcm_ref``, up to 17.6 mV higher than before at the slow crossings, and the threshold pair, centred on the old summer output, fell 6 to 7% weak there. The row missed again at ss_cold_rc08 and ss_hot_rc08 (7.32 and 8.26 mV).
+     - high
+     - The ``thr_dac`` level is back at 0.41 vcm_ref + 0.44 vdd, the weight that balances ss_hot_rc08 against ff_hot_low_rc12 in runs at 0.400, 0.407 and 0.415. Every corner meets 5 mV, those two by 0.08 and 0.29 mV (``doc/failures/error_threshold.rst``).
+     - ``error_threshold`` at the locked corners and at the six crossings

@@ -187,7 +187,10 @@ of ``bench/corners/crossed.toml``, six ``signoff sim`` runs of the bench
 ``crossed_offset`` side by side, each in its own folder under
 ``build/offset_crossed/``. No row judges that bench, so the target holds each
 crossing to the 12 mV of ``offset_residual`` itself. It is not part of CI. The
-figures below are from the target on commit 8b4348e, with the per-bit tap DAC.
+figures below are from the target on commit 8b4348e, with the per-bit tap DAC
+and the ``thr_dac`` level at 0.44 vcm_ref + 0.40 vdd. The level went back to
+0.41 vcm_ref + 0.44 vdd in the next commit, and the crossings were not rerun on
+it.
 
 =============================== ======== ======== ======== ======== ======== ========
 Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt

@@ -196,3 +196,54 @@ ff_hot_low_rc12  6.46 mV*   +5.6%   2.60 mV    +1.9%   2.35 mV    +1.8%
 tt_rc08          2.35 mV    +1.3%   3.13 mV    -1.9%   3.04 mV    -2.0%
 tt_rc12          2.91 mV    +2.0%   2.16 mV    -1.4%   2.12 mV    -1.4%
 ================ ========== ======= ========== ======= ========== =======
+
+With the per-bit tap DAC
+------------------------
+
+The tap DAC was then redrawn with pairs of its own for each bit
+(``doc/failures/crossed_bias_tails.rst``, attempt 4). Its tails now follow
+their replica at every code, and the summer output of the ``bias`` bench sits
+0.1 to 3.7 mV above ``vcm_ref`` at the ten corners, where it sat 1.7 to
+13.9 mV below it before. The summer output rose most at the slow crossings
+(17.6 mV at ss_hot_rc08), and the threshold pair, whose gates had been set
+near the old summer output, fell weak by the same 0.5% a mV. With the level at
+0.44 vcm_ref + 0.40 vdd the row missed again at ss_cold_rc08 and ss_hot_rc08.
+
+A level that follows ``vcm_ref`` by a weight a, with the ladder's share kept,
+is a vcm_ref + (0.85 - a) vdd, and each 0.01 of a lowers it by about 1.8 mV.
+The bench was run at the three crossings that bound the spread with a at
+0.400, 0.407 and 0.415, from copies of the project with R1 to R4 changed
+(0.407 is the DAC before commit 8ee99e6). ss_hot_rc08 wants the level higher
+and ff_hot_low_rc12 lower, and the two balance near 0.406, so the DAC is back
+at its earlier resistors, 7373.4 and 10537.3 ohm times rfac. Its level,
+0.41 vcm_ref + 0.44 vdd, sits about 3 mV above ``vcm_ref`` at the locked
+corners.
+
+================ ========== ======= ========== ========== ========== =======
+Corner           worst      pair    worst      worst      worst      pair
+                 a 0.443    a 0.443 a 0.400    a 0.415    a 0.407    a 0.407
+================ ========== ======= ========== ========== ========== =======
+tt               4.43 mV    -3.4%                         0.90 mV    -0.1%
+ss_hot           4.02 mV    -3.0%                         1.15 mV    +0.4%
+ss_cold          4.76 mV    -4.0%                         1.13 mV    -0.4%
+ff_cold          4.49 mV    -3.4%                         1.19 mV    -0.4%
+ss_cold_rc08     7.32 mV*   -6.1%   2.98 mV    4.65 mV    3.67 mV    -2.5%
+ss_hot_rc08      8.26 mV*   -6.9%   4.27 mV    5.59 mV*   4.92 mV    -3.6%
+ff_hot_low_rc08  4.06 mV    -3.2%                         0.87 mV    +0.0%
+ff_hot_low_rc12  1.03 mV    +0.4%   5.35 mV*   3.72 mV    4.71 mV    +4.0%
+tt_rc08          5.37 mV*   -4.2%                         2.06 mV    -1.1%
+tt_rc12          3.15 mV    -2.4%                         1.56 mV    +0.8%
+================ ========== ======= ========== ========== ========== =======
+
+Every figure comes from ``signoff sim`` of the threshold bench of commit
+770be0b with the per-bit tap DAC, the columns at a = 0.443 on commit 8b4348e
+and the others on copies of it with only R1 to R4 changed, all ten corners of
+the last two columns being the circuit of commit e4442a8. A star marks a miss
+of 5 mV.
+
+Every corner now meets 5 mV, but ss_hot_rc08 and ff_hot_low_rc12 by 0.08 and
+0.29 mV only. Their spread of 7.6% in the pair's gain does not come from the
+level, which moves alike at every corner with the same vdd, and we did not
+find its cause. A DAC whose level follows the summer output's own common mode
+would remove the part that the tap and summer tails leave at the slow
+crossings, where the tap line still runs 7 to 10% low.
