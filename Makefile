@@ -128,7 +128,7 @@ params: deps netlists rtl
 	@commit=$$(git describe --always --dirty); \
 	for corner in $(PARAM_CORNERS); do \
 	  $(PYTHON) -m sevrx.characterise.stamp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json \
-	    bench/logic/params_$$corner.json "make params on commit $$commit, signoff sim of the model bench at $$corner" \
+	    bench/logic/params_$$corner.json "make params on commit $$commit" \
 	    || { echo "params: no characterisation at $$corner, see $(BUILD)/params_$$corner.log" >&2; exit 1; }; \
 	done
 
@@ -157,12 +157,10 @@ eye_ss_hot:
 	$(PYTHON) -m sevrx.plot_eye $(RUN)/lane/ss_hot doc/eye_ss_hot.png
 
 # statistical eye and bathtub at tt on the committed characterisation, with
-# the codes that the RTL trains on it; about 30 CPU seconds. STATEYE_RUN names
-# the run that wrote bench/logic/params_tt.json and must follow make params.
-STATEYE_RUN ?= CI run on 14254b5
+# the codes that the RTL trains on it; about 30 CPU seconds. The title names
+# the run that heads bench/logic/params_tt.json.
 stateye: deps rtl
-	$(PYTHON) -m sevrx.plot_stateye bench/logic/params_tt.json doc/stateye_tt.png \
-	  --folder $(BUILD)/stateye --run "$(STATEYE_RUN)"
+	$(PYTHON) -m sevrx.plot_stateye bench/logic/params_tt.json doc/stateye_tt.png --folder $(BUILD)/stateye
 
 # the logic through the stock OpenROAD flow in build/flow, and the routed picture
 .PHONY: flow

@@ -212,7 +212,8 @@ def main(argv=None):
     parser.add_argument("--training", help="training result whose codes are used; by default the RTL trains the "
                         "model as the model bench does")
     parser.add_argument("--folder", default="build/stateye", help="run folder of the RTL training")
-    parser.add_argument("--run", help="the run that made the characterisation, for the title")
+    parser.add_argument("--run", help="the run that made the characterisation, for the title; by default "
+                        "the run that heads the file")
     parser.add_argument("--phases", type=int, default=PHASES)
     args = parser.parse_args(argv)
     jitter = stateye.JITTER_RMS
@@ -232,7 +233,8 @@ def main(argv=None):
         print(f"plot_stateye: {error}", file=sys.stderr)
         return 1
 
-    source = Path(args.params).name + (f" ({args.run})" if args.run else "")
+    run = args.run or params.source.get("run")
+    source = Path(args.params).name + (f" ({run})" if run else "")
     draw(args.output, params, eye, phases, paths, params.noise_rms, jitter, source, codes_from)
 
     figures = {"eye_height_mv": eye["height_v"] * 1e3, "eye_width_ui": eye["width_ui"],

@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -162,3 +163,16 @@ def test_missing_files_fail(tmp_path):
 
 def test_too_short_a_scan_fails(tmp_path):
     assert plot_stateye.main([CASE, str(tmp_path / "stateye.png"), "--training", CODES, "--phases", "5"]) == 1
+
+
+def test_title_names_the_run_that_heads_the_file(tmp_path, capsys):
+    data = json.loads(Path(CASE).read_text())
+    data = {"run": "make params on commit 1234abc", **data}
+    headed = tmp_path / "params_tt.json"
+    headed.write_text(json.dumps(data))
+    output = tmp_path / "stateye.png"
+    assert plot_stateye.main([str(headed), str(output), "--training", CODES, "--phases", "9"]) == 0
+    assert "params_tt.json (make params on commit 1234abc)" in capsys.readouterr().out
+    assert plot_stateye.main([str(headed), str(output), "--training", CODES, "--phases", "9",
+                              "--run", "given by hand"]) == 0
+    assert "(given by hand)" in capsys.readouterr().out
