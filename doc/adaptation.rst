@@ -193,9 +193,11 @@ prbs31_errors        loopback PRBS31, 5 single-bit errors injected            5 
 register_force       h2 of the even path forced to 5                          done, h2 still 5, h1 trained
 step_timeout         adapt limited to 100 cycles                              fail ``timeout:adapt``
 assist_window        as trim_past_reach                                       done, O of each path steps by one code
-                                                                              in every window of the assist, 8 core
-                                                                              cycles apart, twin equal in codes and
-                                                                              cycles and on every cycle
+                                                                              at the end of every window of the
+                                                                              assist and alone in it, and takes up
+                                                                              its steps again only after a trim
+                                                                              search; twin equal in codes and cycles
+                                                                              and on every cycle
 assist_timeout       as trim_past_reach, ``TIMEOUT_TRIM`` set so that the     fail ``timeout:trim`` at the planned
                      time-out falls mid-window during the assist, 200 cycles  cycle, O of both paths unchanged to the
                      run after it                                             end
@@ -209,8 +211,11 @@ crossing             Icarus, LFSR bytes on ``d`` and ``e`` for 200            no
 The assist cases place their time-out and START with the twin. A twin run on
 the same model shows the cycles in which the even path's assist is running,
 and the case takes the middle one among those at which the trim window stands
-at position 4. With the tt characterisation the assist steps O from cycle 281
-to 449, and both the time-out and the restart land on cycle 366.
+at position 4. With the tt characterisation of ``make params`` on commit
+aa0c611 the assist steps O of both paths from cycle 281 to 433. The even
+path's votes then balance, its error trim searches one code down, and its O
+takes one more step at cycle 457. Both the time-out and the restart land on
+cycle 366.
 
 The crossing case (``bench/logic/crossing_tb.sv``) compares the gearbox word
 half a cycle after every ``clk_word`` edge with the one before, and asserts

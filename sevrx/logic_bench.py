@@ -403,9 +403,12 @@ def assist_run(trace, path, start, end, window=twin.WINDOW):
     """O steps of one path's assist in a trim step entered at cycle start and left at end.
 
     Windows are counted from start, and window k ends on cycle start + 8 (k + 1).
-    Returns the O changes as (cycle, step) and the faults found: no assist,
-    a window from the first O change to the last whose codes did not change
-    exactly once and by one O code, or O changes that are not a window apart.
+    O steps once a window while a trim is pinned at its rail. When the slicer's
+    votes balance, both trims search again, and O may take up its steps once
+    more. Returns the O changes as (cycle, step) and the faults found: no
+    assist, a window with an O change that is not its only change or not of
+    one code, an O change off the end of its window, and O changes more than
+    a window apart with no trim search between them.
     """
     changes = []
     previous = None
@@ -421,14 +424,16 @@ def assist_run(trace, path, start, end, window=twin.WINDOW):
         return steps, ["no offset assist in the trim step"]
 
     faults = []
-    first = (steps[0][0] - start - 1) // window
-    last = (steps[-1][0] - start - 1) // window
-    for index in range(first, last + 1):
+    for index in sorted({(cycle - start - 1) // window for cycle, _ in steps}):
         inside = [change for change in changes if (change[0] - start - 1) // window == index]
-        if len(inside) != 1 or inside[0][1] != "offset" or abs(inside[0][2]) != 1:
-            faults.append(f"window {index}: {inside or 'no change'}")
+        if len(inside) != 1 or abs(inside[0][2]) != 1:
+            faults.append(f"window {index}: {inside}")
+    for cycle, _ in steps:
+        if (cycle - start) % window:
+            faults.append(f"O step at cycle {cycle}, off the end of its window")
     for (cycle, _), (next_cycle, _) in zip(steps, steps[1:]):
-        if next_cycle - cycle != window:
+        searched = any(cycle < other < next_cycle and name.startswith("trim") for other, name, _ in changes)
+        if next_cycle - cycle != window and not searched:
             faults.append(f"O steps at cycles {cycle} and {next_cycle}")
     return steps, faults
 

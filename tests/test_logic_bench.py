@@ -146,3 +146,26 @@ def test_crossing_catches_a_late_gearbox_load(tmp_path):
     counts = logic_bench.run_crossing(tmp_path / "rtl", tmp_path / "run")
     # every core edge now follows a load by one cycle
     assert counts["violations"] == counts["rises"] == 49
+
+
+def test_assist_taken_up_again_after_a_trim_search_passes():
+    cycles = window_ends(32, 6) + window_ends(40, 2)
+    trace = stepping(cycles)
+    trace.insert(7, snapshot(window_ends(38, 1)[0], trace[6]["e"]["offset"]))
+    for entry in trace[7:]:
+        entry["e"]["trim_error"] = 31
+    steps, faults = logic_bench.assist_run(trace, "e", START, 900)
+    assert faults == [] and len(steps) == 8
+
+
+def test_pause_without_a_trim_search_fails():
+    cycles = window_ends(32, 6) + window_ends(40, 2)
+    _, faults = logic_bench.assist_run(stepping(cycles), "e", START, 900)
+    assert faults == [f"O steps at cycles {cycles[5]} and {cycles[6]}"]
+
+
+def test_step_off_the_end_of_its_window_fails():
+    cycles = window_ends(32, 5)
+    cycles[2] -= 3
+    _, faults = logic_bench.assist_run(stepping(cycles), "e", START, 600)
+    assert f"O step at cycle {cycles[2]}, off the end of its window" in faults
