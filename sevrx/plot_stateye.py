@@ -195,10 +195,10 @@ def draw(output, params, eye, phases, paths, noise_rms, jitter_rms, source, code
     figure.suptitle(
         f"Statistical eye of the bit model at {params.corner}, {1e-9 / params.ui:.3g} Gb/s, both aggressors and "
         f"the skew: noise {noise_rms * 1e3:.2f} mV rms, random jitter {jitter_rms * 1e12:.2f} ps rms\n"
-        f"Model from the schematic characterisation {source}, on the codes {codes_from}; "
+        f"Model from the schematic characterisation {source},\non the codes {codes_from}; "
         f"worse path {eye['height_v'] * 1e3:.1f} mV and {eye['width_ui']:.3f} UI at 1e-12",
         fontsize=8)
-    figure.tight_layout(rect=(0, 0, 1, 0.9))
+    figure.tight_layout(rect=(0, 0, 1, 0.86))
     stamp = {"Software": "python3 -m sevrx.plot_stateye", "Description": f"bit model, {source}"}
     figure.savefig(output, dpi=80, metadata=stamp)
     plt.close(figure)
