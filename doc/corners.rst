@@ -181,7 +181,9 @@ latches at the sampling instant, keeping samples with unsettled latches out of
 the fit, with up to 8 probes a search. With the bench of commit c940db9,
 ``signoff sim signoff/sevrx.toml offset`` gives a worst residual of 6.1, 9.5,
 10.3 and 5.3 mV at tt, ss_hot, ss_cold and ff_cold, all within 12 mV. The
-offset bench was not run at the crossings.
+rebuilt bench has since been run at the six crossings by ``make
+offset_crossed``, and ``doc/offset.rst`` gives its figures (worst 11.75 mV,
+at ff_hot_low_rc12).
 
 Crossed corners
 ---------------

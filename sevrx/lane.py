@@ -12,7 +12,8 @@ from sevrx import compare, energy, eye, launch, model, model_bench, prbs, tx, wa
 from sevrx.sim import link
 from sevrx.sim.codes import CODE_PINS, PathCodes
 from sevrx.sim.constants import PATHS, ROOT, SKEW, STEP, UI
-from sevrx.sim.deck import Corner, SimError, bench_clock, clock_lines, read_run, run_deck
+from sevrx.sim.deck import (Corner, SimError, bench_clock, clock_lines, operating_point, read_run, run_deck,
+                             with_nodeset)
 
 START_BITS = 16
 DEMUX_BITS = 16
@@ -56,6 +57,10 @@ class Stimulus:
                 "a2": tx.pwl_points(self.aggressors[1], UI, self.t_data)}
 
 
+KLU = ".option rshunt=1e9 klu"
+SPARSE = ".option rshunt=1e9"
+
+
 def deck_text(corner, stimulus, save, data_file):
     """The whole ngspice deck of one lane run."""
     vdd = corner.vdd
@@ -87,8 +92,10 @@ def deck_text(corner, stimulus, save, data_file):
 
     # A gigaohm from every node to ground lets the operating point converge at the
     # cold corners, where the latches and dynamic flip-flops leave it singular; it
-    # leaks under a nanoampere a node. KLU takes less CPU a time step than Sparse on this deck.
-    lines.append(".option rshunt=1e9 klu")
+    # leaks under a nanoampere a node. KLU takes less CPU a time step than Sparse on
+    # this deck, but its operating point failed at tt, so the run starts from the
+    # nodeset of an operating point found with Sparse.
+    lines.append(KLU)
     lines += [".control", "set num_threads=1", f"tran {STEP:.0e} {stimulus.t_stop:.4e} 0 {STEP:.0e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"wrdata {data_file} " + " ".join(save), "quit", ".endc", ".end"]
@@ -162,7 +169,8 @@ def run_lane(corner, wires=1.0):
     save += [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
     for path in "eo":
         save += [path_node(path, "sum_p"), path_node(path, "sum_n")]
-    run_deck(corner, deck_text(corner, stimulus, save, "lane.dat"), "lane")
+    text = deck_text(corner, stimulus, save, "lane.dat")
+    run_deck(corner, with_nodeset(text, operating_point(corner, text.replace(KLU, SPARSE), "lane_op")), "lane")
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = read_run(corner.folder / "lane.dat", save, t_stop)
     time = data["time"]
