@@ -396,6 +396,6 @@ Skewed passives
 
 ``make skewed`` runs the lane at ss_hot_rc08 and ff_cold_rc12, the locked
 slow and fast corners with their passives swapped. Its figures are the
-``crossed_lane`` runs at those two corners, in the lane table above and in
-the last section of the datasheet. Both lanes recover every bit. The miss is
+``crossed_lane`` runs at those two corners, in the lane table above. Both
+lanes recover every bit. The miss is
 in the model's estimate at ss_hot_rc08, which follows the CTLE boost.

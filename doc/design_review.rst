@@ -354,7 +354,6 @@ numbered on from the last round.
      - high
      - The ``thr_dac`` level is back at 0.41 vcm_ref + 0.44 vdd, the weight that balances ss_hot_rc08 against ff_hot_low_rc12 in runs at 0.400, 0.407 and 0.415. Every corner meets 5 mV, those two by 0.08 and 0.29 mV (``doc/failures/error_threshold.rst``).
      - ``error_threshold`` at the locked corners and at the six crossings
-\n
    * - 50
      - The ``assist_window`` case required one O step in every window from the first O step to the last. On the characterisation remade with the per-bit tap DAC the even path's votes balanced after 20 steps, its error trim searched one code and O took one more step, as the training rules have it, and the case failed while the twin agreed on every cycle.
      - low

@@ -26,30 +26,31 @@ The h1 tap of each summer is driven by the other path's latch and the h2 tap by 
 
 ## Results
 
-The lane figures come from a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads. No layout exists. The lane, model, CTLE and offset rows at the slow corners are from `signoff sim` of each bench and corner on commit 2c4d016, which carries the current CTLE. The other rows are from `signoff run signoff/sevrx.toml` on commit 9266347, whose circuits differ from the current ones only in the CTLE's source network. Each lane run sends 151 bits, leaves out 16 start-up bits and compares 135, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 135 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner. They assume the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+Every figure here comes from one run, `signoff run signoff/sevrx.toml --release` on commit 672048d. That run had not ended when this was written (its flow bench was still routing and its faults check had not started), so its last line is not given; every other bench of it had ended, and each meets every row it carries. It is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 135 | 135 | 135 | 135 | at least 127 |
-| Eye height at the slicer input (lane) | 191 mV | 161 mV | 189 mV | 189 mV | at least 40 mVppd at ss |
-| Eye height with the summers' wire loads doubled (lane_wires2x) | | 160 mV | 189 mV | | stretch, 40 mVppd |
-| Energy per bit, clock buffers, demux and iref included (lane) | 0.582 pJ | 0.442 pJ | 0.435 pJ | 0.800 pJ | at most 1.2 pJ at tt |
-| Model against lane on eye height, same bits and codes (lane) | 12.8% | 10.2% | 7.4% | 10.8% | at most 20% |
-| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 134 mV | 102 mV | 151 mV | 137 mV | at least 30 mVppd |
-| Eye width at 1e-12 (model) | 0.76 UI | 0.70 UI | 0.81 UI | 0.76 UI | at least 0.2 UI |
-| Eye height at 1e-12 and 14 Gb/s (model) | 114 mV | 84 mV | 135 mV | 118 mV | stretch, 30 mVppd |
+| Bits compared (lane) | 127 | 127 | 127 | 127 | at least 127 |
+| Eye height at the slicer input (lane) | 196 mV | 165 mV | 193 mV | 199 mV | at least 40 mVppd at ss |
+| Eye height with the summers' wire loads doubled (lane_wires2x) | | 165 mV | 192 mV | | stretch, 40 mVppd |
+| Energy per bit, clock buffers, demux and iref included (lane) | 0.577 pJ | 0.436 pJ | 0.431 pJ | 0.795 pJ | at most 1.2 pJ at tt |
+| Model against lane on eye height, same bits and codes (lane) | 10.4% | 8.3% | 6.5% | 10.5% | at most 20% |
+| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 141 mV | 109 mV | 156 mV | 146 mV | at least 30 mVppd |
+| Eye width at 1e-12 (model) | 0.77 UI | 0.71 UI | 0.81 UI | 0.77 UI | at least 0.2 UI |
+| Eye height at 1e-12 and 14 Gb/s (model) | 120 mV | 90 mV | 138 mV | 125 mV | stretch, 30 mVppd |
 | Noise assumed, front end and slicer (model) | 3.2 mV rms | 3.8 mV rms | 2.9 mV rms | 3.1 mV rms | |
-| Training from reset, the logic's own sequence (model) | 5.6 us | 6.9 us | 5.6 us | 6.9 us | at most 200 us |
-| Input return loss, 10 MHz to 6 GHz (input) | 15.8 dB | 13.1 dB | 13.0 dB | 15.8 dB | at least 10 dB |
+| Training from reset, the logic's own sequence (model) | 5.6 us | 6.9 us | 5.6 us | 5.6 us | at most 200 us |
+| Input return loss, 10 MHz to 6 GHz (input) | 15.7 dB | 13.1 dB | 13.0 dB | 15.6 dB | at least 10 dB |
 | CTLE boost at 6 GHz over DC (ctle) | | 8.7 dB | 8.7 dB | | at least 6 dB at ss |
 | CTLE boost with every resistor and capacitor at 0.8 (ctle) | | 6.4 dB | 6.4 dB | | at least 6 dB |
-| h1 loop, clock edge to 90% of the step (h1loop) | | 70.2 ps | 64.3 ps | | at most 83 ps at ss |
-| h1 loop with the wire loads doubled (h1loop) | | 78.5 ps | 71.7 ps | | stretch, 83 ps |
-| Error-slicer switching point against L x LSB (threshold) | 2.3 mV | 4.0 mV | 2.2 mV | 1.5 mV | at most 5 mV |
-| Worst slicer offset after trim, 8 mismatch seeds (offset) | 5.7 mV | 5.1 mV | 4.8 mV | 5.4 mV | at most 12 mV |
+| h1 loop, clock edge to 90% of the step (h1loop) | | 70.1 ps | 64.1 ps | | at most 83 ps at ss |
+| h1 loop with the wire loads doubled (h1loop) | | 78.1 ps | 71.4 ps | | stretch, 83 ps |
+| Worst CML tail, h1 tap over its codes (bias) | 0.5% | 1.9% | 2.6% | 1.7% | at most 5% |
+| Error-slicer switching point against L x LSB (threshold) | 0.9 mV | 1.1 mV | 1.1 mV | 1.2 mV | at most 5 mV |
+| Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.3 mV | 4.3 mV | 5.5 mV | 7.7 mV | at most 12 mV |
 
-The offset figures are from `signoff sim` of the offset bench on commit 2f7999d at each corner (on 32 other seeds at ss_hot its worst residual was 6.4 mV, `doc/offset.rst`), the input return loss at the four corners from the run on 9266347, and the error-slicer switching points from `signoff sim` of the threshold bench on commit 7e390b9. The bias tails, whose bench now steps the h1 tap through its codes, reach 5.3% at ss_hot against 5% and stand in `signoff/pending`. The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`), and the other open rows stand in `signoff/pending` with their figures. `doc/datasheet.rst` has the full tables and the source of every figure, and `doc/corners.rst` the junction-area and crossed-corner runs. The plots are in `doc/`:
+The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`). What is still open stands in `signoff/pending`: the flow's CPU time and cell count against the plan, the CI's CPU time, and the bias tails at three of the six crossings of process and passives, which three recorded attempts did not bring within 5%. `doc/datasheet.rst` has the full tables, and `doc/corners.rst` and `doc/offset.rst` the crossings. The plots are in `doc/`:
 
 | Plot | Shows | Source |
 |---|---|---|
