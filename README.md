@@ -65,7 +65,7 @@ The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at t
 
 ## Tools and set-up
 
-The project needs `signoff`, the sign-off command. It is installed on the build machine and is not part of this repository. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The project currently ends SIGNOFF OPEN, which means that every check that fails is an open item in `signoff/pending`. The project also needs ngspice, xschem, Verilator, Icarus Verilog, Yosys, SymbiYosys with yices, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, gcc, make and the ASAP7 kit under `$PDK_ROOT`, which the build machine provides, and the Python packages in `requirements.txt` (cocotb among them), which both commands below install.
+The project needs `signoff`, the sign-off command. It is installed on the build machine and is not part of this repository. It runs the project's benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that fails is an open item in `signoff/pending`. The project also needs ngspice, xschem, Verilator, Icarus Verilog, Yosys, SymbiYosys with yices, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, gcc, make and the ASAP7 kit under `$PDK_ROOT`, which the build machine provides, and the Python packages in `requirements.txt` (cocotb among them), which both commands below install.
 
 Two commands do all the set-up on a fresh machine:
 
