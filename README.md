@@ -26,7 +26,7 @@ The h1 tap of each summer is driven by the other path's latch and the h2 tap by 
 
 ## Results
 
-Every figure here comes from one run, `signoff run signoff/sevrx.toml --release` on commit 672048d. That run had not ended when this was written: its spec check had passed 34 of 34 rows and its faults check was still running, so its last line is not given. It is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+Every figure here comes from one run, `signoff run signoff/sevrx.toml --release` on commit 672048d. Its last line is `SIGNOFF PASS sevrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 34 of 34, faults 4 of 4). It is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
