@@ -64,10 +64,11 @@ def held_to_end(run, cycles, codes):
     The trace gains an entry only when a code changes, so the codes of a run
     that ends with a check phase stop short of its end.
     """
-    end = run.get("core_cycles")
-    if end is None or end <= cycles[-1]:
+    if run.get("core_cycles") is None:
         return cycles, codes
-    end = _integer(end, "core_cycles")
+    end = _integer(run["core_cycles"], "core_cycles")
+    if end <= cycles[-1]:
+        return cycles, codes
     return (np.append(cycles, end),
             {path: {name: np.append(values, values[-1]) for name, values in table.items()}
              for path, table in codes.items()})

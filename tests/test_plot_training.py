@@ -82,3 +82,9 @@ def test_trace_reaching_the_end_is_left_alone():
     assert held.size == cycles.size
     bare, _ = plot_training.held_to_end({}, cycles[:3], {})
     assert bare.size == 3
+
+
+def test_garbled_core_cycles_raise():
+    run, cycles, codes = read_trace(CASE)
+    with pytest.raises(TraceError, match="core_cycles"):
+        plot_training.held_to_end(dict(run, core_cycles="2400"), cycles, codes)
