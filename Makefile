@@ -121,11 +121,11 @@ $(BUILD)/rtl/sevrx_logic_tb: $(RTL_SOURCES) sevrx/cosim.py
 PARAM_CORNERS := tt ss_hot ss_cold ff_cold
 params: deps netlists rtl
 	@echo "params: signoff sim of the model bench at $(PARAM_CORNERS), side by side, about 4 minutes"
-	@for corner in $(PARAM_CORNERS); do \
+	@commit=$$(git describe --always --dirty); \
+	for corner in $(PARAM_CORNERS); do \
 	  signoff sim signoff/sevrx.toml model --corner $$corner --out $(BUILD)/signoff/params_$$corner \
 	    > $(BUILD)/params_$$corner.log 2>&1 & \
-	done; wait
-	@commit=$$(git describe --always --dirty); \
+	done; wait; \
 	for corner in $(PARAM_CORNERS); do \
 	  $(PYTHON) -m sevrx.characterise.stamp $(BUILD)/signoff/params_$$corner/spec/model/$$corner/params.json \
 	    bench/logic/params_$$corner.json "make params on commit $$commit" \
