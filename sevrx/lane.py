@@ -170,6 +170,8 @@ def run_lane(corner, wires=1.0):
     for path in "eo":
         save += [path_node(path, "sum_p"), path_node(path, "sum_n")]
     text = deck_text(corner, stimulus, save, "lane.dat")
+    if text.count(KLU) != 1:
+        raise SimError("the lane deck holds no single KLU option line to start from a Sparse operating point")
     run_deck(corner, with_nodeset(text, operating_point(corner, text.replace(KLU, SPARSE), "lane_op")), "lane")
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     data = read_run(corner.folder / "lane.dat", save, t_stop)
