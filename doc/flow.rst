@@ -38,9 +38,10 @@ PLACE_DENSITY           0.60                           the platform's default
 BUFFER_PORTS_ARGS       -inputs                        see below
 ======================= ============================== ==============================================
 
-The bench runs the flow's tools on four threads (NUM_CORES, fewer on a
-smaller machine) with ``OMP_WAIT_POLICY=PASSIVE``. OpenMP threads otherwise
-spin while they wait, which tripled the CPU time of global placement.
+The bench runs the flow's tools on four threads (NUM_CORES, fewer when the
+run may use fewer CPUs) with ``OMP_WAIT_POLICY=PASSIVE``. OpenMP threads
+otherwise spin while they wait, which tripled the CPU time of global
+placement.
 
 Nearly all the logic runs on clk_core, so ABC maps for area against the
 2.67 ns core period instead of for speed against clk_word's 667 ps, which it

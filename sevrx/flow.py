@@ -25,8 +25,10 @@ LAUNCH_JSON = launch.LAUNCH_JSON
 DESIGN = "sevrx_logic"
 CORNERS = ("slow", "fast")
 # Detailed routing took as much CPU on four threads as on eight, and four
-# leave cores to the benches that run beside the flow.
-NUM_CORES = min(4, os.cpu_count() or 1)
+# leave cores to the benches that run beside the flow. The count comes from
+# the affinity mask, as signoff's own, because cpu_count() sees every CPU of
+# a host that pins the run to fewer.
+NUM_CORES = min(4, len(os.sched_getaffinity(0)))
 PLACEHOLDERS = ("@INPUT_DELAY_MIN_PS@", "@INPUT_DELAY_MAX_PS@")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
