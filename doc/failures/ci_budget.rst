@@ -267,3 +267,124 @@ CPU minutes over its budget. The flow alone is 64 over its share, so the next
 cut is the flow's detailed routing (``flow_cpu.rst``). Without that excess the
 other benches would fit, with the offset bench still 10 CPU minutes over its
 own share.
+
+Attempt 5: the start of the flow
+--------------------------------
+
+The last whole CI run on a clean clone took 279.9 CPU minutes and 59.4
+minutes on eight cores. The flow bench (about 95 CPU minutes, 22 minutes on
+its four threads) started about 18 minutes in, after the lane and offset
+benches had taken the cores, and its detailed routing then ran alone while
+the other cores stood idle. We wanted the flow to start at the beginning of
+the run beside the lane and offset benches, so that the run ends on the
+single-thread benches instead of on the flow.
+
+How signoff orders the runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The help pages (``signoff help``, ``help spec``, ``help models`` and ``help
+settings``) and signoff's other documentation do not say in which order the
+bench runs start, and ``signoff run --help`` lists only ``-j CORES``. We read
+the run command and the spec check in signoff's own source, without changing
+anything, and then tried what we had read on a small project of our own
+outside this repository. The rules are:
+
+- The spec check queues one run for each bench and corner in the order of
+  the [[spec]] rows that need them. A run that an earlier row already needs
+  keeps its place. Within a row, its corners go in the order of its
+  ``corners``, or else of the [[corner]] entries.
+- Rows of included files whose names end in ``.limits.toml`` come first, in
+  the order of the ``include`` list, and the configuration's own rows follow.
+- The runs start in that order as slots come free. ``-j N`` sets the number
+  of slots, and by default it is the number of CPUs that the process may run
+  on (its affinity mask, which ``nproc`` also prints). No key or environment
+  variable sets it.
+- A run holds one slot however many threads it starts, and signoff sets
+  OMP_NUM_THREADS and OPENBLAS_NUM_THREADS to 1 for it. The flow's four
+  threads therefore come on top of the slots.
+- The place of a [[bench]] entry, its ``minutes`` (only a time-out) and its
+  ``no_corners`` (which only excuses a command that prints the same at every
+  corner) do not change the order.
+- The faults check replays the [[fault]] entries after all other checks have
+  ended, so the faults do not compete with the benches. We read this and did
+  not try it.
+
+The trial project had a limits file of kind models on asap7 with three
+corners (tt, ss and ff) and four command benches. Each ran a shell script
+that printed its start time in seconds since the epoch as ``t = ...`` and the
+thread variables that it saw, and then slept for 3 s. The limits file held
+rows on benches a (all corners), b (tt) and c (all corners) in that order, and
+the configuration held a row on d (tt). The configuration listed the benches
+as d, c, b and a, with ``minutes`` of 120, 1, 60 and 5, and ``no_corners`` on
+d and b. ``signoff run -j 2`` started a at tt and ss at 0 s, a at ff and b at
+3 s, c at tt and ss at 6 s, and c at ff and d at 9 s. With no ``-j``, under
+``taskset`` to three CPUs, three runs started at a time. Every run saw both
+thread variables at 1.
+
+We then ran a copy of signoff/sevrx.toml and its limits file, made by a
+short script that kept the benches, their keys and every row and replaced
+each bench by the same script with a 2 s sleep. With ``-j 8 --only spec`` the
+37 runs started in the five rounds of the table below, and the flow was the
+24th. Moving [[bench]] flow to the top of the copy with ``minutes = 1`` left
+the order as it was, and with ``-j 2`` the flow was again the 24th. The
+trials took under two minutes of wall time and a few CPU-s, and none of
+their files are kept.
+
+===== ======================================================================
+Round Runs started with ``-j 8``
+===== ======================================================================
+1     lane at all four corners, h1loop and ctle at ss_hot and ss_cold
+2     input and offset at all four corners
+3     model at all four corners, lane_wires2x at ss_hot and ss_cold, logic,
+      flow
+4     wire_load and bias at all four corners
+5     threshold at all four corners, driver
+===== ======================================================================
+
+Why the flow still starts late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's six rows are the last rows of signoff/sevrx.limits.toml, and the
+rows above them name the lane, h1loop, ctle, input, offset, model,
+lane_wires2x and logic benches. The configuration's own rows come after all
+of these, so nothing in signoff/sevrx.toml can start the flow sooner. On eight
+cores it starts when the 16th run has ended, which in CI was about 18 minutes
+in. We left the bench order as it was and added a sentence to the comment at
+the flow's entry, so that nobody moves the entry in the hope of an earlier
+start.
+
+One lever did work in the trial. A file of the project's own, named like a
+limits file and included ahead of signoff/sevrx.limits.toml, with one more
+row on ``flow.route_violations``, put the flow in the first round. We did not
+use it, because it would pass a project file off as part of the
+specification and add a row that is there only for its place. Moving the
+flow's rows to the top of the limits file would give the same start without
+either, but that file is locked, so the change is for the owners of the
+specification.
+
+The flow's threads
+~~~~~~~~~~~~~~~~~~
+
+The flow keeps four threads. It took 22.7 minutes alone on eight threads
+(``flow_cpu.rst``) and about 22 minutes on four in the last CI run, so more
+threads would not shorten the end of the run. On two cores the flow gets two
+threads, and the order matters little there. The run's 280 CPU minutes need
+at least 140 minutes on two cores, so it can fit 120 minutes only by meeting
+the CPU budget of 180.
+
+The one change is that the flow now takes its thread count from the affinity
+mask, as signoff takes its default ``-j``, in place of ``os.cpu_count()``.
+Under ``taskset`` to two of this machine's eight CPUs, ``os.cpu_count()``
+gives 8 and the mask 2, so a CI machine that pins the run to two CPUs would
+have had four flow threads in one of two slots. On a machine that is not
+pinned the count stays at four.
+
+Results
+~~~~~~~
+
+For this attempt we ran ``signoff validate signoff/sevrx.toml`` and the unit
+tests, and no bench of the project. The flow's start is not expected to move,
+because the order of the rows is unchanged.
+
+**To be filled in from the next whole CI run:** the run took ___ CPU minutes
+and ___ minutes on eight cores, and the flow bench started ___ minutes in.
