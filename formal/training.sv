@@ -80,7 +80,7 @@ module training
     );
 
     path_loop loop (
-      .clk, .rst_n, .reset_codes, .start(adapt_start),
+      .clk, .rst_n, .reset_codes, .start(adapt_start), .cal,
       .accumulate(adapt_accumulate), .adapting, .position, .window_end(adapt_window_end), .pair, .settle,
       .finish(checker_clear),
       .polarity,
@@ -259,6 +259,24 @@ module training
       for (int code = 0; code < CODES; code++)
         if (rst_n && past && state_then == STATE_FAIL && !start_pulse_then && !forced_then[path][code])
           assert (now[path][code] == then[path][code]);
+  end
+`endif
+
+`ifdef CAL_CODES
+  // While cal is high, h1, h2 and L of both paths are zero, forced or not.
+  // The helper keeps cal out of adapt, check and done, where the loops step
+  // these codes; without it an induction may start in adapt with cal high.
+  always_comb begin
+    if (rst_n) begin
+      assert (!cal || !(state == STATE_ADAPT || state == STATE_CHECK || state == STATE_DONE));
+      for (int path = 0; path < 2; path++) begin
+        if (cal) begin
+          assert (h1[path] == 7'd0);
+          assert (h2[path] == 7'd0);
+          assert (level[path] == 7'd0);
+        end
+      end
+    end
   end
 `endif
 

@@ -17,6 +17,7 @@ module path_loop
   input  logic       rst_n,
   input  logic       reset_codes,    // codes to their start values
   input  logic       start,          // enter the adapt step
+  input  logic       cal,
   input  logic       accumulate,
   input  logic       adapting,       // in the adapt step this cycle
   input  logic [2:0] position,       // cycle within the vote window
@@ -71,6 +72,8 @@ module path_loop
   logic [8:0]       difference;
   logic [7:0]       code_now, code_then;
   logic [1:0]       step;
+  logic             cal_next;
+  logic [3:0]       held;
 
   assign lows = {8'd0, 8'hc1, 8'hc1, 8'hc1};
   assign highs = {8'd127, 8'd63, 8'd63, 8'd63};
@@ -81,6 +84,16 @@ module path_loop
   endfunction
 
   assign forces = {{1'b0, force_level}, railed(force_offset), railed(force_h2), railed(force_h1)};
+
+  // h1, h2 and L stay at zero while cal is high, forced or not, and a force
+  // on them takes effect from the first cycle of adapt. Forced during the
+  // trims they would act on the summer and the error threshold, and a forced
+  // h1 latches the two data slicers into alternating decisions. cal changes
+  // on the edges of reset_codes and start, so the gate takes its value after
+  // this edge. O keeps its force, because the trims centre the slicers on
+  // whatever O the summer carries.
+  assign cal_next = reset_codes || cal && !start;
+  assign held = {cal_next, 1'b0, cal_next, cal_next};
 
   for (genvar code = 0; code < 4; code++) begin : mean_of
     assign means[code] = average[code][AVERAGE_SHIFT +: 8];
@@ -178,7 +191,7 @@ module path_loop
 
       // forced codes win
       for (int code = 0; code < 4; code++)
-        if (force_enable[code]) codes[code] <= forces[code];
+        if (force_enable[code] && !held[code]) codes[code] <= forces[code];
     end
   end
 

@@ -156,7 +156,7 @@ module sevrx_logic
     );
 
     path_loop loop (
-      .clk(clk_core), .rst_n, .reset_codes, .start(adapt_start),
+      .clk(clk_core), .rst_n, .reset_codes, .start(adapt_start), .cal,
       .accumulate(adapt_accumulate), .adapting, .position, .window_end(adapt_window_end), .pair, .settle, .finish(checker_clear),
       .polarity,
       .e_sum(e_sum[path]), .h1_sum(h1_sum[path]), .h2_sum(h2_sum[path]),

@@ -18,6 +18,7 @@ RESET_BENCH = ROOT / "bench/logic/reset_tb.sv"
 CROSSING_BENCH = ROOT / "bench/logic/crossing_tb.sv"
 CORE_HZ = 375e6
 TOLERANCE_CODES = 2
+TRIM_TOLERANCE = 1
 
 # position in the trim window at which a time-out or a restart is placed
 MID_WINDOW = 4
@@ -65,6 +66,7 @@ class Bench:
         self.figures = {}
         self.results = []
         self.watched = None
+        self.unforced = None
 
     def train(self, name, **options):
         return cosim.train(self.params_json, self.folder / name, **options)
@@ -77,6 +79,7 @@ class Bench:
 
     def from_reset(self):
         result = self.train("from_reset")
+        self.unforced = result
         targets = result["pulse_codes"]
         misses = codes_near(result["codes"], targets, ("h1", "h2", "level", "offset"), TOLERANCE_CODES)
         cycles = result["core_cycles"]
@@ -222,6 +225,45 @@ class Bench:
         passed = result["status"] == "done" and held and trained
         self.record("register_force", passed,
                     f"{outcome(result)}; e h2 {codes['e']['h2']} forced to 5; {describe(codes)}")
+
+    # forced codes during the trims
+
+    def _unforced_run(self):
+        if self.unforced is None:
+            self.unforced = self.train("unforced")
+        return self.unforced
+
+    def _forced_in_cal(self, case, name, value):
+        writes = {}
+        for index, path in enumerate(twin.PATHS):
+            suffix = path.upper()
+            writes[index] = [(address(f"FORCE_{suffix}"), twin.pack(f"FORCE_{suffix}", {name: value}))]
+            writes[index + 2] = [(address(f"FORCE_ENABLE_{suffix}"),
+                                  twin.pack(f"FORCE_ENABLE_{suffix}", {name: 1}))]
+        result = self.train(case, writes=writes, record_words=True)
+        reference = self._unforced_run()["codes"]
+        misses = codes_near(result["codes"], reference, twin.SLICERS, TRIM_TOLERANCE)
+        pins = forced_pins(result["trace"], name, value)
+        replay = replay_mismatch(result, writes)
+        passed = not misses and not pins and replay is None
+        trims = "; ".join(f"{path} trims {result['codes'][path]['trim_data']}/{result['codes'][path]['trim_error']} "
+                          f"against {reference[path]['trim_data']}/{reference[path]['trim_error']}"
+                          for path in twin.PATHS)
+        detail = (f"{name} forced to {value} on both paths: {outcome(result)}; {trims}; {name} on the pins "
+                  f"{'0 while cal, ' + str(value) + ' after' if not pins else 'wrong: ' + ', '.join(pins[:4])}; "
+                  f"twin replay {'equal on every cycle' if replay is None else replay}")
+        if misses:
+            detail += "; trims moved: " + ", ".join(misses)
+        self.record(case, passed, detail)
+
+    def forced_h1_trims(self):
+        self._forced_in_cal("forced_h1_trims", "h1", 30)
+
+    def forced_h2_trims(self):
+        self._forced_in_cal("forced_h2_trims", "h2", -20)
+
+    def forced_level_trims(self):
+        self._forced_in_cal("forced_level_trims", "level", 56)
 
     def step_timeout(self):
         writes = {0: [(address("TIMEOUT_ADAPT"), 100)]}
@@ -438,6 +480,25 @@ def assist_run(trace, path, start, end, window=twin.WINDOW):
     return steps, faults
 
 
+def forced_pins(trace, name, value):
+    """Trace entries from the first cal on in which code name is not 0 while cal is high, or not value after.
+
+    Raises BenchError when the trace never enters cal or never leaves it.
+    """
+    if not any(entry["cal"] for entry in trace):
+        raise BenchError("the trace never enters cal")
+    first = next(index for index, entry in enumerate(trace) if entry["cal"])
+    if all(entry["cal"] for entry in trace[first:]):
+        raise BenchError("the trace never leaves cal")
+    wrong = []
+    for entry in trace[first:]:
+        expected = 0 if entry["cal"] else value
+        for path in twin.PATHS:
+            if entry[path][name] != expected:
+                wrong.append(f"{path} {name} {entry[path][name]} at cycle {entry['cycle']} with cal {entry['cal']}")
+    return wrong
+
+
 def same_codes(mine, theirs):
     return all(mine[path][name] == theirs[path][name] for path in twin.PATHS for name in twin.CODES)
 
@@ -477,8 +538,8 @@ def run_crossing(rtl, folder):
     return read_crossing(run.stdout)
 
 
-def replay_mismatch(result):
-    """Feed the words that the RTL took to a fresh twin and compare codes on every cycle."""
+def replay_mismatch(result, writes=None):
+    """Feed the words that the RTL took, and its bus writes, to a fresh twin and compare codes on every cycle."""
     words = result["words"]
     trace = result["trace"]
     if not words or not trace:
@@ -486,6 +547,8 @@ def replay_mismatch(result):
     machine = twin.Twin()
     index = 0
     for step, (data, error) in enumerate(words):
+        for address_number, value in (writes or {}).get(step, []):
+            machine.write(address_number, value)
         machine.step(data, error)
         while index + 1 < len(trace) and trace[index + 1]["cycle"] <= step + 1:
             index += 1
@@ -500,7 +563,8 @@ def replay_mismatch(result):
 
 
 CASES = ["from_reset", "spreads", "main_cursor_95mv", "offset_after_cal", "trim_with_offset", "trim_past_reach",
-         "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "step_timeout",
+         "offset_beyond_range", "level_beyond_range", "prbs31_errors", "register_force", "forced_h1_trims",
+         "forced_h2_trims", "forced_level_trims", "step_timeout",
          "assist_window", "assist_timeout", "assist_restart", "crossing", "formal_proofs"]
 
 

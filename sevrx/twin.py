@@ -15,6 +15,7 @@ from sevrx.sim.constants import PATHS, TRIM_CENTRE
 TAPS = ("h1", "h2", "offset", "level")
 SLICERS = ("trim_data", "trim_error")
 CODES = TAPS + SLICERS
+HELD_IN_CAL = ("h1", "h2", "level")
 LIMITS = {"h1": (-63, 63), "h2": (-63, 63), "offset": (-63, 63), "level": (0, 127),
           "trim_data": (0, 63), "trim_error": (0, 63)}
 
@@ -353,10 +354,10 @@ class Twin:
         self._checker_step(checked, order, self.pulses["clear_errors"] or entering_check)
         self.generator = prbs_word(generator_history, order)
 
-        # forced codes win over everything the loops did
+        # forced codes win over everything the loops did, but h1, h2 and L wait for cal to fall
         for path in PATHS:
             for code in CODES:
-                if forced[path][code] is not None:
+                if forced[path][code] is not None and not (self.cal and code in HELD_IN_CAL):
                     next_codes[path][code] = forced[path][code]
             self.paths[path].codes = next_codes[path]
         self.step_cycles = step_cycles

@@ -169,3 +169,56 @@ def test_step_off_the_end_of_its_window_fails():
     cycles[2] -= 3
     _, faults = logic_bench.assist_run(stepping(cycles), "e", START, 600)
     assert f"O step at cycle {cycles[2]}, off the end of its window" in faults
+
+
+# forced codes on the pins
+
+def pin_entry(cycle, cal, value, other=None):
+    codes = {"h1": 0, "h2": 0, "offset": 0, "level": 0, "trim_data": 32, "trim_error": 32}
+    return {"e": dict(codes, h1=value), "o": dict(codes, h1=value if other is None else other), "cal": cal,
+            "cycle": cycle}
+
+
+def test_forced_pins_known_answer():
+    trace = [pin_entry(0, 0, 0), pin_entry(1, 1, 0), pin_entry(257, 0, 30)]
+    assert logic_bench.forced_pins(trace, "h1", 30) == []
+
+
+def test_forced_code_in_cal_is_named():
+    trace = [pin_entry(0, 0, 0), pin_entry(1, 1, 0), pin_entry(4, 1, 30), pin_entry(257, 0, 30)]
+    assert logic_bench.forced_pins(trace, "h1", 30) == ["e h1 30 at cycle 4 with cal 1",
+                                                        "o h1 30 at cycle 4 with cal 1"]
+
+
+@pytest.mark.parametrize("even, odd", [(-30, 30), (30, -30), (15, 30), (30, 60)])
+def test_wrong_value_after_cal_fails_on_either_path(even, odd):
+    trace = [pin_entry(1, 1, 0), pin_entry(257, 0, even, other=odd)]
+    wrong = logic_bench.forced_pins(trace, "h1", 30)
+    assert len(wrong) == 1 and wrong[0].startswith("e " if even != 30 else "o ")
+
+
+@pytest.mark.parametrize("trace", [[pin_entry(0, 0, 0), pin_entry(5, 0, 30)],
+                                   [pin_entry(0, 0, 0), pin_entry(1, 1, 0)],
+                                   []])
+def test_trace_that_never_enters_or_leaves_cal_fails(trace):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.forced_pins(trace, "h1", 30)
+
+
+def test_replay_takes_the_bus_writes_on_their_edge():
+    writes = {0: [(twin.address_of("FORCE_O"), twin.pack("FORCE_O", {"offset": 5}))],
+              1: [(twin.address_of("FORCE_ENABLE_O"), twin.pack("FORCE_ENABLE_O", {"offset": 1}))]}
+    machine = twin.Twin()
+    trace = []
+    for step in range(3):
+        for address, value in writes.get(step, []):
+            machine.write(address, value)
+        machine.step(0, 0)
+        codes = machine.codes()
+        entry = {path: {name: value for name, value in codes[path].items() if name != "polarity"}
+                 for path in twin.PATHS}
+        trace.append(dict(entry, cal=codes["cal"], cycle=step + 1))
+    assert trace[-1]["o"]["offset"] == 5
+    result = {"words": [[0, 0]] * 3, "trace": trace}
+    assert logic_bench.replay_mismatch(result, writes) is None
+    assert logic_bench.replay_mismatch(result) == "differs after cycle 2"

@@ -79,7 +79,7 @@ def test_an_unknown_proof_is_refused(tmp_path):
 
 def test_every_proof_has_a_mode_and_depth():
     found = {proof.name: proof for proof in proofs.all_proofs()}
-    assert set(found) == {"offset_window", "rails", "fail_hold", "timeouts", "reset_known"}
+    assert set(found) == {"offset_window", "rails", "fail_hold", "timeouts", "cal_codes", "reset_known"}
     for proof in found.values():
         assert proof.mode in ("prove", "bmc") and proof.depth > 0
 
@@ -120,6 +120,7 @@ def patched_rtl(tmp_path, patch):
     ("offset_every_cycle.patch", "offset_window", 30, "bmc"),
     ("fail_trim_window.patch", "fail_hold", 28, "bmc"),
     ("timeout_late.patch", "timeouts", 22, "bmc"),
+    ("forced_in_cal.patch", "cal_codes", 8, "bmc"),
     ("level_rail.patch", "rails", None, None),     # at the suite's depth: L reaches its rail in the last step
     ("d_core_no_reset.patch", "reset_known", None, None),
 ])

@@ -141,14 +141,58 @@ def test_a_vote_away_from_the_rail_restarts_the_count():
     assert machine.paths["e"].rail["h2"] == 0 and machine.paths["e"].codes["h2"] == 62
 
 
-def test_forced_code_holds_through_training_steps():
+def forced_machine(code, value):
+    """A twin with code forced on both paths and every trim forced, so trim ends at its first window."""
     machine = twin.Twin()
-    machine.write(twin.address_of("FORCE_O"), twin.pack("FORCE_O", {"h1": -7}))
-    machine.write(twin.address_of("FORCE_ENABLE_O"), twin.pack("FORCE_ENABLE_O", {"h1": 1}))
+    for path in twin.PATHS:
+        suffix = path.upper()
+        machine.write(twin.address_of(f"FORCE_{suffix}"), twin.pack(f"FORCE_{suffix}", {code: value}))
+        machine.write(twin.address_of(f"FORCE_ENABLE_{suffix}"),
+                      twin.pack(f"FORCE_ENABLE_{suffix}", {code: 1, "trim_data": 1, "trim_error": 1}))
+    return machine
+
+
+def test_forced_code_holds_through_training_steps():
+    machine = forced_machine("h1", -7)
     for _ in range(40):
         machine.step(0x55555555, 0xFFFFFFFF)
+    assert machine.status()["state"] == "adapt"
     assert machine.codes()["o"]["h1"] == -7
     assert machine.field("CODES_O", "h1") == -7
+
+
+@pytest.mark.parametrize("code, value", [("h1", 30), ("h2", -20), ("level", 56)])
+def test_forced_tap_and_level_wait_for_adapt(code, value):
+    machine = forced_machine(code, value)
+    seen = []
+    for _ in range(40):
+        machine.step(0x55555555, 0xFFFFFFFF)
+        codes = machine.codes()
+        seen.append((codes["cal"], codes["e"][code], codes["o"][code], machine.field("CODES_E", code)))
+    in_cal = [entry for entry in seen if entry[0]]
+    after = [entry for entry in seen if not entry[0]]
+    assert len(in_cal) > 16 and after
+    assert all(entry[1:] == (0, 0, 0) for entry in in_cal)
+    assert all(entry[1:] == (value, value, value) for entry in after)
+
+
+def test_forced_offset_acts_in_cal():
+    machine = forced_machine("offset", -9)
+    for _ in range(10):
+        machine.step(0x55555555, 0xFFFFFFFF)
+    assert machine.cal == 1
+    assert machine.codes()["e"]["offset"] == -9 and machine.codes()["o"]["offset"] == -9
+
+
+def test_force_released_in_cal_leaves_no_code_behind():
+    machine = forced_machine("h1", 30)
+    for _ in range(10):
+        machine.step(0x55555555, 0xFFFFFFFF)
+    machine.write(twin.address_of("FORCE_ENABLE_E"), twin.pack("FORCE_ENABLE_E", {"trim_data": 1, "trim_error": 1}))
+    for _ in range(30):
+        machine.step(0x55555555, 0xFFFFFFFF)
+    assert machine.cal == 0
+    assert machine.codes()["e"]["h1"] in (-1, 0, 1) and machine.codes()["o"]["h1"] == 30
 
 
 def test_timeout_is_reported_with_its_step():

@@ -30,16 +30,16 @@ async def run(dut, job):
         state = int(dut.state.value)
         if not states or states[-1][1] != state:
             states.append([cycle, state])
-        if job["stop"] and state in end_states:
-            break
-        if job["record_words"]:
-            words.append([int(dut.core_d.value), int(dut.core_e.value)])
         summary = {path: {name: value for name, value in codes[path].items() if name != "polarity"}
                    for path in twin.PATHS}
         summary["cal"] = codes["cal"]
         if summary != last:
             trace.append(dict(summary, cycle=cycle))
             last = summary
+        if job["stop"] and state in end_states:
+            break
+        if job["record_words"]:
+            words.append([int(dut.core_d.value), int(dut.core_e.value)])
         d_words, e_words = bit_model.words(codes, 4)
         dut.next_d.value = twin.words_to_int(d_words)
         dut.next_e.value = twin.words_to_int(e_words)
