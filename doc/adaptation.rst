@@ -70,10 +70,11 @@ Trim
 ----
 
 Trim runs with cal asserted, so ``rx_term`` shorts the CTLE gates to the
-common mode and the far-end transmitter can keep sending. The taps and O are
-at zero and L is at zero, so both slicers of a path compare the same zero
-input with zero threshold. Each slicer has its own trim and is centred by it,
-which absorbs the slicer's own offset and its path's CTLE and summer offset.
+common mode and the far-end transmitter can keep sending. The taps and L are
+at zero even when forced, and O is at zero unless forced, so both slicers of
+a path compare the same zero input with zero threshold. Each slicer has its
+own trim and is centred by it, which absorbs the slicer's own offset and its
+path's CTLE and summer offset.
 
 In every window each trim takes the sum of its slicer's decisions over the
 path's bits. A majority of d = +1 (or e = +1) means that the switching point
@@ -149,6 +150,15 @@ Each code of each path can be forced through ``FORCE_*`` and
 write, keeps it through every step, never counts toward a rail and does not
 hold up the settling check. A forced trim counts as ended.
 
+h1, h2 and L are the exception while cal is high. They stay at zero through
+the reset and trim steps, forced or not, and a force on them takes effect on
+the first cycle of adapt. ``CODES_E`` and ``CODES_O`` read the same zero,
+because they show the codes on the lane pins. A forced h1 of +30 would
+otherwise latch the two data slicers into alternating decisions at zero
+input, and each trim would end about h1 away from the cal zero. A forced L
+would be absorbed into the error trim. A forced O still acts in cal, and the
+trims centre the slicers on it.
+
 Check
 -----
 
@@ -191,6 +201,12 @@ offset_beyond_range  path offset 1.5 times the trim's reach and O's together  fa
 level_beyond_range   main cursor 1.5 times the top of L's range               fail ``rail:level`` at the upper rail
 prbs31_errors        loopback PRBS31, 5 single-bit errors injected            5 errors counted
 register_force       h2 of the even path forced to 5                          done, h2 still 5, h1 trained
+forced_h1_trims      h1 of both paths forced to +30 from reset                every trim of both paths within one code
+                                                                              of the unforced run, h1 0 on the pins
+                                                                              while cal is high and +30 after, twin
+                                                                              equal on every cycle
+forced_h2_trims      h2 of both paths forced to -20 from reset                the same for h2
+forced_level_trims   L of both paths forced to 56 from reset                  the same for L
 step_timeout         adapt limited to 100 cycles                              fail ``timeout:adapt``
 assist_window        as trim_past_reach                                       done, O of each path steps by one code
                                                                               at the end of every window of the
@@ -207,6 +223,14 @@ assist_restart       as trim_past_reach, a START pulse mid-window during the  O 
 crossing             Icarus, LFSR bytes on ``d`` and ``e`` for 200            no change of the gearbox word within one
                      ``clk_word`` cycles after reset                          ``clk_word`` cycle of a ``clk_core`` rise
 ==================== ======================================================== ========================================
+
+The unforced run of the forced cases is ``from_reset``, or a run of its own
+when ``from_reset`` is not among the cases run. In the logic bench run on
+commit 82d8a99 every trim of that run ends at 32, and so does every trim of
+the three forced cases. Run against the RTL of commit 383fa35, from before the
+rule above, the three cases failed. With h1 forced the even trims ended at 25 and
+the odd ones at 39, with h2 forced every trim ended at 36 or 37, and with L
+forced both error trims ended at 3.
 
 The assist cases place their time-out and START with the twin. A twin run on
 the same model shows the cycles in which the even path's assist is running,

@@ -1,7 +1,7 @@
 Proofs
 ======
 
-Five properties of the training logic are proved with SymbiYosys (``sby``
+Six properties of the training logic are proved with SymbiYosys (``sby``
 with the ``smtbmc yices`` engine). The harnesses and sby files are in
 ``formal/``, and the logic bench runs every proof as a case
 (``proof_<name>``). ``python3 -m sevrx.proofs`` runs them alone, one at a
@@ -37,13 +37,19 @@ is run with ``cd formal && sby -f training.sby rails``.
      - the same, both paths; one helper invariant on ``sequencer.step_cycles``
      - k-induction, depth 4
      - 3 s
+   * - ``cal_codes``: while cal is high, h1, h2 and L of both paths are zero, forced or not
+     - the same, both paths; one helper invariant, cal low in adapt, check and done
+     - k-induction, depth 4 (closes at 1)
+     - 2-3 s
    * - ``reset_known``: the outputs are known from one step after reset on
      - ``formal/reset_known.sv``: a miter of two whole ``sevrx_logic`` copies, every flop of
        each arbitrary and independent, the same inputs
      - BMC from reset, depth 30 (global steps, 15 ``clk_word`` cycles)
      - 26-27 s
 
-Times are wall clock on one core (``taskset -c 0``), about 60 s for all five.
+Times are wall clock on one core. The five older proofs took about 60 s
+together under ``taskset -c 0``, and all six took 49 s in one run of
+``python3 -m sevrx.proofs`` on the commit that added ``cal_codes``.
 The tests in ``tests/test_proofs.py`` take about a minute.
 
 Environment
@@ -106,6 +112,14 @@ timeouts
   reset step goes to trim after exactly 16 cycles. Limits may change at any
   cycle.
 
+cal_codes
+  In every cycle with cal high, h1, h2 and L of both paths read zero on the
+  ports, whatever the forces and vote sums do. O and the trims are left out,
+  because O keeps its force in cal and the trims are what cal is for. The
+  helper asserts that cal is low in adapt, check and done, where the loops
+  step these codes. Without it an induction may start in adapt with cal high
+  and step h1 at the next window end.
+
 reset_known
   Reset is applied in the first step and released in the next; ``clk_word``
   is free in the reset step (the lane stops it there) and toggles on every
@@ -149,6 +163,9 @@ the bug, because a failed induction alone only says UNKNOWN).
    * - ``level_rail``
      - rails
      - L's upper rail at 128, so L wraps from 127 to 0: step 42
+   * - ``forced_in_cal``
+     - cal_codes
+     - forces on h1, h2 and L applied on every cycle, as they were before the cal rule: step 2
    * - ``d_core_no_reset``
      - reset_known
      - ``d_core`` takes the unreset gearbox word in reset: step 1
