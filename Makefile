@@ -59,7 +59,7 @@ signoff: netlists rtl driver
 # minutes. Both corners run even when the first fails.
 skewed: deps netlists rtl
 	status=0; for corner in ss_hot_rc08 ff_cold_rc12; do \
-	  signoff sim bench/corners/crossed.toml crossed_lane --corner $$corner \
+	  signoff sim bench/corners/crossed.toml lane --corner $$corner \
 	    --out $(BUILD)/skewed/$$corner || status=1; done; exit $$status
 
 clean:

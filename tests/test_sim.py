@@ -162,11 +162,16 @@ def test_nodeset_goes_ahead_of_the_control_section():
     assert text.startswith("* title\n")
 
 
-def test_crossed_corners_read_from_their_own_configuration(tmp_path, monkeypatch):
-    from sevrx.sim import deck
-    for name, value in environment(tmp_path, SIGNOFF_CORNER="ss_hot_rc08").items():
-        monkeypatch.setenv(name, value)
-    with pytest.raises(SimError):
+@pytest.mark.parametrize("name", ["ss_hot_rc08", "ff_cold_rc12", "ss_hot"])
+def test_crossings_and_locked_corners_are_known(tmp_path, monkeypatch, name):
+    for variable, value in environment(tmp_path, SIGNOFF_CORNER=name).items():
+        monkeypatch.setenv(variable, value)
+    assert Corner.from_environment().name == name
+
+
+@pytest.mark.parametrize("name", ["ss_hot_rc8", "ss_hot_rc10", "SS_HOT"])
+def test_misspelt_corner_is_refused(tmp_path, monkeypatch, name):
+    for variable, value in environment(tmp_path, SIGNOFF_CORNER=name).items():
+        monkeypatch.setenv(variable, value)
+    with pytest.raises(SimError, match=f"unknown corner {name}"):
         Corner.from_environment()
-    monkeypatch.setattr(deck, "LIMITS", Path(__file__).resolve().parent.parent / "bench/corners/crossed.toml")
-    assert Corner.from_environment().name == "ss_hot_rc08"

@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff/sevrx.limits.toml"
+CROSSINGS = ROOT / "bench/corners/crossed.toml"
 
 # half-rate clocking
 UI = 1.0 / 12e9

@@ -11,7 +11,7 @@ import numpy as np
 
 from sevrx import tx, wrdata
 from sevrx.sim import kit
-from sevrx.sim.constants import CLOCK_EDGE, LIMITS, SKEW, UI
+from sevrx.sim.constants import CLOCK_EDGE, CROSSINGS, LIMITS, SKEW, UI
 
 
 class SimError(RuntimeError):
@@ -41,9 +41,10 @@ class Corner:
         for path in (corner.header, corner.netlist):
             if not path.is_file():
                 raise SimError(f"missing {path}")
-        known = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
+        # locked corners and the crossings
+        known = [entry["name"] for path in (LIMITS, CROSSINGS) for entry in tomllib.loads(path.read_text())["corner"]]
         if corner.name not in known:
-            raise SimError(f"unknown corner {corner.name}; the limits define {', '.join(known)}")
+            raise SimError(f"unknown corner {corner.name}; the limits and the crossings define {', '.join(known)}")
         return corner
 
 
