@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all deps netlists rtl synth params test check lane signoff clean margin skewed driver eye_ss_hot stateye \
-  offset_seeds offset_crossed
+  offset_seeds crossed
 all: netlists rtl driver
 
 deps:
@@ -65,46 +65,41 @@ skewed: deps netlists rtl
 clean:
 	rm -rf $(BUILD)
 
-# The offset bench at ss_hot on 32 seeds past its own 1 to 8, four signoff runs
-# of 8 seeds side by side, each in its own folder; not part of CI. The seeds
-# reach the bench through SEVRX_OFFSET_SEEDS, because signoff gives a bench no
-# arguments. A run that misses a row still prints its figures, so the target
-# fails only when a run prints none.
+# Every bench at the crossings of bench/corners/crossed.toml, one signoff sim
+# for each crossing and bench in build/crossed/CORNER/BENCH, up to
+# CROSSED_JOBS at a time with the longest first; not part of CI. Each run's
+# line relays the verdicts that signoff printed on its rows, and the lines go
+# to build/crossed/summary.txt too. It fails when a binding row misses, a run
+# fails or a run prints no verdict, once every run has ended. By the benches'
+# earlier times the whole set is about 4 CPU hours. Narrow it while working:
+#   make crossed CROSSED_CORNERS=ss_hot_rc08 CROSSED_BENCHES="bias input"
+CROSSED_CORNERS ?=
+CROSSED_BENCHES ?=
+CROSSED_JOBS ?= $(shell nproc)
+crossed: deps netlists rtl
+	@$(PYTHON) -m sevrx.crossed --jobs $(CROSSED_JOBS) --out $(BUILD)/crossed \
+	  $(if $(strip $(CROSSED_CORNERS)),--corners $(CROSSED_CORNERS)) \
+	  $(if $(strip $(CROSSED_BENCHES)),--benches $(CROSSED_BENCHES))
+
+# The offset bench at OFFSET_CORNER (a locked corner or a crossing) on 32
+# seeds past its own 1 to 8, four signoff runs of 8 seeds side by side, each in
+# its own folder; not part of CI. The seeds reach the bench through
+# SEVRX_OFFSET_SEEDS, because signoff gives a bench no arguments. Each run's
+# line relays signoff's verdicts on the offset rows, and its figures follow. A
+# run that misses a row still prints its figures, so those are shown first and
+# the target fails afterwards.
+OFFSET_CORNER ?= ss_hot
 OFFSET_SEED_RUNS := 9-16 17-24 25-32 33-40
 offset_seeds: netlists
-	@echo "offset_seeds: the offset bench at ss_hot on seeds 9 to 40 in four runs side by side, about 5 minutes each"
-	@mkdir -p $(BUILD)/offset_seeds
-	@for seeds in $(OFFSET_SEED_RUNS); do \
-	  SEVRX_OFFSET_SEEDS=$$seeds signoff sim signoff/sevrx.toml offset --corner ss_hot \
-	    --out $(BUILD)/offset_seeds/$$seeds > $(BUILD)/offset_seeds/$$seeds.log 2>&1 & \
-	done; wait
-	@status=0; for seeds in $(OFFSET_SEED_RUNS); do \
-	  log=$(BUILD)/offset_seeds/$$seeds/spec/offset/ss_hot/command.log; \
+	@echo "offset_seeds: the offset bench at $(OFFSET_CORNER) on seeds 9 to 40 in four runs side by side, about 5 minutes each"
+	@status=0; \
+	$(PYTHON) -m sevrx.crossed --corners $(OFFSET_CORNER) --benches offset --seeds $(OFFSET_SEED_RUNS) \
+	  --jobs 4 --out $(BUILD)/offset_seeds || status=1; \
+	for seeds in $(OFFSET_SEED_RUNS); do \
+	  log=$(BUILD)/offset_seeds/$(OFFSET_CORNER)/offset_$$seeds/spec/offset/$(OFFSET_CORNER)/command.log; \
 	  echo "seeds $$seeds: $$log"; \
 	  grep -E '^(worst|residual_mv|residual_own_mv|residual_after_loop_mv|open_brackets|cycles|cpu_s)' $$log \
-	    || { echo "offset_seeds: seeds $$seeds printed no figures, see $(BUILD)/offset_seeds/$$seeds.log" >&2; status=1; }; \
-	done; exit $$status
-
-# The offset bench on its own seeds 1 to 8 at the six crossings of
-# bench/corners/crossed.toml, six signoff runs side by side, each in its own
-# folder; not part of CI. No row judges the bench crossed_offset, so the
-# target prints each corner's figures against the 12 mV of offset_residual and
-# fails on a miss or on a run that prints none.
-OFFSET_CROSSINGS := ss_cold_rc08 ss_hot_rc08 ff_hot_low_rc08 ff_hot_low_rc12 tt_rc08 tt_rc12
-offset_crossed: netlists
-	@echo "offset_crossed: the offset bench at the six crossings, six runs side by side, about 8 minutes each"
-	@mkdir -p $(BUILD)/offset_crossed
-	@for corner in $(OFFSET_CROSSINGS); do \
-	  signoff sim bench/corners/crossed.toml crossed_offset --corner $$corner \
-	    --out $(BUILD)/offset_crossed/$$corner > $(BUILD)/offset_crossed/$$corner.log 2>&1 & \
-	done; wait
-	@status=0; for corner in $(OFFSET_CROSSINGS); do \
-	  log=$(BUILD)/offset_crossed/$$corner/spec/crossed_offset/$$corner/command.log; \
-	  echo "$$corner: $$log"; \
-	  grep -E '^(worst|residual_mv|residual_own_mv|residual_after_loop_mv|open_brackets|cpu_s)' $$log \
-	    || { echo "offset_crossed: $$corner printed no figures, see $(BUILD)/offset_crossed/$$corner.log" >&2; status=1; continue; }; \
-	  awk -v corner=$$corner '/^residual_mv = / { found = 1; if ($$3 > 12) { print "offset_crossed: " corner " misses 12 mV with " $$3 " mV"; exit 1 } } \
-	    END { if (!found) exit 1 }' $$log || status=1; \
+	    || { echo "offset_seeds: seeds $$seeds printed no figures" >&2; status=1; }; \
 	done; exit $$status
 
 # logic: the Verilator simulator of the RTL and its cocotb harness, built once

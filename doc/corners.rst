@@ -191,13 +191,37 @@ Crossed corners
 The locked corners pair slow process with passives at 1.2 and fast process
 with passives at 0.8. The specification's ranges also allow the crossings
 below, which ``bench/corners/crossed.toml`` adds to the locked corners. It
-includes ``signoff/sevrx.toml``, so the deck benches are judged against their
-rows there too, but it lies outside ``signoff/`` and CI does not run it. The
-lane, model and offset commands accept only the locked corners, so that
-configuration runs them through ``bench/corners/crossed_command.py`` as the
-benches ``crossed_lane``, ``crossed_model`` and ``crossed_offset``, which read
-the crossings from the same file. Their figures carry the new bench names, so
-no row judges them, and the tables below hold them to the limits instead.
+includes ``signoff/sevrx.toml``, so every bench keeps its own name and rows
+there, but it lies outside ``signoff/`` and CI does not run it. The lane,
+model and offset commands take the corners of that file as well as the locked
+ones, and still refuse any other name, so a misspelt corner cannot run. A
+bench is run at a crossing with
+
+::
+
+   signoff sim bench/corners/crossed.toml BENCH --corner CORNER --out DIR
+
+and signoff judges each of the bench's rows at that corner, whatever corners
+the row itself names. ``make crossed`` runs every bench (lane, offset, model, threshold,
+h1loop, bias, ctle and input) at the six crossings and ff_cold_rc12 in this
+way, one run for each crossing and bench in ``build/crossed/CORNER/BENCH``,
+up to ``nproc`` at a time and the lanes first. Each run gives one line with
+the verdicts and figures that signoff printed for its rows, for example::
+
+   ss_hot_rc08 bias: bias_tails missed 10.43 % (at most 5)
+   ss_hot_rc08 h1loop: h1_loop met 64.98 ps (at most 83); h1_loop_slack met 15.49 ps (at least 0); h1_loop_wires2x met (stretch) 70.11 ps (at most 83)
+
+The lines go to ``build/crossed/summary.txt`` as well, headed by the commit.
+Once every run has ended, the target prints the CPU time it took and fails if
+any run missed a binding row, failed, or gave no verdict at all. A stretch
+row's miss is printed and fails nothing. ``CROSSED_CORNERS`` and
+``CROSSED_BENCHES`` narrow it while working, for example
+``make crossed CROSSED_CORNERS=ss_hot_rc08 CROSSED_BENCHES="bias input"``.
+The tables below were made before the target existed. The lane, model and
+offset figures in them come from the benches ``crossed_lane``,
+``crossed_model`` and ``crossed_offset``, which ran the same commands under
+other names, so no row judged them and the tables compare them with the
+limits by hand.
 
 The tables of this section were made with the CTLE's old source network
 (320 ohm and 600 fF) and the bias cell's single-stage replica amplifiers,

@@ -86,10 +86,10 @@ Other targets:
 | `make driver` | the C training library `build/driver/libsevrx_train.so` |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, and `doc/logic_routed.png` |
 | `make params` | remakes the committed characterisations in `bench/logic/` from the model bench at each corner, four runs side by side, each file headed by the run that made it |
-| `make skewed` | the lane with the passives skewed against the process (ss_hot with rfac and cfac at 0.8, ff_cold at 1.2), about 40 CPU minutes |
+| `make crossed` | every bench (lane, offset, model, threshold, h1loop, bias, ctle, input) at the six crossings and ff_cold_rc12, one `signoff sim bench/corners/crossed.toml` run for each in `build/crossed/CORNER/BENCH`, up to `nproc` at a time. It prints one line a run with the verdicts that signoff gave its rows, writes the lines to `build/crossed/summary.txt`, and fails when a run misses a binding row, fails, or gives no verdict. `CROSSED_CORNERS` and `CROSSED_BENCHES` narrow it. About 4 CPU hours in all (`doc/corners.rst`) |
+| `make skewed` | the lane bench with the passives skewed against the process, at ss_hot_rc08 (ss_hot with rfac and cfac at 0.8) and ff_cold_rc12 (ff_cold at 1.2) from `bench/corners/crossed.toml`, judged by signoff on the lane rows, about 40 CPU minutes |
 | `make margin`, `make eye_ss_hot` | redraw `doc/margin_ss_hot.png` and `doc/eye_ss_hot.png` from the last signoff run |
-| `make offset_seeds` | the offset bench at ss_hot on seeds 9 to 40, four `signoff sim` runs side by side in `build/offset_seeds/`, about 5 minutes each (`doc/offset.rst`) |
-| `make offset_crossed` | the offset bench on its own eight seeds at the six crossings of `bench/corners/crossed.toml`, six `signoff sim` runs side by side in `build/offset_crossed/`, about 8 minutes each; fails when a crossing misses 12 mV |
+| `make offset_seeds` | the offset bench on seeds 9 to 40 at `OFFSET_CORNER` (ss_hot unless given, e.g. `make offset_seeds OFFSET_CORNER=ff_hot_low_rc12`), four `signoff sim` runs side by side in `build/offset_seeds/`, about 5 minutes each. It prints signoff's verdict on the offset rows for each run, then the worst seed and the other figures (`doc/offset.rst`) |
 | `make stateye` | redraws `doc/stateye_tt.png` from the committed tt characterisation, about 30 CPU seconds |
 
 Each bench that needs the bit model characterises its own corner in its own run folder; no bench reads another's results.
