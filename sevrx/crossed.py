@@ -191,10 +191,17 @@ def main(argv=None):
     results = {}
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         pending = {pool.submit(execute, run, args.config): run for run in runs}
-        for future in as_completed(pending):
-            line, failed = future.result()
-            results[pending[future].label] = (line, failed)
-            print(line, flush=True)
+        try:
+            for future in as_completed(pending):
+                line, failed = future.result()
+                results[pending[future].label] = (line, failed)
+                print(line, flush=True)
+
+        # On ^C the running benches stop with us, and the queued ones must
+        # not start after them.
+        except KeyboardInterrupt:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
