@@ -27,10 +27,13 @@ xterm pad_p pad_n in_p in_n cal vdd 0 rx_term
 vmctle ctle_gnd 0 0
 xctle in_p in_n eq_p eq_n vb_ctle vdd ctle_gnd ctle
 
-* summer and its taps, each stage with its own ground ammeter
+* summer and its taps, each stage with its own ground ammeter; the summer
+* input can be moved against the CTLE output by vin_p and vin_n
 vmload vdd vdd_load 0
 vmsum sum_gnd 0 0
-xsum eq_p eq_n sum_p sum_n vb_sum vdd_load sum_gnd summer
+vin_p sin_p eq_p 0
+vin_n eq_n sin_n 0
+xsum sin_p sin_n sum_p sum_n vb_sum vdd_load sum_gnd summer
 vh1b0 h1c0 0 0
 vh1b1 h1c1 0 0
 vh1b2 h1c2 0 0
@@ -38,7 +41,9 @@ vh1b3 h1c3 0 0
 vh1b4 h1c4 0 0
 vh1b5 h1c5 0 0
 vmh1 h1_gnd 0 0
-xh1 vdd 0 h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 0 sum_p sum_n vb_tap vdd h1_gnd tap_dac
+vmh1p sum_p h1_p 0
+vmh1n sum_n h1_n 0
+xh1 vdd 0 h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 0 h1_p h1_n vb_tap vdd h1_gnd tap_dac
 vmh2 h2_gnd 0 0
 xh2 vdd 0 0 0 0 0 0 0 0 sum_p sum_n vb_tap vdd h2_gnd tap_dac
 vmoff off_gnd 0 0
@@ -55,7 +60,22 @@ set num_threads=1
 * the worst of such a tap can lie at a mid code.
 let worst = 0
 let h1_worst = 0
-foreach code 0 8 16 24 32 40 48 56 63
+let margin_min = 1
+let margin_code = 0
+let steps = vector(64)
+let lsb = 0
+let carry_15_16 = 0
+let carry_31_32 = 0
+let carry_47_48 = 0
+let dnl_max = 0
+let tap_low = 1
+let tap_high = 0
+let tap_sum = 0
+let tap_neg = 0
+let tap_zero = 0
+let tap_pos = 0
+let swept_min = 1
+foreach code 0 8 15 16 24 31 32 40 47 48 56 63
   if $code > 0
     let high = v(vdd)
     let bits = $code
@@ -66,6 +86,29 @@ foreach code 0 8 16 24 32 40 48 56 63
     end
   end
   op
+
+  * unit sources of the three DACs against their own saturation voltage
+  foreach dac h1 h2 off
+    foreach bit 0 1 2 3 4 5
+      let margin = v(x{$dac}.src$bit) - @n.x{$dac}.ns{$bit}[vdssat]
+      if margin < margin_min
+        let margin_min = margin
+        let margin_code = $code
+      end
+    end
+  end
+  let steps[$code] = i(vmh1p) - i(vmh1n)
+
+  * the carry codes only feed the steps below
+  if $code = 15
+    continue
+  end
+  if $code = 31
+    continue
+  end
+  if $code = 47
+    continue
+  end
   let vd = v(vdd)
   let load_target = 0.26*vd/(rsum*rf)
   let ctle_target = 0.26*vd/(rctle*rf)
@@ -126,6 +169,66 @@ foreach code 0 8 16 24 32 40 48 56 63
 end
 echo "tap_h1_code_err_max_pct = $&h1_worst"
 echo "tail_error_max_pct = $&worst"
+
+* Differential step of the h1 tap at each carry against the mean step
+let lsb = (steps[63] - steps[0])/63
+let carry_15_16 = (steps[16] - steps[15])/lsb
+let carry_31_32 = (steps[32] - steps[31])/lsb
+let carry_47_48 = (steps[48] - steps[47])/lsb
+foreach carry carry_15_16 carry_31_32 carry_47_48
+  if abs($carry - 1) > dnl_max
+    let dnl_max = abs($carry - 1)
+  end
+end
+let lsb_ua = 1e6*lsb
+echo "tap_lsb_ua = $&lsb_ua"
+echo "tap_carry_15_16_lsb = $&carry_15_16"
+echo "tap_carry_31_32_lsb = $&carry_31_32"
+echo "tap_carry_47_48_lsb = $&carry_47_48"
+echo "tap_carry_dnl_max_lsb = $&dnl_max"
+
+* h1 at full scale over +-0.3 V of summer input, which moves the summer
+* output under the tap's steering pairs
+foreach vin -0.3 -0.15 0 0.15 0.3
+  let half = $vin/2
+  alter vin_p dc = $&half
+  alter vin_n dc = $&half
+  op
+  let tap = i(vmh1)
+  let tap_sum = tap_sum + tap
+  if tap < tap_low
+    let tap_low = tap
+  end
+  if tap > tap_high
+    let tap_high = tap
+  end
+  if $vin = -0.3
+    let tap_neg = tap
+  end
+  if $vin = 0
+    let tap_zero = tap
+  end
+  if $vin = 0.3
+    let tap_pos = tap
+  end
+  foreach bit 0 1 2 3 4 5
+    let margin = v(xh1.src$bit) - v(h1_gnd) - @n.xh1.ns{$bit}[vdssat]
+    if margin < swept_min
+      let swept_min = margin
+    end
+  end
+end
+let spread = 100*(tap_high - tap_low)/(tap_sum/5)
+let neg_pct = 100*(tap_neg/tap_zero - 1)
+let pos_pct = 100*(tap_pos/tap_zero - 1)
+let margin_mv = 1e3*margin_min
+let swept_mv = 1e3*swept_min
+echo "tap_h1_input_spread_pct = $&spread"
+echo "tap_h1_input_neg_pct = $&neg_pct"
+echo "tap_h1_input_pos_pct = $&pos_pct"
+echo "tap_source_margin_min_mv = $&margin_mv"
+echo "tap_source_margin_code = $&margin_code"
+echo "tap_source_margin_swept_min_mv = $&swept_mv"
 .endc
 
 .end

@@ -4,6 +4,7 @@
 .param ui=83.33p skew=4.17p
 .param lv0=0 lv1=0 lv2=0 lv3=0
 .param bias_sum=0 bias_tap=0 bias_ctle=0 bias_cm=0
+.param amp_sum=0 amp_tap=0 amp_ctle=0
 .include ../spice/h1_wires.sp
 
 * Both paths of the lane from the clock legs to the h1 taps. hc0..hc5 is the
@@ -120,8 +121,9 @@ xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
 * stalls in gmin and source stepping at 0 C. Each latch starts with its last
 * decision of the pattern (in xb, the decision without h1), the odd slicers
 * start latched because ck_o is high, and the bias lines and vcm_ref start at
-* the operating point of the sweep. Each line holds 1 pF, so it moves by
-* under 2 mV (ss_cold) while the nodes inside its cell settle from zero.
+* the operating point of the sweep, and so do the outputs of the first
+* stages of the replica amplifiers. From zero those would hold each second
+* stage fully on, and the lines would take nanoseconds to come back.
 .ic v(cka_n)={vdd} v(ckb_n)={vdd}
 .ic v(xa.xclk.even1)={vdd} v(xa.xclk.even3)={vdd} v(xa.ck_e)=0
 .ic v(xa.xclk.odd2)={vdd} v(xa.ck_o)={vdd}
@@ -129,6 +131,8 @@ xcalof vdd 0 0 0 0 0 0 0 0 cal_op cal_on vb_tap_a vdd 0 tap_dac
 .ic v(xb.xclk.odd2)={vdd} v(xb.ck_o)={vdd}
 .ic v(vb_sum_a)={bias_sum} v(vb_tap_a)={bias_tap} v(vb_ctle_a)={bias_ctle} v(vcm_a)={bias_cm}
 .ic v(vb_sum_b)={bias_sum} v(vb_tap_b)={bias_tap} v(vb_ctle_b)={bias_ctle} v(vcm_b)={bias_cm}
+.ic v(xbiasa.sum_amp)={amp_sum} v(xbiasa.tap_amp)={amp_tap} v(xbiasa.ctle_amp)={amp_ctle}
+.ic v(xbiasb.sum_amp)={amp_sum} v(xbiasb.tap_amp)={amp_tap} v(xbiasb.ctle_amp)={amp_ctle}
 .ic v(xa.dso_b)={vdd} v(xa.dro_b)=0 v(xa.eso_b)={vdd} v(xa.ero_b)=0
 .ic v(xa.xldo.q_int)=0 v(xa.xldo.qb_int)={vdd} v(xa.xleo.q_int)=0 v(xa.xleo.qb_int)={vdd}
 .ic v(xa.xlde.q_int)=0 v(xa.xlde.qb_int)={vdd} v(xa.xlee.q_int)=0 v(xa.xlee.qb_int)={vdd}
@@ -151,6 +155,9 @@ let sum_bias = v(vb_sum_a)[0]
 let tap_bias = v(vb_tap_a)[0]
 let ctle_bias = v(vb_ctle_a)[0]
 let cm_bias = v(vcm_a)[0]
+let sum_amp = v(xbiasa.sum_amp)[0]
+let tap_amp = v(xbiasa.tap_amp)[0]
+let ctle_amp = v(xbiasa.ctle_amp)[0]
 set h1 = $&h1
 set half = $&half
 echo "h1_tap_v = $&h1"
@@ -168,6 +175,9 @@ alterparam bias_sum = $&sum_bias
 alterparam bias_tap = $&tap_bias
 alterparam bias_ctle = $&ctle_bias
 alterparam bias_cm = $&cm_bias
+alterparam amp_sum = $&sum_amp
+alterparam amp_tap = $&tap_amp
+alterparam amp_ctle = $&ctle_amp
 echo "vcm_ref_v = $&cm_bias"
 
 * The reset also restores vddl. A maximum step of 2 ps moves the 90% crossing

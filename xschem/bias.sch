@@ -7,9 +7,9 @@ E {}
 T {Each line has its own replica of its stage: a scaled load, a copy of the input device at 0.74 vdd and a copy of the tail.
 The amplifier sets the line so that the replica load drops 0.26 vdd, and the input copy puts the tail copy at the tail's own drain voltage.} -760 -680 0 0 0.25 0.25 {}
 C {ipin.sym} -720 -160 0 0 {name=p1 lab=iref}
-C {opin.sym} 660 -290 0 0 {name=p2 lab=vb_ctle}
-C {opin.sym} 1660 -290 0 0 {name=p3 lab=vb_sum}
-C {opin.sym} 2660 -290 0 0 {name=p4 lab=vb_tap}
+C {opin.sym} 760 -200 0 0 {name=p2 lab=vb_ctle}
+C {opin.sym} 1760 -200 0 0 {name=p3 lab=vb_sum}
+C {opin.sym} 2760 -200 0 0 {name=p4 lab=vb_tap}
 C {opin.sym} 3320 -290 0 0 {name=p5 lab=vcm_ref}
 C {iopin.sym} -760 -440 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -760 280 0 1 {name=p7 lab=vss}
@@ -20,18 +20,24 @@ N 0 -440 220 -440 {}
 N 220 -440 240 -440 {}
 N 240 -440 440 -440 {}
 N 440 -440 460 -440 {}
-N 460 -440 1000 -440 {}
+N 460 -440 600 -440 {}
+N 600 -440 620 -440 {}
+N 620 -440 1000 -440 {}
 N 1000 -440 1220 -440 {}
 N 1220 -440 1240 -440 {}
 N 1240 -440 1440 -440 {}
 N 1440 -440 1460 -440 {}
-N 1460 -440 1940 -440 {}
+N 1460 -440 1600 -440 {}
+N 1600 -440 1620 -440 {}
+N 1620 -440 1940 -440 {}
 N 1940 -440 2000 -440 {}
 N 2000 -440 2220 -440 {}
 N 2220 -440 2240 -440 {}
 N 2240 -440 2440 -440 {}
 N 2440 -440 2460 -440 {}
-N 2460 -440 3000 -440 {}
+N 2460 -440 2600 -440 {}
+N 2600 -440 2620 -440 {}
+N 2620 -440 3000 -440 {}
 
 N -760 280 -600 280 {}
 N -600 280 -580 280 {}
@@ -40,13 +46,19 @@ N -440 280 -380 280 {}
 N -380 280 -20 280 {}
 N -20 280 0 280 {}
 N 0 280 600 280 {}
-N 600 280 980 280 {}
+N 600 280 660 280 {}
+N 660 280 720 280 {}
+N 720 280 980 280 {}
 N 980 280 1000 280 {}
 N 1000 280 1600 280 {}
-N 1600 280 1980 280 {}
+N 1600 280 1660 280 {}
+N 1660 280 1720 280 {}
+N 1720 280 1980 280 {}
 N 1980 280 2000 280 {}
 N 2000 280 2600 280 {}
-N 2600 280 3000 280 {}
+N 2600 280 2660 280 {}
+N 2660 280 2720 280 {}
+N 2720 280 3000 280 {}
 N 3000 280 3240 280 {}
 
 T {iref diode: 100 uA,
@@ -104,25 +116,33 @@ N 0 -60 0 280 {}
 N 40 -90 80 -90 {}
 N 80 -90 80 160 {}
 
-T {amplifier: 16-fin pair and 6-fin loads put the
-mirror near the line voltage at every corner} 180 -510 0 0 0.2 0.2 {}
-C {pfet.sym} 260 -360 2 0 {name=NP1 model=pmos_lvt l=20n nfin=6}
+T {amplifier: 16-fin pair, 12-fin loads,
+output on the left} 180 -540 0 0 0.2 0.2 {}
+C {pfet.sym} 260 -360 2 0 {name=NP1 model=pmos_lvt l=20n nfin=12}
 N 240 -440 240 -390 {}
 N 240 -360 220 -360 {}
 N 220 -360 220 -440 {}
-C {pfet.sym} 420 -360 2 1 {name=NP2 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 420 -360 2 1 {name=NP2 model=pmos_lvt l=20n nfin=12}
 N 440 -440 440 -390 {}
 N 440 -360 460 -360 {}
 N 460 -360 460 -440 {}
-N 280 -360 300 -360 {}
-N 300 -360 400 -360 {}
-N 300 -360 300 -310 {}
-N 240 -330 240 -310 {}
-N 240 -310 300 -310 {}
-N 300 -310 340 -310 {}
-N 240 -310 240 -260 {}
-C {capa.sym} 340 -280 0 0 {name=CW4 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 340 -250 0 1 {name=l6 lab=vss}
+N 280 -360 330 -360 {}
+N 330 -360 380 -360 {}
+N 380 -360 400 -360 {}
+N 440 -330 440 -320 {}
+N 440 -320 380 -320 {}
+N 380 -320 380 -360 {}
+N 440 -320 440 -260 {}
+C {capa.sym} 330 -330 0 0 {name=CW4 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 330 -300 0 1 {name=l6 lab=vss}
+N 240 -330 240 -280 {}
+N 240 -280 240 -260 {}
+N 240 -280 300 -280 {}
+N 300 -280 480 -280 {}
+N 480 -280 560 -280 {}
+C {lab_pin.sym} 480 -280 0 1 {name=l47 lab=ctle_amp}
+C {capa.sym} 300 -250 0 0 {name=CW16 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 300 -220 0 1 {name=l41 lab=vss}
 C {nfet.sym} 220 -230 0 0 {name=N4 model=nmos_lvt l=20n nfin=16}
 N 240 -230 260 -230 {}
 C {lab_pin.sym} 260 -230 0 1 {name=l7 lab=vss}
@@ -130,9 +150,6 @@ C {nfet.sym} 460 -230 0 1 {name=N5 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 480 -230 0 1 {name=l8 lab=ref}
 N 440 -230 420 -230 {}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=vss}
-N 440 -330 440 -290 {}
-N 440 -290 440 -260 {}
-N 440 -290 540 -290 {}
 N 240 -200 240 -170 {}
 N 440 -200 440 -170 {}
 N 240 -170 340 -170 {}
@@ -148,14 +165,33 @@ N 360 -110 360 -80 {}
 N 340 -80 360 -80 {}
 C {lab_pin.sym} 360 -80 0 1 {name=l12 lab=vss}
 
+T {second stage: 18 fins run at the
+loads' density, so both drains of
+the pair sit alike at every corner} 480 -530 0 0 0.2 0.2 {}
+C {pfet.sym} 580 -280 2 1 {name=NP7 model=pmos_lvt l=20n nfin=18}
+N 600 -440 600 -310 {}
+N 600 -280 620 -280 {}
+N 620 -280 620 -440 {}
+N 600 -250 600 -200 {}
+N 540 -200 600 -200 {}
+N 600 -200 660 -200 {}
+N 660 -200 720 -200 {}
+N 720 -200 760 -200 {}
+T {diode: 1 fin,
+about 15 uA} 550 -130 0 0 0.2 0.2 {}
+C {nfet.sym} 640 -140 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+N 620 -140 620 -170 {}
+N 620 -170 660 -170 {}
+N 660 -170 660 -200 {}
+N 660 -140 680 -140 {}
+C {lab_pin.sym} 680 -140 0 1 {name=l42 lab=vss}
+N 660 -110 660 280 {}
 T {dominant pole, holds
 the line against tail
-kickback} 615 -200 0 0 0.2 0.2 {}
-N 540 -290 600 -290 {}
-N 600 -290 660 -290 {}
-C {capa.sym} 600 -260 0 0 {name=C1 value="\{1p*cfac\}" m=1}
-N 600 -230 600 280 {}
-N 540 -290 540 160 {}
+kickback} 745 -170 0 0 0.2 0.2 {}
+C {capa.sym} 720 -170 0 0 {name=C1 value="\{3p*cfac\}" m=1}
+N 720 -140 720 280 {}
+N 540 -200 540 160 {}
 N 540 160 80 160 {}
 
 T {summer line (main tail)} 750 -560 0 0 0.3 0.3 {}
@@ -188,23 +224,31 @@ N 1000 -60 1000 280 {}
 N 1040 -90 1080 -90 {}
 N 1080 -90 1080 160 {}
 
-C {pfet.sym} 1260 -360 2 0 {name=NP3 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1260 -360 2 0 {name=NP3 model=pmos_lvt l=20n nfin=12}
 N 1240 -440 1240 -390 {}
 N 1240 -360 1220 -360 {}
 N 1220 -360 1220 -440 {}
-C {pfet.sym} 1420 -360 2 1 {name=NP4 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1420 -360 2 1 {name=NP4 model=pmos_lvt l=20n nfin=12}
 N 1440 -440 1440 -390 {}
 N 1440 -360 1460 -360 {}
 N 1460 -360 1460 -440 {}
-N 1280 -360 1300 -360 {}
-N 1300 -360 1400 -360 {}
-N 1300 -360 1300 -310 {}
-N 1240 -330 1240 -310 {}
-N 1240 -310 1300 -310 {}
-N 1300 -310 1340 -310 {}
-N 1240 -310 1240 -260 {}
-C {capa.sym} 1340 -280 0 0 {name=CW8 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 1340 -250 0 1 {name=l17 lab=vss}
+N 1280 -360 1330 -360 {}
+N 1330 -360 1380 -360 {}
+N 1380 -360 1400 -360 {}
+N 1440 -330 1440 -320 {}
+N 1440 -320 1380 -320 {}
+N 1380 -320 1380 -360 {}
+N 1440 -320 1440 -260 {}
+C {capa.sym} 1330 -330 0 0 {name=CW8 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 1330 -300 0 1 {name=l17 lab=vss}
+N 1240 -330 1240 -280 {}
+N 1240 -280 1240 -260 {}
+N 1240 -280 1300 -280 {}
+N 1300 -280 1480 -280 {}
+N 1480 -280 1560 -280 {}
+C {lab_pin.sym} 1480 -280 0 1 {name=l48 lab=sum_amp}
+C {capa.sym} 1300 -250 0 0 {name=CW17 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 1300 -220 0 1 {name=l43 lab=vss}
 C {nfet.sym} 1220 -230 0 0 {name=N9 model=nmos_lvt l=20n nfin=16}
 N 1240 -230 1260 -230 {}
 C {lab_pin.sym} 1260 -230 0 1 {name=l18 lab=vss}
@@ -212,9 +256,6 @@ C {nfet.sym} 1460 -230 0 1 {name=N10 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1480 -230 0 1 {name=l19 lab=ref}
 N 1440 -230 1420 -230 {}
 C {lab_pin.sym} 1420 -230 0 0 {name=l20 lab=vss}
-N 1440 -330 1440 -290 {}
-N 1440 -290 1440 -260 {}
-N 1440 -290 1540 -290 {}
 N 1240 -200 1240 -170 {}
 N 1440 -200 1440 -170 {}
 N 1240 -170 1340 -170 {}
@@ -230,11 +271,25 @@ N 1360 -110 1360 -80 {}
 N 1340 -80 1360 -80 {}
 C {lab_pin.sym} 1360 -80 0 1 {name=l23 lab=vss}
 
-N 1540 -290 1600 -290 {}
-N 1600 -290 1660 -290 {}
-C {capa.sym} 1600 -260 0 0 {name=C2 value="\{1p*cfac\}" m=1}
-N 1600 -230 1600 280 {}
-N 1540 -290 1540 160 {}
+C {pfet.sym} 1580 -280 2 1 {name=NP8 model=pmos_lvt l=20n nfin=18}
+N 1600 -440 1600 -310 {}
+N 1600 -280 1620 -280 {}
+N 1620 -280 1620 -440 {}
+N 1600 -250 1600 -200 {}
+N 1540 -200 1600 -200 {}
+N 1600 -200 1660 -200 {}
+N 1660 -200 1720 -200 {}
+N 1720 -200 1760 -200 {}
+C {nfet.sym} 1640 -140 0 0 {name=N21 model=nmos_lvt l=20n nfin=1}
+N 1620 -140 1620 -170 {}
+N 1620 -170 1660 -170 {}
+N 1660 -170 1660 -200 {}
+N 1660 -140 1680 -140 {}
+C {lab_pin.sym} 1680 -140 0 1 {name=l44 lab=vss}
+N 1660 -110 1660 280 {}
+C {capa.sym} 1720 -170 0 0 {name=C2 value="\{3p*cfac\}" m=1}
+N 1720 -140 1720 280 {}
+N 1540 -200 1540 160 {}
 N 1540 160 1080 160 {}
 
 T {tap line (unit sources)} 1750 -560 0 0 0.3 0.3 {}
@@ -281,23 +336,31 @@ N 2000 60 2000 280 {}
 N 2040 30 2080 30 {}
 N 2080 30 2080 160 {}
 
-C {pfet.sym} 2260 -360 2 0 {name=NP5 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 2260 -360 2 0 {name=NP5 model=pmos_lvt l=20n nfin=12}
 N 2240 -440 2240 -390 {}
 N 2240 -360 2220 -360 {}
 N 2220 -360 2220 -440 {}
-C {pfet.sym} 2420 -360 2 1 {name=NP6 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 2420 -360 2 1 {name=NP6 model=pmos_lvt l=20n nfin=12}
 N 2440 -440 2440 -390 {}
 N 2440 -360 2460 -360 {}
 N 2460 -360 2460 -440 {}
-N 2280 -360 2300 -360 {}
-N 2300 -360 2400 -360 {}
-N 2300 -360 2300 -310 {}
-N 2240 -330 2240 -310 {}
-N 2240 -310 2300 -310 {}
-N 2300 -310 2340 -310 {}
-N 2240 -310 2240 -260 {}
-C {capa.sym} 2340 -280 0 0 {name=CW13 value="\{0.15f*cfac\}" m=1}
-C {lab_pin.sym} 2340 -250 0 1 {name=l29 lab=vss}
+N 2280 -360 2330 -360 {}
+N 2330 -360 2380 -360 {}
+N 2380 -360 2400 -360 {}
+N 2440 -330 2440 -320 {}
+N 2440 -320 2380 -320 {}
+N 2380 -320 2380 -360 {}
+N 2440 -320 2440 -260 {}
+C {capa.sym} 2330 -330 0 0 {name=CW13 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 2330 -300 0 1 {name=l29 lab=vss}
+N 2240 -330 2240 -280 {}
+N 2240 -280 2240 -260 {}
+N 2240 -280 2300 -280 {}
+N 2300 -280 2480 -280 {}
+N 2480 -280 2560 -280 {}
+C {lab_pin.sym} 2480 -280 0 1 {name=l49 lab=tap_amp}
+C {capa.sym} 2300 -250 0 0 {name=CW18 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 2300 -220 0 1 {name=l45 lab=vss}
 C {nfet.sym} 2220 -230 0 0 {name=N15 model=nmos_lvt l=20n nfin=16}
 N 2240 -230 2260 -230 {}
 C {lab_pin.sym} 2260 -230 0 1 {name=l30 lab=vss}
@@ -305,9 +368,6 @@ C {nfet.sym} 2460 -230 0 1 {name=N16 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2480 -230 0 1 {name=l31 lab=ref}
 N 2440 -230 2420 -230 {}
 C {lab_pin.sym} 2420 -230 0 0 {name=l32 lab=vss}
-N 2440 -330 2440 -290 {}
-N 2440 -290 2440 -260 {}
-N 2440 -290 2540 -290 {}
 N 2240 -200 2240 -170 {}
 N 2440 -200 2440 -170 {}
 N 2240 -170 2340 -170 {}
@@ -323,11 +383,25 @@ N 2360 -110 2360 -80 {}
 N 2340 -80 2360 -80 {}
 C {lab_pin.sym} 2360 -80 0 1 {name=l35 lab=vss}
 
-N 2540 -290 2600 -290 {}
-N 2600 -290 2660 -290 {}
-C {capa.sym} 2600 -260 0 0 {name=C3 value="\{1p*cfac\}" m=1}
-N 2600 -230 2600 280 {}
-N 2540 -290 2540 160 {}
+C {pfet.sym} 2580 -280 2 1 {name=NP9 model=pmos_lvt l=20n nfin=18}
+N 2600 -440 2600 -310 {}
+N 2600 -280 2620 -280 {}
+N 2620 -280 2620 -440 {}
+N 2600 -250 2600 -200 {}
+N 2540 -200 2600 -200 {}
+N 2600 -200 2660 -200 {}
+N 2660 -200 2720 -200 {}
+N 2720 -200 2760 -200 {}
+C {nfet.sym} 2640 -140 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
+N 2620 -140 2620 -170 {}
+N 2620 -170 2660 -170 {}
+N 2660 -170 2660 -200 {}
+N 2660 -140 2680 -140 {}
+C {lab_pin.sym} 2680 -140 0 1 {name=l46 lab=vss}
+N 2660 -110 2660 280 {}
+C {capa.sym} 2720 -170 0 0 {name=C3 value="\{3p*cfac\}" m=1}
+N 2720 -140 2720 280 {}
+N 2540 -200 2540 160 {}
 N 2540 160 2080 160 {}
 
 T {vcm_ref: the summer replica at 4 times the current} 2750 -560 0 0 0.3 0.3 {}

@@ -225,7 +225,7 @@ C {lab_pin.sym} 3820 -330 0 1 {name=l29 lab=sgn_b}
 C {lab_pin.sym} 3780 -300 0 0 {name=l30 lab=sgn}
 C {lab_pin.sym} 3820 -270 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 3820 -300 0 1 {name=l32 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N9 model=nmos_lvt l=20n nfin=1}
+C {nfet.sym} 0 600 0 0 {name=NS0 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 1 {name=l33 lab=src0}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=vb}
 C {lab_pin.sym} 20 630 0 1 {name=l35 lab=vss}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 420 1420 0 1 {name=l85 lab=on_b0}
 C {lab_pin.sym} 380 1450 0 0 {name=l86 lab=sgn_b}
 C {lab_pin.sym} 420 1480 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 420 1450 0 1 {name=l88 lab=vss}
-C {nfet.sym} 600 600 0 0 {name=N23 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 600 600 0 0 {name=NS1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 620 570 0 1 {name=l89 lab=src1}
 C {lab_pin.sym} 580 600 0 0 {name=l90 lab=vb}
 C {lab_pin.sym} 620 630 0 1 {name=l91 lab=vss}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 1020 1420 0 1 {name=l141 lab=on_b1}
 C {lab_pin.sym} 980 1450 0 0 {name=l142 lab=sgn_b}
 C {lab_pin.sym} 1020 1480 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1020 1450 0 1 {name=l144 lab=vss}
-C {nfet.sym} 1200 600 0 0 {name=N37 model=nmos_lvt l=20n nfin=4}
+C {nfet.sym} 1200 600 0 0 {name=NS2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1220 570 0 1 {name=l145 lab=src2}
 C {lab_pin.sym} 1180 600 0 0 {name=l146 lab=vb}
 C {lab_pin.sym} 1220 630 0 1 {name=l147 lab=vss}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 1620 1420 0 1 {name=l197 lab=on_b2}
 C {lab_pin.sym} 1580 1450 0 0 {name=l198 lab=sgn_b}
 C {lab_pin.sym} 1620 1480 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 1620 1450 0 1 {name=l200 lab=vss}
-C {nfet.sym} 1800 600 0 0 {name=N51 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 1800 600 0 0 {name=NS3 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 570 0 1 {name=l201 lab=src3}
 C {lab_pin.sym} 1780 600 0 0 {name=l202 lab=vb}
 C {lab_pin.sym} 1820 630 0 1 {name=l203 lab=vss}
@@ -510,7 +510,7 @@ C {lab_pin.sym} 2220 1420 0 1 {name=l253 lab=on_b3}
 C {lab_pin.sym} 2180 1450 0 0 {name=l254 lab=sgn_b}
 C {lab_pin.sym} 2220 1480 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 2220 1450 0 1 {name=l256 lab=vss}
-C {nfet.sym} 2400 600 0 0 {name=N65 model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} 2400 600 0 0 {name=NS4 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2420 570 0 1 {name=l257 lab=src4}
 C {lab_pin.sym} 2380 600 0 0 {name=l258 lab=vb}
 C {lab_pin.sym} 2420 630 0 1 {name=l259 lab=vss}
@@ -581,7 +581,7 @@ C {lab_pin.sym} 2820 1420 0 1 {name=l309 lab=on_b4}
 C {lab_pin.sym} 2780 1450 0 0 {name=l310 lab=sgn_b}
 C {lab_pin.sym} 2820 1480 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 2820 1450 0 1 {name=l312 lab=vss}
-C {nfet.sym} 3000 600 0 0 {name=N79 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 3000 600 0 0 {name=NS5 model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 3020 570 0 1 {name=l313 lab=src5}
 C {lab_pin.sym} 2980 600 0 0 {name=l314 lab=vb}
 C {lab_pin.sym} 3020 630 0 1 {name=l315 lab=vss}

@@ -65,19 +65,22 @@ C {lab_pin.sym} 120 -170 0 1 {name=l11 lab=vss}
 N 60 -140 120 -140 {}
 C {capa.sym} 120 -110 0 0 {name=CW3 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 120 -80 0 1 {name=l12 lab=vss}
-T {amplifier: 16-fin pair and 6-fin loads put the mirror near the line voltage at every corner} 200 -470 0 0 0.2 0.2 {}
+T {amplifier: 16-fin pair and 12-fin loads, output on the left, and a second stage at the loads' density} 200 -470 0 0 0.2 0.2 {}
 N 220 -400 220 -360 {}
 N 460 -400 460 -360 {}
-C {pfet.sym} 240 -330 2 0 {name=NP1 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 240 -330 2 0 {name=NP1 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 220 -330 0 0 {name=l13 lab=vdd}
-C {pfet.sym} 440 -330 2 1 {name=NP2 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 440 -330 2 1 {name=NP2 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 460 -330 0 1 {name=l14 lab=vdd}
 N 260 -330 300 -330 {}
 N 300 -330 420 -330 {}
 N 220 -300 220 -280 {}
-N 220 -280 300 -280 {}
+N 300 -280 460 -280 {}
 N 300 -280 300 -330 {}
-N 220 -280 220 -230 {}
+N 220 -280 220 -250 {}
+N 220 -250 220 -230 {}
+N 220 -250 260 -250 {}
+C {lab_pin.sym} 260 -250 0 1 {name=l64 lab=ctle_amp}
 N 300 -280 300 -230 {}
 C {capa.sym} 300 -200 0 0 {name=CW4 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 300 -170 0 1 {name=l15 lab=vss}
@@ -99,13 +102,13 @@ N 340 -50 340 400 {}
 N 400 -140 400 -110 {}
 C {capa.sym} 400 -80 0 0 {name=CW5 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 400 -50 0 1 {name=l21 lab=vss}
-N 460 -300 460 -260 {}
+N 460 -300 460 -280 {}
+N 460 -280 460 -260 {}
 N 460 -260 460 -230 {}
-N 460 -260 580 -260 {}
 N 580 -260 640 -260 {}
 C {lab_pin.sym} 640 -260 0 1 {name=l22 lab=vb_ctle}
 N 580 -260 580 -230 {}
-C {capa.sym} 580 -200 0 0 {name=C1 value="\{1p*cfac\}" m=1}
+C {capa.sym} 580 -200 0 0 {name=C1 value="\{3p*cfac\}" m=1}
 T {dominant pole, holds the line against tail kickback} 600 -200 0 0 0.2 0.2 {}
 N 580 -170 580 400 {}
 T {summer line (main tail)} 800 -480 0 0 0.3 0.3 {}
@@ -136,16 +139,19 @@ C {capa.sym} 920 -110 0 0 {name=CW7 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 920 -80 0 1 {name=l28 lab=vss}
 N 1020 -400 1020 -360 {}
 N 1260 -400 1260 -360 {}
-C {pfet.sym} 1040 -330 2 0 {name=NP3 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1040 -330 2 0 {name=NP3 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1020 -330 0 0 {name=l29 lab=vdd}
-C {pfet.sym} 1240 -330 2 1 {name=NP4 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1240 -330 2 1 {name=NP4 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1260 -330 0 1 {name=l30 lab=vdd}
 N 1060 -330 1100 -330 {}
 N 1100 -330 1220 -330 {}
 N 1020 -300 1020 -280 {}
-N 1020 -280 1100 -280 {}
+N 1100 -280 1260 -280 {}
 N 1100 -280 1100 -330 {}
-N 1020 -280 1020 -230 {}
+N 1020 -280 1020 -250 {}
+N 1020 -250 1020 -230 {}
+N 1020 -250 1060 -250 {}
+C {lab_pin.sym} 1060 -250 0 1 {name=l75 lab=sum_amp}
 N 1100 -280 1100 -230 {}
 C {capa.sym} 1100 -200 0 0 {name=CW8 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1100 -170 0 1 {name=l31 lab=vss}
@@ -167,16 +173,16 @@ N 1140 -50 1140 400 {}
 N 1200 -140 1200 -110 {}
 C {capa.sym} 1200 -80 0 0 {name=CW9 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1200 -50 0 1 {name=l37 lab=vss}
-N 1260 -300 1260 -260 {}
+N 1260 -300 1260 -280 {}
+N 1260 -280 1260 -260 {}
 N 1260 -260 1260 -230 {}
-N 1260 -260 1380 -260 {}
 N 1380 -260 1440 -260 {}
 C {lab_pin.sym} 1440 -260 0 1 {name=l38 lab=vb_sum}
 N 1380 -260 1380 -230 {}
-C {capa.sym} 1380 -200 0 0 {name=C2 value="\{1p*cfac\}" m=1}
+C {capa.sym} 1380 -200 0 0 {name=C2 value="\{3p*cfac\}" m=1}
 N 1380 -170 1380 400 {}
 T {tap line (unit sources)} 1600 -480 0 0 0.3 0.3 {}
-T {load x 75.75 / 2 x 4 / 8} 1680 -350 0 0 0.2 0.2 {}
+T {load x 75.75 / 2 x 4 / 5} 1680 -350 0 0 0.2 0.2 {}
 N 1660 -400 1660 -360 {}
 C {res.sym} 1660 -330 0 0 {name=R5 value="\{2424*rfac\}" m=1}
 N 1660 -300 1660 -260 {}
@@ -184,9 +190,9 @@ N 1660 -260 1660 -230 {}
 C {nfet.sym} 1640 -200 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1660 -200 0 1 {name=l40 lab=vss}
-T {steering copy: 5 fins for 8 units,
-the density of bits 4 and 5 of the
-tap DACs} 1420 -250 0 0 0.2 0.2 {}
+T {steering copy: 7 fins would copy
+code 0 and 3.5 full scale, so 5 fins
+centres the droop of the sources} 1420 -250 0 0 0.2 0.2 {}
 N 1660 -170 1660 -140 {}
 N 1660 -140 1660 -110 {}
 C {nfet.sym} 1640 -80 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
@@ -198,7 +204,7 @@ N 1660 -20 1660 10 {}
 C {nfet.sym} 1640 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1620 40 0 0 {name=l43 lab=vb_tap}
 C {lab_pin.sym} 1660 40 0 1 {name=l44 lab=vss}
-T {8 units of I_u / 4} 1480 10 0 0 0.2 0.2 {}
+T {5 units of I_u / 4} 1480 10 0 0 0.2 0.2 {}
 N 1660 70 1660 400 {}
 N 1660 -260 1720 -260 {}
 N 1720 -260 1780 -260 {}
@@ -214,16 +220,19 @@ C {capa.sym} 1720 10 0 0 {name=CW12 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1720 40 0 1 {name=l47 lab=vss}
 N 1820 -400 1820 -360 {}
 N 2060 -400 2060 -360 {}
-C {pfet.sym} 1840 -330 2 0 {name=NP5 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1840 -330 2 0 {name=NP5 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1820 -330 0 0 {name=l48 lab=vdd}
-C {pfet.sym} 2040 -330 2 1 {name=NP6 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 2040 -330 2 1 {name=NP6 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2060 -330 0 1 {name=l49 lab=vdd}
 N 1860 -330 1900 -330 {}
 N 1900 -330 2020 -330 {}
 N 1820 -300 1820 -280 {}
-N 1820 -280 1900 -280 {}
+N 1900 -280 2060 -280 {}
 N 1900 -280 1900 -330 {}
-N 1820 -280 1820 -230 {}
+N 1820 -280 1820 -250 {}
+N 1820 -250 1820 -230 {}
+N 1820 -250 1860 -250 {}
+C {lab_pin.sym} 1860 -250 0 1 {name=l86 lab=tap_amp}
 N 1900 -280 1900 -230 {}
 C {capa.sym} 1900 -200 0 0 {name=CW13 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1900 -170 0 1 {name=l50 lab=vss}
@@ -245,13 +254,13 @@ N 1940 -50 1940 400 {}
 N 2000 -140 2000 -110 {}
 C {capa.sym} 2000 -80 0 0 {name=CW14 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2000 -50 0 1 {name=l56 lab=vss}
-N 2060 -300 2060 -260 {}
+N 2060 -300 2060 -280 {}
+N 2060 -280 2060 -260 {}
 N 2060 -260 2060 -230 {}
-N 2060 -260 2180 -260 {}
 N 2180 -260 2240 -260 {}
 C {lab_pin.sym} 2240 -260 0 1 {name=l57 lab=vb_tap}
 N 2180 -260 2180 -230 {}
-C {capa.sym} 2180 -200 0 0 {name=C3 value="\{1p*cfac\}" m=1}
+C {capa.sym} 2180 -200 0 0 {name=C3 value="\{3p*cfac\}" m=1}
 N 2180 -170 2180 400 {}
 T {vcm_ref: the summer replica at 4 times the current} 2400 -480 0 0 0.3 0.3 {}
 T {load / 4} 2480 -350 0 0 0.2 0.2 {}
@@ -280,3 +289,49 @@ N 2560 -260 2560 -230 {}
 C {capa.sym} 2560 -200 0 0 {name=C4 value="\{2p*cfac\}" m=1}
 T {slicer threshold decoupling} 2580 -200 0 0 0.2 0.2 {}
 N 2560 -170 2560 400 {}
+T {second stages of the three lines} 200 440 0 0 0.2 0.2 {}
+C {pfet.sym} 300 520 2 1 {name=NP7 model=pmos_lvt l=20n nfin=18}
+C {lab_pin.sym} 320 490 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 340 520 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 320 550 0 1 {name=l67 lab=vb_ctle}
+C {lab_pin.sym} 280 520 0 0 {name=l68 lab=ctle_amp}
+N 320 520 340 520 {}
+C {nfet.sym} 480 520 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 500 490 0 1 {name=l69 lab=vb_ctle}
+C {lab_pin.sym} 460 520 0 0 {name=l70 lab=vb_ctle}
+C {lab_pin.sym} 500 550 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 520 520 0 1 {name=l72 lab=vss}
+N 500 520 520 520 {}
+C {capa.sym} 620 520 0 0 {name=CW16 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 620 490 0 1 {name=l73 lab=ctle_amp}
+C {lab_pin.sym} 620 550 0 1 {name=l74 lab=vss}
+C {pfet.sym} 1100 520 2 1 {name=NP8 model=pmos_lvt l=20n nfin=18}
+C {lab_pin.sym} 1120 490 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 1140 520 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1120 550 0 1 {name=l78 lab=vb_sum}
+C {lab_pin.sym} 1080 520 0 0 {name=l79 lab=sum_amp}
+N 1120 520 1140 520 {}
+C {nfet.sym} 1280 520 0 0 {name=N21 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1300 490 0 1 {name=l80 lab=vb_sum}
+C {lab_pin.sym} 1260 520 0 0 {name=l81 lab=vb_sum}
+C {lab_pin.sym} 1300 550 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1320 520 0 1 {name=l83 lab=vss}
+N 1300 520 1320 520 {}
+C {capa.sym} 1420 520 0 0 {name=CW17 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 1420 490 0 1 {name=l84 lab=sum_amp}
+C {lab_pin.sym} 1420 550 0 1 {name=l85 lab=vss}
+C {pfet.sym} 1900 520 2 1 {name=NP9 model=pmos_lvt l=20n nfin=18}
+C {lab_pin.sym} 1920 490 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 1940 520 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 1920 550 0 1 {name=l89 lab=vb_tap}
+C {lab_pin.sym} 1880 520 0 0 {name=l90 lab=tap_amp}
+N 1920 520 1940 520 {}
+C {nfet.sym} 2080 520 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2100 490 0 1 {name=l91 lab=vb_tap}
+C {lab_pin.sym} 2060 520 0 0 {name=l92 lab=vb_tap}
+C {lab_pin.sym} 2100 550 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 2120 520 0 1 {name=l94 lab=vss}
+N 2100 520 2120 520 {}
+C {capa.sym} 2220 520 0 0 {name=CW18 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 2220 490 0 1 {name=l95 lab=tap_amp}
+C {lab_pin.sym} 2220 550 0 1 {name=l96 lab=vss}
