@@ -33,6 +33,15 @@ each tap. A stage whose load, tail or input device changes size
 needs its replica changed with it. Every testbench that biases a CML stage
 uses ``bias`` itself, and the ``bias`` bench checks each tail at every corner.
 
+The CTLE, summer and tap amplifiers have two stages. The first is a 16-fin
+pair with 12-fin pmos loads, and its output drives an 18-fin pmos stage into
+a one-fin diode on the line, which holds 3 pF. The second stage runs at the
+density of the loads, so both drains of the pair sit alike at every corner
+and the replica ends within a few millivolts of its reference wherever the
+line sits. The cell draws 396 uA at tt. The ``h1loop`` deck starts the first
+stages' outputs (``ctle_amp``, ``sum_amp``, ``tap_amp``) at their operating
+point, because from zero they would turn each second stage fully on.
+
 Tap DAC
 -------
 
@@ -68,6 +77,15 @@ Bit Units Pair A and B   Split, each side Units a fin
 Each of ``d_p`` and ``d_n`` carries 76 gate fins and each of ``out_p`` and
 ``out_n`` 96 drain fins, against 80 and 120 when every bit shared one 40-fin
 pair of each kind.
+
+The unit sources are ``NS0`` to ``NS5``, and the ``bias`` bench reads each
+one's drain voltage over its BSIM-CMG saturation voltage (``vdssat``) at
+twelve codes of h1. At one fin a unit the sources keep 50 mV of it only at
+ff_cold, ff_cold_rc12, ff_hot_low_rc12 and tt_rc12 (27 mV at tt, -215 mV at
+ss_hot_rc08), so the full-scale tap runs 6.8% low at ss_hot_rc08 and follows
+the summer output. Four fins a unit with slvt pairs fix both, but not yet
+together with the h1 loop (see the failure note on CML tails at the crossed
+corners, attempt 8).
 
 Cells
 -----

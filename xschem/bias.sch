@@ -178,7 +178,7 @@ N 600 -200 660 -200 {}
 N 660 -200 720 -200 {}
 N 720 -200 760 -200 {}
 T {diode: 1 fin,
-about 15 uA} 550 -130 0 0 0.2 0.2 {}
+about 10 uA at tt} 550 -130 0 0 0.2 0.2 {}
 C {nfet.sym} 640 -140 0 0 {name=N20 model=nmos_lvt l=20n nfin=1}
 N 620 -140 620 -170 {}
 N 620 -170 660 -170 {}

@@ -359,18 +359,180 @@ and ff_hot_low_rc12 to 8.29%, the tap now the worst there. The gain is about
 not drawn nor run through the offset bench in this round, and it leaves every
 crossing that misses still missing.
 
+Attempt 7: a second stage in all three amplifiers
+-------------------------------------------------
+
+On top of attempt 4, the CTLE, summer and tap amplifiers each get the second
+stage of attempt 1: 12-fin pmos loads, an 18-fin pmos stage into a one-fin
+diode on the line, and 3 pF on the line. The tap DAC is as in attempt 4. The
+``h1loop`` deck now also starts the outputs of the three first stages at the
+operating point of its sweep, because from zero they hold each second stage
+fully on for the first tens of picoseconds. Every figure below is from
+``signoff sim`` on commit a0ec759 (schematic), except the kick test, which was
+run by ngspice on the ``bias`` deck with a 50 uA, 100 ps pulse (5 fC) into
+each line.
+
+================= ========== ========== ========== ========== ============
+Corner            Attempt 4  Attempt 7  CTLE       Tap at     Tap at full
+                                                   code 0     scale
+================= ========== ========== ========== ========== ============
+tt                0.48%      0.46%      +0.30%     +0.09%     -0.46%
+ss_hot            1.93%      0.79%      +0.79%     +0.32%     -0.67%
+ss_cold           2.55%      0.60%      +0.24%     +0.03%     -0.60%
+ff_cold           1.65%      0.53%      +0.09%     -0.07%     -0.53%
+ss_cold_rc08      7.11%*     3.66%      -0.99%     -1.55%     -3.66%
+ss_hot_rc08       10.43%*    6.82%*     -1.07%     -4.40%     -6.82%
+ff_hot_low_rc08   2.45%      1.11%      +0.30%     -0.16%     -1.11%
+ff_hot_low_rc12   7.74%*     1.42%      +1.42%     +1.28%     +0.87%
+tt_rc08           2.45%      1.74%      -0.19%     -0.69%     -1.74%
+tt_rc12           1.31%      0.61%      +0.61%     +0.50%     +0.13%
+ff_cold_rc12      4.12%      0.63%      +0.63%     +0.56%     +0.30%
+================= ========== ========== ========== ========== ============
+
+The attempt 4 column is main (383fa35) on the same deck. The CTLE and summer
+tails are now within 1.5% at every corner, and the summer tail, which was
+5.7% high at ff_hot_low_rc12 behind the CTLE's 7.7%, is 1.2% high. What is
+left at ss_hot_rc08 is the tap DAC itself: at full scale its unit sources sit
+215 mV below their saturation voltage (see below), and the tap follows their
+drains.
+
+=================================== ========== ========== ==============
+Figure                              Main       Attempt 7  Limit
+=================================== ========== ========== ==============
+h1 loop delay, ss_hot               70.10 ps   70.15 ps   at most 83 ps
+h1 loop slack, ss_hot               9.64 ps    9.59 ps    at least 0 ps
+h1 loop delay, wires x2, ss_hot     78.11 ps   77.93 ps   at most 83 ps
+h1 loop slack, wires x2, ss_hot     1.62 ps    1.81 ps
+h1 loop delay, ss_cold              64.07 ps   64.39 ps   at most 83 ps
+h1 loop slack, ss_cold              15.60 ps   15.28 ps   at least 0 ps
+h1 loop delay, wires x2, ss_cold    71.42 ps   71.73 ps
+h1 loop slack, wires x2, ss_cold    8.24 ps    7.94 ps
+CTLE boost, ss_hot                  8.69 dB    8.64 dB    at least 6 dB
+CTLE boost, low passives, ss_hot    6.42 dB    6.11 dB    at least 6 dB
+CTLE boost, ss_cold                            8.66 dB    at least 6 dB
+CTLE boost, low passives, ss_cold              6.07 dB    at least 6 dB
+Bias cell supply, tt                366 uA     396 uA
+=================================== ========== ========== ==============
+
+The main column of the h1 loop at ss_hot is ``signoff sim`` on 383fa35, and
+the other main figures are attempt 4's above. The boost with low passives
+falls by 0.3 dB at ss_hot because the CTLE tail, 4% low there on main, is
+now at its target. After a 5 fC kick (1.2 to 1.9 mV on the line) the
+overshoot is at most 6.7% (summer line, ff_cold), and two nanoseconds later
+every line is within 0.01 mV at tt, ff_cold and ff_hot_low_rc12 and within
+0.5 mV at ss_hot_rc08, except the tap line there (1.3 mV, 0.03 mV after
+20 ns), whose sources in triode give its loop little gain. The ``h1loop``
+deck starts from its ``uic`` point at ss_hot and ss_cold and times both
+paths. Kept, because every locked corner and five of the six crossings now
+pass with the h1 loop as on main.
+
+Attempt 8: unit sources at 4 fins and slvt steering pairs
+---------------------------------------------------------
+
+On top of attempt 7, every unit source of ``tap_dac`` gets 4 fins a unit and
+every switch as many fins as its source, the steering, crossed and split
+pairs become ``nmos_slvt``, and bits 1 to 5 run their pairs at 1.33 units a
+fin (pairs of 2, 3, 6, 12 and 24 fins, splits of 1, 2, 3, 6 and 12 fins a
+side). The tap replica copies that density: 32 fins of source and switch and
+a 6-fin slvt steering copy. The tap line falls from about 0.54 V to 0.28 V at
+ss_hot_rc08, and the tap diode has 6 fins, near the density of the sources.
+The pairs come to 48 fins a side, so each data input carries 96 gate fins
+and each summer output 121 drain fins, against 76 and 96.
+
+================= ========== ========== ============ ========= ===========
+Corner            Worst tail Source     Tap over     DNL at    Tap at full
+                             margin     summer input carries   scale
+================= ========== ========== ============ ========= ===========
+tt                0.35%      201 mV     1.34%        0.03 LSB  -0.04%
+ss_hot            0.83%      149 mV     1.42%        0.04 LSB  +0.44%
+ss_cold           0.44%      169 mV     1.11%        0.04 LSB  +0.14%
+ff_cold           0.31%      235 mV     1.50%        0.03 LSB  -0.31%
+ss_cold_rc08      0.99%      98 mV      1.54%        0.07 LSB  -0.44%
+ss_hot_rc08       1.07%      71 mV      2.11%        0.08 LSB  -0.60%
+ff_hot_low_rc08   0.35%      162 mV     1.66%        0.04 LSB  -0.21%
+ff_hot_low_rc12   1.42%      217 mV     1.59%        0.03 LSB  +0.71%
+tt_rc08           0.37%      163 mV     1.42%        0.04 LSB  -0.37%
+tt_rc12           0.61%      227 mV     1.33%        0.03 LSB  +0.20%
+ff_cold_rc12      0.63%      290 mV     1.53%        0.02 LSB  +0.15%
+================= ========== ========== ============ ========= ===========
+
+These are the ``bias`` deck of a0ec759 run by ngspice on the drawn cells of
+this attempt (uncommitted netlist). Every corner passes both rows with room.
+The ``h1loop`` deck at ss_hot, run by ngspice on the same cells, no longer
+times a step: the even decision does not toggle (the deck prints 999), and
+the odd-to-even step takes 75.8 ps against 70.1 ps. With every node of both
+bias cells and every decode node of the DACs started at its operating point
+the miss stays, and with the measurement moved two pattern periods later it
+moves to the other path (even to odd 65.3 ps, odd to even not toggling). We
+did not find the cause in this round. Not kept, because the h1 loop can no
+longer be timed.
+
+The sizings tried on the way, all with the amplifiers of attempt 7, were run
+by ngspice on the ``bias`` deck at the eleven corners and, where named, on the
+``h1loop`` deck at ss_hot:
+
+=========================================== ============ ========== ==============
+Sizing                                      Worst tail   Source     h1loop,
+                                                         margin     ss_hot
+=========================================== ============ ========== ==============
+slvt pairs as drawn, 4-fin units and        13.1%        -34 mV     not run
+switches, lvt steering copy (replica wrong)
+slvt pairs as drawn, 4-fin units and        6.7%         2.8 mV     not run
+switches, single-stage summer amplifier
+slvt, bits 1 to 3 at 1 to 1.33 units a fin, 2.2%         54 mV      no toggle
+6-fin units and switches
+slvt pairs as drawn, 4-fin units            not run      not run    no toggle
+lvt pairs as drawn, 4-fin units             not run      not run    no toggle
+attempt 8                                   1.4%         71 mV      no toggle
+=========================================== ============ ========== ==============
+
+The worst tail and margin are the worst of the eleven corners (ss_hot_rc08
+sets the margin in each). The two rows with lvt or slvt pairs as drawn show
+that the miss comes with the 4-fin sources and switches, not with the pairs
+or the threshold flavour. The same amplifiers with the tap DAC of main time
+both paths (attempt 7).
+
+Saturation of the tap sources
+-----------------------------
+
+The bias deck now reads the saturation voltage that BSIM-CMG computes for
+each unit source (the instance's ``vdssat``, for example
+``@n.xh1.ns5[vdssat]``) and subtracts it from the source's drain voltage,
+for the three DACs at twelve codes of h1. Near its threshold the kit's card
+gives a ``vdssat`` of about 0.11 V at 100 C, however wide the source, so
+lower density alone stops helping once the overdrive is gone. The tail above
+the switch must then rise, which is why attempt 8 needs the slvt pairs.
+
+=============================== ========== ========== ==========
+ss_hot_rc08, h1 tap             Main       Attempt 7  Attempt 8
+=============================== ========== ========== ==========
+Least source margin             -167 mV    -215 mV    71 mV
+Tap over +-0.3 V summer input   4.42%      4.99%      2.11%
+Step at code 15 to 16           2.44 LSB   2.52 LSB   0.93 LSB
+Step at code 31 to 32           2.43 LSB   2.52 LSB   0.93 LSB
+Step at code 47 to 48           2.43 LSB   2.51 LSB   0.92 LSB
+=============================== ========== ========== ==========
+
+Main is 383fa35 with the bench of a0ec759 (ngspice, with the sources
+renamed), and the other columns are the runs above. The steps of 2.4 LSB on main come from bits 0 to 3, which run
+11% light against bits 4 and 5 at ss_hot_rc08. The tap moves by -2.9% and
++1.5% over the summer input sweep on main, and by -1.5% and +0.6% in
+attempt 8. With attempt 7 the line is held where the replica asks, so the
+full-scale sources sink further into triode (-215 mV) and the tap spreads
+more.
+
 What is left
 ------------
 
-Since attempt 4 the tap no longer moves with its code, apart from bits 0 and
-1. Two faults remain at the crossings. The single-stage amplifier of the tap
-line must hold a line that swings from 0.34 V (ff_hot_low_rc12) to 0.54 V
-(ss_hot_rc08) while its mirror stays near 0.4 V, which costs up to 13 mV at
-the replica, and the CTLE line is 7.7% high at ff_hot_low_rc12. A second stage
-in the tap amplifier takes out most of the first (attempt 5), but it cost the
-h1 loop 0.5 ps against attempt 4. Wider pmos loads in the single stage move
-about 1% of the error from the slow crossings onto ff_hot_low_rc12 (attempt
-6). An amplifier that keeps its balance over that range without slowing the
-tap line, and the CTLE line's own amplifier, are what is left to change. The
-sources themselves still sit close to triode at ss_hot_rc08 (0.10 V on their
-drains), which is why a bit that cannot keep its density costs so much there.
+With attempt 7 the amplifiers no longer leave an offset at any corner, and
+the CTLE and summer lines are within 1.5%. The one crossing that misses is
+ss_hot_rc08, on the tap DAC's sources, which work up to 215 mV inside
+triode at full scale there. Attempt 8 puts every source 71 mV or more into
+saturation and meets every corner within 1.5%, but the ``h1loop`` deck can
+no longer time a step with it. Two leads are open. The sources' and tails'
+own nodes still start from zero in the deck, and the wider sources and
+switches take longer to charge them (bit 5's source node about 250 ps with
+6-fin units, against 100 ps on main). The h1 step that the deck reads from its
+sweep is also smaller (60.2 mV against 65.0 mV at ss_hot), although the bias
+deck finds the tap at its target, and the deck sets its input levels from
+that figure.
