@@ -87,9 +87,12 @@ foreach code 0 8 15 16 24 31 32 40 47 48 56 63
   end
   op
 
-  * unit sources of the three DACs against their own saturation voltage
+  * Unit sources of the three DACs against their own saturation voltage. A
+  * source whose vdssat cannot be read counts as -1 V, so a renamed device
+  * fails the row instead of dropping out of it.
   foreach dac h1 h2 off
     foreach bit 0 1 2 3 4 5
+      let margin = -1
       let margin = v(x{$dac}.src$bit) - @n.x{$dac}.ns{$bit}[vdssat]
       if margin < margin_min
         let margin_min = margin
@@ -212,6 +215,7 @@ foreach vin -0.3 -0.15 0 0.15 0.3
     let tap_pos = tap
   end
   foreach bit 0 1 2 3 4 5
+    let margin = -1
     let margin = v(xh1.src$bit) - v(h1_gnd) - @n.xh1.ns{$bit}[vdssat]
     if margin < swept_min
       let swept_min = margin
