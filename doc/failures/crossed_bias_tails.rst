@@ -423,7 +423,10 @@ every line is within 0.01 mV at tt, ff_cold and ff_hot_low_rc12 and within
 0.5 mV at ss_hot_rc08, except the tap line there (1.3 mV, 0.03 mV after
 20 ns), whose sources in triode give its loop little gain. The ``h1loop``
 deck starts from its ``uic`` point at ss_hot and ss_cold and times both
-paths. Kept, because every locked corner and five of the six crossings now
+paths. The offset bench (``signoff sim``, ss_hot, seeds 1 to 8) left a
+residual of 6.05 mV against 12 mV, seed 1's even error slicer with the taps
+at mid code (4.27 mV on attempt 4). It was not run at the other corners.
+Kept, because every locked corner and five of the six crossings now
 pass with the h1 loop as on main.
 
 Attempt 8: unit sources at 4 fins and slvt steering pairs
