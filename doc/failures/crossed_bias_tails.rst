@@ -468,7 +468,9 @@ bias cells and every decode node of the DACs started at its operating point
 the miss stays, and with the measurement moved two pattern periods later it
 moves to the other path (even to odd 65.3 ps, odd to even not toggling). We
 did not find the cause in this round. Not kept, because the h1 loop can no
-longer be timed.
+longer be timed. The slvt pairs would also have put
+super-low-threshold devices into a lane that is specified on low-threshold
+FinFETs, so the attempt could not have been kept as drawn in any case.
 
 The sizings tried on the way, all with the amplifiers of attempt 7, were run
 by ngspice on the ``bias`` deck at the eleven corners and, where named, on the
