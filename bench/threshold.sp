@@ -1,4 +1,4 @@
-* sevrx threshold: trimmed error-slicer switching point against +L and -L on one path
+* sevrx threshold: trimmed error-slicer switching point against +L and -L on the even path
 
 .param wires=1
 .param ui=83.33p
@@ -66,6 +66,13 @@ xpath in_p in_n ck_e vdd 0 q_h1 q_h1b d e
 + 0 0 0 0 0 vdd
 + te0 te1 te2 te3 te4 te5
 + vb_sum vb_tap vcm_ref vdd 0 rx_path
+
+* The odd path's thr_dac loads the same vcm_ref, as in the lane. In adapt
+* both paths take the same polarity and their L codes end within a code or
+* two of each other, so it follows the even path's code and polarity.
+xthr_odd lc0 lc1 lc2 lc3 lc4 lc5 lc6 pol vcm_ref th_odd_p th_odd_n vdd 0 thr_dac
+cthp_odd th_odd_p 0 {0.15f*cfac}
+cthn_odd th_odd_n 0 {0.15f*cfac}
 
 * h1 wires and demux inputs
 cqh1 q_h1 0 {2f*cfac}

@@ -139,3 +139,15 @@ def test_point_beyond_the_extended_tops_fails(tmp_path):
     assert figures["ramps_pos64"] == 3
     assert figures["threshold_pos64_mv"] == 999
     assert figures["error_threshold_err_mv"] == 999
+
+
+def test_both_thr_dacs_load_vcm_ref():
+    # the even path's own DAC comes from rx_path, the odd one sits on the bench
+    path = (ROOT / "spice" / "rx_path.sp").read_text()
+    assert re.search(r"^xthr lc0 lc1 lc2 lc3 lc4 lc5 lc6 pol vcm_ref th_p th_n vdd vss thr_dac$", path, re.M)
+    bench = [line.split() for line in DECK.read_text().splitlines() if re.match(r"^x\S+ .* thr_dac$", line)]
+    assert len(bench) == 1
+    odd = bench[0]
+    assert odd[1:9] == [f"lc{bit}" for bit in range(7)] + ["pol"]
+    assert odd[9] == "vcm_ref"
+    assert len(set(odd[10:12]) & {"th_p", "th_n"}) == 0
