@@ -69,6 +69,44 @@ Each of ``d_p`` and ``d_n`` carries 76 gate fins and each of ``out_p`` and
 ``out_n`` 96 drain fins, against 80 and 120 when every bit shared one 40-fin
 pair of each kind.
 
+Threshold DAC
+-------------
+
+``thr_dac`` gives the error slicer its threshold, ``th_p - th_n`` = ±code
+LSB, with an LSB of 0.00242 vdd (1.69 mV at tt). Each output is the meeting
+point of three conductances: the ladder, whose bits drive two half-weight
+resistors each from static gates, the lift to vdd and the tie. They take 0.31,
+0.28 and 0.41 of the output conductance, and the output resistance is
+3 kohm times rfac. Each output carries 40 fF times cfac, because on the 6 fF
+it had before, the clock's kickback made the threshold pair about 2% weaker
+than the input pair.
+
+The tie is driven by a follower inside the DAC rather than by ``vcm_ref``
+itself. The follower's feedback node is a replica of the half-code node at
+code 0, built from the same three conductances at four times the resistance,
+so the loop sets the tie wherever that node meets ``vcm_ref``. The half-code
+level of both outputs then follows ``vcm_ref`` fully, and ``vcm_ref`` carries
+only the follower's input gate, so neither path's DAC moves the other's level.
+The replica's share to vdd is 0.0045 heavier than the DAC's, which puts the
+level 0.0045 vdd (about 3 mV) under ``vcm_ref``. With its gates level with the
+summer output and 40 fF on them, the threshold pair is about 2.4% strong, and
+it gains about 0.5% a mV as its gates rise against the summer output.
+
+=================== ============================== ================================
+Part                Sizing                         Reason
+=================== ============================== ================================
+bias                50 kohm times rfac, 2-fin      about 8 uA at tt
+                    diode
+first stage         4-fin pair, 2-fin tail,        mirror in weak inversion, so
+                    16-fin pmos mirror             its gate sits near the output
+                                                   stage's drain voltage
+output stage        64-fin pmos, 4-fin sink        sink twice the tail, above the
+                                                   6 uA that the ties can draw
+compensation        30 fF Miller, 50 fF on the tie
+replica             29.5, 27.1 and 80.2 kohm       tie, vdd and vss shares at four
+                    times rfac                     times the DAC's resistance
+=================== ============================== ================================
+
 Cells
 -----
 
@@ -97,8 +135,8 @@ sr_latch     s_b r_b q_h1 q_h1b q qb vdd vss                                    
                                                                                           both are high; q_h1/q_h1b drive the other path's h1
                                                                                           pair, q/qb the own h2 pair and the demux
 thr_dac      c0 c1 c2 c3 c4 c5 c6 pol vcm_ref th_p th_n vdd vss                           th_p - th_n = +code LSB with pol low, -code LSB with
-                                                                                          pol high, centred on 0.41 vcm_ref + 0.44 vdd, which
-                                                                                          is 0.74 vdd at tt, near the summer output
+                                                                                          pol high, centred 0.0045 vdd under vcm_ref;
+                                                                                          vcm_ref drives one gate (see Threshold DAC above)
 clkbuf       cki_p cki_n ck_e ck_o vdd vss                                                inverter chains from the bench clock legs, weakly
                                                                                           cross-coupled at the end
 div2         ck rst q qb vdd vss                                                          TSPC divide by 2, reset on rst

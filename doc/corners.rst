@@ -270,9 +270,9 @@ CTLE tail against its target    -4.2%    -4.3%    2.4%     7.7%     -0.7%    1.3
 h1 tap at full scale            -7.1%    -10.4%   0.4%     6.4%     -2.4%    0.7%
 taps at code 0                  -5.4%    -8.4%    1.4%     6.9%     -1.4%    1.0%
 summer common mode less vcm_ref 0.6 mV   3.7 mV   1.2 mV   0.8 mV   0.8 mV   0.3 mV
-error threshold against L x LSB 3.67 mV  4.92 mV  0.87 mV  4.71 mV  2.06 mV  1.56 mV  at most 5 mV
-threshold pair against step     -2.5%    -3.6%    +0.0%    +4.0%    -1.1%    +0.8%
-mean of the ±64 points          -1.1 mV  -1.3 mV  -0.7 mV  -0.6 mV  -0.9 mV  -0.7 mV
+error threshold against L x LSB 1.42 mV  2.60 mV  1.44 mV  2.02 mV  1.40 mV  1.24 mV  at most 5 mV
+threshold pair against step     +0.1%    -1.2%    +0.5%    +1.4%    +0.3%    +0.5%
+mean of the ±64 points          -1.1 mV  -1.4 mV  -0.9 mV  -0.6 mV  -1.1 mV  -0.7 mV
 level LSB of ``thr_dac``        1.594 mV 1.590 mV 1.598 mV 1.603 mV 1.681 mV 1.687 mV
 =============================== ======== ======== ======== ======== ======== ======== ==============
 
@@ -290,11 +290,18 @@ The error threshold was first mended with the ``thr_dac`` level at
 13.9 mV below ``vcm_ref`` at the slow crossings. The per-bit tap DAC then
 brought the summer output to within 4 mV of ``vcm_ref`` everywhere, and the
 level went back to 0.41 vcm_ref + 0.44 vdd, which balances ss_hot_rc08 against
-ff_hot_low_rc12. The table gives that circuit (commit e4442a8) on the
-threshold bench of commit 770be0b. Every crossing is within 5 mV, the two at
-0.665 V with passives at 0.8 and 1.2 by 0.1 and 0.3 mV only, where the
-threshold pair is 3.6% weak and 4.0% strong. The locked corners give 0.90 to
+ff_hot_low_rc12. That circuit (commit e4442a8) on the threshold bench of
+commit 770be0b met every crossing, but the two at 0.665 V with passives at 0.8
+and 1.2 by 0.1 and 0.3 mV only (4.92 and 4.71 mV), where the threshold pair
+was 3.6% weak and 4.0% strong. The locked corners give 0.90 to
 1.19 mV (``doc/failures/error_threshold.rst``).
+
+The threshold rows of the table are now from the ``thr_dac`` of commit
+71bf328 on the bench that loads ``vcm_ref`` with both paths' DACs. Its
+outputs carry 40 fF, and a follower holds its level 0.0045 vdd under
+``vcm_ref``, so the level follows ``vcm_ref`` fully and ``vcm_ref`` carries
+one gate. The worst crossing is ss_hot_rc08 at 2.60 mV, 7 ramp steps inside
+5 mV.
 
 Bit model
 ~~~~~~~~~

@@ -281,7 +281,8 @@ with a CTLE and a summer with its three tap DACs, and steps the h1 tap through
 codes 0 to 56 in steps of 8 and 63.
 
 The threshold bench drives one path's summer input from the bench with the
-clock running and the lane's own ``thr_dac``. It first trims the error slicer
+clock running and the lane's own ``thr_dac``, with the other path's
+``thr_dac`` on the same ``vcm_ref`` as in the lane. It first trims the error slicer
 as the logic does, with cal asserted, and then ramps the summer output slowly
 across +L and -L at codes 40 and 64 in steps of 0.33 mV a clock. Near its
 switching point the slicer remembers its last decision and alternates on a
@@ -297,13 +298,17 @@ CTLE tail against its target                    +0.4%    -0.3%    -1.7%    +1.7%
 summer main tail against its target             +0.3%    -0.3%    -1.2%    +1.2%
 summer common mode less vcm_ref                 +0.4 mV  +0.7 mV  +0.1 mV  +0.4 mV
 bias cell supply current (iref excluded)        366 uA   299 uA   295 uA   468 uA
-error-slicer switching point against L x LSB    0.90 mV  1.15 mV  1.13 mV  1.19 mV  at most 5 mV
+error-slicer switching point against L x LSB    1.31 mV  1.14 mV  0.94 mV  1.20 mV  at most 5 mV
 error trim found at the cal zero                32       32       32       32
 trimmed switching point at level 0              -0.25 mV -0.25 mV -0.24 mV -0.26 mV
-mean of the +L and -L points, code 64           -0.72 mV -0.74 mV -0.68 mV -0.69 mV
-threshold pair against L x LSB, code 64         -0.1%    +0.4%    -0.4%    -0.4%
+mean of the +L and -L points, code 64           -0.88 mV -0.74 mV -0.70 mV -0.69 mV
+threshold pair against L x LSB, code 64         +0.4%    +0.4%    +0.2%    +0.5%
 level LSB of ``thr_dac``                        1.685 mV 1.598 mV 1.601 mV 1.769 mV
 =============================================== ======== ======== ======== ======== ==============
+
+The threshold rows come from ``signoff sim`` of the threshold bench on the
+schematics of commit 71bf328, whose ``thr_dac`` holds its level 0.0045 vdd
+under ``vcm_ref`` through a follower (``doc/failures/error_threshold.rst``).
 
 Slicer offset after trim
 ------------------------

@@ -247,3 +247,174 @@ level, which moves alike at every corner with the same vdd, and we did not
 find its cause. A DAC whose level follows the summer output's own common mode
 would remove the part that the tap and summer tails leave at the slow
 crossings, where the tap line still runs 7 to 10% low.
+
+Both paths on vcm_ref
+---------------------
+
+The bench had one ``rx_path`` and so one ``thr_dac`` on ``vcm_ref``, while the
+lane has two. Each DAC's ties drew current from ``vcm_ref`` in proportion to
+the distance between its half-code level and ``vcm_ref``, and the replica's
+output resistance turned that current into a shift of ``vcm_ref`` that the
+other path's level followed by 0.41. The second DAC raised ``vcm_ref`` by
+1.44 mV at ff_hot_low_rc12 and lowered it by 0.68 mV at ss_hot_rc08
+(DC runs of the bias cell with one and with two DACs, the DAC of commit
+383fa35). The bench now carries the odd path's ``thr_dac`` as well. It takes
+the even path's code and polarity, because in adapt both paths share the
+polarity and their L codes end within a code or two of each other, and its
+load on ``vcm_ref`` does not depend on either (below). With the DAC of commit
+383fa35 the second DAC left the worst points where they were, 4.92 mV at
+ss_hot_rc08 and 4.71 mV at ff_hot_low_rc12, because a shift of 0.3 mV does not
+move the sample at which a ramp of 0.33 mV steps turns over. Both rows were
+still closer to 5 mV than one ramp step.
+
+Three changes to ``thr_dac`` followed.
+
+Decoupling. The outputs had 6 fF on 3 kohm. With 40 fF (uncommitted
+netlist, ``signoff sim`` at the two corners, as for the follower below) the
+threshold pair's gain at code 64 rose by 1.9% at ss_hot_rc08 and by 2.3% at ff_hot_low_rc12,
+so the clock's kickback on the small capacitors had weakened the threshold
+pair by about 2% at both corners. The spread between the two corners stayed
+where it was (from -1.7% to +6.3%), and ff_hot_low_rc12 missed at 7.05 mV.
+
+A follower for the ties. The ties now hang on a node that a two-stage
+follower inside the DAC drives, and ``vcm_ref`` carries only the follower's
+input gate. Without the DAC's own current pulling ``vcm_ref`` toward its
+level, the level fell by 1.4 mV at ff_hot_low_rc12 and rose by 0.5 mV at
+ss_hot_rc08, and the gains moved to -1.3% and +5.6%.
+
+The level follows ``vcm_ref`` fully. The follower's feedback node is a replica
+of the half-code node at code 0, made of the tie, lift and ladder conductances
+at four times the resistance, so the loop sets the tie where that node meets
+``vcm_ref``. The two corners that set the spread share a vdd of 0.665 V, but
+``vcm_ref`` is 0.750 vdd at ss_hot_rc08 and 0.722 vdd at ff_hot_low_rc12. The
+summer output follows ``vcm_ref``, and a level of 0.41 vcm_ref + 0.44 vdd
+followed only 0.41 of that difference, so with the follower the gates sat
+8.6 mV under the summer output at ss_hot_rc08 and 7.4 mV above it at
+ff_hot_low_rc12 (bench operating point). This is what the earlier section
+could not explain. The pair gains about 0.48% a mV that its gates rise against
+the summer output (5.62% to 1.42% at ff_hot_low_rc12 for 8.7 mV), and with
+its gates level with the summer output and 40 fF on them it is about 2.4%
+strong. The replica's vdd share is therefore 0.0045 heavier than the DAC's,
+which sets the level 0.0045 vdd (about 3 mV) under ``vcm_ref``.
+
+The LSB and the 3 kohm output resistance are unchanged. The half-code level
+moves from 0.41 vcm_ref + 0.44 vdd to vcm_ref - 0.0045 vdd, and the
+characterisation of the model simulates the DAC itself, so it follows. The
+follower and its replica draw about 38 uA at tt, and the lane's two DACs add
+about 0.004 pJ a bit. A DAC now draws 88 uA at tt and 116 uA at ff_cold,
+against 50 and 66 uA before (DC runs of the bias cell and two DACs).
+
+The gates now sit between 1.4 and 8.0 mV under the summer output at the
+eleven corners (bench operating point). A summer common mode that moves
+against ``vcm_ref`` moves the threshold error at code 64 by about 0.5 mV for
+each mV, so a change of a few mV in the tap or bias cells will show in this
+row.
+
+One path's code or polarity against the other's threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A DC run of the bias cell with two DACs on ``vcm_ref``, one at code 64 and
+pol low, moves the first DAC to code 0 and then to pol high, and prints the
+second DAC's threshold and its common mode. This is a scratch deck, not a
+project bench.
+
+The first four columns are the change in the second DAC's threshold and in
+its common mode when the first DAC goes from code 64 to code 0 and from pol
+low to pol high. The last two are what the first DAC's presence adds to
+``vcm_ref`` and to the second DAC's level, against a run without it. Every
+figure is from the schematic. The runs at ss_cold and ss_cold_rc08 did not
+converge with the tolerance tightened to 1e-4 and are left out.
+
+================ ======== ======== ======== ======== ========== ==========
+Corner           th, code th, pol  cm, code cm, pol  vcm_ref    level
+================ ======== ======== ======== ======== ========== ==========
+commit 383fa35
+tt               -0.00 uV -0.00 uV -5.22 uV 0.00 uV  +0.138 mV  +0.056 mV
+ss_hot_rc08      -0.01 uV -0.00 uV -8.56 uV -0.00 uV -0.681 mV  -0.278 mV
+ff_hot_low_rc12  -0.00 uV -0.00 uV -3.91 uV -0.00 uV +1.439 mV  +0.587 mV
+ff_cold_rc12     -0.00 uV 0.00 uV  -3.63 uV 0.00 uV  +0.871 mV  +0.355 mV
+commit 71bf328
+tt               0.00 uV  -0.00 uV 0.00 uV  0.00 uV  -0.000 mV  -0.000 mV
+ss_hot           -0.00 uV 0.00 uV  0.00 uV  0.00 uV  -0.000 mV  0.000 mV
+ff_cold          0.00 uV  0.00 uV  0.00 uV  -0.00 uV 0.000 mV   0.000 mV
+ss_hot_rc08      -0.00 uV -0.00 uV -0.00 uV -0.00 uV -0.000 mV  0.000 mV
+ff_hot_low_rc08  0.00 uV  0.00 uV  0.00 uV  0.00 uV  -0.000 mV  -0.000 mV
+ff_hot_low_rc12  -0.00 uV -0.00 uV -0.00 uV -0.00 uV -0.000 mV  -0.000 mV
+tt_rc08          -0.00 uV -0.00 uV -0.00 uV -0.00 uV -0.000 mV  0.000 mV
+tt_rc12          0.00 uV  -0.00 uV -0.00 uV 0.00 uV  -0.000 mV  -0.000 mV
+ff_cold_rc12     0.00 uV  -0.00 uV 0.00 uV  -0.00 uV 0.000 mV   -0.000 mV
+================ ======== ======== ======== ======== ========== ==========
+
+With the follower every entry is under 0.005 uV, the resolution of the
+print. Before it, the DAC's code moved the other path's common mode by 4 to
+9 uV and its threshold by under 0.01 uV, because the ladder keeps the sum of
+its outputs nearly constant. The coupling that mattered was the presence of
+the other DAC, up to 0.59 mV on the level at ff_hot_low_rc12.
+
+Settling after a polarity change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic drops the words of the first 3 core cycles of each vote window,
+96 UI or 8 ns, and the bit model that sets that count gives the codes 32 UI
+(2.67 ns) from the logic to the slicers. A transient of the DAC with the even
+error slicer clocked on its outputs, the bias cell and a second DAC on
+``vcm_ref``, flipped pol at code 127 and read ``th_p - th_n`` 2 ps
+before each slicer clock (scratch deck, schematic of commit 71bf328).
+
+================ ========== =============== ===============
+Corner           step       within 0.1 mV   within 10 uV
+================ ========== =============== ===============
+tt               -429.8 mV  0.96 ns         1.30 ns
+ss_hot           -407.7 mV  1.47 ns         1.97 ns
+ss_cold          -408.2 mV  1.47 ns         1.97 ns
+ff_cold          -451.5 mV  0.63 ns         0.79 ns
+ss_cold_rc08     -407.0 mV  0.63 ns         0.97 ns
+ss_hot_rc08      -406.4 mV  0.64 ns         0.97 ns
+ff_hot_low_rc08  -407.9 mV  0.63 ns         0.79 ns
+ff_hot_low_rc12  -408.8 mV  1.46 ns         1.80 ns
+tt_rc08          -429.2 mV  0.63 ns         0.96 ns
+tt_rc12          -430.2 mV  1.46 ns         1.96 ns
+ff_cold_rc12     -452.4 mV  1.46 ns         1.96 ns
+================ ========== =============== ===============
+
+The times are those of the last clock whose reading lay further out, so
+they are quantised to the 167 ps clock period. At code 127, the largest step,
+the threshold is within 0.1 mV after at most 1.47 ns and within 10 uV after
+at most 1.97 ns, inside the 2.67 ns that the bit model allows and well inside
+the 8 ns of dropped words.
+
+Results
+~~~~~~~
+
+Every figure comes from ``signoff sim`` of the threshold bench on the
+schematics. The first column is the DAC of commit e4442a8 on the bench with
+one DAC (from the section above), the second the same DAC with both DACs on
+``vcm_ref`` (bench of this change), and the last the new DAC, commit 71bf328.
+A ramp step is the bench's own step at that corner, and the margin is
+5 mV less the worst point, in ramp steps.
+
+================ ========== ========== ========== ======= ======= =========
+Corner           e4442a8,   383fa35,   71bf328    pair    step    margin,
+                 one DAC    two DACs                              steps
+================ ========== ========== ========== ======= ======= =========
+tt               0.90 mV               1.31 mV    +0.40%  0.34 mV 10.8
+ss_hot           1.15 mV               1.14 mV    +0.39%  0.33 mV 11.6
+ss_cold          1.13 mV               0.94 mV    +0.24%  0.34 mV 12.1
+ff_cold          1.19 mV               1.20 mV    +0.45%  0.34 mV 11.3
+ss_cold_rc08     3.67 mV               1.42 mV    +0.09%  0.33 mV 10.7
+ss_hot_rc08      4.92 mV    4.92 mV    2.60 mV    -1.19%  0.34 mV 7.0
+ff_hot_low_rc08  0.87 mV               1.44 mV    +0.51%  0.34 mV 10.5
+ff_hot_low_rc12  4.71 mV    4.71 mV    2.02 mV    +1.42%  0.33 mV 9.0
+tt_rc08          2.06 mV               1.40 mV    +0.31%  0.34 mV 10.8
+tt_rc12          1.56 mV               1.24 mV    +0.51%  0.33 mV 11.3
+ff_cold_rc12                           1.33 mV    +0.75%  0.32 mV 11.4
+================ ========== ========== ========== ======= ======= =========
+
+The pair's gain is taken at code 64. The runs at ss_hot_rc08 and
+ff_hot_low_rc12 in the last column were made on the uncommitted schematic
+that became commit 71bf328, with the same netlist. Every
+corner now meets 5 mV by at least 7 ramp steps. The worst point at each
+corner is now set as much by the slicer's offset at ±L (-0.5 to -1.4 mV,
+from the mean of the two points at code 64) as by the pair's gain, whose
+spread over the eleven corners fell from 7.6% to 2.6%. The lane was not
+rerun with the new DAC, and the model was not characterised again.
