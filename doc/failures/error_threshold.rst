@@ -280,7 +280,11 @@ A follower for the ties. The ties now hang on a node that a two-stage
 follower inside the DAC drives, and ``vcm_ref`` carries only the follower's
 input gate. Without the DAC's own current pulling ``vcm_ref`` toward its
 level, the level fell by 1.4 mV at ff_hot_low_rc12 and rose by 0.5 mV at
-ss_hot_rc08, and the gains moved to -1.3% and +5.6%.
+ss_hot_rc08, and the gains moved to -1.3% and +5.6%. A scratch transient of
+the final DAC with a 2 mV step on an ideal ``vcm_ref`` showed no overshoot on
+the tie at ff_cold, ss_hot_rc08 and ff_hot_low_rc12. The follower's offset,
+the replica node less ``vcm_ref``, lies between -0.55 and +1.42 mV over the
+eleven corners (DC runs), largest at ff_hot_low_rc12.
 
 The level follows ``vcm_ref`` fully. The follower's feedback node is a replica
 of the half-code node at code 0, made of the tie, lift and ladder conductances
