@@ -359,3 +359,48 @@ numbered on from the last round.
      - low
      - The case requires O changes of one code, alone in their window and at its end, and a trim search between O steps more than a window apart (``doc/failures/assist_second_run.rst``).
      - ``assist_window`` in the logic bench; ``tests/test_logic_bench.py`` (a pause with and without a search between, a step off a window's end)
+
+Review of the release
+---------------------
+
+The release was checked by rerunning the lane and the offset bench at ss_hot
+on victim, aggressor and mismatch seeds that no bench uses, and the parts
+changed since the last review were read again with two short DC runs of
+single cells: the per-bit tap DAC and its replica, the ``thr_dac`` level, the
+offset and threshold benches, and the crossings. Its findings are numbered on
+from the last round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - A forced h1, h2 or L reached the lane during the trims, because the path loop applied a force on every cycle and cal gated only the termination. With h1 forced to +30 on both paths the cross-coupled h1 pairs latched the data slicers into alternating decisions at zero input, and the trims ended at 25 and 39 instead of 32. A forced L of 56 was absorbed into the error trims, which ended at code 3 (``doc/failures/forced_codes_in_cal.rst``).
+     - medium
+     - While cal is high the h1, h2 and L codes at the lane's pins are zero, forced ones included, and a force applies from adapt onward. O and its assist are unchanged, and the twin follows the RTL.
+     - Logic bench cases ``forced_h1_trims``, ``forced_h2_trims`` and ``forced_level_trims`` (every trim within one code of the unforced run; all three fail on the old RTL); the proof ``cal_codes``
+   * - 52
+     - The tap DAC's unit sources work below their saturation voltage. At ss_hot_rc08 the sources of the h1 tap at full scale sit 167 mV under the ``vdssat`` of the kit's card, the tap current follows the summer output over a ±0.3 V summer input by 4.4%, and the step at each carry of the code is 2.4 LSB, where a straight DAC gives 1.
+     - medium
+     - Not fixed. With low-threshold devices, lower source density stops helping near -6 mV of margin at ss_hot_rc08, because the card's ``vdssat`` stays near 0.11 V at 100 C. Four-fin units with slvt pairs kept 71 mV at every corner but stopped the h1 loop from toggling on its deck, and slvt devices lie outside the lane's low-threshold devices (``doc/failures/crossed_bias_tails.rst``, attempt 8).
+     - Our row ``tap_source_margin`` (at least 50 mV at every corner), pending in ``signoff/pending``; the ``bias`` bench's input spread and carry steps
+   * - 53
+     - The single-stage replica amplifiers left up to 13 mV of offset on the tap line at the slow crossings and the CTLE line 7.7% high at ff_hot_low_rc12, so the worst tail missed 5% at three crossings.
+     - medium
+     - A second gain stage in the CTLE, summer and tap replica amplifiers (attempt 7). Every tail of the CTLE and summer is within 1.5% at the eleven corners, and the worst tail misses only at ss_hot_rc08 (6.8%), where the tap sources of finding 52 are in triode. The h1 loop at ss_hot with the wires doubled moved from 78.11 to 77.93 ps.
+     - ``bias_tails`` at the locked corners; our row ``crossed_bias_tails``, pending at ss_hot_rc08; ``make crossed``
+   * - 54
+     - The threshold bench loaded ``vcm_ref`` with one ``thr_dac``, while the lane has two. At ff_hot_low_rc12 the second lifted ``vcm_ref`` by 1.4 mV and the threshold by about 0.3 mV on a row met by 0.29 mV, and the threshold nodes sat on 3 kohm and 6 fF, where the clock's kickback made the threshold pair about 2% weak.
+     - high
+     - The bench carries both paths' ``thr_dac`` on one ``vcm_ref``. Each ``thr_dac`` drives its ties from a follower of ``vcm_ref`` through a replica of its half-code node, so ``vcm_ref`` carries only a gate and one path's code no longer moves the other's level, and its outputs carry 40 fF. The level follows ``vcm_ref`` fully, 0.0045 vdd under it (``doc/failures/error_threshold.rst``).
+     - ``error_threshold`` at the locked corners and in ``make crossed``, every corner by at least seven ramp steps on the cells of the threshold bench
+   * - 55
+     - The crossings were judged on old circuits. Their tables predated the triode CTLE, the replica attempts and the per-bit tap DAC, and the lane, the model and the h1 loop had not run at the crossings since. The lane, model and offset benches ran there under other names, so no row judged them.
+     - medium
+     - The lane, model and offset commands accept the crossings' names, and ``make crossed`` runs every bench at the six crossings and ff_cold_rc12 side by side and relays signoff's own verdict on each row. The offset bench also runs at ff_hot_low_rc12 over seeds 9 to 40.
+     - ``make crossed`` (``doc/corners.rst``, with the commit that made its table); ``make offset_seeds OFFSET_CORNER=ff_hot_low_rc12`` (``doc/offset.rst``)
