@@ -83,9 +83,11 @@ one's drain voltage over its BSIM-CMG saturation voltage (``vdssat``) at
 twelve codes of h1. At one fin a unit the sources keep 50 mV of it only at
 ff_cold, ff_cold_rc12, ff_hot_low_rc12 and tt_rc12 (27 mV at tt, -215 mV at
 ss_hot_rc08), so the full-scale tap runs 6.8% low at ss_hot_rc08 and follows
-the summer output. Four fins a unit with slvt pairs fix both, but not yet
-together with the h1 loop (see the failure note on CML tails at the crossed
-corners, attempt 8).
+the summer output. Four fins a unit with slvt pairs fixed both on the bias
+bench, but the h1 loop deck stopped toggling with them, and slvt devices lie
+outside the lane's low-threshold devices (see the failure note on CML tails
+at the crossed corners, attempt 8). The margin is our row
+``tap_source_margin``, which stands in ``signoff/pending``.
 
 Threshold DAC
 -------------
