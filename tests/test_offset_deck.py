@@ -122,3 +122,35 @@ def test_lane_deck_rests_the_pad_and_holds_the_tap_data():
     for source in ("Vh1p_e h1p_e 0 0.7000", "Vh1n_e h1n_e 0 0.0000", "Vh2p_o h2p_o 0 0.0000",
                    "Vh2n_o h2n_o 0 0.7000", "Vcal cal 0 0.7"):
         assert source in text
+
+
+SEED_DECK = "* seed\n.include header\nV1 a 0 1\n.option rshunt=1e9 klu\n.save v(a) v(b)\n.end\n"
+
+
+def test_sparse_nodeset_runs_the_deck_on_sparse_with_every_node(monkeypatch):
+    seen = {}
+
+    def operating_point(corner, text, stem):
+        seen.update(text=text, stem=stem)
+        return [".nodeset v(a)=1"]
+
+    monkeypatch.setattr(deck, "operating_point", operating_point)
+    assert deck.sparse_nodeset(None, SEED_DECK, "seed_op") == [".nodeset v(a)=1"]
+    assert seen["stem"] == "seed_op"
+    lines = seen["text"].splitlines()
+    assert ".option rshunt=1e9" in lines and not any("klu" in line for line in lines)
+    assert not any(line.startswith(".save") for line in lines)
+    assert lines[-3:] == [".control", ".endc", ".end"] and lines.count(".end") == 1
+
+
+@pytest.mark.parametrize("text", [SEED_DECK.replace(" klu", ""), SEED_DECK.removesuffix(".end\n"),
+                                  SEED_DECK.replace(".end\n", ".option rshunt=1e9 klu\n.end\n")])
+def test_sparse_nodeset_needs_one_klu_line_and_an_end(text):
+    with pytest.raises(OffsetError):
+        deck.sparse_nodeset(None, text, "seed_op")
+
+
+def test_nodeset_goes_ahead_of_the_end():
+    text = deck.with_nodeset(SEED_DECK, [".nodeset v(a)=1", ".nodeset v(b)=0.5"])
+    assert text.endswith(".save v(a) v(b)\n.nodeset v(a)=1\n.nodeset v(b)=0.5\n.end\n")
+    assert text.count(".end") == 1

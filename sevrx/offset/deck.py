@@ -4,7 +4,7 @@ from sevrx.offset import OffsetError
 from sevrx.offset.mismatch import mismatched_copy, path_text, subcircuits
 from sevrx.sim.codes import CODE_FIELDS, pin_levels
 from sevrx.sim.constants import PATHS, SKEW, TRIM_CENTRE, UI
-from sevrx.sim.deck import clock_points
+from sevrx.sim.deck import SimError, clock_points, operating_point
 
 TAP_MID = 32
 SLICERS = ("data", "error")
@@ -104,8 +104,28 @@ def lane_deck(corner, seed, netlist, rx_path, t_clock, t_stop, save):
         lines.append(f"Cn{node} {node} 0 {{{size}f*cfac}}")
     for node in ("d_e", "e_e", "d_o", "e_o"):
         lines.append(f"Cload{node} {node} 0 {{1.15f*cfac}}")
-    lines += [".option rshunt=1e9 klu", ".save " + " ".join(save), ".end"]
+    lines += [KLU, ".save " + " ".join(save), ".end"]
     return "\n".join(lines) + "\n", devices
+
+
+KLU = ".option rshunt=1e9 klu"
+SPARSE = ".option rshunt=1e9"
+
+
+def sparse_nodeset(corner, text, stem):
+    """.nodeset lines for a seed's deck from Sparse's operating point of the same deck, every node printed."""
+    if text.count(KLU) != 1 or not text.endswith("\n.end\n"):
+        raise OffsetError(f"the {stem} deck needs one KLU option line and a closing .end")
+    lines = [SPARSE if line == KLU else line for line in text.splitlines()[:-1] if not line.startswith(".save")]
+    try:
+        return operating_point(corner, "\n".join(lines + [".control", ".endc", ".end"]) + "\n", stem)
+    except SimError as error:
+        raise OffsetError(str(error)) from None
+
+
+def with_nodeset(text, nodeset):
+    """A seed's deck with the nodeset lines ahead of its closing .end."""
+    return text.removesuffix(".end\n") + "\n".join(nodeset) + "\n.end\n"
 
 
 def slicer_deck(corner, t_clock, t_stop):

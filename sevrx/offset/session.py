@@ -5,7 +5,8 @@ import subprocess
 from dataclasses import dataclass
 
 from sevrx.offset import OffsetError
-from sevrx.offset.deck import PERIOD, SLICERS, TAP_INPUTS, initial_codes, input_levels, lane_deck, slicer_deck
+from sevrx.offset.deck import (PERIOD, SLICERS, TAP_INPUTS, initial_codes, input_levels, lane_deck, slicer_deck,
+                               sparse_nodeset, with_nodeset)
 from sevrx.sim.codes import CODE_FIELDS, pin_levels
 from sevrx.sim.constants import CLOCK_EDGE, PATHS, SKEW, STEP, TRIM_CENTRE, UI
 from sevrx.sim.deck import spice_init
@@ -167,9 +168,21 @@ class Lane:
                      "o": self.t_clock + UI + SKEW + 0.5 * CLOCK_EDGE + INSERTION}
         try:
             self.session.run_to(FIRST_STOP, self.t_stop)
-        except OffsetError:
+        except OffsetError as error:
             self.session.close()
-            raise
+            if "operating point" not in str(error):
+                raise
+
+            # KLU's operating point failed on seed 8 at ff_cold_rc12 where
+            # Sparse's converges by gmin stepping, so such a seed starts again
+            # from Sparse's solution as a nodeset.
+            (corner.folder / deck).write_text(with_nodeset(text, sparse_nodeset(corner, text, f"offset_seed{seed}_op")))
+            self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
+            try:
+                self.session.run_to(FIRST_STOP, self.t_stop)
+            except OffsetError:
+                self.session.close()
+                raise
 
     def set(self, path, name, code):
         if self.codes[path][name] == code:
