@@ -26,31 +26,32 @@ The h1 tap of each summer is driven by the other path's latch and the h2 tap by 
 
 ## Results
 
-Every figure here comes from one run, `signoff run signoff/sevrx.toml --release` on commit 672048d. Its last line is `SIGNOFF PASS sevrx: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 34 of 34, faults 4 of 4). It is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+Every figure here comes from one run, the `signoff run signoff/sevrx.toml` that `.ci/run` made on a clean clone of commit 04875d2. Its last line is `SIGNOFF OPEN sevrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The spec check passed 34 of 35 rows, and the one row that failed, our own `tap_source_margin`, stands in `signoff/pending`. The faults check caught 4 of 4. The run is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, data and error slicers (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 127 | 127 | 127 | 127 | at least 127 |
-| Eye height at the slicer input (lane) | 196 mV | 165 mV | 193 mV | 199 mV | at least 40 mVppd at ss |
-| Eye height with the summers' wire loads doubled (lane_wires2x) | | 165 mV | 192 mV | | stretch, 40 mVppd |
-| Energy per bit, clock buffers, demux and iref included (lane) | 0.577 pJ | 0.436 pJ | 0.431 pJ | 0.795 pJ | at most 1.2 pJ at tt |
-| Model against lane on eye height, same bits and codes (lane) | 10.4% | 8.3% | 6.5% | 10.5% | at most 20% |
-| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 141 mV | 109 mV | 156 mV | 146 mV | at least 30 mVppd |
+| Eye height at the slicer input (lane) | 197 mV | 165 mV | 198 mV | 197 mV | at least 40 mVppd at ss |
+| Eye height with the summers' wire loads doubled (lane_wires2x) | | 164 mV | 195 mV | | stretch, 40 mVppd |
+| Energy per bit, clock buffers, demux and iref included (lane) | 0.583 pJ | 0.445 pJ | 0.443 pJ | 0.793 pJ | at most 1.2 pJ at tt |
+| Model against lane on eye height, same bits and codes (lane) | 12.4% | 7.3% | 6.2% | 10.4% | at most 20% |
+| Eye height at 1e-12, worse path, both aggressors and the skew (model) | 140 mV | 110 mV | 159 mV | 144 mV | at least 30 mVppd |
 | Eye width at 1e-12 (model) | 0.77 UI | 0.71 UI | 0.81 UI | 0.77 UI | at least 0.2 UI |
-| Eye height at 1e-12 and 14 Gb/s (model) | 120 mV | 90 mV | 138 mV | 125 mV | stretch, 30 mVppd |
+| Eye height at 1e-12 and 14 Gb/s (model) | 120 mV | 90 mV | 142 mV | 123 mV | stretch, 30 mVppd |
 | Noise assumed, front end and slicer (model) | 3.2 mV rms | 3.8 mV rms | 2.9 mV rms | 3.1 mV rms | |
-| Training from reset, the logic's own sequence (model) | 5.6 us | 6.9 us | 5.6 us | 5.6 us | at most 200 us |
+| Training from reset, the logic's own sequence (model) | 6.9 us | 6.9 us | 5.6 us | 5.6 us | at most 200 us |
 | Input return loss, 10 MHz to 6 GHz (input) | 15.7 dB | 13.1 dB | 13.0 dB | 15.6 dB | at least 10 dB |
-| CTLE boost at 6 GHz over DC (ctle) | | 8.7 dB | 8.7 dB | | at least 6 dB at ss |
-| CTLE boost with every resistor and capacitor at 0.8 (ctle) | | 6.4 dB | 6.4 dB | | at least 6 dB |
-| h1 loop, clock edge to 90% of the step (h1loop) | | 70.1 ps | 64.1 ps | | at most 83 ps at ss |
-| h1 loop with the wire loads doubled (h1loop) | | 78.1 ps | 71.4 ps | | stretch, 83 ps |
-| Worst CML tail, h1 tap over its codes (bias) | 0.5% | 1.9% | 2.6% | 1.7% | at most 5% |
-| Error-slicer switching point against L x LSB (threshold) | 0.9 mV | 1.1 mV | 1.1 mV | 1.2 mV | at most 5 mV |
-| Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.3 mV | 4.3 mV | 5.5 mV | 7.7 mV | at most 12 mV |
+| CTLE boost at 6 GHz over DC (ctle) | | 8.6 dB | 8.7 dB | | at least 6 dB at ss |
+| CTLE boost with every resistor and capacitor at 0.8 (ctle) | | 6.1 dB | 6.1 dB | | at least 6 dB |
+| h1 loop, clock edge to 90% of the step (h1loop) | | 70.1 ps | 64.4 ps | | at most 83 ps at ss |
+| h1 loop with the wire loads doubled (h1loop) | | 77.9 ps | 71.7 ps | | stretch, 83 ps |
+| Worst CML tail, h1 tap over its codes (bias) | 0.5% | 0.8% | 0.6% | 0.5% | at most 5% |
+| Tap DAC unit sources over their saturation voltage (bias) | 27 mV | -30 mV | -0.6 mV | 59 mV | at least 50 mV, our row, pending |
+| Error-slicer switching point against L x LSB (threshold) | 1.3 mV | 1.4 mV | 0.9 mV | 1.2 mV | at most 5 mV |
+| Worst slicer offset after trim, 8 mismatch seeds (offset) | 6.1 mV | 4.2 mV | 7.7 mV | 7.1 mV | at most 12 mV |
 
-The logic bench passes 21 of 21 cases: 15 in Verilator around the bit model at tt, the clock-crossing check in Icarus and five SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`). What is still open stands in `signoff/pending`: the flow's CPU time and cell count against the plan, the CI's CPU time, and the bias tails at three of the six crossings of process and passives, which three recorded attempts did not bring within 5%. `doc/datasheet.rst` has the full tables, and `doc/corners.rst` and `doc/offset.rst` the crossings. The plots are in `doc/`:
+The logic bench passes 25 of 25 cases: 18 in Verilator around the bit model at tt, the clock-crossing check in Icarus and six SymbiYosys proofs of the training logic (`doc/proofs.rst`). Its reset test in Icarus leaves no output bit unknown. The C training code brings the lane up at all four characterisations and once on the RTL, and reports every failure case by name (9 of 9 cases, `doc/driver.rst`). The logic's OpenROAD flow routes with no violations and meets setup and hold at both libraries (`doc/flow.rst`). What is still open stands in `signoff/pending`: the flow's CPU time and cell count against the plan, the CI's CPU time, the bias tails at ss_hot_rc08 (6.8%), and the tap DAC's unit sources, which sit below their saturation voltage at the slow corners (`doc/failures/crossed_bias_tails.rst`). `doc/datasheet.rst` has the full tables, and `doc/corners.rst` and `doc/offset.rst` the crossings of process, supply, temperature and passives from `make crossed`. The plots are in `doc/`:
 
 | Plot | Shows | Source |
 |---|---|---|
