@@ -8,13 +8,15 @@ its own summer, h1 and h2 taps, offset DAC, data slicer and error slicer, and
 delivers 8-bit data and error words at 1.5 GHz. The logic widens them to 32
 bits at 375 MHz and trains every code.
 
-Every figure on this page comes from one run, ``signoff run
-signoff/sevrx.toml --release`` on commit 672048d, unless its section names
-another. That run simulates the schematics before layout (no extracted layout
-exists), with estimated wire loads, 0.15 fF on every local net and the source
-and drain junction areas of every device (``doc/corners.rst``). A lane figure
-is a transistor transient of 127 compared bits, with no device noise, and
-proves no error rate. A model figure is an estimate from the bit model, whose
+Every figure on this page comes from one run, the ``signoff run
+signoff/sevrx.toml`` of ``.ci/run`` on a clean clone of commit 04875d2, unless
+its section names another. That is CI's signoff run and not a release run,
+because a release run cannot pass while ``signoff/pending`` holds rows. It
+simulates the schematics before layout (no extracted layout exists), with
+estimated wire loads, 0.15 fF on every local net and the source and drain
+junction areas of every device (``doc/corners.rst``). A lane figure is a
+transistor transient of 127 compared bits, with no device noise, and proves
+no error rate. A model figure is an estimate from the bit model, whose
 parameters come from block simulations of the schematics at the same corner,
 with the noise in its table and 0.5 ps rms of random jitter at the sampling
 clock.
@@ -22,14 +24,24 @@ clock.
 Sign-off
 --------
 
-The release run on commit 672048d ended with the line ``SIGNOFF PASS sevrx:
-3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals``.
-Its spec check passed 34 of 34 rows, ``bias_tails`` among them, and its
-faults check caught 4 of 4 planted faults. No item failed. What stands
-open in ``signoff/pending`` is the flow's CPU time and cell count against the
-plan, the CPU time of CI, and our own row for the bias tails at three of the
-six crossings of ``bench/corners/crossed.toml``, which three recorded
-attempts did not bring within 5% and which the run does not judge.
+CI's signoff run on commit 04875d2 ended with the line ``SIGNOFF OPEN sevrx
+(not signed off): 2 passed; open: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals``, and ``.ci/run`` exited with 0. Its spec
+check passed 34 of 35 rows, ``bias_tails`` among them, and its faults check
+caught 4 of 4 planted faults. The one row that failed is our own
+``tap_source_margin`` (-29.6 mV at ss_hot against at least 50 mV, and under
+50 mV at tt and ss_cold as well). It stands in ``signoff/pending``, so the
+spec check is open and not failed. The run left these pending rows open:
+
+* ``flow``, the flow's CPU time and cell count against the plan,
+* ``ci_budget``, the CPU time of CI,
+* ``crossed_bias_tails``, our own row for the bias tails at ss_hot_rc08, the
+  one crossing of ``bench/corners/crossed.toml`` that attempt 7 did not bring
+  within 5%, which the run does not judge,
+* ``sevrx:spec:tap_source_margin``, the row that failed above.
+
+The whole of ``.ci/run`` took 61 minutes of wall time and 247 CPU minutes,
+user and system time together.
 
 Operating conditions
 --------------------
@@ -117,23 +129,23 @@ Figure (lane)                    tt        ss_hot    ss_cold   ff_cold   Limit
 ================================ ========= ========= ========= ========= =====================
 bit errors, data and error path  0         0         0         0         0
 bits compared                    127       127       127       127       at least 127
-error-slicer bits checked        68        70        69        68
-of them on the threshold's side  0         2         1         0
+error-slicer bits checked        69        69        68        68
+of them on the threshold's side  1         1         0         0
 latency, pad to word (bits)      26.0      26.2      26.1      25.9
-eye height at the slicer input   196 mV    165 mV    193 mV    199 mV    40 mVppd at ss
+eye height at the slicer input   197 mV    165 mV    198 mV    197 mV    40 mVppd at ss
 eye width at the slicer input    0.88 UI   0.87 UI   0.88 UI   0.89 UI
-model eye, same bits and codes   176 mV    151 mV    185 mV    179 mV
-model against transistors        10.4%     8.3%      6.5%      10.5%     at most 20%
-energy per bit, VDD              0.577 pJ  0.436 pJ  0.431 pJ  0.795 pJ  at most 1.2 pJ at tt
-summer output common mode        0.517 V   0.492 V   0.493 V   0.541 V
-h1 code, even / odd              11 / 9    17 / 15   9 / 8     10 / 8
-h2 code, even / odd              -3 / -3   -3 / -3   0 / -1    -4 / -4
-level code, even / odd           64 / 64   58 / 59   70 / 71   61 / 61
-offset code, even / odd          0 / 0     0 / 0     0 / 0     0 / 0
+model eye, same bits and codes   174 mV    153 mV    189 mV    177 mV
+model against transistors        12.4%     7.3%      6.2%      10.4%     at most 20%
+energy per bit, VDD              0.583 pJ  0.445 pJ  0.443 pJ  0.793 pJ  at most 1.2 pJ at tt
+summer output common mode        0.517 V   0.490 V   0.490 V   0.543 V
+h1 code, even / odd              11 / 10   17 / 15   10 / 8    10 / 8
+h2 code, even / odd              -3 / -3   -3 / -2   0 / -1    -4 / -4
+level code, even / odd           64 / 64   59 / 60   72 / 72   61 / 61
+offset code, even / odd          0 / 0     1 / 0     0 / 0     0 / 0
 trims, data and error            32        32        32        32
 sampling instant after launch    794 ps    798 ps    793 ps    791 ps
-clock insertion to the slicers   23.2 ps   30.2 ps   28.3 ps   18.9 ps
-CPU time of the bench            973 s     911 s     962 s     976 s
+clock insertion to the slicers   23.3 ps   30.2 ps   28.3 ps   18.9 ps
+CPU time of the bench            798 s     774 s     799 s     812 s
 ================================ ========= ========= ========= ========= =====================
 
 The eye height is the inner eye of the differential summer output, sampled at
@@ -157,7 +169,7 @@ measured on its own by the threshold bench below.
 
 Slicer inputs at tt and at ss_hot, the slow corner with the smaller eye, drawn
 by ``python3 -m sevrx.plot_eye`` and ``make eye_ss_hot`` from the lane run
-folders of the same run (schematic, 127 bits compared).
+folders of CI's signoff run on 04875d2 (schematic, 127 bits compared).
 
 Bit model
 ---------
@@ -178,18 +190,18 @@ path, with both aggressors and the even/odd skew. The equations are in
 =================================== ======== ======== ======== ======== =====================
 Figure (model)                      tt       ss_hot   ss_cold  ff_cold  Limit
 =================================== ======== ======== ======== ======== =====================
-eye height at 1e-12                 141 mV   109 mV   156 mV   146 mV   at least 30 mVppd
+eye height at 1e-12                 140 mV   110 mV   159 mV   144 mV   at least 30 mVppd
 eye width at 1e-12                  0.77 UI  0.71 UI  0.81 UI  0.77 UI  at least 0.2 UI
 noise at the slicer input (rms)     3.2 mV   3.8 mV   2.9 mV   3.1 mV   stated
 random jitter assumed (rms)         0.5 ps   0.5 ps   0.5 ps   0.5 ps   stated
-training from reset                 5.6 us   6.9 us   5.6 us   5.6 us   at most 200 us
-core cycles of training             2082     2594     2082     2082
-eye height at 14 Gb/s               120 mV   90 mV    138 mV   125 mV   stretch, 30 mVppd
+training from reset                 6.9 us   6.9 us   5.6 us   5.6 us   at most 200 us
+core cycles of training             2594     2594     2082     2082
+eye height at 14 Gb/s               120 mV   90 mV    142 mV   123 mV   stretch, 30 mVppd
 eye width at 14 Gb/s                0.73 UI  0.66 UI  0.78 UI  0.73 UI  stretch, 0.2 UI
-h1 settled at 14 Gb/s, worse path   0.999    1.010    1.010    0.995
-worst eye, per-path taps            128 mV   97 mV    143 mV   133 mV   printed only
-worst eye, one shared tap set       109 mV   83 mV    127 mV   114 mV   printed only
-CPU time of the bench               303 s    312 s    295 s    302 s
+h1 settled at 14 Gb/s, worse path   0.999    1.009    1.008    0.995
+worst eye, per-path taps            128 mV   98 mV    145 mV   131 mV   printed only
+worst eye, one shared tap set       109 mV   86 mV    127 mV   115 mV   printed only
+CPU time of the bench               232 s    237 s    241 s    236 s
 =================================== ======== ======== ======== ======== =====================
 
 Most of the noise is the StrongARM estimate, which counts every device that
@@ -222,17 +234,18 @@ and it also keeps both offsets.
 
 Codes of both paths while the RTL trains the bit model at tt, drawn by
 ``python3 -m sevrx.plot_training`` from ``training.json`` of the model
-bench's run at tt in the same run (model, trained by the RTL).
+bench's run at tt in CI's signoff run on 04875d2 (model, trained by the RTL).
 
 .. image:: stateye_tt.png
 
 Statistical eye and bathtub at tt (model, 3.24 mV rms noise and
 0.5 ps rms jitter), drawn by ``make stateye`` from ``bench/logic/params_tt.json``
 on the codes that the RTL trains on it. That file is the characterisation of
-``make params`` on commit aa0c611, whose circuits are those of the run
-above. The eye panels are contours of equal error ratio against the voltage at
-the summer output and the sampling phase, and the 1e-12 contour at phase zero
-is the eye of the table. The bathtub is the error ratio at the data slicer's
+``make params`` on commit 641c866, whose circuits are those of 04875d2, and
+its eye (140.4 mV and 0.768 UI) is that of the model bench at tt above. The
+eye panels are contours of equal error ratio against the voltage at the
+summer output and the sampling phase, and the 1e-12 contour at phase zero is
+the eye of the table. The bathtub is the error ratio at the data slicer's
 own switching point.
 
 Block results
@@ -251,64 +264,97 @@ the slow corners only, so the run simulates those there.
 Figure                        tt       ss_hot   ss_cold  ff_cold  Limit
 ============================= ======== ======== ======== ======== ==============
 return loss, 10 MHz to 6 GHz  15.7 dB  13.1 dB  13.0 dB  15.6 dB  at least 10 dB
-cal feedthrough (mV)          0.0001   0.013    0.00002  0.00001  at most 12 mV
-CTLE boost at 6 GHz                    8.69 dB  8.74 dB           at least 6 dB
-CTLE boost, passives at 0.8            6.42 dB  6.38 dB           at least 6 dB
-CTLE DC gain                           -3.1 dB  -1.8 dB
+cal feedthrough (mV)          0.0001   0.013    0.00002  0.000007 at most 12 mV
+CTLE boost at 6 GHz                    8.64 dB  8.66 dB           at least 6 dB
+CTLE boost, passives at 0.8            6.11 dB  6.07 dB           at least 6 dB
+CTLE DC gain                           -3.1 dB  -1.7 dB
 termination common mode                0.492 V  0.492 V
-CTLE output common mode                0.493 V  0.495 V
-h1 loop delay                          70.1 ps  64.1 ps           at most 83 ps
-h1 loop slack                          9.6 ps   15.6 ps           at least 0 ps
-h1 loop delay, wires x2                78.1 ps  71.4 ps           stretch, 83 ps
-h1 loop slack, wires x2                1.6 ps   8.2 ps
+CTLE output common mode                0.491 V  0.492 V
+h1 loop delay                          70.1 ps  64.4 ps           at most 83 ps
+h1 loop slack                          9.6 ps   15.3 ps           at least 0 ps
+h1 loop delay, wires x2                77.9 ps  71.7 ps           stretch, 83 ps
+h1 loop slack, wires x2                1.8 ps   7.9 ps
 ============================= ======== ======== ======== ======== ==============
 
 The cal feedthrough is the differential signal left at the CTLE gates with cal
 asserted while 500 mVppd arrives at the pad. The CTLE's source degeneration is
 a 24-fin triode device with two MOS capacitors, which do not follow the spread
 of the resistors and capacitors, so the boost holds 6 dB at the slow corners
-with every passive at 0.8 (``doc/failures/ctle_low_passives.rst``).
+with every passive at 0.8 (``doc/failures/ctle_low_passives.rst``). With
+the CTLE tail now at its target at ss_hot, that boost is 0.3 dB lower than
+in the release run on 672048d and keeps only 0.11 and 0.07 dB over its
+limit (``doc/failures/crossed_bias_tails.rst``, attempt 7). The DC gain is
+read from the ctle bench's log, where ngspice's ``meas`` prints it.
 
 Bias and error threshold
 ------------------------
 
 Each bias line has its own replica of its stage, with the tail copy at the
-tail's own drain voltage, so each tail holds its share of 0.26 vdd across its
-load. Each bit of a tap DAC has its own steering, crossed and split pairs
-scaled to its units, so its tail sits alike whichever way it is switched, and
-the tap replica copies the two largest bits. The bias bench loads the cell
-with a CTLE and a summer with its three tap DACs, and steps the h1 tap through
-codes 0 to 56 in steps of 8 and 63.
+tail's own drain voltage, and a two-stage amplifier sets the line, so each
+tail holds its share of 0.26 vdd across its load. Each bit of a tap DAC has
+its own steering, crossed and split pairs scaled to its units, so its tail
+sits alike whichever way it is switched, and the tap replica copies the two
+largest bits (``doc/blocks.rst``).
 
-The threshold bench drives one path's summer input from the bench with the
-clock running and the lane's own ``thr_dac``, with the other path's
-``thr_dac`` on the same ``vcm_ref`` as in the lane. It first trims the error slicer
-as the logic does, with cal asserted, and then ramps the summer output slowly
-across +L and -L at codes 40 and 64 in steps of 0.33 mV a clock. Near its
-switching point the slicer remembers its last decision and alternates on a
-fixed input, so the switching point is taken as the middle of the first and
-the last turn from 0 to 1, measured from the cal zero
-(``doc/failures/error_threshold.rst``).
+The bias bench loads the cell with a CTLE and a summer with its three tap
+DACs. It steps the h1 tap through codes 0 to 56 in steps of 8 and 63 for the
+tails, and through 15, 31 and 47 as well for the steps at the carries, which
+are given in units of the mean step (full scale over 63). At every code it
+reads each unit source of the three DACs, drain voltage less the saturation
+voltage that BSIM-CMG gives the device (``vdssat``). It then holds h1 at full
+scale and moves the summer input over ±0.3 V, which moves the summer output
+under the tap's steering pairs, and reads the tap current and the sources
+again. The supply current is that of the bias cell alone, and iref comes from
+a separate source.
+
+``thr_dac`` drives its ties from a follower of ``vcm_ref``, which holds its
+level 0.0045 vdd under ``vcm_ref``, and each output carries 40 fF
+(``doc/blocks.rst``). The threshold bench drives one path's summer input from
+the bench with the clock running and the lane's own ``thr_dac``, with the
+other path's ``thr_dac`` on the same ``vcm_ref`` as in the lane. It first
+trims the error slicer as the logic does, with cal asserted, and then ramps
+the summer output slowly across +L and -L at codes 40 and 64 in steps of
+0.33 mV a clock. Near its switching point the slicer remembers its last
+decision and alternates on a fixed input, so the switching point is taken as
+the middle of the first and the last turn from 0 to 1, measured from the cal
+zero (``doc/failures/error_threshold.rst``).
 
 =============================================== ======== ======== ======== ======== ==============
 Figure                                          tt       ss_hot   ss_cold  ff_cold  Limit
 =============================================== ======== ======== ======== ======== ==============
-worst tail against its target, h1 codes swept   0.5%     1.9%     2.6%     1.7%     at most 5%
-CTLE tail against its target                    +0.4%    -0.3%    -1.7%    +1.7%
-summer main tail against its target             +0.3%    -0.3%    -1.2%    +1.2%
-summer common mode less vcm_ref                 +0.4 mV  +0.7 mV  +0.1 mV  +0.4 mV
-bias cell supply current (iref excluded)        366 uA   299 uA   295 uA   468 uA
-error-slicer switching point against L x LSB    1.31 mV  1.14 mV  0.94 mV  1.20 mV  at most 5 mV
+worst tail against its target, h1 codes swept   0.46%    0.79%    0.60%    0.53%    at most 5%
+CTLE tail against its target                    +0.30%   +0.79%   +0.24%   +0.09%
+summer main tail against its target             +0.35%   +0.78%   +0.40%   +0.14%
+h1 tap at full scale against its target         -0.46%   -0.67%   -0.60%   -0.53%
+summer common mode less vcm_ref                 +0.4 mV  +0.9 mV  +0.5 mV  +0.3 mV
+bias cell supply current (iref excluded)        396 uA   328 uA   325 uA   502 uA
+tap source margin over vdssat, least            27.0 mV  -29.6 mV -0.6 mV  59.2 mV  at least 50 mV
+same, h1 at full scale over ±0.3 V of input     17.4 mV  -36.8 mV -7.4 mV  47.2 mV
+h1 tap spread over ±0.3 V of summer input       1.65%    2.84%    1.74%    1.44%
+h1 tap at -0.3 V against 0 V                    -1.15%   -1.94%   -1.22%   -1.00%
+h1 tap at +0.3 V against 0 V                    +0.50%   +0.88%   +0.52%   +0.43%
+mean step of the h1 tap                         9.27 uA  7.29 uA  7.37 uA  12.14 uA
+step at code 15 to 16                           1.38 LSB 1.72 LSB 1.51 LSB 1.28 LSB
+step at code 31 to 32                           1.39 LSB 1.73 LSB 1.52 LSB 1.29 LSB
+step at code 47 to 48                           1.40 LSB 1.74 LSB 1.53 LSB 1.30 LSB
+worst DNL at the carries                        0.40 LSB 0.74 LSB 0.53 LSB 0.30 LSB
+error-slicer switching point against L x LSB    1.31 mV  1.42 mV  0.92 mV  1.20 mV  at most 5 mV
 error trim found at the cal zero                32       32       32       32
 trimmed switching point at level 0              -0.25 mV -0.25 mV -0.24 mV -0.26 mV
-mean of the +L and -L points, code 64           -0.88 mV -0.74 mV -0.70 mV -0.69 mV
-threshold pair against L x LSB, code 64         +0.4%    +0.4%    +0.2%    +0.5%
+mean of the +L and -L points, code 64           -0.88 mV -0.89 mV -0.68 mV -0.70 mV
+threshold pair against L x LSB, code 64         +0.40%   +0.52%   +0.23%   +0.45%
 level LSB of ``thr_dac``                        1.685 mV 1.598 mV 1.601 mV 1.769 mV
 =============================================== ======== ======== ======== ======== ==============
 
-The threshold rows come from ``signoff sim`` of the threshold bench on the
-schematics of commit 71bf328, whose ``thr_dac`` holds its level 0.0045 vdd
-under ``vcm_ref`` through a follower (``doc/failures/error_threshold.rst``).
+The least source margin falls at code 63 at every corner. It is our own row
+``tap_source_margin``, and it failed in this run at tt, ss_hot and ss_cold.
+The row stands in ``signoff/pending``, so the spec check is left open rather
+than failed. The sources keep 50 mV only at ff_cold, and at ss_hot those of
+full scale work in triode, so the h1 tap follows the summer output (2.8%
+over ±0.3 V). The steps at the carries are 1.3 to 1.7 LSB, so bits 0 to 3
+together carry less than their share against bits 4 and 5. Attempt 8 of ``doc/failures/crossed_bias_tails.rst`` gave every corner 71 mV or more with
+4-fin sources and slvt pairs, but the h1loop deck no longer toggled with it,
+so it was not kept.
 
 Slicer offset after trim
 ------------------------
@@ -327,22 +373,26 @@ of its path's two residuals plus one O step.
 =============================================== ============= ============= ============= ============= ==============
 Figure (offset bench)                           tt            ss_hot        ss_cold       ff_cold       Limit
 =============================================== ============= ============= ============= ============= ==============
-worst residual after trim, every slicer         6.3 mV        4.3 mV        5.5 mV        7.7 mV        at most 12 mV
-worst data slicer after the offset loop         4.8 mV        4.2 mV        4.2 mV        5.9 mV
+worst residual after trim, every slicer         6.1 mV        4.2 mV        7.7 mV        6.4 mV        at most 12 mV
+worst data slicer after the offset loop         4.8 mV        4.0 mV        3.7 mV        7.1 mV        at most 12 mV
 seeds simulated                                 8             8             8             8             at least 8
 trim reach, low / high (mV)                     -106/+104.5   -106.5/+104.5 -102.5/+100.5 -106/+104     ±80 mV
 largest trim step                               4.0 mV        4.25 mV       4.5 mV        4.0 mV        at most 6 mV
 trims that failed                               0             0             0             0
-brackets left open                              0             1             1             0
-largest shift of a cal zero, taps at code 32    4.8 mV        4.2 mV        5.0 mV        5.0 mV
-clock cycles of the 8 seeds                     124           123           127           132
-CPU time of the bench                           614 s         581 s         632 s         625 s
+brackets left open                              0             1             0             0
+largest shift of a cal zero, taps at code 32    4.9 mV        4.3 mV        5.1 mV        5.1 mV
+clock cycles of the 8 seeds                     119           128           115           124
+CPU time of the bench                           468 s         520 s         474 s         495 s
 =============================================== ============= ============= ============= ============= ==============
 
-A bracket left wider than 1.5 offset LSBs is reported at its bound farther
-from the cal zero, so those residuals are upper bounds. The bench on 32 other
-seeds at ss_hot (``make offset_seeds``) and at the six crossings (``make
-offset_crossed``) is in ``offset.rst``.
+The row ``offset_residual`` holds the larger of the first two rows, which
+the bench prints as ``residual_mv``. A bracket left wider than 1.5 offset
+LSBs is reported at its bound farther from the cal zero, so those residuals
+are upper bounds. ``make offset_seeds OFFSET_CORNER=...`` runs the bench on
+seeds 9 to 40 at one corner, locked or crossed (ss_hot unless named), and
+``make crossed`` runs it on its own seeds at the six crossings and
+ff_cold_rc12 with the other benches. Their figures are in ``offset.rst`` and
+``corners.rst``.
 
 Layout step: summer wire loads doubled
 --------------------------------------
@@ -372,24 +422,25 @@ Figure                                      ss_hot   ss_hot   ss_cold  ss_cold  
 =========================================== ======== ======== ======== ======== =============
 bit errors, data and error path             0        0        0        0        0
 bits compared                               127      127      127      127
-eye height at the slicer input              165.2 mV 164.6 mV 193.0 mV 192.1 mV 40 mVppd
-eye width at the slicer input, worse path   0.869 UI 0.847 UI 0.875 UI 0.868 UI
-model against lane on eye height            8.3%     10.4%    6.5%     3.8%     at most 20%
-h1 codes, even and odd                      17, 15   16, 14   9, 8     10, 8
-CPU time of the lane bench                  911 s    846 s    962 s    868 s
+eye height at the slicer input              164.6 mV 164.0 mV 198.1 mV 195.3 mV 40 mVppd
+eye width at the slicer input, worse path   0.868 UI 0.847 UI 0.881 UI 0.880 UI
+model against lane on eye height            7.3%     10.0%    6.2%     6.6%     at most 20%
+h1 codes, even and odd                      17, 15   16, 14   10, 8    10, 9
+CPU time of the lane bench                  774 s    780 s    799 s    762 s
 =========================================== ======== ======== ======== ======== =============
 
 The h1 loop of the h1loop bench, at both loads, is in the block results above.
-Doubling the loads adds 7 to 8 ps to the h1 loop and leaves 1.6 ps of slack at
-ss_hot, so the h1 loop is the block that a layout must watch most closely.
-The eye itself moves little, by 0.6 and 0.9 mV in height and 0.022 and
-0.007 UI in width at ss_hot and ss_cold.
+Doubling the loads adds 7.8 and 7.3 ps to the h1 loop and leaves 1.8 ps of
+slack at ss_hot, so the h1 loop is the block that a layout must watch most
+closely. The eye itself moves little, by 0.7 and 2.9 mV in height and 0.021
+and 0.001 UI in width at ss_hot and ss_cold.
 
 .. image:: margin_ss_hot.png
 
 Eye height at ss_hot against the sampling offset, both paths, at the drawn
 and the doubled wire loads, drawn by ``make margin`` from the ``margin.json``
-files of the two ss_hot lane runs (schematic, 127 bits compared).
+files of the two ss_hot lane runs of CI's signoff run on 04875d2 (schematic,
+127 bits compared).
 
 The wire_load bench checks the step itself. It reads the capacitance of two
 summer outputs and the four h1 wires from the imaginary part of each node's AC
@@ -407,8 +458,11 @@ of the project. The copy remakes its netlists and reruns the benches of the
 named row at that row's corners, and the row must then fail. A bench that
 stops without its figure does not count as a catch.
 
-The faults check of the release run caught all four faults (4 of 4 items,
-316 s).
+The faults check of CI's signoff run caught all four faults (4 of 4 items,
+283 s). The layout fault gave a 100% miss on ``wire_step`` at every corner,
+the pad capacitance a return loss of 1.08 dB at ss_cold, the logic fault
+9 failed cases of the logic bench, and the summer load multiplier a model
+eye of 15.0 mV at ss_hot.
 
 Ten times the pad capacitance shunts the termination from about 1.4 GHz up.
 The summer load multiplier leaves the bias replica setting the tails for the
@@ -423,23 +477,34 @@ Logic
 
 The logic (``rtl/``) registers the 8-bit data and error words of the demux
 into 32-bit words, runs the trim, adapt and check steps of training on the
-375 MHz core clock and holds the codes. Its registers are in
-``registers.rst``, generated from ``rtl/registers.txt``. The logic bench
-(``python3 -m sevrx.logic_bench``) drives the RTL in Verilator through cocotb
-with its loops closed around the bit model at the committed tt
-characterisation, runs the reset test and the clock-crossing check in
-Icarus, and proves five properties of the training logic with SymbiYosys
-(``proofs.rst``).
+375 MHz core clock and holds the codes. While cal is high it holds h1, h2
+and L of both paths at zero, forced or not, so a forced code takes effect on
+the first cycle of adapt (``doc/failures/forced_codes_in_cal.rst``). Its
+registers are in ``registers.rst``, generated from ``rtl/registers.txt``.
+
+The logic bench (``python3 -m sevrx.logic_bench``) runs 18 cases in Verilator
+through cocotb with the loops closed around the bit model at the committed tt
+characterisation, three of them with h1, h2 or L forced during the trims. It
+runs the reset test and the clock-crossing check in Icarus, and proves six
+properties of the training logic with SymbiYosys, ``cal_codes`` among them
+(``proofs.rst``). The reset test gives its own figure and is not counted as
+a case.
 
 ============================================ ===============
 Figure (logic bench)                         Value
 ============================================ ===============
-cases run, the five proofs included          21
+cases run, the six proofs included           25
 cases failed                                 0
 output bits unknown 8 cycles after reset     0
-core cycles of training from reset at tt     2082
-CPU time of the bench                        101 s
+core cycles of training from reset at tt     2594
+CPU time of the bench                        103 s
 ============================================ ===============
+
+Training from reset at tt takes 2594 core cycles on the committed
+characterisation (``make params`` on 641c866), against 2082 in the release
+run on 672048d, and the model bench at tt agrees. The C code of the driver
+bench below restarts training about 20 edges later, so the model's bits
+differ, and it trains the same characterisation in 2082 cycles.
 
 Logic implementation
 --------------------
@@ -452,21 +517,24 @@ slow and fast libraries and an on-chip derate of at least 5%, early and late.
 Figure (flow bench)                          Value      Limit
 ============================================ ========== ================
 detailed-route violations                    0          0
-setup slack, slow library, 5% derate         0.204 ns   at least 0 ns
-hold slack, slow library, 5% derate          0.028 ns   at least 0 ns
-setup slack, fast library, 5% derate         0.227 ns   at least 0 ns
+setup slack, slow library, 5% derate         0.203 ns   at least 0 ns
+hold slack, slow library, 5% derate          0.031 ns   at least 0 ns
+setup slack, fast library, 5% derate         0.228 ns   at least 0 ns
 hold slack, fast library, 5% derate          0.020 ns   at least 0 ns
 derate applied, early and late               5.00%      at least 5%
-standard cells                               11,403
-hold buffers                                 111
-cell area                                    1,379 um2
-CPU time of the bench                        5,377 s
+standard cells                               11,582
+hold buffers                                 121
+cell area                                    1,407 um2
+core utilisation                             42.4%
+CPU time of the bench                        4,906 s
 ============================================ ========== ================
 
 .. image:: logic_routed.png
 
-The routed logic, drawn by ``make flow`` on commit 241e898. The RTL and the
-flow's configuration and constraints have not changed since.
+The routed logic of the flow bench in CI's signoff run on 04875d2, drawn by
+``python3 bench/flow/routed_png.py`` from the bench's ``6_final.gds``, as
+``make flow`` draws it. The cells and the CPU time stand against the plan's
+10,000 cells and 30 CPU minutes in ``signoff/pending`` (``flow.rst``).
 
 Training firmware
 -----------------
@@ -495,6 +563,10 @@ bring-up on the RTL at tt                      trained, same codes, cycles    as
 cases failed                                   0 of 9                         0
 ============================================== ============================== ==============================
 
+The bench took 18 CPU seconds. Bring-up on the model at tt, ss_cold and
+ff_cold, and on the RTL, took 2082 core cycles of training and 703 register
+reads, and at ss_hot 2594 cycles and 874 reads.
+
 Sources of figures
 ------------------
 
@@ -509,21 +581,27 @@ its bench model. Nothing is extracted, because no layout of the analog exists.
    * - Figures
      - Run
      - Source
-   * - every table not named below, ``eye_tt.png``, ``eye_ss_hot.png``, ``margin_ss_hot.png`` and ``training_tt.png``
-     - ``signoff run signoff/sevrx.toml --release`` on 672048d
+   * - every table not named below
+     - CI's ``signoff run signoff/sevrx.toml`` (``.ci/run``) on a clean clone of 04875d2
      - schematic (lane: 127 bits compared), model or RTL as each table says
+   * - ``eye_tt.png``, ``eye_ss_hot.png``, ``margin_ss_hot.png``
+     - ``python3 -m sevrx.plot_eye``, ``make eye_ss_hot`` and ``make margin`` on the lane and lane_wires2x run folders of that run
+     - schematic, 127 bits compared
+   * - ``training_tt.png``
+     - ``python3 -m sevrx.plot_training`` on ``training.json`` of that run's model bench at tt
+     - model, trained by the RTL
    * - ``logic_routed.png``
-     - ``make flow`` on 241e898, RTL and flow files unchanged since
+     - ``python3 bench/flow/routed_png.py`` on the flow bench's ``6_final.gds`` in that run
      - the stock OpenROAD flow
    * - channel table, ``channel_loss.png``
      - ``python3 -m sevrx.plot_channel`` on 5ed8385
      - bench model, outside the IP
    * - ``stateye_tt.png``
-     - ``make stateye`` on the characterisation of ``make params`` on aa0c611
+     - ``make stateye`` on the characterisation of ``make params`` on 641c866, whose circuits are those of 04875d2
      - model
    * - crossings of process and passives
-     - ``signoff sim`` of each bench at each crossing (``doc/corners.rst``)
+     - ``make crossed``, one ``signoff sim`` of each bench at each crossing (``doc/corners.rst``)
      - schematic; model for the model rows
    * - offset on other seeds and at the crossings
-     - ``make offset_seeds`` and ``make offset_crossed`` (``doc/offset.rst``)
+     - ``make offset_seeds OFFSET_CORNER=...`` and ``make crossed`` (``doc/offset.rst``, ``doc/corners.rst``)
      - schematic
