@@ -217,21 +217,15 @@ any run missed a binding row, failed, or gave no verdict at all. A stretch
 row's miss is printed and fails nothing. ``CROSSED_CORNERS`` and
 ``CROSSED_BENCHES`` narrow it while working, for example
 ``make crossed CROSSED_CORNERS=ss_hot_rc08 CROSSED_BENCHES="bias input"``.
-The tables below were made before the target existed. The lane, model and
-offset figures in them come from the benches ``crossed_lane``,
-``crossed_model`` and ``crossed_offset``, which ran the same commands under
-other names, so no row judged them and the tables compare them with the
-limits by hand.
-
-The tables of this section were made with the CTLE's old source network
-(320 ohm and 600 fF) and the bias cell's single-stage replica amplifiers,
-except the error-threshold figures, which come from the trimmed bench. The
-CTLE now degenerates with a triode device and MOS capacitors, and
-``doc/failures/ctle_low_passives.rst`` (attempt 2) gives its boost at every
-crossing, the model at ss_hot_rc08 and the lane there. The bias cell's
-two-stage replicas are tabled at every crossing in
-``doc/failures/crossed_bias_tails.rst`` (attempt 3). The other crossed figures
-were not rerun on the new circuits.
+The tables below are one run of ``make crossed`` on commit 04875d2, the
+commit of the CI run that the README and the datasheet quote, with the bias
+cell's two-stage replica amplifiers, the per-bit tap DAC and the ``thr_dac``
+that follows ``vcm_ref``. It took 13,471 CPU-s (3.7 CPU hours) in 67 minutes,
+four runs at a time beside that CI run. Every figure is from the schematic
+(pre-layout transistor simulation) except the model rows, which are estimates
+of the bit model with the noise in their table and 0.5 ps rms of random
+jitter. Each lane run compares 127 bits. An asterisk marks a binding row that
+signoff judged missed.
 
 ================= ======= ======= ===== ==== ====
 Corner            Process vdd (V) T (C) rfac cfac
@@ -245,188 +239,106 @@ tt_rc12           tt      0.700   25    1.2  1.2
 ff_cold_rc12      ff      0.735   0     1.2  1.2
 ================= ======= ======= ===== ==== ====
 
-The last one is the fast corner of the skewed-passives run below. Every
-figure was made by
+The last one is the fast corner of the skewed-passives run below.
 
-::
-
-   signoff sim bench/corners/crossed.toml BENCH --corner CORNER --out /tmp/cross_CORNER_BENCH
-
-on the netlists of commit ff64067, which are those of 46cf929 with the
-junction areas added. Each table marks a missed row with an asterisk.
-
-Input, CTLE and h1 loop
-~~~~~~~~~~~~~~~~~~~~~~~
-
-============================== ======== ======== ======== ======== ======== ======== ==============
-Figure                         ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
-                               rc08     rc08     low_rc08 low_rc12 rc08     rc12
-============================== ======== ======== ======== ======== ======== ======== ==============
-return loss, 10 MHz-6 GHz      15.9 dB  15.9 dB  15.8 dB  12.9 dB  15.8 dB  12.9 dB  at least 10 dB
-cal feedthrough (mV)           0.00002  0.010    0.010    0.012    0.00008  0.0001   at most 12 mV
-CTLE boost at 6 GHz            4.75 dB* 4.61 dB* 7.22 dB  10.7 dB  6.99 dB  10.9 dB  at least 6 dB
-CTLE DC gain                   -1.5 dB  -2.4 dB  -3.4 dB  -3.6 dB  -2.9 dB  -3.4 dB
-CTLE peak                      19.6 GHz 18.7 GHz 18.7 GHz 11.0 GHz 19.1 GHz 11.3 GHz
-h1 loop delay                  59.2 ps  64.9 ps  47.0 ps  50.6 ps  48.0 ps  51.9 ps  at most 83 ps
-h1 loop slack                  20.4 ps  15.0 ps  32.8 ps  29.1 ps  31.7 ps  27.9 ps  at least 0 ps
-h1 loop delay, wires x2        63.5 ps  69.8 ps  49.6 ps  54.5 ps  50.9 ps  56.2 ps  stretch, 83 ps
-============================== ======== ======== ======== ======== ======== ======== ==============
-
-The benches are ``input``, ``ctle`` and ``h1loop``. The CTLE boost and the h1
-loop rows hold at the slow corners only, and the crossings show why the boost
-is held there with slow passives: with resistors and capacitors at 0.8, the
-degeneration resistor is smaller against the input pair's 1/gm, so the boost
-that the stage can reach falls, and its zero moves up. At slow process this
-leaves 4.6 to 4.8 dB. A sweep of the ctle deck at ss_hot_rc08 with the source
-network changed by hand gave 5.9 dB with 320 ohm and 1.2 pF, and 6.4 dB with
-520 ohm and 800 fF. The latter costs 1.8 dB of DC gain at ss_hot, where the
-boost rises to 10.7 dB.
-
-Bias and error threshold
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-=============================== ======== ======== ======== ======== ======== ======== ==============
-Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
-                                rc08     rc08     low_rc08 low_rc12 rc08     rc12
-=============================== ======== ======== ======== ======== ======== ======== ==============
-worst tail against its target   7.1%*    10.4%*   2.4%     7.7%*    2.4%     1.3%     at most 5%
-CTLE tail against its target    -4.2%    -4.3%    2.4%     7.7%     -0.7%    1.3%
-h1 tap at full scale            -7.1%    -10.4%   0.4%     6.4%     -2.4%    0.7%
-taps at code 0                  -5.4%    -8.4%    1.4%     6.9%     -1.4%    1.0%
-summer common mode less vcm_ref 0.6 mV   3.7 mV   1.2 mV   0.8 mV   0.8 mV   0.3 mV
-error threshold against L x LSB 1.42 mV  2.60 mV  1.44 mV  2.02 mV  1.40 mV  1.24 mV  at most 5 mV
-threshold pair against step     +0.1%    -1.2%    +0.5%    +1.4%    +0.3%    +0.5%
-mean of the ±64 points          -1.1 mV  -1.4 mV  -0.9 mV  -0.6 mV  -1.1 mV  -0.7 mV
-level LSB of ``thr_dac``        1.594 mV 1.590 mV 1.598 mV 1.603 mV 1.681 mV 1.687 mV
-=============================== ======== ======== ======== ======== ======== ======== ==============
-
-The bias rows are from ``signoff sim`` of the bias bench with the per-bit tap
-DAC (``doc/failures/crossed_bias_tails.rst``, attempt 4). Each bit of a tap
-now keeps its current density whichever way it is switched, so the tap moves
-by at most 0.6% over its codes and the summer output sits within 4 mV of
-``vcm_ref``. The cell still misses 5% at three crossings. At slow process with
-passives at 0.8 the single-stage tap amplifier leaves up to 13 mV of offset on
-the tap line and every tap runs 7 to 10% low, and at ff_hot_low_rc12 the CTLE
-line runs 7.7% over.
-
-The error threshold was first mended with the ``thr_dac`` level at
-0.44 vcm_ref + 0.40 vdd (commit 8ee99e6), when the summer output sat up to
-13.9 mV below ``vcm_ref`` at the slow crossings. The per-bit tap DAC then
-brought the summer output to within 4 mV of ``vcm_ref`` everywhere, and the
-level went back to 0.41 vcm_ref + 0.44 vdd, which balances ss_hot_rc08 against
-ff_hot_low_rc12. That circuit (commit e4442a8) on the threshold bench of
-commit 770be0b met every crossing, but the two at 0.665 V with passives at 0.8
-and 1.2 by 0.1 and 0.3 mV only (4.92 and 4.71 mV), where the threshold pair
-was 3.6% weak and 4.0% strong. The locked corners give 0.90 to
-1.19 mV (``doc/failures/error_threshold.rst``).
-
-The threshold rows of the table are now from the ``thr_dac`` of commit
-71bf328 on the bench that loads ``vcm_ref`` with both paths' DACs. Its
-outputs carry 40 fF, and a follower holds its level 0.0045 vdd under
-``vcm_ref``, so the level follows ``vcm_ref`` fully and ``vcm_ref`` carries
-one gate. The worst crossing is ss_hot_rc08 at 2.60 mV, 7 ramp steps inside
-5 mV.
-
-Bit model
-~~~~~~~~~
-
-====================== ======== ======== ======== ======== ======== ======== =================
-Figure (model)         ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
-                       rc08     rc08     low_rc08 low_rc12 rc08     rc12
-====================== ======== ======== ======== ======== ======== ======== =================
-eye height at 1e-12    65.9 mV  25.5 mV* 55.9 mV  112 mV   72.6 mV  145 mV   at least 30 mVppd
-eye width at 1e-12     0.65 UI  0.44 UI  0.61 UI  0.74 UI  0.66 UI  0.78 UI  at least 0.2 UI
-noise (rms)            2.9 mV   3.9 mV   3.7 mV   3.6 mV   3.2 mV   3.2 mV   stated
-training from reset    6.9 us   6.9 us   6.9 us   5.6 us   6.9 us   5.6 us   at most 200 us
-eye height at 14 Gb/s  49.0 mV  13.8 mV  43.6 mV  96.2 mV  58.8 mV  128 mV   stretch, 30 mVppd
-eye width at 14 Gb/s   0.58 UI  0.31 UI  0.54 UI  0.69 UI  0.61 UI  0.75 UI  stretch, 0.2 UI
-h1 code, even / odd    19 / 18  17 / 16  11 / 10  9 / 7    12 / 11  8 / 7
-level code, even       43       33       40       59       43       65
-CPU time of the bench  232 s    159 s    165 s    167 s    202 s    166 s
-====================== ======== ======== ======== ======== ======== ======== =================
-
-The model bench is ``crossed_model``. Every crossing with passives at 0.8
-loses most of its eye, and at ss_hot_rc08 the eye height falls below the
-specification's 30 mVppd. The eyes follow the CTLE boost at the same
-crossings, and at ss_hot_rc08 the trained level drops to 33 codes.
-
-To see whether the CTLE alone explains it, the model bench was rerun on a
-copy of this commit with the CTLE source network at 520 ohm and 800 fF (and
-``LOOP_STOP`` at 1.1 ns, see below). Nothing else was changed, and the bias
-replica does not see that network because no DC current flows through it.
-
-========================= =============== ===============
-Model eye height          CTLE as drawn   520 ohm, 800 fF
-========================= =============== ===============
-ss_hot_rc08               25.5 mV         37.1 mV
-ss_hot                    not run (1)     89.9 mV
-tt                        127.1 mV        120.2 mV
-========================= =============== ===============
-
-(1) The model bench stops in its characterisation at ss_hot on this commit,
-as described in the junction areas section. Before the junction areas it gave
-90 mV.
-
-So the larger source network brings ss_hot_rc08 back over 30 mVppd for about
-7 mV at tt.
-
-That network was then put into ``xschem/ctle.sch`` (commit 40fdaf4), and the
-``ctle`` deck was given a second pass at its own corner with every resistor
-and capacitor at 0.8, printed as ``boost_low_passives_db`` and held to 6 dB by
-our row ``ctle_boost_low_passives``. With it, ``signoff sim
-bench/corners/crossed.toml ctle --corner CORNER`` gave:
-
-=============================== ======== ======== ======== ======== ======== ======== ==============
-Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt       Limit
-                                rc08     rc08     low_rc08 low_rc12 rc08     rc12
-=============================== ======== ======== ======== ======== ======== ======== ==============
-CTLE boost at 6 GHz             6.63 dB  6.40 dB  10.1 dB  13.5 dB  9.75 dB  13.8 dB  at least 6 dB
-CTLE DC gain                    -2.5 dB  -3.4 dB  -5.3 dB  -6.1 dB  -4.7 dB  -5.9 dB
-=============================== ======== ======== ======== ======== ======== ======== ==============
-
-and the model at ss_hot_rc08 gave 37.2 mV (``crossed_model``). At the locked
-slow corners the same network boosted 10.7 dB (ss_hot) and 11.6 dB
-(ss_cold). A whole ``signoff run`` on it (commit 6930449) then found the
-lane's best sampling instant 8 to 14 ps away from the instant chosen on the
-model at ss_cold and ss_hot, from the lane's margin scans, and
-``model_agreement`` at ss_cold at 27% against 20%. The lane had no errors.
-The network went back to 320 ohm and 600 fF, and the row
-``ctle_boost_low_passives`` stands in ``signoff/pending`` with that attempt
-(``doc/failures/ctle_low_passives.rst``).
+Five of the 56 runs failed. Four are the bias bench, on our row
+``tap_source_margin`` at every crossing with slow or typical process and
+passives at 0.8, and at ss_hot_rc08 on ``bias_tails`` as well. Both stand in
+``signoff/pending`` (``doc/failures/crossed_bias_tails.rst``). The fifth is
+the offset bench at ff_cold_rc12, whose seed 8 found no operating point with
+KLU. The bench now starts such a seed from a Sparse operating point
+(``doc/failures/offset_operating_point.rst``), and its figure in the table
+comes from ``signoff sim`` of the offset bench on the code of commit 8d7932d, which
+changes nothing else. Every other run met every binding row.
 
 Lane
 ~~~~
 
-The lane bench is ``crossed_lane``, which trains the bit model of the
-crossing with the RTL and then runs the transistor lane on those codes.
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+Figure (lane)                        ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
+                                     rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+bit errors, data and error path      0         0         0         0         0         0         0         0
+bits compared                        127       127       127       127       127       127       127       at least 127
+eye height at the slicer input       126.8 mV  91.2 mV   134.4 mV  165.6 mV  154.6 mV  196.1 mV  198.7 mV  40 mVppd at ss
+model eye, same bits and codes       121.4 mV  92.4 mV   122.6 mV  165.8 mV  142.2 mV  192.9 mV  204.8 mV
+model against transistors            4.3%      2.2%      8.8%      9.3%      8.6%      5.9%      12.5%     at most 20%
+energy per bit, VDD                  0.639 pJ  0.634 pJ  0.651 pJ  0.452 pJ  0.714 pJ  0.494 pJ  0.545 pJ  1.2 pJ at tt
+launch outside the flow's window     0         0         0         0         0         0         0         0 ps
+error-slicer bits that disagree      0         0         0         0         0         0         0         0
+CPU time of the bench                786 s     797 s     818 s     819 s     811 s     771 s     847 s
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
 
-=============================== ========= ========= ========= ========= ========= ========= ========= ==============
-Figure (lane)                   ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
-                                rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
-=============================== ========= ========= ========= ========= ========= ========= ========= ==============
-bit errors, data and error path 0         0         0         0         0         0         0         0
-bits compared                   135       135       135       135       135       135       135       at least 127
-eye height at the slicer input  93.7 mV   60.2 mV   100.7 mV  166.0 mV  112.9 mV  190.3 mV  202.5 mV  40 mVppd at ss
-model eye, same bits and codes  98.0 mV   69.1 mV   96.9 mV   152.6 mV  109.3 mV  180.6 mV  193.7 mV
-model against transistors       4.5%      15.3%     3.8%      8.0%      3.2%      7.2%      6.6%      at most 20%
-energy per bit, VDD             0.644 pJ  0.651 pJ  0.664 pJ  0.471 pJ  0.714 pJ  0.494 pJ  0.556 pJ
-h1 code, even / odd             19 / 18   17 / 16   11 / 10   9 / 7     12 / 11   8 / 7     4 / 2
-level code, even / odd          43 / 43   33 / 33   40 / 40   59 / 59   43 / 43   65 / 65   66 / 66
-clock insertion                 27.0 ps   28.9 ps   22.1 ps   22.8 ps   22.7 ps   23.7 ps   19.6 ps
-CPU time of the bench           1150 s    985 s     1233 s    1286 s    1280 s    1210 s    1135 s
-=============================== ========= ========= ========= ========= ========= ========= ========= ==============
+The lane carries PRBS7 with no error at every crossing. Its smallest eye is
+91.2 mV at ss_hot_rc08, where the CTLE's boost with its passives at 0.8 is
+lowest, and the model agrees with it within 2.2% there.
 
-Every crossing recovers all 135 bits, and none of the 68 to 80 error-slicer
-bits checked at each disagrees with the sampled summer output. The eye and the
-model's agreement hold at every crossing, including ss_hot_rc08 where the
-model's own estimate at 1e-12 misses. The lanes ran without the ``LOOP_STOP``
-change, because the clocked-loop window held at every crossing.
+Bit model
+~~~~~~~~~
+
+==================================== ========= ========= ========= ========= ========= ========= ========= =================
+Figure (model)                       ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
+                                     rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
+==================================== ========= ========= ========= ========= ========= ========= ========= =================
+eye height at 1e-12                  93.4 mV   51.1 mV   84.5 mV   126.1 mV  107.5 mV  157.0 mV  167.9 mV  at least 30 mVppd
+eye width at 1e-12                   0.72 UI   0.58 UI   0.67 UI   0.76 UI   0.73 UI   0.80 UI   0.82 UI   at least 0.2 UI
+noise assumed (rms)                  2.9 mV    3.8 mV    3.7 mV    3.6 mV    3.2 mV    3.3 mV    3.2 mV    stated
+training from reset                  6.9 us    6.9 us    6.9 us    6.9 us    6.9 us    5.6 us    5.6 us    at most 200 us
+eye height at 14 Gb/s                76.6 mV   38.9 mV   68.5 mV   109.4 mV  89.4 mV   140.1 mV  154.7 mV  stretch, 30 mVppd
+eye width at 14 Gb/s                 0.67 UI   0.52 UI   0.61 UI   0.72 UI   0.68 UI   0.77 UI   0.79 UI   stretch, 0.2 UI
+worst eye, per-path taps             84.2 mV   38.3 mV   75.3 mV   113.4 mV  97.6 mV   141.3 mV  152.9 mV  printed only
+worst eye, one shared tap set        69.1 mV   29.4 mV   62.3 mV   99.2 mV   84.0 mV   125.3 mV  139.2 mV  printed only
+CPU time of the bench                263 s     220 s     202 s     198 s     207 s     213 s     211 s
+==================================== ========= ========= ========= ========= ========= ========= ========= =================
+
+The eye at 1e-12 meets 30 mVppd at every crossing, ss_hot_rc08 by 21 mV,
+where the old CTLE left 25.5 mV. The jitter assumed is 0.5 ps rms.
+
+Offset, error threshold and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+Figure                               ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
+                                     rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+worst slicer offset after trim       4.30 mV   4.28 mV   5.42 mV   9.29 mV   4.21 mV   7.20 mV   9.34 mV   at most 12 mV
+error threshold against L x LSB      1.52 mV   2.03 mV   1.43 mV   1.43 mV   1.39 mV   1.24 mV   1.29 mV   at most 5 mV
+worst CML tail against its target    3.66%     6.82%*    1.11%     1.42%     1.74%     0.61%     0.63%     at most 5%
+tap sources over vdssat              -150 mV*  -215 mV*  -14 mV*   77 mV     -34 mV*   70 mV     150 mV    our row, 50 mV
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+
+The offset bench ran on its own eight seeds. The two crossings that were
+thinnest on earlier circuits are now comfortable, the error threshold at
+ss_hot_rc08 and ff_hot_low_rc12 (2.0 and 1.4 mV, against 4.92 and 4.71 mV)
+and the offset at ff_hot_low_rc12 (9.3 mV, against 11.75 mV), which was also
+run on seeds 9 to 40 (``doc/offset.rst``). The tap sources work below their
+saturation voltage at four crossings, and at ss_hot_rc08 the h1 tap at full
+scale is 6.8% low for that reason.
+
+Input, CTLE and h1 loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+Figure                               ss_cold   ss_hot    ff_hot    ff_hot    tt        tt        ff_cold   Limit
+                                     rc08      rc08      low_rc08  low_rc12  rc08      rc12      rc12
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+return loss, 10 MHz to 6 GHz         15.8 dB   15.8 dB   15.7 dB   12.9 dB   15.7 dB   12.9 dB   12.8 dB   at least 10 dB
+cal feedthrough                      0.00002   0.010     0.010     0.012     0.00008   0.0001    0.00001   at most 12 mV
+CTLE boost at 6 GHz                  6.07 dB   6.11 dB   8.93 dB   9.33 dB   8.52 dB   9.46 dB   9.41 dB   at least 6 dB
+h1 loop delay                        60.0 ps   65.7 ps   46.8 ps   50.8 ps   47.8 ps   52.1 ps   43.3 ps   at most 83 ps
+h1 loop slack                        20.5 ps   15.2 ps   32.9 ps   28.9 ps   31.9 ps   27.6 ps   36.4 ps   at least 0 ps
+h1 loop delay, wires x2              64.2 ps   71.1 ps   49.6 ps   54.9 ps   50.8 ps   56.7 ps   46.4 ps   stretch, 83 ps
+==================================== ========= ========= ========= ========= ========= ========= ========= ==============
+
+The cal feedthrough is in mV. The CTLE boost is thinnest at slow process with
+the passives at 0.8, 0.07 and 0.11 dB over 6 dB, because the two-stage
+replica now holds the CTLE tail at its target there, where it had run 4% low.
 
 Skewed passives
 ---------------
 
 ``make skewed`` runs the lane at ss_hot_rc08 and ff_cold_rc12, the locked
-slow and fast corners with their passives swapped. Its figures are the
-``crossed_lane`` runs at those two corners, in the lane table above. Both
-lanes recover every bit. The miss is
-in the model's estimate at ss_hot_rc08, which follows the CTLE boost.
+slow and fast corners with their passives swapped, as the bench ``lane``
+judged by its own rows. Its figures are those of the lane table above, from
+``make crossed``. Both lanes recover every bit, and the model's estimate at
+ss_hot_rc08, which follows the CTLE boost, now meets 30 mVppd there too.
