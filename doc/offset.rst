@@ -175,40 +175,41 @@ Seeds
 The bench's own seeds are 1 to 8. ``python3 -m sevrx.offset --seeds 9-16,20``
 runs others in their place, and so does ``SEVRX_OFFSET_SEEDS`` in the
 environment, which is how a seed list reaches the bench under ``signoff sim``.
-``make offset_seeds`` runs seeds 9 to 40 at ss_hot in four such runs side by
-side, each in its own folder under ``build/offset_seeds/``. It is not part of
-CI.
+``make offset_seeds`` runs seeds 9 to 40 in four such runs side by side, at
+ss_hot unless ``OFFSET_CORNER`` names another corner, each in its own folder
+under ``build/offset_seeds/``, and relays signoff's verdict on the offset rows
+of each run. It is not part of CI.
 
 Crossings
 ---------
 
-``make offset_crossed`` runs the bench on its own seeds at the six crossings
-of ``bench/corners/crossed.toml``, six ``signoff sim`` runs of the bench
-``crossed_offset`` side by side, each in its own folder under
-``build/offset_crossed/``. No row judges that bench, so the target holds each
-crossing to the 12 mV of ``offset_residual`` itself. It is not part of CI. The
-figures below are from the target on commit 8b4348e, with the per-bit tap DAC
-and the ``thr_dac`` level at 0.44 vcm_ref + 0.40 vdd. The level went back to
-0.41 vcm_ref + 0.44 vdd in the next commit, and the crossings were not rerun on
-it.
+``make crossed`` runs the bench on its own seeds at the six crossings of
+``bench/corners/crossed.toml`` and at ff_cold_rc12, under its own name, so
+signoff judges ``offset_residual`` there as at the locked corners. On commit
+04875d2 every crossing met 12 mV (``doc/corners.rst``): 4.30, 4.28, 5.42,
+9.29, 4.21 and 7.20 mV at ss_cold_rc08, ss_hot_rc08, ff_hot_low_rc08,
+ff_hot_low_rc12, tt_rc08 and tt_rc12. At ff_cold_rc12 seed 8 found no
+operating point with KLU, and with the Sparse start of commit 8d7932d the
+corner read 9.34 mV, the worst being seed 1's even error slicer with the taps
+at code 32 (``doc/failures/offset_operating_point.rst``).
 
-=============================== ======== ======== ======== ======== ======== ========
-Figure                          ss_cold  ss_hot   ff_hot   ff_hot   tt       tt
-                                rc08     rc08     low_rc08 low_rc12 rc08     rc12
-=============================== ======== ======== ======== ======== ======== ========
-residual_mv                     4.58 mV  3.83 mV  4.65 mV  11.75 mV 4.77 mV  6.51 mV
-residual_own_mv                 4.58 mV  3.83 mV  4.56 mV  11.75 mV 4.27 mV  6.51 mV
-residual_after_loop_mv          3.17 mV  3.63 mV  4.65 mV  9.50 mV  4.77 mV  5.42 mV
-open brackets                   4        0        0        0        0        0
-clock cycles                    116      122      124      120      121      130
-CPU time, six side by side      600 s    612 s    597 s    601 s    605 s    638 s
-=============================== ======== ======== ======== ======== ======== ========
+ff_hot_low_rc12 was the thinnest crossing on earlier circuits (11.75 mV on
+commit 8b4348e), so ``make offset_seeds OFFSET_CORNER=ff_hot_low_rc12`` was
+run once, on commit 92eecf4, whose circuits are those of 04875d2. Every run
+met 12 mV.
 
-Every crossing is within 12 mV, but ff_hot_low_rc12 only just. Its worst is
-seed 8's even error slicer with the taps at code 32, and the same slicer reads
-9.5 mV after the offset loop. That crossing also runs the taps 6 to 7% over
-their target (``doc/failures/crossed_bias_tails.rst``). We did not trace
-whether the two are linked.
+=============================== ======== ======== ======== ========
+Figure                          9-16     17-24    25-32    33-40
+=============================== ======== ======== ======== ========
+residual_mv                     5.43 mV  5.75 mV  4.82 mV  6.76 mV
+residual_after_loop_mv          5.30 mV  4.15 mV  3.71 mV  3.89 mV
+open brackets                   3        2        2        2
+CPU time, four side by side     625 s    614 s    655 s    604 s
+=============================== ======== ======== ======== ========
+
+The worst of the 32 seeds is seed 33's odd data slicer with the taps at code
+32, at 6.76 mV, and the worst data slicer after the offset loop is seed 10's
+odd one, at 5.30 mV. The target took 2,508 CPU-s in 11 minutes.
 
 The package
 -----------
