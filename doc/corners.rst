@@ -181,9 +181,8 @@ latches at the sampling instant, keeping samples with unsettled latches out of
 the fit, with up to 8 probes a search. With the bench of commit c940db9,
 ``signoff sim signoff/sevrx.toml offset`` gives a worst residual of 6.1, 9.5,
 10.3 and 5.3 mV at tt, ss_hot, ss_cold and ff_cold, all within 12 mV. The
-rebuilt bench has since been run at the six crossings by ``make
-offset_crossed``, and ``doc/offset.rst`` gives its figures (worst 11.75 mV,
-at ff_hot_low_rc12).
+rebuilt bench has since been run at every crossing by ``make crossed``
+(worst 9.34 mV, at ff_cold_rc12, in the tables below).
 
 Crossed corners
 ---------------
