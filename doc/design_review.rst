@@ -388,7 +388,7 @@ from the last round.
      - The tap DAC's unit sources work below their saturation voltage. At ss_hot_rc08 the sources of the h1 tap at full scale sit 167 mV under the ``vdssat`` of the kit's card, the tap current follows the summer output over a ±0.3 V summer input by 4.4%, and the step at each carry of the code is 2.4 LSB, where a straight DAC gives 1.
      - medium
      - Not fixed. With low-threshold devices, lower source density stops helping near -6 mV of margin at ss_hot_rc08, because the card's ``vdssat`` stays near 0.11 V at 100 C. Four-fin units with slvt pairs kept 71 mV at every corner but stopped the h1 loop from toggling on its deck, and slvt devices lie outside the lane's low-threshold devices (``doc/failures/crossed_bias_tails.rst``, attempt 8).
-     - Our row ``tap_source_margin`` (at least 50 mV at every corner), pending in ``signoff/pending``; the ``bias`` bench's input spread and carry steps
+     - Our row ``tap_source_margin`` (at least 50 mV at every corner), pending in ``signoff/pending``; the ``bias`` bench's input spread and carry steps, which on commit 04875d2 read 2.8% and 1.72 to 1.74 LSB at ss_hot (CI's signoff run) and 5.0% and 2.51 to 2.52 LSB at ss_hot_rc08 (``make crossed``)
    * - 53
      - The single-stage replica amplifiers left up to 13 mV of offset on the tap line at the slow crossings and the CTLE line 7.7% high at ff_hot_low_rc12, so the worst tail missed 5% at three crossings.
      - medium

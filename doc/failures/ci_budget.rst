@@ -359,8 +359,8 @@ row on ``flow.route_violations``, put the flow in the first round. We did not
 use it, because it would pass a project file off as part of the
 specification and add a row that is there only for its place. Moving the
 flow's rows to the top of the limits file would give the same start without
-either, but that file is locked, so the change is for the owners of the
-specification.
+either, but that file is a locked copy of the specification's limits, which
+the project does not change.
 
 The flow's threads
 ~~~~~~~~~~~~~~~~~~
