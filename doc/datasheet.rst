@@ -42,14 +42,14 @@ spec check is open and not failed. The run left these pending rows open:
 
 The last whole ``.ci/run``, on a clean clone of commit 8005171, whose code
 differs from 04875d2 only in the offset bench's start from a Sparse operating
-point (``failures/offset_operating_point.rst``), printed every figure of its
+point (``doc/failures/offset_operating_point.rst``), printed every figure of its
 spec check the same to the last digit and ended with the same line, faults
 4 of 4 included.
 
 The whole of ``.ci/run`` on 04875d2 took 247 CPU minutes, user and system
 time together, and 61 minutes of wall time while ``make crossed`` ran beside
 it on four cores. The run on 8005171, alone on eight cores, took 249 CPU
-minutes and 49.5 minutes (``failures/ci_budget.rst``).
+minutes and 49.5 minutes (``doc/failures/ci_budget.rst``).
 
 Operating conditions
 --------------------
