@@ -360,9 +360,11 @@ The row stands in ``signoff/pending``, so the spec check is left open rather
 than failed. The sources keep 50 mV only at ff_cold, and at ss_hot those of
 full scale work in triode, so the h1 tap follows the summer output (2.8%
 over ±0.3 V). The steps at the carries are 1.3 to 1.7 LSB, so bits 0 to 3
-together carry less than their share against bits 4 and 5. Attempt 8 of ``doc/failures/crossed_bias_tails.rst`` gave every corner 71 mV or more with
+together carry less than their share against bits 4 and 5. Attempt 8 of
+``doc/failures/crossed_bias_tails.rst`` gave every corner 71 mV or more with
 4-fin sources and slvt pairs, but the h1loop deck no longer toggled with it,
-so it was not kept.
+and slvt devices lie outside the lane's low-threshold devices, so it was not
+kept.
 
 Slicer offset after trim
 ------------------------
