@@ -12,7 +12,7 @@ from sevrx import compare, energy, eye, launch, model, model_bench, prbs, tx, wa
 from sevrx.sim import link
 from sevrx.sim.codes import CODE_PINS, PathCodes
 from sevrx.sim.constants import PATHS, ROOT, SKEW, STEP, UI
-from sevrx.sim.deck import (Corner, SimError, bench_clock, clock_lines, operating_point, read_run, run_deck,
+from sevrx.sim.deck import (KLU, SPARSE, Corner, SimError, bench_clock, clock_lines, operating_point, read_run, run_deck,
                              with_nodeset)
 
 START_BITS = 16
@@ -55,10 +55,6 @@ class Stimulus:
         return {"v": tx.pwl_points(self.victim, UI, self.t_data),
                 "a1": tx.pwl_points(self.aggressors[0], UI, self.t_data),
                 "a2": tx.pwl_points(self.aggressors[1], UI, self.t_data)}
-
-
-KLU = ".option rshunt=1e9 klu"
-SPARSE = ".option rshunt=1e9"
 
 
 def deck_text(corner, stimulus, save, data_file):

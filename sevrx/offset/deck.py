@@ -4,7 +4,7 @@ from sevrx.offset import OffsetError
 from sevrx.offset.mismatch import mismatched_copy, path_text, subcircuits
 from sevrx.sim.codes import CODE_FIELDS, pin_levels
 from sevrx.sim.constants import PATHS, SKEW, TRIM_CENTRE, UI
-from sevrx.sim.deck import SimError, clock_points, operating_point
+from sevrx.sim.deck import KLU, SPARSE, SimError, clock_points, operating_point
 
 TAP_MID = 32
 SLICERS = ("data", "error")
@@ -106,10 +106,6 @@ def lane_deck(corner, seed, netlist, rx_path, t_clock, t_stop, save):
         lines.append(f"Cload{node} {node} 0 {{1.15f*cfac}}")
     lines += [KLU, ".save " + " ".join(save), ".end"]
     return "\n".join(lines) + "\n", devices
-
-
-KLU = ".option rshunt=1e9 klu"
-SPARSE = ".option rshunt=1e9"
 
 
 def sparse_nodeset(corner, text, stem):

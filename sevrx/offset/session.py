@@ -153,7 +153,6 @@ class Lane:
         text, self.devices = lane_deck(corner, seed, netlist, rx_path, self.t_clock, self.t_stop, self.PROBES)
         deck = f"offset_seed{seed}.sp"
         (corner.folder / deck).write_text(text)
-        self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
         self.codes = initial_codes()
         self.late = 0
         self.corrected = 0
@@ -167,9 +166,8 @@ class Lane:
         self.edge = {"e": self.t_clock + 0.5 * CLOCK_EDGE + INSERTION,
                      "o": self.t_clock + UI + SKEW + 0.5 * CLOCK_EDGE + INSERTION}
         try:
-            self.session.run_to(FIRST_STOP, self.t_stop)
+            self.session = self._first_stop(deck, f"offset_seed{seed}.log")
         except OffsetError as error:
-            self.session.close()
             if "operating point" not in str(error):
                 raise
 
@@ -177,12 +175,17 @@ class Lane:
             # Sparse's converges by gmin stepping, so such a seed starts again
             # from Sparse's solution as a nodeset.
             (corner.folder / deck).write_text(with_nodeset(text, sparse_nodeset(corner, text, f"offset_seed{seed}_op")))
-            self.session = Session(corner.folder, deck, f"offset_seed{seed}.log")
-            try:
-                self.session.run_to(FIRST_STOP, self.t_stop)
-            except OffsetError:
-                self.session.close()
-                raise
+            self.session = self._first_stop(deck, f"offset_seed{seed}.log")
+
+    def _first_stop(self, deck, log):
+        """A session of the deck, run to its first stop; closed again if that fails."""
+        session = Session(self.corner.folder, deck, log)
+        try:
+            session.run_to(FIRST_STOP, self.t_stop)
+        except OffsetError:
+            session.close()
+            raise
+        return session
 
     def set(self, path, name, code):
         if self.codes[path][name] == code:

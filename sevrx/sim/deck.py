@@ -169,6 +169,12 @@ def read_figures(log, names):
 
 # operating point reuse
 
+# solver option lines of the transient decks; KLU is the faster, Sparse the one
+# whose operating point converges where KLU's does not
+KLU = ".option rshunt=1e9 klu"
+SPARSE = ".option rshunt=1e9"
+
+
 def operating_point(corner, text, stem):
     """.nodeset lines from the operating point of a deck, for other runs of the same circuit.
 
