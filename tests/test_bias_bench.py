@@ -51,8 +51,17 @@ def test_bench_matches_cells():
     assert float(deck["rsum"]) == load("summer", "out_p")
 
     main = fins_on("summer", "vb")
-    tap = fins_on("tap_dac", "vb")
-    assert (main, tap) == (114, 63)
+    assert main == 114
+
+    # The tap's sources are gate-switched, so its units are counted on the
+    # sources under pair A, at the density of the 8-unit replica source.
+    under_a = sum(int(values["nfin"]) for name, nodes, values in devices("tap_dac")
+                  if name.startswith("NSA") and nodes[0].startswith("tail_a"))
+    replica = [values for name, nodes, values in devices("bias") if name == "N14" and nodes[1] == "vb_tap"]
+    assert len(replica) == 1
+    tap = under_a * 8 // int(replica[0]["nfin"])
+    assert under_a * 8 % int(replica[0]["nfin"]) == 0
+    assert tap == 63
     assert deck["share_main"] == f"{main}/({main}+3*{tap})"
     assert deck["share_tap"] == f"{tap}/({main}+3*{tap})"
 
