@@ -69,3 +69,13 @@ def test_bench_matches_cells():
 def test_missing_load_fails():
     with pytest.raises(AssertionError):
         load("summer", "no_such_node")
+
+
+def test_margin_probes_name_every_source_of_the_dac():
+    deck = (ROOT / "bench" / "bias.sp").read_text()
+    probes = set(re.findall(r"v\(x\{?\$?\w+\}?\.(tail_\w+)\$bit\) .*?@n\.x\{?\$?\w+\}?\.(ns\w)\{\$bit\}\[vdssat\]", deck))
+    assert probes == {("tail_a", "nsa"), ("tail_b", "nsb"), ("tail_off", "nso")}
+
+    sources = {name.lower(): nodes[0] for name, nodes, values in devices("tap_dac") if name.upper().startswith("NS")}
+    expected = {f"{source}{bit}": f"{tail}{bit}" for tail, source in probes for bit in range(6)}
+    assert sources == expected

@@ -526,18 +526,109 @@ attempt 8. With attempt 7 the line is held where the replica asks, so the
 full-scale sources sink further into triode (-215 mV) and the tap spreads
 more.
 
-What is left
-------------
+Attempt 9: gate-switched sources under larger pairs
+---------------------------------------------------
 
-With attempt 7 the amplifiers no longer leave an offset at any corner, and
-the CTLE and summer lines are within 1.5%. The one crossing that misses is
-ss_hot_rc08, on the tap DAC's sources, which work up to 215 mV inside
-triode at full scale there. Attempt 8 puts every source 71 mV or more into
-saturation and meets every corner within 1.5%, but the ``h1loop`` deck can
-no longer time a step with it. Two leads are open. The sources' and tails'
-own nodes still start from zero in the deck, and the wider sources and
-switches take longer to charge them (bit 5's source node about 250 ps with
-6-fin units, against 100 ps on main). The h1 step that the deck reads from its
-sweep is also smaller (60.2 mV against 65.0 mV at ss_hot), although the bias
-deck finds the tap at its target, and the deck sets its input levels from
-that figure.
+The headroom at ss_hot_rc08 is short because of two devices in series under
+each steering pair. At code 63 on main the bit 5 pair (17 uA a fin) needs
+0.53 V of gate voltage, which leaves its tail at 0.14 V, and the switch takes
+another 45 mV. The sources run at 1 fin a unit with ``vb_tap`` at 0.60 V, so
+their ``vdssat`` is 0.29 V. Lower density in the sources alone stops near the
+card's floor of about 0.11 V, so the tail itself has to rise, and only the
+pairs' density sets it.
+
+In this attempt each bit has three sources at 4 fins a unit, one straight
+under each of its tails (pair A, pair B and the split), and the code switches
+their gates between ``vb`` (a transmission gate) and ``vss`` (a pull-down)
+instead of switching their drains. So no switch sits in series with a tail.
+The pairs run at 1, 2, 4, 7, 14 and 28 fins (1.14 units a fin at the top
+bits) and the split devices at half of that. The tap replica in ``bias``
+copies these densities (8 units through a 7-fin steering copy straight into
+a 32-fin source), and the line diode grows from one fin to eight. With one
+fin, the line at 0.28 V starved the amplifier's second stage, and every tap
+ran 4% high at ss_hot.
+
+The larger pairs load the h1 buffers in ``sr_latch`` (112 gate fins on each
+data input, against 76), so those buffers grow from 12 to 28 fins. This
+settles the open lead of attempt 8: with 1.33 units a fin and 12-fin buffers
+the even decision did not toggle, at 15 and 18 fins only the doubled wires
+did not, and at 24 fins both loads timed. The deck stops toggling once the
+step lands later than about 79 ps after its clock, because the other path
+then samples the old sign. It was the h1 loop itself, not the deck's start.
+
+The sizings below were run by ngspice on the ``bias`` and ``h1loop`` decks
+with hand-made netlists (no wire capacitors on the new nets), at
+ss_hot_rc08 for the margin and at ss_hot for the loop.
+
+============================ ========== ======== ========= =============
+Sources, pairs (units a      h1 buffer  Margin   h1 loop   h1 loop,
+fin at the top bits)                                       wires x2
+============================ ========== ======== ========= =============
+main, 1 fin, switched drains 18 fins    -215 mV  67.08 ps  72.74 ps
+4 fins, 1.33, 1-fin diode    12 fins    37 mV    not run   not run
+4 fins, 1.33                 12 fins    46 mV    no toggle no toggle
+4 fins, 1.33                 18 fins    46 mV    72.91 ps  no toggle
+4 fins, 1.33                 24 fins    46 mV    70.73 ps  77.33 ps
+6 fins, 1.33                 12 fins    56 mV    79.99 ps  90.36 ps
+3 fins, 1.33                 18 fins    not run  71.56 ps  no toggle
+4 fins, 1.14                 16 fins    75 mV    81.46 ps  no toggle
+4 fins, 1.14                 24 fins    75 mV    72.15 ps  80.25 ps
+4 fins, 1.14                 28 fins    75 mV    71.35 ps  77.28 ps
+4 fins, 1.14                 32 fins    75 mV    70.95 ps  76.18 ps
+4 fins, 1.0 to 1.23          28 fins    64 mV    70.84 ps  76.62 ps
+============================ ========== ======== ========= =============
+
+The first row is main's tap DAC with wider buffers, which shows what the
+buffers alone buy. Going from 4 to 6 fins a unit moves the margin by 10 mV,
+while each fin of source adds drain capacitance to the tail and costs 1 to
+2 ps in the loop. We kept 4 fins a unit, pairs at 1.14 units a fin and 28-fin
+buffers.
+
+The drawn cells (``tap_dac``, ``bias`` and ``sr_latch`` on commit 412c996,
+with a 0.15 fF wire capacitor on every new net) give, from ``signoff sim``:
+
+================= ========== ========== ============ ========= ===========
+Corner            Worst tail Source     Tap over     DNL at    Tap at full
+                             margin     summer input carries   scale
+================= ========== ========== ============ ========= ===========
+tt                0.35%      190 mV     0.92%        0.06 LSB  -0.31%
+ss_hot            0.79%      141 mV     1.02%        0.06 LSB  +0.05%
+ss_cold           0.40%      154 mV     0.73%        0.06 LSB  -0.12%
+ff_cold           0.54%      227 mV     1.04%        0.06 LSB  -0.54%
+ss_cold_rc08      0.99%      94 mV      1.05%        0.09 LSB  -0.76%
+ss_hot_rc08       1.10%      75 mV      1.46%        0.10 LSB  -1.10%
+ff_hot_low_rc08   0.59%      157 mV     1.20%        0.06 LSB  -0.59%
+ff_hot_low_rc12   1.42%      206 mV     1.19%        0.04 LSB  +0.49%
+tt_rc08           0.68%      158 mV     0.98%        0.07 LSB  -0.68%
+tt_rc12           0.61%      213 mV     0.91%        0.05 LSB  -0.04%
+ff_cold_rc12      0.63%      274 mV     1.09%        0.05 LSB  -0.02%
+================= ========== ========== ============ ========= ===========
+
+=================================== ========== ========== ==============
+Figure                              Attempt 7  Attempt 9  Limit
+=================================== ========== ========== ==============
+h1 loop delay, ss_hot               70.15 ps   71.54 ps   at most 83 ps
+h1 loop slack, ss_hot               9.59 ps    8.19 ps    at least 0 ps
+h1 loop delay, wires x2, ss_hot     77.93 ps   76.85 ps   at most 83 ps
+h1 loop slack, wires x2, ss_hot     1.81 ps    2.89 ps
+h1 loop delay, ss_cold              64.39 ps   66.19 ps   at most 83 ps
+h1 loop slack, ss_cold              15.28 ps   13.48 ps   at least 0 ps
+h1 loop delay, wires x2, ss_cold    71.73 ps   71.31 ps
+Bias cell supply, tt                396 uA     404 uA
+=================================== ========== ========== ==============
+
+The tap's steps at the carries are now 0.94 LSB at ss_hot and 0.90 LSB at
+ss_hot_rc08 (1.72 and 2.52 LSB on attempt 7), and the tap moves by -1.0% and
++0.4% over the summer input sweep at ss_hot_rc08 (-3.3% and +1.6%). Kept,
+because every source keeps at least 75 mV over its saturation voltage and
+every tail is within 1.5% at all eleven corners, with the h1 loop within
+1.4 ps of attempt 7 and better with the wires doubled.
+
+Where it stands
+---------------
+
+With attempt 7 the amplifiers leave no offset at any corner, and with
+attempt 9 the tap DAC's sources stay in saturation at every corner, so the
+worst tail of the eleven corners is 1.42% (the CTLE line at
+ff_hot_low_rc12). The tap's margin is our row ``tap_source_margin`` and the
+tails are ``bias_tails``, which the ``bias`` bench judges at each corner.
