@@ -53,8 +53,12 @@ tails of its own: ``tail_a`` under pair A, which draws the bit's current from
 negative tap (``sgn`` high), and ``tail_off`` under a split pair with its
 gates at ``vdd``, which returns the current to ``out_p`` and ``out_n`` in
 equal halves when the bit is off. Each tail has its own source at 4 fins a
-unit (``NSA``, ``NSB`` and ``NSO`` with the bit's number), and the static
-decode picks one of the three by its gate. The chosen source's gate goes to
+unit, drawn as unit cells of 16 fins (``NSA5_0`` to ``NSA5_7`` under
+``tail_a5``, for example), and the static decode picks one of the three
+sources by its gate. The cells let each source average the threshold spread
+of several devices, because its on and off currents come from different
+devices (see the failure note on tap sources that differ from state to
+state). The chosen source's gate goes to
 ``vb`` through a transmission gate, and the other two are pulled to ``vss``.
 No switch sits in series with a tail, so the whole supply less the pair's
 gate-source drop is left to the source. The data pairs are switched fully by
@@ -67,16 +71,16 @@ whichever way it is switched, and its tail sits at one voltage. The tap line
 of ``bias`` copies the top bits (8 units through a 7-fin steering copy into a
 32-fin source).
 
-=== ===== ============== ================ =========== ============
-Bit Units Pair A and B   Split, each side Units a fin Each source
-=== ===== ============== ================ =========== ============
-0   1     1 fin          1 fin            1 (0.5 off) 4 fins
-1   2     2 fins         1 fin            1           8 fins
-2   4     4 fins         2 fins           1           16 fins
-3   8     7 fins         4 fins           1.14 (1 off) 32 fins
-4   16    14 fins        7 fins           1.14        64 fins
-5   32    28 fins        14 fins          1.14        128 fins
-=== ===== ============== ================ =========== ============
+=== ===== ============== ================ ============ ================
+Bit Units Pair A and B   Split, each side Units a fin  Each source
+=== ===== ============== ================ ============ ================
+0   1     1 fin          1 fin            1 (0.5 off)  4 fins
+1   2     2 fins         1 fin            1            8 fins
+2   4     4 fins         2 fins           1            16 fins
+3   8     7 fins         4 fins           1.14 (1 off) 2 cells of 16
+4   16    14 fins        7 fins           1.14         4 cells of 16
+5   32    28 fins        14 fins          1.14         8 cells of 16
+=== ===== ============== ================ ============ ================
 
 Each of ``d_p`` and ``d_n`` carries 112 gate fins and each of ``out_p`` and
 ``out_n`` 141 drain fins. The h1 buffers of ``sr_latch`` have 28 fins to

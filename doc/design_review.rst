@@ -387,7 +387,7 @@ from the last round.
    * - 52
      - The tap DAC's unit sources work below their saturation voltage. At ss_hot_rc08 the sources of the h1 tap at full scale sit 167 mV under the ``vdssat`` of the kit's card, the tap current follows the summer output over a ±0.3 V summer input by 4.4%, and the step at each carry of the code is 2.4 LSB, where a straight DAC gives 1.
      - medium
-     - Each bit has three sources at 4 fins a unit, one straight under each of its tails, and the code switches their gates between ``vb`` and ``vss`` instead of their drains. The pairs run at 1.14 units a fin, the tap replica copies both densities, and the h1 buffers of ``sr_latch`` grow from 12 to 28 fins for the larger pairs. Every source keeps at least 75 mV at the eleven corners (ss_hot_rc08), and the h1 loop at ss_hot reads 71.54 ps, 76.85 ps with the wires doubled (``doc/failures/crossed_bias_tails.rst``, attempt 9).
+     - Each bit has three sources at 4 fins a unit, one straight under each of its tails, and the code switches their gates between ``vb`` and ``vss`` instead of their drains. The sources are drawn as unit cells of 16 fins, so that each state's current averages several devices' threshold spread (``doc/failures/tap_state_mismatch.rst``). The pairs run at 1.14 units a fin, the tap replica copies both densities, and the h1 buffers of ``sr_latch`` grow from 12 to 28 fins for the larger pairs. Every source keeps at least 75 mV at the eleven corners (ss_hot_rc08), and the h1 loop at ss_hot reads 71.54 ps, 76.85 ps with the wires doubled (``doc/failures/crossed_bias_tails.rst``, attempt 9).
      - Our row ``tap_source_margin`` (at least 50 mV) at the locked corners and in ``make crossed``; the ``bias`` bench's input spread and carry steps, 1.0% and 0.94 LSB at ss_hot and 1.5% and 0.90 LSB at ss_hot_rc08 (``signoff sim`` on 412c996)
    * - 53
      - The single-stage replica amplifiers left up to 13 mV of offset on the tap line at the slow crossings and the CTLE line 7.7% high at ff_hot_low_rc12, so the worst tail missed 5% at three crossings.

@@ -73,9 +73,14 @@ def test_missing_load_fails():
 
 def test_margin_probes_name_every_source_of_the_dac():
     deck = (ROOT / "bench" / "bias.sp").read_text()
-    probes = set(re.findall(r"v\(x\{?\$?\w+\}?\.(tail_\w+)\$bit\) .*?@n\.x\{?\$?\w+\}?\.(ns\w)\{\$bit\}\[vdssat\]", deck))
+    probes = set(re.findall(r"v\(x\{?\$?\w+\}?\.(tail_\w+)\$bit\) .*?@n\.x\{?\$?\w+\}?\.(ns\w)\{\$bit\}_0\[vdssat\]", deck))
     assert probes == {("tail_a", "nsa"), ("tail_b", "nsb"), ("tail_off", "nso")}
 
+    # every unit cell of a source sits on the tail of the cell that is read
     sources = {name.lower(): nodes[0] for name, nodes, values in devices("tap_dac") if name.upper().startswith("NS")}
-    expected = {f"{source}{bit}": f"{tail}{bit}" for tail, source in probes for bit in range(6)}
-    assert sources == expected
+    for tail, source in probes:
+        for bit in range(6):
+            cells = {name: drain for name, drain in sources.items() if name.startswith(f"{source}{bit}_")}
+            assert f"{source}{bit}_0" in cells
+            assert set(cells.values()) == {f"{tail}{bit}"}
+    assert len(sources) == 51

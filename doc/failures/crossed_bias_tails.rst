@@ -624,6 +624,12 @@ because every source keeps at least 75 mV over its saturation voltage and
 every tail is within 1.5% at all eleven corners, with the h1 loop within
 1.4 ps of attempt 7 and better with the wires doubled.
 
+The offset bench then missed at ss_cold, because each bit's three sources
+are different devices and its current moved with its state. The sources are
+now drawn as unit cells of 16 fins, which mends it (see the failure note on
+tap sources that differ from state to state). The cells share their nodes,
+so the figures above hold for them.
+
 Where it stands
 ---------------
 
