@@ -627,8 +627,11 @@ every tail is within 1.5% at all eleven corners, with the h1 loop within
 The offset bench then missed at ss_cold, because each bit's three sources
 are different devices and its current moved with its state. The sources are
 now drawn as unit cells of 16 fins, which mends it (see the failure note on
-tap sources that differ from state to state). The cells share their nodes,
-so the figures above hold for them.
+tap sources that differ from state to state). With the cells (``signoff
+sim`` on commit f6e30e5) the ``bias`` bench gives the table above again, to
+within 0.001% and 0.001 mV, and the h1 loop reads 71.52 ps (8.22 ps of slack)
+and 76.83 ps with the wires doubled at ss_hot, and 66.15 ps and 71.23 ps at
+ss_cold.
 
 Where it stands
 ---------------

@@ -24,6 +24,10 @@ a bit the three states shared one device, so the common mode did not move.
 We split each source into unit cells of 16 fins (4 units): one device for
 bits 0 to 2, and 2, 4 and 8 cells a tail for bits 3 to 5, so each state's
 current averages the shift of several devices, as the cells of a real DAC
-do. On a netlist of this kind (ngspice by ``signoff sim``, uncommitted
-netlist) the offset bench at ss_cold read 5.80 mV. Cells of 8 fins would
-double the source devices again.
+do. The bench's draws follow the devices' names, so each layout of the
+sources meets different draws. On a hand-made netlist of 16-fin cells the
+offset bench at ss_cold read 5.80 mV, and with cells of 8 fins 7.25 mV, for
+twice the devices. On the drawn cells (commit f6e30e5) it read 8.08 mV at
+ss_cold and 4.61 mV at ss_hot, against 7.7 and 4.2 mV with one source a bit.
+All of these are ``signoff sim`` runs of the ``offset`` bench over seeds 1
+to 8.
