@@ -87,26 +87,13 @@ foreach code 0 8 15 16 24 31 32 40 47 48 56 63
   end
   op
 
-  * Unit sources of the three DACs against their own saturation voltage,
-  * each bit's three sources (under pair A, pair B and the split), read on
-  * the first unit cell of each, which shares its nodes with the others. A
-  * source switched off has its gate at vss and reads far above the others. A
+  * Unit sources of the three DACs against their own saturation voltage. A
   * source whose vdssat cannot be read counts as -1 V, so a renamed device
   * fails the row instead of dropping out of it.
   foreach dac h1 h2 off
     foreach bit 0 1 2 3 4 5
       let margin = -1
-      let margin = v(x{$dac}.tail_a$bit) - @n.x{$dac}.nsa{$bit}_0[vdssat]
-      let margin_b = -1
-      let margin_b = v(x{$dac}.tail_b$bit) - @n.x{$dac}.nsb{$bit}_0[vdssat]
-      let margin_off = -1
-      let margin_off = v(x{$dac}.tail_off$bit) - @n.x{$dac}.nso{$bit}_0[vdssat]
-      if margin_b < margin
-        let margin = margin_b
-      end
-      if margin_off < margin
-        let margin = margin_off
-      end
+      let margin = v(x{$dac}.src$bit) - @n.x{$dac}.ns{$bit}[vdssat]
       if margin < margin_min
         let margin_min = margin
         let margin_code = $code
@@ -229,17 +216,7 @@ foreach vin -0.3 -0.15 0 0.15 0.3
   end
   foreach bit 0 1 2 3 4 5
     let margin = -1
-    let margin = v(xh1.tail_a$bit) - v(h1_gnd) - @n.xh1.nsa{$bit}_0[vdssat]
-    let margin_b = -1
-    let margin_b = v(xh1.tail_b$bit) - v(h1_gnd) - @n.xh1.nsb{$bit}_0[vdssat]
-    let margin_off = -1
-    let margin_off = v(xh1.tail_off$bit) - v(h1_gnd) - @n.xh1.nso{$bit}_0[vdssat]
-    if margin_b < margin
-      let margin = margin_b
-    end
-    if margin_off < margin
-      let margin = margin_off
-    end
+    let margin = v(xh1.src$bit) - v(h1_gnd) - @n.xh1.ns{$bit}[vdssat]
     if margin < swept_min
       let swept_min = margin
     end

@@ -35,65 +35,59 @@ uses ``bias`` itself, and the ``bias`` bench checks each tail at every corner.
 
 The CTLE, summer and tap amplifiers have two stages. The first is a 16-fin
 pair with 12-fin pmos loads, and its output drives an 18-fin pmos stage into
-a diode on the line, which holds 3 pF. The second stage runs at the
+a one-fin diode on the line, which holds 3 pF. The second stage runs at the
 density of the loads, so both drains of the pair sit alike at every corner
 and the replica ends within a few millivolts of its reference wherever the
-line sits. The diode has one fin on the CTLE and summer lines and eight on
-the tap line, which sits near 0.3 V because the tap's sources run at 4 fins
-a unit. The cell draws 404 uA at tt. The ``h1loop`` deck starts the first
+line sits. The cell draws 396 uA at tt. The ``h1loop`` deck starts the first
 stages' outputs (``ctle_amp``, ``sum_amp``, ``tap_amp``) at their operating
 point, because from zero they would turn each second stage fully on.
 
 Tap DAC
 -------
 
-``tap_dac`` has six binary bits of 1 to 32 units. Each bit has three
-tails of its own: ``tail_a`` under pair A, which draws the bit's current from
-``out_p`` when ``d_p`` is high, ``tail_b`` under the crossed pair B for a
-negative tap (``sgn`` high), and ``tail_off`` under a split pair with its
-gates at ``vdd``, which returns the current to ``out_p`` and ``out_n`` in
-equal halves when the bit is off. Each tail has its own source at 4 fins a
-unit, drawn as unit cells of 16 fins (``NSA5_0`` to ``NSA5_7`` under
-``tail_a5``, for example), and the static decode picks one of the three
-sources by its gate. The cells let each source average the threshold spread
-of several devices, because its on and off currents come from different
-devices (see the failure note on tap sources that differ from state to
-state). The chosen source's gate goes to
-``vb`` through a transmission gate, and the other two are pulled to ``vss``.
-No switch sits in series with a tail, so the whole supply less the pair's
-gate-source drop is left to the source. The data pairs are switched fully by
-CMOS levels.
+``tap_dac`` has 63 unit sources on ``vb`` in six binary bits (1 to 32 units,
+one fin a unit). Each bit switches its whole current to one of three tails of
+its own: ``tail_a`` under pair A, which draws it from ``out_p`` when ``d_p``
+is high, ``tail_b`` under the crossed pair B for a negative tap (``sgn``
+high), and ``tail_off`` under a split pair with its gates at ``vdd``, which
+returns it to ``out_p`` and ``out_n`` in equal halves when the bit is off. The
+decode is static, and the data pairs are switched fully by CMOS levels.
 
 A bit that is on runs through one device of its pair, and a bit that is off
 runs through both devices of its split pair, so each split device has half
 the fins of a pair device. A bit's current then meets the same density
-whichever way it is switched, and its tail sits at one voltage. The tap line
-of ``bias`` copies the top bits (8 units through a 7-fin steering copy into a
-32-fin source).
+whichever way it is switched, its tail sits at one voltage, and its unit
+sources see the same drain voltage at every code. The tap line of ``bias``
+copies bits 4 and 5 (8 units through a 5-fin steering copy). Bits 0 and 1
+cannot halve a one-fin device, so their split pairs run at half the density
+of their pairs, and bits 1 to 3 run at 2 units a fin to keep the gate load
+down.
 
-=== ===== ============== ================ ============ ================
-Bit Units Pair A and B   Split, each side Units a fin  Each source
-=== ===== ============== ================ ============ ================
-0   1     1 fin          1 fin            1 (0.5 off)  4 fins
-1   2     2 fins         1 fin            1            8 fins
-2   4     4 fins         2 fins           1            16 fins
-3   8     7 fins         4 fins           1.14 (1 off) 2 cells of 16
-4   16    14 fins        7 fins           1.14         4 cells of 16
-5   32    28 fins        14 fins          1.14         8 cells of 16
-=== ===== ============== ================ ============ ================
+=== ===== ============== ================ ============
+Bit Units Pair A and B   Split, each side Units a fin
+=== ===== ============== ================ ============
+0   1     1 fin          1 fin            1 (0.5 off)
+1   2     1 fin          1 fin            2 (1 off)
+2   4     2 fins         1 fin            2
+3   8     4 fins         2 fins           2
+4   16    10 fins        5 fins           1.6
+5   32    20 fins        10 fins          1.6
+=== ===== ============== ================ ============
 
-Each of ``d_p`` and ``d_n`` carries 112 gate fins and each of ``out_p`` and
-``out_n`` 141 drain fins. The h1 buffers of ``sr_latch`` have 28 fins to
-drive them.
+Each of ``d_p`` and ``d_n`` carries 76 gate fins and each of ``out_p`` and
+``out_n`` 96 drain fins, against 80 and 120 when every bit shared one 40-fin
+pair of each kind.
 
-The ``bias`` bench reads each source's drain voltage over its BSIM-CMG
-saturation voltage (``vdssat``) at twelve codes of h1. The gate-source drop
-of the pairs sets the tail, and at ss_hot_rc08 (100 C, resistors 20% low, so
-every tap current 25% up) a pair at 1.14 units a fin leaves the sources
-75 mV, against our row ``tap_source_margin`` of at least 50 mV. With one
-source a bit at one fin a unit behind drain switches, the earlier DAC sat
-215 mV inside triode there (see the failure note on CML tails at the crossed
-corners, attempts 8 and 9).
+The unit sources are ``NS0`` to ``NS5``, and the ``bias`` bench reads each
+one's drain voltage over its BSIM-CMG saturation voltage (``vdssat``) at
+twelve codes of h1. At one fin a unit the sources keep 50 mV of it only at
+ff_cold, ff_cold_rc12, ff_hot_low_rc12 and tt_rc12 (27 mV at tt, -215 mV at
+ss_hot_rc08), so the full-scale tap runs 6.8% low at ss_hot_rc08 and follows
+the summer output. Four fins a unit with slvt pairs fixed both on the bias
+bench, but the h1 loop deck stopped toggling with them, and slvt devices lie
+outside the lane's low-threshold devices (see the failure note on CML tails
+at the crossed corners, attempt 8). The margin is our row
+``tap_source_margin``, which stands in ``signoff/pending``.
 
 Threshold DAC
 -------------

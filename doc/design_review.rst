@@ -347,8 +347,8 @@ numbered on from the last round.
    * - 48
      - With the per-bit tap DAC the tap tails follow their replica within 1 mV at every crossing, but the worst tail still misses 5% at ss_cold_rc08, ss_hot_rc08 and ff_hot_low_rc12 (7.1, 10.4 and 7.7%). At the slow crossings the single-stage replica amplifier leaves up to 13 mV of offset on the tap line, and at ff_hot_low_rc12 the worst tail is the CTLE line. A second stage in the tap amplifier met ss_cold_rc08 but cost 0.5 ps of h1 loop, and wider amplifier loads gained about 1%.
      - medium
-     - Not fixed after three recorded attempts of this round (``doc/failures/crossed_bias_tails.rst``, attempts 4 to 6). The per-bit tap DAC is kept. Met later by rows 52 and 53.
-     - ``bias_tails`` in ``make crossed``; ``signoff sim bench/corners/crossed.toml bias`` at each crossing
+     - Not fixed after three recorded attempts of this round (``doc/failures/crossed_bias_tails.rst``, attempts 4 to 6). The per-bit tap DAC is kept.
+     - Our row ``crossed_bias_tails``, pending in ``signoff/pending``; ``signoff sim bench/corners/crossed.toml bias`` at each crossing
    * - 49
      - The per-bit tap DAC brought the summer output to within 4 mV of ``vcm_ref``, up to 17.6 mV higher than before at the slow crossings, and the threshold pair, centred on the old summer output, fell 6 to 7% weak there. The row missed again at ss_cold_rc08 and ss_hot_rc08 (7.32 and 8.26 mV).
      - high
@@ -387,13 +387,13 @@ from the last round.
    * - 52
      - The tap DAC's unit sources work below their saturation voltage. At ss_hot_rc08 the sources of the h1 tap at full scale sit 167 mV under the ``vdssat`` of the kit's card, the tap current follows the summer output over a ±0.3 V summer input by 4.4%, and the step at each carry of the code is 2.4 LSB, where a straight DAC gives 1.
      - medium
-     - Each bit has three sources at 4 fins a unit, one straight under each of its tails, and the code switches their gates between ``vb`` and ``vss`` instead of their drains. The sources are drawn as unit cells of 16 fins, so that each state's current averages several devices' threshold spread (``doc/failures/tap_state_mismatch.rst``). The pairs run at 1.14 units a fin, the tap replica copies both densities, and the h1 buffers of ``sr_latch`` grow from 12 to 28 fins for the larger pairs. Every source keeps at least 75 mV at the eleven corners (ss_hot_rc08), and the h1 loop at ss_hot reads 71.54 ps, 76.85 ps with the wires doubled (``doc/failures/crossed_bias_tails.rst``, attempt 9).
-     - Our row ``tap_source_margin`` (at least 50 mV) at the locked corners and in ``make crossed``; the ``bias`` bench's input spread and carry steps, 1.0% and 0.94 LSB at ss_hot and 1.5% and 0.90 LSB at ss_hot_rc08 (``signoff sim`` on 412c996)
+     - Not fixed. With low-threshold devices, lower source density stops helping near -6 mV of margin at ss_hot_rc08, because the card's ``vdssat`` stays near 0.11 V at 100 C. Four-fin units with slvt pairs kept 71 mV at every corner but stopped the h1 loop from toggling on its deck, and slvt devices lie outside the lane's low-threshold devices (``doc/failures/crossed_bias_tails.rst``, attempt 8). Attempt 9 switched three sources a bit at their gates, in unit cells of 16 fins, under pairs of 1.14 units a fin with 28-fin h1 buffers. It kept 75 mV at every corner and the h1 loop within 83 ps, but a code change settled too slowly for the characterisation's 200 ps phases, so the DAC steps came out 20% small, a logic bench case failed and CI failed. It was not kept (attempt 9, and ``doc/failures/tap_state_mismatch.rst``).
+     - Our row ``tap_source_margin`` (at least 50 mV at every corner), pending in ``signoff/pending``; the ``bias`` bench's input spread and carry steps, which on commit 04875d2 read 2.8% and 1.72 to 1.74 LSB at ss_hot (CI's signoff run) and 5.0% and 2.51 to 2.52 LSB at ss_hot_rc08 (``make crossed``)
    * - 53
      - The single-stage replica amplifiers left up to 13 mV of offset on the tap line at the slow crossings and the CTLE line 7.7% high at ff_hot_low_rc12, so the worst tail missed 5% at three crossings.
      - medium
-     - A second gain stage in the CTLE, summer and tap replica amplifiers (attempt 7). Every tail of the CTLE and summer is within 1.5% at the eleven corners. The last miss, 6.8% at ss_hot_rc08, came from the tap sources of finding 52 and went with their repair: the worst tail of the eleven corners is now 1.42% (``signoff sim`` on 412c996). The second stages moved the h1 loop at ss_hot with the wires doubled from 78.11 to 77.93 ps.
-     - ``bias_tails`` at the locked corners and in ``make crossed``
+     - A second gain stage in the CTLE, summer and tap replica amplifiers (attempt 7). Every tail of the CTLE and summer is within 1.5% at the eleven corners, and the worst tail misses only at ss_hot_rc08 (6.8%), where the tap sources of finding 52 are in triode. The h1 loop at ss_hot with the wires doubled moved from 78.11 to 77.93 ps.
+     - ``bias_tails`` at the locked corners; our row ``crossed_bias_tails``, pending at ss_hot_rc08; ``make crossed``
    * - 54
      - The threshold bench loaded ``vcm_ref`` with one ``thr_dac``, while the lane has two. At ff_hot_low_rc12 the second lifted ``vcm_ref`` by 1.4 mV and the threshold by about 0.3 mV on a row met by 0.29 mV, and the threshold nodes sat on 3 kohm and 6 fF, where the clock's kickback made the threshold pair about 2% weak.
      - high

@@ -303,23 +303,33 @@ N 2100 -280 2200 -280 {}
 N 2200 -280 2200 -230 {}
 C {capa.sym} 2100 -250 0 0 {name=CW10 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2100 -220 0 1 {name=l24 lab=vss}
-T {steering copy: 7 fins
+T {steering copy: 5 fins
 for 8 units, the density
-of the tap pairs} 1750 -290 0 0 0.2 0.2 {}
-C {nfet.sym} 1980 -210 0 0 {name=N12 model=nmos_lvt l=20n nfin=7}
+of bits 4 and 5 of
+the tap DACs} 1750 -290 0 0 0.2 0.2 {}
+C {nfet.sym} 1980 -210 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
 N 1960 -210 1940 -210 {}
-N 1940 -210 1940 -440 {}
 N 2000 -210 2020 -210 {}
 C {lab_pin.sym} 2020 -210 0 1 {name=l25 lab=vss}
-N 2000 -180 2000 -30 {}
+N 2000 -180 2000 -150 {}
+N 2000 -150 2000 -120 {}
+N 2000 -150 2140 -150 {}
+C {capa.sym} 2140 -120 0 0 {name=CW11 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 2140 -90 0 1 {name=l26 lab=vss}
+T {switch: twice the source} 1780 -110 0 0 0.2 0.2 {}
+C {nfet.sym} 1980 -90 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
+N 1960 -90 1940 -90 {}
+N 1940 -90 1940 -210 {}
+N 1940 -210 1940 -440 {}
+N 2000 -90 2020 -90 {}
+C {lab_pin.sym} 2020 -90 0 1 {name=l27 lab=vss}
+N 2000 -60 2000 -30 {}
 N 2000 -30 2000 0 {}
 N 2000 -30 2140 -30 {}
 C {capa.sym} 2140 0 0 0 {name=CW12 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 2140 30 0 1 {name=l28 lab=vss}
-T {8 units at 4 fins a unit,
-straight under the steering
-copy as in the DAC} 1800 40 0 0 0.2 0.2 {}
-C {nfet.sym} 2020 30 0 1 {name=N14 model=nmos_lvt l=20n nfin=32}
+T {8 units of I_u / 4} 1800 40 0 0 0.2 0.2 {}
+C {nfet.sym} 2020 30 0 1 {name=N14 model=nmos_lvt l=20n nfin=8}
 N 2000 30 1980 30 {}
 N 1980 30 1980 280 {}
 N 2000 60 2000 280 {}
@@ -382,9 +392,7 @@ N 2540 -200 2600 -200 {}
 N 2600 -200 2660 -200 {}
 N 2660 -200 2720 -200 {}
 N 2720 -200 2760 -200 {}
-T {diode: 8 fins, two units
-at the sources' density} 2550 -130 0 0 0.2 0.2 {}
-C {nfet.sym} 2640 -140 0 0 {name=N22 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 2640 -140 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 N 2620 -140 2620 -170 {}
 N 2620 -170 2660 -170 {}
 N 2660 -170 2660 -200 {}

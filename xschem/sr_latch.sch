@@ -167,10 +167,10 @@ N 400 -380 400 -300 {}
 N 400 -300 400 -230 {}
 N 400 -230 400 -160 {}
 N 400 -160 400 -80 {}
-C {pfet.sym} 420 -380 2 1 {name=N15 model=pmos_lvt l=20n nfin=28}
-C {nfet.sym} 420 -300 0 0 {name=N16 model=nmos_lvt l=20n nfin=28}
-T {h1 buffer: 112 fins of
-steering gate and the wire} 480 -420 0 0 0.15 0.15 {}
+C {pfet.sym} 420 -380 2 1 {name=N15 model=pmos_lvt l=20n nfin=12}
+C {nfet.sym} 420 -300 0 0 {name=N16 model=nmos_lvt l=20n nfin=12}
+T {h1 buffer, 96 fins
+of steering gate and wire} 480 -420 0 0 0.15 0.15 {}
 N 440 -440 440 -410 {}
 N 440 -380 460 -380 {}
 N 460 -380 460 -440 {}
@@ -204,10 +204,10 @@ N 280 300 400 300 {}
 N 400 80 400 160 {}
 N 400 160 400 300 {}
 N 400 300 400 380 {}
-C {pfet.sym} 420 80 2 1 {name=N13 model=pmos_lvt l=20n nfin=28}
-C {nfet.sym} 420 160 0 0 {name=N14 model=nmos_lvt l=20n nfin=28}
-T {h1 buffer: 112 fins of
-steering gate and the wire} 480 40 0 0 0.15 0.15 {}
+C {pfet.sym} 420 80 2 1 {name=N13 model=pmos_lvt l=20n nfin=12}
+C {nfet.sym} 420 160 0 0 {name=N14 model=nmos_lvt l=20n nfin=12}
+T {h1 buffer, 96 fins
+of steering gate and wire} 480 40 0 0 0.15 0.15 {}
 N 440 50 440 30 {}
 N 440 80 460 80 {}
 N 460 80 460 30 {}

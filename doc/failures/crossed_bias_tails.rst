@@ -617,27 +617,51 @@ h1 loop delay, wires x2, ss_cold    71.73 ps   71.31 ps
 Bias cell supply, tt                396 uA     404 uA
 =================================== ========== ========== ==============
 
-The tap's steps at the carries are now 0.94 LSB at ss_hot and 0.90 LSB at
+The tap's steps at the carries are 0.94 LSB at ss_hot and 0.90 LSB at
 ss_hot_rc08 (1.72 and 2.52 LSB on attempt 7), and the tap moves by -1.0% and
-+0.4% over the summer input sweep at ss_hot_rc08 (-3.3% and +1.6%). Kept,
-because every source keeps at least 75 mV over its saturation voltage and
-every tail is within 1.5% at all eleven corners, with the h1 loop within
-1.4 ps of attempt 7 and better with the wires doubled.
++0.4% over the summer input sweep at ss_hot_rc08 (-3.3% and +1.6%).
 
 The offset bench then missed at ss_cold, because each bit's three sources
-are different devices and its current moved with its state. The sources are
-now drawn as unit cells of 16 fins, which mends it (see the failure note on
-tap sources that differ from state to state). With the cells (``signoff
-sim`` on commit f6e30e5) the ``bias`` bench gives the table above again, to
-within 0.001% and 0.001 mV, and the h1 loop reads 71.52 ps (8.22 ps of slack)
-and 76.83 ps with the wires doubled at ss_hot, and 66.15 ps and 71.23 ps at
-ss_cold.
+are different devices and its current moved with its state. Drawing the
+sources as unit cells of 16 fins mended that (see the failure note on tap
+sources that differ from state to state). With the cells (``signoff sim`` on
+commit f6e30e5) the ``bias`` bench gives the table above again, to within
+0.001% and 0.001 mV, and the h1 loop reads 71.52 ps (8.22 ps of slack) and
+76.83 ps with the wires doubled at ss_hot, and 66.15 ps and 71.23 ps at
+ss_cold. The lane at tt carried PRBS7 with no error in 127 bits (191.0 mV of
+eye, 0.585 pJ a bit).
+
+The whole ``.ci/run`` on a clean clone of commit 7e751c1 then failed, on the
+logic bench case ``offset_after_cal``: 20 mV of offset after cal trained O to
+24 and 23 against 19 ± 1. The model bench characterises each DAC's step with
+its code changed every 200 ps, and the gate-switched sources did not settle
+inside that time. Each source's gate charges through a one-fin transmission
+gate from ``vb_tap``, and every source that turns on takes its gate charge
+from the line, whose loop recovers over nanoseconds. The characterised steps
+fell from 1.08 to 0.86 mV (h1), and from 1.07 to 0.85 mV (O), while the
+``bias`` bench, which is static, read the same 9.25 uA step as before. The
+RTL then trained the bit model, and through it the lanes, to larger codes
+(h1 15 and 13 at tt, against 11 and 10), and ``make crossed`` on 7e751c1,
+stopped after 13 of its 56 runs, read lane eyes of 78.0 mV at ss_hot_rc08
+and 109.6 mV at ss_cold_rc08, against 91.2 and 126.8 mV. All of its 13 runs
+(the seven lanes, five offset runs, worst 7.83 mV, and one model run) met
+every binding row.
+The planted fault ``logic_h1_history`` could not be judged, because the logic
+bench failed without it.
+
+Not kept, because CI failed with it. The circuits went back to attempt 7.
+The next attempt needs gate switches that settle well inside 200 ps (wider
+transmission gates for the upper bits) and a ``vb_tap`` that does not sag
+when sources turn on, for example a local capacitor at each DAC, and then
+the model bench, the logic bench and the lane again.
 
 Where it stands
 ---------------
 
-With attempt 7 the amplifiers leave no offset at any corner, and with
-attempt 9 the tap DAC's sources stay in saturation at every corner, so the
-worst tail of the eleven corners is 1.42% (the CTLE line at
-ff_hot_low_rc12). The tap's margin is our row ``tap_source_margin`` and the
-tails are ``bias_tails``, which the ``bias`` bench judges at each corner.
+With attempt 7 the amplifiers leave no offset at any corner, and every
+crossing but ss_hot_rc08 is within 5%. There the tap DAC's sources work up
+to 215 mV inside triode at full scale, and the tap runs 6.8% low. Attempt 9
+shows that sources switched at their gates under pairs of 1.14 units a fin
+keep at least 75 mV at every corner with the h1 loop inside its limit, and
+that their gate switching must settle as fast as the characterisation
+changes codes before the lane can use them.

@@ -31,3 +31,7 @@ twice the devices. On the drawn cells (commit f6e30e5) it read 8.08 mV at
 ss_cold and 4.61 mV at ss_hot, against 7.7 and 4.2 mV with one source a bit.
 All of these are ``signoff sim`` runs of the ``offset`` bench over seeds 1
 to 8.
+
+These sources were not kept, because their code changes settled too slowly
+for the model bench (attempt 9 of the note on CML tails at the crossed
+corners). A later gate-switched DAC needs its unit cells as well.

@@ -187,17 +187,24 @@ N 1660 -400 1660 -360 {}
 C {res.sym} 1660 -330 0 0 {name=R5 value="\{2424*rfac\}" m=1}
 N 1660 -300 1660 -260 {}
 N 1660 -260 1660 -230 {}
-C {nfet.sym} 1640 -200 0 0 {name=N12 model=nmos_lvt l=20n nfin=7}
+C {nfet.sym} 1640 -200 0 0 {name=N12 model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1660 -200 0 1 {name=l40 lab=vss}
-T {steering copy: 7 fins
-for 8 units} 1420 -250 0 0 0.2 0.2 {}
-N 1660 -170 1660 -20 {}
+T {steering copy: 7 fins would copy
+code 0 and 3.5 full scale, so 5 fins
+centres the droop of the sources} 1420 -250 0 0 0.2 0.2 {}
+N 1660 -170 1660 -140 {}
+N 1660 -140 1660 -110 {}
+C {nfet.sym} 1640 -80 0 0 {name=N13 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 1620 -80 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1660 -80 0 1 {name=l42 lab=vss}
+T {switch: twice the source} 1480 -110 0 0 0.2 0.2 {}
+N 1660 -50 1660 -20 {}
 N 1660 -20 1660 10 {}
-C {nfet.sym} 1640 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=32}
+C {nfet.sym} 1640 40 0 0 {name=N14 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1620 40 0 0 {name=l43 lab=vb_tap}
 C {lab_pin.sym} 1660 40 0 1 {name=l44 lab=vss}
-T {8 units at 4 fins a unit} 1480 10 0 0 0.2 0.2 {}
+T {5 units of I_u / 4} 1480 10 0 0 0.2 0.2 {}
 N 1660 70 1660 400 {}
 N 1660 -260 1720 -260 {}
 N 1720 -260 1780 -260 {}
@@ -205,6 +212,9 @@ N 1780 -260 1780 -200 {}
 N 1720 -260 1720 -230 {}
 C {capa.sym} 1720 -200 0 0 {name=CW10 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1720 -170 0 1 {name=l45 lab=vss}
+N 1660 -140 1720 -140 {}
+C {capa.sym} 1720 -110 0 0 {name=CW11 value="\{0.15f*cfac\}" m=1}
+C {lab_pin.sym} 1720 -80 0 1 {name=l46 lab=vss}
 N 1660 -20 1720 -20 {}
 C {capa.sym} 1720 10 0 0 {name=CW12 value="\{0.15f*cfac\}" m=1}
 C {lab_pin.sym} 1720 40 0 1 {name=l47 lab=vss}
@@ -316,7 +326,7 @@ C {lab_pin.sym} 1940 520 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1920 550 0 1 {name=l89 lab=vb_tap}
 C {lab_pin.sym} 1880 520 0 0 {name=l90 lab=tap_amp}
 N 1920 520 1940 520 {}
-C {nfet.sym} 2080 520 0 0 {name=N22 model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 2080 520 0 0 {name=N22 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2100 490 0 1 {name=l91 lab=vb_tap}
 C {lab_pin.sym} 2060 520 0 0 {name=l92 lab=vb_tap}
 C {lab_pin.sym} 2100 550 0 1 {name=l93 lab=vss}

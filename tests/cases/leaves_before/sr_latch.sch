@@ -85,25 +85,25 @@ C {lab_pin.sym} 880 300 0 1 {name=l46 lab=qb_int}
 C {lab_pin.sym} 920 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l48 lab=vss}
 T {keeper, weak against the drivers} 940 230 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 300 0 0 {name=N13 model=pmos_lvt l=20n nfin=28}
+C {pfet.sym} 1200 300 0 0 {name=N13 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1220 270 0 1 {name=l49 lab=q_h1}
 C {lab_pin.sym} 1180 300 0 1 {name=l50 lab=qb_int}
 C {lab_pin.sym} 1220 330 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1220 300 0 1 {name=l52 lab=vdd}
 T {h1 buffer, 96 fins of steering gate and wire} 1240 230 0 0 0.15 0.15 {}
-C {nfet.sym} 1500 300 0 0 {name=N14 model=nmos_lvt l=20n nfin=28}
+C {nfet.sym} 1500 300 0 0 {name=N14 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1520 270 0 1 {name=l53 lab=q_h1}
 C {lab_pin.sym} 1480 300 0 1 {name=l54 lab=qb_int}
 C {lab_pin.sym} 1520 330 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 300 0 1 {name=l56 lab=vss}
 T {h1 buffer, 96 fins of steering gate and wire} 1540 230 0 0 0.15 0.15 {}
-C {pfet.sym} 1800 300 0 0 {name=N15 model=pmos_lvt l=20n nfin=28}
+C {pfet.sym} 1800 300 0 0 {name=N15 model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 1820 270 0 1 {name=l57 lab=q_h1b}
 C {lab_pin.sym} 1780 300 0 1 {name=l58 lab=q_int}
 C {lab_pin.sym} 1820 330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1820 300 0 1 {name=l60 lab=vdd}
 T {h1 buffer, 96 fins of steering gate and wire} 1840 230 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 300 0 0 {name=N16 model=nmos_lvt l=20n nfin=28}
+C {nfet.sym} 2100 300 0 0 {name=N16 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2120 270 0 1 {name=l61 lab=q_h1b}
 C {lab_pin.sym} 2080 300 0 1 {name=l62 lab=q_int}
 C {lab_pin.sym} 2120 330 0 1 {name=l63 lab=vss}
