@@ -86,8 +86,12 @@ ss_hot_rc08), so the full-scale tap runs 6.8% low at ss_hot_rc08 and follows
 the summer output. Four fins a unit with slvt pairs fixed both on the bias
 bench, but the h1 loop deck stopped toggling with them, and slvt devices lie
 outside the lane's low-threshold devices (see the failure note on CML tails
-at the crossed corners, attempt 8). The margin is our row
-``tap_source_margin``, which stands in ``signoff/pending``.
+at the crossed corners, attempt 8). Sources switched at their gates, one
+under each tail in 16-fin unit cells, with pairs of 1.14 units a fin kept
+75 mV at every corner with lvt devices (attempt 9), but their code changes
+did not settle inside the model bench's 200 ps phases, so they were not
+kept. The margin is our row ``tap_source_margin``, which stands in
+``signoff/pending``.
 
 Threshold DAC
 -------------

@@ -44,12 +44,14 @@ The last whole ``.ci/run``, on a clean clone of commit 8005171, whose code
 differs from 04875d2 only in the offset bench's start from a Sparse operating
 point (``doc/failures/offset_operating_point.rst``), printed every figure of its
 spec check the same to the last digit and ended with the same line, faults
-4 of 4 included.
+4 of 4 included. So did the whole run on a clean clone of 9ec3065, whose
+circuits and code are those of 8005171 again.
 
 The whole of ``.ci/run`` on 04875d2 took 247 CPU minutes, user and system
 time together, and 61 minutes of wall time while ``make crossed`` ran beside
 it on four cores. The run on 8005171, alone on eight cores, took 249 CPU
-minutes and 49.5 minutes (``doc/failures/ci_budget.rst``).
+minutes and 49.5 minutes, and the run on 9ec3065 275 CPU minutes and
+56.2 minutes (``doc/failures/ci_budget.rst``).
 
 Operating conditions
 --------------------
@@ -364,7 +366,11 @@ together carry less than their share against bits 4 and 5. Attempt 8 of
 ``doc/failures/crossed_bias_tails.rst`` gave every corner 71 mV or more with
 4-fin sources and slvt pairs, but the h1loop deck no longer toggled with it,
 and slvt devices lie outside the lane's low-threshold devices, so it was not
-kept.
+kept. Attempt 9 switched three sources a bit at their gates, in 16-fin unit
+cells, under pairs of 1.14 units a fin, and kept 75 mV or more at every
+corner, but its code changes settled too slowly for the model bench, whose
+tap steps came out 20% small, and a logic bench case failed, so it was not
+kept either.
 
 Slicer offset after trim
 ------------------------

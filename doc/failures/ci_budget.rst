@@ -397,3 +397,11 @@ minutes, until the spec check ended at 45.7 minutes. The faults check then
 took 3.8 minutes. The other command benches took 3,317 CPU-s (lane, four
 corners), 2,127 (offset), 1,422 (lane_wires2x), 983 (model), 103 (logic) and
 18 (driver). The flow's late start is what sets the run's end.
+
+A later whole ``.ci/run`` on a clean clone of commit 9ec3065, whose code is
+that of 8005171, alone on the machine with an empty HOME, exited 0 after 56.2
+minutes and 275.2 CPU minutes (16,186 user and 324 system CPU-s), with the
+same figures in its spec check to the last digit. We did not trace why it
+took 26 CPU minutes more. A run on 7e751c1 beside ``make crossed`` took 66.6
+minutes and 291.5 CPU minutes and failed on the logic bench (attempt 9 of
+the note on CML tails at the crossed corners).

@@ -26,7 +26,7 @@ The h1 tap of each summer is driven by the other path's latch and the h2 tap by 
 
 ## Results
 
-Every figure here comes from one run, the `signoff run signoff/sevrx.toml` that `.ci/run` made on a clean clone of commit 04875d2. The last whole `.ci/run`, on a clean clone of 8005171, whose code differs only in the offset bench's start from a Sparse operating point (which no seed of the four corners needs), printed every figure of its spec check the same to the last digit and ended with the same line. That line is `SIGNOFF OPEN sevrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The spec check passed 34 of 35 rows, and the one row that failed, our own `tap_source_margin`, stands in `signoff/pending`. The faults check caught 4 of 4. The run is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
+Every figure here comes from one run, the `signoff run signoff/sevrx.toml` that `.ci/run` made on a clean clone of commit 04875d2. The last whole `.ci/run`, on a clean clone of 8005171, whose code differs only in the offset bench's start from a Sparse operating point (which no seed of the four corners needs), printed every figure of its spec check the same to the last digit and ended with the same line, and so did the whole run on a clean clone of 9ec3065, whose circuits and code are those of 8005171 again. That line is `SIGNOFF OPEN sevrx (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The spec check passed 34 of 35 rows, and the one row that failed, our own `tap_source_margin`, stands in `signoff/pending`. The faults check caught 4 of 4. The run is a pre-layout transistor simulation of the schematics with junction areas and estimated wire loads; no layout exists. Each lane run sends 143 bits, leaves out 16 start-up bits and compares 127, on the DFE, level, offset and trim codes that the RTL (in Verilator) trained on the bit model of the same corner. A transient of 127 bits has no device noise and proves no error rate. The model figures are estimates from the bit model, whose parameters come from block simulations of the schematics at the same corner, with the noise in the table and 0.5 ps rms of random jitter at the sampling clock.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | the main job: builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes. It prints its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time. It says first what it runs, then takes about 16 minutes on one core and is silent until it ends. |
-| `make check` | the tests: builds everything, runs the Python tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs, through `.ci/run`, which installs make first where it is missing and prints `signoff/pending` at the end. The last whole run, on a clean clone of 8005171 alone on 8 cores, took 49.5 minutes and 249.2 CPU minutes, and its flow bench started 17.8 minutes in, the 24th of 37 runs, because signoff starts the runs in the order of the rows of the locked limits file (`doc/failures/ci_budget.rst`). |
+| `make check` | the tests: builds everything, runs the Python tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs, through `.ci/run`, which installs make first where it is missing and prints `signoff/pending` at the end. The last whole run, on a clean clone of 9ec3065 alone on 8 cores, took 56.2 minutes and 275.2 CPU minutes (49.5 and 249.2 on 8005171), and its flow bench started 17.8 minutes in, the 24th of 37 runs, because signoff starts the runs in the order of the rows of the locked limits file (`doc/failures/ci_budget.rst`). |
 
 Both write their run folders to `build/signoff/sevrx/`, which each run empties first. A failed `make lane` leaves its decks, their logs and `command.log` in `build/signoff/sevrx/spec/lane/tt/`.
 
