@@ -6,7 +6,7 @@ crossed corners) each bit of ``tap_dac`` has three sources, one under each
 of its tails, and the code decides which one conducts. The offset bench then
 missed its row at ss_cold: 14.39 mV against 12 mV, seed 7's odd error slicer
 with the taps at mid code, where the same seeds had read 7.7 mV on the DAC
-with one source a bit. At ss_hot it read 9.37 mV (4.0 mV before), and at
+with one source a bit. At ss_hot it read 9.37 mV (4.2 mV before), and at
 tt, ff_cold and ff_hot_low_rc12 7.52, 7.44 and 9.66 mV. These are
 ``signoff sim`` runs of the ``offset`` bench on commit 412c996.
 

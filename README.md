@@ -73,7 +73,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make lane` | the main job: builds the netlists and the logic's simulator, characterises the blocks at tt, trains the bit model with the RTL and runs the transistor lane on the trained codes. It prints its errors, compared bits, latency, eye height, energy per bit, agreement with the model, codes and CPU time. It says first what it runs, then takes about 16 minutes on one core and is silent until it ends. |
-| `make check` | the tests: builds everything, runs the Python tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs, through `.ci/run`, which installs make first where it is missing and prints `signoff/pending` at the end. The last whole run, on a clean clone of 9ec3065 alone on 8 cores, took 56.2 minutes and 275.2 CPU minutes (49.5 and 249.2 on 8005171), and its flow bench started 17.8 minutes in, the 24th of 37 runs, because signoff starts the runs in the order of the rows of the locked limits file (`doc/failures/ci_budget.rst`). |
+| `make check` | the tests: builds everything, runs the Python tests, then `signoff run` on every configuration in `signoff/`. This is what CI runs, through `.ci/run`, which installs make first where it is missing and prints `signoff/pending` at the end. The last whole run, on a clean clone of 9ec3065 alone on 8 cores, took 56.2 minutes and 275.2 CPU minutes (49.5 and 249.2 on 8005171). On 8005171 the flow bench started 17.8 minutes in, the 24th of 37 runs, because signoff starts the runs in the order of the rows of the locked limits file (`doc/failures/ci_budget.rst`). |
 
 Both write their run folders to `build/signoff/sevrx/`, which each run empties first. A failed `make lane` leaves its decks, their logs and `command.log` in `build/signoff/sevrx/spec/lane/tt/`.
 
